@@ -1,0 +1,321 @@
+* Current-steering charge pump with an OTA-held dump node and a signed bleed DAC
+.subckt cp vdd vss up upb dn dnb vctrl ibias t0 t1 t2 t3 t4
+
+* bias mirror
+Nbias_diode ibias ibias vss vss nmos_lvt l=100n nfin=4 $ 4 fins at 100 nm: unit sink at about 8 uA, long for output resistance
+Nbias_ref pref ibias vss vss nmos_lvt l=100n nfin=4 $ same unit as the sinks, feeds the source diode
+Nbias_pdiode pref pref vdd vdd pmos_lvt l=100n nfin=8 $ same unit as the sources
+
+* sink units, 8 x ibias
+Nsink0 sink ibias vss vss nmos_lvt l=100n nfin=4 $ unit of the bias diode
+Nsink1 sink ibias vss vss nmos_lvt l=100n nfin=4
+Nsink2 sink ibias vss vss nmos_lvt l=100n nfin=4
+Nsink3 sink ibias vss vss nmos_lvt l=100n nfin=4
+Nsink4 sink ibias vss vss nmos_lvt l=100n nfin=4
+Nsink5 sink ibias vss vss nmos_lvt l=100n nfin=4
+Nsink6 sink ibias vss vss nmos_lvt l=100n nfin=4
+Nsink7 sink ibias vss vss nmos_lvt l=100n nfin=4
+
+* source units, 8 x ibias
+Nsource0 source pref vdd vdd pmos_lvt l=100n nfin=8 $ 8 fins: low overdrive leaves headroom at the fast end of vctrl
+Nsource1 source pref vdd vdd pmos_lvt l=100n nfin=8
+Nsource2 source pref vdd vdd pmos_lvt l=100n nfin=8
+Nsource3 source pref vdd vdd pmos_lvt l=100n nfin=8
+Nsource4 source pref vdd vdd pmos_lvt l=100n nfin=8
+Nsource5 source pref vdd vdd pmos_lvt l=100n nfin=8
+Nsource6 source pref vdd vdd pmos_lvt l=100n nfin=8
+Nsource7 source pref vdd vdd pmos_lvt l=100n nfin=8
+
+* steering switches
+Nsteer_dn vctrl dn sink vss nmos_lvt l=20n nfin=4 $ 4 fins: 65 uA with about 20 mV drop
+Nsteer_dnb dump dnb sink vss nmos_lvt l=20n nfin=4 $ matches the vctrl side
+Nsteer_up vctrl upb source vdd pmos_lvt l=20n nfin=8 $ 8 fins: 65 uA with little drop, the top of the vctrl span is tight
+Nsteer_upb dump up source vdd pmos_lvt l=20n nfin=8 $ matches the vctrl side
+
+* dump follower
+* An NMOS-input pair on slvt keeps the follower working down to vctrl of about 0.25 V.
+Nota_tail ota_tail ibias vss vss nmos_lvt l=100n nfin=4 $ one unit: about 8 uA of tail
+Nota_in_p ota_mir vctrl ota_tail vss nmos_slvt l=40n nfin=4 $ 4 fins: gm for a fast follower
+Nota_in_n dump dump ota_tail vss nmos_slvt l=40n nfin=4 $ matches the vctrl side
+Nota_load_d ota_mir ota_mir vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: mirror load
+Nota_load_o dump ota_mir vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: mirror load
+* The dump node only has to stay near vctrl through a pulse, so a reservoir helps more than speed.
+Cdump dump vss {40f*cpass}
+
+* bleed DAC bias, 2 uA into 66-fin diodes, so a 3-high stack of single fins carries about 10 nA
+Ndac_ref_n dac_nref ibias vss vss nmos_lvt l=100n nfin=1 $ quarter unit: 2 uA
+Ndac_ref_p dac_pref ibias vss vss nmos_lvt l=100n nfin=1 $ quarter unit: 2 uA
+Ndac_ndiode dac_nref dac_nref vss vss nmos_lvt l=100n nfin=66 $ 66 fins: sets the 10 nA unit
+Ndac_pdiode dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=66 $ 66 fins: sets the 10 nA unit
+
+* trim decode: one switch a group, so no node sits between two off switches
+* t3 and t2 select three 4-unit segments as a thermometer, t1 and t0 stay binary.
+* Negative codes use the sinks with magnitude ~t[3:0] + 1, so -1 is one unit and no code mixes the two polarities.
+Ndec_t4b_p t4b t4 vdd vdd pmos_lvt l=20n nfin=1 $ static levels: single fins throughout the decode
+Ndec_t4b_n t4b t4 vss vss nmos_lvt l=20n nfin=1
+Ndec_src_b_en_p0 src_b_en t3 vdd vdd pmos_lvt l=20n nfin=1
+Ndec_src_b_en_p1 src_b_en t4b vdd vdd pmos_lvt l=20n nfin=1
+Ndec_src_b_en_n0 src_b_en t3 src_b_en_x0 vss nmos_lvt l=20n nfin=1
+Ndec_src_b_en_n1 src_b_en_x0 t4b vss vss nmos_lvt l=20n nfin=1
+Ndec_src_c_en_p0 src_c_en t3 vdd vdd pmos_lvt l=20n nfin=1
+Ndec_src_c_en_p1 src_c_en t2 vdd vdd pmos_lvt l=20n nfin=1
+Ndec_src_c_en_p2 src_c_en t4b vdd vdd pmos_lvt l=20n nfin=1
+Ndec_src_c_en_n0 src_c_en t3 src_c_en_x0 vss nmos_lvt l=20n nfin=1
+Ndec_src_c_en_n1 src_c_en_x0 t2 src_c_en_x1 vss nmos_lvt l=20n nfin=1
+Ndec_src_c_en_n2 src_c_en_x1 t4b vss vss nmos_lvt l=20n nfin=1
+Ndec_src_1_en_p0 src_1_en t1 vdd vdd pmos_lvt l=20n nfin=1
+Ndec_src_1_en_p1 src_1_en t4b vdd vdd pmos_lvt l=20n nfin=1
+Ndec_src_1_en_n0 src_1_en t1 src_1_en_x0 vss nmos_lvt l=20n nfin=1
+Ndec_src_1_en_n1 src_1_en_x0 t4b vss vss nmos_lvt l=20n nfin=1
+Ndec_src_0_en_p0 src_0_en t0 vdd vdd pmos_lvt l=20n nfin=1
+Ndec_src_0_en_p1 src_0_en t4b vdd vdd pmos_lvt l=20n nfin=1
+Ndec_src_0_en_n0 src_0_en t0 src_0_en_x0 vss nmos_lvt l=20n nfin=1
+Ndec_src_0_en_n1 src_0_en_x0 t4b vss vss nmos_lvt l=20n nfin=1
+Ndec_src_a_en_n0 src_a_en t4b src_a_en_x vss nmos_lvt l=20n nfin=1
+Ndec_src_a_en_n1 src_a_en_x t3 vss vss nmos_lvt l=20n nfin=1
+Ndec_src_a_en_n2 src_a_en_x t2 vss vss nmos_lvt l=20n nfin=1
+Ndec_src_a_en_p0 src_a_en t4b vdd vdd pmos_lvt l=20n nfin=1
+Ndec_src_a_en_p1 src_a_en t3 src_a_en_y vdd pmos_lvt l=20n nfin=1
+Ndec_src_a_en_p2 src_a_en_y t2 vdd vdd pmos_lvt l=20n nfin=1
+Ndec_snk_b_en_n0 snk_b_en t3 vss vss nmos_lvt l=20n nfin=1
+Ndec_snk_b_en_n1 snk_b_en t4b vss vss nmos_lvt l=20n nfin=1
+Ndec_snk_b_en_p0 snk_b_en t3 snk_b_en_x0 vdd pmos_lvt l=20n nfin=1
+Ndec_snk_b_en_p1 snk_b_en_x0 t4b vdd vdd pmos_lvt l=20n nfin=1
+Ndec_snk_c_en_n0 snk_c_en t3 vss vss nmos_lvt l=20n nfin=1
+Ndec_snk_c_en_n1 snk_c_en t2 vss vss nmos_lvt l=20n nfin=1
+Ndec_snk_c_en_n2 snk_c_en t4b vss vss nmos_lvt l=20n nfin=1
+Ndec_snk_c_en_p0 snk_c_en t3 snk_c_en_x0 vdd pmos_lvt l=20n nfin=1
+Ndec_snk_c_en_p1 snk_c_en_x0 t2 snk_c_en_x1 vdd pmos_lvt l=20n nfin=1
+Ndec_snk_c_en_p2 snk_c_en_x1 t4b vdd vdd pmos_lvt l=20n nfin=1
+Ndec_snk_1_en_n0 snk_1_en t1 vss vss nmos_lvt l=20n nfin=1
+Ndec_snk_1_en_n1 snk_1_en t4b vss vss nmos_lvt l=20n nfin=1
+Ndec_snk_1_en_p0 snk_1_en t1 snk_1_en_x0 vdd pmos_lvt l=20n nfin=1
+Ndec_snk_1_en_p1 snk_1_en_x0 t4b vdd vdd pmos_lvt l=20n nfin=1
+Ndec_snk_0_en_n0 snk_0_en t0 vss vss nmos_lvt l=20n nfin=1
+Ndec_snk_0_en_n1 snk_0_en t4b vss vss nmos_lvt l=20n nfin=1
+Ndec_snk_0_en_p0 snk_0_en t0 snk_0_en_x0 vdd pmos_lvt l=20n nfin=1
+Ndec_snk_0_en_p1 snk_0_en_x0 t4b vdd vdd pmos_lvt l=20n nfin=1
+Ndec_snk_a_en_p0 snk_a_en_y t4b vdd vdd pmos_lvt l=20n nfin=1
+Ndec_snk_a_en_p1 snk_a_en t3 snk_a_en_y vdd pmos_lvt l=20n nfin=1
+Ndec_snk_a_en_p2 snk_a_en t2 snk_a_en_y vdd pmos_lvt l=20n nfin=1
+Ndec_snk_a_en_n0 snk_a_en t4b vss vss nmos_lvt l=20n nfin=1
+Ndec_snk_a_en_n1 snk_a_en t3 snk_a_en_x vss nmos_lvt l=20n nfin=1
+Ndec_snk_a_en_n2 snk_a_en_x t2 vss vss nmos_lvt l=20n nfin=1
+
+* bleed sources, on for positive codes
+Nbsw_a vctrl src_a_en bsrc_a_y vdd pmos_sram l=20n nfin=1 $ sram flavour: low leakage, the current is only nA
+Nbsw_b vctrl src_b_en bsrc_b_y vdd pmos_sram l=20n nfin=1
+Nbsw_c vctrl src_c_en bsrc_c_y vdd pmos_sram l=20n nfin=1
+Nbsw_1 vctrl src_1_en bsrc_1_y vdd pmos_sram l=20n nfin=1
+Nbsw_0 vctrl src_0_en bsrc_0_y vdd pmos_sram l=20n nfin=1
+* units: three single fins in series each, to average their mismatch
+Nbsrc_a0_1 bsrc_a0_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_a0_2 bsrc_a0_s2 dac_pref bsrc_a0_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_a0_3 bsrc_a_y dac_pref bsrc_a0_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_a1_1 bsrc_a1_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_a1_2 bsrc_a1_s2 dac_pref bsrc_a1_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_a1_3 bsrc_a_y dac_pref bsrc_a1_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_a2_1 bsrc_a2_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_a2_2 bsrc_a2_s2 dac_pref bsrc_a2_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_a2_3 bsrc_a_y dac_pref bsrc_a2_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_a3_1 bsrc_a3_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_a3_2 bsrc_a3_s2 dac_pref bsrc_a3_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_a3_3 bsrc_a_y dac_pref bsrc_a3_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_b0_1 bsrc_b0_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_b0_2 bsrc_b0_s2 dac_pref bsrc_b0_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_b0_3 bsrc_b_y dac_pref bsrc_b0_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_b1_1 bsrc_b1_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_b1_2 bsrc_b1_s2 dac_pref bsrc_b1_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_b1_3 bsrc_b_y dac_pref bsrc_b1_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_b2_1 bsrc_b2_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_b2_2 bsrc_b2_s2 dac_pref bsrc_b2_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_b2_3 bsrc_b_y dac_pref bsrc_b2_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_b3_1 bsrc_b3_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_b3_2 bsrc_b3_s2 dac_pref bsrc_b3_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_b3_3 bsrc_b_y dac_pref bsrc_b3_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_c0_1 bsrc_c0_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_c0_2 bsrc_c0_s2 dac_pref bsrc_c0_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_c0_3 bsrc_c_y dac_pref bsrc_c0_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_c1_1 bsrc_c1_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_c1_2 bsrc_c1_s2 dac_pref bsrc_c1_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_c1_3 bsrc_c_y dac_pref bsrc_c1_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_c2_1 bsrc_c2_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_c2_2 bsrc_c2_s2 dac_pref bsrc_c2_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_c2_3 bsrc_c_y dac_pref bsrc_c2_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_c3_1 bsrc_c3_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_c3_2 bsrc_c3_s2 dac_pref bsrc_c3_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_c3_3 bsrc_c_y dac_pref bsrc_c3_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_10_1 bsrc_10_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_10_2 bsrc_10_s2 dac_pref bsrc_10_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_10_3 bsrc_1_y dac_pref bsrc_10_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_11_1 bsrc_11_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_11_2 bsrc_11_s2 dac_pref bsrc_11_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_11_3 bsrc_1_y dac_pref bsrc_11_s2 vdd pmos_lvt l=100n nfin=1
+Nbsrc_00_1 bsrc_00_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
+Nbsrc_00_2 bsrc_00_s2 dac_pref bsrc_00_s1 vdd pmos_lvt l=100n nfin=1
+Nbsrc_00_3 bsrc_0_y dac_pref bsrc_00_s2 vdd pmos_lvt l=100n nfin=1
+
+* bleed sinks, on for negative codes
+Nbsk_a vctrl snk_a_en bsnk_a_y vss nmos_sram l=20n nfin=1 $ sram flavour: low leakage, the current is only nA
+Nbsk_b vctrl snk_b_en bsnk_b_y vss nmos_sram l=20n nfin=1
+Nbsk_c vctrl snk_c_en bsnk_c_y vss nmos_sram l=20n nfin=1
+Nbsk_1 vctrl snk_1_en bsnk_1_y vss nmos_sram l=20n nfin=1
+Nbsk_0 vctrl snk_0_en bsnk_0_y vss nmos_sram l=20n nfin=1
+Nbsk_e vctrl t4 bsnk_e_y vss nmos_sram l=20n nfin=1 $ the extra unit of every negative code
+Nbsnk_a0_1 bsnk_a0_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_a0_2 bsnk_a0_s2 dac_nref bsnk_a0_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_a0_3 bsnk_a_y dac_nref bsnk_a0_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_a1_1 bsnk_a1_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_a1_2 bsnk_a1_s2 dac_nref bsnk_a1_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_a1_3 bsnk_a_y dac_nref bsnk_a1_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_a2_1 bsnk_a2_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_a2_2 bsnk_a2_s2 dac_nref bsnk_a2_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_a2_3 bsnk_a_y dac_nref bsnk_a2_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_a3_1 bsnk_a3_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_a3_2 bsnk_a3_s2 dac_nref bsnk_a3_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_a3_3 bsnk_a_y dac_nref bsnk_a3_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_b0_1 bsnk_b0_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_b0_2 bsnk_b0_s2 dac_nref bsnk_b0_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_b0_3 bsnk_b_y dac_nref bsnk_b0_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_b1_1 bsnk_b1_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_b1_2 bsnk_b1_s2 dac_nref bsnk_b1_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_b1_3 bsnk_b_y dac_nref bsnk_b1_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_b2_1 bsnk_b2_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_b2_2 bsnk_b2_s2 dac_nref bsnk_b2_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_b2_3 bsnk_b_y dac_nref bsnk_b2_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_b3_1 bsnk_b3_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_b3_2 bsnk_b3_s2 dac_nref bsnk_b3_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_b3_3 bsnk_b_y dac_nref bsnk_b3_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_c0_1 bsnk_c0_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_c0_2 bsnk_c0_s2 dac_nref bsnk_c0_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_c0_3 bsnk_c_y dac_nref bsnk_c0_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_c1_1 bsnk_c1_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_c1_2 bsnk_c1_s2 dac_nref bsnk_c1_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_c1_3 bsnk_c_y dac_nref bsnk_c1_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_c2_1 bsnk_c2_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_c2_2 bsnk_c2_s2 dac_nref bsnk_c2_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_c2_3 bsnk_c_y dac_nref bsnk_c2_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_c3_1 bsnk_c3_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_c3_2 bsnk_c3_s2 dac_nref bsnk_c3_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_c3_3 bsnk_c_y dac_nref bsnk_c3_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_10_1 bsnk_10_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_10_2 bsnk_10_s2 dac_nref bsnk_10_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_10_3 bsnk_1_y dac_nref bsnk_10_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_11_1 bsnk_11_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_11_2 bsnk_11_s2 dac_nref bsnk_11_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_11_3 bsnk_1_y dac_nref bsnk_11_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_00_1 bsnk_00_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_00_2 bsnk_00_s2 dac_nref bsnk_00_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_00_3 bsnk_0_y dac_nref bsnk_00_s2 vss nmos_lvt l=100n nfin=1
+Nbsnk_e0_1 bsnk_e0_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
+Nbsnk_e0_2 bsnk_e0_s2 dac_nref bsnk_e0_s1 vss nmos_lvt l=100n nfin=1
+Nbsnk_e0_3 bsnk_e_y dac_nref bsnk_e0_s2 vss nmos_lvt l=100n nfin=1
+
+* wire loads
+Cw_pref pref vss {cwire*cpass}
+Cw_sink sink vss {cwire*cpass}
+Cw_source source vss {cwire*cpass}
+Cw_dump dump vss {cwire*cpass}
+Cw_ota_tail ota_tail vss {cwire*cpass}
+Cw_ota_mir ota_mir vss {cwire*cpass}
+Cw_dac_nref dac_nref vss {cwire*cpass}
+Cw_dac_pref dac_pref vss {cwire*cpass}
+Cw_t4b t4b vss {cwire*cpass}
+Cw_src_b_en src_b_en vss {cwire*cpass}
+Cw_src_b_en_x0 src_b_en_x0 vss {cwire*cpass}
+Cw_src_c_en src_c_en vss {cwire*cpass}
+Cw_src_c_en_x0 src_c_en_x0 vss {cwire*cpass}
+Cw_src_c_en_x1 src_c_en_x1 vss {cwire*cpass}
+Cw_src_1_en src_1_en vss {cwire*cpass}
+Cw_src_1_en_x0 src_1_en_x0 vss {cwire*cpass}
+Cw_src_0_en src_0_en vss {cwire*cpass}
+Cw_src_0_en_x0 src_0_en_x0 vss {cwire*cpass}
+Cw_src_a_en src_a_en vss {cwire*cpass}
+Cw_src_a_en_x src_a_en_x vss {cwire*cpass}
+Cw_src_a_en_y src_a_en_y vss {cwire*cpass}
+Cw_snk_b_en snk_b_en vss {cwire*cpass}
+Cw_snk_b_en_x0 snk_b_en_x0 vss {cwire*cpass}
+Cw_snk_c_en snk_c_en vss {cwire*cpass}
+Cw_snk_c_en_x0 snk_c_en_x0 vss {cwire*cpass}
+Cw_snk_c_en_x1 snk_c_en_x1 vss {cwire*cpass}
+Cw_snk_1_en snk_1_en vss {cwire*cpass}
+Cw_snk_1_en_x0 snk_1_en_x0 vss {cwire*cpass}
+Cw_snk_0_en snk_0_en vss {cwire*cpass}
+Cw_snk_0_en_x0 snk_0_en_x0 vss {cwire*cpass}
+Cw_snk_a_en_y snk_a_en_y vss {cwire*cpass}
+Cw_snk_a_en snk_a_en vss {cwire*cpass}
+Cw_snk_a_en_x snk_a_en_x vss {cwire*cpass}
+Cw_bsrc_a_y bsrc_a_y vss {cwire*cpass}
+Cw_bsrc_b_y bsrc_b_y vss {cwire*cpass}
+Cw_bsrc_c_y bsrc_c_y vss {cwire*cpass}
+Cw_bsrc_1_y bsrc_1_y vss {cwire*cpass}
+Cw_bsrc_0_y bsrc_0_y vss {cwire*cpass}
+Cw_bsrc_a0_s1 bsrc_a0_s1 vss {cwire*cpass}
+Cw_bsrc_a0_s2 bsrc_a0_s2 vss {cwire*cpass}
+Cw_bsrc_a1_s1 bsrc_a1_s1 vss {cwire*cpass}
+Cw_bsrc_a1_s2 bsrc_a1_s2 vss {cwire*cpass}
+Cw_bsrc_a2_s1 bsrc_a2_s1 vss {cwire*cpass}
+Cw_bsrc_a2_s2 bsrc_a2_s2 vss {cwire*cpass}
+Cw_bsrc_a3_s1 bsrc_a3_s1 vss {cwire*cpass}
+Cw_bsrc_a3_s2 bsrc_a3_s2 vss {cwire*cpass}
+Cw_bsrc_b0_s1 bsrc_b0_s1 vss {cwire*cpass}
+Cw_bsrc_b0_s2 bsrc_b0_s2 vss {cwire*cpass}
+Cw_bsrc_b1_s1 bsrc_b1_s1 vss {cwire*cpass}
+Cw_bsrc_b1_s2 bsrc_b1_s2 vss {cwire*cpass}
+Cw_bsrc_b2_s1 bsrc_b2_s1 vss {cwire*cpass}
+Cw_bsrc_b2_s2 bsrc_b2_s2 vss {cwire*cpass}
+Cw_bsrc_b3_s1 bsrc_b3_s1 vss {cwire*cpass}
+Cw_bsrc_b3_s2 bsrc_b3_s2 vss {cwire*cpass}
+Cw_bsrc_c0_s1 bsrc_c0_s1 vss {cwire*cpass}
+Cw_bsrc_c0_s2 bsrc_c0_s2 vss {cwire*cpass}
+Cw_bsrc_c1_s1 bsrc_c1_s1 vss {cwire*cpass}
+Cw_bsrc_c1_s2 bsrc_c1_s2 vss {cwire*cpass}
+Cw_bsrc_c2_s1 bsrc_c2_s1 vss {cwire*cpass}
+Cw_bsrc_c2_s2 bsrc_c2_s2 vss {cwire*cpass}
+Cw_bsrc_c3_s1 bsrc_c3_s1 vss {cwire*cpass}
+Cw_bsrc_c3_s2 bsrc_c3_s2 vss {cwire*cpass}
+Cw_bsrc_10_s1 bsrc_10_s1 vss {cwire*cpass}
+Cw_bsrc_10_s2 bsrc_10_s2 vss {cwire*cpass}
+Cw_bsrc_11_s1 bsrc_11_s1 vss {cwire*cpass}
+Cw_bsrc_11_s2 bsrc_11_s2 vss {cwire*cpass}
+Cw_bsrc_00_s1 bsrc_00_s1 vss {cwire*cpass}
+Cw_bsrc_00_s2 bsrc_00_s2 vss {cwire*cpass}
+Cw_bsnk_a_y bsnk_a_y vss {cwire*cpass}
+Cw_bsnk_b_y bsnk_b_y vss {cwire*cpass}
+Cw_bsnk_c_y bsnk_c_y vss {cwire*cpass}
+Cw_bsnk_1_y bsnk_1_y vss {cwire*cpass}
+Cw_bsnk_0_y bsnk_0_y vss {cwire*cpass}
+Cw_bsnk_e_y bsnk_e_y vss {cwire*cpass}
+Cw_bsnk_a0_s1 bsnk_a0_s1 vss {cwire*cpass}
+Cw_bsnk_a0_s2 bsnk_a0_s2 vss {cwire*cpass}
+Cw_bsnk_a1_s1 bsnk_a1_s1 vss {cwire*cpass}
+Cw_bsnk_a1_s2 bsnk_a1_s2 vss {cwire*cpass}
+Cw_bsnk_a2_s1 bsnk_a2_s1 vss {cwire*cpass}
+Cw_bsnk_a2_s2 bsnk_a2_s2 vss {cwire*cpass}
+Cw_bsnk_a3_s1 bsnk_a3_s1 vss {cwire*cpass}
+Cw_bsnk_a3_s2 bsnk_a3_s2 vss {cwire*cpass}
+Cw_bsnk_b0_s1 bsnk_b0_s1 vss {cwire*cpass}
+Cw_bsnk_b0_s2 bsnk_b0_s2 vss {cwire*cpass}
+Cw_bsnk_b1_s1 bsnk_b1_s1 vss {cwire*cpass}
+Cw_bsnk_b1_s2 bsnk_b1_s2 vss {cwire*cpass}
+Cw_bsnk_b2_s1 bsnk_b2_s1 vss {cwire*cpass}
+Cw_bsnk_b2_s2 bsnk_b2_s2 vss {cwire*cpass}
+Cw_bsnk_b3_s1 bsnk_b3_s1 vss {cwire*cpass}
+Cw_bsnk_b3_s2 bsnk_b3_s2 vss {cwire*cpass}
+Cw_bsnk_c0_s1 bsnk_c0_s1 vss {cwire*cpass}
+Cw_bsnk_c0_s2 bsnk_c0_s2 vss {cwire*cpass}
+Cw_bsnk_c1_s1 bsnk_c1_s1 vss {cwire*cpass}
+Cw_bsnk_c1_s2 bsnk_c1_s2 vss {cwire*cpass}
+Cw_bsnk_c2_s1 bsnk_c2_s1 vss {cwire*cpass}
+Cw_bsnk_c2_s2 bsnk_c2_s2 vss {cwire*cpass}
+Cw_bsnk_c3_s1 bsnk_c3_s1 vss {cwire*cpass}
+Cw_bsnk_c3_s2 bsnk_c3_s2 vss {cwire*cpass}
+Cw_bsnk_10_s1 bsnk_10_s1 vss {cwire*cpass}
+Cw_bsnk_10_s2 bsnk_10_s2 vss {cwire*cpass}
+Cw_bsnk_11_s1 bsnk_11_s1 vss {cwire*cpass}
+Cw_bsnk_11_s2 bsnk_11_s2 vss {cwire*cpass}
+Cw_bsnk_00_s1 bsnk_00_s1 vss {cwire*cpass}
+Cw_bsnk_00_s2 bsnk_00_s2 vss {cwire*cpass}
+Cw_bsnk_e0_s1 bsnk_e0_s1 vss {cwire*cpass}
+Cw_bsnk_e0_s2 bsnk_e0_s2 vss {cwire*cpass}
+.ends cp

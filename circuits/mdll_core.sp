@@ -1,0 +1,40 @@
+* gumleaf-mdll analog core: leaves connected, wire loads on the core's own nets
+.subckt mdll_core vdd vss ref_in clk_out mon_clk clk_ref early vctrl
++ b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4
++ inj_en preset presetb cp_en enb rstb
+
+* reference and injection
+xref vdd vss ref_in ref refb clk_ref refbuf
+xmux vdd vss ring_n ring_p ref refb sel selb mux_p mux_n injmux
+xcnt vdd vss ring_n mux_p inj_en n0 n1 n2 n3 n4 rstb sel selb gate selcnt
+
+* delay line, closed crossed: fb_p is ring_n
+xline vdd vss mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 dline
+
+* phase loop
+xpfd vdd vss ref ring_n gate cp_en up upb dn dnb early pfd
+xcp vdd vss up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp
+xlf vdd vss vctrl vpreset preset presetb lf
+xbias vdd vss enb ibias vpreset bias
+
+* outputs: ring_p carries the buffer and the prescaler, ring_n the counter and the PFD, so both sides see equal loads
+xout vdd vss ring_p clk_out outbuf
+xpre vdd vss ring_p rstb mon_clk presc
+
+* wire loads
+cw_ref ref vss {cwire*cpass}
+cw_refb refb vss {cwire*cpass}
+cw_mux_p mux_p vss {cwire*cpass}
+cw_mux_n mux_n vss {cwire*cpass}
+cw_ring_p ring_p vss {cwire*cpass}
+cw_ring_n ring_n vss {cwire*cpass}
+cw_sel sel vss {cwire*cpass}
+cw_selb selb vss {cwire*cpass}
+cw_gate gate vss {cwire*cpass}
+cw_up up vss {cwire*cpass}
+cw_upb upb vss {cwire*cpass}
+cw_dn dn vss {cwire*cpass}
+cw_dnb dnb vss {cwire*cpass}
+cw_ibias ibias vss {cwire*cpass}
+cw_vpreset vpreset vss {cwire*cpass}
+.ends mdll_core

@@ -1,0 +1,292 @@
+# Ring over all 32 bands at both ends of the fine range, with its real loads
+source [file join [file dirname [info script]] sim.tcl]
+
+set folder [sim::folder bands]
+set vdd [sim::param vdd]
+set corner [sim::corner]
+
+# Fine range ends (slow, fast) in volts of vctrl, per corner
+set spans {tt {0.25 0.45} ss {0.25 0.45} ff {0.25 0.45}}
+if {[dict exists $spans $corner]} {
+    lassign [dict get $spans $corner] vslow vfast
+} else {
+    lassign [dict get $spans tt] vslow vfast
+}
+if {[info exists env(BANDS_VCTRL)] && $env(BANDS_VCTRL) ne ""} { lassign $env(BANDS_VCTRL) vslow vfast }
+
+set bands 32
+set periods 3
+set parallel 2
+
+# The ring starts one period in, so the count begins at the second rising crossing.
+# A run too short for its count is repeated at twice the length, at most three times.
+set first_rise 2
+set retries 3
+
+# Leaf cells as simulated: signoff's netlist or the schematics
+proc cell_text {} {
+    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        set paths [list $::env(SIGNOFF_NETLIST)]
+    } else {
+        set paths [list [file join $sim::root circuits capbank.sp]]
+    }
+    set text ""
+    foreach path $paths {
+        set handle [open $path]
+        append text [read $handle] \n
+        close $handle
+    }
+    return $text
+}
+
+# Body of one subcircuit from a netlist, continuation lines joined
+proc subckt_lines {text name} {
+    set inside 0
+    set lines {}
+    foreach line [split $text \n] {
+        set trimmed [string trim $line]
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $trimmed]} { set inside 1; continue }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $trimmed]} { return $lines }
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} continue
+        if {[string index $trimmed 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $trimmed 1 end]"
+        } else {
+            lappend lines $trimmed
+        }
+    }
+    sim::fail "no subcircuit $name in the cells"
+}
+
+# Capacitor banks with the switches left out: every capacitor (a device whose gate
+# is the bank's node) hard-wired to vss, or left out altogether
+proc hardwired_line {} {
+    set capacitors {}
+    foreach line [subckt_lines [cell_text] capbank] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase n* [lindex $words 0]] && [lindex $words 2] eq "node"} {
+            lappend capacitors [lreplace $words 1 4 vss node vss vss]
+        }
+    }
+    if {[llength $capacitors] != 5} { sim::fail "expected 5 band capacitors in capbank, found [llength $capacitors]" }
+
+    set handle [open [file join $sim::root circuits dline.sp]]
+    set parent [read $handle]
+    close $handle
+    set body [subckt_lines $parent dline]
+    set lines {}
+    foreach state {on off} {
+        lappend lines ".subckt bank_$state vdd vss node b0 b1 b2 b3 b4"
+        if {$state eq "on"} { foreach device $capacitors { lappend lines [join $device] } }
+        lappend lines ".ends bank_$state"
+        lappend lines ".subckt line_$state vdd vss in_p in_n out_p out_n vctrl b0 b1 b2 b3 b4"
+        foreach line $body { lappend lines [regsub {\s+capbank$} $line " bank_$state"] }
+        lappend lines ".ends line_$state"
+    }
+    return [join $lines \n]
+}
+
+# One ring: sel high for the first 50 ps so the line starts differential, then free running
+proc deck {band vctrl stop step {line dline} {solver sparse}} {
+    global vdd first_rise periods
+    set lines [list "* ring, band $band, vctrl $vctrl" [sim::header] [sim::cells {dlstage capbank injmux}]]
+    lappend lines [sim::parents dline]
+    if {$line ne "dline"} { lappend lines [hardwired_line] }
+    # A few band codes at -40 C leave the operating point singular in the MOS capacitors' internal
+    # nodes. The shunt helps, and where the operating point still fails the run is repeated with KLU.
+    set options "method=trap rshunt=1e12"
+    if {$solver eq "klu"} { append options " klu" }
+    lappend lines ".options $options" "vsupply vdd 0 {vdd}" "vground vss 0 0" "vctl vctrl 0 $vctrl"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "vband$bit b$bit 0 [expr {($band >> $bit) & 1 ? {{vdd}} : 0}]"
+    }
+
+    # select and reference drivers
+    lappend lines "vsel_src sel_src 0 pwl(0 0 50p 0 68p {vdd})" "rsel sel_src sel_in {200*rpass}"
+    lappend lines "vselb_src selb_src 0 pwl(0 {vdd} 50p {vdd} 68p 0)" "rselb selb_src selb_in {200*rpass}"
+    lappend lines "vref_src ref_in 0 {vdd}" "vrefb_src refb_in 0 0"
+    foreach {out in} {sel sel_in selb selb_in ref ref_in refb refb_in} {
+        lappend lines "Ndrive_${out}_up $out $in vdd vdd pmos_lvt l=20n nfin=4"
+        lappend lines "Ndrive_${out}_dn $out $in vss vss nmos_lvt l=20n nfin=4"
+    }
+
+    # ring, closed crossed
+    lappend lines "xmux vdd vss ring_n ring_p ref refb sel selb mux_p mux_n injmux"
+    lappend lines "xline vdd vss mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 $line"
+
+    # stand-in for the buffer, prescaler, counter and PFD inputs on each side
+    foreach side {p n} {
+        foreach index {1 2 3} {
+            lappend lines "Nload_${side}${index}_up load_${side}$index ring_$side vdd vdd pmos_lvt l=20n nfin=2"
+            lappend lines "Nload_${side}${index}_dn load_${side}$index ring_$side vss vss nmos_lvt l=20n nfin=2"
+            lappend lines "cw_load_${side}$index load_${side}$index vss {cwire*cpass}"
+        }
+    }
+    foreach net {sel selb ref refb sel_in selb_in mux_p mux_n ring_p ring_n} {
+        lappend lines "cw_$net $net vss {cwire*cpass}"
+    }
+
+    set last [expr {$first_rise + $periods}]
+    lappend lines ".tran 1p $stop 0 $step" ".control" "run" "let diff = v(ring_p) - v(ring_n)"
+    lappend lines "meas tran start_time when diff=0 rise=$first_rise" "meas tran end_time when diff=0 rise=$last"
+    lappend lines "let period = (end_time - start_time) / $periods" "print period" [sim::end_marker] ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Same checks as sim::run, except that a count the run was too short for asks for a longer run
+proc log_state {log} {
+    if {![file exists $log]} { return "failed: no log $log" }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp {operating point could not be simulated} $text]} { return op }
+    foreach pattern {{Timestep too small} {simulation\(s\) aborted} {interrupted due to error}} {
+        if {[regexp $pattern $text line]} { return "failed: '[string trim $line]' in $log" }
+    }
+    if {[regexp {measure\s+\S+\s+when\(WHEN\)\s*:\s*out of interval} $text]} { return short }
+    set patterns {{(?n)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)} {(?n)^\s*error:} {simulation\(s\) aborted}
+        {interrupted due to error} {Timestep too small} {no such command} {Unable to open input file}
+        {(?n)^Undefined parameter} {(?n)^Too (few|many) parameters for subcircuit} {(?n)failed!}}
+    foreach pattern $patterns {
+        if {[regexp $pattern $text line]} { return "failed: '[string trim $line]' in $log" }
+    }
+    if {[string first sim_end_marker $text] < 0} { return "failed: no end marker in $log" }
+    if {![regexp -line {^period\s*=\s*(\S+)} $text -> period] || ![string is double -strict $period] || $period <= 0} {
+        return "failed: no period in $log"
+    }
+    return [list period $period]
+}
+
+# Runs NAME -> {band vctrl stop step line ?solver?}, at most $parallel ngspice jobs at once; returns NAME -> period
+proc run_all {jobs} {
+    global folder parallel retries
+    set queue [dict keys $jobs]
+    set tries [dict create]
+    set results [dict create]
+    set ::running 0
+    set ::finished {}
+    set here [pwd]
+    cd $folder
+    while {[llength $queue] || $::running} {
+        while {[llength $queue] && $::running < $parallel} {
+            set name [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            lassign [dict get $jobs $name] band vctrl stop step line solver
+            if {$solver eq ""} { set solver sparse }
+            set path [file join $folder $name.sp]
+            set handle [open $path w]
+            puts $handle [deck $band $vctrl $stop $step $line $solver]
+            close $handle
+            file delete [file join $folder $name.log]
+            set channel [open "|ngspice -b -o [file join $folder $name.log] $path < /dev/null 2>@1" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list job_output $channel $name]
+            incr ::running
+        }
+        if {![llength $::finished]} { vwait ::finished }
+        set done $::finished
+        set ::finished {}
+        foreach entry $done {
+            lassign $entry name status
+            set state [log_state [file join $folder $name.log]]
+            if {$state eq "op"} {
+                if {[llength [dict get $jobs $name]] > 5} { sim::fail "$name: no operating point with either solver" }
+                dict lappend jobs $name klu
+                lappend queue $name
+                continue
+            }
+            if {$state eq "short"} {
+                dict incr tries $name
+                if {[dict get $tries $name] > $retries} { sim::fail "$name: the ring did not make its count of periods" }
+                set job [dict get $jobs $name]
+                dict set jobs $name [lreplace $job 2 2 [expr {2 * [lindex $job 2]}]]
+                lappend queue $name
+            } elseif {$status ne ""} {
+                sim::fail "ngspice $name exited with an error: $status"
+            } elseif {[lindex $state 0] eq "period"} {
+                dict set results $name [lindex $state 1]
+            } else {
+                sim::fail "ngspice $state"
+            }
+        }
+    }
+    cd $here
+    return $results
+}
+
+proc job_output {channel name} {
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status ""
+    if {[catch {close $channel} message]} { set status [string range $message 0 300] }
+    incr ::running -1
+    lappend ::finished [list $name $status]
+}
+
+# Run length for a period guess: the first crossing, the counted periods and a spare
+proc stop_for {period} {
+    global first_rise periods
+    return [format %.4g [expr {60e-12 + ($first_rise + $periods + 0.6) * $period}]]
+}
+
+# Largest time step: 80 a period, within 1.5 to 4 ps. Against a 0.5 ps step this reads
+# the period about 0.2% long, nearly the same in neighbouring bands.
+proc step_for {period} {
+    return [format %.3g [expr {min(4e-12, max(1.5e-12, $period / 80))}]]
+}
+
+# Lowest and highest bands first, at generous lengths, then the rest from a linear guess in the code
+set top [expr {$bands - 1}]
+set jobs [dict create]
+foreach band [list 0 $top] guess {200e-12 500e-12} step {1.5e-12 4e-12} {
+    foreach end {slow fast} vctrl [list $vslow $vfast] {
+        dict set jobs ring_${end}_$band [list $band $vctrl [stop_for $guess] $step dline]
+    }
+}
+dict set jobs hard_off [list 0 $vslow [stop_for 200e-12] 1.5e-12 line_off]
+dict set jobs hard_on [list $top $vslow [stop_for 500e-12] 4e-12 line_on]
+set period [run_all $jobs]
+
+set jobs [dict create]
+foreach end {slow fast} vctrl [list $vslow $vfast] {
+    set low [dict get $period ring_${end}_0]
+    set high [dict get $period ring_${end}_$top]
+    for {set band 1} {$band < $top} {incr band} {
+        set guess [expr {1.1 * ($low + ($high - $low) * $band / double($top))}]
+        dict set jobs ring_${end}_$band [list $band $vctrl [stop_for $guess] [step_for $guess] dline]
+    }
+}
+set period [dict merge $period [run_all $jobs]]
+
+# Frequencies in GHz and the band table
+set table [open [file join $folder bands.csv] w]
+puts $table "band,f_slow_ghz,f_fast_ghz"
+for {set band 0} {$band < $bands} {incr band} {
+    set slow($band) [expr {1e-9 / [dict get $period ring_slow_$band]}]
+    set fast($band) [expr {1e-9 / [dict get $period ring_fast_$band]}]
+    puts $table [format "%d,%.5f,%.5f" $band $slow($band) $fast($band)]
+}
+close $table
+
+# Overlap of band k with the slower band k+1, as a share of the step between their slow ends:
+# (f_fast(k+1) - f_slow(k)) / (f_slow(k) - f_slow(k+1)). A band out of order fails the bench.
+set overlap Inf
+for {set band 0} {$band < $top} {incr band} {
+    set next [expr {$band + 1}]
+    set step [expr {$slow($band) - $slow($next)}]
+    if {$step <= 0} { sim::fail [format "band %d (%.4f GHz) is not slower than band %d (%.4f GHz)" $next $slow($next) $band $slow($band)] }
+    set share [expr {100.0 * ($fast($next) - $slow($band)) / $step}]
+    if {$share < $overlap} { set overlap $share }
+}
+
+# Whole span with the real switches over the span with the capacitors hard-wired, slow end of the fine range
+set real_span [expr {$slow(0) - $slow($top)}]
+set hard_span [expr {1e-9 / [dict get $period hard_off] - 1e-9 / [dict get $period hard_on]}]
+set ratio [expr {$real_span / $hard_span}]
+
+sim::figure fmin_ghz [format %.4f $slow($top)]
+sim::figure fmax_ghz [format %.4f $fast(0)]
+sim::figure overlap_pct [format %.2f $overlap]
+sim::figure step_ratio [format %.4f $ratio]
+sim::figure cpu_s [sim::cpu_s]

@@ -1,0 +1,76 @@
+# Loop filter bench: C_int and leakage on vctrl across the fine range, alone and with the pump attached and off
+source [file join [file dirname [info script]] sim.tcl]
+
+set folder [sim::folder lf]
+set vdd [sim::param vdd]
+
+# Fine range of vctrl, slow end to fast end, as the loop bench uses it
+set vslow [expr {0.30 * $vdd / 0.7}]
+set vfast [expr {0.65 * $vdd / 0.7}]
+
+# Sweep by count: 0.25 V to 0.70 V in 19 points
+set points 19
+set vstart 0.25
+set vstep 0.025
+
+# The ff operating point of the pump and bias hits NaN in the models during gmin stepping at -40 C
+# unless every node has a shunt. 1e10 ohm adds at most 0.07 nA to the leakage on vctrl.
+proc deck {title attached} {
+    global vdd points vstart vstep
+    set lines [list "* $title" [sim::header]]
+    if {$attached} {
+        lappend lines [sim::cells {lf cp bias}]
+    } else {
+        lappend lines [sim::cells {lf}]
+    }
+    lappend lines ".options method=trap rshunt=1e10" "vdd vdd 0 {vdd}" "vforce vctrl 0 dc $vstart ac 1"
+    lappend lines "vpreset_level vpreset_src 0 {0.857*vdd}" "vpre preset 0 0" "vpreb presetb 0 {vdd}"
+    if {$attached} {
+        lappend lines "xbias vdd 0 enb ibias vpreset bias" "venb enb 0 0" "rtie vpreset_src 0 1meg"
+        lappend lines "vup up 0 0" "vupb upb 0 {vdd}" "vdn dn 0 0" "vdnb dnb 0 {vdd}"
+        foreach bit {0 1 2 3 4} { lappend lines "vt$bit t$bit 0 0" }
+        lappend lines "xcp vdd 0 up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp"
+        lappend lines "xlf vdd 0 vctrl vpreset preset presetb lf"
+        lappend lines "cw_ibias ibias 0 {cwire*cpass}" "cw_vpreset vpreset 0 {cwire*cpass}"
+    } else {
+        lappend lines "xlf vdd 0 vctrl vpreset_src preset presetb lf"
+    }
+    lappend lines ".control" "let index = 0" "while index < $points"
+    lappend lines "  let level = $vstart + index * $vstep" "  alter vforce dc = level"
+    lappend lines "  op" "  let leak = i(vforce) * 1e9" "  echo leak \$&leak"
+    lappend lines "  ac lin 1 1meg 1meg" "  let cap = imag(i(vforce)) / (2 * 3.14159265 * 1e6) * 1e15"
+    lappend lines "  echo cap \$&cap" "  let index = index + 1" "end"
+    lappend lines [sim::end_marker] ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Sweep each case, keeping the span's extremes
+set cmin 1e99
+set cmax -1e99
+set leak 0
+foreach {name attached} {alone 0 attached 1} {
+    set log [sim::run lf_$name [deck "lf $name, vctrl swept" $attached]]
+    set caps [regexp -all -inline -line {^cap\s+(\S+)\s*$} $log]
+    set leaks [regexp -all -inline -line {^leak\s+(\S+)\s*$} $log]
+    set found [expr {[llength $caps] / 2}]
+    if {$found != $points || [llength $leaks] != 2 * $points} { sim::fail "lf_$name: $found of $points sweep points in the log" }
+    for {set index 0} {$index < $points} {incr index} {
+        set level [expr {$vstart + $index * $vstep}]
+        set cap [lindex $caps [expr {2 * $index + 1}]]
+        set current [lindex $leaks [expr {2 * $index + 1}]]
+        foreach value [list $cap $current] {
+            if {![string is double -strict $value]} { sim::fail "lf_$name: unreadable value '$value' at $level V" }
+        }
+        # ac current into the forcing source is negative for a capacitive load
+        set cap [expr {abs($cap)}]
+        if {$level < $vslow - 1e-6 || $level > $vfast + 1e-6} continue
+        set cmin [expr {min($cmin, $cap)}]
+        set cmax [expr {max($cmax, $cap)}]
+        set leak [expr {max($leak, abs($current))}]
+    }
+}
+
+sim::figure cint_min_ff [format %.1f $cmin]
+sim::figure cint_max_ff [format %.1f $cmax]
+sim::figure leak_na [format %.2f $leak]
+sim::figure cpu_s [sim::cpu_s]

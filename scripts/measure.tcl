@@ -1,0 +1,406 @@
+# Figures from ngspice waveforms of the loop testbench
+
+namespace eval measure {
+    variable match_tolerance 1e-15
+}
+
+# Waveform tables
+
+proc measure::read_table {path} {
+    if {![file isfile $path]} {
+        error "measure: no such file: $path"
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set lines [split $text \n]
+    set header_index -1
+    foreach line $lines {
+        incr header_index
+        if {[string trim $line] ne ""} {
+            break
+        }
+    }
+    if {[string trim [lindex $lines $header_index]] eq ""} {
+        error "measure: empty file: $path"
+    }
+
+    # Header
+    set names [regexp -all -inline {\S+} [lindex $lines $header_index]]
+    if {[lindex $names 0] ne "time"} {
+        error "measure: $path: first column must be time (wr_vecnames and wr_singlescale set?), got \"[lindex $names 0]\""
+    }
+    foreach name $names {
+        if {$name eq "names" || [info exists seen($name)]} {
+            error "measure: $path: column name \"$name\" is repeated or reserved"
+        }
+        set seen($name) 1
+    }
+    set width [llength $names]
+
+    # Rows
+    for {set column 0} {$column < $width} {incr column} {
+        set data($column) {}
+    }
+    set row_count 0
+    set line_number [expr {$header_index + 1}]
+    foreach line [lrange $lines [expr {$header_index + 1}] end] {
+        incr line_number
+
+        # Tcl takes nan, inf and hex as doubles, so the line may hold only decimal characters.
+        # The line is then a proper list and needs no splitting of its own.
+        if {[regexp {[^-0-9eE.+[:space:]]} $line]} {
+            set field [lsearch -inline -regexp [regexp -all -inline {\S+} $line] {[^-0-9eE.+]}]
+            error "measure: $path line $line_number: \"$field\" is not a finite number"
+        }
+        if {[llength $line] == 0} {
+            continue
+        }
+        if {[llength $line] != $width} {
+            error "measure: $path line $line_number: [llength $line] fields, the header has $width"
+        }
+        set column 0
+        foreach field $line {
+            if {![string is double -strict $field] || !(abs($field) < Inf)} {
+                error "measure: $path line $line_number: \"$field\" is not a finite number"
+            }
+
+            # A bare integer with a leading zero would be read as octal
+            if {[string is entier -strict $field]} {
+                regsub {^([+-]?)0+(?=[0-9])} $field {\1} field
+            }
+            lappend data($column) [expr {double($field)}]
+            incr column
+        }
+        incr row_count
+    }
+    if {$row_count == 0} {
+        error "measure: $path: no data rows"
+    }
+
+    set table [dict create names $names]
+    set column 0
+    foreach name $names {
+        dict set table $name $data($column)
+        incr column
+    }
+    return $table
+}
+
+# Argument checks
+
+# Comparisons in expr quietly fall back to strings, so every list is checked for numbers.
+proc measure::require_numbers {procedure label values} {
+    set bad 0
+
+    # A NaN throws inside abs, and the catch covers the whole loop to keep it fast
+    if {[catch {
+        foreach value $values {
+            if {![string is double -strict $value] || !(abs($value) < Inf)} {
+                set bad 1
+                break
+            }
+        }
+    }] || $bad} {
+        error "measure::$procedure: $label hold \"$value\", not a finite number"
+    }
+}
+
+proc measure::require_increasing {procedure label times} {
+    require_numbers $procedure $label $times
+    set previous -Inf
+    foreach time $times {
+        if {$time < $previous} {
+            error "measure::$procedure: $label go backwards at $time"
+        }
+        set previous $time
+    }
+}
+
+proc measure::require_samples {procedure times values} {
+    if {[llength $times] != [llength $values]} {
+        error "measure::$procedure: [llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "measure::$procedure: needs at least 2 samples, got [llength $times]"
+    }
+    require_increasing $procedure times $times
+    require_numbers $procedure values $values
+}
+
+# Edges
+
+proc measure::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "measure::crossings: direction must be rise or fall, got \"$direction\""
+    }
+    require_samples crossings $times $values
+
+    # A sample exactly at the level counts as high, so rises and falls alternate.
+    set wanted [expr {$direction eq "rise"}]
+    set result {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    set previous_high [expr {$previous_value >= $level}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set high [expr {$value >= $level}]
+        if {$high != $previous_high && $high == $wanted} {
+            lappend result [expr {$previous_time + ($level - $previous_value)
+                * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+        set previous_high $high
+    }
+    return $result
+}
+
+proc measure::nearest {edges t} {
+    if {[llength $edges] == 0} {
+        error "measure::nearest: no edges"
+    }
+    set index [lsearch -bisect -real $edges $t]
+    if {$index < 0} {
+        return [lindex $edges 0]
+    }
+    if {$index == [llength $edges] - 1} {
+        return [lindex $edges end]
+    }
+    set before [lindex $edges $index]
+    set after [lindex $edges [expr {$index + 1}]]
+
+    # Ties go to the earlier edge
+    if {$after - $t < $t - $before} {
+        return $after
+    }
+    return $before
+}
+
+proc measure::injection_errors {fb_rises ref_rises} {
+    if {[llength $fb_rises] == 0} {
+        return {}
+    }
+    require_increasing injection_errors "fb rises" $fb_rises
+    set first [lindex $fb_rises 0]
+    set last [lindex $fb_rises end]
+    set errors {}
+    foreach ref_time $ref_rises {
+        if {$ref_time < $first || $ref_time > $last} {
+            continue
+        }
+        lappend errors [expr {[nearest $fb_rises $ref_time] - $ref_time}]
+    }
+    return $errors
+}
+
+proc measure::worst_abs {values} {
+    if {[llength $values] == 0} {
+        error "measure::worst_abs: empty list"
+    }
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}
+
+# Static phase error
+
+proc measure::injected_indices {procedure out_rises inject_times} {
+    variable match_tolerance
+
+    if {[llength $inject_times] < 2} {
+        error "measure::$procedure: needs at least 2 injected edges, got [llength $inject_times]"
+    }
+    require_increasing $procedure "output rises" $out_rises
+    set indices {}
+    foreach time $inject_times {
+        set index [lsearch -bisect -real $out_rises $time]
+        set found -1
+        foreach candidate [list $index [expr {$index + 1}]] {
+            if {$candidate >= 0 && $candidate < [llength $out_rises]
+                    && abs([lindex $out_rises $candidate] - $time) <= $match_tolerance} {
+                set found $candidate
+                break
+            }
+        }
+        if {$found < 0} {
+            error "measure::$procedure: injected edge at $time s is not among the output rises"
+        }
+        if {[llength $indices] > 0 && $found <= [lindex $indices end]} {
+            error "measure::$procedure: injected edges are not in time order at $time s"
+        }
+        lappend indices $found
+    }
+    return $indices
+}
+
+proc measure::periods_per_cycle {out_rises inject_times} {
+    set indices [injected_indices periods_per_cycle $out_rises $inject_times]
+    set counts {}
+    foreach previous [lrange $indices 0 end-1] index [lrange $indices 1 end] {
+        lappend counts [expr {$index - $previous}]
+    }
+    return $counts
+}
+
+proc measure::spe {out_rises inject_times} {
+    set indices [injected_indices spe $out_rises $inject_times]
+
+    set n [expr {[lindex $indices 1] - [lindex $indices 0]}]
+    if {$n < 2} {
+        error "measure::spe: one output period per cycle leaves nothing to compare with"
+    }
+    set sum 0.0
+    set cycles 0
+    foreach previous [lrange $indices 0 end-1] index [lrange $indices 1 end] {
+        if {$index - $previous != $n} {
+            error "measure::spe: output periods per cycle changed from $n to [expr {$index - $previous}] at [lindex $out_rises $index] s"
+        }
+
+        # The injected period is the one that ends on the injected edge
+        set before [lindex $out_rises [expr {$index - 1}]]
+        set injected_period [expr {[lindex $out_rises $index] - $before}]
+        set other_mean [expr {($before - [lindex $out_rises $previous]) / ($n - 1)}]
+        set sum [expr {$sum + $injected_period - $other_mean}]
+        incr cycles
+    }
+    return [expr {abs($sum / $cycles)}]
+}
+
+# Reference spur
+
+proc measure::high_intervals {rises falls t0 t1} {
+    set edges {}
+    foreach time $rises {
+        lappend edges [list $time rise]
+    }
+    foreach time $falls {
+        lappend edges [list $time fall]
+    }
+    if {[llength $edges] == 0} {
+        error "measure::spur: no edges"
+    }
+    set edges [lsort -real -index 0 $edges]
+
+    # A fall before any rise means the output started high
+    set start [expr {[lindex $edges 0 1] eq "fall" ? $t0 : {}}]
+    set previous_kind [expr {$start eq {} ? "fall" : "rise"}]
+    set intervals {}
+    foreach edge $edges {
+        lassign $edge time kind
+        if {$kind eq $previous_kind} {
+            error "measure::spur: two ${kind}s in a row at $time s"
+        }
+        if {$kind eq "rise"} {
+            set start $time
+        } else {
+            lappend intervals [list $start $time]
+        }
+        set previous_kind $kind
+    }
+    if {$previous_kind eq "rise"} {
+        lappend intervals [list $start $t1]
+    }
+
+    set clipped {}
+    foreach interval $intervals {
+        lassign $interval low high
+        set low [expr {max($low, $t0)}]
+        set high [expr {min($high, $t1)}]
+        if {$high > $low} {
+            lappend clipped [list $low $high]
+        }
+    }
+    return $clipped
+}
+
+proc measure::rectangle_magnitude {intervals frequency t0} {
+    # Times are taken from t0, which keeps the phases small and leaves |X| alone.
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set real 0.0
+    set imaginary 0.0
+    foreach interval $intervals {
+        lassign $interval low high
+        set middle [expr {$omega * (($low + $high) / 2.0 - $t0)}]
+        set half_width [expr {sin($omega * ($high - $low) / 2.0)}]
+        set real [expr {$real + 2.0 * cos($middle) * $half_width / $omega}]
+        set imaginary [expr {$imaginary - 2.0 * sin($middle) * $half_width / $omega}]
+    }
+    return [expr {hypot($real, $imaginary)}]
+}
+
+proc measure::spur {rises falls t0 t1 fref n} {
+    if {$t1 <= $t0} {
+        error "measure::spur: window end $t1 is not after its start $t0"
+    }
+    if {![string is integer -strict $n] || $n < 2} {
+        error "measure::spur: n must be an integer of at least 2, got \"$n\""
+    }
+
+    # The window must hold a whole number of reference periods. Every sideband then sits on
+    # a bin of the rectangular window, so the carrier leaks nothing into it.
+    set periods [expr {($t1 - $t0) * $fref}]
+    set whole [expr {round($periods)}]
+    if {$whole < 1 || abs($periods - $whole) > 1e-3} {
+        error "measure::spur: window holds $periods reference periods, not a whole number"
+    }
+
+    set intervals [high_intervals $rises $falls $t0 $t1]
+    set carrier [rectangle_magnitude $intervals [expr {$n * $fref}] $t0]
+    if {$carrier <= 1e-9 * ($t1 - $t0)} {
+        error "measure::spur: no carrier at [expr {$n * $fref}] Hz"
+    }
+    set worst 0.0
+    for {set k 1} {$k <= $n / 2} {incr k} {
+        foreach side {-1 1} {
+            set frequency [expr {($n + $side * $k) * $fref}]
+            set worst [expr {max($worst, [rectangle_magnitude $intervals $frequency $t0])}]
+        }
+    }
+
+    # Sidebands under -240 dBc are rounding noise of the sums and read as -240 dBc.
+    if {$worst <= $carrier * 1e-12} {
+        return -240.0
+    }
+    return [expr {20.0 * log10($worst / $carrier)}]
+}
+
+# Averages
+
+proc measure::mean_between {times values t0 t1} {
+    require_samples mean_between $times $values
+    if {$t1 <= $t0} {
+        error "measure::mean_between: window end $t1 is not after its start $t0"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "measure::mean_between: window \[$t0, $t1\] is outside the samples \[[lindex $times 0], [lindex $times end]\]"
+    }
+
+    set first [expr {max(0, [lsearch -bisect -real $times $t0])}]
+    set start [lindex $times $first]
+    set start_value [lindex $values $first]
+    set area 0.0
+    foreach end [lrange $times $first+1 end] end_value [lrange $values $first+1 end] {
+        if {$start >= $t1} {
+            break
+        }
+        if {$start >= $t0 && $end <= $t1} {
+            set area [expr {$area + ($end - $start) * ($start_value + $end_value) / 2.0}]
+        } elseif {$end > $t0 && $end > $start} {
+            set low [expr {$start > $t0 ? $start : $t0}]
+            set high [expr {$end < $t1 ? $end : $t1}]
+            set slope [expr {($end_value - $start_value) / ($end - $start)}]
+            set low_value [expr {$start_value + $slope * ($low - $start)}]
+            set high_value [expr {$start_value + $slope * ($high - $start)}]
+            set area [expr {$area + ($high - $low) * ($low_value + $high_value) / 2.0}]
+        }
+        set start $end
+        set start_value $end_value
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}

@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# Tools the benches and tests need, installed where missing
+set -euo pipefail
+
+need=()
+command -v tclsh >/dev/null 2>&1 || need+=(tcl)
+command -v make >/dev/null 2>&1 || need+=(make)
+command -v ngspice >/dev/null 2>&1 || need+=(ngspice)
+if ((${#need[@]})); then
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -q
+    apt-get install -y -q "${need[@]}"
+fi
+
+# Tools that no registry serves here: their absence is a failure, never a skip
+for tool in tclsh ngspice signoff; do
+    command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is missing" >&2; exit 1; }
+done
+[ -n "${PDK_ROOT:-}" ] && [ -f "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" ] || { echo "setup: the ASAP7 kit is missing under PDK_ROOT" >&2; exit 1; }
+mkdir -p build
+touch build/.setup

@@ -1,0 +1,167 @@
+# Deck assembly and ngspice runs for the benches, under signoff or standalone
+
+namespace eval sim {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable folder ""
+}
+
+# Corner name: signoff's, else CORNER from the environment, else tt
+proc sim::corner {} {
+    foreach name {SIGNOFF_CORNER CORNER} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+    }
+    return tt
+}
+
+# Corner table read from the locked limits, for standalone runs
+proc sim::corner_table {name} {
+    variable root
+    set path [file join $root signoff mdll.limits.toml]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> found] || $found ne $name} continue
+        set corner [dict create name $name]
+        foreach key {process vdd temp} {
+            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
+                error "corner $name has no $key in $path"
+            }
+            dict set corner $key $value
+        }
+        set params {}
+        if {[regexp -line {^params\s*=\s*\{(.*)\}} $block -> list]} {
+            foreach pair [split $list ,] {
+                if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key value]} { lappend params $key $value }
+            }
+        }
+        dict set corner params $params
+        return $corner
+    }
+    error "no corner named $name in $path"
+}
+
+# Corner parameter (vdd, temp, cpass, rpass, cwire) as a number
+proc sim::param {name} {
+    set upper [string toupper $name]
+    if {[info exists ::env(SIGNOFF_$upper)] && $::env(SIGNOFF_$upper) ne ""} { return $::env(SIGNOFF_$upper) }
+    set corner [corner_table [corner]]
+    if {[dict exists $corner $name]} { return [dict get $corner $name] }
+    set params [dict get $corner params]
+    if {[dict exists $params $name]} { return [dict get $params $name] }
+    error "corner [corner] has no parameter $name"
+}
+
+# Models, temperature, vdd and the corner parameters
+proc sim::header {} {
+    if {[info exists ::env(SIGNOFF_HEADER)] && $::env(SIGNOFF_HEADER) ne ""} {
+        return ".include \"$::env(SIGNOFF_HEADER)\""
+    }
+    set corner [corner_table [corner]]
+    set process [string toupper [dict get $corner process]]
+    set lines [list ".include $::env(PDK_ROOT)/asap7/models/ngspice/7nm_$process.pm"]
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    foreach {key value} [dict get $corner params] { lappend lines ".param $key=$value" }
+    return [join $lines \n]
+}
+
+# Leaf cells: signoff's netlist when given, else the schematics themselves
+proc sim::cells {names} {
+    variable root
+    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        return ".include \"$::env(SIGNOFF_NETLIST)\""
+    }
+    set lines {}
+    foreach name $names { lappend lines ".include \"[file join $root circuits $name.sp]\"" }
+    return [join $lines \n]
+}
+
+# Parents that only connect leaves (dline, mdll_core)
+proc sim::parents {names} {
+    variable root
+    set lines {}
+    foreach name $names { lappend lines ".include \"[file join $root circuits $name.sp]\"" }
+    return [join $lines \n]
+}
+
+# Run folder: signoff's, else build/run/BENCH/CORNER
+proc sim::folder {bench} {
+    variable root
+    variable folder
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        set folder [file join $root build run $bench [corner]]
+    }
+    file mkdir $folder
+    if {![info exists ::env(SPICE_USERINIT_DIR)] || $::env(SPICE_USERINIT_DIR) eq ""} {
+        set handle [open [file join $folder .spiceinit] w]
+        puts $handle "set num_threads=1\nset ng_nomodcheck\nset numdgt=10"
+        puts $handle "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
+        close $handle
+        set ::env(SPICE_USERINIT_DIR) $folder
+    }
+    return $folder
+}
+
+# Last line of every .control block: the run counts only when the log shows it
+proc sim::end_marker {} { return "echo sim_end_marker" }
+
+# Write NAME.sp, run ngspice on it, and return the log; any error or a missing end marker stops the bench
+proc sim::run {name deck} {
+    variable folder
+    if {$folder eq ""} { error "sim::folder must be called before sim::run" }
+    set handle [open [file join $folder $name.sp] w]
+    puts $handle $deck
+    close $handle
+    set log [file join $folder $name.log]
+    file delete $log
+    # ngspice runs in the folder, so wrdata files land beside the deck
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec -ignorestderr ngspice -b -o $log [file join $folder $name.sp] < /dev/null 2>@1} output]
+    cd $here
+    set text ""
+    if {[file exists $log]} {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+    }
+    if {$failed} { fail "ngspice $name exited with an error: [string range $output 0 300]" }
+    set patterns {{(?n)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)} {(?n)^\s*error:} {simulation\(s\) aborted}
+        {interrupted due to error} {Timestep too small} {no such command} {Unable to open input file}
+        {(?n)^Undefined parameter} {(?n)^Too (few|many) parameters for subcircuit} {(?n)failed!}}
+    foreach pattern $patterns {
+        if {[regexp $pattern $text line]} { fail "ngspice $name: '[string trim $line]' in $log" }
+    }
+    if {[string first sim_end_marker $text] < 0} { fail "ngspice $name did not reach its end marker ($log)" }
+    return $text
+}
+
+# Value of a measure or echo NAME = NUMBER in a log
+proc sim::meas {text name} {
+    set pattern "(?n)^\\s*[string tolower $name]\\s*=\\s*(\\S+)"
+    if {![regexp $pattern [string tolower $text] -> value] || ![string is double -strict $value]} {
+        fail "no value for $name in the log"
+    }
+    return $value
+}
+
+# CPU seconds of this process and its finished children
+proc sim::cpu_s {} {
+    set handle [open /proc/self/stat]
+    set fields [split [lindex [split [read $handle] )] end]]
+    close $handle
+    set fields [lrange $fields 1 end]
+    set ticks 0
+    foreach index {11 12 13 14} { incr ticks [lindex $fields $index] }
+    return [format %.1f [expr {$ticks / 100.0}]]
+}
+
+proc sim::figure {name value} { puts "$name = $value" }
+
+proc sim::fail {message} {
+    puts stderr "bench failed: $message"
+    exit 1
+}
