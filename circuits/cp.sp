@@ -42,11 +42,11 @@ Nota_load_o dump ota_mir vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: mirror load
 * The dump node only has to stay near vctrl through a pulse, so a reservoir helps more than speed.
 Cdump dump vss {40f*cpass}
 
-* bleed DAC bias, 2 uA into 66-fin diodes, so a 3-high stack of single fins carries about 10 nA
-Ndac_ref_n dac_nref ibias vss vss nmos_lvt l=100n nfin=1 $ quarter unit: 2 uA
-Ndac_ref_p dac_pref ibias vss vss nmos_lvt l=100n nfin=1 $ quarter unit: 2 uA
-Ndac_ndiode dac_nref dac_nref vss vss nmos_lvt l=100n nfin=66 $ 66 fins: sets the 10 nA unit
-Ndac_pdiode dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=66 $ 66 fins: sets the 10 nA unit
+* bleed DAC bias, 2 uA through 96-fin diodes, so a 3-high stack of single fins carries about 7.5 nA
+Ndac_ref_n dac_nref pref vdd vdd pmos_lvt l=100n nfin=2 $ quarter of the source unit: 2 uA into the NMOS diode
+Ndac_ref_p dac_pref ibias vss vss nmos_lvt l=100n nfin=1 $ quarter of the sink unit: 2 uA out of the PMOS diode
+Ndac_ndiode dac_nref dac_nref vss vss nmos_lvt l=100n nfin=96 $ 96 fins: sets the unit near 7.5 nA, under 0.6 ps at ss where the pump is weakest
+Ndac_pdiode dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=96 $ 96 fins: sets the unit near 7.5 nA, under 0.6 ps at ss where the pump is weakest
 
 * trim decode: one switch a group, so no node sits between two off switches
 * t3 and t2 select three 4-unit segments as a thermometer, t1 and t0 stay binary.

@@ -74,26 +74,37 @@ Nr_n2 rst_x en vss vss nmos_lvt l=20n nfin=2 $ 2 fins: stacked pull-down
 Nrb_p rstb rst vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives both masters
 Nrb_n rstb rst vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives both masters
 
-* mutex on up and dn
-* Both NANDs take their data input on the same pin, so the decision has no built-in offset.
-Nmx_a_p1 win_up up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on up
+* mutex on the gated clocks
+* The mutex sees the clock edges themselves, and both NANDs take them on the same pin, so the decision has no
+* built-in offset. The up and dn pulses last only the reset time, too short to resolve a few ps at ss.
+Nmx_a_p1 win_up clk_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the clock
 Nmx_a_p2 win_up win_dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: cross-coupled
-Nmx_a_n1 win_up up mx_a vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on up
+Nmx_a_n1 win_up clk_up mx_a vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the clock
 Nmx_a_n2 mx_a win_dn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: cross-coupled
-Nmx_b_p1 win_dn dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on dn
+Nmx_b_p1 win_dn clk_dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the clock
 Nmx_b_p2 win_dn win_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: cross-coupled
-Nmx_b_n1 win_dn dn mx_b vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on dn
+Nmx_b_n1 win_dn clk_dn mx_b vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the clock
 Nmx_b_n2 mx_b win_up vss vss nmos_lvt l=20n nfin=1 $ 1 fin: cross-coupled
 
-* decision latch, set by whichever side won
-Nla_p1 early win_dn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
-Nla_p2 early early_b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
+* decision window: both clocks high
+Nwin_p1 window_b clk_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only opens the latch
+Nwin_p2 window_b clk_dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only opens the latch
+Nwin_n1 window_b clk_up win_x vss nmos_lvt l=20n nfin=1 $ 1 fin: only opens the latch
+Nwin_n2 win_x clk_dn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: only opens the latch
+
+* decision latch, follows the mutex while the window is open
+Nla_p1 early early_b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
+Nla_p2 early win_dn la_y vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
+Nla_p3 la_y window_b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
 Nla_n1 early win_dn la_x vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
-Nla_n2 la_x early_b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
-Nlb_p1 early_b win_up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: mirror of the early side
-Nlb_p2 early_b early vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: mirror of the early side
-Nlb_n1 early_b win_up lb_x vss nmos_lvt l=20n nfin=2 $ 2 fins: mirror of the early side
-Nlb_n2 lb_x early vss vss nmos_lvt l=20n nfin=2 $ 2 fins: mirror of the early side
+Nla_n2 early window_b la_x vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
+Nla_n3 la_x early_b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
+Nlb_p1 early_b early vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the early side
+Nlb_p2 early_b win_up lb_y vdd pmos_lvt l=20n nfin=2 $ mirror of the early side
+Nlb_p3 lb_y window_b vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the early side
+Nlb_n1 early_b win_up lb_x vss nmos_lvt l=20n nfin=2 $ mirror of the early side
+Nlb_n2 early_b window_b lb_x vss nmos_lvt l=20n nfin=2 $ mirror of the early side
+Nlb_n3 lb_x early vss vss nmos_lvt l=20n nfin=2 $ mirror of the early side
 
 * wire loads
 Cw_clkb_up clkb_up vss {cwire*cpass}
@@ -125,7 +136,11 @@ Cw_win_up win_up vss {cwire*cpass}
 Cw_win_dn win_dn vss {cwire*cpass}
 Cw_mx_a mx_a vss {cwire*cpass}
 Cw_mx_b mx_b vss {cwire*cpass}
+Cw_window_b window_b vss {cwire*cpass}
+Cw_win_x win_x vss {cwire*cpass}
 Cw_early_b early_b vss {cwire*cpass}
+Cw_la_y la_y vss {cwire*cpass}
 Cw_la_x la_x vss {cwire*cpass}
+Cw_lb_y lb_y vss {cwire*cpass}
 Cw_lb_x lb_x vss {cwire*cpass}
 .ends pfd

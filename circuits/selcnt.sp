@@ -5,8 +5,23 @@
 * n3 and n2 are implied by n4 for N = 14 to 18 and are not used.
 
 * clock input
+* 2 fins up: the rising clock is the count edge. 1 fin down keeps clk at
+* four fins of gate with the inj_en latch.
 Nclock_up clock clk vdd vdd pmos_lvt l=20n nfin=2
-Nclock_dn clock clk vss vss nmos_lvt l=20n nfin=2
+Nclock_dn clock clk vss vss nmos_lvt l=20n nfin=1
+
+* inj_en latch, open while clock is high. enable can only change in the high
+* phase, so the counter and the retiming flop both see it settle for the whole
+* low phase and start on the same edge.
+Nlat_p1 lat_a inj_en vdd vdd pmos_lvt l=20n nfin=1
+Nlat_p2 enable_b clk lat_a vdd pmos_lvt l=20n nfin=1
+Nlat_n1 enable_b clock lat_b vss nmos_lvt l=20n nfin=1
+Nlat_n2 lat_b inj_en vss vss nmos_lvt l=20n nfin=1
+* Reset also writes injection off, because the latch node is dynamic and a
+* ring held still in reset would never open the latch to clear it.
+Nlat_rst enable_b rstb vdd vdd pmos_lvt l=20n nfin=1
+Nenable_up enable enable_b vdd vdd pmos_lvt l=20n nfin=1
+Nenable_dn enable enable_b vss vss nmos_lvt l=20n nfin=1
 
 * The counter is forced to all outputs low (count 31 as complements) by clear.
 * Bit 0 sees the running clock, so clear also pulls its first-stage node low.
@@ -98,14 +113,14 @@ Ndec_p6 dec_p3 count2 dec_p2 vdd pmos_lvt l=20n nfin=2
 Ndec_p7 decode count0 dec_p3 vdd pmos_lvt l=20n nfin=2
 Ndec_p8 decode n0 dec_p3 vdd pmos_lvt l=20n nfin=2
 
-* Retiming flop on the falling edge of fb_p, D = inj_en and decode and not gate.
+* Retiming flop on the falling edge of fb_p, D = enable and decode and not gate.
 * The not-gate term keeps the forced count (which decodes true) from setting
 * sel again on the first edge after injection.
-Nret_p1 ret_a inj_en vdd vdd pmos_lvt l=20n nfin=1
+Nret_p1 ret_a enable vdd vdd pmos_lvt l=20n nfin=1
 Nret_p2 ret_a held vdd vdd pmos_lvt l=20n nfin=1
 Nret_p3 ret_a decode vdd vdd pmos_lvt l=20n nfin=1
 Nret_p4 ret_x clock ret_a vdd pmos_lvt l=20n nfin=1
-Nret_n1 ret_x inj_en ret_s1 vss nmos_lvt l=20n nfin=1
+Nret_n1 ret_x enable ret_s1 vss nmos_lvt l=20n nfin=1
 Nret_n2 ret_s1 held ret_s2 vss nmos_lvt l=20n nfin=1
 Nret_n3 ret_s2 decode vss vss nmos_lvt l=20n nfin=1
 Nret_p5 ret_y clock vdd vdd pmos_lvt l=20n nfin=1
@@ -119,21 +134,19 @@ Ngate_up gate held vdd vdd pmos_lvt l=20n nfin=2
 Ngate_dn gate held vss vss nmos_lvt l=20n nfin=2
 
 * Release: resetb falls one gate after mux rises, then selb rises (about
-* 25 ps at tt) and sel falls (about 40 ps at tt, 55 ps at ss). The loop starts
+* 20 ps at tt) and sel falls (about 40 ps at tt, 55 ps at ss). The loop starts
 * with the ring fast, so the would-be edge is early and is blocked by sel. A
 * ring up to about 30 ps slow still puts its edge through before sel falls,
 * so mux_p gets no runt. The delay is kept short because sel must be gone
 * before fb_p falls again, which comes about 75 ps after mux rises at ss with
 * a ring 8% fast at the top of the range.
-Ninjb_up inj_enb inj_en vdd vdd pmos_lvt l=20n nfin=1
-Ninjb_dn inj_enb inj_en vss vss nmos_lvt l=20n nfin=1
 * 2 fins: resetb drives the selb gate pair
 Nrst_n1 resetb rstb rst_s vss nmos_lvt l=20n nfin=2
 Nrst_n2 rst_s mux vss vss nmos_lvt l=20n nfin=2
-Nrst_n3 rst_s inj_enb vss vss nmos_lvt l=20n nfin=1
+Nrst_n3 rst_s enable_b vss vss nmos_lvt l=20n nfin=1
 Nrst_p1 resetb rstb vdd vdd pmos_lvt l=20n nfin=1
 Nrst_p2 rst_t mux vdd vdd pmos_lvt l=20n nfin=2
-Nrst_p3 resetb inj_enb rst_t vdd pmos_lvt l=20n nfin=2
+Nrst_p3 resetb enable_b rst_t vdd pmos_lvt l=20n nfin=2
 
 * Select latch. The set is gate while the count has left its forced state
 * (count1 or count4 high), so it cannot fight the reset between injection and
@@ -164,10 +177,10 @@ Nselb_n2 selb_s resetb vss vss nmos_lvt l=20n nfin=3
 * injected mux edge itself, long before the first count edge.
 Nclr_n1 clear selb clr_s vss nmos_lvt l=20n nfin=1
 Nclr_n2 clear mux clr_s vss nmos_lvt l=20n nfin=1
-Nclr_n3 clr_s inj_en vss vss nmos_lvt l=20n nfin=1
+Nclr_n3 clr_s enable vss vss nmos_lvt l=20n nfin=1
 Nclr_p1 clr_t selb vdd vdd pmos_lvt l=20n nfin=2
 Nclr_p2 clear mux clr_t vdd pmos_lvt l=20n nfin=2
-Nclr_p3 clear inj_en vdd vdd pmos_lvt l=20n nfin=1
+Nclr_p3 clear enable vdd vdd pmos_lvt l=20n nfin=1
 
 * wire loads
 Cw_clock clock vss {cwire*cpass}
@@ -222,7 +235,10 @@ Cw_held held vss {cwire*cpass}
 Cw_resetb resetb vss {cwire*cpass}
 Cw_rst_s rst_s vss {cwire*cpass}
 Cw_rst_t rst_t vss {cwire*cpass}
-Cw_inj_enb inj_enb vss {cwire*cpass}
+Cw_lat_a lat_a vss {cwire*cpass}
+Cw_lat_b lat_b vss {cwire*cpass}
+Cw_enable enable vss {cwire*cpass}
+Cw_enable_b enable_b vss {cwire*cpass}
 Cw_setb setb vss {cwire*cpass}
 Cw_set_s set_s vss {cwire*cpass}
 Cw_set_t set_t vss {cwire*cpass}

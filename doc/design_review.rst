@@ -94,3 +94,50 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
      - breaks the CI time aim
      - A lean select counter, CPU seconds printed by every bench, and the three loop runs side by side.
      - Every bench prints cpu_s; the loop's figures are in the README.
+   * - S1
+     - The fine range leaves no room for drift after lock. The search can leave the ring 7.3% fast, and
+       a supply step from 0.70 to 0.68 V then slows the ring by about 3%, rails vctrl and restarts the
+       band search under the SoC's clock.
+     - loses lock in operation
+     - Still open. The fine range must be sized for search error plus supply and temperature drift in
+       both directions, with the loop gain derived again. The delay line's fine range is now 9 to 14%
+       at tt over 0.25 to 0.45 V, wider than planned.
+     - A model run that locks at one supply and temperature extreme and ramps to the other: not built
+       yet (pending).
+   * - S2
+     - The band search runs the ring faster than the prescaler and the select counter are checked to
+       work, so a dropped count reads as a slow ring and the search ends in cal_fail.
+     - blocks lock at ss, N = 18
+     - presc and selcnt are designed for the ring's highest frequency at the same corner (the top band at
+       the fast end), not only for 4.6 GHz.
+     - ``make bands`` prints the ring's top frequency at each corner; the presc and selcnt benches
+       print their fmax at the same corner. The comparison is in the README's results table.
+   * - S3
+     - A bleed unit of about 10 nA sits deep in weak inversion, so 15 mV of mismatch opens a gap of about
+       5 LSB at the carry from 7 to 8 units.
+     - breaks static phase error
+     - The bleed DAC is built from repeated multi-device units. The offset_mm bench must sweep every code
+       and add half the widest step to the reported static error.
+     - offset_mm: not built yet (pending, with that rule).
+   * - S4
+     - Trim tracking reaches its end code before loss of lock is declared, so a recoverable fault raises
+       cal_fail and stops the part.
+     - stops the clock
+     - Only the start-up trim may raise cal_fail; while tracking, the trim holds at its end and the
+       loss-of-lock count restarts the sequence.
+     - Logic bench case starting near the end code: not built yet (pending, with that rule).
+   * - S5
+     - A ring stopped in its common-mode latch can only be freed by selcnt's reset, and no logic output
+       drives it, so restarts loop for ever.
+     - stops the clock
+     - The core's rstb input (selcnt and prescaler reset) is driven by the logic, which must assert it
+       for a few reference cycles at every start and restart and raise cal_fail after a fixed number of
+       failed restarts. The keepers now also pull the ring out of the latch at power-up (R3).
+     - Logic bench case with a stopped ring: not built yet (pending, with that rule).
+   * - S6
+     - The filtered bias needs about 1 us to settle vpreset, which nothing allows for, and no logic port
+       drives its enable.
+     - breaks cold start
+     - The core's enb input is driven by the logic. The search must wait for vpreset to settle, with the
+       bias filters bypassed while preset is asserted, and the model's lock time must include that wait.
+     - Bias settling is printed by ``make pump``; the logic and model parts are not built yet (pending).

@@ -44,7 +44,7 @@ proc subckt_lines {text name} {
     set inside 0
     set lines {}
     foreach line [split $text \n] {
-        set trimmed [string trim $line]
+        set trimmed [string trim [regsub {\s\$.*} $line ""]]
         if {[regexp -nocase "^\\.subckt\\s+$name\\s" $trimmed]} { set inside 1; continue }
         if {!$inside} continue
         if {[regexp -nocase {^\.ends} $trimmed]} { return $lines }
@@ -87,15 +87,17 @@ proc hardwired_line {} {
 }
 
 # One ring: sel high for the first 50 ps so the line starts differential, then free running
-proc deck {band vctrl stop step {line dline} {solver sparse}} {
+proc deck {band vctrl stop step {line dline} {fallback 0}} {
     global vdd first_rise periods
     set lines [list "* ring, band $band, vctrl $vctrl" [sim::header] [sim::cells {dlstage capbank injmux}]]
     lappend lines [sim::parents dline]
     if {$line ne "dline"} { lappend lines [hardwired_line] }
-    # A few band codes at -40 C leave the operating point singular in the MOS capacitors' internal
-    # nodes. The shunt helps, and where the operating point still fails the run is repeated with KLU.
+    # At -40 C a few band codes leave the operating point singular in the MOS capacitors' internal
+    # nodes, or stall the step at the sel edge. The shunt helps; a run that still fails is repeated
+    # with KLU, then with KLU and a 1 ps step.
     set options "method=trap rshunt=1e12"
-    if {$solver eq "klu"} { append options " klu" }
+    if {$fallback >= 1} { append options " klu" }
+    if {$fallback >= 2} { set step 1e-12 }
     lappend lines ".options $options" "vsupply vdd 0 {vdd}" "vground vss 0 0" "vctl vctrl 0 $vctrl"
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "vband$bit b$bit 0 [expr {($band >> $bit) & 1 ? {{vdd}} : 0}]"
@@ -139,8 +141,8 @@ proc log_state {log} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {[regexp {operating point could not be simulated} $text]} { return op }
-    foreach pattern {{Timestep too small} {simulation\(s\) aborted} {interrupted due to error}} {
+    if {[regexp {operating point could not be simulated|Timestep too small} $text]} { return numeric }
+    foreach pattern {{simulation\(s\) aborted} {interrupted due to error}} {
         if {[regexp $pattern $text line]} { return "failed: '[string trim $line]' in $log" }
     }
     if {[regexp {measure\s+\S+\s+when\(WHEN\)\s*:\s*out of interval} $text]} { return short }
@@ -157,7 +159,7 @@ proc log_state {log} {
     return [list period $period]
 }
 
-# Runs NAME -> {band vctrl stop step line ?solver?}, at most $parallel ngspice jobs at once; returns NAME -> period
+# Runs NAME -> {band vctrl stop step line ?fallback?}, at most $parallel ngspice jobs at once; returns NAME -> period
 proc run_all {jobs} {
     global folder parallel retries
     set queue [dict keys $jobs]
@@ -171,11 +173,11 @@ proc run_all {jobs} {
         while {[llength $queue] && $::running < $parallel} {
             set name [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            lassign [dict get $jobs $name] band vctrl stop step line solver
-            if {$solver eq ""} { set solver sparse }
+            lassign [dict get $jobs $name] band vctrl stop step line fallback
+            if {$fallback eq ""} { set fallback 0 }
             set path [file join $folder $name.sp]
             set handle [open $path w]
-            puts $handle [deck $band $vctrl $stop $step $line $solver]
+            puts $handle [deck $band $vctrl $stop $step $line $fallback]
             close $handle
             file delete [file join $folder $name.log]
             set channel [open "|ngspice -b -o [file join $folder $name.log] $path < /dev/null 2>@1" r]
@@ -189,9 +191,11 @@ proc run_all {jobs} {
         foreach entry $done {
             lassign $entry name status
             set state [log_state [file join $folder $name.log]]
-            if {$state eq "op"} {
-                if {[llength [dict get $jobs $name]] > 5} { sim::fail "$name: no operating point with either solver" }
-                dict lappend jobs $name klu
+            if {$state eq "numeric"} {
+                set job [dict get $jobs $name]
+                set fallback [expr {[llength $job] > 5 ? [lindex $job 5] + 1 : 1}]
+                if {$fallback > 2} { sim::fail "$name: the run fails numerically with every fallback" }
+                dict set jobs $name [lreplace [lrange $job 0 4] 5 5 $fallback]
                 lappend queue $name
                 continue
             }

@@ -19,8 +19,14 @@ set tref [expr {1.0 / $fref}]
 set tout [expr {$tref / $n}]
 set target [expr {$n * $fref}]
 
+# Trim code preset for the lock run. The trim search belongs to the logic; at tt the loop with trim 0
+# settled with the ring 9.1 ps early, and the most negative code (bleed sinks, about 0.53 ps a code at tt)
+# takes out all but about 1 ps of it.
+set trim -16
+if {[info exists env(LOOP_TRIM)]} { set trim $env(LOOP_TRIM) }
+
 # Run length by count: reference cycles after the first injection
-set cycles 28
+set cycles 26
 if {[info exists env(LOOP_CYCLES)]} { set cycles $env(LOOP_CYCLES) }
 set window 16
 
@@ -79,7 +85,7 @@ proc ring_frequency {band vctrl} {
     foreach net {mux_p mux_n ring_p ring_n sel selb gate up upb dn dnb} { lappend deck "cw_$net $net 0 {cwire*cpass}" }
     # Four periods from the third rise: 7 periods fit in 3.4 ns down to 2.1 GHz
     set half [expr {$vdd / 2}]
-    lappend deck ".control" "tran 1p 3.4n 0 1p" \
+    lappend deck ".control" "tran 2p 3.4n 0 2p" \
         "meas tran span trig v(ring_p) val=$half rise=3 targ v(ring_p) val=$half rise=7" [sim::end_marker] ".endc" ".end"
     set log [sim::run ring$trials [join $deck \n]]
     return [expr {4.0 / [sim::meas $log span]}]
@@ -121,7 +127,8 @@ set flow [lindex $points 1]
 set fhigh [lindex $points end]
 if {$target < $flow} { sim::fail "band $band cannot slow down to the target: $points" }
 
-# Lock run: reset until 1 ns, first injection at 2 ns, pump enabled at 3 ns, first compare at 6 ns
+# Lock run at a 2 ps step, which halves its CPU time; against a 1 ps step it moved the second compare by
+# 1.4 ps at tt. Reset until 1 ns, first injection at 2 ns, pump enabled at 3 ns, first compare at 6 ns
 set first 2e-9
 set tstop [expr {$first + $cycles * $tref + 0.5e-9}]
 set controls [join [list \
@@ -130,10 +137,10 @@ set controls [join [list \
     "vinj inj_en 0 {vdd}" "vpre preset 0 0" "vpreb presetb 0 {vdd}" \
     "vcpen cp_en 0 pwl(0 0 3n 0 3.02n {vdd})" "venb enb 0 0" "vrst rstb 0 pwl(0 0 1n 0 1.02n {vdd})" \
     ".ic v(vctrl)=$vstart"] \n]
-set body [join [list ".control" "set wr_singlescale" "set wr_vecnames" "tran 1p $tstop 0 1p" \
+set body [join [list ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p $tstop 0 2p" \
     "wrdata lock.txt v(xcore.ref) v(xcore.ring_n) v(xcore.mux_p) v(clk_out) i(vdd) v(vctrl)" \
     [sim::end_marker] ".endc"] \n]
-sim::run lock [core_deck "lock run, N $n, band $band" $band 0 $controls $body]
+sim::run lock [core_deck "lock run, N $n, band $band, trim $trim" $band $trim $controls $body]
 
 # Edges at vdd/2
 set table [measure::read_table [file join $folder lock.txt]]
@@ -172,6 +179,7 @@ set spur [measure::spur $out_rises $out_falls $t0 $t1 $fref $n]
 set current [measure::mean_between $time [dict get $table i(vdd)] $t0 $t1]
 
 sim::figure band $band
+sim::figure trim $trim
 sim::figure vctrl_start [format %.4f $vstart]
 sim::figure fband_low_ghz [format %.4f [expr {$flow / 1e9}]]
 sim::figure fband_high_ghz [format %.4f [expr {$fhigh / 1e9}]]

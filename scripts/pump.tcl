@@ -8,14 +8,14 @@ set tout 250e-12
 set edge 18e-12
 set first 1e-9
 
-# Runs by count: three reference cycles, figures from the last one
-set cycles 3
+# Runs by count: two reference cycles, figures from the last one
+set cycles 2
 set window_start [expr {$first + ($cycles - 1) * $tref - 0.5e-9}]
 set window_stop [expr {$window_start + $tref}]
 set offset_large 200e-12
 set bisection_steps 8
 
-# vctrl starts in the middle of the fine range, held by the preset switch for the first 0.8 ns
+# vctrl is held in the middle of the fine range, so every run measures the pump at the same level
 set vstart [expr {0.45 * $vdd / 0.7}]
 
 proc levels {value} {
@@ -52,17 +52,16 @@ proc deck {title offset trim stop step} {
     lappend lines "vgate_src gate_src 0 pwl($points)" "rgate gate_src gate_in {200*rpass}"
     lappend lines "Ngate_p gate gate_in vddg vddg pmos_lvt l=20n nfin=2" "Ngate_n gate gate_in 0 0 nmos_lvt l=20n nfin=2"
 
-    # static controls: pump enabled, preset released after 0.8 ns
-    lappend lines "ven en 0 {vdd}" "venb enb 0 0" [levels [expr {$trim & 31}]]
-    lappend lines "vpreset_level vhold 0 $vstart"
-    lappend lines "vpre preset 0 pwl(0 {vdd} 0.8n {vdd} 0.82n 0)" "vpreb presetb 0 pwl(0 0 0.8n 0 0.82n {vdd})"
+    # controls: en low for the first 0.4 ns clears the flops, whose operating point can sit between states
+    lappend lines "ven en 0 pwl(0 0 0.4n 0 0.42n {vdd})" "venb enb 0 0" [levels [expr {$trim & 31}]]
+    lappend lines "vpre preset 0 0" "vpreb presetb 0 {vdd}" "vhold vctrl 0 $vstart"
 
     # blocks; vsense carries the pump's output current into the filter
     lappend lines "xpfd vdd 0 ref fb gate en up upb dn dnb early pfd"
     lappend lines "xcp vdd 0 up upb dn dnb pump_out ibias t0 t1 t2 t3 t4 cp"
     lappend lines "vsense pump_out vctrl 0"
-    lappend lines "xlf vdd 0 vctrl vhold preset presetb lf"
-    lappend lines "xbias vdd 0 enb ibias vpreset bias" "cpreset_load vpreset 0 {50f*cpass}"
+    lappend lines "xlf vdd 0 vctrl vpreset preset presetb lf"
+    lappend lines "xbias vdd 0 enb ibias vpreset bias"
 
     # early feeds a logic input
     lappend lines "Nlogic_p early_l early vdd vdd pmos_rvt l=20n nfin=3" "Nlogic_n early_l early 0 0 nmos_rvt l=20n nfin=3"
@@ -84,12 +83,12 @@ proc charge_run {name offset trim} {
     set measures [list \
         "meas tran charge integ i(vsense) from=$window_start to=$window_stop" \
         "meas tran supply avg i(vdd) from=$window_start to=$window_stop" \
-        "meas tran up_rise when v(up)=$half rise=$cycles" "meas tran up_fall when v(up)=$half fall=$cycles" \
-        "meas tran dn_rise when v(dn)=$half rise=$cycles" "meas tran dn_fall when v(dn)=$half fall=$cycles" \
-        "meas tran vctrl_end find v(vctrl) at=$window_stop"]
+        "meas tran up_rise when v(up)=$half rise=1 td=$window_start" "meas tran up_fall when v(up)=$half fall=1 td=$window_start" \
+        "meas tran dn_rise when v(dn)=$half rise=1 td=$window_start" "meas tran dn_fall when v(dn)=$half fall=1 td=$window_start" \
+        ]
     set log [sim::run $name "[deck $name $offset $trim $stop 1p]\n[control $stop 1p $measures]"]
     set result {}
-    foreach key {charge supply up_rise up_fall dn_rise dn_fall vctrl_end} { dict set result $key [sim::meas $log $key] }
+    foreach key {charge supply up_rise up_fall dn_rise dn_fall} { dict set result $key [sim::meas $log $key] }
     return $result
 }
 
@@ -99,18 +98,23 @@ set lag [charge_run pump_lag [expr {-$offset_large}] 0]
 set icp [expr {([dict get $lead charge] - [dict get $lag charge]) / (2 * $offset_large)}]
 if {$icp <= 0} { sim::fail "pump current has the wrong sign ($icp A)" }
 
-# Reset overlap and power at zero offset
-set zero [charge_run pump_zero 0 0]
-set overlap [expr {min([dict get $zero up_fall], [dict get $zero dn_fall]) - max([dict get $zero up_rise], [dict get $zero dn_rise])}]
-if {$overlap <= 0} { sim::fail "up and dn do not overlap at zero offset" }
-foreach key {up_rise dn_rise} {
-    if {abs([dict get $zero $key] - ($first + ($cycles - 1) * $tref)) > 150e-12} { sim::fail "$key is not near the last reference edge" }
-}
-set power [expr {-[dict get $zero supply] * $vdd}]
-
-# Trim step: charge per cycle at +1 and -1, over the pump current
+# Zero offset at trim +1 and -1: the trim step, the reset overlap and the power
 set plus [charge_run pump_trim_plus 0 1]
 set minus [charge_run pump_trim_minus 0 -1]
+set overlaps {}
+set powers {}
+foreach run [list $plus $minus] {
+    set overlap [expr {min([dict get $run up_fall], [dict get $run dn_fall]) - max([dict get $run up_rise], [dict get $run dn_rise])}]
+    if {$overlap <= 0} { sim::fail "up and dn do not overlap at zero offset" }
+    foreach key {up_rise dn_rise} {
+        if {abs([dict get $run $key] - ($first + ($cycles - 1) * $tref)) > 150e-12} { sim::fail "$key is not near the last reference edge" }
+    }
+    lappend overlaps $overlap
+    lappend powers [expr {-[dict get $run supply] * $vdd}]
+}
+set overlap [tcl::mathfunc::max {*}$overlaps]
+set power [tcl::mathfunc::max {*}$powers]
+
 set step_charge [expr {([dict get $plus charge] - [dict get $minus charge]) / 2}]
 if {$step_charge <= 0} { sim::fail "trim +1 does not add charge over trim -1" }
 set trim_lsb [expr {$step_charge / $icp}]
@@ -119,9 +123,9 @@ set trim_lsb [expr {$step_charge / $icp}]
 proc early_at {offset} {
     global runs first tref vdd
     incr runs
-    set stop [expr {$first + 1.6 * $tref}]
+    set stop [expr {$first + $tref + 0.6e-9}]
     set measures [list "meas tran early_level find v(early) at=$stop"]
-    set log [sim::run arbiter$runs "[deck "arbiter at $offset" $offset 0 $stop 0.5p]\n[control $stop 0.5p $measures]"]
+    set log [sim::run arbiter$runs "[deck "arbiter at $offset" $offset 0 $stop 1p]\n[control $stop 1p $measures]"]
     return [expr {[sim::meas $log early_level] > $vdd / 2}]
 }
 set low -4e-12

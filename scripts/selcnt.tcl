@@ -126,8 +126,9 @@ proc check_count {table n period inject ghz} {
         return [list [list "N $n: [llength $rises] sel pulses, [expr {$periods + 1}] wanted"] {}]
     }
     if {$ghz <= $start_limit} {
-        if {[count_between $fb_falls $inject [lindex $rises 0]] != 1} {
-            lappend faults "N $n: first sel not on the first falling edge after inj_en"
+        # inj_en passes a latch open in the clock high phase, so sel comes on the first or second falling edge
+        if {[count_between $fb_falls $inject [lindex $rises 0]] ni {1 2}} {
+            lappend faults "N $n: first sel not within two falling edges after inj_en"
         }
     } else {
         set rises [lrange $rises 1 end]
