@@ -1,7 +1,7 @@
 CORNER ?= tt
 N ?= 16
 
-.PHONY: loop bands check test review inject powerup skew lf pump
+.PHONY: loop bands selcnt check test review inject powerup skew lf pump
 
 build/.setup: scripts/setup.sh
 	bash scripts/setup.sh
@@ -13,6 +13,10 @@ loop: build/.setup
 # Every band at both ends of the fine range
 bands: build/.setup
 	CORNER=$(CORNER) tclsh scripts/bands.tcl
+
+# Select counter swept in frequency at N = 14 to 18 (too long for sign-off in CI)
+selcnt: build/.setup
+	CORNER=$(CORNER) tclsh scripts/selcnt.tcl
 
 # Runs for the design review findings, each at CORNER
 inject: build/.setup

@@ -5,10 +5,10 @@
 Nen_p en enb vdd vdd pmos_lvt l=20n nfin=1 $ static level, 1 fin
 Nen_n en enb vss vss nmos_lvt l=20n nfin=1 $ static level, 1 fin
 
-* beta multiplier, 8:1 in weak inversion, about 4 uA a branch
+* beta multiplier, 8:1, about 2.6 uA a branch
 Npm_d vp vp vdd vdd pmos_lvt l=100n nfin=2 $ 100 nm: output resistance keeps the branches equal
 Npm_m vn vp vdd vdd pmos_lvt l=100n nfin=2 $ matches the diode
-Nbm_d vn vn vss vss nmos_lvt l=100n nfin=2 $ 2 fins: weak inversion at 4 uA
+Nbm_d vn vn vss vss nmos_lvt l=100n nfin=2 $ 2 fins: near weak inversion at 2.6 uA
 Nbm_k1 vp vn rs vss nmos_lvt l=100n nfin=2 $ one of 8 units: the ratio sets the PTAT voltage on R
 Nbm_k2 vp vn rs vss nmos_lvt l=100n nfin=2
 Nbm_k3 vp vn rs vss nmos_lvt l=100n nfin=2

@@ -39,8 +39,9 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
      - blocks lock from power-up
      - sel is held high during reset, so ref and refb drive the two sides apart. The keepers are sized
        to pull the sides apart on their own as well.
-     - ``make powerup`` (injmux and delay line from a supply ramp with no initial condition, sel low,
-       at ss and ff). The logic case with a stopped ring is not built yet (pending).
+     - ``make powerup`` (injmux and delay line from a supply ramp with no initial condition, sel low):
+       it oscillated differentially at tt, ss and ff. The logic case with a stopped ring is not built yet
+       (pending).
    * - R4
      - After five failed trials the search ends on band 0 without counting it.
      - breaks cold start
@@ -59,14 +60,17 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
      - breaks static phase error and spur
      - ref and refb come through matched paths with equal loads, and early comes from a symmetric
        arbiter.
-     - ``make skew`` prints the ref/refb skew with the real mux and PFD loads at the three corners;
-       ``make pump`` prints the arbiter's offset.
+     - ``make skew`` prints the ref/refb skew with the real mux and PFD loads at the three corners
+       (0.33, 0.22 and 0.26 ps at tt, ss and ff, run before the PFD existed, with a stand-in load);
+       ``make pump`` prints the arbiter's offset (+0.86, -1.02 and +0.86 ps: ss misses 1 ps).
    * - R7
      - A plain MOS capacitor on vctrl crosses threshold inside the fine range at ss, so C_int and the
        loop gain move by 1.5 to 3 times.
      - breaks bandwidth and peaking
      - C_int is built from NMOS and PMOS capacitors whose sum stays flat over the vctrl span.
-     - ``make lf`` sweeps vctrl at tt, ss and ff, and prints C_int's extremes and the leakage on vctrl.
+     - ``make lf`` sweeps vctrl at tt, ss and ff, and prints C_int's extremes and the leakage on vctrl
+       (499 to 517 fF and 7.3 nA at tt, 375 to 392 fF and 12.9 nA at ss, 723 to 754 fF at ff). C_int is
+       flat over vctrl but moves with the corner, which the model's gain sweep must still take.
    * - R8
      - inj_en raised just after ref rises lets the first sel cut a runt on mux_p in about half the starts.
      - risks a count upset
@@ -93,7 +97,9 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
      - About 585 devices and 246 ns of settling put the loop run over the CI time aim.
      - breaks the CI time aim
      - A lean select counter, CPU seconds printed by every bench, and the three loop runs side by side.
-     - Every bench prints cpu_s; the loop's figures are in the README.
+     - Every bench prints cpu_s. The whole core is about 700 devices, and one loop run took about 2000 s
+       of CPU at tt and ss in sign-off, with the three corners side by side. The select counter has 120
+       devices.
    * - S1
      - The fine range leaves no room for drift after lock. The search can leave the ring 7.3% fast, and
        a supply step from 0.70 to 0.68 V then slows the ring by about 3%, rails vctrl and restarts the
@@ -140,4 +146,5 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
      - breaks cold start
      - The core's enb input is driven by the logic. The search must wait for vpreset to settle, with the
        bias filters bypassed while preset is asserted, and the model's lock time must include that wait.
-     - Bias settling is printed by ``make pump``; the logic and model parts are not built yet (pending).
+     - vpreset settled to 1% in 1.19 us at tt and 1.49 us at ss in scratch runs of the bias; the bench for
+       it stops numerically and is not kept. The logic and model parts are not built (pending).

@@ -16,7 +16,8 @@ if {[info exists env(BANDS_VCTRL)] && $env(BANDS_VCTRL) ne ""} { lassign $env(BA
 
 set bands 32
 set periods 3
-set parallel 2
+# One ngspice at a time: sign-off gives each bench one core and runs the corners side by side
+set parallel 1
 
 # The ring starts one period in, so the count begins at the second rising crossing.
 # A run too short for its count is repeated at twice the length, at most three times.

@@ -16,10 +16,10 @@ set release_point 4.6
 # after inj_en is checked only up to the top of the output range
 set start_limit 4.6
 
-# Run length by count: start-up cycles, the first pulse, then six reference periods of the largest N
+# Run length by count: start-up cycles, the first reference period, then six more of the largest N
 set periods 6
 set lead_cycles 4
-set cycles [expr {$lead_cycles + ($periods + 1) * [tcl::mathfunc::max {*}$counts] + 3}]
+set cycles [expr {$lead_cycles + ($periods + 2) * [tcl::mathfunc::max {*}$counts] + 3}]
 
 # Device count of the cell as simulated
 proc cell_devices {} {
@@ -125,14 +125,22 @@ proc check_count {table n period inject ghz} {
     if {[llength $rises] < $periods + 1} {
         return [list [list "N $n: [llength $rises] sel pulses, [expr {$periods + 1}] wanted"] {}]
     }
+    # inj_en passes a latch open in the clock high phase, so sel comes on the first or second falling edge
+    set first [lindex $rises 0]
     if {$ghz <= $start_limit} {
-        # inj_en passes a latch open in the clock high phase, so sel comes on the first or second falling edge
-        if {[count_between $fb_falls $inject [lindex $rises 0]] ni {1 2}} {
+        if {[count_between $fb_falls $inject $first] ni {1 2}} {
             lappend faults "N $n: first sel not within two falling edges after inj_en"
         }
-    } else {
-        set rises [lrange $rises 1 end]
+        set would_be [after_time $fb_rises [last_before $fb_falls $first]]
+        if {[after_time $selb_falls $first] > $would_be} {
+            lappend faults "N $n: first selb falls after the would-be edge"
+        }
     }
+
+    # The stand-in injects on the very next edge, where the real ring waits
+    # for ref, so the counter has no time to clear after the first sel. The
+    # first reference period is left out of the count checks.
+    set rises [lmap edge $rises { if {$edge < $first + ($n - 0.5) * $period} continue; set edge }]
     set previous ""
     foreach rise $rises {
         set fall [last_before $fb_falls $rise]

@@ -26,7 +26,29 @@ bias (beta multiplier) --> cp, vpreset
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout exists), from the sign-off benches run on a clean
+clone at tt, ss and ff. The loop runs at N = 16 from a preset band, with trim code -16 and vctrl set so
+that the first compare is about a quarter output period off; the trim search belongs to the logic, which
+is not built yet. Rows of the specification that are not met or not built yet are in `signoff/pending`.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest band, slow end (GHz) | at most 3.4 | 2.670 | 2.200 | 3.039 | bands |
+| Highest band, fast end (GHz) | at least 4.6 | 7.168 | 5.343 | 9.119 | bands |
+| Band overlap (% of a step) | at least 20 | 109 | 128 | 93 | bands |
+| Band step with switches over ideal step | reported | 0.79 | 0.77 | 0.82 | bands |
+| Prescaler divides right up to (GHz) | at least 4.6 | 7.5 | 7.5 | 7.5 | presc (top of its sweep) |
+| Start error (UI) | at least 0.225 | 0.288 | 0.289 | 0.297 | loop |
+| Largest injection error, last 16 compares (ps) | at most 10 | 2.75 | 0.55 | 5.13 | loop |
+| Static phase error at clk_out (ps) | at most 3 | 3.87 | 3.65 | 4.37 | loop (unmet) |
+| Reference spur (dBc) | at most -35 | -35.9 | -36.0 | -34.9 (unmet) | loop |
+| Power of the transistor blocks (mW) | at most 5 at tt | 0.322 | 0.240 | 0.463 | loop |
+| CPU of the loop bench (s) | | 2009 | 2061 | 2001 | loop |
+
+With trim 0 the loop at tt settled with the ring 9.1 ps early at the PFD inputs (largest error over the
+last 16 compares 10.5 ps, static phase error 3.7 ps, spur -36.5 dBc), in a run of the loop bench on an earlier
+version of the PFD and pump. The loop gain is about 0.3 a reference cycle rather than the planned 0.16, because the
+delay line's tuning gain came out near 0.57 /V; the bandwidth and peaking rows wait for the model.
 
 ## Using it
 

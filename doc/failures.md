@@ -1,18 +1,112 @@
 # Design failures
 
-Each entry is a failure met while building the first closed loop, with its cause and the fix. Figures
-come from schematic simulations at the corner named.
+Each entry is a failure met while building the first closed loop, with its cause and the fix. Figures come
+from schematic simulations at the corner named.
 
-## Loop closure on stand-ins
+## Delay line and mux
 
-**Stand-in PFD stopped the transient.** The loop was first closed with behavioural stand-ins for the
-PFD, charge pump, filter and bias (XSPICE flip-flops behind analog-digital bridges, B-source pump) around
-the transistor ring and select counter. Both tries stopped near 6.9 ns at tt with "timestep too small",
-once on the bias branch of a control source and once on the stand-in reference buffer. The bridges switch
-in one step while the ring's edges are a few picoseconds long. We dropped the stand-in closure once the
-transistor PFD and pump existed and closed the loop on transistors directly.
+**Fine control could not stay linear over 0.3 V.** Frequency against vctrl is S-shaped: below about 0.25 V
+the control device is in weak inversion, and above about 0.45 V the series switch gated by the stage input
+limits the branch. Source degeneration made it worse, because the degeneration device became the limit.
+We use the steepest 0.2 V (0.25 to 0.45 V), where kappa is 0.51 to 0.61 /V at tt (band 12), about twice
+the planned 0.3 /V. With the planned I_cp of 65 uA and C_int of 500 fF the loop gain g is about 0.3, not
+0.16; about 35 uA would restore it. The pump was not re-sized in this first cut, so the loop settles faster
+than planned, and the bandwidth and peaking rows wait for the model.
 
-**Operating point of the whole core failed.** With every block as transistors, the core's operating point
-did not converge (gmin and source stepping both failed). The select counter alone reproduced it: the TSPC
-nodes have no DC path while the clock is static. Every deck now carries `rshunt=1e9`, which gives each
-node a 1 Gohm path to ground and moves vctrl by well under 1 nA.
+**Floating capacitor plates broke the band steps.** With the switch open, the 0.15 fF wire load on each
+plate sat in series with the MOS capacitor and kept the small bits at about 60% of their weight against
+95% for the large ones. Carry steps were 2.5 times the average (6.3% from band 7 to 8 at tt). A 1-fin
+PMOS per bit now holds an off plate at vdd, and the unit capacitor has a long gate, so the steps are smooth.
+
+**Keepers too weak to break the common-mode latch.** With 1-fin keepers the power-up run gave no
+oscillation at any corner (ring_p = ring_n at about 0.03 V). Started in the latch with a 10 mV offset,
+1 and 2 fins held it, and 3 fins escaped only with 60 nm main devices. The keepers are now 4 fins with the
+main devices at 40 nm, which buys back the speed at some extra current.
+
+**Operating point failures at ff.** A few band codes failed at -40 C: the operating point went singular in
+the capacitor devices' internal nodes, or the time step collapsed at the sel edge. The bands bench carries
+`rshunt=1e12` and reruns a failed case with KLU, then with a 1 ps step.
+
+**Band bench over its CPU aim.** A fixed 2 ps step took 522 s at tt and 629 s at ss. The step is now 1/80
+of the period, which reads periods about 0.2% long against a 0.5 ps step.
+
+## Reference buffer, output buffer and prescaler
+
+**Pass gate too slow for the matched ref path.** A 2-fin pass gate against a 2-fin inverter left ref 15 to
+18 ps late at every corner. An 8-fin gate, a 4-fin input stage and cross-coupled aligners fixed most of it.
+
+**Residual ref/refb skew of 1.2 to 1.9 ps.** ref was late, worst on its rising edge. A 6-fin ref pull-up
+and 28 nm refb drivers brought the skew to 0.33 ps or less at every corner. Lengthening the split inverter
+did almost nothing, because the aligners set that node.
+
+**Two-stage output buffer did not reach the rail.** 2 to 8 or 2 to 10 fins peaked at 0.56 V on 0.665 V at
+ss and 5 GHz. The buffer is now four stages (2, 4, 10, 24 fins).
+
+**Prescaler bench step.** A 5 ps maximum step lost output edges and would report false failures, so the
+bench keeps a 1 ps step and costs about 700 s of CPU a corner.
+
+## PFD, charge pump, filter and bias
+
+**Beta multiplier had no loop.** The 8-unit branch drained into a node fed by an extra PMOS instead of the
+PMOS diode, so the circuit could not regenerate. It is now wired to the diode.
+
+**Start-up current leaked into the bias.** The sense NMOS was too weak against the pull-up, so the kick
+device stayed half on and set the current instead of R. A two-high sram pull-up, an slvt sense device and
+an rvt kick device fixed it.
+
+**Bleed DAC switch chains would not converge.** Series switch chains left a node floating between two off
+switches, and the operating point failed. The decode now drives one switch a group.
+
+**Sink half of the bleed DAC was dead.** Its reference diode was fed by another NMOS, so sink codes gave
+about 1% of an LSB. A sweep over all 32 codes found it, and the diode is now fed from a PMOS mirror.
+
+**Bleed LSB needed three passes.** The three-high unit stack does not divide by the fin ratio, and the
+ratio of bleed to I_cp moves with corner. At 84 diode fins the ss LSB came out at 0.66 ps; at 96 fins it is
+0.58 ps (pump bench, ss).
+
+**Arbiter could not decide at ss.** Fed by the up and dn pulses, which last only the reset time (about
+30 ps at ss), the mutex could not resolve 4 ps and early stuck. It now sees the gated clocks, with a latch
+that follows it while both clocks are high. Its offset is +0.86 ps at tt and ff but -1.02 ps at ss, just
+over the 1 ps budget, and is not mended yet.
+
+**Pump bench slipped a cycle.** The PFD's operating point can sit between states, so the first cycle
+slipped and the charge came out with the wrong sign. The bench, like the loop, holds en low at the start.
+
+**Pump headroom at the top of the span.** The up current falls above vctrl of about 0.5 V at tt (56 uA at
+0.55 V) and about 0.45 V at ss (22 uA at 0.6 V), and vpreset sits at 0.857 vdd (0.60 V at tt), above the
+delay line's fast end of 0.45 V. The filter's capacitors were fitted flat over 0.30 to 0.65 V, and C_int
+moves from 500 fF at tt to 380 fF at ss and 740 fF at ff, so I_cp/C_int leaves the loop-gain window at
+ff. Re-centring the pump, filter and vpreset on the delay line's 0.25 to 0.45 V is still to do.
+
+**Bias start-up transient fails numerically.** A run of enb falling stops with "timestep too small" on
+ibias at tt and ff, and with tighter tolerances at ss and ff. vpreset settling was measured in scratch runs
+only: 1.19 us to 1% at tt and 1.49 us at ss, most of the cold-start budget.
+
+## Closing the loop
+
+**Stand-in PFD and buffers stopped the transient.** The loop was first closed with behavioural stand-ins
+(XSPICE flip-flops behind analog-digital bridges for the PFD, a B-source pump, ideal filter and bias, and
+first also B-source reference and output buffers) around the transistor ring and select counter. Every try
+stopped with "timestep too small": at 3 ns on the pump enable edge, then near 6.9 ns on the stand-in
+reference buffer, and with the real buffers again near 6.9 ns. The bridges and B-sources switch in one
+step while the ring's edges are a few picoseconds long. We stopped there and closed the loop on the
+transistor PFD, pump, filter and bias as soon as they existed; the stand-ins stay in benches/standins/.
+
+**Operating point of the whole core failed.** With every block as transistors the core's operating point
+did not converge. The select counter alone reproduced it: its TSPC nodes have no DC path while the clock is
+static. Every loop deck now carries `rshunt=1e9`, a 1 Gohm path from each node to ground, which moves vctrl
+by well under 1 nA.
+
+**Loop run far over its CPU estimate.** The whole core is about 700 devices and took 28 s of CPU per
+simulated nanosecond at a 1 ps step (3.2 Newton iterations a step), against the plan's 7.7 s. The lock run
+uses a 2 ps step, which halves that and moved the second compare by 1.4 ps at tt; the ring's frequency
+curve is measured without the pump, filter, bias and reference buffer, which do not load the ring.
+
+**Static phase offset of 9.1 ps untrimmed.** With trim 0 the loop at tt settled with the ring's edge 9.1 ps
+ahead of the reference at the PFD inputs, so the largest error over the last 16 compares was 10.5 ps and
+the static phase error at the output 3.7 ps. A bench of the PFD and pump alone, with vctrl held at 0.40 V,
+gave a net charge that crossed zero between -4 and -1 ps of fb lead with fast fb edges (though not
+monotonically), and stayed positive down to -10 ps with 60 fF on the fb input. The slow ring edge at the
+PFD's fb input is the likely cause. The cause is not mended yet. The loop bench presets the most
+negative trim code, which the trim search would pick, and the offset bench that would size the trim range
+against this offset is still to be written.
