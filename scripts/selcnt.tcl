@@ -132,7 +132,8 @@ proc check_count {table n period inject ghz} {
             lappend faults "N $n: first sel not within two falling edges after inj_en"
         }
         set would_be [after_time $fb_rises [last_before $fb_falls $first]]
-        if {[after_time $selb_falls $first] > $would_be} {
+        set selb_fall [after_time $selb_falls $first]
+        if {$would_be eq "" || $selb_fall eq "" || $selb_fall > $would_be} {
             lappend faults "N $n: first selb falls after the would-be edge"
         }
     }
