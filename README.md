@@ -26,8 +26,8 @@ bias (beta multiplier) --> cp, vpreset
 
 ## Results
 
-Every figure below is from the schematic (no layout exists), from the sign-off benches run on a clean
-clone at tt, ss and ff. The loop runs at N = 16 from a preset band, with trim code -16 and vctrl set so
+Every figure below is from the schematic (no layout exists), from one `signoff run signoff/mdll.toml`
+on a clean clone of commit 08328e3 at tt, ss and ff. The loop runs at N = 16 from a preset band, with trim code -16 and vctrl set so
 that the first compare is about a quarter output period off; the trim search belongs to the logic, which
 is not built yet. Rows of the specification that are not met or not built yet are in `signoff/pending`.
 
