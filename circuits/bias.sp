@@ -1,5 +1,5 @@
 * Beta-multiplier bias with start-up, filtered ibias and vpreset
-.subckt bias vdd vss enb ibias vpreset
+.subckt bias vdd vss enb preset clk_ref ibias vpreset
 
 * enable
 Nen_p en enb vdd vdd pmos_lvt l=20n nfin=1 $ static level, 1 fin

@@ -5,21 +5,22 @@
 
 * reference and injection
 xref vdd vss ref_in ref refb clk_ref refbuf
-xmux vdd vss ring_n ring_p ref refb sel selb mux_p mux_n injmux
-xcnt vdd vss ring_n mux_p inj_en n0 n1 n2 n3 n4 rstb sel selb gate selcnt
+xmux vdd vss fb_p fb_n ref refb sel selb mux_p mux_n injmux
+xcnt vdd vss fb_p mux_p inj_en n0 n1 n2 n3 n4 rstb sel selb gate selcnt
 
-* delay line, closed crossed: fb_p is ring_n
+* delay line, closed through the squaring gates: fb_p is ring_p inverted
 xline vdd vss mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 dline
+xsq vdd vss ring_p ring_n fb_p fb_n sq
 
 * phase loop
-xpfd vdd vss ref ring_n gate cp_en up upb dn dnb early pfd
+xpfd vdd vss ref fb_p gate cp_en up upb dn dnb early pfd
 xcp vdd vss up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp
 xlf vdd vss vctrl vpreset preset presetb lf
-xbias vdd vss enb ibias vpreset bias
+xbias vdd vss enb preset clk_ref ibias vpreset bias
 
-* outputs: ring_p carries the buffer and the prescaler, ring_n the counter and the PFD, so both sides see equal loads
+* outputs: ring_p carries the buffer, ring_n the prescaler, each beside its squaring gate
 xout vdd vss ring_p clk_out outbuf
-xpre vdd vss ring_p rstb mon_clk presc
+xpre vdd vss ring_n rstb mon_clk presc
 
 * wire loads
 cw_ref ref vss {cwire*cpass}
@@ -28,6 +29,8 @@ cw_mux_p mux_p vss {cwire*cpass}
 cw_mux_n mux_n vss {cwire*cpass}
 cw_ring_p ring_p vss {cwire*cpass}
 cw_ring_n ring_n vss {cwire*cpass}
+cw_fb_p fb_p vss {cwire*cpass}
+cw_fb_n fb_n vss {cwire*cpass}
 cw_sel sel vss {cwire*cpass}
 cw_selb selb vss {cwire*cpass}
 cw_gate gate vss {cwire*cpass}

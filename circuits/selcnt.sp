@@ -35,9 +35,11 @@ Nbit0_p2 bit0_x clock bit0_a vdd pmos_lvt l=20n nfin=1
 Nbit0_n1 bit0_x count0 vss vss nmos_lvt l=20n nfin=1
 Nbit0_n0 bit0_x clear vss vss nmos_lvt l=20n nfin=1
 Nbit0_p3 bit0_y clock vdd vdd pmos_lvt l=20n nfin=1
-Nbit0_n2 bit0_y bit0_x bit0_m vss nmos_lvt l=20n nfin=1
-Nbit0_n3 bit0_m clock vss vss nmos_lvt l=20n nfin=1
-Nbit0_p4 count0 bit0_y vdd vdd pmos_lvt l=20n nfin=1
+* 2 fins on the count-up path of bits 0 and 1: the first sel after inj_en
+* waits for count1 to rise
+Nbit0_n2 bit0_y bit0_x bit0_m vss nmos_lvt l=20n nfin=2
+Nbit0_n3 bit0_m clock vss vss nmos_lvt l=20n nfin=2
+Nbit0_p4 count0 bit0_y vdd vdd pmos_lvt l=20n nfin=2
 Nbit0_n4 count0 clock bit0_h vss nmos_lvt l=20n nfin=1
 Nbit0_n5 bit0_h bit0_y vss vss nmos_lvt l=20n nfin=1
 Nbit0_clr count0 clear vss vss nmos_lvt l=20n nfin=1
@@ -47,9 +49,9 @@ Nbit1_p1 bit1_a count1 vdd vdd pmos_lvt l=20n nfin=1
 Nbit1_p2 bit1_x count0 bit1_a vdd pmos_lvt l=20n nfin=1
 Nbit1_n1 bit1_x count1 vss vss nmos_lvt l=20n nfin=1
 Nbit1_p3 bit1_y count0 vdd vdd pmos_lvt l=20n nfin=1
-Nbit1_n2 bit1_y bit1_x bit1_m vss nmos_lvt l=20n nfin=1
-Nbit1_n3 bit1_m count0 vss vss nmos_lvt l=20n nfin=1
-Nbit1_p4 count1 bit1_y vdd vdd pmos_lvt l=20n nfin=1
+Nbit1_n2 bit1_y bit1_x bit1_m vss nmos_lvt l=20n nfin=2
+Nbit1_n3 bit1_m count0 vss vss nmos_lvt l=20n nfin=2
+Nbit1_p4 count1 bit1_y vdd vdd pmos_lvt l=20n nfin=2
 Nbit1_n4 count1 count0 bit1_h vss nmos_lvt l=20n nfin=1
 Nbit1_n5 bit1_h bit1_y vss vss nmos_lvt l=20n nfin=1
 Nbit1_clr count1 clear vss vss nmos_lvt l=20n nfin=1

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
-set leaves {refbuf injmux dlstage capbank selcnt pfd cp lf bias outbuf presc}
+set leaves {refbuf injmux sq dlstage capbank selcnt pfd cp lf bias outbuf presc}
 
 # Behavioural stand-ins, only for closing the loop block by block outside sign-off
 set standins {}
