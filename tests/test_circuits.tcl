@@ -88,7 +88,7 @@ set root [file join [file dirname [info script]] ..]
 foreach path [lsort [glob -nocomplain -directory [file join $root circuits] *.sp]] {
     check "rules_[file rootname [file tail $path]]" [list violations $path] {}
 }
-check rules_circuits_present {llength [glob -nocomplain -directory [file join $root circuits] *.sp]} 13
+check rules_circuits_present {llength [glob -nocomplain -directory [file join $root circuits] *.sp]} 14
 
 # The rules themselves, on a circuit that breaks each of them once
 check rules_catch_each [list llength [violations [file join $root tests cases circuit_bad.sp]]] 7
