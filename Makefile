@@ -1,7 +1,7 @@
 CORNER ?= tt
 N ?= 16
 
-.PHONY: loop bands selcnt check test review inject powerup skew lf pump
+.PHONY: loop bands presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump
 
 build/.setup: scripts/setup.sh
 	bash scripts/setup.sh
@@ -14,9 +14,31 @@ loop: build/.setup
 bands: build/.setup
 	CORNER=$(CORNER) tclsh scripts/bands.tcl
 
-# Select counter swept in frequency at N = 14 to 18 (too long for sign-off in CI)
+# Dividers up to the fastest frequency that the band search or injection reaches
+presc: build/.setup
+	CORNER=$(CORNER) tclsh scripts/presc.tcl
 selcnt: build/.setup
 	CORNER=$(CORNER) tclsh scripts/selcnt.tcl
+
+# Whole loop over several trim codes: output error, PFD error and the arbiter's decision
+trim: build/.setup
+	CORNER=$(CORNER) tclsh scripts/trim.tcl
+
+# Drift gains of the ring at the kept band, per mV of supply and per degree
+drift: build/.setup
+	CORNER=$(CORNER) tclsh scripts/drift.tcl
+
+# Behavioural model fitted to the blocks at CORNER: bandwidth, peaking and cold start
+model: build/.setup
+	CORNER=$(CORNER) tclsh scripts/model.tcl
+
+# Logic benches: monitor in Icarus (all N unless N is given), reset in Icarus, and the loops in ngspice
+monitor: build/.setup
+	$(if $(filter command line,$(origin N)),MONITOR_N=$(N)) tclsh scripts/monitor.tcl
+reset: build/.setup
+	tclsh scripts/reset.tcl
+logic: build/.setup
+	tclsh scripts/logic.tcl
 
 # Runs for the design review findings, each at CORNER
 inject: build/.setup
