@@ -1,9 +1,11 @@
-* Beta-multiplier bias with start-up, filtered ibias and vpreset
+* Bias: beta multiplier for the OTA, switched-capacitor reference for the pump, and vpreset
 .subckt bias vdd vss enb preset clk_ref ibias vpreset
 
-* enable
+* enable and preset levels
 Nen_p en enb vdd vdd pmos_lvt l=20n nfin=1 $ static level, 1 fin
 Nen_n en enb vss vss nmos_lvt l=20n nfin=1 $ static level, 1 fin
+Npresetb_p presetb preset vdd vdd pmos_lvt l=20n nfin=1 $ static level, 1 fin
+Npresetb_n presetb preset vss vss nmos_lvt l=20n nfin=1
 
 * beta multiplier, 8:1, about 2.6 uA a branch
 Npm_d vp vp vdd vdd pmos_lvt l=100n nfin=2 $ 100 nm: output resistance keeps the branches equal
@@ -30,27 +32,103 @@ Nsu_kick vp su vss vss nmos_rvt l=20n nfin=1 $ rvt: off with su a little above g
 * disable
 Ndis_p vp en vdd vdd pmos_lvt l=20n nfin=1 $ holds the PMOS gates off
 Ndis_n vn enb vss vss nmos_lvt l=20n nfin=1 $ holds the NMOS gates off
+Ndis_g gate en vdd vdd pmos_lvt l=20n nfin=1
 
-* ibias output through a low-pass on the PMOS gate
-Rfilt vp vpf {500k*rpass}
-Cfilt vpf vdd {300f*cpass}
-Nout_1 ibias vpf vdd vdd pmos_lvt l=100n nfin=2 $ one branch unit
-Nout_2 ibias vpf vdd vdd pmos_lvt l=100n nfin=2
-Nout_3 ibias vpf vdd vdd pmos_lvt l=100n nfin=2 $ three units: about 8 uA into the pump
+* enabled supply of the dividers
+Nsupply_sw vtop enb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: about 1 mV drop at the dividers' current
 
-* preset level, 0.857 of vdd, filtered by its own divider
-Npre_sw vtop enb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drop is negligible at 0.5 uA
-Rpre_top vtop vpreset {200k*rpass}
-Rpre_bot vpreset vss {1.2meg*rpass}
+* reference level, half of vdd
+Rsc_top vtop vsc {300k*rpass}
+Rsc_bot vsc vss {300k*rpass}
+Csc_level vsc vss {200f*cpass}
+
+* clock phases
+* phase1 charges the switched capacitor to vsc and phase2 empties it. Each NOR takes the clock
+* and a copy delayed by three or four inverters, so the phases are apart by two inverter delays.
+Nck1_up clk1 clk_ref vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: clk_ref sees one small inverter
+Nck1_dn clk1 clk_ref vss vss nmos_lvt l=20n nfin=1
+Nck2_up clk2 clk1 vdd vdd pmos_lvt l=20n nfin=1 $ delay chain
+Nck2_dn clk2 clk1 vss vss nmos_lvt l=20n nfin=1
+Nck3_up clk3 clk2 vdd vdd pmos_lvt l=20n nfin=1
+Nck3_dn clk3 clk2 vss vss nmos_lvt l=20n nfin=1
+Nck4_up clk4 clk3 vdd vdd pmos_lvt l=20n nfin=1
+Nck4_dn clk4 clk3 vss vss nmos_lvt l=20n nfin=1
+Nph1_a_up ph1_x clk1 vdd vdd pmos_lvt l=20n nfin=2 $ NOR of clk1 and clk3: clk_ref high, late rise
+Nph1_b_up phase1 clk3 ph1_x vdd pmos_lvt l=20n nfin=2
+Nph1_a_dn phase1 clk1 vss vss nmos_lvt l=20n nfin=1
+Nph1_b_dn phase1 clk3 vss vss nmos_lvt l=20n nfin=1
+Nph2_a_up ph2_x clk_ref vdd vdd pmos_lvt l=20n nfin=2 $ NOR of clk_ref and clk4: clk_ref low, late rise
+Nph2_b_up phase2 clk4 ph2_x vdd pmos_lvt l=20n nfin=2
+Nph2_a_dn phase2 clk_ref vss vss nmos_lvt l=20n nfin=1
+Nph2_b_dn phase2 clk4 vss vss nmos_lvt l=20n nfin=1
+Nph1b_up phase1b phase1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the PMOS pass device
+Nph1b_dn phase1b phase1 vss vss nmos_lvt l=20n nfin=2
+
+* switched capacitor, I = C_sc * vsc * f_ref, with C_sc of the same kind as C_int
+* At half of vdd neither pass device is strong, so a pair of slvt devices passes the charge.
+Nsc_pass_n sc_top phase1 held vss nmos_slvt l=20n nfin=3 $ 3 fins each: settle C_sc within the phase at ss and add little junction to it at ff
+Nsc_pass_p sc_top phase1b held vdd pmos_slvt l=20n nfin=3
+Nsc_dump sc_top phase2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties C_sc fully
+Csc sc_top vss {101f*cpass}
+Cheld held vss {1p*cpass}
+
+* OTA holding the capacitor's node at vsc
+Nota_tail1 ota_tail_x vn vss vss nmos_lvt l=100n nfin=1 $ two single fins in series: about 0.6 uA of tail
+Nota_tail2 ota_tail vn ota_tail_x vss nmos_lvt l=100n nfin=1
+Nota_in_held ota_mirror held ota_tail vss nmos_slvt l=100n nfin=2 $ slvt: works at an input of half of vdd on the lowest supply
+Nota_in_ref gate vsc ota_tail vss nmos_slvt l=100n nfin=2
+Nota_load_d ota_mirror ota_mirror vdd vdd pmos_lvt l=100n nfin=1
+Nota_load_o gate ota_mirror vdd vdd pmos_lvt l=100n nfin=1
+* The node held has a pole near 3.6 MHz, so the OTA output is made dominant.
+Ccomp gate vdd {2p*cpass}
+* While preset is high the reference branch is diode-connected, so gate starts within about 10%
+* of its final level instead of slewing from the rail for over a microsecond.
+Nassist_n gate preset held vss nmos_slvt l=20n nfin=2 $ 2 fins slvt: far stronger than the OTA's 0.3 uA
+Nassist_p gate presetb held vdd pmos_slvt l=20n nfin=2
+
+* reference branch and its copy into the pump
+Nref_1 held gate vdd vdd pmos_lvt l=100n nfin=2 $ three units of the copy below, so the copy matches at equal drain voltage
+Nref_2 held gate vdd vdd pmos_lvt l=100n nfin=2
+Nref_3 held gate vdd vdd pmos_lvt l=100n nfin=2
+Nout_1 ibias gate vdd vdd pmos_lvt l=100n nfin=2 $ one unit
+Nout_2 ibias gate vdd vdd pmos_lvt l=100n nfin=2
+Nout_3 ibias gate vdd vdd pmos_lvt l=100n nfin=2 $ three units: about 8 uA into the pump
+
+* preset level, 0.53 of vdd: above it the fine range holds the drift, below it also the search error
+Rpre_top vtop vpreset {188k*rpass}
+Rpre_bot vpreset vss {212k*rpass}
 Cpre vpreset vss {1p*cpass}
+* While preset is high a divider of a tenth of the resistance and the same ratio holds vctrl stiffly.
+Npre_fast_p fast_top presetb vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: its drop is a small share of the divider
+Rpre_fast_top fast_top vpreset {18.8k*rpass}
+Rpre_fast_bot vpreset fast_bot {21.2k*rpass}
+Npre_fast_n fast_bot preset vss vss nmos_lvt l=20n nfin=8
 
 * wire loads
 Cw_en en vss {cwire*cpass}
+Cw_presetb presetb vss {cwire*cpass}
 Cw_vp vp vss {cwire*cpass}
 Cw_vn vn vss {cwire*cpass}
 Cw_rs rs vss {cwire*cpass}
 Cw_su su vss {cwire*cpass}
 Cw_su_x su_x vss {cwire*cpass}
-Cw_vpf vpf vss {cwire*cpass}
 Cw_vtop vtop vss {cwire*cpass}
+Cw_clk1 clk1 vss {cwire*cpass}
+Cw_clk2 clk2 vss {cwire*cpass}
+Cw_clk3 clk3 vss {cwire*cpass}
+Cw_clk4 clk4 vss {cwire*cpass}
+Cw_ph1_x ph1_x vss {cwire*cpass}
+Cw_ph2_x ph2_x vss {cwire*cpass}
+Cw_phase1 phase1 vss {cwire*cpass}
+Cw_phase2 phase2 vss {cwire*cpass}
+Cw_phase1b phase1b vss {cwire*cpass}
+Cw_sc_top sc_top vss {cwire*cpass}
+Cw_ota_tail_x ota_tail_x vss {cwire*cpass}
+Cw_ota_tail ota_tail vss {cwire*cpass}
+Cw_ota_mirror ota_mirror vss {cwire*cpass}
+Cw_fast_top fast_top vss {cwire*cpass}
+Cw_fast_bot fast_bot vss {cwire*cpass}
+Cw_vsc vsc vss {cwire*cpass}
+Cw_held held vss {cwire*cpass}
+Cw_gate gate vss {cwire*cpass}
 .ends bias

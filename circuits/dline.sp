@@ -2,10 +2,10 @@
 .subckt dline vdd vss in_p in_n out_p out_n vctrl b0 b1 b2 b3 b4
 
 * stages
-xstage1 vdd vss in_p in_n s1_p s1_n vctrl dlstage
-xstage2 vdd vss s1_p s1_n s2_p s2_n vctrl dlstage
-xstage3 vdd vss s2_p s2_n s3_p s3_n vctrl dlstage
-xstage4 vdd vss s3_p s3_n out_p out_n vctrl dlstage
+xstage1 vdd vss in_p in_n s1_p s1_n vctrl b2 b3 b4 dlstage
+xstage2 vdd vss s1_p s1_n s2_p s2_n vctrl b2 b3 b4 dlstage
+xstage3 vdd vss s2_p s2_n s3_p s3_n vctrl b2 b3 b4 dlstage
+xstage4 vdd vss s3_p s3_n out_p out_n vctrl b2 b3 b4 dlstage
 
 * band loads
 xbank1_p vdd vss s1_p b0 b1 b2 b3 b4 capbank

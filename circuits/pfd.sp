@@ -1,15 +1,28 @@
 * Gated tri-state PFD with delayed reset and a mutex arbiter for early
 .subckt pfd vdd vss ref fb gate en up upb dn dnb early
 
+* input buffers
+* fb is the ring's squared node, which also closes the ring through the mux. The gating NAND's
+* input load changes with gate, which moved fb_p's edge by 0.4 ps in the first half-period after
+* injection at tt, so fb and ref each enter through an inverter pair that always switches.
+Nib1_up_p ref_i ref vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: the load that the squaring gate's dummy copies
+Nib1_up_n ref_i ref vss vss nmos_lvt l=20n nfin=2 $ 2 fins: the load that the squaring gate's dummy copies
+Nib2_up_p ref_d ref_i vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives one NAND pin
+Nib2_up_n ref_d ref_i vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives one NAND pin
+Nib1_dn_p fb_i fb vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the ref side
+Nib1_dn_n fb_i fb vss vss nmos_lvt l=20n nfin=2 $ mirror of the ref side
+Nib2_dn_p fb_d fb_i vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the ref side
+Nib2_dn_n fb_d fb_i vss vss nmos_lvt l=20n nfin=2 $ mirror of the ref side
+
 * clock gating
 * ref and fb see the same NAND pin, so both paths match
-Nin_up_p clkb_up ref vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: one inverter's input load
+Nin_up_p clkb_up ref_d vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: one inverter's input load
 Nin_up_q clkb_up vdd vdd vdd pmos_lvt l=20n nfin=2 $ matches the gate pin of the fb side
-Nin_up_n clkb_up ref in_up vss nmos_lvt l=20n nfin=2 $ 2 fins: one inverter's input load
+Nin_up_n clkb_up ref_d in_up vss nmos_lvt l=20n nfin=2 $ 2 fins: one inverter's input load
 Nin_up_s in_up vdd vss vss nmos_lvt l=20n nfin=2 $ matches the gate pin of the fb side
-Nin_dn_p clkb_dn fb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: one inverter's input load
+Nin_dn_p clkb_dn fb_d vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: one inverter's input load
 Nin_dn_q clkb_dn gate vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: gate arrives early, speed is not needed
-Nin_dn_n clkb_dn fb in_dn vss nmos_lvt l=20n nfin=2 $ 2 fins: one inverter's input load
+Nin_dn_n clkb_dn fb_d in_dn vss nmos_lvt l=20n nfin=2 $ 2 fins: one inverter's input load
 Nin_dn_s in_dn gate vss vss nmos_lvt l=20n nfin=2 $ 2 fins: series partner of the fb device
 Nck_up_p clk_up clkb_up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives four flop gates
 Nck_up_n clk_up clkb_up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives four flop gates
@@ -86,6 +99,19 @@ Nmx_b_p2 win_dn win_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: cross-coupled
 Nmx_b_n1 win_dn clk_dn mx_b vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the clock
 Nmx_b_n2 mx_b win_up vss vss nmos_lvt l=20n nfin=1 $ 1 fin: cross-coupled
 
+* mutex outputs buffered
+* The latch's input devices load the mutex by an amount that depends on the decision it holds, which
+* gave the arbiter 1 ps of offset at ss. Both mutex outputs are high before every decision, so these
+* inverters load them equally whatever the latch holds.
+Nbuf_up_p1 wb_up win_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: same load as the mutex's own gates
+Nbuf_up_n1 wb_up win_up vss vss nmos_lvt l=20n nfin=1 $ 1 fin: same load as the mutex's own gates
+Nbuf_up_p2 lat_up wb_up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the latch inputs
+Nbuf_up_n2 lat_up wb_up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the latch inputs
+Nbuf_dn_p1 wb_dn win_dn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the up side
+Nbuf_dn_n1 wb_dn win_dn vss vss nmos_lvt l=20n nfin=1 $ mirror of the up side
+Nbuf_dn_p2 lat_dn wb_dn vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
+Nbuf_dn_n2 lat_dn wb_dn vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
+
 * decision window: both clocks high
 Nwin_p1 window_b clk_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only opens the latch
 Nwin_p2 window_b clk_dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only opens the latch
@@ -94,19 +120,23 @@ Nwin_n2 win_x clk_dn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: only opens the latch
 
 * decision latch, follows the mutex while the window is open
 Nla_p1 early early_b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
-Nla_p2 early win_dn la_y vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
+Nla_p2 early lat_dn la_y vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
 Nla_p3 la_y window_b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
-Nla_n1 early win_dn la_x vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
+Nla_n1 early lat_dn la_x vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
 Nla_n2 early window_b la_x vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
 Nla_n3 la_x early_b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic input
 Nlb_p1 early_b early vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the early side
-Nlb_p2 early_b win_up lb_y vdd pmos_lvt l=20n nfin=2 $ mirror of the early side
+Nlb_p2 early_b lat_up lb_y vdd pmos_lvt l=20n nfin=2 $ mirror of the early side
 Nlb_p3 lb_y window_b vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the early side
-Nlb_n1 early_b win_up lb_x vss nmos_lvt l=20n nfin=2 $ mirror of the early side
+Nlb_n1 early_b lat_up lb_x vss nmos_lvt l=20n nfin=2 $ mirror of the early side
 Nlb_n2 early_b window_b lb_x vss nmos_lvt l=20n nfin=2 $ mirror of the early side
 Nlb_n3 lb_x early vss vss nmos_lvt l=20n nfin=2 $ mirror of the early side
 
 * wire loads
+Cw_ref_i ref_i vss {cwire*cpass}
+Cw_ref_d ref_d vss {cwire*cpass}
+Cw_fb_i fb_i vss {cwire*cpass}
+Cw_fb_d fb_d vss {cwire*cpass}
 Cw_clkb_up clkb_up vss {cwire*cpass}
 Cw_in_up in_up vss {cwire*cpass}
 Cw_clkb_dn clkb_dn vss {cwire*cpass}
@@ -143,4 +173,8 @@ Cw_la_y la_y vss {cwire*cpass}
 Cw_la_x la_x vss {cwire*cpass}
 Cw_lb_y lb_y vss {cwire*cpass}
 Cw_lb_x lb_x vss {cwire*cpass}
+Cw_wb_up wb_up vss {cwire*cpass}
+Cw_wb_dn wb_dn vss {cwire*cpass}
+Cw_lat_up lat_up vss {cwire*cpass}
+Cw_lat_dn lat_dn vss {cwire*cpass}
 .ends pfd

@@ -26,7 +26,7 @@ Nenable_dn enable enable_b vss vss nmos_lvt l=20n nfin=1
 * The counter is forced to all outputs low (count 31 as complements) by clear.
 * Bit 0 sees the running clock, so clear also pulls its first-stage node low.
 * Otherwise a toggle would be pending and would come out late when clear lets
-* go while clock is high.
+* go while clock is high. The higher bits clear in turn as their clocks fall.
 
 * bit 0
 Nbit0_p0 bit0_b clear vdd vdd pmos_lvt l=20n nfin=1
@@ -35,14 +35,17 @@ Nbit0_p2 bit0_x clock bit0_a vdd pmos_lvt l=20n nfin=1
 Nbit0_n1 bit0_x count0 vss vss nmos_lvt l=20n nfin=1
 Nbit0_n0 bit0_x clear vss vss nmos_lvt l=20n nfin=1
 Nbit0_p3 bit0_y clock vdd vdd pmos_lvt l=20n nfin=1
-* 2 fins on the count-up path of bits 0 and 1: the first sel after inj_en
-* waits for count1 to rise
+* 2 fins on the count-up path of bits 0 and 1: with 1 fin the count broke at
+* 6 GHz at ss
 Nbit0_n2 bit0_y bit0_x bit0_m vss nmos_lvt l=20n nfin=2
 Nbit0_n3 bit0_m clock vss vss nmos_lvt l=20n nfin=2
 Nbit0_p4 count0 bit0_y vdd vdd pmos_lvt l=20n nfin=2
 Nbit0_n4 count0 clock bit0_h vss nmos_lvt l=20n nfin=1
 Nbit0_n5 bit0_h bit0_y vss vss nmos_lvt l=20n nfin=1
-Nbit0_clr count0 clear vss vss nmos_lvt l=20n nfin=1
+* The set also pulls bit0_y high, so that count0 is cleared while clock is
+* still high. Cleared at its output alone, count0 fell only at the would-be
+* edge, and the higher bits had no time to follow before clear let go.
+Nbit0_py bit0_y setb vdd vdd pmos_lvt l=20n nfin=1
 
 * bit 1
 Nbit1_p1 bit1_a count1 vdd vdd pmos_lvt l=20n nfin=1
@@ -131,7 +134,7 @@ Nret_n5 ret_m clock vss vss nmos_lvt l=20n nfin=1
 Nret_p6 held ret_y vdd vdd pmos_lvt l=20n nfin=1
 Nret_n6 held clock ret_h vss nmos_lvt l=20n nfin=1
 Nret_n7 ret_h ret_y vss vss nmos_lvt l=20n nfin=1
-* 2 fins: gate also feeds the PFD
+* 2 fins: gate drives four fins of the PFD's gating pair
 Ngate_up gate held vdd vdd pmos_lvt l=20n nfin=2
 Ngate_dn gate held vss vss nmos_lvt l=20n nfin=2
 
@@ -150,17 +153,19 @@ Nrst_p1 resetb rstb vdd vdd pmos_lvt l=20n nfin=1
 Nrst_p2 rst_t mux vdd vdd pmos_lvt l=20n nfin=2
 Nrst_p3 resetb enable_b rst_t vdd pmos_lvt l=20n nfin=2
 
-* Select latch. The set is gate while the count has left its forced state
-* (count1 or count4 high), so it cannot fight the reset between injection and
-* the next count edge, where gate is still high. The NAND pair makes sel and
-* selb overlap high at both transitions.
+* Select latch. It is set while gate is high and ret_x is still low, which
+* lasts from the count edge until the clock falls at the would-be edge. The
+* set is then over before the injected edge releases sel, so the bits that
+* rise on the next count edge, before gate falls, cannot set it again. A
+* would-be edge later than the injected edge holds the set, and sel falls
+* after it. The NAND pair makes sel and selb overlap high at both transitions.
+Nset_p1 set_t held vdd vdd pmos_lvt l=20n nfin=1
+Nset_p2 set ret_x set_t vdd pmos_lvt l=20n nfin=1
+Nset_n1 set held vss vss nmos_lvt l=20n nfin=1
+Nset_n2 set ret_x vss vss nmos_lvt l=20n nfin=1
+Nsetb_up setb set vdd vdd pmos_lvt l=20n nfin=1
 * 2 fins: setb falling starts sel, which must beat the would-be edge
-Nset_p1 setb gate vdd vdd pmos_lvt l=20n nfin=1
-Nset_p2 set_t count1 vdd vdd pmos_lvt l=20n nfin=1
-Nset_p3 setb count4 set_t vdd pmos_lvt l=20n nfin=1
-Nset_n1 setb gate set_s vss nmos_lvt l=20n nfin=2
-Nset_n2 set_s count1 vss vss nmos_lvt l=20n nfin=2
-Nset_n3 set_s count4 vss vss nmos_lvt l=20n nfin=2
+Nsetb_dn setb set vss vss nmos_lvt l=20n nfin=2
 * 3 fins: sel drives 16 fins of mux gates at l=40n, and its fall through the
 * three-high stack ends the release
 Nsel_p1 sel setb vdd vdd pmos_lvt l=20n nfin=3
@@ -242,7 +247,7 @@ Cw_lat_b lat_b vss {cwire*cpass}
 Cw_enable enable vss {cwire*cpass}
 Cw_enable_b enable_b vss {cwire*cpass}
 Cw_setb setb vss {cwire*cpass}
-Cw_set_s set_s vss {cwire*cpass}
+Cw_set set vss {cwire*cpass}
 Cw_set_t set_t vss {cwire*cpass}
 Cw_sel_s1 sel_s1 vss {cwire*cpass}
 Cw_sel_s2 sel_s2 vss {cwire*cpass}

@@ -1,28 +1,74 @@
 # Ring over all 32 bands at both ends of the fine range, with its real loads
 source [file join [file dirname [info script]] sim.tcl]
 
-set folder [sim::folder bands]
-set vdd [sim::param vdd]
-set corner [sim::corner]
+namespace eval bands {}
 
-# Fine range ends (slow, fast) in volts of vctrl, per corner
-set spans {tt {0.25 0.45} ss {0.25 0.45} ff {0.25 0.45}}
-if {[dict exists $spans $corner]} {
-    lassign [dict get $spans $corner] vslow vfast
-} else {
-    lassign [dict get $spans tt] vslow vfast
+# Figures from the band table. slow and fast are lists of frequencies, band 0 first, at the
+# slow and fast ends of vctrl. Band k+1 must be slower than band k.
+
+# Smallest overlap of band k+1 with band k, as a share of the step between their slow ends,
+# (f_fast(k+1) - f_slow(k)) / (f_slow(k) - f_slow(k+1)), in percent
+proc bands::overlap {slow fast} {
+    check_table $slow $fast
+    set overlap Inf
+    for {set band 0} {$band < [llength $slow] - 1} {incr band} {
+        set next [expr {$band + 1}]
+        set step [expr {[lindex $slow $band] - [lindex $slow $next]}]
+        if {$step <= 0} {
+            error [format "bands: band %d (%.4f GHz) is not slower than band %d (%.4f GHz)" \
+                $next [lindex $slow $next] $band [lindex $slow $band]]
+        }
+        set share [expr {100.0 * ([lindex $fast $next] - [lindex $slow $band]) / $step}]
+        if {$share < $overlap} { set overlap $share }
+    }
+    return $overlap
 }
-if {[info exists env(BANDS_VCTRL)] && $env(BANDS_VCTRL) ne ""} { lassign $env(BANDS_VCTRL) vslow vfast }
 
-set bands 32
-set periods 3
-# One ngspice at a time: sign-off gives each bench one core and runs the corners side by side
-set parallel 1
+# Tuning gain of each band, ln(f_fast / f_slow) / (vfast - vslow), in 1/V
+proc bands::kappas {slow fast vslow vfast} {
+    check_table $slow $fast
+    if {![string is double -strict $vslow] || ![string is double -strict $vfast] || $vfast <= $vslow} {
+        error "bands: the fast end of vctrl ($vfast) must lie above the slow end ($vslow)"
+    }
+    set kappas {}
+    foreach low $slow high $fast {
+        if {$high <= $low} { error "bands: a band is not faster at the fast end ($low, $high)" }
+        lappend kappas [expr {log($high / $low) / ($vfast - $vslow)}]
+    }
+    return $kappas
+}
 
-# The ring starts one period in, so the count begins at the second rising crossing.
-# A run too short for its count is repeated at twice the length, at most three times.
-set first_rise 2
-set retries 3
+# Fine range left after the search's error, per band in use: f_fast / f_slow - 1 - (1.2 step + counts),
+# where step = f_slow(k) / f_slow(k+1) - 1 is the error of keeping band k when k+1 was just too slow,
+# 1.2 adds 20% of a step and counts is the count error as a fraction. A band is in use when its range
+# reaches into low..high GHz. Returns the smallest spare in percent and its band.
+proc bands::spare {slow fast counts low high} {
+    check_table $slow $fast
+    set spare Inf
+    set worst -1
+    for {set band 0} {$band < [llength $slow] - 1} {incr band} {
+        set next [expr {$band + 1}]
+        set f_slow [lindex $slow $band]
+        set f_fast [lindex $fast $band]
+        if {$f_fast < $low || $f_slow > $high} continue
+        set step [expr {$f_slow / [lindex $slow $next] - 1}]
+        set left [expr {100.0 * ($f_fast / $f_slow - 1 - 1.2 * $step - $counts)}]
+        if {$left < $spare} { set spare $left; set worst $band }
+    }
+    if {$worst < 0} { error "bands: no band reaches into $low to $high GHz" }
+    return [list $spare $worst]
+}
+
+proc bands::check_table {slow fast} {
+    if {[llength $slow] < 2 || [llength $slow] != [llength $fast]} {
+        error "bands: [llength $slow] slow and [llength $fast] fast frequencies"
+    }
+    foreach value [concat $slow $fast] {
+        if {![string is double -strict $value] || $value != $value || $value <= 0 || $value == Inf} {
+            error "bands: \"$value\" is not a frequency"
+        }
+    }
+}
 
 # Leaf cells as simulated: signoff's netlist or the schematics
 proc cell_text {} {
@@ -88,9 +134,9 @@ proc hardwired_line {} {
 }
 
 # One ring: sel high for the first 50 ps so the line starts differential, then free running
-proc deck {band vctrl stop step {line dline} {fallback 0}} {
-    global vdd first_rise periods
-    set lines [list "* ring, band $band, vctrl $vctrl" [sim::header] [sim::cells {dlstage capbank injmux}]]
+proc deck {band vctrl stop step {line dline} {fallback 0} {supply vdd} {extra {}}} {
+    global first_rise periods
+    set lines [list "* ring, band $band, vctrl $vctrl" [sim::header] [sim::cells {dlstage capbank injmux sq}]]
     lappend lines [sim::parents dline]
     if {$line ne "dline"} { lappend lines [hardwired_line] }
     # At -40 C a few band codes leave the operating point singular in the MOS capacitors' internal
@@ -99,7 +145,7 @@ proc deck {band vctrl stop step {line dline} {fallback 0}} {
     set options "method=trap rshunt=1e12"
     if {$fallback >= 1} { append options " klu" }
     if {$fallback >= 2} { set step 1e-12 }
-    lappend lines ".options $options" "vsupply vdd 0 {vdd}" "vground vss 0 0" "vctl vctrl 0 $vctrl"
+    lappend lines ".options $options" {*}$extra "vsupply vdd 0 {$supply}" "vground vss 0 0" "vctl vctrl 0 $vctrl"
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "vband$bit b$bit 0 [expr {($band >> $bit) & 1 ? {{vdd}} : 0}]"
     }
@@ -113,19 +159,17 @@ proc deck {band vctrl stop step {line dline} {fallback 0}} {
         lappend lines "Ndrive_${out}_dn $out $in vss vss nmos_lvt l=20n nfin=4"
     }
 
-    # ring, closed crossed
-    lappend lines "xmux vdd vss ring_n ring_p ref refb sel selb mux_p mux_n injmux"
+    # ring, closed through the squaring gates as in the core
+    lappend lines "xmux vdd vss fb_p fb_n ref refb sel selb mux_p mux_n injmux"
     lappend lines "xline vdd vss mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 $line"
+    lappend lines "xsq vdd vss ring_p ring_n fb_p fb_n sq"
 
-    # stand-in for the buffer, prescaler, counter and PFD inputs on each side
-    foreach side {p n} {
-        foreach index {1 2 3} {
-            lappend lines "Nload_${side}${index}_up load_${side}$index ring_$side vdd vdd pmos_lvt l=20n nfin=2"
-            lappend lines "Nload_${side}${index}_dn load_${side}$index ring_$side vss vss nmos_lvt l=20n nfin=2"
-            lappend lines "cw_load_${side}$index load_${side}$index vss {cwire*cpass}"
-        }
-    }
-    foreach net {sel selb ref refb sel_in selb_in mux_p mux_n ring_p ring_n} {
+    # input stages of the output buffer (ring_p), the prescaler (ring_n), the PFD and the counter (fb_p)
+    lappend lines "Nload_out_up load_out ring_p vdd vdd pmos_lvt l=20n nfin=2" "Nload_out_dn load_out ring_p vss vss nmos_lvt l=20n nfin=2"
+    lappend lines "Nload_pre_up load_pre ring_n vdd vdd pmos_lvt l=20n nfin=2" "Nload_pre_dn load_pre ring_n vss vss nmos_lvt l=20n nfin=2"
+    lappend lines "Nload_pfd_up load_pfd fb_p vdd vdd pmos_lvt l=20n nfin=2" "Nload_pfd_dn load_pfd fb_p vss vss nmos_lvt l=20n nfin=2"
+    lappend lines "Nload_cnt_up load_cnt fb_p vdd vdd pmos_lvt l=20n nfin=2" "Nload_cnt_dn load_cnt fb_p vss vss nmos_lvt l=20n nfin=1"
+    foreach net {sel selb ref refb sel_in selb_in mux_p mux_n ring_p ring_n fb_p fb_n load_out load_pre load_pfd load_cnt} {
         lappend lines "cw_$net $net vss {cwire*cpass}"
     }
 
@@ -160,7 +204,7 @@ proc log_state {log} {
     return [list period $period]
 }
 
-# Runs NAME -> {band vctrl stop step line ?fallback?}, at most $parallel ngspice jobs at once; returns NAME -> period
+# Runs NAME -> {band vctrl stop step line ?fallback? ?supply? ?extra?}, at most $parallel ngspice jobs at once; returns NAME -> period
 proc run_all {jobs} {
     global folder parallel retries
     set queue [dict keys $jobs]
@@ -174,11 +218,12 @@ proc run_all {jobs} {
         while {[llength $queue] && $::running < $parallel} {
             set name [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            lassign [dict get $jobs $name] band vctrl stop step line fallback
+            lassign [dict get $jobs $name] band vctrl stop step line fallback supply extra
             if {$fallback eq ""} { set fallback 0 }
+            if {$supply eq ""} { set supply vdd }
             set path [file join $folder $name.sp]
             set handle [open $path w]
-            puts $handle [deck $band $vctrl $stop $step $line $fallback]
+            puts $handle [deck $band $vctrl $stop $step $line $fallback $supply $extra]
             close $handle
             file delete [file join $folder $name.log]
             set channel [open "|ngspice -b -o [file join $folder $name.log] $path < /dev/null 2>@1" r]
@@ -194,9 +239,10 @@ proc run_all {jobs} {
             set state [log_state [file join $folder $name.log]]
             if {$state eq "numeric"} {
                 set job [dict get $jobs $name]
-                set fallback [expr {[llength $job] > 5 ? [lindex $job 5] + 1 : 1}]
+                set fallback [expr {[llength $job] > 5 && [lindex $job 5] ne "" ? [lindex $job 5] + 1 : 1}]
                 if {$fallback > 2} { sim::fail "$name: the run fails numerically with every fallback" }
-                dict set jobs $name [lreplace [lrange $job 0 4] 5 5 $fallback]
+                set job [lrange [concat $job {{} {} {}}] 0 7]
+                dict set jobs $name [lreplace $job 5 5 $fallback]
                 lappend queue $name
                 continue
             }
@@ -241,6 +287,33 @@ proc step_for {period} {
     return [format %.3g [expr {min(4e-12, max(1.5e-12, $period / 80))}]]
 }
 
+# The tests and the drift bench source this file for the procs above
+if {![info exists ::argv0] || [file tail $::argv0] ne [file tail [info script]]} return
+
+set folder [sim::folder bands]
+set vdd [sim::param vdd]
+set corner [sim::corner]
+
+# Fine range ends (slow, fast) in volts of vctrl, per corner
+set spans {tt {0.25 0.45} ss {0.25 0.45} ff {0.25 0.45}}
+if {[dict exists $spans $corner]} {
+    lassign [dict get $spans $corner] vslow vfast
+} else {
+    lassign [dict get $spans tt] vslow vfast
+}
+if {[info exists env(BANDS_VCTRL)] && $env(BANDS_VCTRL) ne ""} { lassign $env(BANDS_VCTRL) vslow vfast }
+
+set bands 32
+set periods 3
+# One ngspice at a time: sign-off gives each bench one core and runs the corners side by side
+set parallel 1
+if {[info exists env(BANDS_PARALLEL)] && [string is integer -strict $env(BANDS_PARALLEL)]} { set parallel $env(BANDS_PARALLEL) }
+
+# The ring starts one period in, so the count begins at the second rising crossing.
+# A run too short for its count is repeated at twice the length, at most three times.
+set first_rise 2
+set retries 3
+
 # Lowest and highest bands first, at generous lengths, then the rest from a linear guess in the code
 set top [expr {$bands - 1}]
 set jobs [dict create]
@@ -274,16 +347,19 @@ for {set band 0} {$band < $bands} {incr band} {
 }
 close $table
 
-# Overlap of band k with the slower band k+1, as a share of the step between their slow ends:
-# (f_fast(k+1) - f_slow(k)) / (f_slow(k) - f_slow(k+1)). A band out of order fails the bench.
-set overlap Inf
-for {set band 0} {$band < $top} {incr band} {
-    set next [expr {$band + 1}]
-    set step [expr {$slow($band) - $slow($next)}]
-    if {$step <= 0} { sim::fail [format "band %d (%.4f GHz) is not slower than band %d (%.4f GHz)" $next $slow($next) $band $slow($band)] }
-    set share [expr {100.0 * ($fast($next) - $slow($band)) / $step}]
-    if {$share < $overlap} { set overlap $share }
+# Figures
+set slow_list {}
+set fast_list {}
+for {set band 0} {$band < $bands} {incr band} {
+    lappend slow_list $slow($band)
+    lappend fast_list $fast($band)
 }
+if {[catch {bands::overlap $slow_list $fast_list} overlap]} { sim::fail $overlap }
+if {[catch {bands::kappas $slow_list $fast_list $vslow $vfast} kappas]} { sim::fail $kappas }
+# Fine range left for twice the drift after lock, over the bands that reach into 3.5 to 4.6 GHz,
+# with the count error of the search at N = 14 (two counts of 1/56 over 32 reference cycles)
+set counts [expr {2.0 / 56}]
+if {[catch {bands::spare $slow_list $fast_list $counts 3.5 4.6} spare]} { sim::fail $spare }
 
 # Whole span with the real switches over the span with the capacitors hard-wired, slow end of the fine range
 set real_span [expr {$slow(0) - $slow($top)}]
@@ -294,4 +370,8 @@ sim::figure fmin_ghz [format %.4f $slow($top)]
 sim::figure fmax_ghz [format %.4f $fast(0)]
 sim::figure overlap_pct [format %.2f $overlap]
 sim::figure step_ratio [format %.4f $ratio]
+sim::figure kappa_min [format %.4f [tcl::mathfunc::min {*}$kappas]]
+sim::figure kappa_max [format %.4f [tcl::mathfunc::max {*}$kappas]]
+sim::figure spare_pct [format %+.2f [lindex $spare 0]]
+sim::figure spare_band [lindex $spare 1]
 sim::figure cpu_s [sim::cpu_s]

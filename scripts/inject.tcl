@@ -1,4 +1,4 @@
-# Injection into the ring: injmux, selcnt and dline closed, with a 250 MHz reference
+# Injection into the ring: the core's ring with its mux, squaring gates and counter, with a 250 MHz reference
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -20,7 +20,7 @@ set enable [expr {$first_ref + 0.75 * $tref}]
 
 proc ring_deck {title n band body controls} {
     global vdd vfast
-    set lines [list "* $title" [sim::header] [sim::cells {injmux dlstage capbank selcnt}] [sim::parents dline]]
+    set lines [list "* $title" [sim::header] [sim::cells {injmux sq dlstage capbank selcnt pfd outbuf presc}] [sim::parents dline]]
     # rshunt: the counter's dynamic nodes float at DC, and at ff -40 C the operating point fails without it
     lappend lines ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" "vhi hi 0 {vdd}" "vlo lo 0 0" "vctrl vctrl 0 $vfast"
     set bits [lmap bit {0 1 2 3 4} { expr {($n >> $bit) & 1 ? "hi" : "lo"} }]
@@ -37,15 +37,20 @@ proc ring_deck {title n band body controls} {
         lappend lines "cw_in_$side in_$side 0 {cwire*cpass}" "cw_mid_$side mid_$side 0 {cwire*cpass}" "cw_$net $net 0 {cwire*cpass}"
     }
 
-    # ring closed crossed, counter on ring_n; dummies on ring_p and mux_n carry the
-    # fins the counter puts on ring_n (4) and mux_p (4 p-type, 3 n-type)
-    lappend lines "xmux vdd 0 ring_n ring_p ref refb sel selb mux_p mux_n injmux"
+    # the core's ring: line, squaring gates, mux, counter on fb_p, the PFD (disabled) on fb_p and gate,
+    # the output buffer on ring_p and the prescaler on ring_n. A dummy on mux_n carries the fins the
+    # counter puts on mux_p (4 p-type, 3 n-type).
+    lappend lines "xmux vdd 0 fb_p fb_n ref refb sel selb mux_p mux_n injmux"
     lappend lines "xline vdd 0 mux_p mux_n ring_p ring_n vctrl $band_bits dline"
-    lappend lines "xcnt vdd 0 ring_n mux_p inj_en $bits rstb sel selb gate selcnt"
-    lappend lines "Ndum_clk_up dum_clk ring_p vdd vdd pmos_lvt l=20n nfin=2" "Ndum_clk_dn dum_clk ring_p 0 0 nmos_lvt l=20n nfin=2"
+    lappend lines "xsq vdd 0 ring_p ring_n fb_p fb_n sq"
+    lappend lines "xcnt vdd 0 fb_p mux_p inj_en $bits rstb sel selb gate selcnt"
+    lappend lines "xpfd vdd 0 ref fb_p gate lo up upb dn dnb early pfd"
+    lappend lines "xout vdd 0 ring_p clk_out outbuf" "cload clk_out 0 {20f*cpass}"
+    lappend lines "xpre vdd 0 ring_n rstb mon_clk presc"
     lappend lines "Ndum_mux_up dum_mux mux_n vdd vdd pmos_lvt l=20n nfin=4" "Ndum_mux_dn dum_mux mux_n 0 0 nmos_lvt l=20n nfin=3"
-    lappend lines "Npfd_up pfd gate vdd vdd pmos_lvt l=20n nfin=2" "Npfd_dn pfd gate 0 0 nmos_lvt l=20n nfin=2"
-    foreach net {mux_p mux_n ring_p ring_n sel selb gate dum_clk dum_mux pfd} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
+    foreach net {mux_p mux_n ring_p ring_n fb_p fb_n sel selb gate dum_mux up upb dn dnb early mon_clk} {
+        lappend lines "cw_$net $net 0 {cwire*cpass}"
+    }
     lappend lines $body ".end"
     return [join $lines \n]
 }
@@ -83,6 +88,7 @@ proc median {values} {
 }
 
 set worst_error 0
+set worst_stretch 0
 set min_pulse Inf
 foreach n $counts {
     set band [pick_band $n]
@@ -130,7 +136,10 @@ foreach n $counts {
     if {[llength $others] < 2 * $n} { sim::fail "N $n: only [llength $others] free-running half-periods" }
     set free [median $others]
     foreach first $firsts {
-        set worst_error [expr {max($worst_error, abs($first - $free))}]
+        if {abs($first - $free) > $worst_error} {
+            set worst_error [expr {abs($first - $free)}]
+            set worst_stretch [expr {$first - $free}]
+        }
     }
 
     # count of ring cycles per reference cycle
@@ -151,5 +160,6 @@ foreach n $counts {
 }
 
 sim::figure first_half_error_ps [format %.3f [expr {$worst_error * 1e12}]]
+sim::figure first_half_stretch_ps [format %.3f [expr {$worst_stretch * 1e12}]]
 sim::figure min_pulse_ps [format %.2f [expr {$min_pulse * 1e12}]]
 sim::figure cpu_s [sim::cpu_s]

@@ -4,9 +4,9 @@ source [file join [file dirname [info script]] sim.tcl]
 set folder [sim::folder lf]
 set vdd [sim::param vdd]
 
-# Fine range of vctrl, slow end to fast end, as the loop bench uses it
-set vslow [expr {0.30 * $vdd / 0.7}]
-set vfast [expr {0.65 * $vdd / 0.7}]
+# Fine range of vctrl, slow end to fast end, as the bands bench uses it
+set vslow 0.25
+set vfast 0.45
 
 # Sweep by count: 0.25 V to 0.70 V in 19 points
 set points 19
@@ -24,9 +24,13 @@ proc deck {title attached} {
         lappend lines [sim::cells {lf}]
     }
     lappend lines ".options method=trap rshunt=1e10" "vdd vdd 0 {vdd}" "vforce vctrl 0 dc $vstart ac 1"
-    lappend lines "vpreset_level vpreset_src 0 {0.857*vdd}" "vpre preset 0 0" "vpreb presetb 0 {vdd}"
+    lappend lines "vpreset_level vpreset_src 0 {0.6*vdd}" "vpre preset 0 0" "vpreb presetb 0 {vdd}"
     if {$attached} {
-        lappend lines "xbias vdd 0 enb ibias vpreset bias" "venb enb 0 0" "rtie vpreset_src 0 1meg"
+        # An operating point has no clock, and the bias's switched-capacitor reference gives no
+        # current without one, so the pump's bias diode takes its nominal current from the bench
+        # (8.1 uA at tt, scaled like the reference by cpass and vdd).
+        lappend lines "xbias vdd 0 enb preset clk_ref ibias_open vpreset bias" "venb enb 0 0" "vclk clk_ref 0 0" "rtie vpreset_src 0 1meg"
+        lappend lines "Nopen ibias_open ibias_open 0 0 nmos_lvt l=100n nfin=4" "iref vdd ibias {8.1u*cpass*vdd/0.7}" "cw_ibias_open ibias_open 0 {cwire*cpass}"
         lappend lines "vup up 0 0" "vupb upb 0 {vdd}" "vdn dn 0 0" "vdnb dnb 0 {vdd}"
         foreach bit {0 1 2 3 4} { lappend lines "vt$bit t$bit 0 0" }
         lappend lines "xcp vdd 0 up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp"

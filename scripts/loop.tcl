@@ -1,6 +1,7 @@
 # Closed-loop bench: the whole transistor core locking from a preset band and a quarter-period error
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] ring.tcl]
 
 set leaves {refbuf injmux sq dlstage capbank selcnt pfd cp lf bias outbuf presc}
 
@@ -8,32 +9,37 @@ set leaves {refbuf injmux sq dlstage capbank selcnt pfd cp lf bias outbuf presc}
 set standins {}
 if {[info exists env(STANDINS)]} { set standins $env(STANDINS) }
 if {[llength $standins] && [info exists env(SIGNOFF_NETLIST)]} { sim::fail "stand-ins are never used under sign-off" }
-set folder [sim::folder loop]
-set vdd [sim::param vdd]
-set n 16
-foreach name {SIGNOFF_N N} {
-    if {[info exists env($name)] && $env($name) ne ""} { set n $env($name); break }
+
+# A sweep gives each of its runs a folder of its own
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+    return $default
 }
+set folder [sim::folder [setting LOOP_RUN loop]]
+set vdd [sim::param vdd]
+set n [setting SIGNOFF_N [setting N 16]]
 set fref 250e6
 set tref [expr {1.0 / $fref}]
 set tout [expr {$tref / $n}]
 set target [expr {$n * $fref}]
 
-# Trim code preset for the lock run. The trim search belongs to the logic; at tt the loop with trim 0
-# settled with the ring 9.1 ps early, and the most negative code (bleed sinks, about 0.53 ps a code at tt)
-# takes out all but about 1 ps of it.
-set trim -16
-if {[info exists env(LOOP_TRIM)]} { set trim $env(LOOP_TRIM) }
+# Trim code preset for the lock run. The trim search belongs to the logic, which is not in this bench.
+# The code is where the arbiter's early flips in the trim sweep at tt (make trim), which is the code the
+# search would settle on. The same code serves ss and ff.
+set trim [setting LOOP_TRIM -7]
 
-# Run length by count: reference cycles after the first injection
-set cycles 26
-if {[info exists env(LOOP_CYCLES)]} { set cycles $env(LOOP_CYCLES) }
-set window 16
+# Start error in output periods: a quarter period fast at the first compare
+set start_ui [setting LOOP_START_UI 0.25]
+
+# Run length by count: reference cycles after the first injection. At g = 0.16 a quarter period
+# takes about 27 compares to settle to 1 ps, and the last 16 are judged.
+set window [setting LOOP_WINDOW 16]
+set cycles [setting LOOP_CYCLES [expr {27 + $window + 1}]]
+set fit_settling [setting LOOP_FIT 1]
+set settled_floor 1e-12
 
 # Fine range of the delay line's vctrl, slow end to fast end
-set vslow 0.25
-set vfast 0.45
-if {[info exists env(LOOP_VCTRL)]} { lassign $env(LOOP_VCTRL) vslow vfast }
+lassign [setting LOOP_VCTRL {0.25 0.45}] vslow vfast
 
 # Static register levels
 proc levels {prefix value count} {
@@ -65,67 +71,134 @@ proc core_deck {title band trim controls body} {
     return [join $deck \n]
 }
 
-# Free-running ring at a forced vctrl, with the blocks that load it: the mux, the counter (injection
-# off), the PFD (disabled), the output buffer and the prescaler. Reset holds the line differential for
-# 100 ps. The pump, filter, bias and reference buffer do not load the ring and are left out to save time.
-set trials 0
-proc ring_frequency {band vctrl} {
-    global vdd trials n
-    incr trials
-    set deck [list "* ring at band $band, vctrl $vctrl" [sim::header] [sim::cells {injmux dlstage capbank selcnt pfd outbuf presc}]]
-    lappend deck [sim::parents dline] ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}"
-    lappend deck [levels b $band 5] [levels n $n 5] "vref ref 0 0" "vrefb refb 0 {vdd}" "vlow low 0 0"
-    lappend deck "vrst rstb 0 pwl(0 0 100p 0 120p {vdd})" "vforce vctrl 0 $vctrl"
-    lappend deck "xmux vdd 0 ring_n ring_p ref refb sel selb mux_p mux_n injmux"
-    lappend deck "xcnt vdd 0 ring_n mux_p low n0 n1 n2 n3 n4 rstb sel selb gate selcnt"
-    lappend deck "xline vdd 0 mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 dline"
-    lappend deck "xpfd vdd 0 ref ring_n gate low up upb dn dnb early pfd"
-    lappend deck "xout vdd 0 ring_p clk_out outbuf" "cload clk_out 0 {20f*cpass}"
-    lappend deck "xpre vdd 0 ring_p rstb mon_clk presc" [logic_load mon_clk] [logic_load early]
-    foreach net {mux_p mux_n ring_p ring_n sel selb gate up upb dn dnb} { lappend deck "cw_$net $net 0 {cwire*cpass}" }
-    # Four periods from the third rise: 7 periods fit in 3.4 ns down to 2.1 GHz
-    set half [expr {$vdd / 2}]
-    lappend deck ".control" "tran 2p 3.4n 0 2p" \
-        "meas tran span trig v(ring_p) val=$half rise=3 targ v(ring_p) val=$half rise=7" [sim::end_marker] ".endc" ".end"
-    set log [sim::run ring$trials [join $deck \n]]
-    return [expr {4.0 / [sim::meas $log span]}]
-}
-
-# Band pick: the slowest band whose fast end still reaches the start frequency with 1% to spare
-set fstart [expr {$target * 4.0 * $n / (4.0 * $n - 1)}]
-set band 0
-set fast_end ""
-for {set bit 4} {$bit >= 0} {incr bit -1} {
-    set trial [expr {$band | (1 << $bit)}]
-    set frequency [ring_frequency $trial $vfast]
-    if {$frequency >= 1.01 * $fstart} {
-        set band $trial
-        set fast_end $frequency
+# Band pick on the shared ring deck: the slowest band whose fast end still reaches the start
+# frequency with 1% to spare
+set fstart [expr {$target / (1.0 - $start_ui / $n)}]
+set band [setting LOOP_BAND ""]
+if {$band ne ""} {
+    set fast_end [ring::frequency $band $vfast $n]
+} else {
+    set band 0
+    set fast_end ""
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$band | (1 << $bit)}]
+        set frequency [ring::frequency $trial $vfast $n]
+        if {$frequency >= 1.01 * $fstart} {
+            set band $trial
+            set fast_end $frequency
+        }
     }
+    if {$fast_end eq ""} { set fast_end [ring::frequency 0 $vfast $n] }
 }
-if {$fast_end eq ""} { set fast_end [ring_frequency 0 $vfast] }
 
-# Tuning curve of the chosen band, and the vctrl that starts the ring a quarter period fast
+# vctrl where a tuning curve, given as v f pairs in rising v, meets the goal
+proc crossing {points goal} {
+    foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
+        if {$v1 eq ""} break
+        if {($goal - $f0) * ($goal - $f1) <= 0 && $f1 != $f0} {
+            return [expr {$v0 + ($goal - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+        }
+    }
+    return ""
+}
+
+# Tuning curve of the chosen band and the vctrl that starts the ring at fstart. The curve bends
+# between its three points, so one more ring run at the first guess refines it.
 set points {}
 foreach fraction {0.0 0.5} {
     set v [expr {$vslow + $fraction * ($vfast - $vslow)}]
-    lappend points $v [ring_frequency $band $v]
+    lappend points $v [ring::frequency $band $v $n]
 }
 lappend points $vfast $fast_end
-set vstart ""
-foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
-    if {$v1 eq ""} break
-    if {($fstart - $f0) * ($fstart - $f1) <= 0 && $f1 != $f0} {
-        set vstart [expr {$v0 + ($fstart - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
-        break
-    }
-}
-if {$vstart eq ""} {
-    sim::fail "band $band does not reach [format %.3f [expr {$fstart / 1e9}]] GHz inside vctrl $vslow to $vfast: $points"
-}
 set flow [lindex $points 1]
 set fhigh [lindex $points end]
 if {$target < $flow} { sim::fail "band $band cannot slow down to the target: $points" }
+set vstart [setting LOOP_VSTART ""]
+if {$vstart eq ""} {
+    set vstart [crossing $points $fstart]
+    if {$vstart eq ""} {
+        sim::fail "band $band does not reach [format %.3f [expr {$fstart / 1e9}]] GHz inside vctrl $vslow to $vfast: $points"
+    }
+    set pairs {}
+    foreach {v f} [concat $points $vstart [ring::frequency $band $vstart $n]] { lappend pairs [list $v $f] }
+    set vstart [crossing [concat {*}[lsort -real -index 0 $pairs]] $fstart]
+    if {$vstart eq ""} { sim::fail "the refined tuning curve of band $band misses the start frequency" }
+}
+
+# Internal nets of one subcircuit in the cells as simulated
+proc internal_nets {name} {
+    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        set path $::env(SIGNOFF_NETLIST)
+    } else {
+        set path [file join $sim::root circuits $name.sp]
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set inside 0
+    set ports {}
+    set nets {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} [regsub {\$.*} $line ""]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            set inside 1
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {!$inside} continue
+        if {$first eq ".ends"} break
+        switch -glob -- $first {
+            n* { lappend nets {*}[lrange $words 1 4] }
+            r* - c* { lappend nets {*}[lrange $words 1 2] }
+        }
+    }
+    if {!$inside} { sim::fail "no subcircuit $name in $path" }
+    return [lmap net [lsort -unique $nets] { expr {$net in $ports || [string tolower $net] in {0 vss vdd} ? [continue] : $net} }]
+}
+
+# The pump's current comes from a switched-capacitor reference that needs reference cycles to settle,
+# which the logic gives it with preset high during the band search. A short run of the bias, pump,
+# filter and reference buffer with preset high does the same here, and its state just before a
+# reference edge becomes the lock run's initial condition, as at the release of preset. At tt the
+# reference's gate still moved by 1 mV a nanosecond after 30 cycles (120 ns).
+set bias_cycles 50
+proc bias_state {} {
+    global bias_cycles tref vdd folder
+    set stop [expr {2e-9 + ($bias_cycles - 1) * $tref - 20e-12}]
+    set deck [list "* bias with preset high" [sim::header] [sim::cells {refbuf bias cp lf}]]
+    lappend deck ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" "venb enb 0 0" "vpre preset 0 {vdd}" "vpreb presetb 0 0"
+    lappend deck "vsrc src 0 pulse(0 {vdd} [expr {2e-9 - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)" "rsrc src ref_in {200*rpass}"
+    lappend deck "xref vdd 0 ref_in ref refb clk_ref refbuf" "xbias vdd 0 enb preset clk_ref ibias vpreset bias"
+    lappend deck "vup up 0 0" "vupb upb 0 {vdd}" "vdn dn 0 0" "vdnb dnb 0 {vdd}" [levels t 0 5]
+    lappend deck "xcp vdd 0 up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp" "xlf vdd 0 vctrl vpreset preset presetb lf"
+    foreach net {ref refb clk_ref ibias vpreset vctrl} { lappend deck "cw_$net $net 0 {cwire*cpass}" }
+    set nets [concat ibias [lmap net [internal_nets bias] { string cat xbias. $net }]]
+    set measures {}
+    foreach net $nets { lappend measures "meas tran final[llength $measures] find v($net) at=$stop" }
+    lappend deck ".control" "tran 10p [expr {$stop + 10e-12}] 0 2p" {*}$measures [sim::end_marker] ".endc" ".end"
+    set log [sim::run bias [join $deck \n]]
+
+    # Logic levels are left to the operating point, since presetb and the fast divider's ends flip
+    # with preset
+    set lines {}
+    set index 0
+    foreach net $nets {
+        set value [sim::meas $log final$index]
+        incr index
+        if {$value < 0.03 || $value > $vdd - 0.03} continue
+        lappend lines ".ic v(xcore.$net)=[format %.5f $value]"
+    }
+    return $lines
+}
+
+# A sweep picks the band and start once and hands them to every run
+if {[setting LOOP_RING_ONLY 0]} {
+    sim::figure band $band
+    sim::figure vctrl_start [format %.5f $vstart]
+    sim::figure cpu_s [sim::cpu_s]
+    exit 0
+}
 
 # Lock run at a 2 ps step, which halves its CPU time; against a 1 ps step it moved the second compare by
 # 1.4 ps at tt. Reset until 1 ns, first injection at 2 ns, pump enabled at 3 ns, first compare at 6 ns
@@ -136,28 +209,40 @@ set controls [join [list \
     "rsrc src ref_in {200*rpass}" \
     "vinj inj_en 0 {vdd}" "vpre preset 0 0" "vpreb presetb 0 {vdd}" \
     "vcpen cp_en 0 pwl(0 0 3n 0 3.02n {vdd})" "venb enb 0 0" "vrst rstb 0 pwl(0 0 1n 0 1.02n {vdd})" \
-    ".ic v(vctrl)=$vstart"] \n]
+    ".ic v(vctrl)=$vstart" {*}[bias_state]] \n]
 set body [join [list ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p $tstop 0 2p" \
-    "wrdata lock.txt v(xcore.ref) v(xcore.ring_n) v(xcore.mux_p) v(clk_out) i(vdd) v(vctrl)" \
+    "wrdata lock.txt v(xcore.ref) v(xcore.fb_p) v(xcore.mux_p) v(clk_out) v(early) i(vdd) v(vctrl)" \
     [sim::end_marker] ".endc"] \n]
 sim::run lock [core_deck "lock run, N $n, band $band, trim $trim" $band $trim $controls $body]
 
-# Edges at vdd/2
+# Edges at vdd/2; the ring's edge is taken where the PFD and the mux see it, on fb_p
 set table [measure::read_table [file join $folder lock.txt]]
 set time [dict get $table time]
 set half [expr {$vdd / 2}]
 set ref_rises [measure::crossings $time [dict get $table v(xcore.ref)] $half rise]
-set fb_rises [measure::crossings $time [dict get $table v(xcore.ring_n)] $half rise]
+set fb_rises [measure::crossings $time [dict get $table v(xcore.fb_p)] $half rise]
 set mux_rises [measure::crossings $time [dict get $table v(xcore.mux_p)] $half rise]
 set out_rises [measure::crossings $time [dict get $table v(clk_out)] $half rise]
 set out_falls [measure::crossings $time [dict get $table v(clk_out)] $half fall]
 if {[llength $ref_rises] < $window + 2} { sim::fail "only [llength $ref_rises] reference edges in the lock run" }
 
-# Compares start at the second reference edge; the first one has no ring edge to meet
+# Compares start at the second reference edge; the first one has no ring edge to meet.
+# An error is the ring's edge minus ref, so a negative one is a ring running early.
 set errors [measure::injection_errors $fb_rises [lrange $ref_rises 1 end]]
 if {[llength $errors] < $window + 1} { sim::fail "only [llength $errors] compares in the lock run" }
 set start_error [expr {abs([lindex $errors 0]) / $tout}]
-set lock_error [measure::worst_abs [lrange $errors end-[expr {$window - 1}] end]]
+set judged [lrange $errors end-[expr {$window - 1}] end]
+set lock_error [measure::worst_abs $judged]
+set pfd_error [measure::mean $judged]
+if {$fit_settling} {
+    if {[catch {measure::settling_tau $errors $window $settled_floor} tau]} { sim::fail $tau }
+}
+
+# The arbiter's decision on each judged compare, read half a reference period after it
+set compares [lrange $ref_rises end-[expr {$window - 1}] end]
+set samples [lmap edge $compares { expr {$edge + $tref / 2 < [lindex $time end] ? $edge + $tref / 2 : [continue]} }]
+if {[llength $samples] < $window - 1} { sim::fail "only [llength $samples] early decisions after the judged compares" }
+set early_share [measure::high_share $time [dict get $table v(early)] $samples $half]
 
 # Injected edges at clk_out: the first output rise after each injected mux edge
 set injected {}
@@ -170,9 +255,12 @@ foreach tref_edge [lrange $ref_rises end-$window end] {
 set counts [measure::periods_per_cycle $out_rises $injected]
 set count_error 0
 foreach count $counts { set count_error [expr {max($count_error, abs($count - $n))}] }
-set spe [measure::spe $out_rises $injected]
 
-# Spur and power over the last 16 reference cycles, from reference edge to reference edge
+# Static phase error: the injected period minus the mean of the others in its cycle, so a positive
+# one is an injected edge that comes late against the ring's own rhythm
+set spe_signed [measure::spe_signed $out_rises $injected]
+
+# Spur and power over the judged reference cycles, from reference edge to reference edge
 set t0 [lindex $ref_rises end-$window]
 set t1 [lindex $ref_rises end]
 set spur [measure::spur $out_rises $out_falls $t0 $t1 $fref $n]
@@ -185,8 +273,16 @@ sim::figure fband_low_ghz [format %.4f [expr {$flow / 1e9}]]
 sim::figure fband_high_ghz [format %.4f [expr {$fhigh / 1e9}]]
 sim::figure start_error_ui [format %.4f $start_error]
 sim::figure lock_error_ps [format %.3f [expr {$lock_error * 1e12}]]
+sim::figure pfd_error_ps [format %.3f [expr {$pfd_error * 1e12}]]
+sim::figure early_share [format %.3f $early_share]
+if {$fit_settling} {
+    sim::figure tau_cycles [format %.3f $tau]
+    sim::figure loop_gain [format %.4f [expr {1.0 - exp(-1.0 / $tau)}]]
+}
 sim::figure count_error $count_error
-sim::figure spe_ps [format %.3f [expr {$spe * 1e12}]]
+sim::figure spe_ps [format %.3f [expr {abs($spe_signed) * 1e12}]]
+sim::figure spe_signed_ps [format %.3f [expr {$spe_signed * 1e12}]]
 sim::figure spur_dbc [format %.2f $spur]
 sim::figure power_mw [format %.4f [expr {$vdd * abs($current) * 1e3}]]
+sim::figure sim_ns [format %.1f [expr {$tstop * 1e9}]]
 sim::figure cpu_s [sim::cpu_s]

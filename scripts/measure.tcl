@@ -248,7 +248,8 @@ proc measure::periods_per_cycle {out_rises inject_times} {
     return $counts
 }
 
-proc measure::spe {out_rises inject_times} {
+# Signed: positive when the injected period is longer than the mean of the others in its cycle
+proc measure::spe_signed {out_rises inject_times} {
     set indices [injected_indices spe $out_rises $inject_times]
 
     set n [expr {[lindex $indices 1] - [lindex $indices 0]}]
@@ -269,7 +270,174 @@ proc measure::spe {out_rises inject_times} {
         set sum [expr {$sum + $injected_period - $other_mean}]
         incr cycles
     }
-    return [expr {abs($sum / $cycles)}]
+    return [expr {$sum / $cycles}]
+}
+
+proc measure::spe {out_rises inject_times} {
+    return [expr {abs([spe_signed $out_rises $inject_times])}]
+}
+
+# Settling
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "measure::mean: empty list"
+    }
+    require_numbers mean values $values
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Time constant in compares of errors that decay as c + a exp(-k / tau), where c is the mean of the
+# last settled_count errors. The fit takes the leading errors while they stay more than floor away
+# from c. A first-order loop never overshoots, so a sign change among them is an error.
+proc measure::settling_tau {errors settled_count floor} {
+    if {![string is integer -strict $settled_count] || $settled_count < 1} {
+        error "measure::settling_tau: settled count must be a positive integer, got \"$settled_count\""
+    }
+    require_numbers settling_tau errors $errors
+    require_numbers settling_tau floor [list $floor]
+    if {$floor <= 0} {
+        error "measure::settling_tau: floor must be positive, got $floor"
+    }
+    if {[llength $errors] < $settled_count + 3} {
+        error "measure::settling_tau: [llength $errors] errors, needs at least [expr {$settled_count + 3}]"
+    }
+    set final [mean [lrange $errors end-[expr {$settled_count - 1}] end]]
+
+    set points {}
+    set sign 0
+    set k 0
+    foreach error [lrange $errors 0 end-$settled_count] {
+        set deviation [expr {$error - $final}]
+        if {abs($deviation) <= $floor} {
+            break
+        }
+        set this [expr {$deviation > 0 ? 1 : -1}]
+        if {$sign != 0 && $this != $sign} {
+            error "measure::settling_tau: deviation changes sign at compare $k"
+        }
+        set sign $this
+        lappend points $k [expr {log(abs($deviation))}]
+        incr k
+    }
+    if {[llength $points] < 6} {
+        error "measure::settling_tau: only [expr {[llength $points] / 2}] errors above the floor, needs 3"
+    }
+
+    # Least squares of log |deviation| against the compare index
+    set count [expr {[llength $points] / 2}]
+    set sum_k 0.0
+    set sum_y 0.0
+    foreach {k y} $points {
+        set sum_k [expr {$sum_k + $k}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_k [expr {$sum_k / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach {k y} $points {
+        set covariance [expr {$covariance + ($k - $mean_k) * ($y - $mean_y)}]
+        set variance [expr {$variance + ($k - $mean_k) ** 2}]
+    }
+    set slope [expr {$covariance / $variance}]
+    if {$slope >= 0} {
+        error "measure::settling_tau: errors do not decay (slope $slope per compare)"
+    }
+    return [expr {-1.0 / $slope}]
+}
+
+# Share of samples above the level, each taken at one of the given times
+proc measure::high_share {times values sample_times level} {
+    require_samples high_share $times $values
+    if {[llength $sample_times] == 0} {
+        error "measure::high_share: no sample times"
+    }
+    require_increasing high_share "sample times" $sample_times
+    if {[lindex $sample_times 0] < [lindex $times 0] || [lindex $sample_times end] > [lindex $times end]} {
+        error "measure::high_share: sample times are outside the waveform"
+    }
+    set high 0
+    set index 0
+    set last [expr {[llength $times] - 2}]
+    foreach t $sample_times {
+        while {$index < $last && [lindex $times $index+1] < $t} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        set value [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
+        if {$value > $level} {
+            incr high
+        }
+    }
+    return [expr {double($high) / [llength $sample_times]}]
+}
+
+# Sweeps
+
+proc measure::require_sweep {procedure xs values} {
+    if {[llength $xs] != [llength $values]} {
+        error "measure::$procedure: [llength $xs] points but [llength $values] values"
+    }
+    if {[llength $xs] < 2} {
+        error "measure::$procedure: needs at least 2 points, got [llength $xs]"
+    }
+    require_numbers $procedure points $xs
+    require_numbers $procedure values $values
+    set previous -Inf
+    foreach x $xs {
+        if {$x <= $previous} {
+            error "measure::$procedure: points are not strictly rising at $x"
+        }
+        set previous $x
+    }
+}
+
+# Where a yes/no decision changes over a rising sweep: the middle of the two neighbouring points, and
+# their spacing. Exactly one change is wanted.
+proc measure::flip_point {xs decisions} {
+    require_sweep flip_point $xs $decisions
+    foreach decision $decisions {
+        if {$decision ni {0 1}} {
+            error "measure::flip_point: decision \"$decision\" is not 0 or 1"
+        }
+    }
+    set flips {}
+    foreach x0 [lrange $xs 0 end-1] d0 [lrange $decisions 0 end-1] x1 [lrange $xs 1 end] d1 [lrange $decisions 1 end] {
+        if {$d0 != $d1} {
+            lappend flips [list [expr {($x0 + $x1) / 2.0}] [expr {$x1 - $x0}]]
+        }
+    }
+    if {[llength $flips] != 1} {
+        error "measure::flip_point: the decision changes [llength $flips] times, once wanted"
+    }
+    return [lindex $flips 0]
+}
+
+# Where values over a rising sweep cross zero, by linear interpolation. Exactly one crossing is wanted,
+# and a value of exactly zero is a crossing at its point.
+proc measure::zero_crossing {xs values} {
+    require_sweep zero_crossing $xs $values
+    set crossings {}
+    if {[lindex $values 0] == 0} {
+        lappend crossings [lindex $xs 0]
+    }
+    foreach x0 [lrange $xs 0 end-1] v0 [lrange $values 0 end-1] x1 [lrange $xs 1 end] v1 [lrange $values 1 end] {
+        if {($v0 < 0 && $v1 >= 0) || ($v0 > 0 && $v1 <= 0)} {
+            lappend crossings [expr {$x0 + $v0 * ($x1 - $x0) / ($v0 - $v1)}]
+        }
+    }
+    if {[llength $crossings] != 1} {
+        error "measure::zero_crossing: the values cross zero [llength $crossings] times, once wanted"
+    }
+    return [lindex $crossings 0]
 }
 
 # Reference spur

@@ -1,4 +1,4 @@
-# Mux and delay line from power-up, sel low throughout and no initial condition
+# Mux, delay line and squaring gates from power-up, sel low throughout and no initial condition
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -17,7 +17,7 @@ set stop [expr {$ramp + 16 * $slowest_period}]
 
 proc deck {band} {
     global vdd ramp vctrl_end stop
-    set lines [list "* power-up, band $band" [sim::header] [sim::cells {dlstage capbank injmux}] [sim::parents dline]]
+    set lines [list "* power-up, band $band" [sim::header] [sim::cells {dlstage capbank injmux sq}] [sim::parents dline]]
     lappend lines ".options method=trap rshunt=1e12"
     lappend lines "vsupply vdd 0 pwl(0 0 $ramp {vdd})" "vground vss 0 0"
     lappend lines "vctl vctrl 0 pwl(0 0 $ramp $vctrl_end)"
@@ -31,16 +31,17 @@ proc deck {band} {
         lappend lines "Ndrive_${out}_dn $out $in vss vss nmos_lvt l=20n nfin=4"
     }
 
-    lappend lines "xmux vdd vss ring_n ring_p ref refb sel selb mux_p mux_n injmux"
+    lappend lines "xmux vdd vss fb_p fb_n ref refb sel selb mux_p mux_n injmux"
     lappend lines "xline vdd vss mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 dline"
-    foreach side {p n} {
-        foreach index {1 2 3} {
-            lappend lines "Nload_${side}${index}_up load_${side}$index ring_$side vdd vdd pmos_lvt l=20n nfin=2"
-            lappend lines "Nload_${side}${index}_dn load_${side}$index ring_$side vss vss nmos_lvt l=20n nfin=2"
-            lappend lines "cw_load_${side}$index load_${side}$index vss {cwire*cpass}"
-        }
+    lappend lines "xsq vdd vss ring_p ring_n fb_p fb_n sq"
+
+    # output buffer and prescaler inputs on the ring nodes, PFD and counter inputs on fb_p
+    foreach {name net pfins nfins} {out ring_p 2 2 pre ring_n 2 2 pfd fb_p 2 2 cnt fb_p 2 1} {
+        lappend lines "Nload_${name}_up load_$name $net vdd vdd pmos_lvt l=20n nfin=$pfins"
+        lappend lines "Nload_${name}_dn load_$name $net vss vss nmos_lvt l=20n nfin=$nfins"
+        lappend lines "cw_load_$name load_$name vss {cwire*cpass}"
     }
-    foreach net {sel selb ref refb mux_p mux_n ring_p ring_n} {
+    foreach net {sel selb ref refb mux_p mux_n ring_p ring_n fb_p fb_n} {
         lappend lines "cw_$net $net vss {cwire*cpass}"
     }
 

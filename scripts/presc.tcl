@@ -1,31 +1,93 @@
-# Prescaler swept in input frequency through a real driver, divide by 8 checked at each step
+# Prescaler through a real driver, from the lowest band up past the fastest band the search visits
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] ring.tcl]
 
-set folder [sim::folder presc]
-set vdd [sim::param vdd]
+namespace eval presc {
+    # Each step holds 40 input periods, so four whole output periods fit whatever the phase
+    variable step_periods 40
+    variable lead_periods 16
+    variable reset_periods 2
+    variable checked_periods 4
+    variable edge 18e-12
+    variable power_ghz 4.0
+}
 
-# Sweep by count: 2.5 GHz upward in 0.1 GHz steps. The top of the sweep caps fmax_ghz,
-# and it sits above the fastest band of the ring at every corner.
-set low_ghz 2.5
-set step_ghz 0.1
-set steps 50
-set frequencies {}
-for {set i 0} {$i <= $steps} {incr i} { lappend frequencies [format %.1f [expr {$low_ghz + $i * $step_ghz}]] }
-set power_ghz 4.0
+# Sweep in GHz: the lowest band, 4.0 for the power figure, 4.6 for the specification, the need
+# and the top, with points between them at most 0.8 GHz apart
+proc presc::points {low_ghz need_ghz top_ghz} {
+    foreach value [list $low_ghz $need_ghz $top_ghz] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "presc::points: \"$value\" is not a frequency"
+        }
+    }
+    if {$low_ghz >= $top_ghz} { error "presc::points: lowest point $low_ghz GHz is not below the top $top_ghz GHz" }
+    variable power_ghz
+    set fixed [list $low_ghz $top_ghz]
+    foreach extra [list $power_ghz 4.6 [expr {ceil($need_ghz * 100.0) / 100.0}]] {
+        if {$extra > $low_ghz && $extra < $top_ghz} { lappend fixed $extra }
+    }
+    set fixed [lsort -real -unique [lmap value $fixed { format %.2f $value }]]
+    set points {}
+    foreach from [lrange $fixed 0 end-1] to [lrange $fixed 1 end] {
+        set count [expr {int(ceil(($to - $from) / 0.8 - 1e-9))}]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend points [format %.2f [expr {$from + $i * ($to - $from) / $count}]]
+        }
+    }
+    lappend points [lindex $fixed end]
+    return $points
+}
 
-# Each run is a chirp over a share of the list. A step holds 56 input periods,
-# so six whole output periods always fit inside it whatever the output phase.
-set step_periods 56
-set lead_periods 24
-set reset_periods 2
-set checked_periods 6
-set per_run 13
-set edge 18e-12
+# Highest frequency whose result and every lower one's are correct, from {ghz fault ...};
+# an empty fault is a pass. 0 when the lowest fails.
+proc presc::fmax {results} {
+    if {[llength $results] == 0 || [llength $results] % 2} { error "presc::fmax: results must be frequency and fault pairs, got \"$results\"" }
+    set pairs {}
+    foreach {ghz fault} $results {
+        if {![string is double -strict $ghz]} { error "presc::fmax: \"$ghz\" is not a frequency" }
+        lappend pairs [list $ghz $fault]
+    }
+    set best 0
+    foreach pair [lsort -real -index 0 $pairs] {
+        lassign $pair ghz fault
+        if {$fault ne ""} break
+        set best $ghz
+    }
+    return $best
+}
 
-# Deck of one chirp: reset and lead-in at the first frequency, then one step per frequency
-proc deck {ghz_list} {
-    global vdd step_periods lead_periods reset_periods edge power_ghz
+proc presc::count_between {edges t0 t1} {
+    set total 0
+    foreach edge $edges { if {$edge > $t0 && $edge <= $t1} { incr total } }
+    return $total
+}
+
+# Faults of one step: too few whole output periods inside it, or one that is not 8 input periods
+proc presc::check_step {in_rises out_rises t0 t1} {
+    variable checked_periods
+    measure::require_increasing check_step "input rises" $in_rises
+    measure::require_increasing check_step "output rises" $out_rises
+    set inside [lmap edge $out_rises { if {$edge < $t0 || $edge >= $t1} continue; set edge }]
+    if {[llength $inside] < $checked_periods + 1} {
+        return "[expr {max([llength $inside] - 1, 0)}] output periods"
+    }
+    set faults {}
+    foreach r0 [lrange $inside 0 end-1] r1 [lrange $inside 1 end] {
+        set count [count_between $in_rises $r0 $r1]
+        if {$count != 8} { lappend faults "$count input periods in one output period" }
+    }
+    return [join $faults {; }]
+}
+
+# Deck of one chirp: reset and lead-in at the first frequency, then one step per frequency.
+# Returns the deck and {ghz start end} of each step.
+proc presc::deck {ghz_list vdd} {
+    variable step_periods
+    variable lead_periods
+    variable reset_periods
+    variable edge
+    variable power_ghz
     set points [list 0 0]
     set t 50e-12
     set steps {}
@@ -63,8 +125,10 @@ proc deck {ghz_list} {
     lappend lines "Nload_up load out vload vload pmos_lvt l=20n nfin=2" "Nload_dn load out 0 0 nmos_lvt l=20n nfin=2"
     lappend lines "cw_out out 0 {cwire*cpass}" "cw_load load 0 {cwire*cpass}"
 
+    # A 5 ps largest step lost output edges and read as false failures. 2 ps gave the same
+    # result as 1 ps at every step from 3 to 12 GHz at ss and at ff, in half the time.
     lappend lines ".save v(clk) v(out) i(vdd)" ".control" "set wr_singlescale" "set wr_vecnames"
-    lappend lines "tran 1p $stop 0 1p"
+    lappend lines "tran 2p $stop 0 2p"
     foreach step $steps {
         lassign $step ghz t0 t1
         if {$ghz == $power_ghz} { lappend lines "meas tran isupply avg i(vdd) from=$t0 to=$t1" }
@@ -73,52 +137,51 @@ proc deck {ghz_list} {
     return [list [join $lines \n] $steps]
 }
 
-proc count_between {edges t0 t1} {
-    set total 0
-    foreach edge $edges { if {$edge > $t0 && $edge <= $t1} { incr total } }
-    return $total
-}
+# The bench runs only when this script is run, not when a test sources it
+if {![info exists ::argv0] || [file normalize [info script]] ne [file normalize $::argv0]} return
 
-# Faults of one step: fewer than six whole output periods inside it, or one that is not 8 input periods
-proc check_step {in_rises out_rises t0 t1} {
-    global checked_periods
-    set inside [lmap edge $out_rises { if {$edge < $t0 || $edge >= $t1} continue; set edge }]
-    if {[llength $inside] < $checked_periods + 1} {
-        return "[expr {max([llength $inside] - 1, 0)}] output periods"
-    }
-    set faults {}
-    foreach r0 [lrange $inside 0 end-1] r1 [lrange $inside 1 end] {
-        set count [count_between $in_rises $r0 $r1]
-        if {$count != 8} { lappend faults "$count input periods in one output period" }
-    }
-    return [join $faults {; }]
-}
+set folder [sim::folder presc]
+set vdd [sim::param vdd]
 
-set fmax 0
+# Frequency to reach. The search tries bits from the top down until one is kept, and every later
+# trial only adds capacitance to the kept code, so its fastest visit is the first kept trial (band 0
+# when none is kept). N = 18 has the highest threshold, so it keeps last and visits the fastest band
+# of N = 14 to 18. Only that part of its search is run.
+set vpreset [ring::vpreset]
+lassign [ring::walk [list ring::probe $vpreset 18] 18 250e6 0] first visited
+lassign [ring::fastest $visited] fast_band fneed
+set flow [ring::frequency 31 $vpreset 18]
+
+# The sweep ends 5% above the need, since the stated drift after lock (2% of supply) moves the
+# ring by about 2%. The top of the sweep caps fmax_ghz.
+set low_ghz [expr {floor($flow / 1e8) / 10.0}]
+set need_ghz [expr {$fneed / 1e9}]
+set top_ghz [expr {ceil(max(4.6, $need_ghz) * 1.05 * 10.0) / 10.0}]
+set frequencies [presc::points $low_ghz $need_ghz $top_ghz]
+
+lassign [presc::deck $frequencies $vdd] text steps
+set log [sim::run presc_chirp $text]
+set table [measure::read_table [file join $folder chirp.txt]]
+set time [dict get $table time]
+set in_rises [measure::crossings $time [dict get $table v(clk)] [expr {$vdd / 2}] rise]
+set out_rises [measure::crossings $time [dict get $table v(out)] [expr {$vdd / 2}] rise]
+set results {}
 set power ""
-set failed 0
-for {set first 0} {$first < [llength $frequencies] && !$failed} {incr first $per_run} {
-    set chunk [lrange $frequencies $first [expr {$first + $per_run - 1}]]
-    lassign [deck $chunk] text steps
-    set log [sim::run presc_[lindex $chunk 0] $text]
-    set table [measure::read_table [file join $folder chirp.txt]]
-    set time [dict get $table time]
-    set in_rises [measure::crossings $time [dict get $table v(clk)] [expr {$vdd / 2}] rise]
-    set out_rises [measure::crossings $time [dict get $table v(out)] [expr {$vdd / 2}] rise]
-    foreach step $steps {
-        lassign $step ghz t0 t1
-        set fault [check_step $in_rises $out_rises $t0 $t1]
-        if {$fault ne ""} {
-            puts stderr "presc at $ghz GHz: $fault"
-            set failed 1
-            break
-        }
-        set fmax $ghz
-        if {$ghz == $power_ghz} { set power [expr {abs([sim::meas $log isupply]) * $vdd}] }
-    }
+foreach step $steps {
+    lassign $step ghz t0 t1
+    set fault [presc::check_step $in_rises $out_rises $t0 $t1]
+    if {$fault ne ""} { puts stderr "presc at $ghz GHz: $fault" }
+    lappend results $ghz $fault
+    if {$ghz == $presc::power_ghz} { set power [expr {abs([sim::meas $log isupply]) * $vdd}] }
 }
 
-if {$fmax == 0} { sim::fail "the prescaler does not divide by 8 at $low_ghz GHz" }
+set fmax [presc::fmax $results]
+if {$fmax == 0} { sim::fail "the prescaler does not divide by 8 at [lindex $frequencies 0] GHz" }
+puts stderr "presc sweep in GHz: $frequencies"
+sim::figure vpreset_v [format %.4f $vpreset]
+sim::figure fast_band $fast_band
+sim::figure flow_ghz [format %.4f [expr {$flow / 1e9}]]
+sim::figure fneed_ghz [format %.4f $need_ghz]
 sim::figure fmax_ghz $fmax
 if {$power ne ""} { sim::figure power_uw [format %.2f [expr {$power * 1e6}]] }
 sim::figure cpu_s [sim::cpu_s]

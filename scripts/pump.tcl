@@ -1,6 +1,78 @@
 # Phase detector and charge pump bench: PFD, pump, filter and bias driven by real edges at 250 MHz
 source [file join [file dirname [info script]] sim.tcl]
 
+namespace eval pump {}
+
+# Pump current from the charges of a lead and a lag of the same size (offset in s): the
+# reset overlap and any offset cancel in the difference
+proc pump::current {lead lag offset} {
+    numbers $lead $lag $offset
+    if {$offset <= 0} { error "pump: the offset must be positive, got $offset" }
+    set current [expr {($lead - $lag) / (2.0 * $offset)}]
+    if {$current <= 0} { error "pump: the current has the wrong sign ($current A)" }
+    return $current
+}
+
+# Trim LSB in seconds of pump current from the charges at trim +1 and -1
+proc pump::trim_lsb {plus minus current} {
+    numbers $plus $minus $current
+    set step [expr {($plus - $minus) / 2.0}]
+    if {$step <= 0} { error "pump: trim +1 does not add charge over trim -1" }
+    if {$current <= 0} { error "pump: the current must be positive, got $current" }
+    return [expr {$step / $current}]
+}
+
+# I_cp / C_int in V/us
+proc pump::slew {current capacitance} {
+    numbers $current $capacitance
+    if {$current <= 0 || $capacitance <= 0} { error "pump: current and capacitance must be positive" }
+    return [expr {$current / $capacitance * 1e-6}]
+}
+
+# Starting state of the bias. Its switched-capacitor reference has no operating point of its own:
+# with the clock still, the capacitor draws nothing and the OTA turns the reference branch off.
+# So a deck of the bias alone, loaded by the pump's bias diode and clocked like clk_ref (first
+# rising edge at first, period 4 ns), starts as the logic does, with preset high for a third of
+# the cycles, and its capacitor voltages at the same clock phase as time zero come back as an .ic
+# line for the bias instance prefix (for example xbias. or xcore.xbias.). sim::folder must have
+# been called.
+proc pump::bias_start {prefix first cycles} {
+    set period 4e-9
+    set edge 18e-12
+    set stop [expr {$cycles * $period}]
+    set lines [list "* bias start" [sim::header] [sim::cells {bias}] ".options method=trap rshunt=1e10" "vdd vdd 0 {vdd}"]
+    lappend lines "vclk_src clk_src 0 pulse(0 {vdd} [expr {$first - $edge / 2}] $edge $edge [expr {$period / 2 - $edge}] $period)"
+    set release [expr {round($cycles / 3) * $period}]
+    lappend lines "rclk clk_src clk_ref {200*rpass}" "venb enb 0 0" "vpre preset 0 pwl(0 {vdd} $release {vdd} [expr {$release + 20e-12}] 0)"
+    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset bias" "Nload ibias ibias 0 0 nmos_lvt l=100n nfin=4"
+    foreach net {clk_ref ibias vpreset} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
+    set nodes {gate held vsc}
+    lappend lines ".control" "tran 1p $stop 0 5p"
+    foreach node $nodes {
+        lappend lines "meas tran end_$node find v(xbias.$node) at=$stop"
+        lappend lines "meas tran early_$node find v(xbias.$node) at=[expr {$stop - 10 * $period}]"
+    }
+    lappend lines [sim::end_marker] ".endc" ".end"
+    set log [sim::run bias_start [join $lines \n]]
+    set values {}
+    foreach node $nodes {
+        set value [sim::meas $log end_$node]
+        # Ten cycles earlier the node must agree within 0.5 mV, else the count is too short
+        if {abs($value - [sim::meas $log early_$node]) > 5e-4} { error "pump: bias node $node still moves after $cycles cycles" }
+        lappend values "v($prefix$node)=$value"
+    }
+    return ".ic [join $values]"
+}
+
+proc pump::numbers {args} {
+    foreach value $args {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} { error "pump: \"$value\" is not a number" }
+    }
+}
+
+# The tests source this file for the procs above
+if {![info exists ::argv0] || [file tail $::argv0] ne [file tail [info script]]} return
+
 set folder [sim::folder pump]
 set vdd [sim::param vdd]
 set tref 4e-9
@@ -15,8 +87,13 @@ set window_stop [expr {$window_start + $tref}]
 set offset_large 200e-12
 set bisection_steps 8
 
-# vctrl is held in the middle of the fine range, so every run measures the pump at the same level
-set vstart [expr {0.45 * $vdd / 0.7}]
+# vctrl is held in the middle of the fine range (0.25 to 0.45 V at 0.7 V), so every run measures
+# the pump at the same level
+set vstart [expr {0.35 * $vdd / 0.7}]
+
+# Every deck starts the bias from the state it settles to (pump::bias_start)
+set settle_cycles 160
+set bias_ic ""
 
 proc levels {value} {
     global vdd
@@ -39,6 +116,7 @@ proc deck {title offset trim stop step} {
     set fb_first [expr {$first + $offset - $tout * 2}]
     lappend lines "vfb_src fb_src 0 pulse(0 {vdd} [expr {$fb_first - $edge / 2}] $edge $edge [expr {$tout / 2 - $edge}] $tout)"
     lappend lines "rfb fb_src fb {200*rpass}"
+    lappend lines "rclk ref_src clk_ref {200*rpass}"
 
     # gate stand-in: an inverter behind 200 ohm, high from 100 ps before to 100 ps after each fb compare edge
     set points "0 {vdd}"
@@ -61,11 +139,12 @@ proc deck {title offset trim stop step} {
     lappend lines "xcp vdd 0 up upb dn dnb pump_out ibias t0 t1 t2 t3 t4 cp"
     lappend lines "vsense pump_out vctrl 0"
     lappend lines "xlf vdd 0 vctrl vpreset preset presetb lf"
-    lappend lines "xbias vdd 0 enb ibias vpreset bias"
+    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset bias"
+    if {$::bias_ic ne ""} { lappend lines $::bias_ic }
 
     # early feeds a logic input
     lappend lines "Nlogic_p early_l early vdd vdd pmos_rvt l=20n nfin=3" "Nlogic_n early_l early 0 0 nmos_rvt l=20n nfin=3"
-    foreach net {ref fb gate gate_in up upb dn dnb early early_l ibias pump_out vpreset} {
+    foreach net {ref fb clk_ref gate gate_in up upb dn dnb early early_l ibias pump_out vpreset} {
         lappend lines "cw_$net $net 0 {cwire*cpass}"
     }
     return [join $lines \n]
@@ -92,11 +171,20 @@ proc charge_run {name offset trim} {
     return $result
 }
 
+if {[catch {pump::bias_start xbias. $first $settle_cycles} bias_ic]} { sim::fail $bias_ic }
+
+# C_int at the middle of the fine range, by a small-signal run of the filter alone
+set cint_deck [join [list "* C_int" [sim::header] [sim::cells {lf}] ".options rshunt=1e10" "vdd vdd 0 {vdd}" \
+    "vforce vctrl 0 dc $vstart ac 1" "vlevel vpreset 0 $vstart" "vpre preset 0 0" "vpreb presetb 0 {vdd}" \
+    "xlf vdd 0 vctrl vpreset preset presetb lf" ".control" "op" "ac lin 1 1meg 1meg" \
+    "let cap = abs(imag(i(vforce))) / (2 * 3.14159265 * 1e6)" "print cap" [sim::end_marker] ".endc" ".end"] \n]
+set cint [sim::meas [sim::run cint $cint_deck] cap]
+if {$cint <= 0} { sim::fail "C_int reads $cint F" }
+
 # Pump current from a large lead and lag: overlap and offset cancel in the difference
 set lead [charge_run pump_lead $offset_large 0]
 set lag [charge_run pump_lag [expr {-$offset_large}] 0]
-set icp [expr {([dict get $lead charge] - [dict get $lag charge]) / (2 * $offset_large)}]
-if {$icp <= 0} { sim::fail "pump current has the wrong sign ($icp A)" }
+if {[catch {pump::current [dict get $lead charge] [dict get $lag charge] $offset_large} icp]} { sim::fail $icp }
 
 # Zero offset at trim +1 and -1: the trim step, the reset overlap and the power
 set plus [charge_run pump_trim_plus 0 1]
@@ -115,9 +203,7 @@ foreach run [list $plus $minus] {
 set overlap [tcl::mathfunc::max {*}$overlaps]
 set power [tcl::mathfunc::max {*}$powers]
 
-set step_charge [expr {([dict get $plus charge] - [dict get $minus charge]) / 2}]
-if {$step_charge <= 0} { sim::fail "trim +1 does not add charge over trim -1" }
-set trim_lsb [expr {$step_charge / $icp}]
+if {[catch {pump::trim_lsb [dict get $plus charge] [dict get $minus charge] $icp} trim_lsb]} { sim::fail $trim_lsb }
 
 # Arbiter offset: bisection by count on the fb-to-ref offset where early flips (early is high when fb came first)
 proc early_at {offset} {
@@ -138,6 +224,10 @@ for {set step 0} {$step < $bisection_steps} {incr step} {
 set arbiter [expr {($low + $high) / 2}]
 
 sim::figure icp_ua [format %.2f [expr {$icp * 1e6}]]
+sim::figure cint_pf [format %.4f [expr {$cint * 1e12}]]
+# I_cp / C_int in V/us
+if {[catch {pump::slew $icp $cint} slew]} { sim::fail $slew }
+sim::figure icp_over_cint [format %.3f $slew]
 sim::figure reset_ps [format %.1f [expr {$overlap * 1e12}]]
 sim::figure arb_offset_ps [format %.3f [expr {$arbiter * 1e12}]]
 sim::figure trim_lsb_ps [format %.3f [expr {$trim_lsb * 1e12}]]

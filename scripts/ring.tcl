@@ -1,9 +1,13 @@
 # Free-running ring with its real loads, and the band search that the logic will make
 # Needs sim.tcl sourced first.
 
+if {![namespace exists ::measure]} { source [file join [file dirname [info script]] measure.tcl] }
+
 namespace eval ring {
     variable trials 0
     variable cells {injmux dlstage capbank sq selcnt pfd outbuf presc}
+    variable release 120e-12
+    variable step 2e-12
 }
 
 proc ring::levels {prefix value count} {
@@ -17,9 +21,13 @@ proc ring::levels {prefix value count} {
 # Deck of the ring at one band and a forced vctrl. It carries every block that loads the
 # ring in the core: the mux, the squaring gates, the counter (injection off), the PFD
 # (disabled), the output buffer and the prescaler. Reset holds the line differential for
-# 100 ps. Four periods from the third rise are measured (7 periods fit in 3.4 ns down to 2.1 GHz).
-proc ring::deck {band vctrl {n 16}} {
+# 100 ps, and the run writes v(ring_p) to TABLE up to STOP.
+# The run starts from zero (uic) and skips the operating point, whose gmin stepping took a
+# fifth of each run. The reset settles the line either way: the period came out the same
+# within 0.002% at tt, ss and ff.
+proc ring::deck {band vctrl n stop table} {
     variable cells
+    variable step
     set deck [list "* ring at band $band, vctrl $vctrl" [sim::header] [sim::cells $cells] [sim::parents dline]]
     lappend deck ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}"
     lappend deck [levels b $band 5] [levels n $n 5] "vref ref 0 0" "vrefb refb 0 {vdd}" "vlow low 0 0"
@@ -36,36 +44,146 @@ proc ring::deck {band vctrl {n 16}} {
             "cl_$net l_$net 0 {cwire*cpass}"
     }
     foreach net {mux_p mux_n ring_p ring_n fb_p fb_n sel selb gate up upb dn dnb} { lappend deck "cw_$net $net 0 {cwire*cpass}" }
-    set half [expr {[sim::param vdd] / 2}]
-    lappend deck ".control" "tran 2p 3.4n 0 2p" \
-        "meas tran span trig v(ring_p) val=$half rise=3 targ v(ring_p) val=$half rise=7" [sim::end_marker] ".endc" ".end"
+    set stop [format %.4g $stop]
+    set largest [format %.3g $step]
+    lappend deck ".save v(ring_p)" ".control" "set wr_singlescale" "set wr_vecnames" "tran $largest $stop 0 $largest uic" \
+        "wrdata $table v(ring_p)" [sim::end_marker] ".endc" ".end"
     return [join $deck \n]
 }
 
-# Frequency in Hz of the ring at one band and vctrl
-proc ring::frequency {band vctrl {n 16}} {
-    variable trials
-    incr trials
-    set log [sim::run ring$trials [deck $band $vctrl $n]]
-    set span [sim::meas $log span]
-    if {$span <= 0} { sim::fail "ring at band $band, vctrl $vctrl: no positive span" }
-    return [expr {4.0 / $span}]
+# Run length that holds three rises of a ring at FLOOR Hz or faster. The first rise came
+# 0.52 to 0.67 of a period after the release in runs at ss and ff, bands 0 and 31, so the
+# run allows 0.7 and a spare 0.3 period.
+proc ring::window {floor} {
+    variable release
+    if {![string is double -strict $floor] || !($floor > 0 && $floor < Inf)} {
+        error "ring::window: floor must be a positive frequency, got \"$floor\""
+    }
+    return [expr {$release + 3.0 / $floor + 20e-12}]
 }
 
-# The logic's binary search from the top bit, at vctrl held at vpreset. A bit is kept (a slower
-# band) while the band still counts at least 4N + 1 in 32 reference cycles, that is while its
-# frequency is at least (4N + 1) / 4N of the target. Returns the kept band and every band visited
-# with its frequency, as {band {band frequency ...}}.
-proc ring::search {n vpreset {fref 250e6}} {
-    set threshold [expr {$n * $fref * (4.0 * $n + 1) / (4.0 * $n)}]
+# Rises after the release. One before it comes from the start at zero.
+proc ring::running {rises} {
+    variable release
+    measure::require_increasing running rises $rises
+    return [lmap rise $rises { if {$rise < $release} continue; set rise }]
+}
+
+# Frequency from the period between the second and third rises after the release, or "" when
+# there are fewer. The first period runs about 0.1% long, and the later ones agree within 0.03 ps.
+proc ring::rate {rises} {
+    set rises [running $rises]
+    if {[llength $rises] < 3} { return "" }
+    set period [expr {[lindex $rises 2] - [lindex $rises 1]}]
+    if {!($period > 0)} { error "ring::rate: the second and third rises coincide" }
+    return [expr {1.0 / $period}]
+}
+
+# Rises of v(ring_p) in one run of STOP seconds
+proc ring::rises {band vctrl n stop} {
+    variable trials
+    incr trials
+    set table ring$trials.txt
+    sim::run ring$trials [deck $band $vctrl $n $stop $table]
+    set data [measure::read_table [file join $sim::folder $table]]
+    set half [expr {[sim::param vdd] / 2}]
+    return [measure::crossings [dict get $data time] [dict get $data v(ring_p)] $half rise]
+}
+
+# Frequency in Hz of the ring at one band and vctrl. The first run holds three rises down to
+# FLOOR, and a slower ring is run again at twice the length, at most three times.
+proc ring::frequency {band vctrl {n 16} {floor 2.1e9}} {
+    for {set try 0} {$try < 4} {incr try} {
+        set frequency [rate [rises $band $vctrl $n [window $floor]]]
+        if {$frequency ne ""} { return $frequency }
+        set floor [expr {$floor / 2}]
+    }
+    sim::fail "ring at band $band, vctrl $vctrl: fewer than three rises in a run long enough for [format %.3f [expr {$floor * 2e-9}]] GHz"
+}
+
+# Trial of the search: the frequency, or "" for a ring too slow to make three rises in a run
+# sized for 0.95 of FLOOR, which the search reads as below FLOOR. FLOOR 0 asks for the
+# frequency in full. A run with fewer than two rises may hold a stopped ring, so it goes to
+# ring::frequency, which fails when the ring does not run.
+proc ring::probe {vctrl n band floor} {
+    if {$floor == 0} { return [frequency $band $vctrl $n] }
+    set rises [rises $band $vctrl $n [window [expr {0.95 * $floor}]]]
+    if {[llength [running $rises]] < 2} { return [frequency $band $vctrl $n] }
+    return [rate $rises]
+}
+
+# Smallest frequency the logic keeps for N: the band must count at least 4N + 1 in 32
+# reference cycles, that is run at (4N + 1) / 4N of N times fref or faster. The logic counts
+# the last bit over 64 cycles (8N + 1), which can keep a slightly slower band, so this
+# threshold errs towards faster bands and higher needed frequencies.
+proc ring::threshold {n fref} {
+    if {![string is integer -strict $n] || $n < 1} { error "ring::threshold: n must be a positive integer, got \"$n\"" }
+    return [expr {$n * $fref * (4.0 * $n + 1) / (4.0 * $n)}]
+}
+
+# The logic's binary search from the top bit: trial = kept | (1 << bit), and the bit is kept
+# while the trial reaches the threshold. PROBE BAND FLOOR gives a frequency, or "" for a ring
+# below FLOOR. A final code that no trial visited (band 0) gets the confirming count. With
+# WHOLE 0 the walk stops at the first kept bit, after which every trial is slower. Returns
+# {band {band frequency ...}} with the visits in order.
+proc ring::walk {probe n fref {whole 1}} {
+    set threshold [threshold $n $fref]
     set band 0
     set visited {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         set trial [expr {$band | (1 << $bit)}]
-        set frequency [frequency $trial $vpreset $n]
+        set frequency [{*}$probe $trial $threshold]
+        if {$frequency ne "" && (![string is double -strict $frequency] || !($frequency > 0 && $frequency < Inf))} {
+            error "ring::walk: band $trial gave \"$frequency\", not a frequency"
+        }
         lappend visited $trial $frequency
-        if {$frequency >= $threshold} { set band $trial }
+        if {$frequency ne "" && $frequency >= $threshold} {
+            set band $trial
+            if {!$whole} { return [list $band $visited] }
+        }
     }
-    if {![dict exists $visited $band]} { lappend visited $band [frequency $band $vpreset $n] }
+    if {![dict exists $visited $band]} {
+        set frequency [{*}$probe $band 0]
+        if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < Inf)} {
+            error "ring::walk: band $band gave \"$frequency\" for its confirming count"
+        }
+        lappend visited $band $frequency
+    }
     return [list $band $visited]
+}
+
+# The search at vctrl held at vpreset, every visit measured in full. Returns {band {band frequency ...}}.
+proc ring::search {n vpreset {fref 250e6}} {
+    return [walk [list ring::exact $vpreset $n] $n $fref]
+}
+
+proc ring::exact {vctrl n band floor} { return [frequency $band $vctrl $n] }
+
+# Fastest visit of a walk as {band frequency}; visits read as too slow ("") are passed over
+proc ring::fastest {visited} {
+    if {[llength $visited] % 2} { error "ring::fastest: visits must come in band and frequency pairs, got \"$visited\"" }
+    set best {}
+    foreach {band frequency} $visited {
+        if {![string is integer -strict $band] || $band < 0 || $band > 31} { error "ring::fastest: \"$band\" is not a band code" }
+        if {$frequency eq ""} continue
+        if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < Inf)} {
+            error "ring::fastest: band $band has \"$frequency\", not a frequency"
+        }
+        if {$best eq "" || $frequency > [lindex $best 1]} { set best [list $band $frequency] }
+    }
+    if {$best eq ""} { error "ring::fastest: no visit with a measured frequency" }
+    return $best
+}
+
+# vpreset of the bias cell at this corner, with preset high and the bias enabled
+proc ring::vpreset {} {
+    set deck [list "* vpreset at the corner" [sim::header] [sim::cells bias]]
+    lappend deck ".options rshunt=1e9" "vdd vdd 0 {vdd}" "venb enb 0 0" "vpre preset 0 {vdd}" "vclk clk_ref 0 0"
+    # ibias into the pump's input diode
+    lappend deck "xbias vdd 0 enb preset clk_ref ibias vpreset bias"
+    lappend deck "Ndiode ibias ibias 0 0 nmos_lvt l=100n nfin=4" "cw_ibias ibias 0 {cwire*cpass}" "cw_vpreset vpreset 0 {cwire*cpass}"
+    lappend deck ".control" "op" "let vpreset_v = v(vpreset)" "print vpreset_v" [sim::end_marker] ".endc" ".end"
+    set value [sim::meas [sim::run vpreset [join $deck \n]] vpreset_v]
+    if {!($value > 0 && $value < [sim::param vdd])} { sim::fail "vpreset of $value V is outside the supply" }
+    return $value
 }

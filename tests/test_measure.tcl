@@ -112,8 +112,10 @@ proc alternating {index cycle} {
 lassign [injected_wave 16 5 {late_by 3e-12}] rises injected
 check spe_late {measure::spe $rises $injected} 3e-12 1e-18
 check spe_periods {measure::periods_per_cycle $rises $injected} {16 16 16 16 16}
+check spe_signed_late {measure::spe_signed $rises $injected} 3e-12 1e-18
 lassign [injected_wave 16 5 {late_by -3e-12}] rises injected
 check spe_early {measure::spe $rises $injected} 3e-12 1e-18
+check spe_signed_early {measure::spe_signed $rises $injected} -3e-12 1e-18
 
 # The other periods of a cycle average 250 ps + 0.1 ps * (N - 2) / 2
 lassign [injected_wave 14 4 chirped] rises injected
@@ -128,6 +130,54 @@ set skipped [lreplace $rises 20 20]
 check spe_count_list {measure::periods_per_cycle $skipped $injected} {16 15 16}
 check_error spe_count_changes {measure::spe $skipped $injected} "*changed from 16 to 15*"
 check_error spe_garbled {measure::spe [lreplace $rises 3 3 abc] $injected} "*abc*"
+
+# Settling
+
+check mean_signed {measure::mean {-3e-12 1e-12 5e-12 -7e-12}} -1e-12 1e-24
+check_error mean_empty {measure::mean {}} "*empty list*"
+check_error mean_garbled_list {measure::mean {1e-12 abc}} "*abc*"
+
+# Errors c + a exp(-k / tau) per compare, then settled at c
+proc decaying {first c tau count} {
+    set errors {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend errors [expr {$c + ($first - $c) * exp(-$k / $tau)}]
+    }
+    return $errors
+}
+# The settled mean still holds a trace of the decay, which pulls the fit by a few tenths of a percent
+check tau_late_start {measure::settling_tau [decaying 60e-12 -2e-12 5.7 60] 16 1e-12} 5.7 0.03
+check tau_early_start {measure::settling_tau [decaying -60e-12 2e-12 5.7 60] 16 1e-12} 5.7 0.03
+check tau_fast {measure::settling_tau [decaying 60e-12 0 2.85 40] 16 1e-12} 2.85 0.015
+check tau_slow {measure::settling_tau [decaying -60e-12 3e-12 11.4 120] 16 1e-12} 11.4 0.06
+
+# Small ripple on the settled part moves c, not the fit
+set rippled [decaying 60e-12 -2e-12 5.7 60]
+for {set k 44} {$k < 60} {incr k} { lset rippled $k [expr {[lindex $rippled $k] + ($k % 2 ? 0.2e-12 : -0.2e-12)}] }
+check tau_ripple {measure::settling_tau $rippled 16 1e-12} 5.7 0.05
+
+check_error tau_growing {measure::settling_tau [concat [lreverse [decaying 60e-12 0 5.7 20]] [lrepeat 16 0.0]] 16 1e-12} "*do not decay*"
+check_error tau_overshoot {measure::settling_tau [concat {20e-12 -12e-12 8e-12 -5e-12} [lrepeat 16 0.0]] 16 1e-12} "*changes sign*"
+check_error tau_settled {measure::settling_tau [concat {0.5e-12 0.3e-12 0.2e-12 0.1e-12} [lrepeat 16 0.0]] 16 1e-12} "*only 0 errors above the floor*"
+check_error tau_short {measure::settling_tau {5e-12 3e-12 2e-12} 16 1e-12} "*needs at least 19*"
+check_error tau_empty {measure::settling_tau {} 16 1e-12} "*needs at least 19*"
+check_error tau_garbled {measure::settling_tau [lreplace [decaying 60e-12 0 5.7 40] 3 3 abc] 16 1e-12} "*abc*"
+check_error tau_count {measure::settling_tau [decaying 60e-12 0 5.7 40] 0 1e-12} "*positive integer*"
+check_error tau_floor {measure::settling_tau [decaying 60e-12 0 5.7 40] 16 0} "*floor must be positive*"
+
+# Decisions sampled on a waveform that is high from 2 to 5
+
+set level_times {0 1.9 2.1 4.9 5.1 8}
+set level_values {0 0 0.7 0.7 0 0}
+check share_half {measure::high_share $level_times $level_values {1 3 4 6} 0.35} 0.5 1e-12
+check share_all {measure::high_share $level_times $level_values {2.5 3 4.5} 0.35} 1.0 1e-12
+check share_none {measure::high_share $level_times $level_values {0.5 5.5 7} 0.35} 0.0 1e-12
+check share_quarter {measure::high_share $level_times $level_values {0.5 2.5 5.5 7} 0.35} 0.25 1e-12
+check share_end {measure::high_share $level_times $level_values {8} 0.35} 0.0 1e-12
+check_error share_outside {measure::high_share $level_times $level_values {1 9} 0.35} "*outside the waveform*"
+check_error share_no_samples {measure::high_share $level_times $level_values {} 0.35} "*no sample times*"
+check_error share_backwards {measure::high_share $level_times $level_values {3 1} 0.35} "*go backwards*"
+check_error share_garbled {measure::high_share $level_times {0 0 0.7 x 0 0} {3} 0.35} "*x*"
 
 # Reference spur
 

@@ -1,0 +1,169 @@
+* Behavioural model of mdll_core: Verilog-A ring, XSPICE logic, pump and filter as plain elements
+.subckt mdll_model vdd vss ref_in clk_out mon_clk clk_ref early vctrl
++ b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4
++ inj_en preset presetb cp_en enb rstb
++ params: fscale=1 stuck=0 offset=0 resolution=1e-13
+
+* Every model_* parameter and the ring_table model come from behav::fit. The elements below are
+* fitted values at the corner, so none of them carries cpass or rpass again.
+
+* bridges in
+* The line's stages land each edge on a time point just past half swing, and the bench's reference
+* has a corner there too, so every bridge switches on the time point of the crossing itself.
+.model model_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-14 fall_delay=1e-14)
+asense [ref_in rstb inj_en cp_en n0 n1 n2 n3 n4 vdd]
++ [d_ref_in d_rstb d_inj_en d_cp_en d_n0 d_n1 d_n2 d_n3 d_n4 d_one] model_sense
+asense_ring [ring_p] [d_ring] model_sense
+
+* Gates and flops of 10 fs. Every event is a time point of the analog solver, which then restarts
+* from a small step, so the logic's events are bunched together to keep those restarts few.
+.model model_inverter d_inverter(rise_delay=1e-14 fall_delay=1e-14)
+.model model_and d_and(rise_delay=1e-14 fall_delay=1e-14)
+.model model_or d_or(rise_delay=1e-14 fall_delay=1e-14)
+.model model_nand d_nand(rise_delay=1e-14 fall_delay=1e-14)
+.model model_xnor d_xnor(rise_delay=1e-14 fall_delay=1e-14)
+.model model_flop d_dff(clk_delay=1e-14 set_delay=1e-14 reset_delay=1e-14 ic=0 rise_delay=1e-14 fall_delay=1e-14)
+.model model_flop_set d_dff(clk_delay=1e-14 set_delay=1e-14 reset_delay=1e-14 ic=1 rise_delay=1e-14 fall_delay=1e-14)
+.model model_toggle d_tff(clk_delay=1e-14 set_delay=1e-14 reset_delay=1e-14 ic=0 rise_delay=1e-14 fall_delay=1e-14)
+ainvert_rstb d_rstb d_reset model_inverter
+
+* reference buffer
+.model model_refbuf d_buffer(rise_delay={model_t_refbuf} fall_delay={model_t_refbuf})
+.model model_clkbuf d_buffer(rise_delay={model_t_clkref} fall_delay={model_t_clkref})
+arefbuf d_ref_in d_ref model_refbuf
+aclkbuf d_ref_in d_clk_ref model_clkbuf
+
+* squaring gate: fb is ring_p inverted
+.model model_sq d_inverter(rise_delay={model_t_sq} fall_delay={model_t_sq})
+asq d_ring d_fb model_sq
+asq_n d_ring d_ring_n model_inverter
+
+* injection mux; the fitted delay of each path sits in its first NAND
+.model model_mux_fb d_nand(rise_delay={model_t_mux_fb} fall_delay={model_t_mux_fb})
+.model model_mux_ref d_nand(rise_delay={model_t_mux_ref} fall_delay={model_t_mux_ref})
+* The reference path lets go of sel 2 ps after the fb path takes over, so a release never
+* leaves both NANDs high for the difference of the two fitted delays.
+.model model_sel_late d_buffer(rise_delay=1e-14 fall_delay=2e-12)
+aselb d_sel d_selb model_inverter
+asel_late d_sel d_sel_late model_sel_late
+amux_fb [d_fb d_selb] d_fb_select model_mux_fb
+amux_ref [d_ref d_sel_late] d_ref_select model_mux_ref
+amux [d_fb_select d_ref_select] d_mux model_nand
+
+* ring start: stuck = 1 holds the line still until the second rise of rstb, stuck = 2 for ever
+vfree free vss {stuck < 0.5 ? vdd : 0}
+vlate late vss {stuck > 0.5 && stuck < 1.5 ? vdd : 0}
+asense_start [free late] [d_free d_late] model_sense
+arstb_first d_one d_rstb NULL NULL d_rstb_once NULL model_flop
+arstb_second d_rstb_once d_rstb NULL NULL d_rstb_twice NULL model_flop
+arestarted [d_rstb_twice d_late] d_restarted model_and
+arun [d_free d_restarted] d_run model_or
+agate_line [d_mux d_run] d_line model_and
+
+* delay line
+* Each stage's state is a 1 pF capacitor equal to its cnode, which fixes the slew, so it takes
+* neither cpass nor a wire load. The first stage steps finely while the bridge's 2 ps ramp passes
+* half swing.
+.model model_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2e-12 t_fall=2e-12)
+.model stage_inverting delay_stage polarity=-1 cnode=1e-12 gain=10000 resolution={resolution}
+.model stage_first delay_stage polarity=-1 cnode=1e-12 gain=10000 resolution={resolution} window=0.2
+adrive_line [d_line] [mux_p] model_drive
+Ntune vdd vss vctrl b0 b1 b2 b3 b4 freq ring_table
+Bdelay td vss V = max((1 / ({fscale} * v(freq)) - {model_t_fixed}) / {model_t_gain}, 1e-3)
+Nstage1 vdd vss mux_p s1 td stage_first
+Nstage2 vdd vss s1 s2 td stage_inverting
+Nstage3 vdd vss s2 s3 td stage_inverting
+Nstage4 vdd vss s3 ring_p td stage_inverting
+Cstage1 s1 vss 1p
+Cstage2 s2 vss 1p
+Cstage3 s3 vss 1p
+Cstage4 ring_p vss 1p
+
+* output buffer, analog so that clk_out keeps the ring's timing exactly; its 1 pF makes the
+* bench's 20 fF load a 2% change of slew
+vdelay_out td_out vss {model_t_outbuf * 1e9}
+* The output's edge is read by interpolation, never by a bridge, so its stage bounds no step.
+.model stage_output delay_stage polarity=1 cnode=10e-12 gain=10000 land=0
+Nout vdd vss ring_p clk_out td_out stage_output
+Cout clk_out vss 10p
+
+* select counter: counts the ring's falling edges, and restarts from one at each injection
+ainvert_fb d_fb d_count_clock model_inverter
+aload [d_injected d_reset] d_count_load model_or
+acount0 d_one d_count_clock d_count_load NULL d_c0 NULL model_toggle
+acount1 d_c0 d_count_clock NULL d_count_load d_c1 NULL model_toggle
+acarry2 [d_c0 d_c1] d_carry2 model_and
+acount2 d_carry2 d_count_clock NULL d_count_load d_c2 NULL model_toggle
+acarry3 [d_c0 d_c1 d_c2] d_carry3 model_and
+acount3 d_carry3 d_count_clock NULL d_count_load d_c3 NULL model_toggle
+acarry4 [d_c0 d_c1 d_c2 d_c3] d_carry4 model_and
+acount4 d_carry4 d_count_clock NULL d_count_load d_c4 NULL model_toggle
+aequal0 [d_c0 d_n0] d_equal0 model_xnor
+aequal1 [d_c1 d_n1] d_equal1 model_xnor
+aequal2 [d_c2 d_n2] d_equal2 model_xnor
+aequal3 [d_c3 d_n3] d_equal3 model_xnor
+aequal4 [d_c4 d_n4] d_equal4 model_xnor
+aat_n [d_equal0 d_equal1 d_equal2 d_equal3 d_equal4] d_at_n model_and
+
+* sel: the first falling edge after inj_en rises, then every Nth; held high in reset
+anot_first_clear [d_inj_en d_rstb] d_first_keep model_nand
+afirst d_one d_injected NULL d_first_keep d_first d_not_first model_flop
+awant [d_at_n d_not_first] d_want model_or
+aselect_next [d_want d_inj_en] d_select_next model_and
+asel_clear [d_injected d_rstb] d_sel_clear model_and
+asel d_select_next d_count_clock d_reset d_sel_clear d_sel NULL model_flop_set
+
+* the injected edge releases sel after model_t_release. A flop on the mux's rising edge marks
+* it, because the mux output trails fb by its own delay and a gate would see sel meet a stale high.
+.model model_release d_buffer(rise_delay={model_t_release} fall_delay=1e-14)
+ainject d_sel d_mux NULL d_injected d_inject NULL model_flop
+arelease d_inject d_injected model_release
+
+* gated PFD with a delayed reset, held in reset while cp_en is low
+.model model_pfd_reset d_and(rise_delay={model_t_reset} fall_delay=1e-14)
+afb_gated [d_fb d_sel] d_fb_gated model_and
+aup d_one d_ref NULL d_pfd_reset d_up NULL model_flop
+adn d_one d_fb_gated NULL d_pfd_reset d_dn NULL model_flop
+aboth [d_up d_dn] d_both model_pfd_reset
+acp_off d_cp_en d_cp_off model_inverter
+apfd_reset [d_both d_cp_off] d_pfd_reset model_or
+
+* arbiter: early when the gated fb edge leads ref by more than the offset
+.model model_arbiter_data d_buffer(rise_delay={2e-12 + max(0, -(model_t_arbiter + offset))}
++ fall_delay={2e-12 + max(0, -(model_t_arbiter + offset))})
+.model model_arbiter_clock d_buffer(rise_delay={2e-12 + max(0, model_t_arbiter + offset)}
++ fall_delay={2e-12 + max(0, model_t_arbiter + offset)})
+aarbiter_data d_fb_gated d_arbiter_data model_arbiter_data
+aarbiter_clock d_ref d_arbiter_clock model_arbiter_clock
+aearly d_arbiter_data d_arbiter_clock NULL NULL d_early NULL model_flop
+
+* prescaler by 8 on ring_n
+aprescale0 d_one d_ring_n NULL d_reset d_p0 d_p0_b model_toggle
+aprescale1 d_one d_p0_b NULL d_reset d_p1 d_p1_b model_toggle
+aprescale2 d_one d_p1_b NULL d_reset d_p2 NULL model_toggle
+
+* bridges out
+adrive_out [d_p2 d_early d_clk_ref] [mon_clk early clk_ref] model_drive
+.model model_level dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=2e-12 t_fall=2e-12)
+alevel [d_up d_dn] [pump_up pump_dn] model_level
+
+* bias: enabled by enb low; the pump's current settles with model_tau_bias and vpreset with
+* model_tau_vpreset, each a unit lag here
+Bbias_target bias_target vss V = 0.5 * (1 - tanh(20 * (v(enb) / {vdd} - 0.5)))
+Rbias_settle bias_target bias_state {model_tau_bias / 1e-12}
+Cbias_settle bias_state vss 1p
+Rvpreset_settle bias_target vpreset_state {model_tau_vpreset / 1e-12}
+Cvpreset_settle vpreset_state vss 1p
+
+* pump, bleed DAC and preset into C_int
+Btrim code vss V = u(v(t0) - {vdd/2}) + 2 * u(v(t1) - {vdd/2}) + 4 * u(v(t2) - {vdd/2})
++ + 8 * u(v(t3) - {vdd/2}) - 16 * u(v(t4) - {vdd/2})
+* Each pump current fades out over 10 mV at its fitted compliance limit, so vctrl stops near a rail.
+Bpump vss vctrl I = v(bias_state) * ({model_i_up} * v(pump_up) * 0.5 * (1 - tanh((v(vctrl) - {model_v_top}) / 0.01))
++ - {model_i_dn} * v(pump_dn) * 0.5 * (1 + tanh((v(vctrl) - {model_v_bottom}) / 0.01))
++ + {model_i_bleed_zero} + {model_i_bleed_source} * max(v(code), 0) + {model_i_bleed_sink} * min(v(code), 0))
+Bpreset vss vctrl I = 0.5 * (1 + tanh(20 * (v(preset) / {vdd} - 0.5)))
++ * ({model_vpreset} * v(vpreset_state) - v(vctrl)) / {model_r_preset}
+Cint vctrl vss {model_cint}
+Rfloor vctrl vss 1e12
+.ends mdll_model

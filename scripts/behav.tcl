@@ -1,0 +1,952 @@
+# Behavioural model of the core: the fit to the blocks at the corner, model decks and loop figures
+if {![namespace exists ::sim]} { source [file join [file dirname [info script]] sim.tcl] }
+if {![namespace exists ::measure]} { source [file join [file dirname [info script]] measure.tcl] }
+
+namespace eval behav {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable fref 250e6
+
+    # Largest time step of every model run, the calibration's too. The line's stages land their
+    # crossings on time points themselves, so a larger step only costs accuracy between edges.
+    variable step 5e-12
+
+    # vctrl of the three points of every tuning curve: both ends and the middle of the fine range
+    variable points {0.25 0.35 0.45}
+
+    variable runs 0
+}
+
+# Measurement code
+
+proc behav::require_list {procedure label values minimum} {
+    if {[llength $values] < $minimum} {
+        error "behav::$procedure: needs at least $minimum $label, got [llength $values]"
+    }
+    # a NaN throws inside abs, which counts as not finite as well
+    foreach value $values {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+            error "behav::$procedure: $label hold \"$value\", not a finite number"
+        }
+    }
+}
+
+# Ratio r of one compare's error to the previous one's after a step, from errors e_k = e_end + A r^k
+# fitted by least squares in e_end, A and r. r is searched on a grid of 0.001 from 0.01 to 0.999,
+# then of 0.00001 around the best; e_end and A follow linearly at each r.
+proc behav::decay_ratio {errors} {
+    require_list decay_ratio errors $errors 5
+    set best [ratio_search $errors 0.01 0.999 0.001]
+    set ratio [ratio_search $errors [expr {max(0.01, $best - 0.001)}] [expr {min(0.999, $best + 0.001)}] 0.00001]
+    if {$ratio >= 0.998} { error "behav::decay_ratio: the error does not decay (errors $errors)" }
+    return $ratio
+}
+
+proc behav::ratio_search {errors low high step} {
+    set count [llength $errors]
+    set best ""
+    set best_error Inf
+    for {set index 0} {$low + $index * $step <= $high + 1e-12} {incr index} {
+        set ratio [expr {$low + $index * $step}]
+
+        # normal equations of e = c + a r^k
+        set s1 0.0; set s2 0.0; set sy 0.0; set sxy 0.0; set syy 0.0
+        set power 1.0
+        foreach error $errors {
+            set s1 [expr {$s1 + $power}]
+            set s2 [expr {$s2 + $power * $power}]
+            set sy [expr {$sy + $error}]
+            set sxy [expr {$sxy + $power * $error}]
+            set syy [expr {$syy + $error * $error}]
+            set power [expr {$power * $ratio}]
+        }
+        set determinant [expr {$count * $s2 - $s1 * $s1}]
+        if {$determinant <= 0} continue
+        set offset [expr {($s2 * $sy - $s1 * $sxy) / $determinant}]
+        set amplitude [expr {($count * $sxy - $s1 * $sy) / $determinant}]
+        set residual [expr {$syy - $offset * $sy - $amplitude * $sxy}]
+        if {$residual < $best_error} {
+            set best_error $residual
+            set best $ratio
+        }
+    }
+    if {$best eq ""} { error "behav::decay_ratio: no ratio fits the errors" }
+    return $best
+}
+
+# Loop gain g = 1 - r, and the settling time constant in compares, -1 / ln r
+proc behav::loop_gain {errors} { return [expr {1.0 - [decay_ratio $errors]}] }
+proc behav::settling_tau {errors} { return [expr {-1.0 / log([decay_ratio $errors])}] }
+
+# Bandwidth in Hz of a first-order sampled loop of gain g at the reference rate
+proc behav::bandwidth {g {fref 250e6}} {
+    if {!($g > 0 && $g < 1)} { error "behav::bandwidth: loop gain $g is outside 0 to 1" }
+    return [expr {$fref * log(1.0 / (1.0 - $g)) / (2.0 * acos(-1.0))}]
+}
+
+# Deviations of edges from a grid of PERIOD through their mean, for tone
+proc behav::deviations {edges period} {
+    require_list deviations edges $edges 4
+    set deviations {}
+    set index 0
+    foreach edge $edges {
+        lappend deviations [expr {$edge - $index * $period}]
+        incr index
+    }
+    set mean [expr {[tcl::mathop::+ {*}$deviations] / double([llength $deviations])}]
+    return [lmap deviation $deviations { expr {$deviation - $mean} }]
+}
+
+# Amplitudes at each of FREQUENCIES of deviations DEVIATIONS taken at TIMES, by one least-squares
+# fit of a constant and a cosine and sine at every frequency. The window need not hold whole periods,
+# because the fit takes every tone at once.
+proc behav::tone_amplitudes {times deviations frequencies} {
+    require_list tone_amplitudes times $times 4
+    require_list tone_amplitudes deviations $deviations 4
+    require_list tone_amplitudes frequencies $frequencies 1
+    if {[llength $times] != [llength $deviations]} {
+        error "behav::tone_amplitudes: [llength $times] times but [llength $deviations] deviations"
+    }
+    set size [expr {2 * [llength $frequencies] + 1}]
+    if {[llength $times] < 2 * $size} { error "behav::tone_amplitudes: [llength $times] samples for $size unknowns" }
+    set omegas [lmap frequency $frequencies { expr {2.0 * acos(-1.0) * $frequency} }]
+    set origin [lindex $times 0]
+
+    # normal equations
+    for {set row 0} {$row < $size} {incr row} {
+        set right($row) 0.0
+        for {set column 0} {$column < $size} {incr column} { set matrix($row,$column) 0.0 }
+    }
+    foreach time $times deviation $deviations {
+        set basis [list 1.0]
+        foreach omega $omegas {
+            set angle [expr {$omega * ($time - $origin)}]
+            lappend basis [expr {cos($angle)}] [expr {sin($angle)}]
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            set value [lindex $basis $row]
+            set right($row) [expr {$right($row) + $value * $deviation}]
+            for {set column $row} {$column < $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) + $value * [lindex $basis $column]}]
+            }
+        }
+    }
+    for {set row 0} {$row < $size} {incr row} {
+        for {set column 0} {$column < $row} {incr column} { set matrix($row,$column) $matrix($column,$row) }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} { set best $row }
+        }
+        if {abs($matrix($best,$pivot)) < 1e-12 * [llength $times]} {
+            error "behav::tone_amplitudes: the tones cannot be told apart over the window"
+        }
+        if {$best != $pivot} {
+            for {set column 0} {$column < $size} {incr column} {
+                set swap $matrix($pivot,$column)
+                set matrix($pivot,$column) $matrix($best,$column)
+                set matrix($best,$column) $swap
+            }
+            set swap $right($pivot)
+            set right($pivot) $right($best)
+            set right($best) $swap
+        }
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {$matrix($row,$pivot) / $matrix($pivot,$pivot)}]
+            if {$factor == 0} continue
+            for {set column $pivot} {$column < $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) - $factor * $matrix($pivot,$column)}]
+            }
+            set right($row) [expr {$right($row) - $factor * $right($pivot)}]
+        }
+    }
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum $right($row)
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - $matrix($row,$column) * $solution($column)}]
+        }
+        set solution($row) [expr {$sum / $matrix($row,$row)}]
+    }
+    set result {}
+    for {set index 0} {$index < [llength $frequencies]} {incr index} {
+        lappend result [expr {hypot($solution([expr {2 * $index + 1}]), $solution([expr {2 * $index + 2}]))}]
+    }
+    return $result
+}
+
+# Transfer magnitudes from the reference's edges to the output's at each of FREQUENCIES, both
+# taken over one window. Returns one magnitude per frequency.
+proc behav::transfer {ref_edges out_edges fref n frequencies} {
+    set inputs [tone_amplitudes $ref_edges [deviations $ref_edges [expr {1.0 / $fref}]] $frequencies]
+    set outputs [tone_amplitudes $out_edges [deviations $out_edges [expr {1.0 / ($n * $fref)}]] $frequencies]
+    # a tone under a thousandth of the largest is not in the input
+    set largest [tcl::mathfunc::max {*}$inputs]
+    set result {}
+    foreach frequency $frequencies input $inputs output $outputs {
+        if {$input <= 1e-3 * $largest} { error "behav::transfer: no input tone at $frequency Hz" }
+        lappend result [expr {$output / $input}]
+    }
+    return $result
+}
+
+# Tones of the refinement around the largest of MAGNITUDES at FREQUENCIES (sorted, rising): COUNT
+# tones evenly between the peak's neighbours on a grid of GRID Hz, each below LIMIT, without the
+# tones already run. A peak at the top looks on from its lower neighbour up to LIMIT.
+proc behav::refine {frequencies magnitudes grid limit {count 4}} {
+    require_list refine frequencies $frequencies 2
+    require_list refine magnitudes $magnitudes 2
+    if {[llength $frequencies] != [llength $magnitudes]} {
+        error "behav::refine: [llength $frequencies] frequencies but [llength $magnitudes] magnitudes"
+    }
+    set peak 0
+    for {set index 1} {$index < [llength $magnitudes]} {incr index} {
+        if {[lindex $magnitudes $index] > [lindex $magnitudes $peak]} { set peak $index }
+    }
+    set low [lindex $frequencies [expr {max(0, $peak - 1)}]]
+    set high [expr {$peak + 1 < [llength $frequencies] ? [lindex $frequencies [expr {$peak + 1}]] : $limit}]
+    # a grid too coarse for the gap is made ten times finer, at most twice
+    for {set tries 0} {$tries < 3} {incr tries} {
+        set tones {}
+        for {set index 1} {$index <= $count} {incr index} {
+            set tone [expr {$grid * round(($low + $index * ($high - $low) / ($count + 1.0)) / $grid)}]
+            if {$tone >= $limit} { set tone [expr {$grid * (ceil($limit / $grid) - 1)}] }
+            if {$tone <= 0 || $tone in $tones} continue
+            set known 0
+            foreach frequency $frequencies { if {abs($frequency - $tone) < 1e-6 * $grid} { set known 1 } }
+            if {!$known} { lappend tones $tone }
+        }
+        if {[llength $tones]} { return [lsort -real $tones] }
+        set grid [expr {$grid / 10.0}]
+    }
+    error "behav::refine: no new tone between $low and $high Hz"
+}
+
+# Injection errors: for each reference rise, the nearest fall of ring_p (the ring's own would-be
+# edge) minus the reference rise
+proc behav::errors {ref_rises ring_falls} {
+    require_list errors "reference rises" $ref_rises 1
+    require_list errors "ring falls" $ring_falls 2
+    return [lmap ref $ref_rises { expr {[measure::nearest $ring_falls $ref] - $ref} }]
+}
+
+# Model files
+
+# Verilog-A modules compiled into build/model, once for each change of the source. Each compile
+# works in a folder of its own and renames its result into place, because openvaf keeps its
+# intermediate files beside the output and two benches started together broke each other's.
+proc behav::compile {} {
+    variable root
+    set folder [file join $root build model]
+    file mkdir $folder
+    set paths {}
+    foreach name {delay_stage ring_tune} {
+        set source [file join $root model $name.va]
+        set target [file join $folder $name.osdi]
+        if {![file exists $target] || [file mtime $target] < [file mtime $source]} {
+            set work [file join $folder partial[pid]]
+            file mkdir $work
+            set partial [file join $work $name.osdi]
+            if {[catch {exec openvaf $source -o $partial 2>@1} message] || ![file exists $partial]} {
+                file delete -force $work
+                sim::fail "openvaf could not compile $source: $message"
+            }
+            file rename -force $partial $target
+            file delete -force $work
+        }
+        lappend paths $target
+    }
+    return $paths
+}
+
+# Lines for a .control block that load the modules before the netlist is read
+proc behav::loads {} { return [join [lmap path [compile] { string cat "pre_osdi " $path }] \n] }
+
+# .param lines and the ring_table model of a fit
+proc behav::params_text {fit} {
+    set lines {}
+    foreach key [lsort [dict keys $fit]] {
+        if {$key eq "table"} continue
+        lappend lines ".param model_$key = [dict get $fit $key]"
+    }
+    set table [dict get $fit table]
+    lassign [dict get $table points] low middle high
+    lappend lines ".model ring_table ring_tune v_low=$low v_middle=$middle v_high=$high"
+    set band 0
+    foreach curve [dict get $table curves] {
+        lassign $curve f_low f_middle f_high
+        lappend lines [format "+ f_low_%d=%.6e f_middle_%d=%.6e f_high_%d=%.6e" $band $f_low $band $f_middle $band $f_high]
+        incr band
+    }
+    return [join $lines \n]
+}
+
+proc behav::write_params {fit path} {
+    set handle [open $path w]
+    puts $handle "* Fitted parameters of mdll_model at corner [sim::corner], written by behav::fit"
+    puts $handle [params_text $fit]
+    close $handle
+    return $path
+}
+
+# Frequency of the fitted table at one band and vctrl, as ring_tune computes it
+proc behav::table_frequency {fit band vctrl} {
+    set table [dict get $fit table]
+    lassign [dict get $table points] v_low v_middle v_high
+    lassign [lmap value [lindex [dict get $table curves] $band] { expr {log($value)} }] y_low y_middle y_high
+    set slope [expr {($y_middle - $y_low) / ($v_middle - $v_low)}]
+    set curvature [expr {(($y_high - $y_middle) / ($v_high - $v_middle) - $slope) / ($v_high - $v_low)}]
+    if {$vctrl < $v_low} {
+        set y [expr {$y_low + ($slope + $curvature * ($v_low - $v_middle)) * ($vctrl - $v_low)}]
+    } elseif {$vctrl > $v_high} {
+        set y [expr {$y_high + ($slope + $curvature * (2 * $v_high - $v_low - $v_middle)) * ($vctrl - $v_high)}]
+    } else {
+        set y [expr {$y_low + $slope * ($vctrl - $v_low) + $curvature * ($vctrl - $v_low) * ($vctrl - $v_middle)}]
+    }
+    return [expr {exp($y)}]
+}
+
+# vctrl at which the table runs at FREQUENCY in BAND, by bisection over 0 to vdd
+proc behav::table_vctrl {fit band frequency} {
+    set low 0.0
+    set high [sim::param vdd]
+    if {[table_frequency $fit $band $low] > $frequency || [table_frequency $fit $band $high] < $frequency} {
+        error "behav::table_vctrl: band $band does not reach [format %.4f [expr {$frequency / 1e9}]] GHz between 0 and $high V"
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[table_frequency $fit $band $middle] < $frequency} { set low $middle } else { set high $middle }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Model decks
+
+proc behav::levels {prefix value} {
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "v$prefix$bit $prefix$bit 0 [expr {($value >> $bit) & 1 ? {{vdd}} : 0}]"
+    }
+    return [join $lines \n]
+}
+
+# Reference source through 200 ohm with 20 ps edges; each rise in RISES and a fall half a
+# period after it. Every edge has a corner just past half swing, so the time point that the
+# model's bridge reads falls on the crossing itself.
+proc behav::reference {rises {period 4e-9}} {
+    set points "0 0"
+    foreach rise $rises {
+        set fall [expr {$rise + $period / 2}]
+        append points [format " %.6e 0 %.6e {vdd*(0.5+1e-5)} %.6e {vdd} %.6e {vdd} %.6e {vdd*(0.5-1e-5)} %.6e 0" \
+            [expr {$rise - 10e-12}] $rise [expr {$rise + 10e-12}] [expr {$fall - 10e-12}] $fall [expr {$fall + 10e-12}]]
+    }
+    return "vreference reference_source 0 pwl($points)\nrreference reference_source ref_in {200*rpass}"
+}
+
+# Deck of the model loop. SETTINGS is a dict of band, n, trim, vctrl (start), rises (reference
+# rises), stop, and optionally knobs (instance parameters), controls (lines that replace the
+# default rstb, inj_en, preset and cp_en sources) and probes (extra wrdata vectors).
+proc behav::deck {title fit settings} {
+    variable step
+    set knobs [expr {[dict exists $settings knobs] ? [dict get $settings knobs] : ""}]
+    set lines [list "* $title" [sim::header] [params_text $fit] ".include \"[file join $behav::root model mdll_model.sp]\""]
+    lappend lines "vdd vdd 0 {vdd}" [reference [dict get $settings rises]]
+    lappend lines [levels b [dict get $settings band]] [levels n [dict get $settings n]] [levels t [expr {[dict get $settings trim] & 31}]]
+
+    # Reset until 1 ns, injection from 2.5 ns, pump from 5 ns. The first reference rise at 4 ns
+    # is the first injection, and the pump waits for it because the up flop would otherwise hold
+    # through a whole reference cycle.
+    if {[dict exists $settings controls]} {
+        lappend lines [dict get $settings controls]
+    } else {
+        lappend lines "vrstb rstb 0 pwl(0 0 1n 0 1.02n {vdd})" "vinj inj_en 0 pwl(0 0 2.5n 0 2.52n {vdd})"
+        lappend lines "vpreset preset 0 0" "vpresetb presetb 0 {vdd}" "vcp cp_en 0 pwl(0 0 5n 0 5.02n {vdd})" "venb enb 0 0"
+    }
+    lappend lines "xmodel vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 inj_en preset presetb cp_en enb rstb mdll_model $knobs"
+    lappend lines "cload clk_out 0 {20f*cpass}"
+    lappend lines ".ic v(vctrl)=[dict get $settings vctrl] v(xmodel.bias_state)=1 v(xmodel.vpreset_state)=1"
+    set probes [expr {[dict exists $settings probes] ? [dict get $settings probes] : ""}]
+    lappend lines ".control" [loads] "set wr_singlescale" "set wr_vecnames"
+    lappend lines "tran $step [dict get $settings stop] 0 $step uic"
+    lappend lines "wrdata [dict get $settings table] v(ref_in) v(xmodel.ring_p) v(clk_out) v(vctrl) $probes"
+    lappend lines [sim::end_marker] ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Runs a model deck and returns its waveform table
+proc behav::run {name title fit settings} {
+    dict set settings table $name.txt
+    sim::run $name [deck $title $fit $settings]
+    return [measure::read_table [file join $sim::folder $name.txt]]
+}
+
+# Edges of a model run at half the supply: reference rises, ring_p falls and clk_out rises
+proc behav::edges {table} {
+    set half [expr {[sim::param vdd] / 2}]
+    set time [dict get $table time]
+    return [dict create \
+        ref [measure::crossings $time [dict get $table v(ref_in)] $half rise] \
+        ring [measure::crossings $time [dict get $table v(xmodel.ring_p)] $half fall] \
+        out [measure::crossings $time [dict get $table v(clk_out)] $half rise]]
+}
+
+# Period of a free-running model ring from its clk_out rises, over the rises after the first ten
+proc behav::period {rises} {
+    require_list period "clk_out rises" $rises 20
+    set used [lrange $rises 10 end]
+    return [expr {([lindex $used end] - [lindex $used 0]) / ([llength $used] - 1)}]
+}
+
+# Ring timing: the model's period is t_fixed + t_gain * td (ns), with td the stage delay that the
+# model sets. Two free runs at stage delays of 20 and 45 ps fix both, at the step of every model run.
+proc behav::calibrate {fit} {
+    dict set fit t_fixed 0
+    dict set fit t_gain 1
+    set band 16
+    set vctrl [lindex $behav::points 1]
+    set frequency [table_frequency $fit $band $vctrl]
+    set controls [join {"vrstb rstb 0 pwl(0 0 1n 0 1.02n {vdd})" "vinj inj_en 0 0" "vpreset preset 0 0"
+        "vpresetb presetb 0 {vdd}" "vcp cp_en 0 0" "venb enb 0 {vdd}"} \n]
+    set delays {20e-12 45e-12}
+    set periods {}
+
+    # The first reference rise carries the line out of reset, then the ring runs free
+    set rises {2e-9 6e-9 10e-9 14e-9 18e-9 22e-9 26e-9}
+    foreach delay $delays {
+        set scale [expr {1.0 / ($delay * $frequency)}]
+        incr behav::runs
+        set table [run calibrate$behav::runs "model ring free at a stage delay of $delay s" $fit \
+            [dict create band $band n 16 trim 0 vctrl $vctrl rises $rises stop 30e-9 controls $controls knobs "fscale=$scale"]]
+        lappend periods [period [dict get [edges $table] out]]
+    }
+    lassign $delays first second
+    lassign $periods period_first period_second
+    set gain [expr {($period_second - $period_first) / ($second - $first)}]
+    if {$gain <= 0} { sim::fail "model ring: period does not grow with the stage delay ($periods s)" }
+    dict set fit t_gain [format %.6f $gain]
+    dict set fit t_fixed [format %.6e [expr {($period_first - $gain * $first) * 1e9}]]
+    return $fit
+}
+
+# Block measurements at the corner
+
+# Timing constants the fit does not measure. They add to the ring's period, which the calibration
+# folds into t_fixed, or shift every edge alike, so none moves the loop gain.
+proc behav::constants {} {
+    return [dict create t_refbuf 10e-12 t_clkref 15e-12 t_sq 5e-12 t_outbuf 20e-12 t_release 40e-12 r_preset 20e3]
+}
+
+proc behav::next_run {} { return [incr behav::runs] }
+
+# Bias settling from enable: the bias, clocked by the reference buffer's clk_ref, with the pump's
+# input diode on ibias, for CYCLES reference cycles from the operating point with enb high; enb falls
+# at 2 ns, and preset is high for the first fifth of the run, as in the start-up. The buffer drives
+# clk_ref because at ff a source behind a resistor stopped the run on a time step there. Returns
+# ibias (the mean over the last cycle), vpreset at the end, and tau_bias and tau_vpreset, the times
+# for ibias and vpreset to reach 1 - 1/e of their end values. ibias must move by under 1% over the
+# last ten cycles.
+# Gear integration: trap stopped on a time step at clk_ref in this deck.
+proc behav::bias_settling {{cycles 150}} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set stop [expr {$cycles * $period}]
+    set lines [list "* bias settling from enable" [sim::header] [sim::cells {bias refbuf}]]
+    lappend lines ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" "venb enb 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)"
+    lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" [expr {$stop / 5}] [expr {$stop / 5 + 20e-12}]]
+    lappend lines "vclock clock_source 0 pulse(0 {vdd} [expr {$period / 4}] 20p 20p [expr {$period / 2 - 20e-12}] $period)"
+    lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd 0 ref_in ref refb clk_ref refbuf"
+    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset bias"
+
+    # the pump's input: the sink diode of its bias mirror
+    lappend lines "vsense ibias diode 0" "Ndiode diode diode 0 0 nmos_lvt l=100n nfin=4"
+    foreach net {ref_in clk_ref ibias vpreset ref refb} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
+    set last [expr {$stop - $period}]
+    set earlier [expr {$stop - 11 * $period}]
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p [format %.6e $stop] 0 2p"
+    lappend lines [format "meas tran ibias_end avg i(vsense) from=%.6e to=%.6e" $last $stop]
+    lappend lines [format "meas tran ibias_before avg i(vsense) from=%.6e to=%.6e" $earlier [expr {$earlier + $period}]]
+    lappend lines [format "meas tran vpreset_end avg v(vpreset) from=%.6e to=%.6e" $last $stop]
+    lappend lines "wrdata bias_settling.txt i(vsense) v(vpreset)" [sim::end_marker] ".endc" ".end"
+    set log [sim::run bias[next_run] [join $lines \n]]
+    set end [sim::meas $log ibias_end]
+    set before [sim::meas $log ibias_before]
+    if {$end <= 0} { sim::fail "bias: ibias reads $end A at the end" }
+    if {abs($end - $before) > 0.01 * $end} {
+        sim::fail [format "bias: ibias still moves from %.3f to %.3f uA over the last ten reference cycles of %d" \
+            [expr {$before * 1e6}] [expr {$end * 1e6}] $cycles]
+    }
+    set table [measure::read_table [file join $sim::folder bias_settling.txt]]
+    set time [dict get $table time]
+    set vpreset [sim::meas $log vpreset_end]
+    return [dict create ibias $end vpreset $vpreset tau_bias [settling_time $time [dict get $table i(vsense)] 2e-9 $end] \
+        tau_vpreset [settling_time $time [dict get $table v(vpreset)] 2e-9 $vpreset]]
+}
+
+# Time from START until VALUES first come within 1/e of their deviation at START from FINAL, at
+# least 1 ns (a lag the model can hold)
+proc behav::settling_time {times values start final} {
+    require_list settling_time times $times 2
+    require_list settling_time values $values 2
+    set index [lsearch -bisect -real $times $start]
+    if {$index < 0} { error "behav::settling_time: the samples begin after $start s" }
+    set deviation [expr {[lindex $values $index] - $final}]
+    set limit [expr {abs($deviation) * exp(-1.0)}]
+    foreach time [lrange $times $index end] value [lrange $values $index end] {
+        if {abs($value - $final) <= $limit} { return [expr {max($time - $start, 1e-9)}] }
+    }
+    error "behav::settling_time: the values never come within 1/e of their first deviation"
+}
+
+# Currents of the pump and its bleed DAC into vctrl held at LEVEL, with IBIAS into its bias input,
+# by operating point: idle, up, dn, trim +15 and trim -16
+proc behav::pump_currents {level ibias} {
+    set lines [list "* pump and bleed currents at vctrl $level" [sim::header] [sim::cells cp]]
+    lappend lines ".options rshunt=1e10" "vdd vdd 0 {vdd}" "isource vdd ibias dc $ibias"
+    lappend lines "xcp vdd 0 up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp" "vforce vctrl 0 $level"
+    foreach net {up upb dn dnb t0 t1 t2 t3 t4} { lappend lines "v$net $net 0 0" }
+    lappend lines "cw_ibias ibias 0 {cwire*cpass}" ".control"
+
+    # static levels of each step: up dn t0 t1 t2 t3 t4 (+15 is 01111, -16 is 10000)
+    set steps {idle {0 0 0 0 0 0 0} up {1 0 0 0 0 0 0} dn {0 1 0 0 0 0 0} source {0 0 1 1 1 1 0} sink {0 0 0 0 0 0 1}}
+    set vdd [sim::param vdd]
+    dict for {name levels} $steps {
+        foreach net {up dn t0 t1 t2 t3 t4} value $levels {
+            lappend lines "alter v$net dc = [expr {$value * $vdd}]"
+        }
+        lappend lines "alter vupb dc = [expr {(1 - [lindex $levels 0]) * $vdd}]" "alter vdnb dc = [expr {(1 - [lindex $levels 1]) * $vdd}]"
+        lappend lines "op" "let current_$name = i(vforce)" "echo current_$name = \$&current_$name"
+    }
+
+    # compliance: up alone from LEVEL toward vdd, dn alone from LEVEL toward ground, 50 mV apart
+    set walks [dict create up {} dn {}]
+    for {set step 1} {$level + 0.05 * $step < $vdd - 0.01} {incr step} { dict lappend walks up [format %.3f [expr {$level + 0.05 * $step}]] }
+    for {set step 1} {$level - 0.05 * $step > 0.01} {incr step} { dict lappend walks dn [format %.3f [expr {$level - 0.05 * $step}]] }
+    foreach {name up dn} {up 1 0 dn 0 1} {
+        foreach net {t0 t1 t2 t3 t4} { lappend lines "alter v$net dc = 0" }
+        lappend lines "alter vup dc = [expr {$up * $vdd}]" "alter vupb dc = [expr {(1 - $up) * $vdd}]"
+        lappend lines "alter vdn dc = [expr {$dn * $vdd}]" "alter vdnb dc = [expr {(1 - $dn) * $vdd}]"
+        set index 0
+        foreach point [dict get $walks $name] {
+            lappend lines "alter vforce dc = $point" "op" "let walk_${name}_$index = i(vforce)" "echo walk_${name}_$index = \$&walk_${name}_$index"
+            incr index
+        }
+    }
+    lappend lines [sim::end_marker] ".endc" ".end"
+    set log [sim::run pump[next_run] [join $lines \n]]
+
+    # i(vforce) is the current into the forcing source, so a current into vctrl reads positive
+    set currents {}
+    foreach name [dict keys $steps] { dict set currents $name [sim::meas $log current_$name] }
+    set idle [dict get $currents idle]
+    set result [dict create i_up [expr {[dict get $currents up] - $idle}] i_dn [expr {$idle - [dict get $currents dn]}] \
+        i_bleed_zero $idle i_bleed_source [expr {([dict get $currents source] - $idle) / 15.0}] \
+        i_bleed_sink [expr {($idle - [dict get $currents sink]) / 16.0}]]
+    foreach key {i_up i_dn i_bleed_source i_bleed_sink} {
+        if {[dict get $result $key] <= 0} { sim::fail "pump at vctrl $level: $key is [dict get $result $key] A, not positive" }
+    }
+
+    # each current's compliance limit: where it falls to half its value at LEVEL
+    set ups [list [dict get $result i_up]]
+    set dns [list [dict get $result i_dn]]
+    set index 0
+    foreach point [dict get $walks up] { lappend ups [expr {[sim::meas $log walk_up_$index] - $idle}]; incr index }
+    set index 0
+    foreach point [dict get $walks dn] { lappend dns [expr {$idle - [sim::meas $log walk_dn_$index]}]; incr index }
+    dict set result v_top [compliance [concat $level [dict get $walks up]] $ups $vdd]
+    dict set result v_bottom [compliance [concat $level [dict get $walks dn]] $dns 0.0]
+    return $result
+}
+
+# Level where CURRENTS, taken at LEVELS walking away from the middle of the range, first fall under
+# half the first one, interpolated. A current that holds over the whole walk gives BEYOND.
+proc behav::compliance {levels currents beyond} {
+    require_list compliance levels $levels 2
+    require_list compliance currents $currents 2
+    if {[llength $levels] != [llength $currents]} { error "behav::compliance: [llength $levels] levels but [llength $currents] currents" }
+    set half [expr {[lindex $currents 0] / 2.0}]
+    if {$half <= 0} { error "behav::compliance: the first current is not positive" }
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        set current [lindex $currents $index]
+        if {$current < $half} {
+            set previous [lindex $currents $index-1]
+            set level [lindex $levels $index-1]
+            set next [lindex $levels $index]
+            return [expr {$level + ($previous - $half) * ($next - $level) / ($previous - $current)}]
+        }
+    }
+    return $beyond
+}
+
+# C_int from the filter's admittance at 1 MHz with vctrl held at LEVEL
+proc behav::integrating_capacitance {level} {
+    set lines [list "* C_int at vctrl $level" [sim::header] [sim::cells lf]]
+    lappend lines ".options rshunt=1e10" "vdd vdd 0 {vdd}" "vforce vctrl 0 dc $level ac 1" "vlevel vpreset 0 $level"
+    lappend lines "vpreset preset 0 0" "vpresetb presetb 0 {vdd}" "xlf vdd 0 vctrl vpreset preset presetb lf"
+    lappend lines ".control" "op" "ac lin 1 1meg 1meg" "let cap = abs(imag(i(vforce))) / (2 * 3.14159265358979 * 1e6)"
+    lappend lines "echo cap = \$&cap" [sim::end_marker] ".endc" ".end"
+    set value [sim::meas [sim::run cint[next_run] [join $lines \n]] cap]
+    if {$value <= 0} { sim::fail "C_int reads $value F" }
+    return $value
+}
+
+# Input to mux_p delays of the injection mux, through the fb path (sel low) and the reference path
+# (sel high), each from a rising input at half swing. The line loads mux_p.
+proc behav::mux_delays {} {
+    set lines [list "* injection mux delays" [sim::header] [sim::cells {injmux dlstage capbank}] [sim::parents dline]]
+    lappend lines ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" [levels b 16] "vforce vctrl 0 0.35"
+    foreach {net points} {
+        fb_p "0 0 1n 0 1.01n {vdd}" fb_n "0 {vdd} 1n {vdd} 1.01n 0"
+        ref "0 0 2n 0 2.01n {vdd}" refb "0 {vdd} 2n {vdd} 2.01n 0"
+        sel "0 0 1.5n 0 1.52n {vdd}" selb "0 {vdd} 1.5n {vdd} 1.52n 0"} {
+        lappend lines "v${net}_source ${net}_source 0 pwl($points)" "r$net ${net}_source $net {200*rpass}"
+    }
+    lappend lines "xmux vdd 0 fb_p fb_n ref refb sel selb mux_p mux_n injmux"
+    lappend lines "xline vdd 0 mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 dline"
+    foreach net {mux_p mux_n ring_p ring_n} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
+    set half "{vdd/2}"
+    set half [expr {[sim::param vdd] / 2}]
+    lappend lines ".control" "tran 1p 2.4n 0 1p uic" \
+        "meas tran delay_fb trig v(fb_p) val=$half rise=1 targ v(mux_p) val=$half rise=1 td=0.9n" \
+        "meas tran delay_ref trig v(ref) val=$half rise=1 targ v(mux_p) val=$half rise=1 td=1.9n" \
+        [sim::end_marker] ".endc" ".end"
+    set log [sim::run mux[next_run] [join $lines \n]]
+    set result [dict create t_mux_fb [sim::meas $log delay_fb] t_mux_ref [sim::meas $log delay_ref]]
+    dict for {key value} $result {
+        if {$value <= 0 || $value > 100e-12} { sim::fail "mux delay $key reads $value s" }
+    }
+    return $result
+}
+
+# Arbiter offset and reset time of the PFD. One run makes a compare every nanosecond with the fb
+# edge OFFSETS away from the ref edge (fb first is negative). early is read before each next
+# compare, and the offset is where it flips, interpolated between the two compares around it.
+# Returns t_arbiter (fb minus ref at the flip) and t_reset (overlap of up and dn at the smallest offset).
+proc behav::detector {{offsets {-6e-12 -3e-12 -1.5e-12 -0.75e-12 -0.25e-12 0.25e-12 0.75e-12 1.5e-12 3e-12 6e-12}}} {
+    set lines [list "* PFD arbiter offset" [sim::header] [sim::cells pfd]]
+    lappend lines ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" "ven_source en 0 pwl(0 0 0.5n 0 0.52n {vdd})"
+    set ref "0 0"
+    set fb "0 0"
+    set gate "0 0"
+    set index 0
+    foreach offset $offsets {
+        set time [expr {1e-9 + $index * 1e-9}]
+        foreach {name at} [list ref $time fb [expr {$time + $offset}]] {
+            append $name [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" [expr {$at - 5e-12}] [expr {$at + 5e-12}] \
+                [expr {$at + 0.4e-9}] [expr {$at + 0.41e-9}]]
+        }
+        append gate [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" [expr {$time - 0.2e-9}] [expr {$time - 0.19e-9}] \
+            [expr {$time + 0.2e-9}] [expr {$time + 0.21e-9}]]
+        incr index
+    }
+    foreach name {ref fb gate} {
+        lappend lines "v${name}_source ${name}_source 0 pwl([set $name])" "r$name ${name}_source $name {200*rpass}"
+    }
+    lappend lines "xpfd vdd 0 ref fb gate en up upb dn dnb early pfd"
+
+    # pump switch gates on the outputs, and a logic input on early
+    foreach {net fins} {up 8 upb 8 dn 4 dnb 4 early 3} {
+        lappend lines "Nload_p_$net load_$net $net vdd vdd pmos_lvt l=20n nfin=$fins" "Nload_n_$net load_$net $net 0 0 nmos_lvt l=20n nfin=$fins"
+        lappend lines "cw_$net $net 0 {cwire*cpass}" "cw_load_$net load_$net 0 {cwire*cpass}"
+    }
+    set half [expr {[sim::param vdd] / 2}]
+    set measures {}
+    set index 0
+    foreach offset $offsets {
+        set time [expr {1e-9 + $index * 1e-9}]
+        lappend measures [format "meas tran early_%d find v(early) at=%.6e" $index [expr {$time + 0.7e-9}]]
+        incr index
+    }
+    set closest 0
+    for {set index 1} {$index < [llength $offsets]} {incr index} {
+        if {abs([lindex $offsets $index]) < abs([lindex $offsets $closest])} { set closest $index }
+    }
+    set from [expr {0.8e-9 + $closest * 1e-9}]
+    foreach {name edge} {up_rise rise up_fall fall} { lappend measures "meas tran $name when v(up)=$half $edge=1 td=$from" }
+    foreach {name edge} {dn_rise rise dn_fall fall} { lappend measures "meas tran $name when v(dn)=$half $edge=1 td=$from" }
+    lappend lines ".control" "tran 1p [format %.6e [expr {1.5e-9 + [llength $offsets] * 1e-9}]] 0 2p" {*}$measures [sim::end_marker] ".endc" ".end"
+    set log [sim::run detector[next_run] [join $lines \n]]
+    set decisions {}
+    for {set index 0} {$index < [llength $offsets]} {incr index} {
+        lappend decisions [expr {[sim::meas $log early_$index] > $half}]
+    }
+    return [dict create t_arbiter [flip $offsets $decisions] t_reset [expr {min([sim::meas $log up_fall], [sim::meas $log dn_fall]) \
+        - max([sim::meas $log up_rise], [sim::meas $log dn_rise])}]]
+}
+
+# Offset where decisions (1 = early) turn from 1 to 0 over rising offsets: the midpoint of the pair
+# around the flip. Decisions that flip back, or never flip, fail.
+proc behav::flip {offsets decisions} {
+    require_list flip offsets $offsets 2
+    if {[llength $offsets] != [llength $decisions]} { error "behav::flip: [llength $offsets] offsets but [llength $decisions] decisions" }
+    set found ""
+    for {set index 1} {$index < [llength $offsets]} {incr index} {
+        set before [lindex $decisions $index-1]
+        set after [lindex $decisions $index]
+        if {$before ni {0 1} || $after ni {0 1}} { error "behav::flip: decisions must be 0 or 1, got \"$before\" and \"$after\"" }
+        if {[lindex $offsets $index] <= [lindex $offsets $index-1]} { error "behav::flip: offsets must rise" }
+        if {$before == $after} continue
+        if {$before == 0 || $found ne ""} { error "behav::flip: early does not turn once from 1 to 0 over the offsets (decisions $decisions)" }
+        set found [expr {([lindex $offsets $index-1] + [lindex $offsets $index]) / 2.0}]
+    }
+    if {$found eq ""} { error "behav::flip: early never turns over the offsets (decisions $decisions)" }
+    return $found
+}
+
+# Band the logic's search keeps at VCTRL from a table: from the top bit down, a trial keeps its
+# bit while it runs at least (4N + 1) / 4N of N times fref
+proc behav::search_band {fit n vctrl {fref 250e6}} {
+    set threshold [expr {$n * $fref * (4.0 * $n + 1) / (4.0 * $n)}]
+    set band 0
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$band | (1 << $bit)}]
+        if {[table_frequency $fit $trial $vctrl] >= $threshold} { set band $trial }
+    }
+    return $band
+}
+
+# Table of 32 tuning curves from the measured points. MEASURED maps band to a list of frequencies at
+# the three vctrl points, or at the two outer ones (the middle then left empty). Bands 0, 16 and 31
+# must have both outer points. A quadratic in the band through those three gives the period of every
+# other band at each outer point, and the middle point follows the mean bow of the fully measured
+# bands. Returns the table as behav::params_text wants it.
+proc behav::tuning_table {measured} {
+    variable points
+    foreach band {0 16 31} {
+        if {![dict exists $measured $band]} { error "behav::tuning_table: band $band was not measured" }
+    }
+    set curves {}
+    set bows {}
+    dict for {band values} $measured {
+        lassign $values low middle high
+        foreach value [list $low $high] { require_list tuning_table "frequencies of band $band" [list $value] 1 }
+        if {$middle ne ""} { lappend bows [expr {log($middle) - (log($low) + log($high)) / 2}] }
+    }
+    set bow [expr {[llength $bows] ? [tcl::mathop::+ {*}$bows] / [llength $bows] : 0.0}]
+    for {set band 0} {$band < 32} {incr band} {
+        if {[dict exists $measured $band] && [lindex [dict get $measured $band] 1] ne ""} {
+            lappend curves [dict get $measured $band]
+            continue
+        }
+        set ends {}
+        foreach end {0 2} {
+            set periods [lmap known {0 16 31} { expr {1.0 / [lindex [dict get $measured $known] $end]} }]
+            lassign $periods p0 p16 p31
+            # Lagrange quadratic through bands 0, 16 and 31
+            set period [expr {$p0 * ($band - 16) * ($band - 31) / (16.0 * 31.0) \
+                - $p16 * $band * ($band - 31) / (16.0 * 15.0) + $p31 * $band * ($band - 16) / (31.0 * 15.0)}]
+            if {[dict exists $measured $band]} { set period [expr {1.0 / [lindex [dict get $measured $band] $end]}] }
+            lappend ends [expr {1.0 / $period}]
+        }
+        lassign $ends low high
+        lappend curves [list $low [expr {exp((log($low) + log($high)) / 2 + $bow)}] $high]
+    }
+    return [dict create points $points curves $curves]
+}
+
+# Every block but the ring: bias settling, pump, bleed, C_int, mux and detector, in the middle of
+# the fine range. Returns a fit without its table.
+proc behav::fit_blocks {} {
+    set middle [lindex $behav::points 1]
+    set fit [constants]
+    set bias [bias_settling]
+    dict set fit vpreset [dict get $bias vpreset]
+    dict set fit tau_bias [dict get $bias tau_bias]
+    dict set fit tau_vpreset [dict get $bias tau_vpreset]
+    dict set fit ibias [dict get $bias ibias]
+    set fit [dict merge $fit [pump_currents $middle [dict get $bias ibias]] [mux_delays] [detector]]
+    dict set fit cint [integrating_capacitance $middle]
+    return $fit
+}
+
+# The whole fit at the corner: the blocks, the ring's tuning curves, then the calibration of the
+# model ring. The kept bands of N_VALUES at vpreset are measured at all three points.
+proc behav::fit {{n_values {14 16 18}}} {
+    variable points
+    if {![namespace exists ::ring]} { source [file join $behav::root scripts ring.tcl] }
+    lassign $points v_low v_middle v_high
+    set fit [fit_blocks]
+    set vpreset [dict get $fit vpreset]
+
+    # cheap fit across the bands, then the kept bands measured at all three points
+    set measured {}
+    foreach band {0 16 31} {
+        dict set measured $band [list [ring::frequency $band $v_low] "" [ring::frequency $band $v_high]]
+    }
+    set rough [dict create table [tuning_table $measured]]
+    foreach n $n_values {
+        set band [search_band $rough $n $vpreset]
+        if {[dict exists $measured $band] && [lindex [dict get $measured $band] 1] ne ""} continue
+        set values {}
+        foreach level $points {
+            if {[dict exists $measured $band] && $level != $v_middle} {
+                lappend values [lindex [dict get $measured $band] [expr {$level == $v_low ? 0 : 2}]]
+            } else {
+                lappend values [ring::frequency $band $level]
+            }
+        }
+        dict set measured $band $values
+    }
+    dict set fit table [tuning_table $measured]
+    return [calibrate $fit]
+}
+
+# Loop runs of the fitted model
+
+# Start of the loop at BAND and N: vctrl where the table runs at N times fref
+proc behav::lock_vctrl {fit band n} { return [table_vctrl $fit $band [expr {$n * $behav::fref}]] }
+
+# Reference rises from 4 ns, one a period, each moved by PHASE, a command prefix called with the
+# rise's index and nominal time that returns a shift in seconds
+proc behav::rises {count phase} {
+    set period [expr {1.0 / $behav::fref}]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {4e-9 + $index * $period}]
+        lappend result [expr {$time + [{*}$phase $index $time]}]
+    }
+    return $result
+}
+
+proc behav::phase_step {at size index time} { return [expr {$index >= $at ? $size : 0.0}] }
+
+# Sum of sines at TONES. A tone under 20 MHz gets AMPLITUDE times 20 MHz / f, at most five times:
+# it hardly moves the compare's error, and the larger swing keeps its slow fit clear of the scatter.
+proc behav::phase_tones {tones amplitude index time} {
+    set shift 0.0
+    foreach frequency $tones {
+        set scale [expr {min(5.0, max(1.0, 20e6 / $frequency))}]
+        set shift [expr {$shift + $scale * $amplitude * sin(2.0 * acos(-1.0) * $frequency * $time)}]
+    }
+    return $shift
+}
+
+# Loop gain from a phase step of the reference. The loop settles for BEFORE compares from the
+# table's lock point, the reference then moves late by SIZE (the ring's edge comes early), and
+# AFTER compares follow. The first compare after the step holds the step itself; the ones after it
+# decay by 1 - g each. Returns a dict of g, tau (compares) and the errors from the step on. A step
+# of 80 ps keeps the response far above the settled loop's scatter of about 1 ps, while the early
+# edge stays well inside the detector's linear range.
+proc behav::step_gain {name fit band n {size 80e-12} {before 10} {after 18} {knobs ""}} {
+    set count [expr {$before + $after + 2}]
+    set rises [rises $count [list behav::phase_step [expr {$before + 1}] $size]]
+    set table [run $name "model loop, phase step of $size s, N $n, band $band" $fit \
+        [dict create band $band n $n trim 0 vctrl [lock_vctrl $fit $band $n] rises $rises stop [expr {[lindex $rises end] + 1e-9}] knobs $knobs]]
+    set found [edges $table]
+    set errors [errors [lrange [dict get $found ref] 1 end] [dict get $found ring]]
+    if {[llength $errors] != $count - 1} { sim::fail "$name: [llength $errors] compares where [expr {$count - 1}] were due" }
+    set response [lrange $errors $before+1 end]
+    set ratio [decay_ratio $response]
+    return [dict create g [expr {1.0 - $ratio}] tau [expr {-1.0 / log($ratio)}] errors [lrange $errors $before end]]
+}
+
+# Reference-to-output transfer at TONES (Hz, on a grid of 1/WINDOW), all run at once with
+# AMPLITUDE each. The loop settles for SETTLE before the window opens; both edge lists are taken
+# over the same window, from the first reference rise in it.
+proc behav::transfer_run {name fit band n tones window {amplitude 4e-12} {settle 100e-9} {knobs ""}} {
+    variable fref
+    set cycles [expr {round($window * $fref)}]
+    set first [expr {round($settle * $fref)}]
+    set count [expr {$first + $cycles + 2}]
+    set rises [rises $count [list behav::phase_tones $tones $amplitude]]
+    set table [run $name "model loop, [llength $tones] tones of $amplitude s, N $n, band $band" $fit \
+        [dict create band $band n $n trim 0 vctrl [lock_vctrl $fit $band $n] rises $rises stop [expr {[lindex $rises end] + 1e-9}] knobs $knobs]]
+    set found [edges $table]
+    set ref [dict get $found ref]
+    set start [lindex $ref $first]
+    set stop [lindex $ref [expr {$first + $cycles}]]
+    if {$start eq "" || $stop eq ""} { sim::fail "$name: the run holds [llength $ref] reference rises, [expr {$first + $cycles + 1}] were due" }
+    set half_period [expr {0.5 / ($n * $fref)}]
+    set window_ref [lrange $ref $first [expr {$first + $cycles - 1}]]
+    set window_out [lmap edge [dict get $found out] { expr {$edge >= $start - $half_period && $edge < $stop - $half_period ? $edge : [continue]} }]
+    if {[llength $window_out] != $n * $cycles} {
+        sim::fail "$name: [llength $window_out] output rises in a window of $cycles reference cycles at N $n"
+    }
+    return [transfer $window_ref $window_out $fref $n $tones]
+}
+
+# Settling time constant in compares of the fitted model from the loop bench's own start.
+# SETTINGS is a dict:
+#   band, n, trim   the loop bench's preset codes
+#   vctrl           the start vctrl (or start_error, the first compare's error in seconds, ring
+#                   early negative, from which the start vctrl follows through the table)
+#   tuning          optional, the loop bench's own frequencies of that band as {vctrl Hz ...} at
+#                   three levels; they replace the band's curve in the fit, so no ring run is repeated
+#   fit             optional, a fit from behav::fit; without it the blocks are measured here, the
+#                   ring only at the band given when tuning is missing
+#   compares        optional, compares to run (40)
+# The errors from the first compare on decay as in a phase step, and tau = -1 / ln r of their ratio.
+proc behav::step_tau {settings} {
+    variable points
+    foreach key {band n trim} {
+        if {![dict exists $settings $key]} { error "behav::step_tau: no $key in the settings" }
+    }
+    set band [dict get $settings band]
+    set n [dict get $settings n]
+    set compares [expr {[dict exists $settings compares] ? [dict get $settings compares] : 40}]
+    if {[dict exists $settings fit]} {
+        set fit [dict get $settings fit]
+    } else {
+        set fit [fit_blocks]
+        set curve {}
+        if {[dict exists $settings tuning]} {
+            set curve [curve_at [dict get $settings tuning]]
+        } else {
+            if {![namespace exists ::ring]} { source [file join $behav::root scripts ring.tcl] }
+            set curve [lmap level $points { ring::frequency $band $level $n }]
+        }
+        dict set fit table [dict create points $points curves [lrepeat 32 $curve]]
+        set fit [calibrate $fit]
+    }
+    if {[dict exists $settings tuning] && [dict exists $settings fit]} {
+        set table [dict get $fit table]
+        dict set table curves [lreplace [dict get $table curves] $band $band [curve_at [dict get $settings tuning]]]
+        dict set fit table $table
+    }
+    if {[dict exists $settings vctrl]} {
+        set vctrl [dict get $settings vctrl]
+    } elseif {[dict exists $settings start_error]} {
+        # a ring early by e over N periods runs at N fref (1 - e fref)^-1
+        set frequency [expr {$n * $behav::fref / (1.0 + [dict get $settings start_error] * $behav::fref)}]
+        set vctrl [table_vctrl $fit $band $frequency]
+    } else {
+        error "behav::step_tau: the settings give neither vctrl nor start_error"
+    }
+    set rises [rises [expr {$compares + 1}] {behav::phase_step 0 0.0}]
+    set table [run step_tau[next_run] "model loop from the loop bench's start, N $n, band $band" $fit \
+        [dict create band $band n $n trim [dict get $settings trim] vctrl $vctrl rises $rises stop [expr {[lindex $rises end] + 1e-9}]]]
+    set found [edges $table]
+    set errors [errors [lrange [dict get $found ref] 1 end] [dict get $found ring]]
+    return [settling_tau $errors]
+}
+
+# Frequencies at the three points from three {vctrl frequency} pairs, through the parabola in ln f
+proc behav::curve_at {tuning} {
+    require_list curve_at "tuning values" $tuning 6
+    set pairs [lsort -real -index 0 [lmap {level frequency} $tuning { list $level $frequency }]]
+    if {[llength $pairs] != 3} { error "behav::curve_at: needs three {vctrl frequency} pairs, got [llength $pairs]" }
+    lassign $pairs first second third
+    lassign $first x0 f0
+    lassign $second x1 f1
+    lassign $third x2 f2
+    foreach value [list $f0 $f1 $f2] { if {$value <= 0} { error "behav::curve_at: frequency $value is not positive" } }
+    if {$x1 <= $x0 || $x2 <= $x1} { error "behav::curve_at: the three vctrl levels must differ" }
+    set y0 [expr {log($f0)}]
+    set y1 [expr {log($f1)}]
+    set y2 [expr {log($f2)}]
+    set curve {}
+    foreach level $behav::points {
+        set y [expr {$y0 * ($level - $x1) * ($level - $x2) / (($x0 - $x1) * ($x0 - $x2)) \
+            + $y1 * ($level - $x0) * ($level - $x2) / (($x1 - $x0) * ($x1 - $x2)) \
+            + $y2 * ($level - $x0) * ($level - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+        lappend curve [expr {exp($y)}]
+    }
+    return $curve
+}
+
+# Tuning gain (1/f) df/dvctrl of the table at one band and vctrl, by a difference over 2 mV
+proc behav::table_kappa {fit band vctrl} {
+    set high [table_frequency $fit $band [expr {$vctrl + 1e-3}]]
+    set low [table_frequency $fit $band [expr {$vctrl - 1e-3}]]
+    return [expr {log($high / $low) / 2e-3}]
+}

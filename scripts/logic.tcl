@@ -1,0 +1,668 @@
+# Logic bench: mdll_ctrl in co-simulation around the behavioural model, one run a case
+set logic_here [file dirname [file normalize [info script]]]
+source [file join $logic_here sim.tcl]
+source [file join $logic_here behav.tcl]
+source [file join $logic_here cosim.tcl]
+
+namespace eval logic {
+    variable script [file normalize [info script]]
+    variable parallel 2
+    variable status_address 4
+    variable codes_address 5
+
+    # Writable registers from the register map: name, address, bits that read back, reset value
+    variable registers {
+        {control 0 0x1f1d 0x1001}
+        {timing 1 0xffff 0x280c}
+        {limits 2 0x3fff 0x0d10}
+        {codes_set 3 0x1f1f 0x0000}
+    }
+    variable enable 0x0001
+
+    # Counts by which the model's ring may miss its tuning table, in the expected bands (guard) and in
+    # the choice of the near-slow case (near_slow_guard)
+    variable guard 0.2
+    variable near_slow_guard 0.25
+
+    # Model parameters from behav::fit at tt on the schematic blocks as frozen for this round, as
+    # `tclsh scripts/logic.tcl --fit` prints them. The logic is judged against this one fixed model, so
+    # the bench takes no corner; paste a fresh set when the model or its blocks change.
+    variable fit {
+        cint 1.66012e-12 i_bleed_sink 7.63951e-09 i_bleed_source 7.64445e-09 i_bleed_zero -4.85784e-10
+        i_dn 6.42103e-05 i_up 6.60222e-05 ibias 8.62848e-06 r_preset 20000 t_arbiter 0 t_clkref 1.5e-11
+        t_fixed 0.0556335 t_gain 8.00516 t_mux_fb 1.87506e-11 t_mux_ref 1.87324e-11 t_outbuf 2e-11
+        t_refbuf 1e-11 t_release 4e-11 t_reset 2.4713e-11 t_sq 5e-12 tau_bias 9.7265e-08 tau_vpreset 9.475e-09
+        v_bottom 0.0887355 v_top 0.622275 vpreset 0.368264
+        table {
+            points {0.25 0.35 0.45}
+            curves {
+                {5.64783e+09 6.29312e+09 6.83418e+09}
+                {5.43879e+09 6.07441e+09 6.61213e+09}
+                {5.24429e+09 5.86971e+09 6.40298e+09}
+                {5.06287e+09 5.67772e+09 6.20564e+09}
+                {4.89326e+09 5.49729e+09 6.01914e+09}
+                {4.73435e+09 5.32741e+09 5.84262e+09}
+                {4.58514e+09 5.16718e+09 5.67531e+09}
+                {4.44478e+09 5.0158e+09 5.51652e+09}
+                {4.31251e+09 4.87256e+09 5.3656e+09}
+                {4.18765e+09 4.73681e+09 5.22201e+09}
+                {4.08424e+09 4.64829e+09 5.12993e+09}
+                {3.95779e+09 4.48559e+09 4.95476e+09}
+                {3.85176e+09 4.36913e+09 4.83022e+09}
+                {3.75108e+09 4.2582e+09 4.71119e+09}
+                {3.65535e+09 4.15241e+09 4.59734e+09}
+                {3.57978e+09 4.08651e+09 4.53624e+09}
+                {3.47733e+09 3.95488e+09 4.38385e+09}
+                {3.39444e+09 3.86254e+09 4.28365e+09}
+                {3.31526e+09 3.77413e+09 4.18746e+09}
+                {3.23954e+09 3.68939e+09 4.09505e+09}
+                {3.16409e+09 3.58736e+09 3.99323e+09}
+                {3.09764e+09 3.53006e+09 3.92074e+09}
+                {3.03107e+09 3.45508e+09 3.83845e+09}
+                {2.96718e+09 3.38299e+09 3.75918e+09}
+                {2.90581e+09 3.31361e+09 3.68275e+09}
+                {2.84681e+09 3.24681e+09 3.60902e+09}
+                {2.79006e+09 3.18243e+09 3.53786e+09}
+                {2.73543e+09 3.12036e+09 3.46913e+09}
+                {2.6828e+09 3.06048e+09 3.40271e+09}
+                {2.63206e+09 3.00266e+09 3.3385e+09}
+                {2.58311e+09 2.9468e+09 3.27638e+09}
+                {2.53586e+09 2.89282e+09 3.21626e+09}
+            }
+        }
+    }
+}
+
+# A fit as the Tcl text of the fixed set above, six digits a number
+proc logic::format_fit {fit} {
+    set lines {}
+    set line "       "
+    foreach key [lsort [dict keys $fit]] {
+        if {$key eq "table"} continue
+        set item " $key [format %.6g [dict get $fit $key]]"
+        if {[string length $line$item] > 110} {
+            lappend lines $line
+            set line "       "
+        }
+        append line $item
+    }
+    lappend lines $line
+    set table [dict get $fit table]
+    lappend lines "        table \{" "            points \{[dict get $table points]\}" "            curves \{"
+    foreach curve [dict get $table curves] {
+        lappend lines "                \{[join [lmap value $curve { format %.6g $value }]]\}"
+    }
+    lappend lines "            \}" "        \}"
+    return [join $lines \n]
+}
+
+# Cases
+
+# Register script lines: anchor (reset or lock), offset in cycles, w or r, address and data in hex
+proc logic::operation {anchor offset kind address {data 0}} {
+    return [format "%s %d %s %x %x" $anchor $offset $kind $address $data]
+}
+
+# n_code is written on the first cycles after reset, while the core is still held in reset
+proc logic::setup {n} {
+    variable enable
+    return [list [operation reset 0 w 0 [expr {$enable | ($n << 8)}]]]
+}
+
+# Every writable register with two patterns and then its reset value, each read back, after lock.
+# enable stays set so that the sequence keeps running.
+proc logic::register_script {} {
+    variable registers
+    variable enable
+    variable status_address
+    variable codes_address
+    set script [list [operation lock 0 r $status_address] [operation lock 0 r $codes_address]]
+    foreach register $registers {
+        lassign $register name address mask reset
+        foreach value [list [expr {0xa5a5 & $mask}] [expr {0x5a5a & $mask}] $reset] {
+            if {$address == 0} { set value [expr {$value | $enable}] }
+            lappend script [operation lock 0 w $address $value] [operation lock 0 r $address]
+        }
+    }
+    lappend script [operation lock 0 r $status_address]
+    return $script
+}
+
+# Expected read-back of every register read in the script, in order: {address value} or {address status}
+proc logic::register_expectations {} {
+    variable registers
+    variable enable
+    variable status_address
+    variable codes_address
+    set expected [list [list $status_address status] [list $codes_address codes]]
+    foreach register $registers {
+        lassign $register name address mask reset
+        foreach value [list [expr {0xa5a5 & $mask}] [expr {0x5a5a & $mask}] $reset] {
+            if {$address == 0} { set value [expr {$value | $enable}] }
+            lappend expected [list $address [expr {$value & $mask}]]
+        }
+    }
+    lappend expected [list $status_address status]
+    return $expected
+}
+
+# Checks
+
+# Each check is {name passed detail}
+proc logic::check {name passed detail} {
+    return [list [list $name [expr {$passed ? 1 : 0}] $detail]]
+}
+
+# Checks that hold in every case
+proc logic::common_checks {events n {n_until -1}} {
+    variable status_address
+    set checks {}
+    set end [dict get [cosim::finish $events] cycle]
+
+    # No output ever unknown
+    set unknown {}
+    foreach event $events {
+        if {[dict exists $event value] && [dict get $event value] in {x z}} {
+            lappend unknown "[dict get $event name]@[dict get $event cycle]"
+        }
+        foreach key {lock cal_fail band trim} {
+            if {[dict get $event name] eq "end" && [dict exists $event $key] && [dict get $event $key] in {x z}} {
+                lappend unknown "$key@end"
+            }
+        }
+    }
+    lappend checks {*}[check known_outputs [expr {![llength $unknown]}] "unknown: [join $unknown ,]"]
+
+    # Core reset low for at least 4 cycles every time
+    set pulses [cosim::low_pulses $events rstb $end]
+    set closed [expr {[cosim::value_at $events rstb $end] eq "0" ? [lrange $pulses 0 end-1] : $pulses}]
+    set short [lmap pulse $closed { if {$pulse >= 4} continue; set pulse }]
+    lappend checks {*}[check rstb_width [expr {[llength $pulses] > 0 && ![llength $short]}] \
+        "rstb low pulses $pulses"]
+
+    # Bias enabled before the core leaves reset
+    set enb_falls [cosim::edges $events enb fall]
+    set rstb_rises [cosim::edges $events rstb rise]
+    set ordered [expr {[llength $enb_falls] && [llength $rstb_rises]
+        && [lindex $enb_falls 0] <= [lindex $rstb_rises 0]}]
+    lappend checks {*}[check enb_first $ordered "enb falls at $enb_falls, rstb rises at $rstb_rises"]
+
+    # inj_en moves only while the reference is low
+    set high {}
+    foreach event [cosim::named $events inj_en] {
+        if {[dict get $event cycle] > 0 && [dict get $event clk_ref] ne "0"} { lappend high [dict get $event cycle] }
+    }
+    lappend checks {*}[check inj_en_ref_low [expr {![llength $high]}] "inj_en changed with clk_ref high at $high"]
+
+    # preset released only with injection on, and the pump enabled only with preset released
+    set early_steps {}
+    foreach cycle [cosim::edges $events preset fall] {
+        if {[cosim::value_at $events inj_en $cycle] ne "1"} { lappend early_steps "preset@$cycle" }
+    }
+    foreach cycle [cosim::edges $events cp_en rise] {
+        if {[cosim::value_at $events preset $cycle] ne "0"} { lappend early_steps "cp_en@$cycle" }
+    }
+    lappend checks {*}[check loop_order [expr {![llength $early_steps]}] "out of order: [join $early_steps ,]"]
+
+    # n_code holds N from the first band step on, up to n_until when given
+    set bands [cosim::named $events band]
+    set n_from [expr {[llength $bands] > 1 ? [dict get [lindex $bands 1] cycle] : $end}]
+    if {$n_until < 0} { set n_until $end }
+    set wrong {}
+    if {[cosim::value_at $events n_code $n_from] ne $n} { lappend wrong "[cosim::value_at $events n_code $n_from]@$n_from" }
+    foreach event [cosim::named $events n_code] {
+        set cycle [dict get $event cycle]
+        if {$cycle > $n_from && $cycle < $n_until && [dict get $event value] ne $n} {
+            lappend wrong "[dict get $event value]@[dict get $event cycle]"
+        }
+    }
+    lappend checks {*}[check n_code [expr {![llength $wrong]}] "n_code not $n: [join $wrong ,]"]
+
+    # Status register against the pins, at the read's issue or sample edge
+    set mismatches {}
+    set reads 0
+    foreach event [cosim::named $events read] {
+        if {[dict get $event address] != $status_address} continue
+        incr reads
+        set value [dict get $event value]
+        if {![string is integer -strict $value]} { lappend mismatches "$value@[dict get $event cycle]"; continue }
+        set bits [format %d%d%d [expr {$value & 1}] [expr {($value >> 1) & 1}] [expr {($value >> 2) & 1}]]
+        if {$bits ni [split [dict get $event pins] ,]} {
+            lappend mismatches "$bits/[dict get $event pins]@[dict get $event cycle]"
+        }
+    }
+    lappend checks {*}[check status_pins [expr {$reads > 0 && ![llength $mismatches]}] \
+        "$reads status reads, lock/freq_err/cal_fail against the pins: [join $mismatches ,]"]
+    return $checks
+}
+
+# A start from reset that must lock, in one of the expected bands, with no restart and no cal_fail
+proc logic::cold_checks {events bands} {
+    set checks {}
+    set finish [cosim::finish $events]
+    set locks [cosim::edges $events lock rise]
+    set release [lindex [cosim::edges $events rst_n rise] 0]
+    lappend checks {*}[check locked [expr {[llength $locks] == 1 && [dict get $finish lock] eq "1"}] \
+        "lock rises at $locks, [dict get $finish lock] at the end ([dict get $finish value])"]
+    if {[llength $locks]} {
+        set band [cosim::value_at $events band [lindex $locks 0]]
+        lappend checks {*}[check band [expr {$band in $bands}] "band $band at lock, expected one of $bands"]
+    }
+    lappend checks {*}[check no_cal_fail [expr {![llength [cosim::edges $events cal_fail rise]]}] "cal_fail raised"]
+    set restarts [llength [cosim::edges $events rstb fall]]
+    lappend checks {*}[check no_restart [expr {$restarts == 0}] "$restarts restarts"]
+    return $checks
+}
+
+# A sequence that must stop with cal_fail and stay stopped: no lock, and no band, trim, rstb or inj_en
+# change after cal_fail. restarts, when given, is the number of restarts before it.
+proc logic::fail_checks {events {restarts -1}} {
+    set checks {}
+    set finish [cosim::finish $events]
+    set fails [cosim::edges $events cal_fail rise]
+    lappend checks {*}[check cal_fail [expr {[llength $fails] == 1 && [dict get $finish cal_fail] eq "1"}] \
+        "cal_fail rises at $fails, [dict get $finish cal_fail] at the end ([dict get $finish value])"]
+    lappend checks {*}[check never_locked [expr {![llength [cosim::edges $events lock rise]]}] "lock rose"]
+    if {[llength $fails]} {
+        set moved {}
+        foreach event $events {
+            if {[dict get $event name] in {band trim rstb inj_en cal_fail} && [dict get $event cycle] > [lindex $fails 0]} {
+                lappend moved "[dict get $event name]@[dict get $event cycle]"
+            }
+        }
+        lappend checks {*}[check stopped [expr {![llength $moved]}] "moved after cal_fail: [join $moved ,]"]
+    }
+    if {$restarts >= 0} {
+        set seen [llength [cosim::edges $events rstb fall]]
+        lappend checks {*}[check restarts [expr {$seen == $restarts}] "$seen restarts, expected $restarts"]
+    }
+    return $checks
+}
+
+# A start that must lock after at least one restart, with no cal_fail
+proc logic::recover_checks {events} {
+    set checks {}
+    set finish [cosim::finish $events]
+    set locks [cosim::edges $events lock rise]
+    set restarts [llength [cosim::edges $events rstb fall]]
+    lappend checks {*}[check restarted [expr {$restarts >= 1}] "$restarts restarts"]
+    lappend checks {*}[check locked [expr {[llength $locks] >= 1 && [dict get $finish lock] eq "1"}] \
+        "lock rises at $locks, [dict get $finish lock] at the end ([dict get $finish value])"]
+    lappend checks {*}[check no_cal_fail [expr {![llength [cosim::edges $events cal_fail rise]]}] "cal_fail raised"]
+    return $checks
+}
+
+# Lock, a loss of lock after the given cycle, a restart, and lock again, with no cal_fail. near_end, when
+# above 0, is how close to an end code the trim must be at the first lock.
+proc logic::relock_checks {events after {near_end 0}} {
+    set checks {}
+    set finish [cosim::finish $events]
+    set locks [cosim::edges $events lock rise]
+    set losses [cosim::edges $events lock fall]
+    set first [lindex $locks 0]
+    lappend checks {*}[check locked_before [expr {[llength $locks] && $first < $after}] \
+        "first lock at $first, the disturbance at $after"]
+    set lost [lindex [lmap cycle $losses { if {$cycle <= $after} continue; set cycle }] 0]
+    lappend checks {*}[check lost [expr {$lost ne ""}] "lock falls at $losses"]
+    if {$lost ne ""} {
+        set restart [lindex [lmap cycle [cosim::edges $events rstb fall] { if {$cycle < $lost} continue; set cycle }] 0]
+        lappend checks {*}[check restarted [expr {$restart ne ""}] "no rstb pulse after the loss at $lost"]
+        set again [lmap cycle $locks { if {$cycle <= $lost} continue; set cycle }]
+        lappend checks {*}[check relocked [expr {[llength $again] && [dict get $finish lock] eq "1"}] \
+            "lock rises at $locks, [dict get $finish lock] at the end ([dict get $finish value])"]
+    }
+    lappend checks {*}[check no_cal_fail [expr {![llength [cosim::edges $events cal_fail rise]]}] "cal_fail raised"]
+    if {$near_end > 0 && [llength $locks]} {
+        set trim [cosim::value_at $events trim $first]
+        set distance [expr {$trim < 0 ? $trim + 16 : 15 - $trim}]
+        lappend checks {*}[check trim_near_end [expr {$distance <= $near_end}] \
+            "trim $trim at lock, $distance codes from its end"]
+    }
+    return $checks
+}
+
+# A step the loop may follow: lock before it, lock at the end and no cal_fail. A loss of lock after it
+# must be followed by a restart and a new lock.
+proc logic::step_checks {events after} {
+    set checks {}
+    set finish [cosim::finish $events]
+    set locks [cosim::edges $events lock rise]
+    set first [lindex $locks 0]
+    lappend checks {*}[check locked_before [expr {[llength $locks] && $first < $after}] \
+        "first lock at $first, the step at $after"]
+    lappend checks {*}[check locked_after [expr {[dict get $finish lock] eq "1"}] \
+        "lock [dict get $finish lock] at the end ([dict get $finish value])"]
+    set lost [lindex [lmap cycle [cosim::edges $events lock fall] { if {$cycle <= $after} continue; set cycle }] 0]
+    if {$lost ne ""} {
+        set restart [lindex [lmap cycle [cosim::edges $events rstb fall] { if {$cycle < $lost} continue; set cycle }] 0]
+        set again [lmap cycle $locks { if {$cycle <= $lost} continue; set cycle }]
+        lappend checks {*}[check relocked [expr {$restart ne "" && [llength $again]}] \
+            "lock lost at $lost, restart at $restart, lock again at $again"]
+    }
+    lappend checks {*}[check no_cal_fail [expr {![llength [cosim::edges $events cal_fail rise]]}] "cal_fail raised"]
+    return $checks
+}
+
+# Every register read back as written, codes against the pins, and lock read both ways. The script's
+# reads are matched in order among the reads after lock, skipping status polls in between.
+proc logic::register_checks {events expectations} {
+    variable status_address
+    set checks {}
+    set lock_cycle [lindex [cosim::edges $events lock rise] 0]
+    set reads [lmap event [cosim::named $events read] {
+        if {$lock_cycle eq "" || [dict get $event cycle] < $lock_cycle} continue
+        set event
+    }]
+    set wrong {}
+    set index 0
+    foreach expectation $expectations {
+        lassign $expectation address value
+        while {$index < [llength $reads] && [dict get [lindex $reads $index] address] != $address} { incr index }
+        if {$index >= [llength $reads]} {
+            lappend wrong "no read of register $address"
+            break
+        }
+        set event [lindex $reads $index]
+        incr index
+        set got [dict get $event value]
+        if {![string is integer -strict $got]} {
+            lappend wrong "register $address read $got"
+            continue
+        }
+        switch -- $value {
+            status {}
+            codes {
+                set band [cosim::value_at $events band [dict get $event cycle]]
+                set trim [cosim::value_at $events trim [dict get $event cycle]]
+                set want [expr {(($trim & 31) << 8) | $band}]
+                if {$got != $want} { lappend wrong [format "codes read 0x%04x, pins 0x%04x" $got $want] }
+            }
+            default {
+                if {$got != $value} { lappend wrong [format "register %d read 0x%04x, wrote 0x%04x" $address $got $value] }
+            }
+        }
+    }
+    lappend checks {*}[check read_back [expr {![llength $wrong]}] [join $wrong "; "]]
+
+    set seen {}
+    foreach event [cosim::named $events read] {
+        if {[dict get $event address] == $status_address && [string is integer -strict [dict get $event value]]} {
+            lappend seen [expr {[dict get $event value] & 1}]
+        }
+    }
+    lappend checks {*}[check status_lock [expr {0 in $seen && 1 in $seen}] "lock read as [lsort -unique $seen]"]
+    return $checks
+}
+
+# Model
+
+# The fitted model, its ring's frequency in every band at vpreset, and the time one trim code moves
+# the loop's static phase (bleed per code over the pump current, times the reference period)
+proc logic::model {} {
+    variable fit
+    set vpreset [dict get $fit vpreset]
+    set frequencies {}
+    for {set band 0} {$band < 32} {incr band} { lappend frequencies [behav::table_frequency $fit $band $vpreset] }
+    set bleed [expr {([dict get $fit i_bleed_source] + [dict get $fit i_bleed_sink]) / 2}]
+    set code_time [expr {$bleed / [dict get $fit i_up] / $cosim::fref}]
+    return [dict create fit $fit frequencies $frequencies code_time $code_time]
+}
+
+# A frequency scale near 1 at which the search at N must keep one band for certain, while a search that
+# keeps at 4N - 1 (8N - 1 over 64 cycles) would keep another, slower one: a band just slow of the target
+# sits next to the kept one. Both searches must be clear of every threshold by the guard. Scales from 1
+# outward in steps of 0.05%, up to 5%.
+proc logic::near_slow_scale {frequencies n} {
+    variable near_slow_guard
+    for {set step 0} {$step <= 100} {incr step} {
+        foreach scale [list [expr {1 + 0.0005 * $step}] [expr {1 - 0.0005 * $step}]] {
+            set scaled [lmap frequency $frequencies { expr {$frequency * $scale} }]
+            set right [cosim::search $scaled $n 1 $near_slow_guard]
+            if {[llength $right] != 1 || [lindex $right 0 1] ne "1"} continue
+            set band [lindex $right 0 0]
+            set wrong [cosim::search $scaled $n -1 $near_slow_guard]
+            if {[llength $wrong] == 1 && [lindex $wrong 0 0] != $band} { return [list [format %.4f $scale] $band] }
+        }
+    }
+    error "logic: no frequency scale within 5% puts a slow band next to the kept one at N = $n"
+}
+
+# Cases
+
+# Each case is a dict: name, kind (what is checked), n, knobs of the model, cycles (the limit), locks
+# and hold (stop that many cycles after the given lock or after cal_fail), and as the kind needs,
+# bands (that the search may keep), step_cycle and ratio (a reference step), settled (stop once lock
+# has held from that cycle on), script, and needs (a case whose result sets this one up).
+proc logic::cases {model} {
+    variable guard
+    set frequencies [dict get $model frequencies]
+    set cases {}
+    foreach n {14 16 18} {
+        set bands [lmap outcome [cosim::search $frequencies $n 1 $guard] {
+            if {[lindex $outcome 1] eq "0"} continue
+            lindex $outcome 0
+        }]
+        lappend cases [dict create name cold_n$n kind cold n $n knobs {} cycles 800 locks 1 hold 16 bands $bands]
+    }
+
+    lassign [near_slow_scale $frequencies 16] scale band
+    lappend cases [dict create name near_slow kind cold n 16 knobs [list fscale $scale] cycles 800 locks 1 hold 16 \
+        bands [list $band]]
+
+    # Band 0 at vpreset 5% slow of the target
+    set scale [format %.4f [expr {0.95 * 16 * $cosim::fref / [lindex $frequencies 0]}]]
+    lappend cases [dict create name no_band kind no_band n 16 knobs [list fscale $scale] cycles 600 locks 1 hold 16]
+
+    lappend cases [dict create name held_ring kind held n 16 knobs {stuck 1} cycles 900 locks 1 hold 16]
+    lappend cases [dict create name dead_ring kind dead n 16 knobs {stuck 2} cycles 600 locks 1 hold 16]
+
+    # After lock the reference steps 3% up. The loop may follow it inside its range or lose lock and
+    # start again, and must end locked either way. A start locks within about 430 cycles, and a loss
+    # of lock takes 256 compares, so the limit leaves room for one loss and one more start.
+    lappend cases [dict create name ref_step kind ref_step n 16 knobs {} cycles 1400 locks 2 hold 16 \
+        step_cycle 500 ratio 1.03 settled 850]
+
+    # A detector offset puts the start-up trim near -12 (set once cold_n16 shows where the trim rests
+    # without it), and a reference step of 15% down then holds the ring fast, so the tracking trim runs
+    # to its end while the loss-of-lock count runs out
+    lappend cases [dict create name trim_end kind trim_end n 16 knobs {} cycles 1400 locks 2 hold 16 \
+        step_cycle 500 ratio 0.85 needs cold_n16 target_trim -12]
+
+    lappend cases [dict create name registers kind registers n 16 knobs {} cycles 900 locks 1 hold 64 \
+        script [register_script]]
+    return $cases
+}
+
+# Detector offset for trim_end from the trim at which cold_n16 locked, in seconds. A positive offset lets
+# a later ring edge still count as early, and the trim answers it with a lower code.
+proc logic::trim_end_knobs {case model folder} {
+    set trim 0
+    if {![catch {cosim::events [file join $folder cold_n16.events]} events]} {
+        set locks [cosim::edges $events lock rise]
+        if {[llength $locks]} { set trim [cosim::value_at $events trim [lindex $locks 0]] }
+    }
+    set offset [expr {($trim - [dict get $case target_trim]) * [dict get $model code_time]}]
+    return [list offset [format %.4e $offset]]
+}
+
+# Runs
+
+proc logic::prepare {case folder vvp model} {
+    variable status_address
+    set name [dict get $case name]
+    set script [setup [dict get $case n]]
+    if {[dict exists $case script]} { lappend script {*}[dict get $case script] }
+    set handle [open [file join $folder $name.script] w]
+    puts $handle [join $script \n]
+    close $handle
+
+    set knobs [dict get $case knobs]
+    if {[dict get $case kind] eq "trim_end"} { set knobs [trim_end_knobs $case $model $folder] }
+    set settings [cosim::model_settings [dict get $model fit] $knobs]
+    dict set settings cycles [dict get $case cycles]
+    dict set settings plusargs [list events:[file join $folder $name.events] script:[file join $folder $name.script] \
+        locks:[dict get $case locks] hold:[dict get $case hold] poll:16 status:$status_address]
+    if {[dict exists $case settled]} { dict lappend settings plusargs settled:[dict get $case settled] }
+    if {[dict exists $case step_cycle]} {
+        dict set settings step_cycle [dict get $case step_cycle]
+        dict set settings ratio [dict get $case ratio]
+    }
+    file delete [file join $folder $name.events]
+    set handle [open [file join $folder $name.deck] w]
+    puts $handle [cosim::deck "logic bench, case $name" $vvp $settings]
+    close $handle
+    return $knobs
+}
+
+# Up to $parallel runs at once, each a child that hands its deck to sim::run. A case that needs another
+# waits for it, and is prepared only when it starts.
+proc logic::run_all {cases folder vvp model} {
+    variable parallel
+    variable script
+    variable running 0
+    variable outputs
+    variable statuses
+    variable knobs
+    set queue $cases
+    set names [lmap case $cases { dict get $case name }]
+    while {[llength $queue] || $running} {
+        set index 0
+        foreach case $queue {
+            if {$running >= $parallel} break
+            if {[dict exists $case needs] && [dict get $case needs] in $names
+                && ![info exists statuses([dict get $case needs])]} { incr index; continue }
+            set name [dict get $case name]
+            set queue [lreplace $queue $index $index]
+            set knobs($name) [prepare $case $folder $vvp $model]
+            set pipe [open |[list [info nameofexecutable] $script --run $name 2>@1] r]
+            fconfigure $pipe -blocking 0
+            set outputs($name) ""
+            fileevent $pipe readable [list logic::collect $name $pipe]
+            incr running
+        }
+        if {$running} { vwait logic::running }
+    }
+}
+
+proc logic::collect {name pipe} {
+    variable running
+    variable outputs
+    variable statuses
+    append outputs($name) [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set statuses($name) [expr {[catch {close $pipe} message] ? "failed: [string trim $message]" : "ran"}]
+    incr running -1
+}
+
+proc logic::child {name} {
+    set folder [sim::folder logic]
+    set handle [open [file join $folder $name.deck]]
+    set deck [read $handle]
+    close $handle
+    set log [sim::run $name $deck]
+    puts "stop_time = [sim::meas $log stop_time]"
+}
+
+# Checks of one case from its events
+proc logic::judge {case events} {
+    set n [dict get $case n]
+    switch -- [dict get $case kind] {
+        cold {
+            set checks [concat [common_checks $events $n] [cold_checks $events [dict get $case bands]]]
+        }
+        no_band {
+            set checks [concat [common_checks $events $n] [fail_checks $events 0]]
+        }
+        dead {
+            set checks [concat [common_checks $events $n] [fail_checks $events 4]]
+        }
+        held {
+            set checks [concat [common_checks $events $n] [recover_checks $events]]
+        }
+        trim_end {
+            set checks [concat [common_checks $events $n] [relock_checks $events [dict get $case step_cycle] 3]]
+        }
+        ref_step {
+            set checks [concat [common_checks $events $n] [step_checks $events [dict get $case step_cycle]]]
+        }
+        registers {
+            set writes [cosim::named $events write]
+            set until [expr {[llength $writes] > 1 ? [dict get [lindex $writes 1] cycle] : -1}]
+            set checks [concat [common_checks $events $n $until] [register_checks $events [register_expectations]]]
+        }
+        default { error "logic: unknown case kind [dict get $case kind]" }
+    }
+    return $checks
+}
+
+# One line on what the case ended with
+proc logic::summary {events} {
+    set finish [cosim::finish $events]
+    set words [list "ended on [dict get $finish value] at cycle [dict get $finish cycle]"]
+    foreach key {band trim} { lappend words "$key [dict get $finish $key]" }
+    if {![catch {cosim::lock_delay $events} delay]} { lappend words [format "first lock %.3f us after reset" $delay] }
+    set losses [llength [cosim::edges $events lock fall]]
+    if {$losses} { lappend words "lock lost $losses times" }
+    return [join $words ", "]
+}
+
+proc logic::main {} {
+    variable outputs
+    variable statuses
+    variable knobs
+    set folder [sim::folder logic]
+    if {[catch {cosim::compile $folder} vvp]} { sim::fail $vvp }
+    set model [model]
+    set cases [cases $model]
+
+    # LOGIC_CASES runs some cases only, by name, while working on one of them
+    if {[info exists ::env(LOGIC_CASES)] && [string trim $::env(LOGIC_CASES)] ne ""} {
+        set wanted [split [string map {, " "} $::env(LOGIC_CASES)]]
+        set cases [lmap case $cases { if {[dict get $case name] ni $wanted} continue; set case }]
+        if {![llength $cases]} { sim::fail "LOGIC_CASES names no case: $::env(LOGIC_CASES)" }
+    }
+    run_all $cases $folder $vvp $model
+
+    set failures 0
+    set broken {}
+    foreach case $cases {
+        set name [dict get $case name]
+        if {$statuses($name) ne "ran"} {
+            lappend broken $name
+            puts "case $name: did not run ($statuses($name)): [string range [string trim $outputs($name)] 0 400]"
+            continue
+        }
+        if {[catch {cosim::events [file join $folder $name.events]} events] || [catch {judge $case $events} checks]} {
+            lappend broken $name
+            puts "case $name: no result: [expr {[info exists checks] ? $checks : $events}]"
+            continue
+        }
+        set missed [lmap check $checks { if {[lindex $check 1]} continue; set check }]
+        incr failures [llength $missed]
+        set settings [expr {[llength $knobs($name)] ? " ($knobs($name))" : ""}]
+        if {[llength $missed]} {
+            puts "case $name$settings: FAIL, [llength $missed] of [llength $checks] checks missed, [summary $events]"
+            foreach check $missed { puts "    [lindex $check 0]: [lindex $check 2]" }
+        } else {
+            puts "case $name$settings: pass, [llength $checks] checks, [summary $events]"
+        }
+        unset checks
+    }
+    sim::figure failures $failures
+    sim::figure cases [expr {[llength $cases] - [llength $broken]}]
+    sim::figure cpu_s [sim::cpu_s]
+    if {[llength $broken]} { sim::fail "cases that did not run: $broken" }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq $logic::script} {
+    if {[lindex $::argv 0] eq "--run"} {
+        logic::child [lindex $::argv 1]
+    } elseif {[lindex $::argv 0] eq "--fit"} {
+        sim::folder logic_fit
+        puts [logic::format_fit [behav::fit]]
+        puts "cpu_s = [sim::cpu_s]"
+    } else {
+        logic::main
+    }
+}

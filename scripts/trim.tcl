@@ -1,0 +1,113 @@
+# Trim sweep: the whole loop at several trim codes, where early flips against where the output is right
+source [file join [file dirname [info script]] sim.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} { sim::fail "the trim sweep needs a folder a run and does not run under sign-off" }
+set corner [sim::corner]
+set loop [file join [file dirname [file normalize [info script]]] loop.tcl]
+set folder [sim::folder trim]
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+    return $default
+}
+
+# Codes in unit steps around where early flips at tt, so the flip is found to one LSB
+set codes [lsort -integer [setting TRIM_CODES {-9 -8 -7 -6 -5}]]
+set parallel [setting TRIM_PARALLEL 3]
+
+# Each run starts near lock to save CPU: the ring 0.04 of a period off at the first compare (10 ps at
+# N = 16), 20 compares to settle and 8 judged. A full quarter-period start is the loop bench's job.
+set start_ui 0.04
+set window 8
+set cycles [expr {20 + $window + 1}]
+
+# Run one loop.tcl with the given settings and return its figures; a failed run stops the sweep
+proc figures_of {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} { dict set result $name $value }
+    }
+    return $result
+}
+
+# Band and start vctrl once, so every code starts from the same ring state
+set common [list LOOP_START_UI $start_ui LOOP_WINDOW $window LOOP_CYCLES $cycles LOOP_FIT 0]
+set handle [open "|[list env CORNER=$corner LOOP_RUN=trim_ring LOOP_RING_ONLY=1 {*}[lmap {k v} $common {string cat $k = $v}] tclsh $loop] 2>@1"]
+set text [read $handle]
+if {[catch {close $handle} message]} { sim::fail "ring pick failed: $message\n$text" }
+set start [figures_of $text]
+foreach key {band vctrl_start} {
+    if {![dict exists $start $key]} { sim::fail "ring pick printed no $key" }
+}
+lappend common LOOP_BAND [dict get $start band] LOOP_VSTART [dict get $start vctrl_start]
+
+# Lock runs, a few at a time
+set pending $codes
+set running {}
+set results {}
+proc launch {code} {
+    global corner loop common running
+    set name [expr {$code < 0 ? "trim_m[expr {-$code}]" : "trim_p$code"}]
+    set assignments [lmap {k v} [concat $common [list LOOP_RUN $name LOOP_TRIM $code]] {string cat $k = $v}]
+    set handle [open "|[list env CORNER=$corner {*}$assignments tclsh $loop] 2>@1"]
+    fconfigure $handle -blocking 0
+    dict set running $handle [list $code ""]
+    fileevent $handle readable [list collect $handle]
+}
+proc collect {handle} {
+    global running results done
+    lassign [dict get $running $handle] code text
+    append text [read $handle]
+    dict set running $handle [list $code $text]
+    if {![eof $handle]} return
+    fconfigure $handle -blocking 1
+    if {[catch {close $handle} message]} {
+        puts stderr $text
+        sim::fail "trim $code: loop run failed: $message"
+    }
+    dict unset running $handle
+    dict set results $code [figures_of $text]
+    set done 1
+}
+while {[llength $pending] || [dict size $running]} {
+    while {[llength $pending] && [dict size $running] < $parallel} {
+        launch [lindex $pending 0]
+        set pending [lrange $pending 1 end]
+    }
+    vwait done
+}
+
+# Table of the settled runs
+set early {}
+set output {}
+puts [format "%6s %16s %14s %12s %8s" code spe_signed_ps pfd_error_ps early_share cpu_s]
+foreach code $codes {
+    set figures [dict get $results $code]
+    foreach key {spe_signed_ps pfd_error_ps early_share cpu_s} {
+        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+            sim::fail "trim $code: no $key from its loop run"
+        }
+    }
+    puts [format "%6d %16.3f %14.3f %12.3f %8.1f" $code [dict get $figures spe_signed_ps] \
+        [dict get $figures pfd_error_ps] [dict get $figures early_share] [dict get $figures cpu_s]]
+    lappend early $code [expr {[dict get $figures early_share] >= 0.5}]
+    lappend output $code [dict get $figures spe_signed_ps]
+}
+
+# Where early flips, between two neighbouring codes, and where the output's error crosses zero
+if {[catch {measure::flip_point [dict keys $early] [dict values $early]} flip]} { sim::fail $flip }
+lassign $flip flip spacing
+if {[catch {measure::zero_crossing [dict keys $output] [dict values $output]} zero]} { sim::fail $zero }
+
+# One LSB, widened by half the code spacing, since the flip is only known between two codes
+set distance [expr {$zero - $flip}]
+set within [expr {abs($distance) <= 1.0 + ($spacing - 1) / 2.0}]
+sim::figure early_flip_code [format %.1f $flip]
+sim::figure output_zero_code [format %.2f $zero]
+sim::figure zero_minus_flip_lsb [format %.2f $distance]
+sim::figure within_one_lsb $within
+sim::figure cpu_s [sim::cpu_s]
+puts "output zero at code [format %.2f $zero], early flips at code [format %.1f $flip]:\
+    [expr {$within ? "within" : "NOT within"}] one LSB at $corner"
+if {!$within} { exit 1 }

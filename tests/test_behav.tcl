@@ -1,0 +1,168 @@
+# Unit tests of the model's measurement code
+
+source [file join [file dirname [info script]] .. scripts behav.tcl]
+set pi [expr {acos(-1.0)}]
+
+# Decay after a phase step
+
+proc decay {settled amplitude ratio count} {
+    set errors {}
+    for {set k 0} {$k < $count} {incr k} { lappend errors [expr {$settled + $amplitude * $ratio ** $k}] }
+    return $errors
+}
+check decay_late {behav::decay_ratio [decay 3e-12 10e-12 0.8 20]} 0.8 1e-4
+check decay_early {behav::decay_ratio [decay 3e-12 -10e-12 0.7 20]} 0.7 1e-4
+check decay_fast {behav::decay_ratio [decay -2e-12 40e-12 0.4 12]} 0.4 1e-4
+check decay_slow {behav::decay_ratio [decay 1e-12 20e-12 0.95 30]} 0.95 1e-4
+check gain {behav::loop_gain [decay 3e-12 10e-12 0.84 25]} 0.16 1e-4
+check tau {behav::settling_tau [decay 3e-12 10e-12 0.8 20]} [expr {-1.0 / log(0.8)}] 1e-3
+check_error decay_growing {behav::decay_ratio [decay 0 1e-12 1.2 10]} "*does not decay*"
+check_error decay_short {behav::decay_ratio {1e-12 2e-12 3e-12}} "*at least 5*"
+check_error decay_garbled {behav::decay_ratio {5e-12 4e-12 abc 2e-12 1e-12 1e-12}} "*abc*"
+check_error decay_nan {behav::decay_ratio {5e-12 4e-12 nan 2e-12 1e-12 1e-12}} "*nan*"
+
+# Bandwidth of the sampled loop
+
+check bandwidth_016 {behav::bandwidth 0.16 250e6} [expr {250e6 * log(1 / 0.84) / (2 * $pi)}] 1e-3
+check bandwidth_floor {behav::bandwidth 0.118 250e6} 5.0e6 2e4
+check_error bandwidth_zero {behav::bandwidth 0 250e6} "*outside 0 to 1*"
+check_error bandwidth_one {behav::bandwidth 1.0 250e6} "*outside 0 to 1*"
+
+# Tone amplitudes, a cosine and sine at each frequency fitted at once
+
+proc tones {count period components {offset 0}} {
+    global pi
+    set times {}
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        set time [expr {$i * $period}]
+        set value $offset
+        foreach {frequency amplitude phase} $components {
+            set value [expr {$value + $amplitude * sin(2 * $pi * $frequency * $time + $phase)}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+# 1 MHz over half its period, beside a tone at 40 MHz and an offset
+lassign [tones 2000 0.25e-9 {1e6 3e-12 0.3 40e6 5e-12 1.2} 1e-12] times values
+check tone_half_period {behav::tone_amplitudes $times $values {1e6 40e6}} {3e-12 5e-12} 1e-18
+check tone_swapped {behav::tone_amplitudes $times $values {40e6 1e6}} {5e-12 3e-12} 1e-18
+check tone_absent {behav::tone_amplitudes $times $values {1e6 40e6 77e6}} {3e-12 5e-12 0} 1e-18
+check_error tone_twice {behav::tone_amplitudes $times $values {1e6 1e6}} "*cannot be told apart*"
+check_error tone_lengths {behav::tone_amplitudes $times [lrange $values 1 end] {1e6}} "*2000 times but 1999*"
+check_error tone_garbled {behav::tone_amplitudes $times [lreplace $values 7 7 abc] {1e6}} "*abc*"
+check_error tone_few {behav::tone_amplitudes {0 1 2 3 4} {0 1 0 1 0} {0.1 0.2}} "*5 samples for 5 unknowns*"
+
+# Transfer from reference edges to output edges. The output's N edges a cycle carry the reference's
+# phase times a known gain, so the transfer is that gain at every tone.
+proc edges {count period shift_of} {
+    set edges {}
+    for {set i 0} {$i < $count} {incr i} {
+        set time [expr {4e-9 + $i * $period}]
+        lappend edges [expr {$time + [{*}$shift_of $time]}]
+    }
+    return $edges
+}
+proc modulation {gain time} {
+    global pi
+    return [expr {$gain * (4e-12 * sin(2 * $pi * 10e6 * $time) + 2e-12 * sin(2 * $pi * 110e6 * $time + 0.5))}]
+}
+set ref_edges [edges 125 4e-9 {modulation 1.0}]
+set out_edges [edges 2000 250e-12 {modulation 1.25}]
+check transfer_gain {behav::transfer $ref_edges $out_edges 250e6 16 {10e6 110e6}} {1.25 1.25} 1e-5
+set out_edges [edges 2000 250e-12 {modulation 0.8}]
+check transfer_loss {behav::transfer $ref_edges $out_edges 250e6 16 {110e6 10e6}} {0.8 0.8} 1e-5
+check_error transfer_no_tone {behav::transfer $ref_edges $out_edges 250e6 16 {10e6 50e6}} "*no input tone at 50e6 Hz*"
+check_error transfer_garbled {behav::transfer [lreplace $ref_edges 3 3 x] $out_edges 250e6 16 {10e6}} "*\"x\"*"
+
+# Refinement around the peak
+
+check refine_middle {behav::refine {1e6 5e6 10e6 20e6 40e6} {1.0 1.05 1.08 1.06 1.0} 1e6 125e6} {8e6 11e6 14e6 17e6} 1
+check refine_middle_reversed {behav::refine {1e6 5e6 10e6 20e6 40e6} {1.0 1.06 1.08 1.05 1.0} 1e6 125e6} {8e6 11e6 14e6 17e6} 1
+check refine_other_peak {behav::refine {1e6 5e6 10e6 20e6 40e6} {1.0 1.08 1.05 1.06 1.0} 1e6 125e6} {3e6 6e6 8e6} 1
+check refine_top {behav::refine {40e6 80e6 110e6} {1.0 1.01 1.02} 5e6 125e6} {90e6 100e6 105e6 115e6} 1
+check refine_first {behav::refine {1e6 5e6 10e6} {1.2 1.0 0.9} 1e6 125e6} {2e6 3e6 4e6} 1
+check refine_fine_grid {behav::refine {1e6 2e6 5e6} {1.3 1.0 0.9} 1e6 125e6} {1.2e6 1.4e6 1.6e6 1.8e6} 1
+check_error refine_no_gap {behav::refine {1e6 1.0000001e6 5e6} {1.3 1.0 0.9} 1e6 125e6} "*no new tone*"
+check_error refine_lengths {behav::refine {1e6 5e6} {1.0} 1e6 125e6} "*at least 2 magnitudes*"
+check_error refine_garbled {behav::refine {1e6 5e6 10e6} {1.0 oops 1.0} 1e6 125e6} "*oops*"
+
+# Injection errors, ring early and late in both orders
+
+check errors_early_late {behav::errors {4e-9 8e-9} {3.74e-9 3.99e-9 4.24e-9 7.76e-9 8.012e-9 8.26e-9}} {-10e-12 12e-12} 1e-21
+check errors_late_early {behav::errors {4e-9 8e-9} {3.76e-9 4.012e-9 4.26e-9 7.74e-9 7.99e-9 8.24e-9}} {12e-12 -10e-12} 1e-21
+check_error errors_no_ring {behav::errors {4e-9} {3.99e-9}} "*at least 2 ring falls*"
+
+# Arbiter flip
+
+check flip_middle {behav::flip {-3e-12 -1e-12 1e-12 3e-12} {1 1 0 0}} 0.0 1e-18
+check flip_low {behav::flip {-3e-12 -1e-12 1e-12 3e-12} {1 0 0 0}} -2e-12 1e-18
+check flip_high {behav::flip {-3e-12 -1e-12 1e-12 3e-12} {1 1 1 0}} 2e-12 1e-18
+check_error flip_back {behav::flip {-3e-12 -1e-12 1e-12 3e-12} {1 0 1 0}} "*does not turn once*"
+check_error flip_wrong_way {behav::flip {-3e-12 -1e-12 1e-12 3e-12} {0 0 1 1}} "*does not turn once*"
+check_error flip_never {behav::flip {-3e-12 -1e-12 1e-12 3e-12} {1 1 1 1}} "*never turns*"
+check_error flip_garbled {behav::flip {-3e-12 -1e-12 1e-12} {1 x 0}} "*0 or 1*"
+
+# Tuning table: periods linear in the band are met exactly, and the middle point carries the bow
+# of the bands measured at all three points
+
+proc period_of {band level} { expr {(200e-12 + 5e-12 * $band) * (1.0 - 0.5 * ($level - 0.35))} }
+set measured {}
+foreach band {0 16 31} {
+    dict set measured $band [list [expr {1.0 / [period_of $band 0.25]}] "" [expr {1.0 / [period_of $band 0.45]}]]
+}
+dict set measured 9 [lmap level {0.25 0.35 0.45} { expr {1.0 / [period_of 9 $level]} }]
+set table [behav::tuning_table $measured]
+check table_band_8 {lindex [dict get $table curves] 8 0} [expr {1.0 / [period_of 8 0.25]}] 1e-3
+check table_band_20_high {lindex [dict get $table curves] 20 2} [expr {1.0 / [period_of 20 0.45]}] 1e-3
+check table_band_9_kept {lindex [dict get $table curves] 9} [lmap level {0.25 0.35 0.45} { expr {1.0 / [period_of 9 $level]} }] 1e-3
+set bow [expr {log(1.0 / [period_of 9 0.35]) - (log(1.0 / [period_of 9 0.25]) + log(1.0 / [period_of 9 0.45])) / 2}]
+check table_band_3_middle {lindex [dict get $table curves] 3 1} \
+    [expr {exp((log(1.0 / [period_of 3 0.25]) + log(1.0 / [period_of 3 0.45])) / 2 + $bow)}] 1e-3
+check_error table_missing {behav::tuning_table [dict remove $measured 16]} "*band 16 was not measured*"
+
+# Table lookups: the parabola in ln f, its inverse and its slope
+
+set fit [dict create table [dict create points {0.25 0.35 0.45} curves [lrepeat 32 {3.8e9 4.0e9 4.2e9}]]]
+check table_point {behav::table_frequency $fit 5 0.35} 4.0e9 1e-3
+check table_inverse {behav::table_vctrl $fit 5 4.1e9} [expr {0.35 + 0.05 * 1.0}] 2e-3
+check table_inverse_round_trip {behav::table_frequency $fit 5 [behav::table_vctrl $fit 5 4.1e9]} 4.1e9 10
+check table_kappa {behav::table_kappa $fit 5 0.35} [expr {log(4.2 / 3.8) / 0.2}] 2e-3
+check_error table_out_of_reach {behav::table_vctrl $fit 5 9e9} "*does not reach*"
+check curve_at_points {behav::curve_at {0.45 4.2e9 0.25 3.8e9 0.35 4.0e9}} {3.8e9 4.0e9 4.2e9} 1.0
+check_error curve_at_two {behav::curve_at {0.25 3.8e9 0.45 4.2e9}} "*at least 6*"
+check_error curve_at_repeat {behav::curve_at {0.25 3.8e9 0.25 3.9e9 0.45 4.2e9}} "*must differ*"
+
+# Period of a free ring from its output rises
+
+check period_even {behav::period [lmap i [lsort -integer [lrepeat 1 {*}[lsearch -all [lrepeat 30 x] x]]] { expr {1e-9 + $i * 250e-12} }]} 250e-12 1e-20
+check_error period_short {behav::period {1e-9 2e-9 3e-9}} "*at least 20*"
+
+# Pump compliance: the level where a current, walked away from the middle, falls under half
+
+check compliance_top {behav::compliance {0.35 0.45 0.55 0.65} {60e-6 59e-6 50e-6 10e-6} 0.7} 0.6 1e-9
+check compliance_bottom {behav::compliance {0.35 0.25 0.15 0.05} {60e-6 58e-6 20e-6 1e-6} 0.0} [expr {0.25 - 0.1 * 28.0 / 38.0}] 1e-9
+check compliance_holds {behav::compliance {0.35 0.45 0.55 0.65} {60e-6 59e-6 58e-6 57e-6} 0.7} 0.7
+check_error compliance_negative {behav::compliance {0.35 0.45} {-1e-6 -2e-6} 0.7} "*not positive*"
+check_error compliance_garbled {behav::compliance {0.35 0.45} {1e-6 z} 0.7} "*\"z\"*"
+
+# Settling time to 1/e of the first deviation, rising and falling
+
+set times {}
+set rising {}
+set falling {}
+for {set i 0} {$i <= 400} {incr i} {
+    set time [expr {$i * 1e-9}]
+    lappend times $time
+    set lag [expr {$time < 2e-9 ? 0.0 : 1.0 - exp(-($time - 2e-9) / 50e-9)}]
+    lappend rising [expr {8e-6 * $lag}]
+    lappend falling [expr {0.4 - 0.1 * $lag}]
+}
+check settling_rising {behav::settling_time $times $rising 2e-9 8e-6} 50e-9 1.01e-9
+check settling_falling {behav::settling_time $times $falling 2e-9 0.3} 50e-9 1.01e-9
+check settling_floor {behav::settling_time $times $rising 2e-9 0.0} 1e-9 1e-15
+check_error settling_never {behav::settling_time $times $rising 2e-9 1.0} "*never come within*"
+check_error settling_late {behav::settling_time [lrange $times 10 end] [lrange $rising 10 end] 2e-9 8e-6} "*begin after*"

@@ -1,0 +1,96 @@
+# Unit tests of the logic benches' parsing: monitor, reset and synthesis
+
+set scripts [file join [file dirname [info script]] .. scripts]
+source [file join $scripts monitor.tcl]
+source [file join $scripts reset.tcl]
+source [file join $scripts synth.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+proc case_text {name} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Monitor lines
+
+check monitor_line {monitor::parse_line 1 "flag n=14 offset_ppm=-20000 phase=3 cycles=420"} \
+    {kind flag n 14 offset_ppm -20000 phase 3 cycles 420}
+check_error monitor_line_kind {monitor::parse_line 7 "windows n=14"} "*line 7: unexpected output*"
+check_error monitor_line_missing {monitor::parse_line 2 "flag n=14 offset_ppm=5000 phase=0"} "*line 2: flag has no cycles*"
+check_error monitor_line_real {monitor::parse_line 3 "flag n=14 offset_ppm=5000 phase=0 cycles=4.5"} "*garbled field \"cycles=4.5\"*"
+check monitor_case_minus {monitor::case_name 14 -15000} flagged_n14_minus1p5
+check monitor_case_plus {monitor::case_name 18 25000} flagged_n18_plus2p5
+
+# Monitor runs
+
+set records [monitor::parse [case_text logic_monitor_good.txt]]
+check monitor_records {llength $records} 25
+set figures [monitor::figures $records]
+set reversed [monitor::figures [lreverse $records]]
+check monitor_read_error {dict get $figures read_error_pct} [expr {(1.0 - 446.0 / 448.0) * 100.0}] 1e-12
+check monitor_read_error_reversed {dict get $reversed read_error_pct} [expr {(1.0 - 446.0 / 448.0) * 100.0}] 1e-12
+check monitor_exact_error {dict get $figures read_error_exact_pct} [expr {(1.0 - 446.0 / 448.0) * 100.0}] 1e-12
+set offset_worst [monitor::parse [string map {count=450 count=454} [case_text logic_monitor_good.txt]]]
+check monitor_read_error_offset {dict get [monitor::figures $offset_worst] read_error_pct} \
+    [expr {(454.0 / 450.24 - 1.0) * 100.0}] 1e-12
+check monitor_read_error_offset_reversed {dict get [monitor::figures [lreverse $offset_worst]] read_error_pct} \
+    [expr {(454.0 / 450.24 - 1.0) * 100.0}] 1e-12
+check monitor_exact_error_offset {dict get [monitor::figures $offset_worst] read_error_exact_pct} \
+    [expr {(1.0 - 446.0 / 448.0) * 100.0}] 1e-12
+check monitor_flag_cycles {dict get $figures flag_cycles} 420
+check monitor_flag_cycles_reversed {dict get $reversed flag_cycles} 420
+check monitor_false_flags {dict get $figures false_flags} 1
+check monitor_cases {dict get $figures cases} {flagged_n14_plus1p5 0 flagged_n14_plus2p5 1 flagged_n14_minus2p5 0}
+check monitor_cases_reversed {dict get $reversed cases} {flagged_n14_minus2p5 0 flagged_n14_plus2p5 1 flagged_n14_plus1p5 0}
+check monitor_failures {monitor::failures $figures} 2
+check_error monitor_no_end {monitor::parse [case_text logic_monitor_no_end.txt]} "*stopped before its end line*"
+check_error monitor_garbled {monitor::parse [case_text logic_monitor_garbled.txt]} "*line 11: garbled field \"count=4x7\"*"
+check_error monitor_empty {monitor::parse ""} "*no output*"
+check_error monitor_no_start {monitor::parse [join [lrange [split [case_text logic_monitor_good.txt] \n] 1 end] \n]} \
+    "*does not begin with its start line*"
+check_error monitor_window_count {monitor::parse [string map {windows=7 windows=8} [case_text logic_monitor_good.txt]]} \
+    "*7 window lines, the end line counts 8*"
+check_error monitor_other_n {monitor::parse [string map {"cycles=300" "cycles=300\nflag n=15 offset_ppm=0 phase=0 cycles=1"} \
+    [case_text logic_monitor_good.txt]]} "*N = 15 in the run for N = 14*"
+check_error monitor_unflagged {monitor::figures [monitor::parse [case_text logic_monitor_unflagged.txt]]} \
+    "*-2.0% error at N = 14 was never flagged*"
+check_error monitor_no_exact {monitor::figures [lsearch -all -inline -not $records "*start_ppm 0 end_ppm 0*"]} \
+    "*no steady window at the exact frequency*"
+check_error monitor_no_offset {monitor::figures [lsearch -all -inline -not -regexp $records {start_ppm -?[1-9]}]} \
+    "*no steady window at an offset frequency*"
+
+# Reset runs
+
+set run [reset::parse [case_text logic_reset_good.txt]]
+set figures [reset::figures $run]
+check reset_unknown {dict get $figures unknown_outputs} 0
+check reset_wrong {dict get $figures reset_value_errors} 0
+check reset_samples {dict get $figures samples} 5
+check reset_lock {dict get $figures lock_cycles} 1
+set figures [reset::figures [reset::parse [case_text logic_reset_unknown.txt]]]
+check reset_unknown_count {dict get $figures unknown_outputs} 2
+check reset_unknown_bits {join [dict get $figures unknown_bits] ,} {reg_rdata[0],trim[3]}
+check reset_wrong_count {dict get $figures reset_value_errors} 1
+check reset_wrong_bits {join [dict get $figures wrong_bits] ,} {preset[0]}
+check_error reset_no_end {reset::parse [case_text logic_reset_no_end.txt]} "*stopped before its end line*"
+check_error reset_garbled {reset::parse [case_text logic_reset_garbled.txt]} "*line 4: band is \"1101\", not 5 bits*"
+check_error reset_no_again {reset::parse [join [lsearch -all -inline -not [split [case_text logic_reset_good.txt] \n] \
+    "*phase=again*"] \n]} "*no sample in phase again*"
+check_error reset_after_end {reset::parse "[case_text logic_reset_good.txt]\nsample cycle=9"} "*output after the end line*"
+check_error reset_other_line {reset::parse "VCD warning\n[case_text logic_reset_good.txt]"} "*line 1: unexpected output*"
+check_error reset_empty {reset::parse ""} "*stopped before its end line*"
+
+# Synthesis logs
+
+check synth_good {synth::parse [case_text logic_synth_good.log]} {cells 1460 flops 238 latches 0 problems 0}
+check synth_latch {synth::parse [case_text logic_synth_latch.log]} {cells 1462 flops 238 latches 2 problems 0}
+check synth_problems {dict get [synth::parse [string map {"reported 0 problems" "reported 3 problems"} \
+    [case_text logic_synth_good.log]]] problems} 3
+check_error synth_no_statistics {synth::parse [case_text logic_synth_no_stat.log]} "*no statistics in the log*"
+check_error synth_garbled {synth::parse [case_text logic_synth_garbled.log]} "*add up to 1460, the count is 1461*"
+check_error synth_error {synth::parse "ERROR: Module `mdll_ctrl' not found!\n[case_text logic_synth_good.log]"} \
+    "*yosys: ERROR: Module*"
+check_error synth_no_check {synth::parse [string map {"Found and reported 0 problems." ""} \
+    [case_text logic_synth_good.log]]} "*no report from check*"

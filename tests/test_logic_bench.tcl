@@ -1,0 +1,233 @@
+# Unit tests of the logic bench: co-simulation events, the band search's expectation and the case checks
+
+set scripts [file join [file dirname [info script]] .. scripts]
+source [file join $scripts sim.tcl]
+source [file join $scripts logic.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+proc events_of {name} { return [cosim::events [file join $::cases logic_bench_$name.events]] }
+
+# Failed checks of a list, by name
+proc missed {checks} {
+    return [lmap check $checks { if {[lindex $check 1]} continue; lindex $check 0 }]
+}
+
+# Text of a case file with one line replaced
+proc edited {name pattern replacement} {
+    set handle [open [file join $::cases logic_bench_$name.events]]
+    set text [read $handle]
+    close $handle
+    return [cosim::parse_events [regsub -line $pattern $text $replacement] $name]
+}
+
+# Event log
+
+set cold [events_of cold]
+check events_count {llength $cold} 34
+check events_first {dict get [lindex $cold 0] name} start
+check events_start_fields {dict get [lindex $cold 0] limit} 800
+check events_inj_en {dict get [lindex [cosim::named $cold inj_en] 1] clk_ref} 0
+check events_read {
+    set read [lindex [cosim::named $cold read] 1]
+    list [dict get $read cycle] [dict get $read address] [dict get $read value] [dict get $read pins]
+} {508 4 28673 100,100}
+check events_signed_trim {dict get [lindex [cosim::named $cold trim] 1] value} -8
+check events_end {dict get [cosim::finish $cold] value} lock
+check events_unknown_value {
+    dict get [lindex [cosim::parse_events "0 0 start\n5 1 lock x\n" x] 1] value
+} x
+check_error events_missing {cosim::events [file join $cases logic_bench_no_such.events]} "*no event log*"
+check_error events_empty {events_of empty} "*no start line*"
+check_error events_no_start {events_of no_start} "*no start line*"
+check_error events_garbled {events_of garbled} "*line 3 does not parse*"
+check_error events_bad_value {events_of bad_value} "*\"one\" is not a value*"
+check_error events_unknown {cosim::parse_events "0 0 start\n5 1 glitch 1\n" x} "*unknown event \"glitch\"*"
+check_error events_bad_field {cosim::parse_events "0 0 start\n5 1 inj_en 1 clk_ref\n" x} "*not a key=value*"
+check_error events_script {cosim::parse_events "0 0 start\n0 0 script_error line_3\n" x} "*register script*"
+
+# Signals from the log
+
+check edges_rise {cosim::edges [events_of relock] lock rise} {506 1525}
+check edges_fall {cosim::edges [events_of relock] lock fall} {971}
+check edges_rstb_falls {cosim::edges [events_of dead] rstb fall} {61 116 171 226}
+check value_before {cosim::value_at $cold band 20} 0
+check value_after {cosim::value_at $cold band 253} 14
+check value_none {cosim::value_at $cold band -1} none
+check low_pulses {cosim::low_pulses [events_of relock] rstb 1557} {10 4}
+check low_pulses_open {cosim::low_pulses [cosim::parse_events "0 0 start\n0 0 rstb 0\n" x] rstb 7} {7}
+check_error finish_missing {cosim::finish [cosim::parse_events "0 0 start\n" x]} "*0 end lines*"
+check_error finish_twice {
+    cosim::finish [cosim::parse_events "0 0 start\n4 1 end lock\n8 2 end limit\n" x]
+} "*2 end lines*"
+check lock_delay {cosim::lock_delay $cold} 2.006 1e-9
+check_error lock_delay_never {cosim::lock_delay [events_of dead]} "*lock never rose*"
+check_error lock_delay_no_release {cosim::lock_delay [cosim::parse_events "0 0 start\n0 0 rst_n 0\n" x]} "*never released*"
+
+# Band search expectation. With f = 4 GHz (1 + 0.02 (13 - band)) at N = 16, band 13 counts exactly 4N in
+# 32 cycles and 8N in 64, so it is dropped, and band 12 (65.28 counts) is kept.
+proc tuning {{band13 ""}} {
+    set frequencies {}
+    for {set band 0} {$band < 32} {incr band} { lappend frequencies [expr {4.0e9 * (1 + 0.02 * (13 - $band))}] }
+    if {$band13 ne ""} { lset frequencies 13 $band13 }
+    return $frequencies
+}
+check decide_keep {cosim::decide 4.0625e9 16 32} 1
+check decide_drop {cosim::decide 4.0e9 16 32} 0
+check decide_either {cosim::decide 4.03e9 16 32} either
+check decide_long {cosim::decide 4.04e9 16 64} 1
+check search_clean {cosim::search [tuning] 16} {{12 1}}
+check search_either_last {cosim::search [tuning 4.015625e9] 16} {{12 1} {13 1}}
+check search_either_upper {cosim::search [tuning] 14} {{18 1} {19 1}}
+check search_none {cosim::search [lrepeat 32 3.0e9] 16} {{0 0}}
+check_error search_short {cosim::search [lrange [tuning] 0 30] 16} "*needs 32 band frequencies*"
+check_error search_garbled {cosim::search [lreplace [tuning] 3 3 fast] 16} "*\"fast\" is not a frequency*"
+check_error search_negative {cosim::search [lreplace [tuning] 3 3 -4e9] 16} "*\"-4e9\" is not a frequency*"
+
+# Netlist and reference
+
+check logic_outputs {cosim::logic_outputs} {b4 b3 b2 b1 b0 n4 n3 n2 n1 n0 t4 t3 t2 t1 t0 inj_en preset cp_en rstb enb lock freq_err cal_fail done}
+check netlist_delays {
+    set text [cosim::netlist logic.vvp {limit:10} 0.7]
+    list [regexp {d_cosim simulation="ivlng" delay=1e-12} $text] [regexp {rise_delay=1e-12 fall_delay=1e-12} $text] \
+        [regexp {t_rise=10e-12 t_fall=10e-12} $text] [regexp {sim_args=\["logic.vvp" "\+limit:10"\]} $text]
+} {1 1 1 1}
+
+# Rising edges of the stepped reference: 4 ns periods, then 4 ns / 1.03 from the step
+proc rises {text} {
+    regexp {pwl\(([^)]*)\)} $text -> points
+    set result {}
+    foreach {t0 v0 t1 v1 t2 v2 t3 v3} [lrange $points 2 end] { lappend result $t0 }
+    return $result
+}
+set stepped [rises [cosim::reference 6 0.7 3 1.03]]
+check reference_before {expr {[lindex $stepped 2] - [lindex $stepped 1]}} 4e-9 1e-15
+check reference_after {expr {[lindex $stepped 5] - [lindex $stepped 4]}} [expr {4e-9 / 1.03}] 1e-15
+check reference_first_after {expr {[lindex $stepped 4] - [lindex $stepped 3]}} [expr {4e-9 / 1.03}] 1e-15
+check reference_steady {regexp {^vref ref_src 0 pulse\(0 0.7 2e-9 20e-12 20e-12 1.98e-9 4e-9\)} [cosim::reference 6 0.7]} 1
+check reference_time_step {cosim::reference_time 5 3 0.5} [expr {2e-9 + 3 * 4e-9 + 2 * 8e-9}] 1e-18
+check reference_time_steady {cosim::reference_time 5} 2.2e-8 1e-18
+check reference_time_edge {lindex $stepped 5} [cosim::reference_time 5 3 1.03] 1e-18
+check reference_impedance {lindex [split [cosim::reference 6 0.7] \n] 1} "rref ref_src ref_in {200*rpass}"
+
+# Checks of a cold start
+
+check cold_pass {missed [concat [logic::common_checks $cold 16] [logic::cold_checks $cold {14}]]} {}
+check cold_wrong_band {missed [logic::cold_checks $cold {13 15}]} {band}
+check cold_wrong_n {missed [logic::common_checks $cold 14]} {n_code}
+check cold_not_locked {
+    missed [logic::cold_checks [edited cold {^2022019 506 lock 1$} ""] {14}]
+} {locked}
+check cold_restarted {
+    missed [logic::cold_checks [edited cold {^82019 21 band 16$} "82019 21 band 16\n90019 23 rstb 0\n110019 28 rstb 1"] {14}]
+} {no_restart}
+check cold_short_reset {
+    missed [logic::common_checks [edited cold {^38019 10 rstb 1$} "38019 10 rstb 1\n50019 13 rstb 0\n62019 16 rstb 1"] 16]
+} {rstb_width}
+check cold_inj_en_high {
+    missed [logic::common_checks [edited cold {^1308019 327 inj_en 1 clk_ref=0$} "1308019 327 inj_en 1 clk_ref=1"] 16]
+} {inj_en_ref_low}
+check cold_status_wrong {
+    missed [logic::common_checks [edited cold {^2032019 508 read 4 28673} "2032019 508 read 4 28672"] 16]
+} {status_pins}
+check cold_status_one_edge_late {
+    missed [logic::common_checks [edited cold {pins=100,100} "pins=000,100"] 16]
+} {}
+check cold_unknown_output {
+    missed [logic::common_checks [edited cold {^1566025 392 trim -8$} "1566025 392 trim x"] 16]
+} {known_outputs}
+check cold_preset_early {
+    missed [logic::common_checks [edited cold {^1314019 329 preset 0$} "1300019 325 preset 0"] 16]
+} {loop_order}
+check cold_pump_early {
+    missed [logic::common_checks [edited cold {^1314019 329 cp_en 1$} "1300019 325 cp_en 1"] 16]
+} {loop_order}
+check cold_enb_late {
+    missed [logic::common_checks [edited cold {^22019 6 enb 0$} "40019 11 enb 0"] 16]
+} {enb_first}
+
+# Checks of a stop with cal_fail
+
+set dead [events_of dead]
+check dead_pass {missed [concat [logic::common_checks $dead 16] [logic::fail_checks $dead 4]]} {}
+check dead_three {missed [logic::fail_checks $dead 3]} {restarts}
+check dead_five {missed [logic::fail_checks $dead 5]} {restarts}
+check dead_moved {
+    missed [logic::fail_checks [edited dead {^1250019 313 end} "1200019 300 band 3\n1250019 313 end"] 4]
+} {stopped}
+check dead_not_failed {missed [logic::fail_checks $cold]} {cal_fail never_locked}
+
+# Checks of a loss of lock and relock
+
+set relock [events_of relock]
+check relock_pass {missed [concat [logic::common_checks $relock 16] [logic::relock_checks $relock 640 3]]} {}
+check relock_trim_far {missed [logic::relock_checks $relock 640 2]} {trim_near_end}
+check relock_late_disturbance {missed [logic::relock_checks $relock 500]} {locked_before}
+check relock_never_lost {missed [logic::relock_checks $cold 600]} {lost}
+check relock_no_restart {
+    missed [logic::relock_checks [edited relock {^3888019 972 rstb 0$} ""] 640]
+} {restarted}
+check recover_pass {missed [logic::recover_checks $relock]} {}
+check recover_no_restart {missed [logic::recover_checks $cold]} {restarted}
+
+# Checks of the register case
+
+set registers [events_of registers]
+set expected {{4 status} {5 codes} {1 0xa5a5} {1 0x5a5a} {1 0x280c} {4 status}}
+check registers_pass {missed [logic::register_checks $registers $expected]} {}
+check registers_wrong {missed [logic::register_checks $registers {{4 status} {5 codes} {1 0xa5a4}}]} {read_back}
+check registers_missing {missed [logic::register_checks $registers {{4 status} {3 0}}]} {read_back}
+check registers_codes {
+    missed [logic::register_checks [edited registers {^2036019 509 read 5 7950} "2036019 509 read 5 7951"] $expected]
+} {read_back}
+check registers_lock_once {missed [logic::register_checks [edited registers {^32019 8 read 4 4096.*$} ""] $expected]} {status_lock}
+check register_script_length {llength [logic::register_script]} 27
+check register_expectations {lrange [logic::register_expectations] 2 4} {{0 1285} {0 6681} {0 4097}}
+check setup_n14 {logic::setup 14} {{reset 0 w 0 e01}}
+
+# A search that keeps at 4N - 1 ends on band 13, exactly on target, or on band 14, 2% slow
+check search_margin {cosim::search [tuning] 16 -1} {{13 1} {14 1}}
+check search_band0_either {cosim::search [lreplace [lrepeat 32 3.0e9] 0 0 4.015625e9] 16} {{0 either}}
+check search_band0_fast {cosim::search [lreplace [lrepeat 32 3.0e9] 0 0 4.1e9] 16} {{0 1}}
+check decide_margin {cosim::decide 3.97e9 16 32 -1} 1
+
+# Case set-up
+
+check near_slow_scale {logic::near_slow_scale [tuning] 16} {1.0100 13}
+check_error near_slow_none {logic::near_slow_scale [lrepeat 32 3.0e9] 16} "*no frequency scale*"
+set model [dict create frequencies [tuning] code_time 0.46e-12]
+set case_list [logic::cases $model]
+check cases_names {lmap case $case_list { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step trim_end registers}
+check cases_cold_bands {dict get [lindex $case_list 1] bands} {12 13}
+check cases_no_band_scale {dict get [lindex $case_list 4] knobs} {fscale 0.7540}
+
+set folder [file join [file dirname [file normalize [info script]]] .. build test_logic_bench]
+file mkdir $folder
+file copy -force [file join $cases logic_bench_cold.events] [file join $folder cold_n16.events]
+check trim_end_offset {logic::trim_end_knobs [lindex $case_list 8] $model $folder} {offset 5.0600e-12}
+file delete [file join $folder cold_n16.events]
+check trim_end_no_cold {logic::trim_end_knobs [lindex $case_list 8] $model $folder} {offset 5.5200e-12}
+
+# Deck of a run
+
+set deck [cosim::deck "test" logic.vvp [dict create model_lines {".include model.sp"} model_call "mdll_model fscale=0.9" \
+    control_lines {"pre_osdi a.osdi"} cycles 100 plusargs {events:e.txt} step 2p max_step 2p tran_options uic]]
+check deck_model {regexp {\nxmodel vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 inj_en preset presetb cp_en enb rstb mdll_model fscale=0.9\n} $deck} 1
+check deck_control {regexp {\.control\npre_osdi a.osdi\nsave v\(done\) v\(vctrl\)\nstop when v\(done\) > 0.35\ntran 2p 4.340000e-07 0 2p uic\n} $deck} 1
+check deck_limit {regexp {"\+limit:100" "\+events:e.txt"} $deck} 1
+check deck_end {regexp {echo sim_end_marker\n\.endc\n\.end$} $deck} 1
+
+# Checks of a reference step the loop may follow
+
+check step_held {missed [logic::step_checks $cold 520]} {}
+check step_relocked {missed [logic::step_checks $relock 640]} {}
+check step_lost_for_good {
+    set handle [open [file join $cases logic_bench_relock.events]]
+    set text [string map {"6100019 1525 lock 1\n" "" "end lock lock=1" "end limit lock=0"} [read $handle]]
+    close $handle
+    missed [logic::step_checks [cosim::parse_events $text relock] 640]
+} {locked_after relocked}
+check step_after_lock {missed [logic::step_checks $cold 400]} {locked_before}
+check step_failed {missed [logic::step_checks $dead 100]} {locked_before locked_after no_cal_fail}
+check decide_guard_keep {cosim::decide 4.0625e9 16 32 1 0.25} either
+check decide_guard_drop {cosim::decide 3.98e9 16 32 1 0.25} 0
+check search_guard {cosim::search [tuning] 16 1 0.2} {{12 1} {13 1}}

@@ -1,0 +1,39 @@
+# Short runs of the behavioural model: ring calibration, frequency scale and the start knobs
+
+source [file join [file dirname [info script]] .. scripts behav.tcl]
+sim::folder test_model
+
+# A fit of round numbers: every band runs 3.8, 4.0 and 4.2 GHz at the three vctrl points
+set fit [dict merge [behav::constants] [dict create t_mux_fb 18e-12 t_mux_ref 18e-12 t_arbiter 0 t_reset 20e-12 \
+    cint 850e-15 i_up 65e-6 i_dn 65e-6 i_bleed_zero 0 i_bleed_source 7.5e-9 i_bleed_sink 7.5e-9 vpreset 0.35 \
+    tau_bias 50e-9 tau_vpreset 10e-9 ibias 8e-6 v_top 0.62 v_bottom 0.08 table [dict create points {0.25 0.35 0.45} curves [lrepeat 32 {3.8e9 4.0e9 4.2e9}]]]]
+set fit [behav::calibrate $fit]
+
+# Free runs: reset until 1 ns, the first reference rise starts the line at 2 ns, no injection
+set free [join {"vrstb rstb 0 pwl(0 0 1n 0 1.02n {vdd})" "vinj inj_en 0 0" "vpreset preset 0 0"
+    "vpresetb presetb 0 {vdd}" "vcp cp_en 0 0" "venb enb 0 {vdd}"} \n]
+set rises {2e-9 6e-9 10e-9 14e-9 18e-9}
+proc free_run {name vctrl knobs {controls ""}} {
+    global fit free rises
+    if {$controls eq ""} { set controls $free }
+    set table [behav::run $name "model ring, $knobs" $fit [dict create band 7 n 16 trim 0 vctrl $vctrl rises $rises \
+        stop 20e-9 controls $controls knobs $knobs]]
+    return [dict get [behav::edges $table] out]
+}
+
+check ring_middle {behav::period [free_run ring_middle 0.35 ""]} 250e-12 0.25e-12
+check ring_high {behav::period [free_run ring_high 0.45 ""]} [expr {1.0 / 4.2e9}] 0.25e-12
+check ring_scaled {behav::period [free_run ring_scaled 0.35 "fscale=0.5"]} 500e-12 0.5e-12
+check ring_never {llength [free_run ring_never 0.35 "stuck=2"]} 0
+
+# stuck = 1: still through the first reset, running after the second rise of rstb at 12 ns
+set restart [string map {"vrstb rstb 0 pwl(0 0 1n 0 1.02n {vdd})" "vrstb rstb 0 pwl(0 0 1n 0 1.02n {vdd} 10n {vdd} 10.02n 0 12n 0 12.02n {vdd})"} $free]
+set edges [free_run ring_restart 0.35 "stuck=1" $restart]
+check ring_restart_before {llength [lmap edge $edges { expr {$edge < 12e-9 ? $edge : [continue]} }]} 0
+check ring_restart_after {expr {[llength $edges] > 20}} 1
+
+# Deck inputs
+check_error deck_no_band {behav::deck test $fit [dict create n 16 trim 0 vctrl 0.35 rises {} stop 1e-9 table x.txt]} "*band*"
+check_error params_no_table {behav::params_text [dict remove $fit table]} "*table*"
+check_error step_tau_no_trim {behav::step_tau [dict create band 7 n 16 vctrl 0.35 fit $fit]} "*no trim*"
+check_error step_tau_no_start {behav::step_tau [dict create band 7 n 16 trim 0 fit $fit]} "*neither vctrl nor start_error*"
