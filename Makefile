@@ -54,9 +54,10 @@ pump: build/.setup
 review:
 	for corner in tt ss ff; do for run in inject powerup skew lf pump; do $(MAKE) --no-print-directory $$run CORNER=$$corner || exit 1; done; done
 
-# Unit tests of the measurement code and the circuit rules
+# Unit tests of the measurement code and the circuit rules, and a synthesis check of the logic
 check: build/.setup
 	tclsh tests/run.tcl
+	tclsh scripts/synth.tcl
 
 # What CI runs: the unit tests, then the whole sign-off
 test: check

@@ -73,6 +73,69 @@ proc behav::ratio_search {errors low high step} {
     return $best
 }
 
+# Ratio r from a whole phase-step run: errors e_k = c + A r^k + B r^(k - s - 1) for k > s, where
+# s is the step's compare (left out of the fit). The loop's start and the step decay with the same
+# r, so the compares before the step help too, and a slow loop is not mistaken for an offset.
+proc behav::step_ratio {errors step} {
+    require_list step_ratio errors $errors 8
+    if {![string is integer -strict $step] || $step < 2 || $step > [llength $errors] - 5} {
+        error "behav::step_ratio: the step's compare $step leaves too few compares on either side"
+    }
+    set best ""
+    set best_error Inf
+    foreach {low high grid} {0.01 0.999 0.001} {
+        for {set index 0} {$low + $index * $grid <= $high + 1e-12} {incr index} {
+            set ratio [expr {$low + $index * $grid}]
+            set residual [step_residual $errors $step $ratio]
+            if {$residual < $best_error} { set best_error $residual; set best $ratio }
+        }
+    }
+    set low [expr {max(0.01, $best - 0.001)}]
+    for {set index 0} {$index <= 200} {incr index} {
+        set ratio [expr {$low + $index * 0.00001}]
+        if {$ratio > 0.999} break
+        set residual [step_residual $errors $step $ratio]
+        if {$residual < $best_error} { set best_error $residual; set best $ratio }
+    }
+    if {$best >= 0.998} { error "behav::step_ratio: the error does not decay (errors $errors)" }
+    return $best
+}
+
+# Least-squares residual of c + A r^k + B r^(k - s - 1) [k > s] over the errors but the step's
+proc behav::step_residual {errors step ratio} {
+    for {set row 0} {$row < 3} {incr row} {
+        set right($row) 0.0
+        for {set column 0} {$column < 3} {incr column} { set matrix($row,$column) 0.0 }
+    }
+    set total 0.0
+    set k 0
+    foreach error $errors {
+        if {$k != $step} {
+            set basis [list 1.0 [expr {$ratio ** $k}] [expr {$k > $step ? $ratio ** ($k - $step - 1) : 0.0}]]
+            for {set row 0} {$row < 3} {incr row} {
+                set right($row) [expr {$right($row) + [lindex $basis $row] * $error}]
+                for {set column 0} {$column < 3} {incr column} {
+                    set matrix($row,$column) [expr {$matrix($row,$column) + [lindex $basis $row] * [lindex $basis $column]}]
+                }
+            }
+            set total [expr {$total + $error * $error}]
+        }
+        incr k
+    }
+
+    # 3 x 3 by Cramer's rule; a singular set (r so small that r^k vanishes) fits nothing
+    set m $matrix(0,0); set n $matrix(0,1); set o $matrix(0,2)
+    set p $matrix(1,0); set q $matrix(1,1); set t $matrix(1,2)
+    set u $matrix(2,0); set v $matrix(2,1); set w $matrix(2,2)
+    set determinant [expr {$m * ($q * $w - $t * $v) - $n * ($p * $w - $t * $u) + $o * ($p * $v - $q * $u)}]
+    if {abs($determinant) < 1e-30} { return Inf }
+    set a0 $right(0); set a1 $right(1); set a2 $right(2)
+    set x0 [expr {($a0 * ($q * $w - $t * $v) - $n * ($a1 * $w - $t * $a2) + $o * ($a1 * $v - $q * $a2)) / $determinant}]
+    set x1 [expr {($m * ($a1 * $w - $t * $a2) - $a0 * ($p * $w - $t * $u) + $o * ($p * $a2 - $a1 * $u)) / $determinant}]
+    set x2 [expr {($m * ($q * $a2 - $a1 * $v) - $n * ($p * $a2 - $a1 * $u) + $a0 * ($p * $v - $q * $u)) / $determinant}]
+    return [expr {$total - $x0 * $a0 - $x1 * $a1 - $x2 * $a2}]
+}
+
 # Loop gain g = 1 - r, and the settling time constant in compares, -1 / ln r
 proc behav::loop_gain {errors} { return [expr {1.0 - [decay_ratio $errors]}] }
 proc behav::settling_tau {errors} { return [expr {-1.0 / log([decay_ratio $errors])}] }
@@ -441,18 +504,18 @@ proc behav::next_run {} { return [incr behav::runs] }
 
 # Bias settling from enable: the bias, clocked by the reference buffer's clk_ref, with the pump's
 # input diode on ibias, for CYCLES reference cycles from the operating point with enb high; enb falls
-# at 2 ns, and preset is high for the first fifth of the run, as in the start-up. The buffer drives
-# clk_ref because at ff a source behind a resistor stopped the run on a time step there. Returns
+# at 2 ns, and preset is high for the first fifth of the run, as in the start-up. Gear at 5 ps: at
+# ff, trap stopped on a time step at the clock edges, and ibias needed about 1 us to settle. Returns
 # ibias (the mean over the last cycle), vpreset at the end, and tau_bias and tau_vpreset, the times
 # for ibias and vpreset to reach 1 - 1/e of their end values. ibias must move by under 1% over the
 # last ten cycles.
 # Gear integration: trap stopped on a time step at clk_ref in this deck.
-proc behav::bias_settling {{cycles 150}} {
+proc behav::bias_settling {{cycles 250}} {
     variable fref
     set period [expr {1.0 / $fref}]
     set stop [expr {$cycles * $period}]
     set lines [list "* bias settling from enable" [sim::header] [sim::cells {bias refbuf}]]
-    lappend lines ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" "venb enb 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)"
+    lappend lines ".options method=gear rshunt=1e9" "vdd vdd 0 {vdd}" "venb enb 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)"
     lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" [expr {$stop / 5}] [expr {$stop / 5 + 20e-12}]]
     lappend lines "vclock clock_source 0 pulse(0 {vdd} [expr {$period / 4}] 20p 20p [expr {$period / 2 - 20e-12}] $period)"
     lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd 0 ref_in ref refb clk_ref refbuf"
@@ -463,7 +526,7 @@ proc behav::bias_settling {{cycles 150}} {
     foreach net {ref_in clk_ref ibias vpreset ref refb} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
     set last [expr {$stop - $period}]
     set earlier [expr {$stop - 11 * $period}]
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p [format %.6e $stop] 0 2p"
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 5p [format %.6e $stop] 0 5p"
     lappend lines [format "meas tran ibias_end avg i(vsense) from=%.6e to=%.6e" $last $stop]
     lappend lines [format "meas tran ibias_before avg i(vsense) from=%.6e to=%.6e" $earlier [expr {$earlier + $period}]]
     lappend lines [format "meas tran vpreset_end avg v(vpreset) from=%.6e to=%.6e" $last $stop]
@@ -821,13 +884,13 @@ proc behav::phase_tones {tones amplitude index time} {
     return $shift
 }
 
-# Loop gain from a phase step of the reference. The loop settles for BEFORE compares from the
-# table's lock point, the reference then moves late by SIZE (the ring's edge comes early), and
-# AFTER compares follow. The first compare after the step holds the step itself; the ones after it
-# decay by 1 - g each. Returns a dict of g, tau (compares) and the errors from the step on. A step
+# Loop gain from a phase step of the reference. The loop runs BEFORE compares from the table's lock
+# point, the reference then moves late by SIZE (the ring's edge comes early), and AFTER compares
+# follow. The step's compare holds the step itself; the error of the ones after it, and what is
+# left of the start, decay by 1 - g each. Returns a dict of g, tau (compares) and the errors from the step on. A step
 # of 80 ps keeps the response far above the settled loop's scatter of about 1 ps, while the early
 # edge stays well inside the detector's linear range.
-proc behav::step_gain {name fit band n {size 80e-12} {before 10} {after 18} {knobs ""}} {
+proc behav::step_gain {name fit band n {size 80e-12} {before 10} {after 24} {knobs ""}} {
     set count [expr {$before + $after + 2}]
     set rises [rises $count [list behav::phase_step [expr {$before + 1}] $size]]
     set table [run $name "model loop, phase step of $size s, N $n, band $band" $fit \
@@ -835,8 +898,7 @@ proc behav::step_gain {name fit band n {size 80e-12} {before 10} {after 18} {kno
     set found [edges $table]
     set errors [errors [lrange [dict get $found ref] 1 end] [dict get $found ring]]
     if {[llength $errors] != $count - 1} { sim::fail "$name: [llength $errors] compares where [expr {$count - 1}] were due" }
-    set response [lrange $errors $before+1 end]
-    set ratio [decay_ratio $response]
+    set ratio [step_ratio $errors $before]
     return [dict create g [expr {1.0 - $ratio}] tau [expr {-1.0 / log($ratio)}] errors [lrange $errors $before end]]
 }
 

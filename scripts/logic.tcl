@@ -293,7 +293,7 @@ proc logic::recover_checks {events} {
 }
 
 # Lock, a loss of lock after the given cycle, a restart, and lock again, with no cal_fail. near_end, when
-# above 0, is how close to an end code the trim must be at the first lock.
+# above 0, is how close to an end code the trim must come while locked, before the loss.
 proc logic::relock_checks {events after {near_end 0}} {
     set checks {}
     set finish [cosim::finish $events]
@@ -313,10 +313,14 @@ proc logic::relock_checks {events after {near_end 0}} {
     }
     lappend checks {*}[check no_cal_fail [expr {![llength [cosim::edges $events cal_fail rise]]}] "cal_fail raised"]
     if {$near_end > 0 && [llength $locks]} {
-        set trim [cosim::value_at $events trim $first]
-        set distance [expr {$trim < 0 ? $trim + 16 : 15 - $trim}]
+        set until [expr {$lost ne "" ? $lost : [dict get $finish cycle]}]
+        set trims [list [cosim::value_at $events trim $first]]
+        foreach event [cosim::named $events trim] {
+            if {[dict get $event cycle] > $first && [dict get $event cycle] < $until} { lappend trims [dict get $event value] }
+        }
+        set distance [tcl::mathfunc::min {*}[lmap trim $trims { expr {$trim < 0 ? $trim + 16 : 15 - $trim} }]]
         lappend checks {*}[check trim_near_end [expr {$distance <= $near_end}] \
-            "trim $trim at lock, $distance codes from its end"]
+            "trim [join $trims ,] while locked, $distance codes from its end at the closest"]
     }
     return $checks
 }
@@ -396,16 +400,21 @@ proc logic::register_checks {events expectations} {
 
 # Model
 
-# The fitted model, its ring's frequency in every band at vpreset, and the time one trim code moves
-# the loop's static phase (bleed per code over the pump current, times the reference period)
+# The fitted model, its ring's frequency in every band at vpreset and at the pump's lower limit
+# (lowest), and the time one trim code moves the loop's static phase (bleed per code over the pump
+# current, times the reference period)
 proc logic::model {} {
     variable fit
     set vpreset [dict get $fit vpreset]
     set frequencies {}
-    for {set band 0} {$band < 32} {incr band} { lappend frequencies [behav::table_frequency $fit $band $vpreset] }
+    set lowest {}
+    for {set band 0} {$band < 32} {incr band} {
+        lappend frequencies [behav::table_frequency $fit $band $vpreset]
+        lappend lowest [behav::table_frequency $fit $band [dict get $fit v_bottom]]
+    }
     set bleed [expr {([dict get $fit i_bleed_source] + [dict get $fit i_bleed_sink]) / 2}]
     set code_time [expr {$bleed / [dict get $fit i_up] / $cosim::fref}]
-    return [dict create fit $fit frequencies $frequencies code_time $code_time]
+    return [dict create fit $fit frequencies $frequencies lowest $lowest code_time $code_time]
 }
 
 # A frequency scale near 1 at which the search at N must keep one band for certain, while a search that
@@ -463,10 +472,14 @@ proc logic::cases {model} {
         step_cycle 500 ratio 1.03 settled 850]
 
     # A detector offset puts the start-up trim near -12 (set once cold_n16 shows where the trim rests
-    # without it), and a reference step of 15% down then holds the ring fast, so the tracking trim runs
-    # to its end while the loss-of-lock count runs out
+    # without it). The reference then steps down to 10% under the slowest that the kept band reaches
+    # at the pump's lower limit, so the ring stays fast, the tracking trim runs to its end and the
+    # loss-of-lock count runs out.
+    set bands16 [lmap outcome [cosim::search $frequencies 16 1 $guard] { lindex $outcome 0 }]
+    set reach [tcl::mathfunc::min {*}[lmap band $bands16 { lindex [dict get $model lowest] $band }]]
+    set ratio [format %.4f [expr {0.9 * $reach / (16 * $cosim::fref)}]]
     lappend cases [dict create name trim_end kind trim_end n 16 knobs {} cycles 1400 locks 2 hold 16 \
-        step_cycle 500 ratio 0.85 needs cold_n16 target_trim -12]
+        step_cycle 500 ratio $ratio needs cold_n16 target_trim -12]
 
     lappend cases [dict create name registers kind registers n 16 knobs {} cycles 900 locks 1 hold 64 \
         script [register_script]]

@@ -176,7 +176,7 @@ proc bias_state {} {
     set nets [concat ibias [lmap net [internal_nets bias] { string cat xbias. $net }]]
     set measures {}
     foreach net $nets { lappend measures "meas tran final[llength $measures] find v($net) at=$stop" }
-    lappend deck ".control" "tran 10p [expr {$stop + 10e-12}] 0 2p" {*}$measures [sim::end_marker] ".endc" ".end"
+    lappend deck ".control" "tran 10p [expr {$stop + 10e-12}] 0 5p" {*}$measures [sim::end_marker] ".endc" ".end"
     set log [sim::run bias [join $deck \n]]
 
     # Logic levels are left to the operating point, since presetb and the fast divider's ends flip

@@ -16,11 +16,13 @@ proc setting {name default} {
 set codes [lsort -integer [setting TRIM_CODES {-9 -8 -7 -6 -5}]]
 set parallel [setting TRIM_PARALLEL 3]
 
-# Each run starts near lock to save CPU: the ring 0.04 of a period off at the first compare (10 ps at
-# N = 16), 20 compares to settle and 8 judged. A full quarter-period start is the loop bench's job.
-set start_ui 0.04
-set window 8
-set cycles [expr {20 + $window + 1}]
+# Each run starts near lock to save CPU: the ring about 0.02 of a period off at the first compare
+# (5 ps at N = 16), 16 compares to settle and 6 judged. A full quarter-period start is the loop
+# bench's job. Every code starts from the same side, so what is left of the settling moves the
+# output's zero and the flip alike.
+set start_ui 0.02
+set window 6
+set cycles [expr {16 + $window + 1}]
 
 # Run one loop.tcl with the given settings and return its figures; a failed run stops the sweep
 proc figures_of {text} {

@@ -16,6 +16,23 @@ check decay_fast {behav::decay_ratio [decay -2e-12 40e-12 0.4 12]} 0.4 1e-4
 check decay_slow {behav::decay_ratio [decay 1e-12 20e-12 0.95 30]} 0.95 1e-4
 check gain {behav::loop_gain [decay 3e-12 10e-12 0.84 25]} 0.16 1e-4
 check tau {behav::settling_tau [decay 3e-12 10e-12 0.8 20]} [expr {-1.0 / log(0.8)}] 1e-3
+# The whole step run: a start transient, the step's compare, then the response, one ratio for both
+proc step_run {settled start response ratio step count} {
+    set errors {}
+    for {set k 0} {$k < $count} {incr k} {
+        set error [expr {$settled + $start * $ratio ** $k}]
+        if {$k == $step} { set error [expr {$error - 80e-12}] }
+        if {$k > $step} { set error [expr {$error + $response * $ratio ** ($k - $step - 1)}] }
+        lappend errors $error
+    }
+    return $errors
+}
+check step_ratio_typical {behav::step_ratio [step_run 3e-12 5e-12 13e-12 0.84 10 35] 10} 0.84 1e-4
+check step_ratio_slow {behav::step_ratio [step_run 3e-12 -8e-12 6.4e-12 0.93 10 35] 10} 0.93 1e-4
+check step_ratio_fast {behav::step_ratio [step_run -1e-12 2e-12 30e-12 0.6 6 20] 6} 0.6 1e-4
+check_error step_ratio_edge {behav::step_ratio [step_run 3e-12 5e-12 13e-12 0.84 10 35] 33} "*too few compares*"
+check_error step_ratio_flat {behav::step_ratio [lrepeat 20 3e-12] 10} "*does not decay*"
+check_error step_ratio_garbled {behav::step_ratio [lreplace [step_run 3e-12 5e-12 13e-12 0.84 10 35] 4 4 q] 10} "*\"q\"*"
 check_error decay_growing {behav::decay_ratio [decay 0 1e-12 1.2 10]} "*does not decay*"
 check_error decay_short {behav::decay_ratio {1e-12 2e-12 3e-12}} "*at least 5*"
 check_error decay_garbled {behav::decay_ratio {5e-12 4e-12 abc 2e-12 1e-12 1e-12}} "*abc*"

@@ -160,7 +160,19 @@ check dead_not_failed {missed [logic::fail_checks $cold]} {cal_fail never_locked
 
 set relock [events_of relock]
 check relock_pass {missed [concat [logic::common_checks $relock 16] [logic::relock_checks $relock 640 3]]} {}
-check relock_trim_far {missed [logic::relock_checks $relock 640 2]} {trim_near_end}
+check relock_trim_reached_end {missed [logic::relock_checks $relock 640 0.5]} {}
+check relock_trim_far {
+    set handle [open [file join $cases logic_bench_relock.events]]
+    set text [regsub -all -line {^\d+ \d+ trim -1[456]\n} [read $handle] ""]
+    close $handle
+    missed [logic::relock_checks [cosim::parse_events $text relock] 640 2]
+} {trim_near_end}
+check relock_trim_far_enough {
+    set handle [open [file join $cases logic_bench_relock.events]]
+    set text [regsub -all -line {^\d+ \d+ trim -1[456]\n} [read $handle] ""]
+    close $handle
+    missed [logic::relock_checks [cosim::parse_events $text relock] 640 3]
+} {}
 check relock_late_disturbance {missed [logic::relock_checks $relock 500]} {locked_before}
 check relock_never_lost {missed [logic::relock_checks $cold 600]} {lost}
 check relock_no_restart {
@@ -194,11 +206,12 @@ check decide_margin {cosim::decide 3.97e9 16 32 -1} 1
 
 check near_slow_scale {logic::near_slow_scale [tuning] 16} {1.0100 13}
 check_error near_slow_none {logic::near_slow_scale [lrepeat 32 3.0e9] 16} "*no frequency scale*"
-set model [dict create frequencies [tuning] code_time 0.46e-12]
+set model [dict create frequencies [tuning] lowest [lmap frequency [tuning] { expr {0.7 * $frequency} }] code_time 0.46e-12]
 set case_list [logic::cases $model]
 check cases_names {lmap case $case_list { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step trim_end registers}
 check cases_cold_bands {dict get [lindex $case_list 1] bands} {12 13}
 check cases_no_band_scale {dict get [lindex $case_list 4] knobs} {fscale 0.7540}
+check cases_trim_end_step {dict get [lindex $case_list 8] ratio} 0.6300
 
 set folder [file join [file dirname [file normalize [info script]]] .. build test_logic_bench]
 file mkdir $folder
