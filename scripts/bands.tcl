@@ -59,6 +59,21 @@ proc bands::spare {slow fast counts low high} {
     return [list $spare $worst]
 }
 
+# Whole span of the bands with the real switches (slow ends of band 0 and the last band, in GHz)
+# over the span with the capacitors hard-wired, from the periods of the off and on lines
+proc bands::step_ratio {slow off_period on_period} {
+    check_table $slow $slow
+    foreach value [list $off_period $on_period] {
+        if {![string is double -strict $value] || $value != $value || !($value > 0 && $value < Inf)} {
+            error "bands: \"$value\" is not a period"
+        }
+    }
+    set real_span [expr {[lindex $slow 0] - [lindex $slow end]}]
+    set hard_span [expr {1e-9 / $off_period - 1e-9 / $on_period}]
+    if {$hard_span <= 0} { error "bands: the hard-wired line is not slower with every capacitor on" }
+    return [expr {$real_span / $hard_span}]
+}
+
 proc bands::check_table {slow fast} {
     if {[llength $slow] < 2 || [llength $slow] != [llength $fast]} {
         error "bands: [llength $slow] slow and [llength $fast] fast frequencies"
@@ -191,14 +206,14 @@ proc log_state {log} {
         if {[regexp $pattern $text line]} { return "failed: '[string trim $line]' in $log" }
     }
     if {[regexp {measure\s+\S+\s+when\(WHEN\)\s*:\s*out of interval} $text]} { return short }
-    set patterns {{(?n)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)} {(?n)^\s*error:} {simulation\(s\) aborted}
+    set patterns {{(?n)^\s*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)} {(?n)^\s*error:} {simulation\(s\) aborted}
         {interrupted due to error} {Timestep too small} {no such command} {Unable to open input file}
         {(?n)^Undefined parameter} {(?n)^Too (few|many) parameters for subcircuit} {(?n)failed!}}
     foreach pattern $patterns {
         if {[regexp $pattern $text line]} { return "failed: '[string trim $line]' in $log" }
     }
     if {[string first sim_end_marker $text] < 0} { return "failed: no end marker in $log" }
-    if {![regexp -line {^period\s*=\s*(\S+)} $text -> period] || ![string is double -strict $period] || $period <= 0} {
+    if {![regexp -line {^period\s*=\s*(\S+)} $text -> period] || ![string is double -strict $period] || !($period > 0 && $period < Inf)} {
         return "failed: no period in $log"
     }
     return [list period $period]
@@ -362,9 +377,7 @@ set counts [expr {2.0 / 56}]
 if {[catch {bands::spare $slow_list $fast_list $counts 3.5 4.6} spare]} { sim::fail $spare }
 
 # Whole span with the real switches over the span with the capacitors hard-wired, slow end of the fine range
-set real_span [expr {$slow(0) - $slow($top)}]
-set hard_span [expr {1e-9 / [dict get $period hard_off] - 1e-9 / [dict get $period hard_on]}]
-set ratio [expr {$real_span / $hard_span}]
+if {[catch {bands::step_ratio $slow_list [dict get $period hard_off] [dict get $period hard_on]} ratio]} { sim::fail $ratio }
 
 sim::figure fmin_ghz [format %.4f $slow($top)]
 sim::figure fmax_ghz [format %.4f $fast(0)]

@@ -2,6 +2,121 @@
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
+namespace eval inject {}
+
+# Ring frequency from the span of four periods
+proc inject::frequency {span} {
+    if {![string is double -strict $span] || !($span > 0 && $span < Inf)} {
+        error "inject: the span of four ring periods reads \"$span\""
+    }
+    return [expr {4.0 / $span}]
+}
+
+# Slowest band still 1% fast at the fast end of vctrl, so the ring waits at the mux. MEASURE N BAND
+# gives the ring frequency. Band 0 is never a trial, so it is measured when no bit is kept, and a
+# ring too slow even there is an error rather than band 0.
+proc inject::pick_band {measure n fref} {
+    set target [expr {1.01 * $n * $fref}]
+    set band 0
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$band | (1 << $bit)}]
+        if {[ring_rate $measure $n $trial] >= $target} { set band $trial }
+    }
+    if {$band == 0 && [ring_rate $measure $n 0] < $target} {
+        error [format "inject: band 0 does not reach %.4f GHz at N = %d" [expr {$target * 1e-9}] $n]
+    }
+    return $band
+}
+
+proc inject::ring_rate {measure n band} {
+    set frequency [{*}$measure $n $band]
+    if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < Inf)} {
+        error "inject: band $band gave \"$frequency\", not a frequency"
+    }
+    return $frequency
+}
+
+proc inject::median {values} {
+    if {[llength $values] == 0} { error "inject: median of an empty list" }
+    measure::require_numbers median values $values
+    set sorted [lsort -real $values]
+    return [lindex $sorted [expr {[llength $sorted] / 2}]]
+}
+
+# Signed value of the largest magnitude, the first of equal ones
+proc inject::worst {values} {
+    if {[llength $values] == 0} { error "inject: worst of an empty list" }
+    measure::require_numbers worst values $values
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} { set worst $value }
+    }
+    return $worst
+}
+
+# One injection run from its table (time, v(ref), v(mux_p)): the injected edges, N ring cycles
+# between them, the first high half-period after each injection against the median of the rest,
+# and the narrowest pulse on mux_p from 200 ps after the release of reset. Returns a dictionary
+# of free (the median), firsts, stretches (each first less free) and min_pulse, in seconds.
+proc inject::measure {table vdd n enable release injections} {
+    foreach name {time v(ref) v(mux_p)} {
+        if {![dict exists $table $name]} { error "the table has no column $name" }
+    }
+    set time [dict get $table time]
+    set half [expr {$vdd / 2}]
+    set ref_rises [measure::crossings $time [dict get $table v(ref)] $half rise]
+    set mux_rises [measure::crossings $time [dict get $table v(mux_p)] $half rise]
+    set mux_falls [measure::crossings $time [dict get $table v(mux_p)] $half fall]
+
+    # injected edges: the first mux_p rise after each reference edge once injection is on
+    set injected {}
+    foreach edge $ref_rises {
+        if {$edge < $enable} continue
+        set index [lsearch -bisect -real $mux_rises $edge]
+        set rise [lindex $mux_rises [expr {$index + 1}]]
+        if {$rise ne "" && $rise - $edge < 100e-12} { lappend injected $rise }
+    }
+    if {[llength $injected] < $injections} {
+        error "only [llength $injected] injected edges, $injections wanted"
+    }
+
+    # high half-periods of mux_p; the first one after each injection against the rest
+    set firsts {}
+    set others {}
+    set start [lindex $injected 0]
+    foreach rise $mux_rises {
+        if {$rise < $start} continue
+        set index [lsearch -bisect -real $mux_falls $rise]
+        set fall [lindex $mux_falls [expr {$index + 1}]]
+        if {$fall eq ""} break
+        if {$rise in $injected} { lappend firsts [expr {$fall - $rise}] } else { lappend others [expr {$fall - $rise}] }
+    }
+    if {[llength $firsts] == 0} { error "no whole high half-period after an injected edge" }
+    if {[llength $others] < 2 * $n} { error "only [llength $others] free-running half-periods" }
+    set free [median $others]
+
+    # count of ring cycles per reference cycle
+    foreach t0 [lrange $injected 0 end-1] t1 [lrange $injected 1 end] {
+        set cycles 0
+        foreach rise $mux_rises { if {$rise >= $t0 && $rise < $t1} { incr cycles } }
+        if {$cycles != $n} { error "$cycles ring cycles between injections at [format %.1f [expr {$t0 * 1e12}]] ps" }
+    }
+
+    # narrowest pulse on mux_p from the release of reset on
+    set edges [lsort -real [concat $mux_rises $mux_falls]]
+    set edges [lmap edge $edges { if {$edge < $release + 200e-12} continue; set edge }]
+    if {[llength $edges] < 2} { error "no whole pulse on mux_p after reset" }
+    set min_pulse Inf
+    foreach t0 [lrange $edges 0 end-1] t1 [lrange $edges 1 end] {
+        set min_pulse [expr {min($min_pulse, $t1 - $t0)}]
+    }
+    set stretches [lmap first $firsts { expr {$first - $free} }]
+    return [dict create free $free firsts $firsts stretches $stretches min_pulse $min_pulse]
+}
+
+# The bench runs only when this script is run, not when a test sources it
+if {![info exists ::argv0] || [file normalize [info script]] ne [file normalize $::argv0]} return
+
 set folder [sim::folder inject]
 set vdd [sim::param vdd]
 set counts {14 18}
@@ -67,31 +182,13 @@ proc ring_frequency {n band} {
         "meas tran span trig v(ring_p) val=$half rise=3 targ v(ring_p) val=$half rise=7" \
         [sim::end_marker] ".endc"] \n]
     set log [sim::run ring$trials [ring_deck "free ring, band $band" $n $band $body $controls]]
-    return [expr {4.0 / [sim::meas $log span]}]
+    return [inject::frequency [sim::meas $log span]]
 }
 
-# Slowest band still 1% fast at the fast end of vctrl, so the ring waits at the mux
-proc pick_band {n} {
-    global fref
-    set target [expr {1.01 * $n * $fref}]
-    set band 0
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$band | (1 << $bit)}]
-        if {[ring_frequency $n $trial] >= $target} { set band $trial }
-    }
-    return $band
-}
-
-proc median {values} {
-    set sorted [lsort -real $values]
-    return [lindex $sorted [expr {[llength $sorted] / 2}]]
-}
-
-set worst_error 0
-set worst_stretch 0
+set stretches {}
 set min_pulse Inf
 foreach n $counts {
-    set band [pick_band $n]
+    if {[catch {inject::pick_band ::ring_frequency $n $fref} band]} { sim::fail $band }
     set stop [expr {$first_ref + ($injections + 1.3) * $tref}]
     set high [expr {$tref / 2 - 18e-12}]
     set controls [join [list \
@@ -104,62 +201,17 @@ foreach n $counts {
     sim::run inject$n [ring_deck "injection, N $n, band $band" $n $band $body $controls]
 
     set table [measure::read_table [file join $folder inject$n.txt]]
-    set time [dict get $table time]
-    set half [expr {$vdd / 2}]
-    set ref_rises [measure::crossings $time [dict get $table v(ref)] $half rise]
-    set mux_rises [measure::crossings $time [dict get $table v(mux_p)] $half rise]
-    set mux_falls [measure::crossings $time [dict get $table v(mux_p)] $half fall]
-
-    # injected edges: the first mux_p rise after each reference edge once injection is on
-    set injected {}
-    foreach edge $ref_rises {
-        if {$edge < $enable} continue
-        set index [lsearch -bisect -real $mux_rises $edge]
-        set rise [lindex $mux_rises [expr {$index + 1}]]
-        if {$rise ne "" && $rise - $edge < 100e-12} { lappend injected $rise }
-    }
-    if {[llength $injected] < $injections} {
-        sim::fail "N $n: only [llength $injected] injected edges, $injections wanted"
-    }
-
-    # high half-periods of mux_p; the first one after each injection against the rest
-    set firsts {}
-    set others {}
-    set start [lindex $injected 0]
-    foreach rise $mux_rises {
-        if {$rise < $start} continue
-        set index [lsearch -bisect -real $mux_falls $rise]
-        set fall [lindex $mux_falls [expr {$index + 1}]]
-        if {$fall eq ""} break
-        if {$rise in $injected} { lappend firsts [expr {$fall - $rise}] } else { lappend others [expr {$fall - $rise}] }
-    }
-    if {[llength $others] < 2 * $n} { sim::fail "N $n: only [llength $others] free-running half-periods" }
-    set free [median $others]
-    foreach first $firsts {
-        if {abs($first - $free) > $worst_error} {
-            set worst_error [expr {abs($first - $free)}]
-            set worst_stretch [expr {$first - $free}]
-        }
-    }
-
-    # count of ring cycles per reference cycle
-    foreach t0 [lrange $injected 0 end-1] t1 [lrange $injected 1 end] {
-        set cycles 0
-        foreach rise $mux_rises { if {$rise >= $t0 && $rise < $t1} { incr cycles } }
-        if {$cycles != $n} { sim::fail "N $n: $cycles ring cycles between injections at [format %.1f [expr {$t0 * 1e12}]] ps" }
-    }
-
-    # narrowest pulse on mux_p from the release of reset on
-    set edges [lsort -real [concat $mux_rises $mux_falls]]
-    set edges [lmap edge $edges { if {$edge < $release + 200e-12} continue; set edge }]
-    foreach t0 [lrange $edges 0 end-1] t1 [lrange $edges 1 end] {
-        set min_pulse [expr {min($min_pulse, $t1 - $t0)}]
-    }
+    if {[catch {inject::measure $table $vdd $n $enable $release $injections} found]} { sim::fail "N $n: $found" }
+    set free [dict get $found free]
+    set firsts [dict get $found firsts]
+    lappend stretches {*}[dict get $found stretches]
+    set min_pulse [expr {min($min_pulse, [dict get $found min_pulse])}]
     puts stderr "inject N $n: band $band, free half-period [format %.2f [expr {$free * 1e12}]] ps,\
         first half-periods [lmap value $firsts {format %.2f [expr {$value * 1e12}]}] ps"
 }
 
-sim::figure first_half_error_ps [format %.3f [expr {$worst_error * 1e12}]]
+set worst_stretch [inject::worst $stretches]
+sim::figure first_half_error_ps [format %.3f [expr {abs($worst_stretch) * 1e12}]]
 sim::figure first_half_stretch_ps [format %.3f [expr {$worst_stretch * 1e12}]]
 sim::figure min_pulse_ps [format %.2f [expr {$min_pulse * 1e12}]]
 sim::figure cpu_s [sim::cpu_s]

@@ -1,6 +1,53 @@
 # Loop filter bench: C_int and leakage on vctrl across the fine range, alone and with the pump attached and off
 source [file join [file dirname [info script]] sim.tcl]
 
+namespace eval lf {}
+
+# Sweep points of one log as {level cap leak}: the level in volts from the count, the capacitance
+# in fF and the current in nA as echoed, POINTS of each
+proc lf::sweep {log points vstart vstep} {
+    set caps [regexp -all -inline -line {^cap\s+(\S+)\s*$} $log]
+    set leaks [regexp -all -inline -line {^leak\s+(\S+)\s*$} $log]
+    set found [expr {[llength $caps] / 2}]
+    if {$found != $points || [llength $leaks] != 2 * $points} { error "$found of $points sweep points in the log" }
+    set samples {}
+    for {set index 0} {$index < $points} {incr index} {
+        set level [expr {$vstart + $index * $vstep}]
+        set cap [lindex $caps [expr {2 * $index + 1}]]
+        set current [lindex $leaks [expr {2 * $index + 1}]]
+        foreach value [list $cap $current] {
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "unreadable value '$value' at $level V"
+            }
+        }
+        lappend samples [list $level $cap $current]
+    }
+    return $samples
+}
+
+# Smallest and largest C_int and the largest leakage magnitude over the samples inside the fine range
+proc lf::extremes {samples vslow vfast} {
+    set cmin 1e99
+    set cmax -1e99
+    set leak 0
+    set inside 0
+    foreach sample $samples {
+        lassign $sample level cap current
+        # ac current into the forcing source is negative for a capacitive load
+        set cap [expr {abs($cap)}]
+        if {$level < $vslow - 1e-6 || $level > $vfast + 1e-6} continue
+        incr inside
+        set cmin [expr {min($cmin, $cap)}]
+        set cmax [expr {max($cmax, $cap)}]
+        set leak [expr {max($leak, abs($current))}]
+    }
+    if {$inside == 0} { error "no sweep point inside the fine range $vslow to $vfast V" }
+    return [list $cmin $cmax $leak]
+}
+
+# The bench runs only when this script is run, not when a test sources it
+if {![info exists ::argv0] || [file normalize [info script]] ne [file normalize $::argv0]} return
+
 set folder [sim::folder lf]
 set vdd [sim::param vdd]
 
@@ -49,30 +96,14 @@ proc deck {title attached} {
 }
 
 # Sweep each case, keeping the span's extremes
-set cmin 1e99
-set cmax -1e99
-set leak 0
+set samples {}
 foreach {name attached} {alone 0 attached 1} {
     set log [sim::run lf_$name [deck "lf $name, vctrl swept" $attached]]
-    set caps [regexp -all -inline -line {^cap\s+(\S+)\s*$} $log]
-    set leaks [regexp -all -inline -line {^leak\s+(\S+)\s*$} $log]
-    set found [expr {[llength $caps] / 2}]
-    if {$found != $points || [llength $leaks] != 2 * $points} { sim::fail "lf_$name: $found of $points sweep points in the log" }
-    for {set index 0} {$index < $points} {incr index} {
-        set level [expr {$vstart + $index * $vstep}]
-        set cap [lindex $caps [expr {2 * $index + 1}]]
-        set current [lindex $leaks [expr {2 * $index + 1}]]
-        foreach value [list $cap $current] {
-            if {![string is double -strict $value]} { sim::fail "lf_$name: unreadable value '$value' at $level V" }
-        }
-        # ac current into the forcing source is negative for a capacitive load
-        set cap [expr {abs($cap)}]
-        if {$level < $vslow - 1e-6 || $level > $vfast + 1e-6} continue
-        set cmin [expr {min($cmin, $cap)}]
-        set cmax [expr {max($cmax, $cap)}]
-        set leak [expr {max($leak, abs($current))}]
-    }
+    if {[catch {lf::sweep $log $points $vstart $vstep} found]} { sim::fail "lf_$name: $found" }
+    lappend samples {*}$found
 }
+if {[catch {lf::extremes $samples $vslow $vfast} extremes]} { sim::fail $extremes }
+lassign $extremes cmin cmax leak
 
 sim::figure cint_min_ff [format %.1f $cmin]
 sim::figure cint_max_ff [format %.1f $cmax]

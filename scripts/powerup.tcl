@@ -2,6 +2,44 @@
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
+namespace eval powerup {}
+
+# Longest run of whole periods (rising zero crossings of diff) whose swing passes the limit both ways
+proc powerup::good_periods {times values limit} {
+    if {![string is double -strict $limit] || !($limit > 0 && $limit < Inf)} {
+        error "powerup: the swing limit \"$limit\" is not a positive number"
+    }
+    set rises [measure::crossings $times $values 0 rise]
+    set best 0
+    set run 0
+    set index 0
+    set count [llength $times]
+    for {set k 1} {$k < [llength $rises]} {incr k} {
+        set start [lindex $rises [expr {$k - 1}]]
+        set end [lindex $rises $k]
+        set high -Inf
+        set low Inf
+        while {$index < $count && [lindex $times $index] < $start} { incr index }
+        set scan $index
+        while {$scan < $count && [lindex $times $scan] <= $end} {
+            set value [lindex $values $scan]
+            if {$value > $high} { set high $value }
+            if {$value < $low} { set low $value }
+            incr scan
+        }
+        if {$high > $limit && $low < -$limit} {
+            incr run
+            if {$run > $best} { set best $run }
+        } else {
+            set run 0
+        }
+    }
+    return $best
+}
+
+# The bench runs only when this script is run, not when a test sources it
+if {![info exists ::argv0] || [file normalize [info script]] ne [file normalize $::argv0]} return
+
 set folder [sim::folder powerup]
 set vdd [sim::param vdd]
 
@@ -52,36 +90,6 @@ proc deck {band} {
     return [join $lines \n]
 }
 
-# Longest run of whole periods (rising zero crossings of diff) whose swing passes the limit both ways
-proc good_periods {times values limit} {
-    set rises [measure::crossings $times $values 0 rise]
-    set best 0
-    set run 0
-    set index 0
-    set count [llength $times]
-    for {set k 1} {$k < [llength $rises]} {incr k} {
-        set start [lindex $rises [expr {$k - 1}]]
-        set end [lindex $rises $k]
-        set high -Inf
-        set low Inf
-        while {$index < $count && [lindex $times $index] < $start} { incr index }
-        set scan $index
-        while {$scan < $count && [lindex $times $scan] <= $end} {
-            set value [lindex $values $scan]
-            if {$value > $high} { set high $value }
-            if {$value < $low} { set low $value }
-            incr scan
-        }
-        if {$high > $limit && $low < -$limit} {
-            incr run
-            if {$run > $best} { set best $run }
-        } else {
-            set run 0
-        }
-    }
-    return $best
-}
-
 set osc 1
 foreach band {0 31} {
     sim::run powerup$band [deck $band]
@@ -89,7 +97,7 @@ foreach band {0 31} {
     set times [dict get $table time]
     set diff [dict get $table diff]
     set common [dict get $table common]
-    set periods [good_periods $times $diff [expr {$swing_share * $vdd}]]
+    set periods [powerup::good_periods $times $diff [expr {$swing_share * $vdd}]]
     if {$periods < $periods_needed} { set osc 0 }
 
     # Where it sits at the end, for the report on stderr only

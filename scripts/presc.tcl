@@ -39,6 +39,28 @@ proc presc::points {low_ghz need_ghz top_ghz} {
     return $points
 }
 
+# Sweep range in GHz from the lowest band's frequency and the need (Hz): the lowest band rounded
+# down to 0.1 GHz, and 5% above the need or 4.6 GHz, whichever is higher, rounded up to 0.1 GHz.
+# The stated drift after lock (2% of supply) moves the ring by about 2%. Returns {low need top}.
+proc presc::range {flow fneed} {
+    foreach value [list $flow $fneed] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "presc::range: \"$value\" is not a frequency"
+        }
+    }
+    set low_ghz [expr {floor($flow / 1e8) / 10.0}]
+    set need_ghz [expr {$fneed / 1e9}]
+    set top_ghz [expr {ceil(max(4.6, $need_ghz) * 1.05 * 10.0) / 10.0}]
+    return [list $low_ghz $need_ghz $top_ghz]
+}
+
+# Supply power from the average current of the vdd source over the power step
+proc presc::power {log vdd} {
+    set current [sim::meas $log isupply]
+    if {![string is double -strict $vdd] || !($vdd > 0)} { error "presc::power: vdd \"$vdd\" is not a supply" }
+    return [expr {abs($current) * $vdd}]
+}
+
 # Highest frequency whose result and every lower one's are correct, from {ghz fault ...};
 # an empty fault is a pass. 0 when the lowest fails.
 proc presc::fmax {results} {
@@ -152,11 +174,8 @@ lassign [ring::walk [list ring::probe $vpreset 18] 18 250e6 0] first visited
 lassign [ring::fastest $visited] fast_band fneed
 set flow [ring::frequency 31 $vpreset 18]
 
-# The sweep ends 5% above the need, since the stated drift after lock (2% of supply) moves the
-# ring by about 2%. The top of the sweep caps fmax_ghz.
-set low_ghz [expr {floor($flow / 1e8) / 10.0}]
-set need_ghz [expr {$fneed / 1e9}]
-set top_ghz [expr {ceil(max(4.6, $need_ghz) * 1.05 * 10.0) / 10.0}]
+# The top of the sweep caps fmax_ghz
+lassign [presc::range $flow $fneed] low_ghz need_ghz top_ghz
 set frequencies [presc::points $low_ghz $need_ghz $top_ghz]
 
 lassign [presc::deck $frequencies $vdd] text steps
@@ -172,7 +191,7 @@ foreach step $steps {
     set fault [presc::check_step $in_rises $out_rises $t0 $t1]
     if {$fault ne ""} { puts stderr "presc at $ghz GHz: $fault" }
     lappend results $ghz $fault
-    if {$ghz == $presc::power_ghz} { set power [expr {abs([sim::meas $log isupply]) * $vdd}] }
+    if {$ghz == $presc::power_ghz} { set power [presc::power $log $vdd] }
 }
 
 set fmax [presc::fmax $results]

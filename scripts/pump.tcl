@@ -54,14 +54,74 @@ proc pump::bias_start {prefix first cycles} {
     }
     lappend lines [sim::end_marker] ".endc" ".end"
     set log [sim::run bias_start [join $lines \n]]
+    set ends [lmap node $nodes { sim::meas $log end_$node }]
+    set earlies [lmap node $nodes { sim::meas $log early_$node }]
+    return [settled_ic $prefix $nodes $ends $earlies $cycles]
+}
+
+# .ic line of the bias nodes at the end of the start-up run. Ten cycles earlier every node must
+# agree within 0.5 mV, else the count is too short.
+proc pump::settled_ic {prefix nodes ends earlies cycles} {
+    if {[llength $ends] != [llength $nodes] || [llength $earlies] != [llength $nodes]} {
+        error "pump: [llength $nodes] bias nodes, [llength $ends] end and [llength $earlies] earlier values"
+    }
+    numbers {*}$ends {*}$earlies
     set values {}
-    foreach node $nodes {
-        set value [sim::meas $log end_$node]
-        # Ten cycles earlier the node must agree within 0.5 mV, else the count is too short
-        if {abs($value - [sim::meas $log early_$node]) > 5e-4} { error "pump: bias node $node still moves after $cycles cycles" }
+    foreach node $nodes value $ends early $earlies {
+        if {abs($value - $early) > 5e-4} { error "pump: bias node $node still moves after $cycles cycles" }
         lappend values "v($prefix$node)=$value"
     }
     return ".ic [join $values]"
+}
+
+# Reset overlap and supply power at zero offset, the larger of the runs. Each run is a dictionary
+# of up_rise, up_fall, dn_rise and dn_fall (s) and supply (the average current of the vdd source,
+# A), and both rises must lie within 150 ps of the reference edge at EDGE.
+proc pump::zero_offset {runs edge vdd} {
+    if {[llength $runs] == 0} { error "pump: no zero-offset run" }
+    set overlaps {}
+    set powers {}
+    foreach run $runs {
+        foreach key {up_rise up_fall dn_rise dn_fall supply} {
+            if {![dict exists $run $key]} { error "pump: a zero-offset run has no $key" }
+            numbers [dict get $run $key]
+        }
+        set overlap [expr {min([dict get $run up_fall], [dict get $run dn_fall]) - max([dict get $run up_rise], [dict get $run dn_rise])}]
+        if {$overlap <= 0} { error "up and dn do not overlap at zero offset" }
+        foreach key {up_rise dn_rise} {
+            if {abs([dict get $run $key] - $edge) > 150e-12} { error "$key is not near the last reference edge" }
+        }
+        lappend overlaps $overlap
+        lappend powers [expr {-[dict get $run supply] * $vdd}]
+    }
+    return [list [tcl::mathfunc::max {*}$overlaps] [tcl::mathfunc::max {*}$powers]]
+}
+
+# Arbiter offset by bisection on the fb-to-ref offset: EARLY OFFSET is 1 when early is high (fb
+# came first), which it must be at LOW and not at HIGH. Returns the middle of the last interval.
+proc pump::bisect {early low high steps} {
+    if {![{*}$early $low] || [{*}$early $high]} {
+        error "early does not flip between [expr {$low * 1e12}] and [expr {$high * 1e12}] ps"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$early $middle]} { set low $middle } else { set high $middle }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# 1 when early ends a run above mid-supply
+proc pump::early_high {log vdd} {
+    set level [sim::meas $log early_level]
+    numbers $vdd
+    return [expr {$level > $vdd / 2}]
+}
+
+# C_int from the filter's small-signal run, in F
+proc pump::cint {log} {
+    set cint [sim::meas $log cap]
+    if {$cint <= 0} { error "C_int reads $cint F" }
+    return $cint
 }
 
 proc pump::numbers {args} {
@@ -178,8 +238,7 @@ set cint_deck [join [list "* C_int" [sim::header] [sim::cells {lf}] ".options rs
     "vforce vctrl 0 dc $vstart ac 1" "vlevel vpreset 0 $vstart" "vpre preset 0 0" "vpreb presetb 0 {vdd}" \
     "xlf vdd 0 vctrl vpreset preset presetb lf" ".control" "op" "ac lin 1 1meg 1meg" \
     "let cap = abs(imag(i(vforce))) / (2 * 3.14159265 * 1e6)" "print cap" [sim::end_marker] ".endc" ".end"] \n]
-set cint [sim::meas [sim::run cint $cint_deck] cap]
-if {$cint <= 0} { sim::fail "C_int reads $cint F" }
+if {[catch {pump::cint [sim::run cint $cint_deck]} cint]} { sim::fail $cint }
 
 # Pump current from a large lead and lag: overlap and offset cancel in the difference
 set lead [charge_run pump_lead $offset_large 0]
@@ -189,19 +248,8 @@ if {[catch {pump::current [dict get $lead charge] [dict get $lag charge] $offset
 # Zero offset at trim +1 and -1: the trim step, the reset overlap and the power
 set plus [charge_run pump_trim_plus 0 1]
 set minus [charge_run pump_trim_minus 0 -1]
-set overlaps {}
-set powers {}
-foreach run [list $plus $minus] {
-    set overlap [expr {min([dict get $run up_fall], [dict get $run dn_fall]) - max([dict get $run up_rise], [dict get $run dn_rise])}]
-    if {$overlap <= 0} { sim::fail "up and dn do not overlap at zero offset" }
-    foreach key {up_rise dn_rise} {
-        if {abs([dict get $run $key] - ($first + ($cycles - 1) * $tref)) > 150e-12} { sim::fail "$key is not near the last reference edge" }
-    }
-    lappend overlaps $overlap
-    lappend powers [expr {-[dict get $run supply] * $vdd}]
-}
-set overlap [tcl::mathfunc::max {*}$overlaps]
-set power [tcl::mathfunc::max {*}$powers]
+if {[catch {pump::zero_offset [list $plus $minus] [expr {$first + ($cycles - 1) * $tref}] $vdd} found]} { sim::fail $found }
+lassign $found overlap power
 
 if {[catch {pump::trim_lsb [dict get $plus charge] [dict get $minus charge] $icp} trim_lsb]} { sim::fail $trim_lsb }
 
@@ -212,16 +260,9 @@ proc early_at {offset} {
     set stop [expr {$first + $tref + 0.6e-9}]
     set measures [list "meas tran early_level find v(early) at=$stop"]
     set log [sim::run arbiter$runs "[deck "arbiter at $offset" $offset 0 $stop 1p]\n[control $stop 1p $measures]"]
-    return [expr {[sim::meas $log early_level] > $vdd / 2}]
+    return [pump::early_high $log $vdd]
 }
-set low -4e-12
-set high 4e-12
-if {![early_at $low] || [early_at $high]} { sim::fail "early does not flip between [expr {$low * 1e12}] and [expr {$high * 1e12}] ps" }
-for {set step 0} {$step < $bisection_steps} {incr step} {
-    set middle [expr {($low + $high) / 2}]
-    if {[early_at $middle]} { set low $middle } else { set high $middle }
-}
-set arbiter [expr {($low + $high) / 2}]
+if {[catch {pump::bisect ::early_at -4e-12 4e-12 $bisection_steps} arbiter]} { sim::fail $arbiter }
 
 sim::figure icp_ua [format %.2f [expr {$icp * 1e6}]]
 sim::figure cint_pf [format %.4f [expr {$cint * 1e12}]]

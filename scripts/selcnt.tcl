@@ -25,6 +25,40 @@ proc selcnt::points {top_ghz} {
     return [list 3.5 4.6 $top_ghz]
 }
 
+# Top of the sweep in GHz: 5% above the need or 4.6 GHz, whichever is higher, rounded up to 0.1 GHz
+proc selcnt::top {need_ghz} {
+    if {![string is double -strict $need_ghz] || !($need_ghz > 0 && $need_ghz < Inf)} {
+        error "selcnt::top: \"$need_ghz\" is not a frequency"
+    }
+    return [expr {ceil(max(4.6, $need_ghz) * 1.05 * 10.0) / 10.0}]
+}
+
+# Highest frequency of the sweep at which RUN GHZ and every lower point return no faults, 0 when
+# the first fails. The sweep stops at the first point with faults.
+proc selcnt::sweep {frequencies run} {
+    set fmax 0
+    foreach ghz $frequencies {
+        if {[llength [{*}$run $ghz]]} break
+        set fmax $ghz
+    }
+    return $fmax
+}
+
+# Mean supply power of the counter runs from the average currents of their vcnt sources
+proc selcnt::power {currents vdd} {
+    if {[llength $currents] == 0} { error "selcnt::power: no currents" }
+    measure::require_numbers power currents [concat $currents $vdd]
+    set powers [lmap current $currents { expr {abs($current) * $vdd} }]
+    return [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}]
+}
+
+# Latest release of sel after the injected edge
+proc selcnt::release {delays} {
+    if {[llength $delays] == 0} { error "selcnt::release: no release delays" }
+    measure::require_numbers release delays $delays
+    return [tcl::mathfunc::max {*}$delays]
+}
+
 # One counter and its mux at one frequency. The clock comes from the squaring gate, which is fed
 # a ring-like edge through 200 ohm, and the mux closes the clock onto itself as its reference, so
 # every injected edge is the would-be edge.
@@ -225,14 +259,14 @@ set fneed [dict get $visited $kept]
 # and join at 4.6 GHz. Each run checks one reference period, since the counter starts every
 # period from the same cleared state.
 set need_ghz [expr {$fneed / 1e9}]
-set frequencies [selcnt::points [expr {ceil(max(4.6, $need_ghz) * 1.05 * 10.0) / 10.0}]]
+set frequencies [selcnt::points [selcnt::top $need_ghz]]
 set power_point 4.6
 set checked_periods 1
 
-set fmax 0
-set power {}
+set currents {}
 set release {}
-foreach ghz $frequencies {
+proc run_point {ghz} {
+    global power_point checked_periods folder vdd currents release
     set counts {14 18}
     if {$ghz == $power_point} { lappend counts 15 16 17 }
     set faults {}
@@ -243,16 +277,14 @@ foreach ghz $frequencies {
         lassign [selcnt::check $table $n $checked_periods $period $inject $vdd] found delays
         lappend faults {*}$found
         if {$ghz == $power_point} {
-            if {$n in {14 18}} { lappend power [expr {abs([sim::meas $log icnt]) * $vdd}] }
+            if {$n in {14 18}} { lappend currents [sim::meas $log icnt] }
             lappend release {*}$delays
         }
     }
-    if {[llength $faults]} {
-        puts stderr "selcnt at $ghz GHz: [join [lrange $faults 0 4] {; }]"
-        break
-    }
-    set fmax $ghz
+    if {[llength $faults]} { puts stderr "selcnt at $ghz GHz: [join [lrange $faults 0 4] {; }]" }
+    return $faults
 }
+set fmax [selcnt::sweep $frequencies ::run_point]
 
 puts stderr "selcnt sweep in GHz: $frequencies"
 sim::figure vpreset_v [format %.4f $vpreset]
@@ -260,6 +292,6 @@ sim::figure kept_band $kept
 sim::figure fneed_ghz [format %.4f $need_ghz]
 sim::figure fmax_ghz $fmax
 sim::figure devices $devices
-if {[llength $power]} { sim::figure power_uw [format %.2f [expr {[tcl::mathop::+ {*}$power] / [llength $power] * 1e6}]] }
-if {[llength $release]} { sim::figure release_ps [format %.1f [expr {[tcl::mathfunc::max {*}$release] * 1e12}]] }
+if {[llength $currents]} { sim::figure power_uw [format %.2f [expr {[selcnt::power $currents $vdd] * 1e6}]] }
+if {[llength $release]} { sim::figure release_ps [format %.1f [expr {[selcnt::release $release] * 1e12}]] }
 sim::figure cpu_s [sim::cpu_s]

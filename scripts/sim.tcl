@@ -129,7 +129,7 @@ proc sim::run {name deck} {
         close $handle
     }
     if {$failed} { fail "ngspice $name exited with an error: [string range $output 0 300]" }
-    set patterns {{(?n)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)} {(?n)^\s*error:} {simulation\(s\) aborted}
+    set patterns {{(?n)^\s*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)} {(?n)^\s*error:} {simulation\(s\) aborted}
         {interrupted due to error} {Timestep too small} {no such command} {Unable to open input file}
         {(?n)^Undefined parameter} {(?n)^Too (few|many) parameters for subcircuit} {(?n)failed!}}
     foreach pattern $patterns {
@@ -142,7 +142,8 @@ proc sim::run {name deck} {
 # Value of a measure or echo NAME = NUMBER in a log
 proc sim::meas {text name} {
     set pattern "(?n)^\\s*[string tolower $name]\\s*=\\s*(\\S+)"
-    if {![regexp $pattern [string tolower $text] -> value] || ![string is double -strict $value]} {
+    if {![regexp $pattern [string tolower $text] -> value] || ![string is double -strict $value]
+        || $value != $value || abs($value) == Inf} {
         fail "no value for $name in the log"
     }
     return $value

@@ -2,6 +2,53 @@
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
+namespace eval skew {}
+
+# Signed skews, ref edge less the nearest refb edge, of every ref rise against refb falling and
+# every ref fall against refb rising from AFTER on, from a table of time, v(ref) and v(refb)
+proc skew::pairs {table vdd after period} {
+    foreach name {time v(ref) v(refb)} {
+        if {![dict exists $table $name]} { error "the table has no column $name" }
+    }
+    set time [dict get $table time]
+    set half [expr {$vdd / 2}]
+    set edges {}
+    foreach {net direction} {v(ref) rise v(refb) fall v(ref) fall v(refb) rise} {
+        set found [lmap t [measure::crossings $time [dict get $table $net] $half $direction] { if {$t < $after} continue; set t }]
+        if {[llength $found] == 0} { error "no $direction of $net after [expr {$after * 1e9}] ns" }
+        dict set edges "$net $direction" $found
+    }
+
+    set skews {}
+    foreach {first second} {{v(ref) rise} {v(refb) fall} {v(ref) fall} {v(refb) rise}} {
+        foreach t [dict get $edges $first] {
+            set other [measure::nearest [dict get $edges $second] $t]
+            if {abs($other - $t) > $period / 4} { error "no $second edge near the $first edge at $t s" }
+            lappend skews [expr {$t - $other}]
+        }
+    }
+    if {[llength $skews] < 3} { error "only [llength $skews] edge pairs" }
+    return $skews
+}
+
+# Logic clock within 10% of each rail from AFTER on, with two rises in the whole run. The rises
+# are counted from time zero, so the first reference edge at 0.1 ns is one of them.
+proc skew::clock_ok {table vdd after} {
+    foreach name {time v(clk_ref)} {
+        if {![dict exists $table $name]} { error "the table has no column $name" }
+    }
+    set time [dict get $table time]
+    set rises [measure::crossings $time [dict get $table v(clk_ref)] [expr {$vdd / 2}] rise]
+    set clock [lmap t $time v [dict get $table v(clk_ref)] { if {$t < $after} continue; set v }]
+    if {[llength $clock] == 0} { error "no clk_ref samples after [expr {$after * 1e9}] ns" }
+    set low [tcl::mathfunc::min {*}$clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    return [expr {$low < 0.1 * $vdd && $high > 0.9 * $vdd && [llength $rises] >= 2}]
+}
+
+# The bench runs only when this script is run, not when a test sources it
+if {![info exists ::argv0] || [file normalize [info script]] ne [file normalize $::argv0]} return
+
 set folder [sim::folder skew]
 set vdd [sim::param vdd]
 
@@ -70,33 +117,9 @@ lappend lines "tran 0.25p $stop 0 0.25p" "wrdata skew.txt v(ref) v(refb) v(clk_r
 
 sim::run skew [join $lines \n]
 set table [measure::read_table [file join $folder skew.txt]]
-set time [dict get $table time]
-set half [expr {$vdd / 2}]
-set edges {}
-foreach {net direction} {v(ref) rise v(refb) fall v(ref) fall v(refb) rise} {
-    set found [lmap t [measure::crossings $time [dict get $table $net] $half $direction] { if {$t < $after} continue; set t }]
-    if {[llength $found] == 0} { sim::fail "no $direction of $net after [expr {$after * 1e9}] ns" }
-    dict set edges "$net $direction" $found
-}
-
-# Worst of both pairs: ref rising against refb falling, ref falling against refb rising
-set skews {}
-foreach {first second} {{v(ref) rise} {v(refb) fall} {v(ref) fall} {v(refb) rise}} {
-    foreach t [dict get $edges $first] {
-        set other [measure::nearest [dict get $edges $second] $t]
-        if {abs($other - $t) > $period / 4} { sim::fail "no $second edge near the $first edge at $t s" }
-        lappend skews [expr {$t - $other}]
-    }
-}
-if {[llength $skews] < 3} { sim::fail "only [llength $skews] edge pairs" }
+if {[catch {skew::pairs $table $vdd $after $period} skews]} { sim::fail $skews }
 set skew [measure::worst_abs $skews]
-
-# Logic clock within 10% of each rail and toggling after start-up
-set clock [lmap t $time v [dict get $table v(clk_ref)] { if {$t < $after} continue; set v }]
-set low [tcl::mathfunc::min {*}$clock]
-set high [tcl::mathfunc::max {*}$clock]
-set toggles [llength [measure::crossings $time [dict get $table v(clk_ref)] $half rise]]
-set clock_ok [expr {$low < 0.1 * $vdd && $high > 0.9 * $vdd && $toggles >= 2}]
+if {[catch {skew::clock_ok $table $vdd $after} clock_ok]} { sim::fail $clock_ok }
 
 sim::figure skew_ps [format %.3f [expr {$skew * 1e12}]]
 sim::figure clk_ref_ok $clock_ok

@@ -17,7 +17,8 @@ proc synth::parse {text} {
     set listed 0
     foreach {-> count type} [regexp -all -inline -line {^\s*(\d+)\s+(\$\S+)$} $statistics] {
         incr listed $count
-        if {[regexp -nocase {dlatch} $type]} { incr latches $count }
+        # Set-reset latches ($_SR_*) count as latches too
+        if {[regexp -nocase {dlatch|^\$_sr_|^\$sr$} $type]} { incr latches $count }
         if {[regexp -nocase {dff} $type]} { incr flops $count }
     }
     if {$listed != $cells} { error "the cell types add up to $listed, the count is $cells" }

@@ -52,11 +52,31 @@ proc harness::check_error {interpreter name script pattern} {
     }
 }
 
+# A bench's sim::fail exits. Inside a test it raises an error instead, so the remaining files still run.
+proc harness::exit {{code 0}} {
+    error "exit $code called"
+}
+
+# Every test_*.tcl, or only the files named on the command line (test_pump or test_pump.tcl)
 set directory [file dirname [file normalize [info script]]]
-foreach file [lsort [glob -nocomplain -directory $directory test_*.tcl]] {
+set files [lsort [glob -nocomplain -directory $directory test_*.tcl]]
+if {[llength $argv]} {
+    set files {}
+    foreach name $argv {
+        set path [file join $directory [file rootname [file tail $name]].tcl]
+        if {![file isfile $path]} {
+            puts "FAIL $name: no such test file"
+            exit 1
+        }
+        lappend files $path
+    }
+}
+foreach file $files {
     set interpreter [interp create]
     interp alias $interpreter check {} harness::check $interpreter
     interp alias $interpreter check_error {} harness::check_error $interpreter
+    interp hide $interpreter exit
+    interp alias $interpreter exit {} harness::exit
     if {[catch {$interpreter eval [list source $file]} message]} {
         harness::fail [file tail $file] "stopped: $message"
     }

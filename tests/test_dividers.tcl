@@ -168,3 +168,58 @@ check_error selcnt_garbled {selcnt::check [dict replace $good v(sel) [lreplace [
 check selcnt_devices {selcnt::devices [file join $cases selcnt_netlist.sp]} 3
 check_error selcnt_devices_missing {selcnt::devices [file join $cases selcnt_none.sp]} "*no such file*"
 check_error selcnt_devices_no_cell {selcnt::devices [file join $cases circuit_good.sp]} "*no selcnt devices*"
+
+# sim::fail exits, which would end the test run; the decks need no kit here
+proc sim::fail {message} { error "bench failed: $message" }
+proc sim::header {} { return "* header" }
+proc sim::cells {names} { return "* cells $names" }
+
+# Prescaler sweep range: 3.47 GHz down to 3.4, and 4.7801 GHz plus 5% up to 5.1; a need below
+# 4.6 GHz takes 4.6 plus 5%
+check presc_range {presc::range 3.47e9 4.7801e9} {3.4 4.7801 5.1} 1e-12
+check presc_range_low_need {presc::range 2.51e9 4.2e9} {2.5 4.2 4.9} 1e-12
+check_error presc_range_garbled {presc::range 3.47e9 {}} "*\"\" is not a frequency*"
+check_error presc_range_negative {presc::range -3.47e9 4.7e9} "*\"-3.47e9\" is not a frequency*"
+
+# Power from the average supply current over the 4 GHz step
+check presc_power {presc::power "isupply = -2.345e-05\nsim_end_marker" 0.7} 16.415e-6 1e-12
+check presc_power_high_vdd {presc::power "isupply = -2.345e-05\nsim_end_marker" 0.77} 18.0565e-6 1e-12
+check_error presc_power_missing {presc::power "sim_end_marker" 0.7} "*no value for isupply*"
+check_error presc_power_vdd {presc::power "isupply = -2.345e-05" {}} "*vdd \"\" is not a supply*"
+
+# Chirp steps: 50 ps, 16 lead periods at the first frequency, then 40 periods a step; the power
+# is measured over the 4 GHz step only
+lassign [presc::deck {4.0 5.0} 0.7] text steps
+check presc_deck_steps {concat {*}$steps} {4.0 4.05e-9 14.05e-9 5.0 14.05e-9 22.05e-9} 1e-18
+check presc_deck_power_step {lrange [regexp -all -inline -line {^meas tran isupply avg i\(vdd\) from=(\S+) to=(\S+)$} $text] 1 end} \
+    {4.05e-9 14.05e-9} 1e-18
+check presc_deck_release {lrange [regexp -inline {vrst rstb 0 pwl\(0 0 (\S+) 0 (\S+) \{vdd\}\)} $text] 1 end} {550e-12 570e-12} 1e-18
+check presc_deck_no_power_step {regexp -all {isupply} [lindex [presc::deck {3.0 5.0} 0.7] 0]} 0
+
+# Select counter sweep top, first fault and figures
+check selcnt_top {selcnt::top 4.7801} 5.1 1e-12
+check selcnt_top_low_need {selcnt::top 4.2} 4.9 1e-12
+check_error selcnt_top_garbled {selcnt::top 4.7e9x} "*not a frequency*"
+
+set visited {}
+proc counter_run {limit ghz} {
+    lappend ::visited $ghz
+    if {$ghz > $limit} { return [list "N 14: fault at $ghz GHz"] }
+    return {}
+}
+check selcnt_sweep_all {selcnt::sweep {3.5 4.6 5.0} {counter_run 6}} 5.0
+check selcnt_sweep_top_fails {selcnt::sweep {3.5 4.6 5.0} {counter_run 4.8}} 4.6
+set visited {}
+check selcnt_sweep_first_fails {selcnt::sweep {3.5 4.6 5.0} {counter_run 3}} 0
+check selcnt_sweep_stops {set visited} 3.5
+check selcnt_sweep_later_pass {selcnt::sweep {3.5 4.6 5.0} {apply {{ghz} { expr {$ghz == 4.6 ? "fault" : ""} }}}} 3.5
+
+check selcnt_power {selcnt::power {-1e-5 -3e-5} 0.7} 14e-6 1e-15
+check selcnt_power_sign {selcnt::power {1e-5 -3e-5} 0.7} 14e-6 1e-15
+check_error selcnt_power_none {selcnt::power {} 0.7} "*no currents*"
+check_error selcnt_power_garbled {selcnt::power {-1e-5 x} 0.7} "*not a finite number*"
+check selcnt_release {selcnt::release {35e-12 41e-12 38e-12}} 41e-12 1e-18
+check selcnt_release_reversed {selcnt::release {38e-12 41e-12 35e-12}} 41e-12 1e-18
+check selcnt_release_negative {selcnt::release {-5e-12 -2e-12}} -2e-12 1e-18
+check_error selcnt_release_none {selcnt::release {}} "*no release delays*"
+check_error selcnt_release_garbled {selcnt::release {35e-12 {}}} "*not a finite number*"

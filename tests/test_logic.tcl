@@ -94,3 +94,68 @@ check_error synth_error {synth::parse "ERROR: Module `mdll_ctrl' not found!\n[ca
     "*yosys: ERROR: Module*"
 check_error synth_no_check {synth::parse [string map {"Found and reported 0 problems." ""} \
     [case_text logic_synth_good.log]]} "*no report from check*"
+
+# Monitor verdict: each limit alone, at and past its edge; an unflagged 1.5% case is no failure
+set passing [dict create read_error_pct 0.3 flag_cycles 420 false_flags 0 \
+    cases {flagged_n14_plus1p5 0 flagged_n14_plus2p5 1 flagged_n14_minus2p5 1}]
+check monitor_failures_none {monitor::failures $passing} 0
+check monitor_failures_read_edge {monitor::failures [dict replace $passing read_error_pct 0.5]} 0
+check monitor_failures_read {monitor::failures [dict replace $passing read_error_pct 0.51]} 1
+check monitor_failures_flag_edge {monitor::failures [dict replace $passing flag_cycles 512]} 0
+check monitor_failures_flag {monitor::failures [dict replace $passing flag_cycles 513]} 1
+check monitor_failures_false {monitor::failures [dict replace $passing false_flags 2]} 1
+check monitor_failures_unflagged {monitor::failures [dict replace $passing cases \
+    {flagged_n14_plus1p5 0 flagged_n14_plus2p5 0 flagged_n14_minus2p5 0}]} 2
+check monitor_failures_all {monitor::failures [dict create read_error_pct 0.6 flag_cycles 600 false_flags 1 \
+    cases {flagged_n14_plus2p5 0}]} 4
+
+# Monitor figures over two runs: the worst flag and reading error, whichever run holds them
+set run_15 [monitor::parse [string map {n=14 n=15 cycles=420 cycles=470 count=446 count=477 count=449 count=481} \
+    [case_text logic_monitor_good.txt]]]
+set both [monitor::figures [concat $records $run_15]]
+set both_reversed [monitor::figures [concat $run_15 $records]]
+check monitor_two_runs_flag {dict get $both flag_cycles} 470
+check monitor_two_runs_flag_reversed {dict get $both_reversed flag_cycles} 470
+check monitor_two_runs_error {dict get $both read_error_exact_pct} [expr {(1.0 - 477.0 / 480.0) * 100.0}] 1e-12
+check monitor_two_runs_error_reversed {dict get $both_reversed read_error_exact_pct} [expr {(1.0 - 477.0 / 480.0) * 100.0}] 1e-12
+check monitor_two_runs_cases {dict get $both cases} \
+    {flagged_n14_plus1p5 0 flagged_n14_plus2p5 1 flagged_n14_minus2p5 0 flagged_n15_plus1p5 0 flagged_n15_plus2p5 1 flagged_n15_minus2p5 0}
+check monitor_two_runs_false {dict get $both false_flags} 2
+
+# A 1.5% or 2.5% case counts as flagged up to 512 cycles; a steady window near the exact frequency that flags is false
+check monitor_case_at_limit {dict get [monitor::figures [monitor::parse [string map {cycles=530 cycles=512} \
+    [case_text logic_monitor_good.txt]]]] cases} {flagged_n14_plus1p5 1 flagged_n14_plus2p5 1 flagged_n14_minus2p5 0}
+check monitor_case_past_limit {dict get [monitor::figures [monitor::parse [string map {cycles=250 cycles=513} \
+    [case_text logic_monitor_good.txt]]]] cases} {flagged_n14_plus1p5 0 flagged_n14_plus2p5 0 flagged_n14_minus2p5 0}
+check monitor_false_exact {dict get [monitor::figures [monitor::parse [string map {"count=446 freq_err=0" "count=446 freq_err=1"} \
+    [case_text logic_monitor_good.txt]]]] false_flags} 2
+check_error monitor_no_two_percent {monitor::figures [lsearch -all -inline -not -regexp $records {offset_ppm -?20000 .*cycles}]} \
+    "*no 2% case*"
+check_error monitor_no_cases {monitor::figures [lsearch -all -inline -not -regexp $records {offset_ppm -?(15|25)000 .*cycles}]} \
+    "*no 1.5% or 2.5% case*"
+
+# Reset samples with a field missing or unreadable, and unknown bits during reset
+set good_reset [case_text logic_reset_good.txt]
+check_error reset_no_cycle {reset::parse [string map {"cycle=2 " ""} $good_reset]} "*line 4: no cycle*"
+check_error reset_bad_phase {reset::parse [string map {phase=again phase=later} $good_reset]} "*line 6: no known phase*"
+check_error reset_no_field {reset::parse [string map {"cycle=1 phase=run band=10000 n_code=10000 trim=00000 inj_en=0 preset=1 cp_en=0 "
+    "cycle=1 phase=run band=10000 n_code=10000 trim=00000 inj_en=0 cp_en=0 "} $good_reset]} "*line 3: no preset*"
+check_error reset_bad_bits {reset::parse [string map {trim=11011 trim=11021} $good_reset]} "*line 4: trim is \"11021\", not 5 bits*"
+check_error reset_bad_end {reset::parse [string map {lock_cycles=1 lock_cycles=one} $good_reset]} "*garbled end line*"
+check_error reset_bad_field {reset::parse [string map {"lock=1 " "lock:1 "} $good_reset]} "*line 4: garbled field \"lock:1\"*"
+set figures [reset::figures [reset::parse [string map {"cycle=3 phase=reset band=00000" "cycle=3 phase=reset band=0X000"} $good_reset]]]
+check reset_unknown_in_reset {join [concat [dict get $figures unknown_bits] [dict get $figures wrong_bits]]} {band[3] band[3]}
+set figures [reset::figures [reset::parse [string map {"cycle=4 phase=again band=00000" "cycle=4 phase=again band=00010"} $good_reset]]]
+check reset_again_free {list [dict get $figures unknown_outputs] [dict get $figures reset_value_errors]} {0 0}
+
+# Synthesis logs: another module, no count, several reports and set-reset latches
+set good_synth [case_text logic_synth_good.log]
+check_error synth_other_module {synth::parse [string map {"=== mdll_ctrl ===" "=== mdll_top ==="} $good_synth]} \
+    "*no statistics for mdll_ctrl*"
+check_error synth_no_count {synth::parse [string map {"1460 cells" "1460 cell"} $good_synth]} "*no cell count*"
+check synth_worst_check_last {dict get [synth::parse "Found and reported 2 problems.\n[string map {"reported 0" "reported 5"} $good_synth]"] problems} 5
+check synth_worst_check_first {dict get [synth::parse "Found and reported 5 problems.\n$good_synth"] problems} 5
+check synth_last_statistics {dict get [synth::parse "4. Printing statistics.\n\n=== mdll_ctrl ===\n\n     3 cells\n     3   \$_AND_\n$good_synth"] cells} 1460
+check synth_flops {dict get [synth::parse [string map {"$_DFF_PN1_" "$_SDFF_PN1_"} $good_synth]] flops} 238
+check synth_sr_latch {dict get [synth::parse [string map {"1460 cells" "1463 cells" "$_XOR_" "$_XOR_\n        3   $_SR_PN_"} $good_synth]] latches} 3
+check synth_dlatchsr {dict get [synth::parse [string map {"1460 cells" "1461 cells" "$_XOR_" "$_XOR_\n        1   $_DLATCHSR_PPP_"} $good_synth]] latches} 1

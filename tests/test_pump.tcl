@@ -21,3 +21,52 @@ check pump_slew {pump::slew 65e-6 1.1e-12} 59.0909 1e-3
 check pump_slew_double {pump::slew 130e-6 1.1e-12} 118.1818 1e-3
 check_error pump_slew_negative {pump::slew 65e-6 -1.1e-12} "*must be positive*"
 check_error pump_slew_garbled {pump::slew 65e-6 pF} "*not a number*"
+
+# sim::fail exits, which would end the test run
+proc sim::fail {message} { error "bench failed: $message" }
+
+# Bias start: every node within 0.5 mV of its value ten cycles earlier
+check pump_settled {pump::settled_ic xbias. {gate held vsc} {0.41 0.3 0.2} {0.4103 0.3 0.1996} 160} \
+    ".ic v(xbias.gate)=0.41 v(xbias.held)=0.3 v(xbias.vsc)=0.2"
+check pump_settled_core {pump::settled_ic xcore.xbias. {gate} {0.41} {0.41} 160} ".ic v(xcore.xbias.gate)=0.41"
+check_error pump_settled_rising {pump::settled_ic xbias. {gate held vsc} {0.41 0.3 0.2} {0.41 0.3 0.1994} 160} "*vsc still moves after 160 cycles*"
+check_error pump_settled_falling {pump::settled_ic xbias. {gate held vsc} {0.41 0.3 0.2} {0.4106 0.3 0.2} 160} "*gate still moves*"
+check_error pump_settled_short {pump::settled_ic xbias. {gate held vsc} {0.41 0.3} {0.41 0.3} 160} "*3 bias nodes, 2 end*"
+check_error pump_settled_garbled {pump::settled_ic xbias. {gate} {nan} {0.41} 160} "*not a number*"
+
+# Reset overlap from the later rise to the earlier fall, and the power, each the larger of the runs
+proc edges {up_rise up_fall dn_rise dn_fall supply} {
+    return [dict create up_rise $up_rise up_fall $up_fall dn_rise $dn_rise dn_fall $dn_fall supply $supply]
+}
+set wide [edges 4.99e-9 5.035e-9 5.001e-9 5.04e-9 -1.31e-5]
+set narrow [edges 4.99e-9 5.031e-9 5.002e-9 5.033e-9 -1.4e-5]
+check pump_zero_offset {pump::zero_offset [list $wide $narrow] 5e-9 0.7} {34e-12 9.8e-6} 1e-15
+check pump_zero_offset_reversed {pump::zero_offset [list $narrow $wide] 5e-9 0.7} {34e-12 9.8e-6} 1e-15
+check pump_zero_offset_dn_first {pump::zero_offset [list [edges 5.002e-9 5.03e-9 4.995e-9 5.04e-9 -1e-5]] 5e-9 0.7} {28e-12 7e-6} 1e-15
+check_error pump_zero_offset_apart {pump::zero_offset [list [edges 4.99e-9 5.0e-9 5.01e-9 5.03e-9 -1e-5]] 5e-9 0.7} "*do not overlap*"
+check_error pump_zero_offset_late {pump::zero_offset [list $wide [edges 5.16e-9 5.2e-9 5.155e-9 5.21e-9 -1e-5]] 5e-9 0.7} \
+    "*up_rise is not near the last reference edge*"
+check_error pump_zero_offset_missing {pump::zero_offset [list [dict remove $wide supply]] 5e-9 0.7} "*has no supply*"
+check_error pump_zero_offset_garbled {pump::zero_offset [list [dict replace $wide dn_fall x]] 5e-9 0.7} "*\"x\" is not a number*"
+check_error pump_zero_offset_none {pump::zero_offset {} 5e-9 0.7} "*no zero-offset run*"
+
+# Arbiter offset: early high below a threshold, 8 halvings of 8 ps leave 31 fs
+proc early {threshold offset} { expr {$offset < $threshold} }
+check pump_bisect {pump::bisect {early 0.37e-12} -4e-12 4e-12 8} 0.359375e-12 1e-20
+check pump_bisect_negative {pump::bisect {early -1.3e-12} -4e-12 4e-12 8} -1.296875e-12 1e-20
+check pump_bisect_fine {pump::bisect {early 0.37e-12} -4e-12 4e-12 16} 0.37e-12 1e-16
+check_error pump_bisect_inverted {pump::bisect {apply {{offset} { expr {$offset > 0} }}} -4e-12 4e-12 8} "*does not flip between -4.0 and 4.0 ps*"
+check_error pump_bisect_outside {pump::bisect {early 5e-12} -4e-12 4e-12 8} "*does not flip*"
+
+# C_int from the log
+check pump_cint {pump::cint "cap = 1.0123e-12\nsim_end_marker"} 1.0123e-12 1e-18
+check_error pump_cint_negative {pump::cint "cap = -1.0123e-12\nsim_end_marker"} "*C_int reads -1.0123e-12 F*"
+check_error pump_cint_missing {pump::cint "capacitance = 1e-12\nsim_end_marker"} "*no value for cap*"
+
+# Arbiter decision from the level of early at the end of a run
+check pump_early_high {pump::early_high "early_level = 0.698\nsim_end_marker" 0.7} 1
+check pump_early_low {pump::early_high "early_level = 0.002\nsim_end_marker" 0.7} 0
+check pump_early_above_middle {pump::early_high "early_level = 0.36\nsim_end_marker" 0.7} 1
+check pump_early_below_middle {pump::early_high "early_level = 0.34\nsim_end_marker" 0.7} 0
+check_error pump_early_missing {pump::early_high "sim_end_marker" 0.7} "*no value for early_level*"
+check_error pump_early_vdd {pump::early_high "early_level = 0.36" {}} "*\"\" is not a number*"

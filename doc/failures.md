@@ -110,3 +110,69 @@ monotonically), and stayed positive down to -10 ps with 60 fF on the fb input. T
 PFD's fb input is the likely cause. The cause is not mended yet. The loop bench presets the most
 negative trim code, which the trim search would pick, and the offset bench that would size the trim range
 against this offset is still to be written.
+
+## Self-calibration: pump reference, fine range and dividers
+
+**The switched-capacitor reference has no operating point.** With clk_ref still, C_sc draws no current,
+the OTA turns the reference branch off and ibias falls to zero, so any deck with preset low failed or
+started with no pump current. Every deck that needs the pump now starts the bias from the state that a
+clocked run of the bias alone settles to (`pump::bias_start`, 160 reference cycles, checked to 0.5 mV
+over the last ten).
+
+**The reference's OTA slewed for over a microsecond.** From enable, its 0.3 uA tail had to pull the 2 pF
+compensated gate from the rail, which took most of the cold-start budget. While preset is high the
+reference branch is now diode-connected through two slvt devices, so the gate starts within about 10% of
+its level when preset falls.
+
+**Switch parasitics added to C_sc.** Large pass devices put their junctions in parallel with the 101 fF
+capacitor at ff and moved I_cp with the corner. The pass pair is now 3 fins each (slvt, to pass half of
+vdd at the lowest supply) and the dump device 2 fins.
+
+**The model bench's bias run stopped at the clock edges.** Fitting the bias settling with trap, the run
+stopped on a time step at the clock edges at ff. That run uses gear integration with a 5 ps maximum step,
+and ibias needed about 1 us to settle there.
+
+**Tuning gain rose 60% from band 0 to band 31.** With one fixed control device, the heavier bands (more
+capacitance on the stage) saw a larger share of the fine branch and kappa rose from 0.44 to 0.65 /V at tt,
+which took the whole loop-gain window once supply was added. Extra control devices switched by the clear
+upper band bits, three of them behind a chain of enables, flatten kappa to 1.26 to 1 over all bands at tt.
+The corner spread of 1.55 to 1 is left (see the pending list).
+
+**The fine range did not hold the temperature drift.** At the kept band the ring moves by about 0.12% per
+degree at tt, so the sizing rule (search error, plus 20% of a step, plus twice the drift held) needed
+more fine range than the first control devices gave. The fine branch's control devices were doubled to
+6 fins (slvt, 40 nm). The sizing is in the design review's record of R23.
+
+**Select counter left count0 high after a set.** Cleared at its output alone, count0 fell only at the
+would-be edge, and the higher bits had no time to follow before clear let go. The set now also pulls
+bit 0's first-stage node high, so count0 is cleared while the clock is still high.
+
+**Divider benches too long for sign-off.** The prescaler bench took about 700 s and the select counter
+sweep over 20 minutes a corner. Both now sweep a few frequencies from the lowest band up to 5% past the
+fastest frequency the band search (prescaler) or the injection start (select counter) can reach at the
+corner, which the bench finds on the ring itself, and each run uses a short ring deck started with uic.
+
+## Behavioural model and co-simulation
+
+**Step control of the model's stage capacitance.** ngspice limits the time step by the truncation
+error of its own capacitors only, so a node charge kept inside the Verilog-A stage let the solver step
+over edges. Each stage's node capacitance is a plain 1 pF capacitor in the netlist.
+
+**Bridge quantisation moved the edges.** An adc_bridge reads its input only at the solver's time points,
+so an edge could land up to one step late (5 ps). Every model stage and the bench's reference land a time
+point on the crossing itself, and the bridges switch there.
+
+**Mux race in the model.** With both mux paths given their own fitted delays, a release of sel left both
+NANDs high for the difference of the two delays and cut a runt. The reference path now lets go of sel
+2 ps after the feedback path takes over.
+
+**Parallel OpenVAF compiles broke each other.** openvaf keeps intermediate files beside its output, so two
+benches compiling at once read half-written files. Each compile runs in a folder of its own and renames
+its result into place.
+
+**The model's operating point failed.** The Verilog-A stages and the digital logic have no consistent DC
+state at a ring's edge, so every model run starts with uic from set node levels.
+
+**Logic events restarted the solver.** Each XSPICE event is a time point of the analog solver, which
+restarts from a small step, and gates of a few ps spread the events out. Gates and flops in the model
+are 10 fs, so the events of one edge are bunched together and the restarts are few.
