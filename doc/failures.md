@@ -176,3 +176,13 @@ state at a ring's edge, so every model run starts with uic from set node levels.
 **Logic events restarted the solver.** Each XSPICE event is a time point of the analog solver, which
 restarts from a small step, and gates of a few ps spread the events out. Gates and flops in the model
 are 10 fs, so the events of one edge are bunched together and the restarts are few.
+
+## Benches
+
+**Error lines in ngspice logs went unseen.** In a Tcl regular expression `\b` is a backspace, not a word
+boundary, so the pattern for `Error` and `Fatal` lines never matched, and a deck whose `wrdata` failed
+could still pass with a table left from an earlier run. The patterns use `\y`, and `sim::meas` also
+refuses NaN and infinite values. No kept log held such a line when this was found.
+
+**A band pick could return band 0 unmeasured.** The inject bench fell back to band 0 when no trial reached
+the target and never ran it. It now measures band 0 in that case and stops if it is too slow.
