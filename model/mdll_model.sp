@@ -1,4 +1,12 @@
 * Behavioural model of mdll_core: Verilog-A ring, XSPICE logic, pump and filter as plain elements
+
+* Backward Euler throughout, and no truncation-error control on the model's own capacitors. The
+* trapezoidal rule rang after every switch of a stage's current, which put 0.03 to 0.07 ps of
+* numerical jitter on each ring period. Every current in the model is piecewise constant or a
+* bridge's straight ramp, with its corners on time points, so backward Euler integrates it
+* exactly. maxord=1 also holds under a later .options method=trap.
+.options maxord=1 xtrtol=1000
+
 .subckt mdll_model vdd vss ref_in clk_out mon_clk clk_ref early vctrl
 + b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4
 + inj_en preset presetb cp_en enb rstb
@@ -10,21 +18,21 @@
 * bridges in
 * The line's stages land each edge on a time point just past half swing, and the bench's reference
 * has a corner there too, so every bridge switches on the time point of the crossing itself.
-.model model_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-14 fall_delay=1e-14)
+.model model_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 asense [ref_in rstb inj_en cp_en n0 n1 n2 n3 n4 vdd]
 + [d_ref_in d_rstb d_inj_en d_cp_en d_n0 d_n1 d_n2 d_n3 d_n4 d_one] model_sense
 asense_ring [ring_p] [d_ring] model_sense
 
-* Gates and flops of 10 fs. Every event is a time point of the analog solver, which then restarts
-* from a small step, so the logic's events are bunched together to keep those restarts few.
-.model model_inverter d_inverter(rise_delay=1e-14 fall_delay=1e-14)
-.model model_and d_and(rise_delay=1e-14 fall_delay=1e-14)
-.model model_or d_or(rise_delay=1e-14 fall_delay=1e-14)
-.model model_nand d_nand(rise_delay=1e-14 fall_delay=1e-14)
-.model model_xnor d_xnor(rise_delay=1e-14 fall_delay=1e-14)
-.model model_flop d_dff(clk_delay=1e-14 set_delay=1e-14 reset_delay=1e-14 ic=0 rise_delay=1e-14 fall_delay=1e-14)
-.model model_flop_set d_dff(clk_delay=1e-14 set_delay=1e-14 reset_delay=1e-14 ic=1 rise_delay=1e-14 fall_delay=1e-14)
-.model model_toggle d_tff(clk_delay=1e-14 set_delay=1e-14 reset_delay=1e-14 ic=0 rise_delay=1e-14 fall_delay=1e-14)
+* Gates, flops and bridges of 1 ps, the least delay that XSPICE takes (it raises a smaller one to
+* 1 ps with a warning).
+.model model_inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model model_and d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model model_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+.model model_nand d_nand(rise_delay=1e-12 fall_delay=1e-12)
+.model model_xnor d_xnor(rise_delay=1e-12 fall_delay=1e-12)
+.model model_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
+.model model_flop_set d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=1 rise_delay=1e-12 fall_delay=1e-12)
+.model model_toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 ainvert_rstb d_rstb d_reset model_inverter
 
 * reference buffer
@@ -43,7 +51,7 @@ asq_n d_ring d_ring_n model_inverter
 .model model_mux_ref d_nand(rise_delay={model_t_mux_ref} fall_delay={model_t_mux_ref})
 * The reference path lets go of sel 2 ps after the fb path takes over, so a release never
 * leaves both NANDs high for the difference of the two fitted delays.
-.model model_sel_late d_buffer(rise_delay=1e-14 fall_delay=2e-12)
+.model model_sel_late d_buffer(rise_delay=1e-12 fall_delay=2e-12)
 aselb d_sel d_selb model_inverter
 asel_late d_sel d_sel_late model_sel_late
 amux_fb [d_fb d_selb] d_fb_select model_mux_fb
@@ -62,11 +70,11 @@ agate_line [d_mux d_run] d_line model_and
 
 * delay line
 * Each stage's state is a 1 pF capacitor equal to its cnode, which fixes the slew, so it takes
-* neither cpass nor a wire load. The first stage steps finely while the bridge's 2 ps ramp passes
-* half swing.
+* neither cpass nor a wire load. The first stage lands a time point just before the bridge's
+* 2 ps ramp reaches its switching point, so ramp must match t_rise and t_fall of model_drive.
 .model model_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2e-12 t_fall=2e-12)
-.model stage_inverting delay_stage polarity=-1 cnode=1e-12 gain=10000 resolution={resolution}
-.model stage_first delay_stage polarity=-1 cnode=1e-12 gain=10000 resolution={resolution} window=0.2
+.model stage_inverting delay_stage polarity=-1 cnode=1e-12 resolution={resolution}
+.model stage_first delay_stage polarity=-1 cnode=1e-12 resolution={resolution} ramp=2e-12
 adrive_line [d_line] [mux_p] model_drive
 Ntune vdd vss vctrl b0 b1 b2 b3 b4 freq ring_table
 Bdelay td vss V = max((1 / ({fscale} * v(freq)) - {model_t_fixed}) / {model_t_gain}, 1e-3)
@@ -83,7 +91,7 @@ Cstage4 ring_p vss 1p
 * bench's 20 fF load a 2% change of slew
 vdelay_out td_out vss {model_t_outbuf * 1e9}
 * The output's edge is read by interpolation, never by a bridge, so its stage bounds no step.
-.model stage_output delay_stage polarity=1 cnode=10e-12 gain=10000 land=0
+.model stage_output delay_stage polarity=1 cnode=10e-12 land=0
 Nout vdd vss ring_p clk_out td_out stage_output
 Cout clk_out vss 10p
 
@@ -115,12 +123,12 @@ asel d_select_next d_count_clock d_reset d_sel_clear d_sel NULL model_flop_set
 
 * the injected edge releases sel after model_t_release. A flop on the mux's rising edge marks
 * it, because the mux output trails fb by its own delay and a gate would see sel meet a stale high.
-.model model_release d_buffer(rise_delay={model_t_release} fall_delay=1e-14)
+.model model_release d_buffer(rise_delay={model_t_release} fall_delay=1e-12)
 ainject d_sel d_mux NULL d_injected d_inject NULL model_flop
 arelease d_inject d_injected model_release
 
 * gated PFD with a delayed reset, held in reset while cp_en is low
-.model model_pfd_reset d_and(rise_delay={model_t_reset} fall_delay=1e-14)
+.model model_pfd_reset d_and(rise_delay={model_t_reset} fall_delay=1e-12)
 afb_gated [d_fb d_sel] d_fb_gated model_and
 aup d_one d_ref NULL d_pfd_reset d_up NULL model_flop
 adn d_one d_fb_gated NULL d_pfd_reset d_dn NULL model_flop

@@ -356,8 +356,14 @@ proc behav::write_params {fit path} {
 # Frequency of the fitted table at one band and vctrl, as ring_tune computes it
 proc behav::table_frequency {fit band vctrl} {
     set table [dict get $fit table]
-    lassign [dict get $table points] v_low v_middle v_high
-    lassign [lmap value [lindex [dict get $table curves] $band] { expr {log($value)} }] y_low y_middle y_high
+    return [curve_frequency [dict get $table points] [lindex [dict get $table curves] $band] $vctrl]
+}
+
+# Frequency of one curve (frequencies at the three POINTS) at vctrl: ln f is the parabola through
+# the points, and straight beyond the outer two
+proc behav::curve_frequency {points curve vctrl} {
+    lassign $points v_low v_middle v_high
+    lassign [lmap value $curve { expr {log($value)} }] y_low y_middle y_high
     set slope [expr {($y_middle - $y_low) / ($v_middle - $v_low)}]
     set curvature [expr {(($y_high - $y_middle) / ($v_high - $v_middle) - $slope) / ($v_high - $v_low)}]
     if {$vctrl < $v_low} {
@@ -432,7 +438,7 @@ proc behav::deck {title fit settings} {
     set probes [expr {[dict exists $settings probes] ? [dict get $settings probes] : ""}]
     lappend lines ".control" [loads] "set wr_singlescale" "set wr_vecnames"
     lappend lines "tran $step [dict get $settings stop] 0 $step uic"
-    lappend lines "wrdata [dict get $settings table] v(ref_in) v(xmodel.ring_p) v(clk_out) v(vctrl) $probes"
+    lappend lines "wrdata [dict get $settings table] v(ref_in) v(xmodel.ring_p) v(clk_out) $probes"
     lappend lines [sim::end_marker] ".endc" ".end"
     return [join $lines \n]
 }
@@ -504,19 +510,20 @@ proc behav::next_run {} { return [incr behav::runs] }
 
 # Bias settling from enable: the bias, clocked by the reference buffer's clk_ref, with the pump's
 # input diode on ibias, for CYCLES reference cycles from the operating point with enb high; enb falls
-# at 2 ns, and preset is high for the first fifth of the run, as in the start-up. Gear at 5 ps: at
-# ff, trap stopped on a time step at the clock edges, and ibias needed about 1 us to settle. Returns
-# ibias (the mean over the last cycle), vpreset at the end, and tau_bias and tau_vpreset, the times
-# for ibias and vpreset to reach 1 - 1/e of their end values. ibias must move by under 1% over the
-# last ten cycles.
-# Gear integration: trap stopped on a time step at clk_ref in this deck.
-proc behav::bias_settling {{cycles 250}} {
+# at 2 ns, and preset is high for the first PRESET cycles, as in the start-up. Returns ibias (the
+# mean over the last cycle), vpreset at the end, and tau_bias and tau_vpreset, the times for ibias
+# and vpreset to reach 1 - 1/e of their end values. ibias must move by under 1% over the last ten
+# cycles. Gear at 5 ps: trap stopped on a time step at the clock edges, and gear with a larger
+# step stopped on the first edge of ref_in.
+# ibias after 120 cycles was 0.2% under its value after 250 at ss, the slowest corner to settle,
+# and within 0.1% of it at tt and ff.
+proc behav::bias_settling {{cycles 120} {preset 50}} {
     variable fref
     set period [expr {1.0 / $fref}]
     set stop [expr {$cycles * $period}]
     set lines [list "* bias settling from enable" [sim::header] [sim::cells {bias refbuf}]]
     lappend lines ".options method=gear rshunt=1e9" "vdd vdd 0 {vdd}" "venb enb 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)"
-    lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" [expr {$stop / 5}] [expr {$stop / 5 + 20e-12}]]
+    lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" [expr {$preset * $period}] [expr {$preset * $period + 20e-12}]]
     lappend lines "vclock clock_source 0 pulse(0 {vdd} [expr {$period / 4}] 20p 20p [expr {$period / 2 - 20e-12}] $period)"
     lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd 0 ref_in ref refb clk_ref refbuf"
     lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset bias"
@@ -768,43 +775,51 @@ proc behav::search_band {fit n vctrl {fref 250e6}} {
     return $band
 }
 
-# Table of 32 tuning curves from the measured points. MEASURED maps band to a list of frequencies at
-# the three vctrl points, or at the two outer ones (the middle then left empty). Bands 0, 16 and 31
-# must have both outer points. A quadratic in the band through those three gives the period of every
-# other band at each outer point, and the middle point follows the mean bow of the fully measured
-# bands. Returns the table as behav::params_text wants it.
-proc behav::tuning_table {measured} {
+# Table of 32 tuning curves. CURVES maps each fully measured band to its frequencies at the three
+# vctrl points, and ANCHORS maps bands 0, 16 and 31 (and any others) to their frequency at vctrl
+# LEVEL. Every other band runs at LEVEL as a quadratic in the band through the periods of bands 0,
+# 16 and 31, and its curve has the mean shape in ln f of the measured curves (flat without any).
+# Returns the table as behav::params_text wants it.
+proc behav::tuning_table {curves anchors level} {
     variable points
     foreach band {0 16 31} {
-        if {![dict exists $measured $band]} { error "behav::tuning_table: band $band was not measured" }
+        if {![dict exists $anchors $band]} { error "behav::tuning_table: band $band was not measured at $level V" }
     }
-    set curves {}
-    set bows {}
-    dict for {band values} $measured {
-        lassign $values low middle high
-        foreach value [list $low $high] { require_list tuning_table "frequencies of band $band" [list $value] 1 }
-        if {$middle ne ""} { lappend bows [expr {log($middle) - (log($low) + log($high)) / 2}] }
+    require_list tuning_table "anchor frequencies" [dict values $anchors] 3
+    require_list tuning_table level [list $level] 1
+    dict for {band curve} $curves {
+        require_list tuning_table "frequencies of band $band" $curve 3
+        if {[llength $curve] != 3} { error "behav::tuning_table: band $band has [llength $curve] frequencies, not 3" }
     }
-    set bow [expr {[llength $bows] ? [tcl::mathop::+ {*}$bows] / [llength $bows] : 0.0}]
+
+    # mean shape of the measured curves, in ln f against the value at LEVEL
+    set shape [lrepeat [llength $points] 0.0]
+    if {[dict size $curves]} {
+        set sums [lrepeat [llength $points] 0.0]
+        dict for {band curve} $curves {
+            set reference [expr {log([curve_frequency $points $curve $level])}]
+            set sums [lmap sum $sums value $curve { expr {$sum + log($value) - $reference} }]
+        }
+        set shape [lmap sum $sums { expr {$sum / [dict size $curves]} }]
+    }
+
+    set table {}
+    lassign [lmap known {0 16 31} { expr {1.0 / [dict get $anchors $known]} }] p0 p16 p31
     for {set band 0} {$band < 32} {incr band} {
-        if {[dict exists $measured $band] && [lindex [dict get $measured $band] 1] ne ""} {
-            lappend curves [dict get $measured $band]
+        if {[dict exists $curves $band]} {
+            lappend table [dict get $curves $band]
             continue
         }
-        set ends {}
-        foreach end {0 2} {
-            set periods [lmap known {0 16 31} { expr {1.0 / [lindex [dict get $measured $known] $end]} }]
-            lassign $periods p0 p16 p31
+        if {[dict exists $anchors $band]} {
+            set frequency [dict get $anchors $band]
+        } else {
             # Lagrange quadratic through bands 0, 16 and 31
-            set period [expr {$p0 * ($band - 16) * ($band - 31) / (16.0 * 31.0) \
-                - $p16 * $band * ($band - 31) / (16.0 * 15.0) + $p31 * $band * ($band - 16) / (31.0 * 15.0)}]
-            if {[dict exists $measured $band]} { set period [expr {1.0 / [lindex [dict get $measured $band] $end]}] }
-            lappend ends [expr {1.0 / $period}]
+            set frequency [expr {1.0 / ($p0 * ($band - 16) * ($band - 31) / (16.0 * 31.0) \
+                - $p16 * $band * ($band - 31) / (16.0 * 15.0) + $p31 * $band * ($band - 16) / (31.0 * 15.0))}]
         }
-        lassign $ends low high
-        lappend curves [list $low [expr {exp((log($low) + log($high)) / 2 + $bow)}] $high]
+        lappend table [lmap offset $shape { expr {$frequency * exp($offset)} }]
     }
-    return [dict create points $points curves $curves]
+    return [dict create points $points curves $table]
 }
 
 # Every block but the ring: bias settling, pump, bleed, C_int, mux and detector, in the middle of
@@ -823,34 +838,48 @@ proc behav::fit_blocks {} {
 }
 
 # The whole fit at the corner: the blocks, the ring's tuning curves, then the calibration of the
-# model ring. The kept bands of N_VALUES at vpreset are measured at all three points.
+# model ring. Bands 0, 16 and 31 are measured at vpreset, which is enough for the search, and the
+# band that the search keeps for each of N_VALUES is measured at all three points.
 proc behav::fit {{n_values {14 16 18}}} {
     variable points
     if {![namespace exists ::ring]} { source [file join $behav::root scripts ring.tcl] }
-    lassign $points v_low v_middle v_high
     set fit [fit_blocks]
     set vpreset [dict get $fit vpreset]
 
-    # cheap fit across the bands, then the kept bands measured at all three points
-    set measured {}
-    foreach band {0 16 31} {
-        dict set measured $band [list [ring::frequency $band $v_low] "" [ring::frequency $band $v_high]]
+    # Slowest band first, so that each run can be sized for the band before it: a band with
+    # fewer capacitors never runs slower.
+    set anchors {}
+    set floor 2.1e9
+    foreach band {31 16 0} {
+        set frequency [ring::frequency $band $vpreset 16 $floor]
+        dict set anchors $band $frequency
+        set floor $frequency
     }
-    set rough [dict create table [tuning_table $measured]]
-    foreach n $n_values {
-        set band [search_band $rough $n $vpreset]
-        if {[dict exists $measured $band] && [lindex [dict get $measured $band] 1] ne ""} continue
-        set values {}
-        foreach level $points {
-            if {[dict exists $measured $band] && $level != $v_middle} {
-                lappend values [lindex [dict get $measured $band] [expr {$level == $v_low ? 0 : 2}]]
-            } else {
-                lappend values [ring::frequency $band $level]
-            }
+
+    # A band kept on the finished table that is not yet measured in full is measured and the
+    # table made again. The middle point comes first and sizes the runs of the other two. A ring
+    # slower than a run's floor is run again at twice the length, so a floor costs time when it
+    # is wrong, never accuracy.
+    set curves {}
+    set table [tuning_table $curves $anchors $vpreset]
+    for {set round 0} {1} {incr round} {
+        set missing {}
+        foreach n $n_values {
+            set band [search_band [dict create table $table] $n $vpreset]
+            if {![dict exists $curves $band] && $band ni $missing} { lappend missing $band }
         }
-        dict set measured $band $values
+        if {![llength $missing]} break
+        if {$round == 3} { sim::fail "the kept bands still change after three rounds of ring runs ($missing)" }
+        foreach band $missing {
+            lassign $points v_low v_middle v_high
+            set middle [ring::frequency $band $v_middle 16 [expr {0.8 * [curve_frequency $points [lindex [dict get $table curves] $band] $v_middle]}]]
+            set low [ring::frequency $band $v_low 16 [expr {0.75 * $middle}]]
+            set high [ring::frequency $band $v_high 16 $middle]
+            dict set curves $band [list $low $middle $high]
+        }
+        set table [tuning_table $curves $anchors $vpreset]
     }
-    dict set fit table [tuning_table $measured]
+    dict set fit table $table
     return [calibrate $fit]
 }
 

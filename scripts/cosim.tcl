@@ -37,7 +37,59 @@ proc cosim::compile {folder} {
         error "cosim: iverilog failed: $message"
     }
     if {![file isfile $output]} { error "cosim: iverilog wrote no $output" }
+    build_shim $folder
     return $output
+}
+
+# Shim
+
+# Header folders for the shim: ngspice's co-simulation headers beside its scripts, and Icarus's vpi_user.h
+proc cosim::shim_includes {} {
+    set ngspice [auto_execok ngspice]
+    if {$ngspice eq ""} { error "cosim: ngspice is not installed" }
+    set prefix [file dirname [file dirname [file normalize [lindex $ngspice 0]]]]
+    set headers [file join $prefix share ngspice scripts src]
+    if {![file isfile [file join $headers ngspice cosim.h]]} { error "cosim: no ngspice/cosim.h under $headers" }
+    if {[auto_execok iverilog-vpi] eq "" || [catch {exec iverilog-vpi --cflags} flags]} {
+        error "cosim: iverilog-vpi gives no compiler flags"
+    }
+    foreach flag $flags {
+        if {[string match -I* $flag] && [file isfile [file join [string range $flag 2 end] vpi_user.h]]} {
+            return [list -I$headers $flag]
+        }
+    }
+    error "cosim: no vpi_user.h in the folders of iverilog-vpi --cflags ($flags)"
+}
+
+# Path of the shim that d_cosim loads and ngspice preloads, in the run folder
+proc cosim::shim {folder} { return [file join $folder cosim_shim.vpi] }
+
+proc cosim::build_shim {folder} {
+    variable root
+    if {[auto_execok gcc] eq ""} { error "cosim: gcc is not installed" }
+    set target [shim $folder]
+    set partial $target.[pid]
+    set source [file join $root tb cosim_shim.c]
+    if {[catch {exec gcc -O2 -shared -fPIC {*}[shim_includes] -o $partial $source -lm 2>@1} message]} {
+        file delete $partial
+        error "cosim: gcc failed on $source: $message"
+    }
+    file rename -force $partial $target
+    return $target
+}
+
+# sim::run with the shim preloaded into ngspice, which also runs OpenMP serially (tb/cosim_shim.c)
+proc cosim::run {name deck} {
+    set shim [shim $sim::folder]
+    if {![file isfile $shim]} { error "cosim: no $shim, which cosim::compile builds" }
+    set saved [expr {[info exists ::env(LD_PRELOAD)] ? $::env(LD_PRELOAD) : ""}]
+    set ::env(LD_PRELOAD) $shim
+    try {
+        set log [sim::run $name $deck]
+    } finally {
+        if {$saved eq ""} { unset ::env(LD_PRELOAD) } else { set ::env(LD_PRELOAD) $saved }
+    }
+    return $log
 }
 
 # Netlist
@@ -66,7 +118,8 @@ proc cosim::netlist {vvp plusargs vdd} {
     lappend lines ".model cosim_sense adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}]\
         rise_delay=$sense_delay fall_delay=$sense_delay"
     lappend lines "acontrol \[d_clk_ref d_mon_clk d_early\] \[$digital\] cosim_logic"
-    lappend lines ".model cosim_logic d_cosim simulation=\"ivlng\" delay=$logic_delay sim_args=\[[join $arguments]\]"
+    lappend lines ".model cosim_logic d_cosim simulation=\"[shim [file dirname $vvp]]\" delay=$logic_delay\
+        sim_args=\[[join $arguments]\]"
     lappend lines "apresetb d_preset d_presetb cosim_inverter"
     lappend lines ".model cosim_inverter d_inverter rise_delay=$logic_delay fall_delay=$logic_delay"
     lappend lines "adrive \[$digital d_presetb\] \[$outputs presetb\] cosim_drive"
@@ -359,7 +412,7 @@ proc cosim::lock_time {fit n {cycles 750} {knobs {}}} {
     set settings [model_settings $fit $knobs]
     dict set settings cycles $cycles
     dict set settings plusargs [list events:[file join $folder $name.events] script:$script locks:1 hold:4]
-    sim::run $name [deck "cold start at N = $n, logic in co-simulation" $vvp $settings]
+    run $name [deck "cold start at N = $n, logic in co-simulation" $vvp $settings]
     set events [events [file join $folder $name.events]]
     return [lock_delay $events]
 }

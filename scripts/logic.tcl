@@ -1,4 +1,4 @@
-# Logic bench: mdll_ctrl in co-simulation around the behavioural model, one run a case
+# Logic bench: mdll_ctrl in co-simulation around the behavioural model
 set logic_here [file dirname [file normalize [info script]]]
 source [file join $logic_here sim.tcl]
 source [file join $logic_here behav.tcl]
@@ -13,7 +13,7 @@ namespace eval logic {
     # Writable registers from the register map: name, address, bits that read back, reset value
     variable registers {
         {control 0 0x1f1d 0x1001}
-        {timing 1 0xffff 0x280c}
+        {timing 1 0xffff 0x2818}
         {limits 2 0x3fff 0x0d10}
         {codes_set 3 0x1f1f 0x0000}
     }
@@ -28,46 +28,46 @@ namespace eval logic {
     # `tclsh scripts/logic.tcl --fit` prints them. The logic is judged against this one fixed model, so
     # the bench takes no corner; paste a fresh set when the model or its blocks change.
     variable fit {
-        cint 1.66012e-12 i_bleed_sink 7.63951e-09 i_bleed_source 7.64445e-09 i_bleed_zero -4.85784e-10
-        i_dn 6.42103e-05 i_up 6.60222e-05 ibias 8.62848e-06 r_preset 20000 t_arbiter 0 t_clkref 1.5e-11
-        t_fixed 0.0556335 t_gain 8.00516 t_mux_fb 1.87506e-11 t_mux_ref 1.87324e-11 t_outbuf 2e-11
-        t_refbuf 1e-11 t_release 4e-11 t_reset 2.4713e-11 t_sq 5e-12 tau_bias 9.7265e-08 tau_vpreset 9.475e-09
-        v_bottom 0.0887355 v_top 0.622275 vpreset 0.368264
+        cint 1.66012e-12 i_bleed_sink 7.63384e-09 i_bleed_source 7.63857e-09 i_bleed_zero -4.8658e-10
+        i_dn 6.41673e-05 i_up 6.59775e-05 ibias 8.62184e-06 r_preset 20000 t_arbiter 0 t_clkref 1.5e-11
+        t_fixed 0.0554996 t_gain 8.00031 t_mux_fb 1.87506e-11 t_mux_ref 1.87324e-11 t_outbuf 2e-11
+        t_refbuf 1e-11 t_release 4e-11 t_reset 2.4713e-11 t_sq 5e-12 tau_bias 9.71375e-08
+        tau_vpreset 9.3625e-09 v_bottom 0.0886991 v_top 0.622305 vpreset 0.368115
         table {
             points {0.25 0.35 0.45}
             curves {
-                {5.64783e+09 6.29312e+09 6.83418e+09}
-                {5.43879e+09 6.07441e+09 6.61213e+09}
-                {5.24429e+09 5.86971e+09 6.40298e+09}
-                {5.06287e+09 5.67772e+09 6.20564e+09}
-                {4.89326e+09 5.49729e+09 6.01914e+09}
-                {4.73435e+09 5.32741e+09 5.84262e+09}
-                {4.58514e+09 5.16718e+09 5.67531e+09}
-                {4.44478e+09 5.0158e+09 5.51652e+09}
-                {4.31251e+09 4.87256e+09 5.3656e+09}
-                {4.18765e+09 4.73681e+09 5.22201e+09}
-                {4.08424e+09 4.64829e+09 5.12993e+09}
-                {3.95779e+09 4.48559e+09 4.95476e+09}
-                {3.85176e+09 4.36913e+09 4.83022e+09}
-                {3.75108e+09 4.2582e+09 4.71119e+09}
-                {3.65535e+09 4.15241e+09 4.59734e+09}
-                {3.57978e+09 4.08651e+09 4.53624e+09}
-                {3.47733e+09 3.95488e+09 4.38385e+09}
-                {3.39444e+09 3.86254e+09 4.28365e+09}
-                {3.31526e+09 3.77413e+09 4.18746e+09}
-                {3.23954e+09 3.68939e+09 4.09505e+09}
-                {3.16409e+09 3.58736e+09 3.99323e+09}
-                {3.09764e+09 3.53006e+09 3.92074e+09}
-                {3.03107e+09 3.45508e+09 3.83845e+09}
-                {2.96718e+09 3.38299e+09 3.75918e+09}
-                {2.90581e+09 3.31361e+09 3.68275e+09}
-                {2.84681e+09 3.24681e+09 3.60902e+09}
-                {2.79006e+09 3.18243e+09 3.53786e+09}
-                {2.73543e+09 3.12036e+09 3.46913e+09}
-                {2.6828e+09 3.06048e+09 3.40271e+09}
-                {2.63206e+09 3.00266e+09 3.3385e+09}
-                {2.58311e+09 2.9468e+09 3.27638e+09}
-                {2.53586e+09 2.89282e+09 3.21626e+09}
+                {5.57197e+09 6.34494e+09 7.04205e+09}
+                {5.37432e+09 6.11987e+09 6.79226e+09}
+                {5.1896e+09 5.90953e+09 6.5588e+09}
+                {5.01658e+09 5.7125e+09 6.34013e+09}
+                {4.85418e+09 5.52757e+09 6.13488e+09}
+                {4.70145e+09 5.35366e+09 5.94186e+09}
+                {4.55757e+09 5.18982e+09 5.76002e+09}
+                {4.42178e+09 5.0352e+09 5.58841e+09}
+                {4.29343e+09 4.88904e+09 5.42619e+09}
+                {4.17192e+09 4.75067e+09 5.27262e+09}
+                {4.05672e+09 4.61949e+09 5.12703e+09}
+                {3.97552e+09 4.53159e+09 5.00908e+09}
+                {3.84339e+09 4.37656e+09 4.85741e+09}
+                {3.74444e+09 4.26389e+09 4.73236e+09}
+                {3.65015e+09 4.15652e+09 4.61319e+09}
+                {3.57978e+09 4.0865e+09 4.53621e+09}
+                {3.4743e+09 3.95628e+09 4.39095e+09}
+                {3.39219e+09 3.86277e+09 4.28717e+09}
+                {3.31361e+09 3.77329e+09 4.18786e+09}
+                {3.23835e+09 3.68759e+09 4.09275e+09}
+                {3.16621e+09 3.60544e+09 4.00157e+09}
+                {3.09622e+09 3.51348e+09 3.91475e+09}
+                {3.03052e+09 3.45092e+09 3.83007e+09}
+                {2.96664e+09 3.37818e+09 3.74934e+09}
+                {2.9052e+09 3.30822e+09 3.67169e+09}
+                {2.84607e+09 3.24089e+09 3.59696e+09}
+                {2.78912e+09 3.17604e+09 3.52499e+09}
+                {2.73424e+09 3.11354e+09 3.45562e+09}
+                {2.6813e+09 3.05327e+09 3.38873e+09}
+                {2.63022e+09 2.9951e+09 3.32417e+09}
+                {2.5809e+09 2.93893e+09 3.26183e+09}
+                {2.53324e+09 2.88467e+09 3.2016e+09}
             }
         }
     }
@@ -325,28 +325,6 @@ proc logic::relock_checks {events after {near_end 0}} {
     return $checks
 }
 
-# A step the loop may follow: lock before it, lock at the end and no cal_fail. A loss of lock after it
-# must be followed by a restart and a new lock.
-proc logic::step_checks {events after} {
-    set checks {}
-    set finish [cosim::finish $events]
-    set locks [cosim::edges $events lock rise]
-    set first [lindex $locks 0]
-    lappend checks {*}[check locked_before [expr {[llength $locks] && $first < $after}] \
-        "first lock at $first, the step at $after"]
-    lappend checks {*}[check locked_after [expr {[dict get $finish lock] eq "1"}] \
-        "lock [dict get $finish lock] at the end ([dict get $finish value])"]
-    set lost [lindex [lmap cycle [cosim::edges $events lock fall] { if {$cycle <= $after} continue; set cycle }] 0]
-    if {$lost ne ""} {
-        set restart [lindex [lmap cycle [cosim::edges $events rstb fall] { if {$cycle < $lost} continue; set cycle }] 0]
-        set again [lmap cycle $locks { if {$cycle <= $lost} continue; set cycle }]
-        lappend checks {*}[check relocked [expr {$restart ne "" && [llength $again]}] \
-            "lock lost at $lost, restart at $restart, lock again at $again"]
-    }
-    lappend checks {*}[check no_cal_fail [expr {![llength [cosim::edges $events cal_fail rise]]}] "cal_fail raised"]
-    return $checks
-}
-
 # Every register read back as written, codes against the pins, and lock read both ways. The script's
 # reads are matched in order among the reads after lock, skipping status polls in between.
 proc logic::register_checks {events expectations} {
@@ -440,8 +418,14 @@ proc logic::near_slow_scale {frequencies n} {
 
 # Each case is a dict: name, kind (what is checked), n, knobs of the model, cycles (the limit), locks
 # and hold (stop that many cycles after the given lock or after cal_fail), and as the kind needs,
-# bands (that the search may keep), step_cycle and ratio (a reference step), settled (stop once lock
-# has held from that cycle on), script, and needs (a case whose result sets this one up).
+# bands (that the search may keep), ratio (a reference step), settled (stop once lock has held from
+# that many cycles after the step on), script, needs (a case whose result sets this one up) and run (a
+# case whose run this one is judged on, when it has none of its own).
+#
+# Limits. A start locks within 497 cycles (the register map's sequence table), so a start that must
+# lock stops at 600 cycles at the latest, and one with a restart before it at 700. A loss of lock takes
+# 256 compares. The runs stop as soon as their checks are decided, and the limits only bound a run
+# that goes wrong.
 proc logic::cases {model} {
     variable guard
     set frequencies [dict get $model frequencies]
@@ -451,54 +435,78 @@ proc logic::cases {model} {
             if {[lindex $outcome 1] eq "0"} continue
             lindex $outcome 0
         }]
-        lappend cases [dict create name cold_n$n kind cold n $n knobs {} cycles 800 locks 1 hold 16 bands $bands]
+        lappend cases [dict create name cold_n$n kind cold n $n knobs {} cycles 600 locks 1 hold 4 bands $bands]
     }
 
+    # The register case runs on from cold_n16's lock, and cold_n16 is judged up to its first write. The
+    # script's 27 operations take 54 cycles.
+    set index [lsearch -index 1 $cases cold_n16]
+    lset cases $index [dict merge [lindex $cases $index] [dict create cycles 700 hold 64 script [register_script]]]
+
     lassign [near_slow_scale $frequencies 16] scale band
-    lappend cases [dict create name near_slow kind cold n 16 knobs [list fscale $scale] cycles 800 locks 1 hold 16 \
+    lappend cases [dict create name near_slow kind cold n 16 knobs [list fscale $scale] cycles 600 locks 1 hold 4 \
         bands [list $band]]
 
-    # Band 0 at vpreset 5% slow of the target
+    # Band 0 at vpreset 5% slow of the target. The search with its confirm of band 0 ends by cycle 320.
     set scale [format %.4f [expr {0.95 * 16 * $cosim::fref / [lindex $frequencies 0]}]]
-    lappend cases [dict create name no_band kind no_band n 16 knobs [list fscale $scale] cycles 600 locks 1 hold 16]
+    lappend cases [dict create name no_band kind no_band n 16 knobs [list fscale $scale] cycles 400 locks 1 hold 16]
 
-    lappend cases [dict create name held_ring kind held n 16 knobs {stuck 1} cycles 900 locks 1 hold 16]
-    lappend cases [dict create name dead_ring kind dead n 16 knobs {stuck 2} cycles 600 locks 1 hold 16]
+    lappend cases [dict create name held_ring kind held n 16 knobs {stuck 1} cycles 700 locks 1 hold 4]
 
-    # After lock the reference steps 3% up. The loop may follow it inside its range or lose lock and
-    # start again, and must end locked either way. A start locks within about 430 cycles, and a loss
-    # of lock takes 256 compares, so the limit leaves room for one loss and one more start.
-    lappend cases [dict create name ref_step kind ref_step n 16 knobs {} cycles 1400 locks 2 hold 16 \
-        step_cycle 500 ratio 1.03 settled 850]
+    # Five starts of about 60 cycles each
+    lappend cases [dict create name dead_ring kind dead n 16 knobs {stuck 2} cycles 400 locks 1 hold 16]
 
-    # A detector offset puts the start-up trim near -12 (set once cold_n16 shows where the trim rests
+    # After lock the reference steps 3% up, and lock must be lost and found again. The step comes 32
+    # cycles after cold_n16's lock, since the run is the same up to there. A run that keeps lock stops
+    # 320 cycles after the step: 256 compares of one sign, begun within 64 cycles of it, would have ended
+    # lock by then.
+    lappend cases [dict create name ref_step kind ref_step n 16 knobs {} cycles 1400 locks 2 hold 4 \
+        ratio 1.03 settled 320 needs cold_n16]
+
+    # A detector offset puts the start-up trim near -14 (set once cold_n16 shows where the trim rests
     # without it). The reference then steps down to 10% under the slowest that the kept band reaches
     # at the pump's lower limit, so the ring stays fast, the tracking trim runs to its end and the
-    # loss-of-lock count runs out.
+    # loss-of-lock count runs out: 2 codes of 64 compares and then 256, before a new start.
     set bands16 [lmap outcome [cosim::search $frequencies 16 1 $guard] { lindex $outcome 0 }]
     set reach [tcl::mathfunc::min {*}[lmap band $bands16 { lindex [dict get $model lowest] $band }]]
     set ratio [format %.4f [expr {0.9 * $reach / (16 * $cosim::fref)}]]
-    lappend cases [dict create name trim_end kind trim_end n 16 knobs {} cycles 1400 locks 2 hold 16 \
-        step_cycle 500 ratio $ratio needs cold_n16 target_trim -12]
+    lappend cases [dict create name trim_end kind trim_end n 16 knobs {} cycles 1500 locks 2 hold 4 \
+        ratio $ratio needs cold_n16 target_trim -14]
 
-    lappend cases [dict create name registers kind registers n 16 knobs {} cycles 900 locks 1 hold 64 \
-        script [register_script]]
+    lappend cases [dict create name registers kind registers n 16 run cold_n16]
     return $cases
 }
 
-# Detector offset for trim_end from the trim at which cold_n16 locked, in seconds. A positive offset lets
-# a later ring edge still count as early, and the trim answers it with a lower code.
+# Where cold_n16 locked: the cycle and the trim, or {} when its run gave no lock
+proc logic::cold_lock {folder} {
+    if {[catch {cosim::events [file join $folder cold_n16.events]} events]} { return {} }
+    set locks [cosim::edges $events lock rise]
+    if {![llength $locks]} { return {} }
+    return [list [lindex $locks 0] [cosim::value_at $events trim [lindex $locks 0]]]
+}
+
+# Cycle of the reference step: 32 cycles after cold_n16's lock, or at 529 (the latest lock of the
+# register map's table and the same margin) when cold_n16 did not lock
+proc logic::step_cycle {folder} {
+    set lock [cold_lock $folder]
+    return [expr {[llength $lock] ? [lindex $lock 0] + 32 : 529}]
+}
+
+# Detector offset for trim_end from the trim at which cold_n16 locked (0 without a lock), in seconds. A
+# positive offset lets a later ring edge still count as early, and the trim answers it with a lower code.
 proc logic::trim_end_knobs {case model folder} {
-    set trim 0
-    if {![catch {cosim::events [file join $folder cold_n16.events]} events]} {
-        set locks [cosim::edges $events lock rise]
-        if {[llength $locks]} { set trim [cosim::value_at $events trim [lindex $locks 0]] }
-    }
+    set lock [cold_lock $folder]
+    set trim [expr {[llength $lock] ? [lindex $lock 1] : 0}]
     set offset [expr {($trim - [dict get $case target_trim]) * [dict get $model code_time]}]
     return [list offset [format %.4e $offset]]
 }
 
 # Runs
+
+# Cases with a run of their own
+proc logic::runs {cases} {
+    return [lmap case $cases { if {[dict exists $case run]} continue; set case }]
+}
 
 proc logic::prepare {case folder vvp model} {
     variable status_address
@@ -515,10 +523,12 @@ proc logic::prepare {case folder vvp model} {
     dict set settings cycles [dict get $case cycles]
     dict set settings plusargs [list events:[file join $folder $name.events] script:[file join $folder $name.script] \
         locks:[dict get $case locks] hold:[dict get $case hold] poll:16 status:$status_address]
-    if {[dict exists $case settled]} { dict lappend settings plusargs settled:[dict get $case settled] }
-    if {[dict exists $case step_cycle]} {
-        dict set settings step_cycle [dict get $case step_cycle]
+    if {[dict exists $case ratio]} {
+        set step [step_cycle $folder]
+        dict set settings step_cycle $step
         dict set settings ratio [dict get $case ratio]
+        lappend knobs step_cycle $step
+        if {[dict exists $case settled]} { dict lappend settings plusargs settled:[expr {$step + [dict get $case settled]}] }
     }
     file delete [file join $folder $name.events]
     set handle [open [file join $folder $name.deck] w]
@@ -527,7 +537,7 @@ proc logic::prepare {case folder vvp model} {
     return $knobs
 }
 
-# Up to $parallel runs at once, each a child that hands its deck to sim::run. A case that needs another
+# Up to $parallel runs at once, each a child that hands its deck to cosim::run. A case that needs another
 # waits for it, and is prepared only when it starts.
 proc logic::run_all {cases folder vvp model} {
     variable parallel
@@ -536,8 +546,8 @@ proc logic::run_all {cases folder vvp model} {
     variable outputs
     variable statuses
     variable knobs
-    set queue $cases
-    set names [lmap case $cases { dict get $case name }]
+    set queue [runs $cases]
+    set names [lmap case $queue { dict get $case name }]
     while {[llength $queue] || $running} {
         set index 0
         foreach case $queue {
@@ -573,8 +583,33 @@ proc logic::child {name} {
     set handle [open [file join $folder $name.deck]]
     set deck [read $handle]
     close $handle
-    set log [sim::run $name $deck]
+    set log [cosim::run $name $deck]
     puts "stop_time = [sim::meas $log stop_time]"
+    puts "cpu_s = [sim::cpu_s]"
+}
+
+# Events before a cycle, closed by an end line there with the outputs' values at that cycle
+proc logic::cut {events cycle} {
+    set kept [lmap event $events {
+        if {[dict get $event name] eq "end" || [dict get $event cycle] >= $cycle} continue
+        set event
+    }]
+    set end [dict create time [dict get [lindex $kept end] time] cycle $cycle name end value cut]
+    foreach key {lock cal_fail band trim} { dict set end $key [cosim::value_at $kept $key $cycle] }
+    lappend kept $end
+    return $kept
+}
+
+# The events that a case is judged on: its run's, and for a start that goes on with a register script,
+# those before the script's first write
+proc logic::case_events {case events} {
+    if {[dict exists $case script]} {
+        set lock [lindex [cosim::edges $events lock rise] 0]
+        foreach event [cosim::named $events write] {
+            if {$lock ne "" && [dict get $event cycle] >= $lock} { return [cut $events [dict get $event cycle]] }
+        }
+    }
+    return $events
 }
 
 # Checks of one case from its events
@@ -597,7 +632,7 @@ proc logic::judge {case events} {
             set checks [concat [common_checks $events $n] [relock_checks $events [dict get $case step_cycle] 3]]
         }
         ref_step {
-            set checks [concat [common_checks $events $n] [step_checks $events [dict get $case step_cycle]]]
+            set checks [concat [common_checks $events $n] [relock_checks $events [dict get $case step_cycle]]]
         }
         registers {
             set writes [cosim::named $events write]
@@ -629,9 +664,14 @@ proc logic::main {} {
     set model [model]
     set cases [cases $model]
 
-    # LOGIC_CASES runs some cases only, by name, while working on one of them
+    # LOGIC_CASES runs some cases only, by name, while working on one of them. A case that needs another
+    # or is judged on its run brings that one along.
     if {[info exists ::env(LOGIC_CASES)] && [string trim $::env(LOGIC_CASES)] ne ""} {
         set wanted [split [string map {, " "} $::env(LOGIC_CASES)]]
+        foreach case $cases {
+            if {[dict get $case name] ni $wanted} continue
+            foreach key {needs run} { if {[dict exists $case $key]} { lappend wanted [dict get $case $key] } }
+        }
         set cases [lmap case $cases { if {[dict get $case name] ni $wanted} continue; set case }]
         if {![llength $cases]} { sim::fail "LOGIC_CASES names no case: $::env(LOGIC_CASES)" }
     }
@@ -641,24 +681,28 @@ proc logic::main {} {
     set broken {}
     foreach case $cases {
         set name [dict get $case name]
-        if {$statuses($name) ne "ran"} {
+        set run [expr {[dict exists $case run] ? [dict get $case run] : $name}]
+        if {$statuses($run) ne "ran"} {
             lappend broken $name
-            puts "case $name: did not run ($statuses($name)): [string range [string trim $outputs($name)] 0 400]"
+            puts "case $name: did not run ($statuses($run)): [string range [string trim $outputs($run)] 0 400]"
             continue
         }
-        if {[catch {cosim::events [file join $folder $name.events]} events] || [catch {judge $case $events} checks]} {
+        if {[dict exists $knobs($run) step_cycle]} { dict set case step_cycle [dict get $knobs($run) step_cycle] }
+        if {[catch {cosim::events [file join $folder $run.events]} events]
+            || [catch {case_events $case $events} events] || [catch {judge $case $events} checks]} {
             lappend broken $name
             puts "case $name: no result: [expr {[info exists checks] ? $checks : $events}]"
             continue
         }
         set missed [lmap check $checks { if {[lindex $check 1]} continue; set check }]
         incr failures [llength $missed]
-        set settings [expr {[llength $knobs($name)] ? " ($knobs($name))" : ""}]
+        set cpu [expr {[regexp -line {^cpu_s = (\S+)} $outputs($run) -> seconds] ? "$seconds cpu_s" : "cpu_s unknown"}]
+        set settings [join [concat [list "run $run, $cpu"] [expr {[llength $knobs($run)] ? [list $knobs($run)] : {}}]] ", "]
         if {[llength $missed]} {
-            puts "case $name$settings: FAIL, [llength $missed] of [llength $checks] checks missed, [summary $events]"
+            puts "case $name ($settings): FAIL, [llength $missed] of [llength $checks] checks missed, [summary $events]"
             foreach check $missed { puts "    [lindex $check 0]: [lindex $check 2]" }
         } else {
-            puts "case $name$settings: pass, [llength $checks] checks, [summary $events]"
+            puts "case $name ($settings): pass, [llength $checks] checks, [summary $events]"
         }
         unset checks
     }

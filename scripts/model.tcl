@@ -1,5 +1,6 @@
-# Model bench: the fit to the blocks at the corner, then bandwidth and peaking of the behavioural loop
+# Model bench: the fit to the blocks at the corner, then bandwidth, peaking and cold start of the behavioural loop
 if {![namespace exists ::behav]} { source [file join [file dirname [info script]] behav.tcl] }
+if {![namespace exists ::cosim]} { source [file join [file dirname [info script]] cosim.tcl] }
 
 set folder [sim::folder model]
 set fref $behav::fref
@@ -10,6 +11,10 @@ set tones {1e6 2e6 5e6 10e6 20e6 40e6 80e6 110e6 120e6}
 set window 0.5e-6
 set refine_window 0.2e-6
 set amplitude 6e-12
+
+# A cold start still unlocked after 2.5 us has missed the specification's 2 us anyway, and the
+# limit keeps such a run short.
+set cold_cycles 625
 
 # fit and its parameters
 set fit [behav::fit]
@@ -32,6 +37,8 @@ sim::figure arbiter_offset_ps [format %+.3f [expr {[dict get $fit t_arbiter] * 1
 sim::figure pfd_reset_ps [format %.2f [expr {[dict get $fit t_reset] * 1e12}]]
 sim::figure ring_t_fixed_ps [format %.3f [expr {[dict get $fit t_fixed] * 1e3}]]
 sim::figure ring_t_gain [format %.4f [dict get $fit t_gain]]
+set cpu_fit [sim::cpu_s]
+sim::figure cpu_fit_s $cpu_fit
 
 # Each N runs in the band that the logic's search keeps at vpreset, with trim 0, from the vctrl at
 # which the table runs at N fref
@@ -64,7 +71,15 @@ foreach n {14 16 18} {
     }
 }
 
-# The cold start (lock_time_us at N = 14, 16 and 18, from reset to lock with mdll_ctrl in
-# co-simulation) comes from cosim::lock_time on this fit.
+sim::figure cpu_loop_s [format %.1f [expr {[sim::cpu_s] - $cpu_fit}]]
+
+# cold start from reset to lock, mdll_ctrl in co-simulation
+set cpu_loop [sim::cpu_s]
+foreach n {14 16 18} {
+    if {[catch {cosim::lock_time $fit $n $cold_cycles} time]} { sim::fail "cold start at N = $n: $time" }
+    sim::figure lock_time_n${n}_us [format %.3f $time]
+    sim::figure lock_time_us [format %.3f $time]
+}
+sim::figure cpu_cold_s [format %.1f [expr {[sim::cpu_s] - $cpu_loop}]]
 
 sim::figure cpu_s [sim::cpu_s]

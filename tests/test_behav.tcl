@@ -123,23 +123,36 @@ check_error flip_wrong_way {behav::flip {-3e-12 -1e-12 1e-12 3e-12} {0 0 1 1}} "
 check_error flip_never {behav::flip {-3e-12 -1e-12 1e-12 3e-12} {1 1 1 1}} "*never turns*"
 check_error flip_garbled {behav::flip {-3e-12 -1e-12 1e-12} {1 x 0}} "*0 or 1*"
 
-# Tuning table: periods linear in the band are met exactly, and the middle point carries the bow
-# of the bands measured at all three points
+# Tuning table: periods linear in the band and one shape in ln f for every band are met exactly,
+# from bands 0, 16 and 31 at 0.37 V and two bands measured in full
 
-proc period_of {band level} { expr {(200e-12 + 5e-12 * $band) * (1.0 - 0.5 * ($level - 0.35))} }
-set measured {}
-foreach band {0 16 31} {
-    dict set measured $band [list [expr {1.0 / [period_of $band 0.25]}] "" [expr {1.0 / [period_of $band 0.45]}]]
-}
-dict set measured 9 [lmap level {0.25 0.35 0.45} { expr {1.0 / [period_of 9 $level]} }]
-set table [behav::tuning_table $measured]
-check table_band_8 {lindex [dict get $table curves] 8 0} [expr {1.0 / [period_of 8 0.25]}] 1e-3
-check table_band_20_high {lindex [dict get $table curves] 20 2} [expr {1.0 / [period_of 20 0.45]}] 1e-3
-check table_band_9_kept {lindex [dict get $table curves] 9} [lmap level {0.25 0.35 0.45} { expr {1.0 / [period_of 9 $level]} }] 1e-3
-set bow [expr {log(1.0 / [period_of 9 0.35]) - (log(1.0 / [period_of 9 0.25]) + log(1.0 / [period_of 9 0.45])) / 2}]
-check table_band_3_middle {lindex [dict get $table curves] 3 1} \
-    [expr {exp((log(1.0 / [period_of 3 0.25]) + log(1.0 / [period_of 3 0.45])) / 2 + $bow)}] 1e-3
-check_error table_missing {behav::tuning_table [dict remove $measured 16]} "*band 16 was not measured*"
+proc shape_of {level} { expr {exp(1.2 * ($level - 0.35) - 0.8 * ($level - 0.35) ** 2)} }
+proc frequency_of {band level} { expr {[shape_of $level] / (200e-12 + 5e-12 * $band)} }
+set anchors {}
+foreach band {0 16 31} { dict set anchors $band [frequency_of $band 0.37] }
+set curves {}
+foreach band {9 22} { dict set curves $band [lmap level {0.25 0.35 0.45} { frequency_of $band $level }] }
+set table [behav::tuning_table $curves $anchors 0.37]
+check table_band_8_low {lindex [dict get $table curves] 8 0} [frequency_of 8 0.25] 1e3
+check table_band_20_high {lindex [dict get $table curves] 20 2} [frequency_of 20 0.45] 1e3
+check table_band_31_middle {lindex [dict get $table curves] 31 1} [frequency_of 31 0.35] 1e3
+check table_band_9_kept {lindex [dict get $table curves] 9} [lmap level {0.25 0.35 0.45} { frequency_of 9 $level }] 1.0
+check table_at_level {behav::table_frequency [dict create table $table] 5 0.37} [frequency_of 5 0.37] 1e3
+
+# Two measured shapes, slope 1.2 and 0.6 in ln f: the others follow their mean, 0.9
+dict set curves 22 [lmap level {0.25 0.35 0.45} { expr {[frequency_of 22 0.37] * exp(0.6 * ($level - 0.37))} }]
+set mixed [behav::tuning_table $curves $anchors 0.37]
+set mean_high [expr {(log([shape_of 0.45] / [shape_of 0.37]) + 0.6 * 0.08) / 2}]
+check table_mean_shape {lindex [dict get $mixed curves] 3 2} [expr {[frequency_of 3 0.37] * exp($mean_high)}] 1e3
+check table_mean_shape_kept {lindex [dict get $mixed curves] 22 0} [expr {[frequency_of 22 0.37] * exp(-0.6 * 0.12)}] 1e3
+
+# No measured curve: every band is flat at its frequency at the level
+set flat [behav::tuning_table {} $anchors 0.37]
+check table_flat {lindex [dict get $flat curves] 12} [lrepeat 3 [frequency_of 12 0.37]] 1e3
+check_error table_missing {behav::tuning_table $curves [dict remove $anchors 16] 0.37} "*band 16 was not measured at 0.37 V*"
+check_error table_short_curve {behav::tuning_table [dict create 9 {4e9 4.1e9}] $anchors 0.37} "*at least 3 frequencies of band 9*"
+check_error table_long_curve {behav::tuning_table [dict create 9 {4e9 4.1e9 4.2e9 4.3e9}] $anchors 0.37} "*band 9 has 4 frequencies*"
+check_error table_garbled {behav::tuning_table $curves [dict replace $anchors 31 x] 0.37} "*\"x\"*"
 
 # Table lookups: the parabola in ln f, its inverse and its slope
 

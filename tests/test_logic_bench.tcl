@@ -88,7 +88,7 @@ check_error search_negative {cosim::search [lreplace [tuning] 3 3 -4e9] 16} "*\"
 check logic_outputs {cosim::logic_outputs} {b4 b3 b2 b1 b0 n4 n3 n2 n1 n0 t4 t3 t2 t1 t0 inj_en preset cp_en rstb enb lock freq_err cal_fail done}
 check netlist_delays {
     set text [cosim::netlist logic.vvp {limit:10} 0.7]
-    list [regexp {d_cosim simulation="ivlng" delay=1e-12} $text] [regexp {rise_delay=1e-12 fall_delay=1e-12} $text] \
+    list [regexp {d_cosim simulation="\./cosim_shim\.vpi" delay=1e-12} $text] [regexp {rise_delay=1e-12 fall_delay=1e-12} $text] \
         [regexp {t_rise=10e-12 t_fall=10e-12} $text] [regexp {sim_args=\["logic.vvp" "\+limit:10"\]} $text]
 } {1 1 1 1}
 
@@ -216,9 +216,9 @@ check cases_trim_end_step {dict get [lindex $case_list 8] ratio} 0.6300
 set folder [file join [file dirname [file normalize [info script]]] .. build test_logic_bench]
 file mkdir $folder
 file copy -force [file join $cases logic_bench_cold.events] [file join $folder cold_n16.events]
-check trim_end_offset {logic::trim_end_knobs [lindex $case_list 8] $model $folder} {offset 5.0600e-12}
+check trim_end_offset {logic::trim_end_knobs [lindex $case_list 8] $model $folder} {offset 5.9800e-12}
 file delete [file join $folder cold_n16.events]
-check trim_end_no_cold {logic::trim_end_knobs [lindex $case_list 8] $model $folder} {offset 5.5200e-12}
+check trim_end_no_cold {logic::trim_end_knobs [lindex $case_list 8] $model $folder} {offset 6.4400e-12}
 
 # Deck of a run
 
@@ -229,18 +229,44 @@ check deck_control {regexp {\.control\npre_osdi a.osdi\nsave v\(done\) v\(vctrl\
 check deck_limit {regexp {"\+limit:100" "\+events:e.txt"} $deck} 1
 check deck_end {regexp {echo sim_end_marker\n\.endc\n\.end$} $deck} 1
 
-# Checks of a reference step the loop may follow
+# A reference step after lock must end lock, restart and lock again
 
-check step_held {missed [logic::step_checks $cold 520]} {}
-check step_relocked {missed [logic::step_checks $relock 640]} {}
-check step_lost_for_good {
-    set handle [open [file join $cases logic_bench_relock.events]]
-    set text [string map {"6100019 1525 lock 1\n" "" "end lock lock=1" "end limit lock=0"} [read $handle]]
-    close $handle
-    missed [logic::step_checks [cosim::parse_events $text relock] 640]
-} {locked_after relocked}
-check step_after_lock {missed [logic::step_checks $cold 400]} {locked_before}
-check step_failed {missed [logic::step_checks $dead 100]} {locked_before locked_after no_cal_fail}
+check ref_step_kept_lock {missed [logic::judge [dict create kind ref_step n 16 step_cycle 520] $cold]} {lost}
+check ref_step_relocked {missed [logic::judge [dict create kind ref_step n 16 step_cycle 640] $relock]} {}
+check ref_step_before_lock {missed [logic::relock_checks $relock 400]} {locked_before}
+
+# A start judged up to the register script, which runs on from its lock
+
+check cut_end {
+    set finish [cosim::finish [logic::cut $registers 510]]
+    list [dict get $finish cycle] [dict get $finish value] [dict get $finish lock] [dict get $finish band] [dict get $finish trim]
+} {510 cut 1 14 -1}
+check cut_drops_later {llength [cosim::named [logic::cut $registers 510] write]} 1
+check cut_keeps_earlier {llength [cosim::named [logic::cut $registers 511] write]} 2
+check case_events_cut {
+    dict get [cosim::finish [logic::case_events [dict create script {x}] $registers]] cycle
+} 510
+check case_events_whole {dict get [cosim::finish [logic::case_events [dict create] $registers]] value} lock
+check case_events_no_lock {
+    dict get [cosim::finish [logic::case_events [dict create script {x}] [edited registers {^2022019 506 lock 1$} ""]]] value
+} lock
+check cold_n16_on_registers {
+    missed [concat [logic::common_checks [logic::case_events [dict create script {x}] $registers] 16] \
+        [logic::cold_checks [logic::case_events [dict create script {x}] $registers] {14}]]
+} {}
+check cases_register_run {dict get [lindex $case_list 9] run} cold_n16
+check cases_cold_n16_script {list [dict get [lindex $case_list 1] hold] [llength [dict get [lindex $case_list 1] script]]} {64 27}
+check cases_runs {lmap case [logic::runs $case_list] { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step trim_end}
+check cases_ref_step {list [dict get [lindex $case_list 7] ratio] [dict get [lindex $case_list 7] settled] [dict get [lindex $case_list 7] needs]} {1.03 320 cold_n16}
+
+file copy -force [file join $cases logic_bench_cold.events] [file join $folder cold_n16.events]
+check step_after_cold {logic::step_cycle $folder} 538
+file delete [file join $folder cold_n16.events]
+check step_without_cold {logic::step_cycle $folder} 529
+
+# The co-simulation shim compiles
+check shim_builds {file isfile [cosim::build_shim $folder]} 1
+
 check decide_guard_keep {cosim::decide 4.0625e9 16 32 1 0.25} either
 check decide_guard_drop {cosim::decide 3.98e9 16 32 1 0.25} 0
 check search_guard {cosim::search [tuning] 16 1 0.2} {{12 1} {13 1}}

@@ -21,7 +21,13 @@ proc free_run {name vctrl knobs {controls ""}} {
     return [dict get [behav::edges $table] out]
 }
 
-check ring_middle {behav::period [free_run ring_middle 0.35 ""]} 250e-12 0.25e-12
+set edges [free_run ring_middle 0.35 ""]
+check ring_middle {behav::period $edges} 250e-12 0.25e-12
+
+# Backward Euler keeps every period within 0.01 ps of the others; the trapezoidal rule spread
+# them over 0.3 ps
+set periods [lmap early [lrange $edges 10 end-1] late [lrange $edges 11 end] { expr {$late - $early} }]
+check ring_steady {expr {[tcl::mathfunc::max {*}$periods] - [tcl::mathfunc::min {*}$periods] < 0.01e-12}} 1
 check ring_high {behav::period [free_run ring_high 0.45 ""]} [expr {1.0 / 4.2e9}] 0.25e-12
 check ring_scaled {behav::period [free_run ring_scaled 0.35 "fscale=0.5"]} 500e-12 0.5e-12
 check ring_never {llength [free_run ring_never 0.35 "stuck=2"]} 0

@@ -90,7 +90,8 @@ first also B-source reference and output buffers) around the transistor ring and
 stopped with "timestep too small": at 3 ns on the pump enable edge, then near 6.9 ns on the stand-in
 reference buffer, and with the real buffers again near 6.9 ns. The bridges and B-sources switch in one
 step while the ring's edges are a few picoseconds long. We stopped there and closed the loop on the
-transistor PFD, pump, filter and bias as soon as they existed; the stand-ins stay in benches/standins/.
+transistor PFD, pump, filter and bias as soon as they existed. The stand-ins were later removed, and the
+behavioural model in model/ took their place.
 
 **Operating point of the whole core failed.** With every block as transistors the core's operating point
 did not converge. The select counter alone reproduced it: its TSPC nodes have no DC path while the clock is
@@ -176,6 +177,36 @@ state at a ring's edge, so every model run starts with uic from set node levels.
 **Logic events restarted the solver.** Each XSPICE event is a time point of the analog solver, which
 restarts from a small step, and gates of a few ps spread the events out. Gates and flops in the model
 are 10 fs, so the events of one edge are bunched together and the restarts are few.
+
+**The model ring rang after every switch.** The trapezoidal rule rang after each step of a stage's
+current, which put 0.03 to 0.07 ps of numerical jitter on each ring period and 0.3 ps on each compare, so
+the fitted bandwidth moved by 5 to 10% with the solver's tolerances. The model runs with backward Euler
+and no step-error control on its own capacitors (`maxord=1 xtrtol=1000`), and each stage switches with
+a small hysteresis just after a time point. The free-running period's scatter fell from 0.067 to
+0.0008 ps rms.
+
+**Half the model's time points went into crossings.** A stage placed its time point exactly on its
+switch level, so rounding left it just short, the next step fell to the 1 fs floor and took a dozen
+steps to grow back. Each stage now aims its time point a little past the level that the next stage
+checks, and the first stage stops a little short of its switch point on the bridge's ramp.
+
+**The model's kept bands were not the measured bands.** The rough table chose which bands to measure,
+but the search on the finished table kept others, so at tt N = 14 and 18 ran on interpolated bands.
+The fit now repeats until every kept band has been measured at all three points (ff needed a second
+round).
+
+**Co-simulation spent its time handing over.** ngspice's Icarus bridge keeps vvp in a second thread and
+hands over at every analog time point, which cost about 50 us of CPU a point on these machines, and the
+OSDI loader's OpenMP barriers made a futex call at every point even with one thread. Our own bridge
+(tb/cosim_shim.c) keeps the same handshake but switches stacks in ngspice's thread and gives OpenMP
+serial entry points. Event logs of the same deck were identical with both bridges, and a cold start
+fell from 50.8 to 28.8 CPU-s.
+
+**Logic bench over its budget.** Ten cases took 2000 to 3400 CPU-s. With the model and bridge changes
+above, the register case running on from the N = 16 cold start, the loss-of-lock cases stepping the
+reference 32 cycles after lock, and each case stopping a few cycles after its last check, the bench
+takes about 400 CPU-s. A 20 ps maximum step gave no gain, and a resolution of 1 ps moved the N = 16
+search to another band, so neither is used.
 
 ## Benches
 
