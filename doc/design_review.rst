@@ -2,11 +2,13 @@ Design review of the gumleaf-mdll plan
 ======================================
 
 The plan was read by reviewers who had no part in it, each working concrete cases through it by hand.
-Twelve faults came out of the first review (R1 to R12) and six cases out of a second reading of the plan
-(S1 to S6). The table keeps each failing case, how bad it is, what the design does about it and the run
-that shows it. Runs named as ``make X`` are make targets; the loop, bands, presc and selcnt benches also
-run in sign-off at every corner. Where a part is not built yet, the case stands on the pending list in
-``signoff/pending`` and the table says so.
+Twelve faults came out of the first review (R1 to R12), six cases out of a second reading of the plan
+(S1 to S6), and twelve more out of a review of the first closed loop (R13 to R24). The table keeps each
+failing case, how bad it is, what the design does about it and the run that shows it. Runs named as
+``make X`` are make targets; the loop, bands, presc, selcnt, model, monitor, reset and logic benches also
+run in sign-off. Where a part is not built yet, the case stands on the pending list in ``signoff/pending``
+and the table says so. Unless a row says otherwise, figures of the logic and model benches come from the
+behavioural model, and all others from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +25,9 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
      - blocks lock
      - A bit is kept only at a count of 4N + 1 or more, and the fine range covers one top step, two
        counts and 20% of a step.
-     - Logic bench and model cold start: not built yet (pending). The fine range is printed by
-       ``make bands``.
+     - Logic bench: case near_slow runs the model at a frequency scale (0.986) where a band is just
+       fast enough, and the search must keep it (band 15 at N = 16). The planted fault band_search (a
+       bit kept at 4N - 1) fails that case and both cold starts at N = 14 and 18.
    * - R2
      - A select signal clocked by the ring can only fall on a ring edge, so the injected half-cycle is
        stretched by the counter's clock-to-q, about 25 ps a reference cycle (spur near -20 dBc).
@@ -40,13 +43,14 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
      - sel is held high during reset, so ref and refb drive the two sides apart. The keepers are sized
        to pull the sides apart on their own as well.
      - ``make powerup`` (injmux and delay line from a supply ramp with no initial condition, sel low):
-       it oscillated differentially at tt, ss and ff. The logic case with a stopped ring is not built yet
-       (pending).
+       it oscillated differentially at tt, ss and ff. Logic bench case held_ring: a ring held still
+       until rstb recovers by a restart and locks at 1.874 us.
    * - R4
      - After five failed trials the search ends on band 0 without counting it.
      - breaks cold start
-     - A sixth count confirms the final code, and a slow result raises cal_fail.
-     - Logic bench: not built yet (pending).
+     - When every trial was slow, a sixth count confirms band 0, and a slow result raises cal_fail.
+     - Logic bench case no_band (model ring at 0.587 of its speed): cal_fail at cycle 337, and
+       nothing moves after it.
    * - R5
      - A delay line fed from the beta multiplier moves its bands with the bias resistor, and the
        passives-against-transistors crossing drops the top band to about 3.8 GHz.
@@ -61,27 +65,30 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
      - ref and refb come through matched paths with equal loads, and early comes from a symmetric
        arbiter.
      - ``make skew`` prints the ref/refb skew with the real mux and PFD loads at the three corners
-       (0.33, 0.22 and 0.26 ps at tt, ss and ff, run before the PFD existed, with a stand-in load);
-       ``make pump`` prints the arbiter's offset (+0.86, -1.02 and +0.86 ps: ss misses 1 ps).
+       (0.33, 0.22 and 0.26 ps at tt, ss and ff, run before the PFD existed, with a stand-in load).
+       The arbiter was mended (R13 row): ``make pump`` prints its offset, and the model bench's
+       detector sweep places it within ±0.25 ps at tt, ss and ff.
    * - R7
      - A plain MOS capacitor on vctrl crosses threshold inside the fine range at ss, so C_int and the
        loop gain move by 1.5 to 3 times.
      - breaks bandwidth and peaking
-     - C_int is built from NMOS and PMOS capacitors whose sum stays flat over the vctrl span.
-     - ``make lf`` sweeps vctrl at tt, ss and ff, and prints C_int's extremes and the leakage on vctrl
-       (499 to 517 fF and 7.3 nA at tt, 375 to 392 fF and 12.9 nA at ss, 723 to 754 fF at ff). C_int is
-       flat over vctrl but moves with the corner, which the model's gain sweep must still take.
+     - C_int is now an ideal capacitor of the same kind as the pump reference's C_sc (R14), so it does
+       not move with vctrl, and I_cp/C_int does not move with the passives.
+     - The model bench measures C_int from the filter at each corner: 1660, 1992 and 1328 fF at tt,
+       ss and ff (1.66 pF times cpass). ``make lf`` prints the leakage on vctrl.
    * - R8
      - inj_en raised just after ref rises lets the first sel cut a runt on mux_p in about half the starts.
      - risks a count upset
      - inj_en changes only while ref is low, and sel rises on the ring's falling edge.
-     - Logic and model runs from free-running into injection: not built yet (pending).
+     - Logic bench: every case checks that inj_en never changes while clk_ref is high.
    * - R9
      - With I_cp from a beta multiplier, the loop gain leaves its window at ss and ff.
      - breaks bandwidth and peaking
      - Aim at g = 0.16 with the gain budgeted as a whole; a 2-bit pump current select if the corners
        cannot hold the window.
-     - Model sweep over the passives, the fine range and N: not built yet (pending).
+     - Model bench at tt, ss and ff, N = 14, 16 and 18: g from 0.126 to 0.223, bandwidth 5.38 to
+       10.04 MHz and peaking at most 0.80 dB (R14, R20). The passives-against-transistors crossings
+       are not run yet (pending).
    * - R10
      - Single charge-pump devices at 15 mV of mismatch give an offset near the edge of the trim range,
        and a single-device bleed bit can miss codes.
@@ -105,19 +112,22 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
        a supply step from 0.70 to 0.68 V then slows the ring by about 3%, rails vctrl and restarts the
        band search under the SoC's clock.
      - loses lock in operation
-     - Still open. The fine range must be sized for search error plus supply and temperature drift in
-       both directions, with the loop gain derived again. The delay line's fine range is now 9 to 14%
-       at tt over 0.25 to 0.45 V, wider than planned.
-     - A model run that locks at one supply and temperature extreme and ramps to the other: not built
-       yet (pending).
+     - The fine branch was doubled and vpreset moved into the fine range, so the worst band's fine range
+       holds the search's worst error, 20% of a step and twice the drift held after lock (±2% of supply
+       and ±40 °C). The sizing is in the R23 row.
+     - ``make drift`` at tt, ss and ff (N = 16, the kept band at vpreset) prints the drift gains and
+       the margins left on both sides. The model run that ramps supply and temperature after lock is
+       not built yet (pending).
    * - S2
      - The band search runs the ring faster than the prescaler and the select counter are checked to
        work, so a dropped count reads as a slow ring and the search ends in cal_fail.
      - blocks lock at ss, N = 18
      - presc and selcnt are designed for the ring's highest frequency at the same corner (the top band at
        the fast end), not only for 4.6 GHz.
-     - ``make bands`` prints the ring's top frequency at each corner; the presc and selcnt benches
-       print their fmax at the same corner. The comparison is in the README's results table.
+     - The presc bench finds, on the ring at its corner, the fastest frequency the band search visits,
+       and the selcnt bench the fastest at which injection can start (the fast end of the band kept for
+       N = 18, at vpreset). Each sweeps to 5% past it and prints it beside ``fmax_ghz``, in sign-off at
+       every corner (README results table).
    * - S3
      - A bleed unit of about 10 nA sits deep in weak inversion, so 15 mV of mismatch opens a gap of about
        5 LSB at the carry from 7 to 8 units.
@@ -131,7 +141,9 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
      - stops the clock
      - Only the start-up trim may raise cal_fail; while tracking, the trim holds at its end and the
        loss-of-lock count restarts the sequence.
-     - Logic bench case starting near the end code: not built yet (pending, with that rule).
+     - Logic bench case trim_end: a detector offset puts the start-up trim at -14, and a reference step
+       then drives the tracking trim to its end (-16). Lock is lost, the sequence restarts and relocks,
+       and cal_fail stays low.
    * - S5
      - A ring stopped in its common-mode latch can only be freed by selcnt's reset, and no logic output
        drives it, so restarts loop for ever.
@@ -139,12 +151,17 @@ run in sign-off at every corner. Where a part is not built yet, the case stands 
      - The core's rstb input (selcnt and prescaler reset) is driven by the logic, which must assert it
        for a few reference cycles at every start and restart and raise cal_fail after a fixed number of
        failed restarts. The keepers now also pull the ring out of the latch at power-up (R3).
-     - Logic bench case with a stopped ring: not built yet (pending, with that rule).
+     - Logic bench cases held_ring (recovers by a restart) and dead_ring (cal_fail after four
+       restarts, at cycle 327). Every case checks the width of each rstb pulse.
    * - S6
      - The filtered bias needs about 1 us to settle vpreset, which nothing allows for, and no logic port
        drives its enable.
      - breaks cold start
-     - The core's enb input is driven by the logic. The search must wait for vpreset to settle, with the
-       bias filters bypassed while preset is asserted, and the model's lock time must include that wait.
-     - vpreset settled to 1% in 1.19 us at tt and 1.49 us at ss in scratch runs of the bias; the bench for
-       it stops numerically and is not kept. The logic and model parts are not built (pending).
+     - The core's enb input is driven by the logic, and the search waits for the bias. While preset is
+       high, vpreset comes from a divider of a tenth of the resistance and the reference's OTA runs as a
+       diode, so both settle within the wait.
+     - The model bench fits the bias's settling from a transistor run of the bias from enable: ibias
+       reaches 1 - 1/e in 97, 113 and 85 ns and vpreset in 9.4, 17.2 and 5.8 ns at tt, ss and ff. The
+       logic waits bias_settle (24 reference cycles) after enb falls, and the logic bench checks that enb
+       falls before rstb rises. The model's cold start includes the wait: 1.630 to 1.634 us at every
+       corner and N.

@@ -2,13 +2,10 @@
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] ring.tcl]
+source [file join [file dirname [info script]] pump.tcl]
+source [file join [file dirname [info script]] behav.tcl]
 
 set leaves {refbuf injmux sq dlstage capbank selcnt pfd cp lf bias outbuf presc}
-
-# Behavioural stand-ins, only for closing the loop block by block outside sign-off
-set standins {}
-if {[info exists env(STANDINS)]} { set standins $env(STANDINS) }
-if {[llength $standins] && [info exists env(SIGNOFF_NETLIST)]} { sim::fail "stand-ins are never used under sign-off" }
 
 # A sweep gives each of its runs a folder of its own
 proc setting {name default} {
@@ -24,8 +21,9 @@ set tout [expr {$tref / $n}]
 set target [expr {$n * $fref}]
 
 # Trim code preset for the lock run. The trim search belongs to the logic, which is not in this bench.
-# The code is where the arbiter's early flips in the trim sweep at tt (make trim), which is the code the
-# search would settle on. The same code serves ss and ff.
+# In the trim sweep at tt (make trim) early was high in 20% of the compares at -7 and in all of them at
+# -6. The logic's search clears a bit on an early majority, so it settles at -7. ss and ff use the same
+# code until the bench finds its own.
 set trim [setting LOOP_TRIM -7]
 
 # Start error in output periods: a quarter period fast at the first compare
@@ -36,7 +34,6 @@ set start_ui [setting LOOP_START_UI 0.25]
 set window [setting LOOP_WINDOW 16]
 set cycles [setting LOOP_CYCLES [expr {27 + $window + 1}]]
 set fit_settling [setting LOOP_FIT 1]
-set settled_floor 1e-12
 
 # Fine range of the delay line's vctrl, slow end to fast end
 lassign [setting LOOP_VCTRL {0.25 0.45}] vslow vfast
@@ -57,12 +54,11 @@ proc logic_load {net} {
 }
 
 proc core_deck {title band trim controls body} {
-    global leaves n standins
-    set cells [sim::cells [lmap leaf $leaves { if {$leaf in $standins} continue; set leaf }]]
-    foreach name $standins { append cells "\n.include \"[file join $sim::root benches standins $name.sp]\"" }
-    set deck [list "* $title" [sim::header] $cells [sim::parents {dline mdll_core}]]
-    # rshunt gives the TSPC nodes a DC path; 1 Gohm moves vctrl by well under 1 nA
-    lappend deck ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}"
+    global leaves n
+    set deck [list "* $title" [sim::header] [sim::cells $leaves] [sim::parents {dline mdll_core}]]
+    # rshunt gives the TSPC nodes a DC path; 1 Gohm moves vctrl by well under 1 nA. KLU took 8% less
+    # CPU than the default solver over the first five compares at tt, which agreed within 0.002 ps.
+    lappend deck ".options method=trap rshunt=1e9 klu" "vdd vdd 0 {vdd}"
     lappend deck [levels b $band 5] [levels n $n 5] [levels t [expr {$trim & 31}] 5]
     lappend deck $controls
     lappend deck "xcore vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 inj_en preset presetb cp_en enb rstb mdll_core"
@@ -125,73 +121,6 @@ if {$vstart eq ""} {
     if {$vstart eq ""} { sim::fail "the refined tuning curve of band $band misses the start frequency" }
 }
 
-# Internal nets of one subcircuit in the cells as simulated
-proc internal_nets {name} {
-    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
-        set path $::env(SIGNOFF_NETLIST)
-    } else {
-        set path [file join $sim::root circuits $name.sp]
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set inside 0
-    set ports {}
-    set nets {}
-    foreach line [split [string map {"\n+" " "} $text] \n] {
-        set words [regexp -all -inline {\S+} [regsub {\$.*} $line ""]]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
-            set inside 1
-            set ports [lrange $words 2 end]
-            continue
-        }
-        if {!$inside} continue
-        if {$first eq ".ends"} break
-        switch -glob -- $first {
-            n* { lappend nets {*}[lrange $words 1 4] }
-            r* - c* { lappend nets {*}[lrange $words 1 2] }
-        }
-    }
-    if {!$inside} { sim::fail "no subcircuit $name in $path" }
-    return [lmap net [lsort -unique $nets] { expr {$net in $ports || [string tolower $net] in {0 vss vdd} ? [continue] : $net} }]
-}
-
-# The pump's current comes from a switched-capacitor reference that needs reference cycles to settle,
-# which the logic gives it with preset high during the band search. A short run of the bias, pump,
-# filter and reference buffer with preset high does the same here, and its state just before a
-# reference edge becomes the lock run's initial condition, as at the release of preset. At tt the
-# reference's gate still moved by 1 mV a nanosecond after 30 cycles (120 ns).
-set bias_cycles 50
-proc bias_state {} {
-    global bias_cycles tref vdd folder
-    set stop [expr {2e-9 + ($bias_cycles - 1) * $tref - 20e-12}]
-    set deck [list "* bias with preset high" [sim::header] [sim::cells {refbuf bias cp lf}]]
-    lappend deck ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" "venb enb 0 0" "vpre preset 0 {vdd}" "vpreb presetb 0 0"
-    lappend deck "vsrc src 0 pulse(0 {vdd} [expr {2e-9 - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)" "rsrc src ref_in {200*rpass}"
-    lappend deck "xref vdd 0 ref_in ref refb clk_ref refbuf" "xbias vdd 0 enb preset clk_ref ibias vpreset bias"
-    lappend deck "vup up 0 0" "vupb upb 0 {vdd}" "vdn dn 0 0" "vdnb dnb 0 {vdd}" [levels t 0 5]
-    lappend deck "xcp vdd 0 up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp" "xlf vdd 0 vctrl vpreset preset presetb lf"
-    foreach net {ref refb clk_ref ibias vpreset vctrl} { lappend deck "cw_$net $net 0 {cwire*cpass}" }
-    set nets [concat ibias [lmap net [internal_nets bias] { string cat xbias. $net }]]
-    set measures {}
-    foreach net $nets { lappend measures "meas tran final[llength $measures] find v($net) at=$stop" }
-    lappend deck ".control" "tran 10p [expr {$stop + 10e-12}] 0 5p" {*}$measures [sim::end_marker] ".endc" ".end"
-    set log [sim::run bias [join $deck \n]]
-
-    # Logic levels are left to the operating point, since presetb and the fast divider's ends flip
-    # with preset
-    set lines {}
-    set index 0
-    foreach net $nets {
-        set value [sim::meas $log final$index]
-        incr index
-        if {$value < 0.03 || $value > $vdd - 0.03} continue
-        lappend lines ".ic v(xcore.$net)=[format %.5f $value]"
-    }
-    return $lines
-}
-
 # A sweep picks the band and start once and hands them to every run
 if {[setting LOOP_RING_ONLY 0]} {
     sim::figure band $band
@@ -200,19 +129,31 @@ if {[setting LOOP_RING_ONLY 0]} {
     exit 0
 }
 
-# Lock run at a 2 ps step, which halves its CPU time; against a 1 ps step it moved the second compare by
-# 1.4 ps at tt. Reset until 1 ns, first injection at 2 ns, pump enabled at 3 ns, first compare at 6 ns
+# Lock run at a 2 ps step. Over the first five compares at tt a 1 ps step made the ring's errors 1.5 to
+# 2.8 ps larger and cost 28% more CPU, and a 3 ps step made them 2.8 to 4.7 ps smaller (start_error_ui
+# 0.02 lower), so the step stays.
+# Reset until 1 ns, first injection at 2 ns, pump enabled at 3 ns, first compare at 6 ns
 set first 2e-9
 set tstop [expr {$first + $cycles * $tref + 0.5e-9}]
+
+# The pump's switched-capacitor reference has no operating point with its clock still (ibias goes
+# to zero), so the lock run starts from the bias's settled state. The bias alone runs through the
+# logic's start first, and its capacitor nodes at the clock phase of time zero become .ic lines.
+set bias_cycles 160
+if {[catch {pump::bias_start xcore.xbias. $first $bias_cycles} bias_ic]} { sim::fail $bias_ic }
+
 set controls [join [list \
     "vsrc src 0 pulse(0 {vdd} [expr {$first - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)" \
     "rsrc src ref_in {200*rpass}" \
     "vinj inj_en 0 {vdd}" "vpre preset 0 0" "vpreb presetb 0 {vdd}" \
     "vcpen cp_en 0 pwl(0 0 3n 0 3.02n {vdd})" "venb enb 0 0" "vrst rstb 0 pwl(0 0 1n 0 1.02n {vdd})" \
-    ".ic v(vctrl)=$vstart" {*}[bias_state]] \n]
-set body [join [list ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p $tstop 0 2p" \
-    "wrdata lock.txt v(xcore.ref) v(xcore.fb_p) v(xcore.mux_p) v(clk_out) v(early) i(vdd) v(vctrl)" \
-    [sim::end_marker] ".endc"] \n]
+    ".ic v(vctrl)=$vstart" $bias_ic] \n]
+
+# Pump bias current: the three output units of the bias, as drain currents
+set sources [lmap unit {1 2 3} { string cat "@n.xcore.xbias.nout_$unit\[ids\]" }]
+set vectors [concat v(xcore.ref) v(xcore.fb_p) v(xcore.mux_p) v(clk_out) v(early) i(vdd) v(vctrl) $sources]
+set body [join [list ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p $tstop 0 2p" \
+    "wrdata lock.txt [join $vectors]" [sim::end_marker] ".endc"] \n]
 sim::run lock [core_deck "lock run, N $n, band $band, trim $trim" $band $trim $controls $body]
 
 # Edges at vdd/2; the ring's edge is taken where the PFD and the mux see it, on fb_p
@@ -234,8 +175,18 @@ set start_error [expr {abs([lindex $errors 0]) / $tout}]
 set judged [lrange $errors end-[expr {$window - 1}] end]
 set lock_error [measure::worst_abs $judged]
 set pfd_error [measure::mean $judged]
-if {$fit_settling} {
-    if {[catch {measure::settling_tau $errors $window $settled_floor} tau]} { sim::fail $tau }
+
+# Pump bias over the first reference cycle and over the last one. The loop gain follows it, so the
+# two must agree within 1% for the run to show the settled loop from its first compare.
+lassign [lmap name $sources { dict get $table $name }] one two three
+set bias_current [lmap a $one b $two c $three { expr {-($a + $b + $c)} }]
+set first_cycle [lrange $ref_rises 0 1]
+set last_cycle [lrange $ref_rises end-1 end]
+if {[catch {measure::relative_change $time $bias_current $first_cycle $last_cycle} ibias_change]} { sim::fail $ibias_change }
+set ibias_start [measure::mean_between $time $bias_current {*}$first_cycle]
+set ibias_end [measure::mean_between $time $bias_current {*}$last_cycle]
+if {abs($ibias_change) > 0.01} {
+    sim::fail [format "the pump's bias moves from %.3f to %.3f uA over the lock run" [expr {$ibias_start * 1e6}] [expr {$ibias_end * 1e6}]]
 }
 
 # The arbiter's decision on each judged compare, read half a reference period after it
@@ -266,6 +217,15 @@ set t1 [lindex $ref_rises end]
 set spur [measure::spur $out_rises $out_falls $t0 $t1 $fref $n]
 set current [measure::mean_between $time [dict get $table i(vdd)] $t0 $t1]
 
+# Settling time constant of the transistors against the model's from the same start, band, trim and
+# tuning curve. The model measures its other blocks at the corner itself.
+if {$fit_settling} {
+    if {[catch {behav::settling_tau $errors} tau]} { sim::fail "transistor settling: $tau" }
+    set settings [dict create band $band n $n trim $trim vctrl $vstart tuning $points compares [llength $errors]]
+    if {[catch {behav::step_tau $settings} tau_model]} { sim::fail "model settling: $tau_model" }
+    set model_error [expr {abs($tau_model - $tau) / $tau * 100.0}]
+}
+
 sim::figure band $band
 sim::figure trim $trim
 sim::figure vctrl_start [format %.4f $vstart]
@@ -275,9 +235,14 @@ sim::figure start_error_ui [format %.4f $start_error]
 sim::figure lock_error_ps [format %.3f [expr {$lock_error * 1e12}]]
 sim::figure pfd_error_ps [format %.3f [expr {$pfd_error * 1e12}]]
 sim::figure early_share [format %.3f $early_share]
+sim::figure ibias_start_ua [format %.3f [expr {$ibias_start * 1e6}]]
+sim::figure ibias_end_ua [format %.3f [expr {$ibias_end * 1e6}]]
+sim::figure ibias_change_pct [format %+.3f [expr {$ibias_change * 100}]]
 if {$fit_settling} {
-    sim::figure tau_cycles [format %.3f $tau]
+    sim::figure tau_transistor_cycles [format %.3f $tau]
     sim::figure loop_gain [format %.4f [expr {1.0 - exp(-1.0 / $tau)}]]
+    sim::figure tau_model_cycles [format %.3f $tau_model]
+    sim::figure model_error_pct [format %.2f $model_error]
 }
 sim::figure count_error $count_error
 sim::figure spe_ps [format %.3f [expr {abs($spe_signed) * 1e12}]]

@@ -572,3 +572,31 @@ proc measure::mean_between {times values t0 t1} {
     }
     return [expr {$area / ($t1 - $t0)}]
 }
+
+# Change of the mean over a later window against the mean over a first one, as a share of the
+# first: (later - first) / first. Each window is {start end}, and the first mean must be positive.
+proc measure::relative_change {times values first later} {
+    foreach window [list $first $later] {
+        if {[llength $window] != 2} {
+            error "measure::relative_change: a window is {start end}, got \"$window\""
+        }
+    }
+    set before [mean_between $times $values {*}$first]
+    set after [mean_between $times $values {*}$later]
+    if {$before <= 0} {
+        error "measure::relative_change: the first window's mean is $before, not positive"
+    }
+    return [expr {($after - $before) / $before}]
+}
+
+# Distance of the output's zero from the early flip, in codes, and 1 when it is within one LSB, else 0.
+# The flip is only known between two codes SPACING apart, so the allowance widens by half of what the
+# spacing adds to one code.
+proc measure::zero_from_flip {flip spacing zero} {
+    require_numbers zero_from_flip "flip, spacing and zero" [list $flip $spacing $zero]
+    if {$spacing < 1} {
+        error "measure::zero_from_flip: the codes must be at least 1 apart, got $spacing"
+    }
+    set distance [expr {$zero - $flip}]
+    return [list $distance [expr {abs($distance) <= 1.0 + ($spacing - 1) / 2.0}]]
+}

@@ -12,14 +12,16 @@ proc setting {name default} {
     return $default
 }
 
-# Codes in unit steps around where early flips at tt, so the flip is found to one LSB
-set codes [lsort -integer [setting TRIM_CODES {-9 -8 -7 -6 -5}]]
+# Codes in unit steps, so the flip is found to one LSB. At tt early flips between -7 and -6 and the
+# output's error crosses zero between -6 and -5, and both lie a code or more inside these.
+set codes [lsort -integer [setting TRIM_CODES {-8 -7 -6 -5 -4}]]
 set parallel [setting TRIM_PARALLEL 3]
 
-# Each run starts near lock to save CPU: the ring about 0.02 of a period off at the first compare
-# (5 ps at N = 16), 16 compares to settle and 6 judged. A full quarter-period start is the loop
-# bench's job. Every code starts from the same side, so what is left of the settling moves the
-# output's zero and the flip alike.
+# Each run starts near lock to save CPU, 16 compares to settle and 6 judged. The start asks for 0.02
+# of a period (5 ps at N = 16), and the first compare came out 11.7 ps early at tt. A full
+# quarter-period start is the loop bench's job. Every code starts from the same side, but what is
+# left of the settling does not move the zero and the flip alike: cut two compares shorter, the
+# runs at tt put the flip a code lower and the zero half a code lower.
 set start_ui 0.02
 set window 6
 set cycles [expr {16 + $window + 1}]
@@ -102,9 +104,9 @@ if {[catch {measure::flip_point [dict keys $early] [dict values $early]} flip]} 
 lassign $flip flip spacing
 if {[catch {measure::zero_crossing [dict keys $output] [dict values $output]} zero]} { sim::fail $zero }
 
-# One LSB, widened by half the code spacing, since the flip is only known between two codes
-set distance [expr {$zero - $flip}]
-set within [expr {abs($distance) <= 1.0 + ($spacing - 1) / 2.0}]
+# Zero against the flip, to one LSB
+if {[catch {measure::zero_from_flip $flip $spacing $zero} verdict]} { sim::fail $verdict }
+lassign $verdict distance within
 sim::figure early_flip_code [format %.1f $flip]
 sim::figure output_zero_code [format %.2f $zero]
 sim::figure zero_minus_flip_lsb [format %.2f $distance]

@@ -30,3 +30,15 @@ check_error zero_twice {measure::zero_crossing {-9 -8 -7 -6} {0.9 -0.4 0.1 0.3}}
 check_error zero_unsorted {measure::zero_crossing {-7 -8 -9} {0.9 0.4 -0.1}} "*not strictly rising*"
 check_error zero_garbled {measure::zero_crossing {-9 -8 -7} {0.9 nan -0.1}} "*nan*"
 check_error zero_empty {measure::zero_crossing {} {}} "*at least 2 points*"
+
+# Output zero against the flip
+
+check distance_late {measure::zero_from_flip -6.5 1.0 -5.07} {1.43 0} 1e-12
+check distance_early {measure::zero_from_flip -6.5 1.0 -7.2} {-0.7 1} 1e-12
+check distance_edge {measure::zero_from_flip -6.5 1.0 -5.5} {1.0 1} 1e-12
+check distance_past_edge {measure::zero_from_flip -6.5 1.0 -7.6} {-1.1 0} 1e-12
+check distance_wide {measure::zero_from_flip 2.0 4.0 4.4} {2.4 1} 1e-12
+check distance_wide_past {measure::zero_from_flip 2.0 4.0 -0.6} {-2.6 0} 1e-12
+check_error distance_spacing {measure::zero_from_flip -6.5 0.5 -6.0} "*at least 1 apart*"
+check_error distance_garbled {measure::zero_from_flip -6.5 1.0 nan} "*nan*"
+check_error distance_missing {measure::zero_from_flip -6.5 1.0 {}} "*not a finite number*"

@@ -309,3 +309,15 @@ check_error mean_reversed {measure::mean_between $pulse_times $pulse_values 2 1}
 check_error mean_lengths {measure::mean_between $pulse_times {0 0} 0 1} "*6 times but 2 values*"
 check_error mean_garbled {measure::mean_between $pulse_times {0 0 -1e-3 -1e-3 0 nan} 0 1} "*values hold \"nan\"*"
 check_error mean_blank {measure::mean_between $pulse_times {0 0 -1e-3 {} 0 0} 0 1} "*values hold \"\"*"
+
+# Relative change between two windows
+
+set falling_values [lmap value $ramp_values { expr {26.0 - $value} }]
+check change_rising {measure::relative_change $ramp_times $ramp_values {0 2} {8 10}} 3.2 1e-12
+check change_falling {measure::relative_change $ramp_times $falling_values {0 2} {8 10}} [expr {-16.0 / 21.0}] 1e-12
+check change_windows_swapped {measure::relative_change $ramp_times $ramp_values {8 10} {0 2}} [expr {-16.0 / 21.0}] 1e-12
+check change_none {measure::relative_change $ramp_times [lrepeat 11 8.6e-6] {0 4} {6 10}} 0.0 1e-12
+check_error change_negative {measure::relative_change $pulse_times $pulse_values {0 3} {1 2}} "*not positive*"
+check_error change_window {measure::relative_change $ramp_times $ramp_values {0} {8 10}} "*window is {start end}*"
+check_error change_outside {measure::relative_change $ramp_times $ramp_values {0 2} {9 11}} "*outside the samples*"
+check_error change_garbled {measure::relative_change $ramp_times [lreplace $ramp_values 3 3 x] {0 2} {8 10}} "*values hold \"x\"*"

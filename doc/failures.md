@@ -66,8 +66,9 @@ ratio of bleed to I_cp moves with corner. At 84 diode fins the ss LSB came out a
 
 **Arbiter could not decide at ss.** Fed by the up and dn pulses, which last only the reset time (about
 30 ps at ss), the mutex could not resolve 4 ps and early stuck. It now sees the gated clocks, with a latch
-that follows it while both clocks are high. Its offset is +0.86 ps at tt and ff but -1.02 ps at ss, just
-over the 1 ps budget, and is not mended yet.
+that follows it while both clocks are high. Its offset was +0.86 ps at tt and ff but -1.02 ps at ss, just
+over the 1 ps budget. After the mend the model bench's detector sweep places it within ±0.25 ps at tt, ss
+and ff.
 
 **Pump bench slipped a cycle.** The PFD's operating point can sit between states, so the first cycle
 slipped and the charge came out with the wrong sign. The bench, like the loop, holds en low at the start.
@@ -108,9 +109,8 @@ ahead of the reference at the PFD inputs, so the largest error over the last 16 
 the static phase error at the output 3.7 ps. A bench of the PFD and pump alone, with vctrl held at 0.40 V,
 gave a net charge that crossed zero between -4 and -1 ps of fb lead with fast fb edges (though not
 monotonically), and stayed positive down to -10 ps with 60 fF on the fb input. The slow ring edge at the
-PFD's fb input is the likely cause. The cause is not mended yet. The loop bench presets the most
-negative trim code, which the trim search would pick, and the offset bench that would size the trim range
-against this offset is still to be written.
+PFD's fb input is the likely cause. The detector and the mux now cross the ring's slow edge once,
+in the shared squaring gates, and the arbiter was mended (see below).
 
 ## Self-calibration: pump reference, fine range and dividers
 
@@ -208,6 +208,23 @@ reference 32 cycles after lock, and each case stopping a few cycles after its la
 takes about 400 CPU-s. A 20 ps maximum step gave no gain, and a resolution of 1 ps moved the N = 16
 search to another band, so neither is used.
 
+**The loop's bias start was not settled.** The lock run first started from the bias state after 50
+cycles with preset high, and a run of the bias continuing from there still drifted 5.1% over 45 cycles
+(8.25 to 8.67 uA), so the loop gain rose during the lock run. The lock run now starts from
+`pump::bias_start` (160 cycles, preset released after a third), and the bench fails if the pump's bias
+current moves by more than 1% from the first to the last reference cycle (at most 0.071% at tt, ss and ff).
+
+**The output's zero and the arbiter's flip are 1.43 codes apart.** In the trim sweep at tt the arbiter
+flips between codes -7 and -6, while the output's injected period is right at -5.07, so a search driven
+by early settles about 1.4 LSB (0.7 ps) from the output's zero. The PFD sees the ring about 1.2 ps early
+when the output is right, and the arbiter flips at about 0.5 ps of lead. Not mended yet. The sweep's
+verdict also moved by half a code when its runs were cut two compares shorter, so it needs settled runs.
+
+**The model settles later than the transistors at small errors.** The transistor loop's gain rises as the
+error shrinks (about 0.134 at 69 ps and 0.17 near 1 ps at tt) while the model's stays near 0.155, so the
+settling time constants differ by 9.5% at tt and 14.8% at ff (row model_agreement, at most 20%). The
+cause of the transistors' rising gain is not found yet, and the model was not tuned to the bench.
+
 ## Benches
 
 **Error lines in ngspice logs went unseen.** In a Tcl regular expression `\b` is a backspace, not a word
@@ -217,3 +234,13 @@ refuses NaN and infinite values. No kept log held such a line when this was foun
 
 **A band pick could return band 0 unmeasured.** The inject bench fell back to band 0 when no trial reached
 the target and never ran it. It now measures band 0 in that case and stops if it is too slow.
+
+**A device current read as zero.** In a transient, `.meas` on a device vector that was not saved (such as
+`@n...[ids]`) returns 0 with no error. The loop bench saves the pump's bias devices and reads them from its
+waveform table.
+
+**The loop bench is twice its CPU budget.** The lock run of 44 reference cycles at a 2 ps step takes
+about 2640 CPU-s at tt (14.8 s a simulated nanosecond, 848 devices, 3.7 Newton iterations a step),
+and the bench about 3050 CPU-s a corner, all read beside other runs. KLU saved 8%. A 3 ps step moved
+the first compares by 2.8 to 4.7 ps, and fewer cycles raised the lock error at ss (4.08 to 10.07 ps at
+36 cycles), so neither is used. Not met yet.
