@@ -104,9 +104,8 @@ behavioural model, and all others from the schematic.
      - About 585 devices and 246 ns of settling put the loop run over the CI time aim.
      - breaks the CI time aim
      - A lean select counter, CPU seconds printed by every bench, and the three loop runs side by side.
-     - Every bench prints cpu_s. The whole core is about 700 devices, and one loop run took about 2000 s
-       of CPU at tt and ss in sign-off, with the three corners side by side. The select counter has 120
-       devices.
+     - Every bench prints cpu_s. The whole core is now 848 devices, and the loop bench takes about
+       3050 CPU-s a corner (R24 row). The select counter has 120 devices.
    * - S1
      - The fine range leaves no room for drift after lock. The search can leave the ring 7.3% fast, and
        a supply step from 0.70 to 0.68 V then slows the ring by about 3%, rails vctrl and restarts the
@@ -165,3 +164,101 @@ behavioural model, and all others from the schematic.
        logic waits bias_settle (24 reference cycles) after enb falls, and the logic bench checks that enb
        falls before rstb rises. The model's cold start includes the wait: 1.630 to 1.634 us at every
        corner and N.
+   * - R13
+     - The detector's zero is not the output's: at tt, N = 16, trim -16 left 3.9 ps of static phase
+       error because the mux's and the PFD's input gates cross the ring's slow edge at different points.
+     - breaks spe and spur
+     - One shared squaring gate per side (circuits/sq.sp) feeds the mux, the PFD and the select counter,
+       and the arbiter was mended. The loop bench presets trim -7, where a search on early settles in
+       the trim sweep at tt, and prints ``spe_signed_ps``.
+     - Loop bench at trim -7: spe_signed -1.035, -0.678 and +0.820 ps and spur -46.9, -47.9 and
+       -49.6 dBc at tt, ss and ff (met). ``make trim CORNER=tt`` over codes -8 to -3: early flips at
+       -6.5 and the output's zero is at -5.07, 1.43 codes apart, so the one-LSB check is not met
+       (pending trim_zero).
+   * - R14
+     - κ above plan and I_cp/C_int moving by about 2 across corners put g over the 0.22 that 1 dB of
+       peaking allows.
+     - breaks peaking, risks bandwidth
+     - I_cp comes from a switched-capacitor reference clocked by clk_ref (C_sc 101 fF at half of vdd),
+       and C_int is an ideal 1.66 pF capacitor of the same kind, both scaled by cpass.
+     - Model bench, block measurements: I_cp (up) 66.0, 62.0 and 59.2 uA and C_int 1660, 1992 and
+       1328 fF at tt, ss and ff, so I_cp/C_int is 39.7, 31.1 and 44.6 V/us. ``make pump`` prints
+       ``icp_ua``, ``icp_over_cint`` and ``trim_lsb_ps``. Model loop: g 0.126 to 0.223, bandwidth 5.38
+       to 10.04 MHz and peaking at most 0.80 dB over N = 14, 16 and 18 at every corner.
+   * - R15
+     - vpreset sat at 0.857 vdd, above the fine range, so the search judged bands at a vctrl the loop
+       never uses.
+     - breaks cold start
+     - vpreset is 0.53 of vdd, inside the fine range and placed for the search error below it and the
+       drift on both sides (R23).
+     - Model bench: vpreset 0.368, 0.351 and 0.387 V at tt, ss and ff; cold start 1.630 to 1.634 us
+       (at most 2 us) at N = 14, 16 and 18 at every corner.
+   * - R16
+     - The bleed at trim -16 (about 120 nA) drew a 1 mV sawtooth on vctrl each reference cycle.
+     - degrades spur
+     - With the shared squaring gates the trim sits near -7 (about 53 nA of bleed).
+     - Loop bench: spur -46.9, -47.9 and -49.6 dBc at tt, ss and ff.
+   * - R17
+     - The first half-period after injection is about 1 ps longer than a free-running one, which the
+       trim cannot see.
+     - eats a third of the spe budget
+     - Recorded and not mended. The static phase error at the output, which includes it, is within its
+       row at every corner (R13 row).
+     - ``make inject CORNER=tt`` with the squaring gates: first half-period 1.40 ps longer than a free
+       one, narrowest pulse on mux_p 102 ps.
+   * - R18
+     - The full set of benches risks CI's 120-minute limit on a 2-core machine.
+     - risks the CI limit
+     - Every bench prints ``cpu_s``, and their sum is recorded in the README.
+     - See R24: the loop bench is over its budget, so the sum is over 160 CPU-minutes (pending
+       ci_budget).
+   * - R19
+     - selcnt_fmax stood pending because its sweep was too long, and the presc bench took about 700 s.
+     - leaves a binding row unmeasured
+     - Both sweep a few frequencies up to 5% past the fastest frequency that the search (presc) or the
+       injection start (selcnt) reaches at the corner, on short uic ring decks.
+     - presc and selcnt in sign-off at every corner (README results table, with their CPU).
+   * - R20
+     - κ's spread over the bands (0.44 to 0.65 /V at tt) and ±5% supply took almost all of the
+       loop-gain window.
+     - breaks bandwidth or peaking
+     - κ is flattened across the bands by extra fine-branch devices switched by the clear upper band
+       bits (1.26 to 1 over all bands at tt). We chose this over the 2-bit pump current select because
+       it needs only static devices on the band code and no gain calibration in the start-up sequence.
+       The spread left (about 1.55 to 1 over all bands and corners) fits the window.
+     - ``make bands`` prints κ over all bands; model bandwidth and peaking at every corner and N (R14
+       row).
+   * - R21
+     - Replicas of the mux's gates in front of the detector would carry their own mismatch, about 1.1 ps
+       one sigma.
+     - breaks spe on mismatch seeds
+     - No replicas: one shared squaring gate per side, so the slow edge is crossed once.
+     - ``make trim`` at tt (R13 row). offset_mm over five seeds is not built yet (pending).
+   * - R22
+     - Halving I_cp would double the weight of every DC current on vctrl, and a tracking trim stepping
+       on every sign never rests.
+     - breaks the trim LSB and spe
+     - I_cp stays near 65 uA and C_int is 1.66 pF. Tracking steps only when at least 48 of 64 decisions
+       agree (rtl/mdll_trim.sv).
+     - Model bench: trim LSB (bleed LSB over I_cp times the reference period) 0.46, 0.55 and 0.43 ps at
+       tt, ss and ff. Logic bench case trim_end (S4 row) runs the tracking trim to its end.
+   * - R23
+     - A 9% fine range left no room for drift after lock.
+     - loses lock in operation
+     - The design holds ±2% of supply and ±40 °C after lock. The fine branch was doubled, and the worst
+       band's fine range is sized for the search's worst error, 20% of a step and twice that drift.
+       The 32-cycle counts suffice, so the last bit and the confirm are not counted over 64 cycles.
+     - ``make drift`` (N = 16, kept band 16, 6 and 23 at tt, ss and ff): drift +0.068, +0.113 and
+       +0.022 %/mV and -0.118, -0.065 and -0.153 %/°C, so the drift held is 5.67, 4.11 and 6.43%.
+       Margins left below vpreset +4.78, +2.62 and +7.40%, above it +2.82, +3.17 and +0.81%. The
+       tightest band is band 0 at ss, whose fine range of 17.5% (step 3.2%) leaves 10.1% after the
+       search error and 20% of a step, against the 8.2% that twice its drift needs. The model run that
+       ramps the drift after lock is not built yet (pending drift_range).
+   * - R24
+     - At g = 0.16 the quarter-period start needs about 27 compares to settle and 16 more to be judged.
+     - breaks the CI budget
+     - The quarter-period start stays, since start_error is a row. The lock run is 44 reference cycles
+       at a 2 ps step.
+     - The loop bench took about 3050 CPU-s a corner (read beside other runs), over its 25 CPU-minute
+       budget (pending ci_budget). A 3 ps step moved the first compares by 2.8 to 4.7 ps, and fewer
+       cycles raised the lock error at ss to 10.07 ps.
