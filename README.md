@@ -6,69 +6,132 @@ ASAP7 predictive FinFET models at 0.7 V (0.665 to 0.735 V) from -40 to 125 °C.
 
 A four-stage pseudo-differential delay line is closed into a ring through a NAND injection mux. Once
 every N output cycles the mux passes a clean reference edge in place of the ring's own, so the ring's
-phase error never builds up for longer than a reference period. A gated PFD compares the edge the ring
-would have made with the reference edge, and a current-steering charge pump integrates the error on a
-capacitor whose voltage, vctrl, trims the ring's speed. The ring's range is cut into 32 overlapping bands
-by binary-weighted MOS capacitors behind FinFET switches (the switched tuning of Kral, Behbahani and
-Abidi, "RF-CMOS Oscillators with Switched Tuning", section "Switch-Selected Tuning & Results"), so
-vctrl only has to span one band by light current starving.
+phase error never builds up for longer than a reference period. Each side of the line ends in a shared
+squaring gate, whose sharp output feeds the mux, the PFD and the select counter, so the ring's slow edge
+is crossed once. A gated PFD compares the edge the ring would have made with the reference edge, and a
+current-steering charge pump integrates the error on a capacitor whose voltage, vctrl, trims the ring's
+speed. The ring's range is cut into 32 overlapping bands by binary-weighted MOS capacitors behind FinFET
+switches (the switched tuning of Kral, Behbahani and Abidi, "RF-CMOS Oscillators with Switched Tuning",
+section "Switch-Selected Tuning & Results"), so vctrl only has to span one band by light current
+starving. Extra fine-branch devices switched by the upper band bits keep the tuning gain nearly equal
+in every band.
+
+The pump current comes from a switched-capacitor reference clocked by the reference (I = C_sc · vdd/2 ·
+f_ref), and the integrating capacitor is an ideal capacitor of the same kind, so the loop gain
+I_cp/C_int does not move with the passives. The logic, mdll_ctrl, enables the bias, searches the band
+at vpreset (0.53 of vdd, inside the fine range), closes the loop, trims the static phase offset by
+successive approximation and then tracks it, watches lock and counts the output frequency. Its
+registers are in doc/registers.md.
 
 ```
-ref_in -> refbuf --ref/refb--------------------------> injmux --mux_p/n--> dline --ring_p/n--+--> outbuf --> clk_out (20 fF)
-             |                                          ^   ^              4 dlstage          |
-             |                                  sel/selb    fb_p/n         8 capbank <-band   +--> presc /8 --> mon_clk
-             |                                          |   '------------------------------+  +--> selcnt /N --> sel, gate
-             +--ref--> pfd (gate) --up/dn--> cp --> lf (C_int, preset) --vctrl--> dline
-             |           | early            ^ trim      ^ vpreset
-             +--clk_ref--v------------------|-----------|--------------> mdll_ctrl (logic, not built yet)
-bias (beta multiplier) --> cp, vpreset
+ref_in -> refbuf --ref/refb--------------------------> injmux --mux_p/n--> dline --ring_p/n--> sq --fb_p/n--+--> outbuf --> clk_out (20 fF)
+             |                                          ^   ^              4 dlstage                       |
+             |                                  sel/selb    '-----------------------------------------------+--> presc /8 --> mon_clk
+             |                                          '------------- selcnt /N <--------------------------+
+             +--ref--> pfd (gate) <--fb_p ---------------------------------------------------------------'
+             |           | up/dn, early
+             |           v
+             |          cp --> lf (C_int, preset) --vctrl--> dline       band <-- mdll_ctrl
+             +--clk_ref--> bias (switched-capacitor reference, vpreset) --> cp, lf
+             +--clk_ref, early, mon_clk --> mdll_ctrl --> band, trim, inj_en, preset, cp_en, enb, rstb
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout exists), from one `signoff run signoff/mdll.toml`
-on a clean clone of commit 08328e3 at tt, ss and ff. The loop runs at N = 16 from a preset band, with trim code -16 and vctrl set so
-that the first compare is about a quarter output period off; the trim search belongs to the logic, which
-is not built yet. Rows of the specification that are not met or not built yet are in `signoff/pending`.
+Every figure below comes from one `signoff run signoff/mdll.toml` in `.ci/run` on a clean clone of commit
+2d58d19, with HOME empty, at tt, ss and ff. Figures of the bands, divider and loop benches come from the
+schematic (no layout exists), those of the model bench from the behavioural model fitted to the schematic
+blocks at each corner, and those of the logic benches from the logic in Icarus or in co-simulation with the
+model. The loop runs at N = 16 with trim -7, which is where early flips in the trim sweep at tt, so the
+logic's search would settle there. ss and ff use the same code until the loop bench finds its own. Rows of
+the specification that are not met or not built yet are in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest band, slow end (GHz) | at most 3.4 | 2.670 | 2.200 | 3.039 | bands |
-| Highest band, fast end (GHz) | at least 4.6 | 7.168 | 5.343 | 9.119 | bands |
-| Band overlap (% of a step) | at least 20 | 109 | 128 | 93 | bands |
-| Band step with switches over ideal step | reported | 0.79 | 0.77 | 0.82 | bands |
-| Prescaler divides right up to (GHz) | at least 4.6 | 7.5 | 7.5 | 7.5 | presc (top of its sweep) |
-| Start error (UI) | at least 0.225 | 0.288 | 0.289 | 0.297 | loop |
-| Largest injection error, last 16 compares (ps) | at most 10 | 2.75 | 0.55 | 5.13 | loop |
-| Static phase error at clk_out (ps) | at most 3 | 3.87 | 3.65 | 4.37 | loop (unmet) |
-| Reference spur (dBc) | at most -35 | -35.9 | -36.0 | -34.9 (unmet) | loop |
-| Power of the transistor blocks (mW) | at most 5 at tt | 0.322 | 0.240 | 0.463 | loop |
-| CPU of the loop bench (s) | | 2009 | 2061 | 2001 | loop |
+| Lowest band, slow end (GHz) | at most 3.4 | 2.5472 | 2.1368 | 2.8812 | bands (schematic) |
+| Highest band, fast end (GHz) | at least 4.6 | 6.9325 | 5.2010 | 8.7743 | bands (schematic) |
+| Band overlap (% of a step) | at least 20 | 437.95 | 354.32 | 476.20 | bands (schematic) |
+| Band step with switches over ideal step | reported | 0.8144 | 0.8005 | 0.8374 | bands (schematic) |
+| Prescaler divides right up to (GHz) | at least 4.6 | 5.30 | 4.90 | 5.20 | presc (schematic, top of its sweep) |
+| Fastest frequency the band search visits (GHz) |  | 5.0092 | 4.6140 | 4.8590 | presc (schematic) |
+| Select counter counts right up to (GHz) | at least 4.6 | 4.9 | 4.9 | 4.9 | selcnt (schematic, top of its sweep) |
+| Fastest frequency at which injection starts (GHz) |  | 4.6381 | 4.6140 | 4.6257 | selcnt (schematic) |
+| Start error (UI) | at least 0.225 | 0.2758 | 0.2938 | 0.2694 | loop (schematic) |
+| Largest injection error, last 16 compares (ps) | at most 10 | 0.490 | 4.080 | 0.652 | loop (schematic) |
+| Static phase error at clk_out, signed (ps) | at most 3 in size | -1.035 | -0.678 | 0.820 | loop (schematic, trim -7) |
+| Reference spur (dBc) | at most -35 | -46.91 | -47.93 | -49.55 | loop (schematic) |
+| Power of the transistor blocks (mW) | at most 5 at tt | 0.3594 | 0.2678 | 0.5066 | loop (schematic) |
+| Settling time constant, transistors (compares) |  | 6.452 | 10.692 | 4.892 | loop (schematic) |
+| Settling time constant, model (compares) |  | 5.842 | 11.042 | 4.168 | loop (model from the same start) |
+| Model against transistors (%) | at most 20 | 9.45 | 3.28 | 14.78 | loop (model and schematic) |
+| Bandwidth at N = 14 / 16 / 18 (MHz) | 5 to 15 | 8.282 / 8.655 / 8.257 | 6.051 / 5.795 / 5.379 | 9.751 / 10.004 / 10.044 | model (model fitted to the schematic) |
+| Jitter peaking at N = 14 / 16 / 18 (dB) | at most 1 | 0.652 / 0.682 / 0.647 | 0.501 / 0.477 / 0.447 | 0.767 / 0.783 / 0.804 | model (model fitted to the schematic) |
+| Reset to lock at N = 14 / 16 / 18 (us) | at most 2 | 1.634 / 1.630 / 1.630 | 1.630 / 1.630 / 1.630 | 1.630 / 1.630 / 1.630 | model (model with mdll_ctrl) |
+| Logic bench failed checks | 0 | 0 |  |  | logic (model with mdll_ctrl) |
+| Logic bench cases | at least 6 | 10 |  |  | logic (model with mdll_ctrl) |
+| Monitor reading error (%) | at most 0.5 | 0.219 |  |  | monitor (Icarus) |
+| Monitor cycles to flag a 2% error | at most 512 | 439 |  |  | monitor (Icarus) |
+| Monitor false flags | 0 | 0 |  |  | monitor (Icarus) |
+| Unknown outputs after reset | 0 | 0 |  |  | reset (Icarus) |
 
-With trim 0 the loop at tt settled with the ring 9.1 ps early at the PFD inputs (largest error over the
-last 16 compares 10.5 ps, static phase error 3.7 ps, spur -36.5 dBc), in a run of the loop bench on an earlier
-version of the PFD and pump. The loop gain is about 0.3 a reference cycle rather than the planned 0.16, because the
-delay line's tuning gain came out near 0.57 /V; the bandwidth and peaking rows wait for the model.
+The logic bench runs ten cases at a fixed model fitted at tt: cold starts at N = 14, 16 and 18, a band
+just fast enough, no band fast enough, a ring held still until reset, a ring that never starts, a
+reference step of +3% after lock, a tracking trim driven to its end, and register access. Every case
+passes. `make trim CORNER=tt` (codes -8 to -3, schematic, run on this commit's circuits) puts the
+arbiter's flip at -6.5 and the output's zero at -5.07, 1.43 codes apart, which misses the one-LSB aim
+and stands on the pending list.
+
+The transistor blocks draw 0.359 mW at tt while locked. The bias block draws 29.7 uA (20.8 uW) at tt in
+a run of the bias alone over 160 reference cycles (schematic). Of that, the switched-capacitor
+reference takes about 14 uA (10 uW): its reference branch carries C_sc · vdd/2 · f_ref, about 8.8 uA,
+and its OTA, level divider and clock phases the rest. This split comes from the design currents, not
+from a separate measurement. The remainder goes to the beta multiplier for the OTA, the vpreset divider
+and the 8.6 uA copy into the pump.
+
+CPU seconds of each bench in the same sign-off run, with up to eight benches side by side on an 8-core
+machine, so they read high:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 3381.5 | 3390.2 | 3505.6 |
+| bands | 531.2 | 611.6 | 1045.7 |
+| presc | 83.9 | 119.1 | 64.5 |
+| selcnt | 241.8 | 252.5 | 237.8 |
+| model | 656.9 | 634.4 | 689.6 |
+| monitor | 51.4 |  |  |
+| reset | 0.4 |  |  |
+| logic | 608.1 |  |  |
+
+The benches add up to 16106 CPU-s (268 CPU-minutes), and the planted faults rerun the model bench at three
+corners and the logic bench once more. That is over the 160 CPU-minute budget, because the loop bench
+takes about 56 CPU-minutes a corner against its 25. The lock run alone is 44 reference cycles of the
+whole core (848 devices) at a 2 ps step. This stands on the pending list.
 
 ![vctrl during lock at tt](doc/lock_tt.png)
 
-The plot shows vctrl through the tt lock run above. It is generated by `scripts/plot_lock.py` from the
-loop bench's waveform table (`python3 scripts/plot_lock.py TABLE doc/lock_tt.png TITLE`, with numpy and
-matplotlib from PyPI). The steps are
-the pump's corrections at each compare, and the small sawtooth once locked is the trim's bleed current.
+The plot shows vctrl through a tt lock run of the first cut (commit 08328e3, trim -16, before the
+switched-capacitor reference), so it is not this design's transient. It is generated by
+`scripts/plot_lock.py` from the loop bench's waveform table (`python3 scripts/plot_lock.py TABLE
+doc/lock_tt.png TITLE`, with numpy and matplotlib from PyPI). The steps are the pump's corrections at
+each compare, and the small sawtooth once locked is the trim's bleed current.
 
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice (with OSDI), Tcl and the ASAP7 kit under `$PDK_ROOT`. The last line of a `signoff run` is its
+ngspice (with OSDI and its d_cosim headers), OpenVAF, Icarus Verilog (with iverilog-vpi), Yosys, gcc, Tcl and the ASAP7 kit under `$PDK_ROOT`. The last line of a `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 the pending list, `signoff/pending`, which also lists every part of the specification not built yet.
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt N=16` | the whole transistor loop from a preset band and a quarter-period start error |
+| `make loop CORNER=tt N=16` | the whole transistor loop from a preset band and trim and a quarter-period start error |
 | `make bands CORNER=ff` | every band at both ends of the fine range |
-| `make check` | unit tests of the measurement code and the circuit rules |
+| `make presc`, `make selcnt` | the dividers up to 5% past the fastest frequency the search or injection reaches at `CORNER` |
+| `make trim CORNER=tt` | the whole loop over several trim codes: output error, PFD error and the arbiter's decision |
+| `make drift CORNER=tt` | the ring's drift gains at the kept band and the fine range left on both sides |
+| `make model CORNER=tt` | the behavioural model fitted to the blocks at `CORNER`: bandwidth, peaking and cold start |
+| `make monitor N=14`, `make reset`, `make logic` | the logic benches: frequency monitor and reset in Icarus, and mdll_ctrl in co-simulation around the model |
+| `make check` | unit tests of the measurement code and the circuit rules, and a synthesis check of the logic |
 | `make test` | the unit tests, then `signoff run signoff/mdll.toml` whole (what CI runs) |
 | `make inject`, `powerup`, `skew`, `lf`, `pump` | the runs for the design review findings, at `CORNER`; `make review` runs them at tt, ss and ff |
 
@@ -80,8 +143,10 @@ the pending list, `signoff/pending`, which also lists every part of the specific
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a block; dline.sp and mdll_core.sp only connect leaves |
-| scripts/ | Tcl benches, the simulation helpers (sim.tcl) and the measurement code (measure.tcl) |
-| benches/standins/ | behavioural stand-ins used only while closing the loop block by block |
+| scripts/ | Tcl benches, the simulation helpers (sim.tcl), the measurement code (measure.tcl), the model's fit (behav.tcl) and the co-simulation (cosim.tcl) |
+| model/ | the behavioural model: Verilog-A delay stage and tuning table for OpenVAF, and mdll_model.sp with XSPICE logic |
+| rtl/ | mdll_ctrl in SystemVerilog, one module a file |
+| tb/ | Icarus testbenches of the monitor and reset, the co-simulation wrapper and our d_cosim bridge for Icarus |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests (tests/run.tcl) and their inputs in tests/cases/ |
+| tests/ | unit tests (tests/run.tcl), their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the design review table and the failure notes |
