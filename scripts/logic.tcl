@@ -218,7 +218,7 @@ proc logic::common_checks {events n {n_until -1}} {
     }
     lappend checks {*}[check n_code [expr {![llength $wrong]}] "n_code not $n: [join $wrong ,]"]
 
-    # Status register against the pins, at the read's issue or sample edge
+    # Status register against the pins, at the read's start or sample edge
     set mismatches {}
     set reads 0
     foreach event [cosim::named $events read] {

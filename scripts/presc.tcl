@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] ring.tcl]
 namespace eval presc {
     # Each step holds 40 input periods, so four whole output periods fit whatever the phase
     variable step_periods 40
-    variable lead_periods 16
+    variable settle_periods 16
     variable reset_periods 2
     variable checked_periods 4
     variable edge 18e-12
@@ -102,11 +102,11 @@ proc presc::check_step {in_rises out_rises t0 t1} {
     return [join $faults {; }]
 }
 
-# Deck of one chirp: reset and lead-in at the first frequency, then one step per frequency.
+# Deck of one chirp: reset and settling periods at the first frequency, then one step per frequency.
 # Returns the deck and {ghz start end} of each step.
 proc presc::deck {ghz_list vdd} {
     variable step_periods
-    variable lead_periods
+    variable settle_periods
     variable reset_periods
     variable edge
     variable power_ghz
@@ -115,7 +115,7 @@ proc presc::deck {ghz_list vdd} {
     set steps {}
     set first [expr {1e-9 / [lindex $ghz_list 0]}]
     set release [expr {$t + $reset_periods * $first}]
-    set segments [concat [list [list lead [lindex $ghz_list 0] $lead_periods]] \
+    set segments [concat [list [list settle [lindex $ghz_list 0] $settle_periods]] \
         [lmap ghz $ghz_list { list step $ghz $step_periods }]]
     foreach segment $segments {
         lassign $segment kind ghz count

@@ -5,16 +5,16 @@ source [file join [file dirname [info script]] ring.tcl]
 
 namespace eval selcnt {
     # Start-up cycles before inj_en, and the ring-like edge fed to the squaring gate
-    variable lead_cycles 4
+    variable startup_cycles 4
     variable edge 30e-12
 }
 
-# Run length in clock cycles: the lead, PERIODS checked reference periods and ten to spare.
+# Run length in clock cycles: the start-up cycles, PERIODS checked reference periods and ten to spare.
 # The first sel after inj_en can come again on the next few edges (see selcnt::check), which
 # started the count six cycles late at 5.5 GHz, and the last release needs one more.
 proc selcnt::cycles {n periods} {
-    variable lead_cycles
-    return [expr {$lead_cycles + $periods * $n + 10}]
+    variable startup_cycles
+    return [expr {$startup_cycles + $periods * $n + 10}]
 }
 
 # Sweep in GHz: the lowest output frequency (N = 14 locked), the specification's 4.6 and the top
@@ -63,12 +63,12 @@ proc selcnt::release {delays} {
 # a ring-like edge through 200 ohm, and the mux closes the clock onto itself as its reference, so
 # every injected edge is the would-be edge.
 proc selcnt::deck {ghz n periods} {
-    variable lead_cycles
+    variable startup_cycles
     variable edge
     set period [expr {1e-9 / $ghz}]
     set start 50e-12
     set high [expr {$period / 2 - $edge}]
-    set inject [expr {$start + ($lead_cycles - 0.3) * $period}]
+    set inject [expr {$start + ($startup_cycles - 0.3) * $period}]
     set stop [expr {$start + [cycles $n $periods] * $period}]
     set lines [list "* select counter, N = $n at $ghz GHz" [sim::header] [sim::cells {selcnt injmux sq}]]
     # rshunt: the dynamic nodes float at DC, and at ff -40 C the operating point fails without it
@@ -97,7 +97,7 @@ proc selcnt::deck {ghz n periods} {
         lappend lines "cw_$net $net 0 {cwire*cpass}"
     }
 
-    set window [expr {$start + $lead_cycles * $period}]
+    set window [expr {$start + $startup_cycles * $period}]
     # 2 ps gave the same faults as 1 ps from 3.5 to 5.5 GHz at tt, with releases within 1 ps, in half the time
     lappend lines ".save v(fb_p) v(mux_p) v(sel) v(selb) i(vcnt)" ".control" "set wr_singlescale" "set wr_vecnames"
     lappend lines "tran 2p $stop 0 2p"

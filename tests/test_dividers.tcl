@@ -187,7 +187,7 @@ check presc_power_high_vdd {presc::power "isupply = -2.345e-05\nsim_end_marker" 
 check_error presc_power_missing {presc::power "sim_end_marker" 0.7} "*no value for isupply*"
 check_error presc_power_vdd {presc::power "isupply = -2.345e-05" {}} "*vdd \"\" is not a supply*"
 
-# Chirp steps: 50 ps, 16 lead periods at the first frequency, then 40 periods a step; the power
+# Chirp steps: 50 ps, 16 settling periods at the first frequency, then 40 periods a step; the power
 # is measured over the 4 GHz step only
 lassign [presc::deck {4.0 5.0} 0.7] text steps
 check presc_deck_steps {concat {*}$steps} {4.0 4.05e-9 14.05e-9 5.0 14.05e-9 22.05e-9} 1e-18
