@@ -237,6 +237,7 @@ sim::figure pfd_error_ps [format %.3f [expr {$pfd_error * 1e12}]]
 sim::figure early_share [format %.3f $early_share]
 sim::figure ibias_start_ua [format %.3f [expr {$ibias_start * 1e6}]]
 sim::figure ibias_end_ua [format %.3f [expr {$ibias_end * 1e6}]]
+sim::figure bias_supply_ua [format %.3f [expr {-$pump::bias_supply * 1e6}]]
 sim::figure ibias_change_pct [format %+.3f [expr {$ibias_change * 100}]]
 if {$fit_settling} {
     sim::figure tau_transistor_cycles [format %.3f $tau]

@@ -52,8 +52,11 @@ proc pump::bias_start {prefix first cycles} {
         lappend lines "meas tran end_$node find v(xbias.$node) at=$stop"
         lappend lines "meas tran early_$node find v(xbias.$node) at=[expr {$stop - 10 * $period}]"
     }
+    # Supply current of the settled bias (with the pump's diode as its load) over the last ten cycles
+    lappend lines "meas tran supply avg i(vdd) from=[expr {$stop - 10 * $period}] to=$stop"
     lappend lines [sim::end_marker] ".endc" ".end"
     set log [sim::run bias_start [join $lines \n]]
+    variable bias_supply [sim::meas $log supply]
     set ends [lmap node $nodes { sim::meas $log end_$node }]
     set earlies [lmap node $nodes { sim::meas $log early_$node }]
     return [settled_ic $prefix $nodes $ends $earlies $cycles]

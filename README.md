@@ -81,8 +81,10 @@ passes. `make trim CORNER=tt` (codes -8 to -3, schematic, run on this commit's c
 arbiter's flip at -6.5 and the output's zero at -5.07, 1.43 codes apart, which misses the one-LSB aim
 and stands on the pending list.
 
-The transistor blocks draw 0.359 mW at tt while locked. The bias block draws 29.7 uA (20.8 uW) at tt in
-a run of the bias alone over 160 reference cycles (schematic). Of that, the switched-capacitor
+The transistor blocks draw 0.359 mW at tt while locked. The bias block draws 29.68 uA (20.8 uW) at tt
+over the last ten of 160 reference cycles of the bias alone with the pump's diode as its load
+(schematic; pump::bias_start, run at tt on commit 0d74413's circuits). The loop bench prints the same
+figure as `bias_supply_ua` at each corner. Of that, the switched-capacitor
 reference takes about 14 uA (10 uW): its reference branch carries C_sc · vdd/2 · f_ref, about 8.8 uA,
 and its OTA, level divider and clock phases the rest. This split comes from the design currents, not
 from a separate measurement. The remainder goes to the beta multiplier for the OTA, the vpreset divider
@@ -104,7 +106,8 @@ machine, so they read high:
 
 The benches add up to 16106 CPU-s (268 CPU-minutes), and the planted faults rerun the model bench at three
 corners and the logic bench once more. That is over the 160 CPU-minute budget, because the loop bench
-takes about 56 CPU-minutes a corner against its 25. The lock run alone is 44 reference cycles of the
+takes about 56 CPU-minutes a corner against its 25. Run alone on the machine at tt, the loop bench took
+2719.5 CPU-s (45 CPU-minutes), 2320 of them in the lock run, with the same figures. The lock run alone is 44 reference cycles of the
 whole core (848 devices) at a 2 ps step. This stands on the pending list.
 
 ![vctrl during lock at tt](doc/lock_tt.png)
