@@ -259,8 +259,8 @@ behavioural model, and all others from the schematic.
      - breaks the CI budget
      - The quarter-period start stays, since start_error is a row. The lock run is 44 reference cycles
        at a 2 ps step.
-     - The loop bench took 3381.5, 3390.2 and 3505.6 CPU-s at tt, ss and ff in the sign-off run on
-       2d58d19 (read beside other benches), and 2719.5 CPU-s at tt alone on the machine (2320 of them
+     - The loop bench took 2639.9, 2625.6 and 2743.0 CPU-s at tt, ss and ff in the sign-off run on
+       c813448 (read beside other benches), and 2719.5 CPU-s at tt alone on the machine (2320 of them
        in the lock run), over its 25 CPU-minute budget (pending ci_budget). A 3 ps step moved the
        first compares by 2.8 to 4.7 ps, a 4 ps step by 7 to 9 ps, fewer cycles raised the lock error
        at ss to 10.07 ps, and reltol 2e-3 saved no CPU.

@@ -90,25 +90,28 @@ and its OTA, level divider and clock phases the rest. This split comes from the 
 from a separate measurement. The remainder goes to the beta multiplier for the OTA, the vpreset divider
 and the 8.6 uA copy into the pump.
 
-CPU seconds of each bench in the same sign-off run, with up to eight benches side by side on an 8-core
-machine, so they read high:
+CPU seconds of each bench in the sign-off run of `.ci/run` on a clean clone of c813448 (empty HOME),
+with up to eight benches side by side on an 8-core machine, so they read high:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 3381.5 | 3390.2 | 3505.6 |
-| bands | 531.2 | 611.6 | 1045.7 |
-| presc | 83.9 | 119.1 | 64.5 |
-| selcnt | 241.8 | 252.5 | 237.8 |
-| model | 656.9 | 634.4 | 689.6 |
-| monitor | 51.4 |  |  |
+| loop | 2639.9 | 2625.6 | 2743.0 |
+| bands | 409.2 | 439.4 | 747.3 |
+| presc | 53.8 | 77.4 | 41.6 |
+| selcnt | 163.9 | 170.7 | 170.3 |
+| model | 499.1 | 484.0 | 494.5 |
+| monitor | 27.6 |  |  |
 | reset | 0.4 |  |  |
-| logic | 608.1 |  |  |
+| logic | 426.9 |  |  |
 
-The benches add up to 16106 CPU-s (268 CPU-minutes), and the planted faults rerun the model bench at three
-corners and the logic bench once more. That is over the 160 CPU-minute budget, because the loop bench
-takes about 56 CPU-minutes a corner against its 25. Run alone on the machine at tt, the loop bench took
-2719.5 CPU-s (45 CPU-minutes), 2320 of them in the lock run, with the same figures. The lock run alone is 44 reference cycles of the
-whole core (848 devices) at a 2 ps step. This stands on the pending list.
+The benches add up to 12215 CPU-s (204 CPU-minutes), and the planted faults, which rerun the model bench
+at three corners and the logic bench once more, add 2073 CPU-s (35 CPU-minutes). That is over the 160
+CPU-minute budget, because the loop bench takes 44 to 46 CPU-minutes a corner against its 25. Run alone on
+the machine at tt (commit 0d74413), the loop bench took 2719.5 CPU-s, 2320 of them in the lock run, with
+the same figures. The lock run is 44 reference cycles of the whole core (848 devices) at a 2 ps step.
+This stands on the pending list (ci_budget). The same sign-off run printed the bias block's supply
+current as `bias_supply_ua`: 29.678, 29.899 and 30.386 uA at tt, ss and ff (schematic), and the loop
+rows of the table above again, unchanged.
 
 ![vctrl during lock at tt](doc/lock_tt.png)
 
