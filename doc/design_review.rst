@@ -105,7 +105,7 @@ behavioural model, and all others from the schematic.
      - breaks the CI time aim
      - A lean select counter, CPU seconds printed by every bench, and the three loop runs side by side.
      - Every bench prints cpu_s. The whole core is now 848 devices, and the loop bench takes 2719.5
-       CPU-s at tt alone on the machine (R24 row). The select counter has 120 devices.
+       CPU-s at tt with no other bench running (R24 row). The select counter has 120 devices.
    * - S1
      - The fine range leaves no room for drift after lock. The search can leave the ring 7.3% fast, and
        a supply step from 0.70 to 0.68 V then slows the ring by about 3%, rails vctrl and restarts the
@@ -260,7 +260,7 @@ behavioural model, and all others from the schematic.
      - The quarter-period start stays, since start_error is a row. The lock run is 44 reference cycles
        at a 2 ps step.
      - The loop bench took 2639.9, 2625.6 and 2743.0 CPU-s at tt, ss and ff in the sign-off run on
-       c813448 (read beside other benches), and 2719.5 CPU-s at tt alone on the machine (2320 of them
-       in the lock run), over its 25 CPU-minute budget (pending ci_budget). A 3 ps step moved the
+       c813448 (read beside other benches), and 2719.5 CPU-s at tt with no other bench running (2320 of
+       them in the lock run), over its 25 CPU-minute budget (pending ci_budget). A 3 ps step moved the
        first compares by 2.8 to 4.7 ps, a 4 ps step by 7 to 9 ps, fewer cycles raised the lock error
        at ss to 10.07 ps, and reltol 2e-3 saved no CPU.

@@ -81,10 +81,9 @@ passes. `make trim CORNER=tt` (codes -8 to -3, schematic, run on this commit's c
 arbiter's flip at -6.5 and the output's zero at -5.07, 1.43 codes apart, which misses the one-LSB aim
 and stands on the pending list.
 
-The transistor blocks draw 0.359 mW at tt while locked. The bias block draws 29.68 uA (20.8 uW) at tt
+The transistor blocks draw 0.359 mW at tt while locked. The bias block draws 29.678 uA (20.8 uW) at tt
 over the last ten of 160 reference cycles of the bias alone with the pump's diode as its load
-(schematic; pump::bias_start, run at tt on commit 0d74413's circuits). The loop bench prints the same
-figure as `bias_supply_ua` at each corner. Of that, the switched-capacitor
+(schematic; the loop bench's `bias_supply_ua` in the sign-off run on c813448 named below). Of that, the switched-capacitor
 reference takes about 14 uA (10 uW): its reference branch carries C_sc · vdd/2 · f_ref, about 8.8 uA,
 and its OTA, level divider and clock phases the rest. This split comes from the design currents, not
 from a separate measurement. The remainder goes to the beta multiplier for the OTA, the vpreset divider
@@ -106,9 +105,9 @@ with up to eight benches side by side on an 8-core machine, so they read high:
 
 The benches add up to 12215 CPU-s (204 CPU-minutes), and the planted faults, which rerun the model bench
 at three corners and the logic bench once more, add 2073 CPU-s (35 CPU-minutes). That is over the 160
-CPU-minute budget, because the loop bench takes 44 to 46 CPU-minutes a corner against its 25. Run alone on
-the machine at tt (commit 0d74413), the loop bench took 2719.5 CPU-s, 2320 of them in the lock run, with
-the same figures. The lock run is 44 reference cycles of the whole core (848 devices) at a 2 ps step.
+CPU-minute budget, because the loop bench takes 44 to 46 CPU-minutes a corner against its 25. With no other
+bench running at tt (commit 0d74413; three short experiment runs beside its last ten minutes), the loop
+bench took 2719.5 CPU-s, 2320 of them in the lock run, with the same figures. The lock run is 44 reference cycles of the whole core (848 devices) at a 2 ps step.
 This stands on the pending list (ci_budget). The same sign-off run printed the bias block's supply
 current as `bias_supply_ua`: 29.678, 29.899 and 30.386 uA at tt, ss and ff (schematic), and the loop
 rows of the table above again, unchanged.

@@ -247,10 +247,10 @@ the first compares by 2.8 to 4.7 ps, and fewer cycles raised the lock error at s
 Later runs at tt, five compares of the lock run from the same band and start (run folders e0 to e2
 of a scratch copy of the bench, three runs side by side): reltol 2e-3 took the same CPU as the
 default (545.7 against 551.9 CPU-s for the whole short bench) and moved no error by over 0.11 ps, so
-a looser tolerance saves no Newton iterations here; a 4 ps step halved the lock run's CPU (208 against
+a looser tolerance saves no CPU here; a 4 ps step halved the lock run's CPU (208 against
 384 s) but lowered start_error_ui from 0.2758 to 0.2312 and the first compares' errors by 7 to 9 ps.
-The whole bench alone on the machine took 2719.5 CPU-s at tt (the experiments ran beside its last 10
-minutes), with every figure the same as in the sign-off run: about 105 s for the eight ring runs, 108
+The whole bench with no other bench running took 2719.5 CPU-s at tt (the three short experiment runs
+ran beside its last 10 minutes), with every figure the same as in the sign-off run: about 105 s for the eight ring runs, 108
 s for the 160-cycle bias run, 2320 s for the lock run and 190 s for the model's fit and run. The lock
 run alone is over 25 CPU-minutes, so the bench stays over its budget; what is left to try is a lock run
 that needs fewer compares (a higher loop gain at ss, where it is lowest) or fewer devices to solve.
