@@ -169,12 +169,14 @@ behavioural model, and all others from the schematic.
        error because the mux's and the PFD's input gates cross the ring's slow edge at different points.
      - breaks spe and spur
      - One shared squaring gate per side (circuits/sq.sp) feeds the mux, the PFD and the select counter,
-       and the arbiter was mended. The loop bench presets trim -7, where a search on early settles in
-       the trim sweep at tt, and prints ``spe_signed_ps``.
-     - Loop bench at trim -7: spe_signed -1.035, -0.678 and +0.820 ps and spur -46.9, -47.9 and
-       -49.6 dBc at tt, ss and ff (met). ``make trim CORNER=tt`` over codes -8 to -3: early flips at
-       -6.5 and the output's zero is at -5.07, 1.43 codes apart, so the one-LSB check is not met
-       (pending trim_zero).
+       and the arbiter was mended. The squaring gates' NMOS have 5 fins, so the n side's injection edge
+       (fb_n falling) is sharp and early enough that both sides of the mux inject on the ring's rhythm
+       at tt (doc/failures.md). The loop bench presets trim -7, where a search on early settles in the
+       trim sweep at tt, and prints ``spe_signed_ps``.
+     - ``make trim CORNER=tt`` over codes -9 to -4 with the 5-fin squaring gates: early flips at -6.5
+       and the output's zero is at -6.89, 0.39 codes apart (met); spe_signed -0.053 ps at trim -7.
+       Loop bench figures at every corner: README results table. ss and ff are not yet checked this way
+       (offset bench pending).
    * - R14
      - κ above plan and I_cp/C_int moving by about 2 across corners put g over the 0.22 that 1 dB of
        peaking allows.
@@ -202,10 +204,11 @@ behavioural model, and all others from the schematic.
      - The first half-period after injection is about 1 ps longer than a free-running one, which the
        trim cannot see.
      - eats a third of the spe budget
-     - Recorded and not mended. The static phase error at the output, which includes it, is within its
-       row at every corner (R13 row).
-     - ``make inject CORNER=tt`` with the squaring gates: first half-period 1.40 ps longer than a free
-       one, narrowest pulse on mux_p 102 ps.
+     - The stretch came mostly from the n side of the mux injecting early against the p side. With the
+       5-fin squaring gates (R13 row) both sides inject alike at tt.
+     - ``make inject CORNER=tt`` with the 5-fin squaring gates: first half-period 0.23 ps longer than a
+       free one at N = 14 and 0.59 ps shorter at N = 18 (1.40 ps longer before), narrowest pulse on
+       mux_p 103.0 ps.
    * - R18
      - The full set of benches risks CI's 120-minute limit on a 2-core machine.
      - risks the CI limit

@@ -13,7 +13,8 @@ proc setting {name default} {
 }
 
 # Codes in unit steps, so the flip is found to one LSB. At tt early flips between -7 and -6 and the
-# output's error crosses zero between -6 and -5, and both lie a code or more inside these.
+# output's error crosses zero between -7 and -6 (a sweep over -9 to -4), and both lie a code or more
+# inside these.
 set codes [lsort -integer [setting TRIM_CODES {-8 -7 -6 -5 -4}]]
 set parallel [setting TRIM_PARALLEL 3]
 

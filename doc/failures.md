@@ -214,11 +214,22 @@ cycles with preset high, and a run of the bias continuing from there still drift
 `pump::bias_start` (160 cycles, preset released after a third), and the bench fails if the pump's bias
 current moves by more than 1% from the first to the last reference cycle (at most 0.071% at tt, ss and ff).
 
-**The output's zero and the arbiter's flip are 1.43 codes apart.** In the trim sweep at tt the arbiter
-flips between codes -7 and -6, while the output's injected period is right at -5.07, so a search driven
-by early settles about 1.4 LSB (0.7 ps) from the output's zero. The PFD sees the ring about 1.2 ps early
-when the output is right, and the arbiter flips at about 0.5 ps of lead. Not mended yet. The sweep's
-verdict also moved by half a code when its runs were cut two compares shorter, so it needs settled runs.
+**The output's zero and the arbiter's flip were 1.43 codes apart.** In the trim sweep at tt the arbiter
+flipped between codes -7 and -6, while the output's injected period was right at -5.07, so a search
+driven by early would settle about 0.7 ps from the output's zero. Cause: the two sides of the mux did not
+inject alike. Runs of the core at tt with vctrl held by a source, so that vctrl sets the ring's error at
+each compare (five reference cycles each, scratch decks not kept), put the p side's injected edge on the
+ring's rhythm within 0.2 ps where early flipped, but the n side's 1.7 ps early. fb_n, the n side's
+injection edge, fell in 8.7 ps (20-80%), against 5.4 ps for refb, and the mux's n-side NAND answered the
+slow edge later. The ring averages its two sides, so the output was right where the PFD saw the ring 1.2 ps
+early. Fix: the squaring gates' NMOS went from 4 to 5 fins, so fb_n falls in 7.8 ps and earlier against
+the ring's other edges. In the same held-vctrl runs the two sides then agreed within 0.1 ps, and the
+output's zero lay between the two runs where early flipped. `make trim CORNER=tt` then put the flip at
+-6.5 and the output's zero at -6.89, 0.39 LSB apart. `make inject CORNER=tt` showed the first
+half-period after injection 0.23 ps longer than a free one at N = 14 and 0.59 ps shorter at N = 18,
+where it was 1.40 ps longer before. Not cured: one held-vctrl run at ss (far from lock) and one at ff
+(near lock) had the n side's injected edge 2.1 ps early and 2.9 ps late against the p side's, so the
+zero and the flip part there. The offset bench that finds the trim at each corner is not built yet.
 
 **The model settles later than the transistors at small errors.** The transistor loop's gain rises as the
 error shrinks (about 0.134 at 69 ps and 0.17 near 1 ps at tt) while the model's stays near 0.155, so the
