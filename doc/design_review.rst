@@ -86,8 +86,8 @@ behavioural model, and all others from the schematic.
      - breaks bandwidth and peaking
      - Aim at g = 0.16 with the gain budgeted as a whole; a 2-bit pump current select if the corners
        cannot hold the window.
-     - Model bench at tt, ss and ff, N = 14, 16 and 18: g from 0.126 to 0.223, bandwidth 5.38 to
-       10.04 MHz and peaking at most 0.80 dB (R14, R20). The passives-against-transistors crossings
+     - Model bench at tt, ss and ff, N = 14, 16 and 18 (sign-off run on 0e119ee): g from 0.130 to
+       0.225, bandwidth 5.53 to 10.15 MHz and peaking at most 0.79 dB (R14, R20). The passives-against-transistors crossings
        are not run yet (pending).
    * - R10
      - Single charge-pump devices at 15 mV of mismatch give an offset near the edge of the trim range,
@@ -104,8 +104,8 @@ behavioural model, and all others from the schematic.
      - About 585 devices and 246 ns of settling put the loop run over the CI time aim.
      - breaks the CI time aim
      - A lean select counter, CPU seconds printed by every bench, and the three loop runs side by side.
-     - Every bench prints cpu_s. The whole core is now 848 devices, and the loop bench takes 2719.5
-       CPU-s at tt with no other bench running (R24 row). The select counter has 120 devices.
+     - Every bench prints cpu_s. The whole core is now 848 devices, and the loop bench took 1364.6
+       CPU-s at tt run alone (R24 row). The select counter has 120 devices.
    * - S1
      - The fine range leaves no room for drift after lock. The search can leave the ring 7.3% fast, and
        a supply step from 0.70 to 0.68 V then slows the ring by about 3%, rails vctrl and restarts the
@@ -174,9 +174,10 @@ behavioural model, and all others from the schematic.
        at tt (doc/failures.md). The loop bench presets trim -7, where a search on early settles in the
        trim sweep at tt, and prints ``spe_signed_ps``.
      - ``make trim CORNER=tt`` over codes -9 to -4 with the 5-fin squaring gates: early flips at -6.5
-       and the output's zero is at -6.89, 0.39 codes apart (met); spe_signed -0.053 ps at trim -7.
-       Loop bench figures at every corner: README results table. ss and ff are not yet checked this way
-       (offset bench pending).
+       and the output's zero is at -6.89, 0.39 codes apart (met); spe_signed -0.053 ps at trim -7 in
+       the sweep. Loop bench at trim -7 in the sign-off run on 0e119ee: spe_signed 0.000, +1.082 and
+       +1.710 ps at tt, ss and ff (met). ss and ff are not yet checked with a sweep (offset bench
+       pending), and held-vctrl runs there show the two sides of the mux about 2 to 3 ps apart.
    * - R14
      - κ above plan and I_cp/C_int moving by about 2 across corners put g over the 0.22 that 1 dB of
        peaking allows.
@@ -185,8 +186,9 @@ behavioural model, and all others from the schematic.
        and C_int is an ideal 1.66 pF capacitor of the same kind, both scaled by cpass.
      - Model bench, block measurements: I_cp (up) 66.0, 62.0 and 59.2 uA and C_int 1660, 1992 and
        1328 fF at tt, ss and ff, so I_cp/C_int is 39.7, 31.1 and 44.6 V/us. ``make pump`` prints
-       ``icp_ua``, ``icp_over_cint`` and ``trim_lsb_ps``. Model loop: g 0.126 to 0.223, bandwidth 5.38
-       to 10.04 MHz and peaking at most 0.80 dB over N = 14, 16 and 18 at every corner.
+       ``icp_ua``, ``icp_over_cint`` and ``trim_lsb_ps``. Model loop (sign-off run on 0e119ee): g 0.130 to
+       0.225, bandwidth 5.53 to 10.15 MHz and peaking at most 0.79 dB over N = 14, 16 and 18 at every
+       corner.
    * - R15
      - vpreset sat at 0.857 vdd, above the fine range, so the search judged bands at a vctrl the loop
        never uses.
@@ -199,7 +201,7 @@ behavioural model, and all others from the schematic.
      - The bleed at trim -16 (about 120 nA) drew a 1 mV sawtooth on vctrl each reference cycle.
      - degrades spur
      - With the shared squaring gates the trim sits near -7 (about 53 nA of bleed).
-     - Loop bench: spur -46.9, -47.9 and -49.6 dBc at tt, ss and ff.
+     - Loop bench in the sign-off run on 0e119ee: spur -65.8, -49.9 and -43.4 dBc at tt, ss and ff.
    * - R17
      - The first half-period after injection is about 1 ps longer than a free-running one, which the
        trim cannot see.
@@ -213,8 +215,7 @@ behavioural model, and all others from the schematic.
      - The full set of benches risks CI's 120-minute limit on a 2-core machine.
      - risks the CI limit
      - Every bench prints ``cpu_s``, and their sum is recorded in the README.
-     - See R24: the loop bench is over its budget, so the sum is over 160 CPU-minutes (pending
-       ci_budget).
+     - Sign-off run on 0e119ee: 132.5 CPU-minutes for the benches and the faults together (R24 row).
    * - R19
      - selcnt_fmax stood pending because its sweep was too long, and the presc bench took about 700 s.
      - leaves a binding row unmeasured
@@ -251,19 +252,19 @@ behavioural model, and all others from the schematic.
      - The design holds ±2% of supply and ±40 °C after lock. The fine branch was doubled, and the worst
        band's fine range is sized for the search's worst error, 20% of a step and twice that drift.
        The 32-cycle counts suffice, so the last bit and the confirm are not counted over 64 cycles.
-     - ``make drift`` (N = 16, kept band 16, 6 and 23 at tt, ss and ff): drift +0.068, +0.113 and
-       +0.022 %/mV and -0.118, -0.065 and -0.153 %/°C, so the drift held is 5.67, 4.11 and 6.43%.
-       Margins left below vpreset +4.78, +2.62 and +7.40%, above it +2.82, +3.17 and +0.81%. The
-       tightest band is band 0 at ss, whose fine range of 17.5% (step 3.2%) leaves 10.1% after the
-       search error and 20% of a step, against the 8.2% that twice its drift needs. The model run that
-       ramps the drift after lock is not built yet (pending drift_range).
+     - ``make drift`` with the 5-fin squaring gates (N = 16, kept band 16, 7 and 23 at tt, ss and ff):
+       drift +0.067, +0.110 and +0.020 %/mV and -0.119, -0.065 and -0.153 %/°C, so the drift held is
+       5.67, 4.05 and 6.41%. Margins left below vpreset +4.90, +1.36 and +7.54%, above it +2.88, +3.47
+       and +1.22%. In the sign-off run on 0e119ee the bands bench's tightest band is band 0 at ss,
+       which leaves 10.26% of its fine range after the search error, 20% of a step and the count error,
+       against the 8.1% that twice its drift needs. The model run that ramps the drift after lock is
+       not built yet (pending drift_range).
    * - R24
      - At g = 0.16 the quarter-period start needs about 27 compares to settle and 16 more to be judged.
      - breaks the CI budget
-     - The quarter-period start stays, since start_error is a row. The lock run is 44 reference cycles
-       at a 2 ps step.
-     - The loop bench took 2639.9, 2625.6 and 2743.0 CPU-s at tt, ss and ff in the sign-off run on
-       c813448 (read beside other benches), and 2719.5 CPU-s at tt with no other bench running (2320 of
-       them in the lock run), over its 25 CPU-minute budget (pending ci_budget). A 3 ps step moved the
-       first compares by 2.8 to 4.7 ps, a 4 ps step by 7 to 9 ps, fewer cycles raised the lock error
-       at ss to 10.07 ps, and reltol 2e-3 saved no CPU.
+     - The quarter-period start stays, since start_error is a row. The lock run is 40 reference cycles
+       at a 2 ps step: 23 compares to settle and 16 judged.
+     - Sign-off run on 0e119ee: the loop bench took 1444.7, 1424.4 and 1453.9 CPU-s at tt, ss and ff
+       (under 25 CPU-minutes a corner), and 1364.6 CPU-s at tt run alone; the largest judged error is
+       1.023, 5.648 and 0.781 ps. The benches and faults came to 132.5 CPU-minutes (within 160). The
+       attempts that were not kept are in doc/failures.md.

@@ -39,7 +39,7 @@ ref_in -> refbuf --ref/refb--------------------------> injmux --mux_p/n--> dline
 ## Results
 
 Every figure below comes from one `signoff run signoff/mdll.toml` in `.ci/run` on a clean clone of commit
-2d58d19, with HOME empty, at tt, ss and ff. Figures of the bands, divider and loop benches come from the
+0e119ee, with HOME empty, at tt, ss and ff. Figures of the bands, divider and loop benches come from the
 schematic (no layout exists), those of the model bench from the behavioural model fitted to the schematic
 blocks at each corner, and those of the logic benches from the logic in Icarus or in co-simulation with the
 model. The loop runs at N = 16 with trim -7, which is where early flips in the trim sweep at tt, so the
@@ -48,25 +48,25 @@ the specification that are not met or not built yet are in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest band, slow end (GHz) | at most 3.4 | 2.5472 | 2.1368 | 2.8812 | bands (schematic) |
-| Highest band, fast end (GHz) | at least 4.6 | 6.9325 | 5.2010 | 8.7743 | bands (schematic) |
-| Band overlap (% of a step) | at least 20 | 437.95 | 354.32 | 476.20 | bands (schematic) |
-| Band step with switches over ideal step | reported | 0.8144 | 0.8005 | 0.8374 | bands (schematic) |
+| Lowest band, slow end (GHz) | at most 3.4 | 2.5539 | 2.1426 | 2.8883 | bands (schematic) |
+| Highest band, fast end (GHz) | at least 4.6 | 6.9703 | 5.2284 | 8.8271 | bands (schematic) |
+| Band overlap (% of a step) | at least 20 | 438.71 | 357.89 | 476.74 | bands (schematic) |
+| Band step with switches over ideal step | reported | 0.8144 | 0.8007 | 0.8376 | bands (schematic) |
 | Prescaler divides right up to (GHz) | at least 4.6 | 5.30 | 4.90 | 5.20 | presc (schematic, top of its sweep) |
-| Fastest frequency the band search visits (GHz) |  | 5.0092 | 4.6140 | 4.8590 | presc (schematic) |
+| Fastest frequency the band search visits (GHz) |  | 5.0326 | 4.6345 | 4.8814 | presc (schematic) |
 | Select counter counts right up to (GHz) | at least 4.6 | 4.9 | 4.9 | 4.9 | selcnt (schematic, top of its sweep) |
-| Fastest frequency at which injection starts (GHz) |  | 4.6381 | 4.6140 | 4.6257 | selcnt (schematic) |
-| Start error (UI) | at least 0.225 | 0.2758 | 0.2938 | 0.2694 | loop (schematic) |
-| Largest injection error, last 16 compares (ps) | at most 10 | 0.490 | 4.080 | 0.652 | loop (schematic) |
-| Static phase error at clk_out, signed (ps) | at most 3 in size | -1.035 | -0.678 | 0.820 | loop (schematic, trim -7) |
-| Reference spur (dBc) | at most -35 | -46.91 | -47.93 | -49.55 | loop (schematic) |
-| Power of the transistor blocks (mW) | at most 5 at tt | 0.3594 | 0.2678 | 0.5066 | loop (schematic) |
-| Settling time constant, transistors (compares) |  | 6.452 | 10.692 | 4.892 | loop (schematic) |
-| Settling time constant, model (compares) |  | 5.842 | 11.042 | 4.168 | loop (model from the same start) |
-| Model against transistors (%) | at most 20 | 9.45 | 3.28 | 14.78 | loop (model and schematic) |
-| Bandwidth at N = 14 / 16 / 18 (MHz) | 5 to 15 | 8.282 / 8.655 / 8.257 | 6.051 / 5.795 / 5.379 | 9.751 / 10.004 / 10.044 | model (model fitted to the schematic) |
-| Jitter peaking at N = 14 / 16 / 18 (dB) | at most 1 | 0.652 / 0.682 / 0.647 | 0.501 / 0.477 / 0.447 | 0.767 / 0.783 / 0.804 | model (model fitted to the schematic) |
-| Reset to lock at N = 14 / 16 / 18 (us) | at most 2 | 1.634 / 1.630 / 1.630 | 1.630 / 1.630 / 1.630 | 1.630 / 1.630 / 1.630 | model (model with mdll_ctrl) |
+| Fastest frequency at which injection starts (GHz) |  | 4.6588 | 4.6345 | 4.6457 | selcnt (schematic) |
+| Start error (UI) | at least 0.225 | 0.2742 | 0.2887 | 0.2674 | loop (schematic) |
+| Largest injection error, last 16 compares (ps) | at most 10 | 1.023 | 5.648 | 0.781 | loop (schematic) |
+| Static phase error at clk_out, signed (ps) | at most 3 in size | 0.000 | 1.082 | 1.710 | loop (schematic, trim -7) |
+| Reference spur (dBc) | at most -35 | -65.80 | -49.94 | -43.41 | loop (schematic) |
+| Power of the transistor blocks (mW) | at most 5 at tt | 0.3595 | 0.2677 | 0.5072 | loop (schematic) |
+| Settling time constant, transistors (compares) |  | 6.190 | 10.098 | 4.730 | loop (schematic) |
+| Settling time constant, model (compares) |  | 5.735 | 10.511 | 4.122 | loop (model from the same start) |
+| Model against transistors (%) | at most 20 | 7.35 | 4.09 | 12.84 | loop (model and schematic) |
+| Bandwidth at N = 14 / 16 / 18 (MHz) | 5 to 15 | 8.388 / 8.813 / 8.371 | 6.231 / 5.913 / 5.533 | 9.812 / 10.119 / 10.154 | model (model fitted to the schematic) |
+| Jitter peaking at N = 14 / 16 / 18 (dB) | at most 1 | 0.665 / 0.695 / 0.661 | 0.534 / 0.494 / 0.462 | 0.767 / 0.784 / 0.789 | model (model fitted to the schematic) |
+| Reset to lock at N = 14 / 16 / 18 (us) | at most 2 | 1.634 / 1.630 / 1.630 | 1.634 / 1.634 / 1.634 | 1.638 / 1.630 / 1.630 | model (model with mdll_ctrl) |
 | Logic bench failed checks | 0 | 0 |  |  | logic (model with mdll_ctrl) |
 | Logic bench cases | at least 6 | 10 |  |  | logic (model with mdll_ctrl) |
 | Monitor reading error (%) | at most 0.5 | 0.219 |  |  | monitor (Icarus) |
@@ -81,36 +81,35 @@ passes. `make trim CORNER=tt` (codes -9 to -4, schematic, run on this commit's c
 arbiter's flip at -6.5 and the output's zero at -6.89, 0.39 codes apart, within the one-LSB aim. The
 static phase error at the output is -0.053 ps at trim -7, where a search on early settles.
 
-The transistor blocks draw 0.359 mW at tt while locked. The bias block draws 29.678 uA (20.8 uW) at tt
+The transistor blocks draw 0.3595 mW at tt while locked. The bias block draws 29.678 uA (20.8 uW) at tt
 over the last ten of 160 reference cycles of the bias alone with the pump's diode as its load
-(schematic; the loop bench's `bias_supply_ua` in the sign-off run on c813448 named below). Of that, the switched-capacitor
+(schematic; the loop bench's `bias_supply_ua` in the sign-off run on 0e119ee named above). Of that, the switched-capacitor
 reference takes about 14 uA (10 uW): its reference branch carries C_sc · vdd/2 · f_ref, about 8.8 uA,
 and its OTA, level divider and clock phases the rest. This split comes from the design currents, not
 from a separate measurement. The remainder goes to the beta multiplier for the OTA, the vpreset divider
 and the 8.6 uA copy into the pump.
 
-CPU seconds of each bench in the sign-off run of `.ci/run` on a clean clone of c813448 (empty HOME),
-with up to eight benches side by side on an 8-core machine, so they read high:
+CPU seconds of each bench in the sign-off run of `.ci/run` on a clean clone of 0e119ee (empty HOME),
+with the benches side by side on an 8-core machine:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 2639.9 | 2625.6 | 2743.0 |
-| bands | 409.2 | 439.4 | 747.3 |
-| presc | 53.8 | 77.4 | 41.6 |
-| selcnt | 163.9 | 170.7 | 170.3 |
-| model | 499.1 | 484.0 | 494.5 |
-| monitor | 27.6 |  |  |
-| reset | 0.4 |  |  |
-| logic | 426.9 |  |  |
+| loop | 1444.7 | 1424.4 | 1453.9 |
+| bands | 210.4 | 210.6 | 451.2 |
+| presc | 31.5 | 38.3 | 24.3 |
+| selcnt | 91.6 | 97.2 | 91.7 |
+| model | 276.5 | 277.5 | 303.1 |
+| monitor | 16.9 |  |  |
+| reset | 0.2 |  |  |
+| logic | 291.1 |  |  |
 
-The benches add up to 12215 CPU-s (204 CPU-minutes), and the planted faults, which rerun the model bench
-at three corners and the logic bench once more, add 2073 CPU-s (35 CPU-minutes). That is over the 160
-CPU-minute budget, because the loop bench takes 44 to 46 CPU-minutes a corner against its 25. With no other
-bench running at tt (commit 0d74413; three short experiment runs beside its last ten minutes), the loop
-bench took 2719.5 CPU-s, 2320 of them in the lock run, with the same figures. The lock run is 44 reference cycles of the whole core (848 devices) at a 2 ps step.
-This stands on the pending list (ci_budget). The same sign-off run printed the bias block's supply
-current as `bias_supply_ua`: 29.678, 29.899 and 30.386 uA at tt, ss and ff (schematic), and the loop
-rows of the table above again, unchanged.
+The benches add up to 6735.1 CPU-s (112.3 CPU-minutes), and the planted faults, which rerun the model
+bench at three corners (287.8, 285.0 and 315.9 CPU-s) and the logic bench once more (325.8 CPU-s), add
+1214.5 CPU-s (20.2 CPU-minutes): 132.5 CPU-minutes in all, within the 160 budget. The loop bench is the
+largest, 23.7 to 24.2 CPU-minutes a corner against its 25, and its lock run is 40 reference cycles of the
+whole core (848 devices) at a 2 ps step. Run alone on the same machine at tt, the loop bench took 1364.6
+CPU-s (same circuits and figures). The same sign-off run printed the bias block's supply current as
+`bias_supply_ua`: 29.678, 29.899 and 30.386 uA at tt, ss and ff (schematic).
 
 ![vctrl during lock at tt](doc/lock_tt.png)
 

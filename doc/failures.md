@@ -250,18 +250,22 @@ the target and never ran it. It now measures band 0 in that case and stops if it
 `@n...[ids]`) returns 0 with no error. The loop bench saves the pump's bias devices and reads them from its
 waveform table.
 
-**The loop bench is twice its CPU budget.** The lock run of 44 reference cycles at a 2 ps step takes
-about 2640 CPU-s at tt (14.8 s a simulated nanosecond, 848 devices, 3.7 Newton iterations a step),
-and the bench about 3050 CPU-s a corner, all read beside other runs. KLU saved 8%. A 3 ps step moved
-the first compares by 2.8 to 4.7 ps, and fewer cycles raised the lock error at ss (4.08 to 10.07 ps at
-36 cycles), so neither is used. Not met yet.
-Later runs at tt, five compares of the lock run from the same band and start (run folders e0 to e2
-of a scratch copy of the bench, three runs side by side): reltol 2e-3 took the same CPU as the
-default (545.7 against 551.9 CPU-s for the whole short bench) and moved no error by over 0.11 ps, so
-a looser tolerance saves no CPU here; a 4 ps step halved the lock run's CPU (208 against
-384 s) but lowered start_error_ui from 0.2758 to 0.2312 and the first compares' errors by 7 to 9 ps.
-The whole bench with no other bench running took 2719.5 CPU-s at tt (the three short experiment runs
-ran beside its last 10 minutes), with every figure the same as in the sign-off run: about 105 s for the eight ring runs, 108
-s for the 160-cycle bias run, 2320 s for the lock run and 190 s for the model's fit and run. The lock
-run alone is over 25 CPU-minutes, so the bench stays over its budget; what is left to try is a lock run
-that needs fewer compares (a higher loop gain at ss, where it is lowest) or fewer devices to solve.
+**The loop bench was twice its CPU budget.** The lock run of 44 reference cycles at a 2 ps step read
+about 2640 CPU-s at tt in the sign-off run on c813448 (848 devices, 3.7 Newton iterations a step), and the
+bench 2626 to 2743 CPU-s a corner there, beside other benches. KLU saved 8%. A 3 ps step moved the first
+compares by 2.8 to 4.7 ps, and 36 cycles raised the lock error at ss to 10.07 ps, so neither is used.
+In five-compare runs at tt, reltol 2e-3 saved no CPU (545.7 against 551.9 CPU-s for the short bench),
+and a 4 ps step halved the lock run's CPU but lowered start_error_ui from 0.2758 to 0.2312 and moved the
+first compares by 7 to 9 ps. A reading of the whole bench at tt "with no other bench running" gave
+2719.5 CPU-s, 2320 of them in the lock run, with three short experiment runs beside its last ten
+minutes. Later the same lock deck, run alone by ngspice with `rusage`, took 1196 s of analysis (89804
+time points, 338380 Newton iterations, about 3.5 ms an iteration; three short bias runs beside its last
+two minutes), about half the earlier reading. That suggests the earlier readings came from a loaded
+machine; the cause was not found. In five runs of 40 ns of the same deck side by side, the bypass option
+gave the same iterations and time (the OSDI devices are not bypassed) and abstol 1e-9 saved 3.6%, so
+neither is used; a 10 ps step in the bias start-up run failed to converge at ff.
+Fix: the lock run is 40 cycles, 23 compares to settle and 16 judged. The largest judged error rose from
+4.08 to 5.65 ps at ss and from 0.49 to 1.02 ps at tt (with the 5-fin squaring gates), within the 10 ps
+row. The bench then took 1364.6 CPU-s at tt run alone, and 1424.4 to 1453.9 CPU-s a corner in the
+sign-off run on 0e119ee, where the whole CI came to 132.5 CPU-minutes. The margin to 25 CPU-minutes a
+corner is small (3% at ff in sign-off), so a longer lock run needs a faster loop at ss first.
