@@ -229,7 +229,10 @@ output's zero lay between the two runs where early flipped. `make trim CORNER=tt
 half-period after injection 0.23 ps longer than a free one at N = 14 and 0.59 ps shorter at N = 18,
 where it was 1.40 ps longer before. Not cured: one held-vctrl run at ss (far from lock) and one at ff
 (near lock) had the n side's injected edge 2.1 ps early and 2.9 ps late against the p side's, so the
-zero and the flip part there. The offset bench that finds the trim at each corner is not built yet.
+zero and the flip part there. With tt's trim code at every corner, the sign-off run on 0e119ee put the
+output's static phase error at +1.082 ps at ss and +1.710 ps at ff (-0.678 and +0.820 ps before the
+change) and the spur at ff at -43.4 dBc (-49.6 before); both rows are still met. The offset bench that
+finds the trim at each corner is not built yet.
 
 **The model settles later than the transistors at small errors.** The transistor loop's gain rises as the
 error shrinks (about 0.134 at 69 ps and 0.17 near 1 ps at tt) while the model's stays near 0.155, so the
