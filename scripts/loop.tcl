@@ -30,10 +30,8 @@ set trim [setting LOOP_TRIM -7]
 set start_ui [setting LOOP_START_UI 0.25]
 
 # Run length by count: reference cycles after the first injection, 23 to settle and the last 16
-# judged. In the first sign-off run at 40 cycles the largest judged error was 1.02 ps at tt and
-# 5.65 ps at ss, where the loop settles slowest (10.1 compares a time constant). Each cycle costs
-# about 27 s of CPU at a 2 ps step, and the bench must stay under 25 CPU-minutes a corner (1364.6
-# CPU-s at tt run alone, 1424 to 1454 in that sign-off run).
+# judged. ss settles slowest, and its judged error must stay inside the lock row; each cycle costs
+# about 27 s of CPU at a 2 ps step against 25 CPU-minutes a corner (design review, R24 row).
 set window [setting LOOP_WINDOW 16]
 set cycles [setting LOOP_CYCLES [expr {23 + $window + 1}]]
 set fit_settling [setting LOOP_FIT 1]

@@ -77,7 +77,7 @@ the specification that are not met or not built yet are in `signoff/pending`.
 The logic bench runs ten cases at a fixed model fitted at tt: cold starts at N = 14, 16 and 18, a band
 just fast enough, no band fast enough, a ring held still until reset, a ring that never starts, a
 reference step of +3% after lock, a tracking trim driven to its end, and register access. Every case
-passes. `make trim CORNER=tt` (codes -9 to -4, schematic, run on this commit's circuits) puts the
+passes. `make trim CORNER=tt TRIM_CODES="-9 -8 -7 -6 -5 -4"` (schematic, run on this commit's circuits) puts the
 arbiter's flip at -6.5 and the output's zero at -6.89, 0.39 codes apart, within the one-LSB aim. The
 static phase error at the output is -0.053 ps at trim -7, where a search on early settles.
 
