@@ -266,5 +266,8 @@ behavioural model, and all others from the schematic.
        at a 2 ps step: 23 compares to settle and 16 judged.
      - Sign-off run on 0e119ee: the loop bench took 1444.7, 1424.4 and 1453.9 CPU-s at tt, ss and ff
        (under 25 CPU-minutes a corner), and 1364.6 CPU-s at tt run alone; the largest judged error is
-       1.023, 5.648 and 0.781 ps. The benches and faults came to 132.5 CPU-minutes (within 160). The
-       attempts that were not kept are in doc/failures.md.
+       1.023, 5.648 and 0.781 ps. The benches and faults came to 132.5 CPU-minutes (within 160). Two
+       later sign-off runs read 1424.2 to 1464.9 (3f75947) and 1561.5 to 1612.0 CPU-s a corner
+       (e6cc166, over 25 CPU-minutes at tt and ff; 144.7 CPU-minutes in all), so the bench stands at
+       the edge of its budget (pending ci_budget). The attempts that were not kept are in
+       doc/failures.md.

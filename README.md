@@ -108,7 +108,10 @@ bench at three corners (287.8, 285.0 and 315.9 CPU-s) and the logic bench once m
 1214.5 CPU-s (20.2 CPU-minutes): 132.5 CPU-minutes in all, within the 160 budget. The loop bench is the
 largest, 23.7 to 24.2 CPU-minutes a corner against its 25, and its lock run is 40 reference cycles of the
 whole core (848 devices) at a 2 ps step. Run alone on the same machine at tt, the loop bench took 1364.6
-CPU-s (same circuits and figures). The same sign-off run printed the bias block's supply current as
+CPU-s (same circuits and figures). Two later sign-off runs of the same circuits read up to 1464.9 and
+1612.0 CPU-s a corner for the loop bench (3f75947 and e6cc166, 131.2 and 144.7 CPU-minutes in all), the
+second over 25 CPU-minutes at tt and ff, so the loop bench stands at the edge of its budget (pending
+ci_budget). The same sign-off run on 0e119ee printed the bias block's supply current as
 `bias_supply_ua`: 29.678, 29.899 and 30.386 uA at tt, ss and ff (schematic).
 
 ![vctrl during lock at tt](doc/lock_tt.png)

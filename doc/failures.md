@@ -271,4 +271,6 @@ Fix: the lock run is 40 cycles, 23 compares to settle and 16 judged. The largest
 4.08 to 5.65 ps at ss and from 0.49 to 1.02 ps at tt (with the 5-fin squaring gates), within the 10 ps
 row. The bench then took 1364.6 CPU-s at tt run alone, and 1424.4 to 1453.9 CPU-s a corner in the
 sign-off run on 0e119ee, where the whole CI came to 132.5 CPU-minutes. The margin to 25 CPU-minutes a
-corner is small (3% at ff in sign-off), so a longer lock run needs a faster loop at ss first.
+corner is small: two later sign-off runs read up to 1464.9 CPU-s (3f75947) and 1612.0 CPU-s
+(e6cc166, over 25 CPU-minutes at tt and ff), so the bench is not yet safely inside its budget (pending
+ci_budget); the next step is a faster loop at ss, so that fewer cycles settle.
