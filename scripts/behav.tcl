@@ -10,8 +10,11 @@ namespace eval behav {
     # crossings on time points themselves, so a larger step only costs accuracy between edges.
     variable step 5e-12
 
-    # vctrl of the three points of every tuning curve: both ends and the middle of the fine range
-    variable points {0.25 0.35 0.45}
+    # vctrl of the points of every tuning curve, 50 mV apart over the fine range
+    variable points {0.25 0.30 0.35 0.40 0.45}
+
+    # points a curve of model/ring_tune.va holds
+    variable tune_points 5
 
     variable runs 0
 }
@@ -30,17 +33,36 @@ proc behav::require_list {procedure label values minimum} {
     }
 }
 
-# Ratio r of one compare's error to the previous one's after a step, from errors e_k = e_end + A r^k
-# fitted by least squares in e_end, A and r. r is searched on a grid of 0.001 from 0.01 to 0.999,
-# then of 0.00001 around the best; e_end and A follow linearly at each r.
-proc behav::decay_ratio {errors} {
-    require_list decay_ratio errors $errors 5
-    set best [ratio_search $errors 0.01 0.999 0.001]
-    set ratio [ratio_search $errors [expr {max(0.01, $best - 0.001)}] [expr {min(0.999, $best + 0.001)}] 0.00001]
-    if {$ratio >= 0.998} { error "behav::decay_ratio: the error does not decay (errors $errors)" }
-    return $ratio
+# Fit of errors e_k = c + A r^k by least squares in c, A and r. r is searched on a grid of 0.001
+# from 0.01 to 0.999, then of 0.00001 around the best; c and A follow linearly at each r. Returns
+# {c A r}.
+proc behav::decay_fit {errors} {
+    require_list decay_fit errors $errors 5
+    set best [lindex [ratio_search $errors 0.01 0.999 0.001] 0]
+    set fit [ratio_search $errors [expr {max(0.01, $best - 0.001)}] [expr {min(0.999, $best + 0.001)}] 0.00001]
+    if {[lindex $fit 0] >= 0.998} { error "behav::decay_fit: the error does not decay (errors $errors)" }
+    lassign $fit ratio offset amplitude
+    return [list $offset $amplitude $ratio]
 }
 
+# Ratio r of one compare's error to the previous one's after a step
+proc behav::decay_ratio {errors} { return [lindex [decay_fit $errors] 2] }
+
+# What is left of the settling over compares FIRST to LAST (counted from 0) of a fit {c A r}: the
+# largest |A r^k| among them, which is the first one's because the fit decays
+proc behav::settling_left {fit first last} {
+    require_list settling_left fit $fit 3
+    if {[llength $fit] != 3} { error "behav::settling_left: the fit must be {c A r}, got \"$fit\"" }
+    lassign $fit offset amplitude ratio
+    if {!($ratio > 0 && $ratio < 1)} { error "behav::settling_left: ratio $ratio does not decay" }
+    foreach value [list $first $last] {
+        if {![string is integer -strict $value] || $value < 0} { error "behav::settling_left: \"$value\" is not a compare index" }
+    }
+    if {$last < $first} { error "behav::settling_left: compares $first to $last run backwards" }
+    return [expr {abs($amplitude) * $ratio ** $first}]
+}
+
+# Best {r c A residual} of c + A r^k on a grid of STEP from LOW to HIGH
 proc behav::ratio_search {errors low high step} {
     set count [llength $errors]
     set best ""
@@ -66,10 +88,10 @@ proc behav::ratio_search {errors low high step} {
         set residual [expr {$syy - $offset * $sy - $amplitude * $sxy}]
         if {$residual < $best_error} {
             set best_error $residual
-            set best $ratio
+            set best [list $ratio $offset $amplitude $residual]
         }
     }
-    if {$best eq ""} { error "behav::decay_ratio: no ratio fits the errors" }
+    if {$best eq ""} { error "behav::decay_fit: no ratio fits the errors" }
     return $best
 }
 
@@ -334,12 +356,20 @@ proc behav::params_text {fit} {
         lappend lines ".param model_$key = [dict get $fit $key]"
     }
     set table [dict get $fit table]
-    lassign [dict get $table points] low middle high
-    lappend lines ".model ring_table ring_tune v_low=$low v_middle=$middle v_high=$high"
+    set levels [dict get $table points]
+    if {[llength $levels] != $behav::tune_points} {
+        error "behav::params_text: the table has [llength $levels] points, ring_tune takes $behav::tune_points"
+    }
+    set model ".model ring_table ring_tune"
+    for {set index 0} {$index < [llength $levels]} {incr index} { append model " v_$index=[lindex $levels $index]" }
+    lappend lines $model
     set band 0
     foreach curve [dict get $table curves] {
-        lassign $curve f_low f_middle f_high
-        lappend lines [format "+ f_low_%d=%.6e f_middle_%d=%.6e f_high_%d=%.6e" $band $f_low $band $f_middle $band $f_high]
+        set line "+"
+        for {set index 0} {$index < [llength $curve]} {incr index} {
+            append line [format " f_%d_%d=%.6e" $band $index [lindex $curve $index]]
+        }
+        lappend lines $line
         incr band
     }
     return [join $lines \n]
@@ -359,21 +389,56 @@ proc behav::table_frequency {fit band vctrl} {
     return [curve_frequency [dict get $table points] [lindex [dict get $table curves] $band] $vctrl]
 }
 
-# Frequency of one curve (frequencies at the three POINTS) at vctrl: ln f is the parabola through
-# the points, and straight beyond the outer two
+# Frequency of one curve (frequencies at the rising vctrl POINTS) at vctrl. ln f is a cubic Hermite
+# curve through the points, with each inner slope from its two neighbours and each end slope from
+# the end three, so a parabola in ln f comes out exactly. Beyond the ends ln f runs straight on at
+# the end slope. model/ring_tune.va computes the same.
 proc behav::curve_frequency {points curve vctrl} {
-    lassign $points v_low v_middle v_high
-    lassign [lmap value $curve { expr {log($value)} }] y_low y_middle y_high
-    set slope [expr {($y_middle - $y_low) / ($v_middle - $v_low)}]
-    set curvature [expr {(($y_high - $y_middle) / ($v_high - $v_middle) - $slope) / ($v_high - $v_low)}]
-    if {$vctrl < $v_low} {
-        set y [expr {$y_low + ($slope + $curvature * ($v_low - $v_middle)) * ($vctrl - $v_low)}]
-    } elseif {$vctrl > $v_high} {
-        set y [expr {$y_high + ($slope + $curvature * (2 * $v_high - $v_low - $v_middle)) * ($vctrl - $v_high)}]
-    } else {
-        set y [expr {$y_low + $slope * ($vctrl - $v_low) + $curvature * ($vctrl - $v_low) * ($vctrl - $v_middle)}]
+    set count [llength $points]
+    if {$count < 3 || [llength $curve] != $count} { error "behav::curve_frequency: $count points and [llength $curve] frequencies" }
+    set ys [lmap value $curve { expr {log($value)} }]
+    set slopes [hermite_slopes $points $ys]
+    if {$vctrl <= [lindex $points 0]} {
+        return [expr {exp([lindex $ys 0] + [lindex $slopes 0] * ($vctrl - [lindex $points 0]))}]
     }
+    if {$vctrl >= [lindex $points end]} {
+        return [expr {exp([lindex $ys end] + [lindex $slopes end] * ($vctrl - [lindex $points end]))}]
+    }
+    set index 0
+    while {$vctrl > [lindex $points $index+1]} { incr index }
+    set h [expr {[lindex $points $index+1] - [lindex $points $index]}]
+    set t [expr {($vctrl - [lindex $points $index]) / $h}]
+    set y [expr {(2 * $t ** 3 - 3 * $t ** 2 + 1) * [lindex $ys $index] + ($t ** 3 - 2 * $t ** 2 + $t) * $h * [lindex $slopes $index]
+        + (-2 * $t ** 3 + 3 * $t ** 2) * [lindex $ys $index+1] + ($t ** 3 - $t ** 2) * $h * [lindex $slopes $index+1]}]
     return [expr {exp($y)}]
+}
+
+# Slopes of ln f at the points: at an inner point the slope of the parabola through it and its two
+# neighbours, at an end the slope of the parabola through the end three
+proc behav::hermite_slopes {points ys} {
+    set count [llength $points]
+    set secants {}
+    set widths {}
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set h [expr {[lindex $points $index+1] - [lindex $points $index]}]
+        if {$h <= 0} { error "behav::curve_frequency: the vctrl points must rise ($points)" }
+        lappend widths $h
+        lappend secants [expr {([lindex $ys $index+1] - [lindex $ys $index]) / $h}]
+    }
+    lassign $widths h0 h1
+    lassign $secants s0 s1
+    set slopes [list [expr {$s0 + ($s0 - $s1) * $h0 / ($h0 + $h1)}]]
+    for {set index 1} {$index < $count - 1} {incr index} {
+        set left [lindex $widths $index-1]
+        set right [lindex $widths $index]
+        lappend slopes [expr {([lindex $secants $index-1] * $right + [lindex $secants $index] * $left) / ($left + $right)}]
+    }
+    set hl [lindex $widths end]
+    set hp [lindex $widths end-1]
+    set sl [lindex $secants end]
+    set sp [lindex $secants end-1]
+    lappend slopes [expr {$sl + ($sl - $sp) * $hl / ($hl + $hp)}]
+    return $slopes
 }
 
 # vctrl at which the table runs at FREQUENCY in BAND, by bisection over 0 to vdd
@@ -511,32 +576,42 @@ proc behav::next_run {} { return [incr behav::runs] }
 # Bias settling from enable: the bias, clocked by the reference buffer's clk_ref, with the pump's
 # input diode on ibias, for CYCLES reference cycles from the operating point with enb high; enb falls
 # at 2 ns, and preset is high for the first PRESET cycles, as in the start-up. Returns ibias (the
-# mean over the last cycle), vpreset at the end, and tau_bias and tau_vpreset, the times for ibias
-# and vpreset to reach 1 - 1/e of their end values. ibias must move by under 1% over the last ten
-# cycles. Gear at 5 ps: trap stopped on a time step at the clock edges, and gear with a larger
-# step stopped on the first edge of ref_in.
+# mean over the last cycle), vpreset at the end, tau_bias and tau_vpreset, the times for ibias and
+# vpreset to reach 1 - 1/e of their end values, supply, the bias's own supply current over the last
+# ten cycles, and nodes, the levels of the bias's capacitor nodes at the end and ten cycles before.
+# The reference first rises 10 ps before half a period, as in the loop bench, so those end levels
+# are the bias's state at time zero of a run clocked that way. ibias must move by under 1% over the
+# last ten cycles. Gear at 5 ps: trap stopped on a time step at the clock edges, and gear with a
+# larger step stopped on the first edge of ref_in.
 # ibias after 120 cycles was 0.2% under its value after 250 at ss, the slowest corner to settle,
 # and within 0.1% of it at tt and ff.
 proc behav::bias_settling {{cycles 120} {preset 50}} {
     variable fref
     set period [expr {1.0 / $fref}]
     set stop [expr {$cycles * $period}]
+    set nodes {gate held vsc}
     set lines [list "* bias settling from enable" [sim::header] [sim::cells {bias refbuf}]]
-    lappend lines ".options method=gear rshunt=1e9" "vdd vdd 0 {vdd}" "venb enb 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)"
+    lappend lines ".options method=gear rshunt=1e9" "vdd vdd 0 {vdd}" "vdd_buffer vdd_buffer 0 {vdd}"
+    lappend lines "venb enb 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)"
     lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" [expr {$preset * $period}] [expr {$preset * $period + 20e-12}]]
-    lappend lines "vclock clock_source 0 pulse(0 {vdd} [expr {$period / 4}] 20p 20p [expr {$period / 2 - 20e-12}] $period)"
-    lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd 0 ref_in ref refb clk_ref refbuf"
+    lappend lines "vclock clock_source 0 pulse(0 {vdd} [expr {$period / 2 - 10e-12}] 20p 20p [expr {$period / 2 - 20e-12}] $period)"
+    lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd_buffer 0 ref_in ref refb clk_ref refbuf"
     lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset bias"
 
     # the pump's input: the sink diode of its bias mirror
     lappend lines "vsense ibias diode 0" "Ndiode diode diode 0 0 nmos_lvt l=100n nfin=4"
     foreach net {ref_in clk_ref ibias vpreset ref refb} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
     set last [expr {$stop - $period}]
-    set earlier [expr {$stop - 11 * $period}]
+    set earlier [expr {$stop - 10 * $period}]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 5p [format %.6e $stop] 0 5p"
     lappend lines [format "meas tran ibias_end avg i(vsense) from=%.6e to=%.6e" $last $stop]
-    lappend lines [format "meas tran ibias_before avg i(vsense) from=%.6e to=%.6e" $earlier [expr {$earlier + $period}]]
+    lappend lines [format "meas tran ibias_before avg i(vsense) from=%.6e to=%.6e" [expr {$earlier - $period}] $earlier]
     lappend lines [format "meas tran vpreset_end avg v(vpreset) from=%.6e to=%.6e" $last $stop]
+    lappend lines [format "meas tran supply avg i(vdd) from=%.6e to=%.6e" $earlier $stop]
+    foreach node $nodes {
+        lappend lines [format "meas tran end_%s find v(xbias.%s) at=%.6e" $node $node $stop]
+        lappend lines [format "meas tran early_%s find v(xbias.%s) at=%.6e" $node $node $earlier]
+    }
     lappend lines "wrdata bias_settling.txt i(vsense) v(vpreset)" [sim::end_marker] ".endc" ".end"
     set log [sim::run bias[next_run] [join $lines \n]]
     set end [sim::meas $log ibias_end]
@@ -549,8 +624,11 @@ proc behav::bias_settling {{cycles 120} {preset 50}} {
     set table [measure::read_table [file join $sim::folder bias_settling.txt]]
     set time [dict get $table time]
     set vpreset [sim::meas $log vpreset_end]
+    set levels {}
+    foreach node $nodes { dict set levels $node [list [sim::meas $log end_$node] [sim::meas $log early_$node]] }
     return [dict create ibias $end vpreset $vpreset tau_bias [settling_time $time [dict get $table i(vsense)] 2e-9 $end] \
-        tau_vpreset [settling_time $time [dict get $table v(vpreset)] 2e-9 $vpreset]]
+        tau_vpreset [settling_time $time [dict get $table v(vpreset)] 2e-9 $vpreset] supply [sim::meas $log supply] \
+        nodes $levels cycles $cycles]
 }
 
 # Time from START until VALUES first come within 1/e of their deviation at START from FINAL, at
@@ -775,7 +853,7 @@ proc behav::search_band {fit n vctrl {fref 250e6}} {
     return $band
 }
 
-# Table of 32 tuning curves. CURVES maps each fully measured band to its frequencies at the three
+# Table of 32 tuning curves. CURVES maps each fully measured band to its frequencies at the
 # vctrl points, and ANCHORS maps bands 0, 16 and 31 (and any others) to their frequency at vctrl
 # LEVEL. Every other band runs at LEVEL as a quadratic in the band through the periods of bands 0,
 # 16 and 31, and its curve has the mean shape in ln f of the measured curves (flat without any).
@@ -788,8 +866,10 @@ proc behav::tuning_table {curves anchors level} {
     require_list tuning_table "anchor frequencies" [dict values $anchors] 3
     require_list tuning_table level [list $level] 1
     dict for {band curve} $curves {
-        require_list tuning_table "frequencies of band $band" $curve 3
-        if {[llength $curve] != 3} { error "behav::tuning_table: band $band has [llength $curve] frequencies, not 3" }
+        require_list tuning_table "frequencies of band $band" $curve [llength $points]
+        if {[llength $curve] != [llength $points]} {
+            error "behav::tuning_table: band $band has [llength $curve] frequencies, not [llength $points]"
+        }
     }
 
     # mean shape of the measured curves, in ln f against the value at LEVEL
@@ -822,12 +902,16 @@ proc behav::tuning_table {curves anchors level} {
     return [dict create points $points curves $table]
 }
 
+# Middle of the fine range, the level of the block measurements
+proc behav::middle {} { return [lindex $behav::points [expr {[llength $behav::points] / 2}]] }
+
 # Every block but the ring: bias settling, pump, bleed, C_int, mux and detector, in the middle of
-# the fine range. Returns a fit without its table.
-proc behav::fit_blocks {} {
-    set middle [lindex $behav::points 1]
+# the fine range. BIAS, a result of behav::bias_settling, stands in for its own run when given.
+# Returns a fit without its table.
+proc behav::fit_blocks {{bias ""}} {
+    set middle [middle]
     set fit [constants]
-    set bias [bias_settling]
+    if {$bias eq ""} { set bias [bias_settling] }
     dict set fit vpreset [dict get $bias vpreset]
     dict set fit tau_bias [dict get $bias tau_bias]
     dict set fit tau_vpreset [dict get $bias tau_vpreset]
@@ -839,10 +923,10 @@ proc behav::fit_blocks {} {
 
 # The whole fit at the corner: the blocks, the ring's tuning curves, then the calibration of the
 # model ring. Bands 0, 16 and 31 are measured at vpreset, which is enough for the search, and the
-# band that the search keeps for each of N_VALUES is measured at all three points.
-proc behav::fit {{n_values {14 16 18}}} {
+# band that the search keeps for each of N_VALUES is measured at every point.
+proc behav::fit {{n_values {14 15 16 17 18}}} {
     variable points
-    if {![namespace exists ::ring]} { source [file join $behav::root scripts ring.tcl] }
+    if {![namespace exists ::ring]} { uplevel #0 [list source [file join $behav::root scripts ring.tcl]] }
     set fit [fit_blocks]
     set vpreset [dict get $fit vpreset]
 
@@ -857,7 +941,7 @@ proc behav::fit {{n_values {14 16 18}}} {
     }
 
     # A band kept on the finished table that is not yet measured in full is measured and the
-    # table made again. The middle point comes first and sizes the runs of the other two. A ring
+    # table made again. The middle point comes first and sizes the runs of the others. A ring
     # slower than a run's floor is run again at twice the length, so a floor costs time when it
     # is wrong, never accuracy.
     set curves {}
@@ -871,11 +955,11 @@ proc behav::fit {{n_values {14 16 18}}} {
         if {![llength $missing]} break
         if {$round == 3} { sim::fail "the kept bands still change after three rounds of ring runs ($missing)" }
         foreach band $missing {
-            lassign $points v_low v_middle v_high
-            set middle [ring::frequency $band $v_middle 16 [expr {0.8 * [curve_frequency $points [lindex [dict get $table curves] $band] $v_middle]}]]
-            set low [ring::frequency $band $v_low 16 [expr {0.75 * $middle}]]
-            set high [ring::frequency $band $v_high 16 $middle]
-            dict set curves $band [list $low $middle $high]
+            set middle [middle]
+            set centre [ring::frequency $band $middle 16 [expr {0.8 * [curve_frequency $points [lindex [dict get $table curves] $band] $middle]}]]
+            dict set curves $band [lmap level $points {
+                expr {$level == $middle ? $centre : [ring::frequency $band $level 16 [expr {$level < $middle ? 0.75 * $centre : $centre}]]}
+            }]
         }
         set table [tuning_table $curves $anchors $vpreset]
     }
@@ -919,11 +1003,12 @@ proc behav::phase_tones {tones amplitude index time} {
 # left of the start, decay by 1 - g each. Returns a dict of g, tau (compares) and the errors from the step on. A step
 # of 80 ps keeps the response far above the settled loop's scatter of about 1 ps, while the early
 # edge stays well inside the detector's linear range.
-proc behav::step_gain {name fit band n {size 80e-12} {before 10} {after 24} {knobs ""}} {
+proc behav::step_gain {name fit band n {size 80e-12} {before 10} {after 24} {knobs ""} {vctrl ""}} {
     set count [expr {$before + $after + 2}]
     set rises [rises $count [list behav::phase_step [expr {$before + 1}] $size]]
+    if {$vctrl eq ""} { set vctrl [lock_vctrl $fit $band $n] }
     set table [run $name "model loop, phase step of $size s, N $n, band $band" $fit \
-        [dict create band $band n $n trim 0 vctrl [lock_vctrl $fit $band $n] rises $rises stop [expr {[lindex $rises end] + 1e-9}] knobs $knobs]]
+        [dict create band $band n $n trim 0 vctrl $vctrl rises $rises stop [expr {[lindex $rises end] + 1e-9}] knobs $knobs]]
     set found [edges $table]
     set errors [errors [lrange [dict get $found ref] 1 end] [dict get $found ring]]
     if {[llength $errors] != $count - 1} { sim::fail "$name: [llength $errors] compares where [expr {$count - 1}] were due" }
@@ -934,14 +1019,15 @@ proc behav::step_gain {name fit band n {size 80e-12} {before 10} {after 24} {kno
 # Reference-to-output transfer at TONES (Hz, on a grid of 1/WINDOW), all run at once with
 # AMPLITUDE each. The loop settles for SETTLE before the window opens; both edge lists are taken
 # over the same window, from the first reference rise in it.
-proc behav::transfer_run {name fit band n tones window {amplitude 4e-12} {settle 100e-9} {knobs ""}} {
+proc behav::transfer_run {name fit band n tones window {amplitude 4e-12} {settle 100e-9} {knobs ""} {vctrl ""}} {
     variable fref
     set cycles [expr {round($window * $fref)}]
     set first [expr {round($settle * $fref)}]
     set count [expr {$first + $cycles + 2}]
     set rises [rises $count [list behav::phase_tones $tones $amplitude]]
+    if {$vctrl eq ""} { set vctrl [lock_vctrl $fit $band $n] }
     set table [run $name "model loop, [llength $tones] tones of $amplitude s, N $n, band $band" $fit \
-        [dict create band $band n $n trim 0 vctrl [lock_vctrl $fit $band $n] rises $rises stop [expr {[lindex $rises end] + 1e-9}] knobs $knobs]]
+        [dict create band $band n $n trim 0 vctrl $vctrl rises $rises stop [expr {[lindex $rises end] + 1e-9}] knobs $knobs]]
     set found [edges $table]
     set ref [dict get $found ref]
     set start [lindex $ref $first]
@@ -956,7 +1042,7 @@ proc behav::transfer_run {name fit band n tones window {amplitude 4e-12} {settle
     return [transfer $window_ref $window_out $fref $n $tones]
 }
 
-# Settling time constant in compares of the fitted model from the loop bench's own start.
+# Injection errors of the fitted model from the loop bench's own start, one a compare.
 # SETTINGS is a dict:
 #   band, n, trim   the loop bench's preset codes
 #   vctrl           the start vctrl (or start_error, the first compare's error in seconds, ring
@@ -965,12 +1051,13 @@ proc behav::transfer_run {name fit band n tones window {amplitude 4e-12} {settle
 #                   three levels; they replace the band's curve in the fit, so no ring run is repeated
 #   fit             optional, a fit from behav::fit; without it the blocks are measured here, the
 #                   ring only at the band given when tuning is missing
+#   bias            optional, a result of behav::bias_settling for the blocks' fit
 #   compares        optional, compares to run (40)
-# The errors from the first compare on decay as in a phase step, and tau = -1 / ln r of their ratio.
-proc behav::step_tau {settings} {
+# The errors from the first compare on decay as in a phase step.
+proc behav::step_errors {settings} {
     variable points
     foreach key {band n trim} {
-        if {![dict exists $settings $key]} { error "behav::step_tau: no $key in the settings" }
+        if {![dict exists $settings $key]} { error "behav::step_errors: no $key in the settings" }
     }
     set band [dict get $settings band]
     set n [dict get $settings n]
@@ -978,12 +1065,12 @@ proc behav::step_tau {settings} {
     if {[dict exists $settings fit]} {
         set fit [dict get $settings fit]
     } else {
-        set fit [fit_blocks]
+        set fit [fit_blocks [expr {[dict exists $settings bias] ? [dict get $settings bias] : ""}]]
         set curve {}
         if {[dict exists $settings tuning]} {
             set curve [curve_at [dict get $settings tuning]]
         } else {
-            if {![namespace exists ::ring]} { source [file join $behav::root scripts ring.tcl] }
+            if {![namespace exists ::ring]} { uplevel #0 [list source [file join $behav::root scripts ring.tcl]] }
             set curve [lmap level $points { ring::frequency $band $level $n }]
         }
         dict set fit table [dict create points $points curves [lrepeat 32 $curve]]
@@ -1001,38 +1088,53 @@ proc behav::step_tau {settings} {
         set frequency [expr {$n * $behav::fref / (1.0 + [dict get $settings start_error] * $behav::fref)}]
         set vctrl [table_vctrl $fit $band $frequency]
     } else {
-        error "behav::step_tau: the settings give neither vctrl nor start_error"
+        error "behav::step_errors: the settings give neither vctrl nor start_error"
     }
     set rises [rises [expr {$compares + 1}] {behav::phase_step 0 0.0}]
-    set table [run step_tau[next_run] "model loop from the loop bench's start, N $n, band $band" $fit \
+    set table [run step_errors[next_run] "model loop from the loop bench's start, N $n, band $band" $fit \
         [dict create band $band n $n trim [dict get $settings trim] vctrl $vctrl rises $rises stop [expr {[lindex $rises end] + 1e-9}]]]
     set found [edges $table]
     set errors [errors [lrange [dict get $found ref] 1 end] [dict get $found ring]]
-    return [settling_tau $errors]
+    if {[llength $errors] != $compares} { error "behav::step_errors: [llength $errors] compares where $compares were due" }
+    return $errors
 }
 
-# Frequencies at the three points from three {vctrl frequency} pairs, through the parabola in ln f
+# Frequencies at the table's points from {vctrl frequency} pairs, at least three, through the same
+# curve as the table's
 proc behav::curve_at {tuning} {
     require_list curve_at "tuning values" $tuning 6
+    if {[llength $tuning] % 2} { error "behav::curve_at: tuning values must come in {vctrl frequency} pairs" }
     set pairs [lsort -real -index 0 [lmap {level frequency} $tuning { list $level $frequency }]]
-    if {[llength $pairs] != 3} { error "behav::curve_at: needs three {vctrl frequency} pairs, got [llength $pairs]" }
-    lassign $pairs first second third
-    lassign $first x0 f0
-    lassign $second x1 f1
-    lassign $third x2 f2
-    foreach value [list $f0 $f1 $f2] { if {$value <= 0} { error "behav::curve_at: frequency $value is not positive" } }
-    if {$x1 <= $x0 || $x2 <= $x1} { error "behav::curve_at: the three vctrl levels must differ" }
-    set y0 [expr {log($f0)}]
-    set y1 [expr {log($f1)}]
-    set y2 [expr {log($f2)}]
-    set curve {}
-    foreach level $behav::points {
-        set y [expr {$y0 * ($level - $x1) * ($level - $x2) / (($x0 - $x1) * ($x0 - $x2)) \
-            + $y1 * ($level - $x0) * ($level - $x2) / (($x1 - $x0) * ($x1 - $x2)) \
-            + $y2 * ($level - $x0) * ($level - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
-        lappend curve [expr {exp($y)}]
+    set levels [lmap pair $pairs { lindex $pair 0 }]
+    set frequencies [lmap pair $pairs { lindex $pair 1 }]
+    foreach value $frequencies { if {$value <= 0} { error "behav::curve_at: frequency $value is not positive" } }
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        if {[lindex $levels $index] <= [lindex $levels $index-1]} { error "behav::curve_at: the vctrl levels must differ ($levels)" }
     }
-    return $curve
+    return [lmap level $behav::points { curve_frequency $levels $frequencies $level }]
+}
+
+# Tuning gain of each segment of a curve, ln(f2 / f1) / (v2 - v1), in 1/V
+proc behav::segment_kappas {points curve} {
+    require_list segment_kappas points $points 2
+    require_list segment_kappas frequencies $curve 2
+    if {[llength $points] != [llength $curve]} { error "behav::segment_kappas: [llength $points] points but [llength $curve] frequencies" }
+    set kappas {}
+    foreach v1 [lrange $points 0 end-1] v2 [lrange $points 1 end] f1 [lrange $curve 0 end-1] f2 [lrange $curve 1 end] {
+        if {$v2 <= $v1} { error "behav::segment_kappas: the vctrl points must rise ($points)" }
+        if {$f1 <= 0 || $f2 <= 0} { error "behav::segment_kappas: frequencies must be positive ($curve)" }
+        lappend kappas [expr {log($f2 / $f1) / ($v2 - $v1)}]
+    }
+    return $kappas
+}
+
+# Largest over smallest segment kappa of several curves at the same points; every kappa must be positive
+proc behav::kappa_spread {points curves} {
+    if {![llength $curves]} { error "behav::kappa_spread: no curves" }
+    set kappas [concat {*}[lmap curve $curves { segment_kappas $points $curve }]]
+    set smallest [tcl::mathfunc::min {*}$kappas]
+    if {$smallest <= 0} { error "behav::kappa_spread: a curve does not rise with vctrl (kappa $smallest /V)" }
+    return [expr {[tcl::mathfunc::max {*}$kappas] / $smallest}]
 }
 
 # Tuning gain (1/f) df/dvctrl of the table at one band and vctrl, by a difference over 2 mV

@@ -1,4 +1,4 @@
-# Closed-loop bench: the whole transistor core locking from a preset band and a quarter-period error
+# Closed-loop bench: the whole transistor core locking from a quarter-period error, in the band the logic's search keeps
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] ring.tcl]
@@ -29,15 +29,16 @@ set trim [setting LOOP_TRIM -7]
 # Start error in output periods: a quarter period fast at the first compare
 set start_ui [setting LOOP_START_UI 0.25]
 
-# Run length by count: reference cycles after the first injection, 23 to settle and the last 16
-# judged. ss settles slowest, and its judged error must stay inside the lock row; each cycle costs
-# about 27 s of CPU at a 2 ps step against 25 CPU-minutes a corner (design review, R24 row).
+# The lock error is judged over the last 16 compares. spe, spur, power and the arbiter's decisions are
+# read over the last few, where what is left of the start error must be under 0.3 ps.
 set window [setting LOOP_WINDOW 16]
-set cycles [setting LOOP_CYCLES [expr {23 + $window + 1}]]
+set read [setting LOOP_READ 6]
+set settled_limit 0.3e-12
 set fit_settling [setting LOOP_FIT 1]
 
 # Fine range of the delay line's vctrl, slow end to fast end
-lassign [setting LOOP_VCTRL {0.25 0.45}] vslow vfast
+set vslow [lindex $behav::points 0]
+set vfast [lindex $behav::points end]
 
 # Static register levels
 proc levels {prefix value count} {
@@ -68,24 +69,21 @@ proc core_deck {title band trim controls body} {
     return [join $deck \n]
 }
 
-# Band pick on the shared ring deck: the slowest band whose fast end still reaches the start
-# frequency with 1% to spare
+# Band: the logic's search at vpreset, keeping a bit while the band counts at least 4N + 1. Its fast
+# end must reach 1.01 of the target and of the start frequency, whichever is higher, so the loop
+# can start from either sign.
 set fstart [expr {$target / (1.0 - $start_ui / $n)}]
 set band [setting LOOP_BAND ""]
-if {$band ne ""} {
-    set fast_end [ring::frequency $band $vfast $n]
-} else {
-    set band 0
-    set fast_end ""
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$band | (1 << $bit)}]
-        set frequency [ring::frequency $trial $vfast $n]
-        if {$frequency >= 1.01 * $fstart} {
-            set band $trial
-            set fast_end $frequency
-        }
-    }
-    if {$fast_end eq ""} { set fast_end [ring::frequency 0 $vfast $n] }
+if {$band eq ""} {
+    set vpreset [ring::vpreset]
+    if {[catch {ring::walk [list ring::probe $vpreset $n] $n $fref} walked]} { sim::fail "band search: $walked" }
+    lassign $walked band visited
+}
+set fast_end [ring::frequency $band $vfast $n]
+set needed [expr {1.01 * max($target, $fstart)}]
+if {$fast_end < $needed} {
+    sim::fail [format "band %d reaches %.4f GHz at vctrl %s, under the %.4f GHz the start needs" $band \
+        [expr {$fast_end / 1e9}] $vfast [expr {$needed / 1e9}]]
 }
 
 # vctrl where a tuning curve, given as v f pairs in rising v, meets the goal
@@ -99,14 +97,12 @@ proc crossing {points goal} {
     return ""
 }
 
-# Tuning curve of the chosen band and the vctrl that starts the ring at fstart. The curve bends
-# between its three points, so one more ring run at the first guess refines it.
+# Tuning curve of the chosen band at the model's points and the vctrl that starts the ring at
+# fstart. The curve bends between its points, so one more ring run at the first guess refines it.
 set points {}
-foreach fraction {0.0 0.5} {
-    set v [expr {$vslow + $fraction * ($vfast - $vslow)}]
-    lappend points $v [ring::frequency $band $v $n]
+foreach v $behav::points {
+    lappend points $v [expr {$v == $vfast ? $fast_end : [ring::frequency $band $v $n [expr {0.75 * $fast_end}]]}]
 }
-lappend points $vfast $fast_end
 set flow [lindex $points 1]
 set fhigh [lindex $points end]
 if {$target < $flow} { sim::fail "band $band cannot slow down to the target: $points" }
@@ -117,7 +113,7 @@ if {$vstart eq ""} {
         sim::fail "band $band does not reach [format %.3f [expr {$fstart / 1e9}]] GHz inside vctrl $vslow to $vfast: $points"
     }
     set pairs {}
-    foreach {v f} [concat $points $vstart [ring::frequency $band $vstart $n]] { lappend pairs [list $v $f] }
+    foreach {v f} [concat $points $vstart [ring::frequency $band $vstart $n [expr {0.75 * $fast_end}]]] { lappend pairs [list $v $f] }
     set vstart [crossing [concat {*}[lsort -real -index 0 $pairs]] $fstart]
     if {$vstart eq ""} { sim::fail "the refined tuning curve of band $band misses the start frequency" }
 }
@@ -130,18 +126,39 @@ if {[setting LOOP_RING_ONLY 0]} {
     exit 0
 }
 
+# The pump's switched-capacitor reference has no operating point with its clock still (ibias goes
+# to zero), so the lock run starts from the bias's settled state. The bias alone runs through the
+# logic's start first (the model's fit takes its figures too), and its capacitor nodes at the clock
+# phase of time zero become .ic lines.
+set first 2e-9
+set bias [behav::bias_settling]
+set nodes [dict get $bias nodes]
+if {[catch {pump::settled_ic xcore.xbias. [dict keys $nodes] [lmap pair [dict values $nodes] { lindex $pair 0 }] \
+        [lmap pair [dict values $nodes] { lindex $pair 1 }] [dict get $bias cycles]} bias_ic]} { sim::fail $bias_ic }
+
+# Model of the same start, band, trim and tuning curve, with its other blocks measured at the corner.
+# Its settling sets the lock run's length before any transistor cycle runs: the compares that bring
+# the start error down to the 0.3 ps of a settled read, at 1.15 times the model's time constant to
+# cover the model's error, then the read window.
+set model_compares 60
+if {$fit_settling} {
+    set settings [dict create band $band n $n trim $trim vctrl $vstart tuning $points compares $model_compares bias $bias]
+    if {[catch {behav::step_errors $settings} model_errors]} { sim::fail "model settling: $model_errors" }
+    if {[catch {behav::settling_tau $model_errors} tau_planned]} { sim::fail "model settling: $tau_planned" }
+}
+set compares [setting LOOP_COMPARES ""]
+if {$compares eq ""} {
+    if {!$fit_settling} { sim::fail "a run without the model needs LOOP_COMPARES" }
+    set compares [expr {int(ceil(1.15 * $tau_planned * log($start_ui * $tout / $settled_limit))) + $read}]
+}
+set compares [expr {max($compares, $window + 1, $read + 1)}]
+
 # Lock run at a 2 ps step. Over the first five compares at tt a 1 ps step made the ring's errors 1.5 to
 # 2.8 ps larger and cost 28% more CPU, and a 3 ps step made them 2.8 to 4.7 ps smaller (start_error_ui
 # 0.02 lower), so the step stays.
 # Reset until 1 ns, first injection at 2 ns, pump enabled at 3 ns, first compare at 6 ns
-set first 2e-9
+set cycles $compares
 set tstop [expr {$first + $cycles * $tref + 0.5e-9}]
-
-# The pump's switched-capacitor reference has no operating point with its clock still (ibias goes
-# to zero), so the lock run starts from the bias's settled state. The bias alone runs through the
-# logic's start first, and its capacitor nodes at the clock phase of time zero become .ic lines.
-set bias_cycles 160
-if {[catch {pump::bias_start xcore.xbias. $first $bias_cycles} bias_ic]} { sim::fail $bias_ic }
 
 set controls [join [list \
     "vsrc src 0 pulse(0 {vdd} [expr {$first - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)" \
@@ -166,16 +183,19 @@ set fb_rises [measure::crossings $time [dict get $table v(xcore.fb_p)] $half ris
 set mux_rises [measure::crossings $time [dict get $table v(xcore.mux_p)] $half rise]
 set out_rises [measure::crossings $time [dict get $table v(clk_out)] $half rise]
 set out_falls [measure::crossings $time [dict get $table v(clk_out)] $half fall]
-if {[llength $ref_rises] < $window + 2} { sim::fail "only [llength $ref_rises] reference edges in the lock run" }
+if {[llength $ref_rises] < $compares + 1} { sim::fail "only [llength $ref_rises] reference edges in the lock run" }
 
 # Compares start at the second reference edge; the first one has no ring edge to meet.
 # An error is the ring's edge minus ref, so a negative one is a ring running early.
 set errors [measure::injection_errors $fb_rises [lrange $ref_rises 1 end]]
-if {[llength $errors] < $window + 1} { sim::fail "only [llength $errors] compares in the lock run" }
+if {[llength $errors] != $compares} { sim::fail "[llength $errors] compares in the lock run, $compares were due" }
 set start_error [expr {abs([lindex $errors 0]) / $tout}]
-set judged [lrange $errors end-[expr {$window - 1}] end]
-set lock_error [measure::worst_abs $judged]
-set pfd_error [measure::mean $judged]
+set lock_error [measure::worst_abs [lrange $errors end-[expr {$window - 1}] end]]
+set pfd_error [measure::mean [lrange $errors end-[expr {$read - 1}] end]]
+
+# What is left of the start error over the read compares, from e_k = c + A r^k fitted to them all
+if {[catch {behav::decay_fit $errors} settling]} { sim::fail "transistor settling: $settling" }
+set settling_left [behav::settling_left $settling [expr {$compares - $read}] [expr {$compares - 1}]]
 
 # Pump bias over the first reference cycle and over the last one. The loop gain follows it, so the
 # two must agree within 1% for the run to show the settled loop from its first compare.
@@ -190,40 +210,46 @@ if {abs($ibias_change) > 0.01} {
     sim::fail [format "the pump's bias moves from %.3f to %.3f uA over the lock run" [expr {$ibias_start * 1e6}] [expr {$ibias_end * 1e6}]]
 }
 
-# The arbiter's decision on each judged compare, read half a reference period after it
-set compares [lrange $ref_rises end-[expr {$window - 1}] end]
-set samples [lmap edge $compares { expr {$edge + $tref / 2 < [lindex $time end] ? $edge + $tref / 2 : [continue]} }]
-if {[llength $samples] < $window - 1} { sim::fail "only [llength $samples] early decisions after the judged compares" }
+# The arbiter's decision on each read compare, taken half a reference period after it
+set read_edges [lrange $ref_rises end-[expr {$read - 1}] end]
+set samples [lmap edge $read_edges { expr {$edge + $tref / 2 < [lindex $time end] ? $edge + $tref / 2 : [continue]} }]
+if {[llength $samples] < $read - 1} { sim::fail "only [llength $samples] early decisions after the read compares" }
 set early_share [measure::high_share $time [dict get $table v(early)] $samples $half]
 
 # Injected edges at clk_out: the first output rise after each injected mux edge
-set injected {}
-foreach tref_edge [lrange $ref_rises end-$window end] {
-    set tmux [lindex $mux_rises [lsearch -bisect -real $mux_rises $tref_edge]+1]
-    set tout_edge [lindex $out_rises [lsearch -bisect -real $out_rises $tmux]+1]
-    if {$tmux eq "" || $tout_edge eq ""} { sim::fail "no injected edge after the reference edge at $tref_edge" }
-    lappend injected $tout_edge
+proc injected_after {edges} {
+    global mux_rises out_rises
+    set injected {}
+    foreach edge $edges {
+        set tmux [lindex $mux_rises [lsearch -bisect -real $mux_rises $edge]+1]
+        set tout_edge [lindex $out_rises [lsearch -bisect -real $out_rises $tmux]+1]
+        if {$tmux eq "" || $tout_edge eq ""} { sim::fail "no injected edge after the reference edge at $edge" }
+        lappend injected $tout_edge
+    }
+    return $injected
 }
-set counts [measure::periods_per_cycle $out_rises $injected]
+set counts [measure::periods_per_cycle $out_rises [injected_after [lrange $ref_rises end-$window end]]]
 set count_error 0
 foreach count $counts { set count_error [expr {max($count_error, abs($count - $n))}] }
 
-# Static phase error: the injected period minus the mean of the others in its cycle, so a positive
-# one is an injected edge that comes late against the ring's own rhythm
-set spe_signed [measure::spe_signed $out_rises $injected]
+# Static phase error over the read cycles: the injected period minus the mean of the others in its
+# cycle, so a positive one is an injected edge that comes late against the ring's own rhythm
+set spe_signed [measure::spe_signed $out_rises [injected_after [lrange $ref_rises end-$read end]]]
 
-# Spur and power over the judged reference cycles, from reference edge to reference edge
-set t0 [lindex $ref_rises end-$window]
+# Spur and power over the read reference cycles, from reference edge to reference edge
+set t0 [lindex $ref_rises end-$read]
 set t1 [lindex $ref_rises end]
 set spur [measure::spur $out_rises $out_falls $t0 $t1 $fref $n]
 set current [measure::mean_between $time [dict get $table i(vdd)] $t0 $t1]
 
-# Settling time constant of the transistors against the model's from the same start, band, trim and
-# tuning curve. The model measures its other blocks at the corner itself.
+# Settling time constant of the transistors against the model's over the same number of compares
+set tau [expr {-1.0 / log([lindex $settling 2])}]
 if {$fit_settling} {
-    if {[catch {behav::settling_tau $errors} tau]} { sim::fail "transistor settling: $tau" }
-    set settings [dict create band $band n $n trim $trim vctrl $vstart tuning $points compares [llength $errors]]
-    if {[catch {behav::step_tau $settings} tau_model]} { sim::fail "model settling: $tau_model" }
+    if {$compares > $model_compares} {
+        dict set settings compares $compares
+        if {[catch {behav::step_errors $settings} model_errors]} { sim::fail "model settling: $model_errors" }
+    }
+    if {[catch {behav::settling_tau [lrange $model_errors 0 [expr {$compares - 1}]]} tau_model]} { sim::fail "model settling: $tau_model" }
     set model_error [expr {abs($tau_model - $tau) / $tau * 100.0}]
 }
 
@@ -232,17 +258,19 @@ sim::figure trim $trim
 sim::figure vctrl_start [format %.4f $vstart]
 sim::figure fband_low_ghz [format %.4f [expr {$flow / 1e9}]]
 sim::figure fband_high_ghz [format %.4f [expr {$fhigh / 1e9}]]
+sim::figure compares $compares
 sim::figure start_error_ui [format %.4f $start_error]
 sim::figure lock_error_ps [format %.3f [expr {$lock_error * 1e12}]]
 sim::figure pfd_error_ps [format %.3f [expr {$pfd_error * 1e12}]]
 sim::figure early_share [format %.3f $early_share]
 sim::figure ibias_start_ua [format %.3f [expr {$ibias_start * 1e6}]]
 sim::figure ibias_end_ua [format %.3f [expr {$ibias_end * 1e6}]]
-sim::figure bias_supply_ua [format %.3f [expr {-$pump::bias_supply * 1e6}]]
+sim::figure bias_supply_ua [format %.3f [expr {-[dict get $bias supply] * 1e6}]]
 sim::figure ibias_change_pct [format %+.3f [expr {$ibias_change * 100}]]
+sim::figure tau_transistor_cycles [format %.3f $tau]
+sim::figure loop_gain [format %.4f [expr {1.0 - exp(-1.0 / $tau)}]]
 if {$fit_settling} {
-    sim::figure tau_transistor_cycles [format %.3f $tau]
-    sim::figure loop_gain [format %.4f [expr {1.0 - exp(-1.0 / $tau)}]]
+    sim::figure tau_planned_cycles [format %.3f $tau_planned]
     sim::figure tau_model_cycles [format %.3f $tau_model]
     sim::figure model_error_pct [format %.2f $model_error]
 }
@@ -251,5 +279,10 @@ sim::figure spe_ps [format %.3f [expr {abs($spe_signed) * 1e12}]]
 sim::figure spe_signed_ps [format %.3f [expr {$spe_signed * 1e12}]]
 sim::figure spur_dbc [format %.2f $spur]
 sim::figure power_mw [format %.4f [expr {$vdd * abs($current) * 1e3}]]
+sim::figure settling_left_ps [format %.4f [expr {$settling_left * 1e12}]]
 sim::figure sim_ns [format %.1f [expr {$tstop * 1e9}]]
 sim::figure cpu_s [sim::cpu_s]
+if {$settling_left > $settled_limit} {
+    sim::fail [format "spe and spur were read with %.3f ps of the start error left, over the %.1f ps of a settled loop" \
+        [expr {$settling_left * 1e12}] [expr {$settled_limit * 1e12}]]
+}

@@ -7,13 +7,18 @@ namespace eval ring {
     variable trials 0
     variable cells {injmux dlstage capbank sq selcnt pfd outbuf presc}
     variable release 120e-12
-    variable step 2e-12
+
+    # Largest time step a hundredth of the slowest period a run allows for, within 1.5 to 3 ps. At
+    # tt, band 16, 3 ps read the ring 0.1% slower than 2 ps at 0.25, 0.35 and 0.45 V alike, so kappa
+    # moved by 0.1%, for two thirds of the CPU.
+    variable step_share 0.01
+    variable step_range {1.5e-12 3e-12}
 }
 
-proc ring::levels {prefix value count} {
+proc ring::levels {prefix value count supply} {
     set lines {}
     for {set bit 0} {$bit < $count} {incr bit} {
-        lappend lines "v$prefix$bit $prefix$bit 0 [expr {($value >> $bit) & 1 ? {{vdd}} : 0}]"
+        lappend lines "v$prefix$bit $prefix$bit 0 [expr {($value >> $bit) & 1 ? "{$supply}" : 0}]"
     }
     return [join $lines \n]
 }
@@ -21,17 +26,21 @@ proc ring::levels {prefix value count} {
 # Deck of the ring at one band and a forced vctrl. It carries every block that loads the
 # ring in the core: the mux, the squaring gates, the counter (injection off), the PFD
 # (disabled), the output buffer and the prescaler. Reset holds the line differential for
-# 100 ps, and the run writes v(ring_p) to TABLE up to STOP.
+# 100 ps, and the run writes v(ring_p) to TABLE up to STOP with steps of at most STEP.
+# VARIATION may move the supply by supply_mv and the temperature by degrees from the corner's.
 # The run starts from zero (uic) and skips the operating point, whose gmin stepping took a
 # fifth of each run. The reset settles the line either way: the period came out the same
 # within 0.002% at tt, ss and ff.
-proc ring::deck {band vctrl n stop table} {
+proc ring::deck {band vctrl n stop step table {variation {}}} {
     variable cells
-    variable step
-    set deck [list "* ring at band $band, vctrl $vctrl" [sim::header] [sim::cells $cells] [sim::parents dline]]
-    lappend deck ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}"
-    lappend deck [levels b $band 5] [levels n $n 5] "vref ref 0 0" "vrefb refb 0 {vdd}" "vlow low 0 0"
-    lappend deck "vrst rstb 0 pwl(0 0 100p 0 120p {vdd})" "vforce vctrl 0 $vctrl"
+    set supply vdd
+    set temperature {}
+    if {[dict exists $variation supply_mv]} { set supply "vdd+[expr {[dict get $variation supply_mv] / 1000.0}]" }
+    if {[dict exists $variation degrees]} { set temperature [list ".temp [expr {[sim::param temp] + [dict get $variation degrees]}]"] }
+    set deck [list "* ring at band $band, vctrl $vctrl" [sim::header] {*}$temperature [sim::cells $cells] [sim::parents dline]]
+    lappend deck ".options method=trap rshunt=1e9" "vdd vdd 0 {$supply}"
+    lappend deck [levels b $band 5 $supply] [levels n $n 5 $supply] "vref ref 0 0" "vrefb refb 0 {$supply}" "vlow low 0 0"
+    lappend deck "vrst rstb 0 pwl(0 0 100p 0 120p {$supply})" "vforce vctrl 0 $vctrl"
     lappend deck "xmux vdd 0 fb_p fb_n ref refb sel selb mux_p mux_n injmux"
     lappend deck "xcnt vdd 0 fb_p mux_p low n0 n1 n2 n3 n4 rstb sel selb gate selcnt"
     lappend deck "xline vdd 0 mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 dline"
@@ -79,12 +88,20 @@ proc ring::rate {rises} {
     return [expr {1.0 / $period}]
 }
 
-# Rises of v(ring_p) in one run of STOP seconds
-proc ring::rises {band vctrl n stop} {
+# Largest time step for a ring at FLOOR Hz or faster
+proc ring::step_for {floor} {
+    variable step_share
+    variable step_range
+    lassign $step_range smallest largest
+    return [expr {min($largest, max($smallest, $step_share / $floor))}]
+}
+
+# Rises of v(ring_p) in one run long enough for three rises at FLOOR
+proc ring::rises {band vctrl n floor {variation {}}} {
     variable trials
     incr trials
     set table ring$trials.txt
-    sim::run ring$trials [deck $band $vctrl $n $stop $table]
+    sim::run ring$trials [deck $band $vctrl $n [window $floor] [step_for $floor] $table $variation]
     set data [measure::read_table [file join $sim::folder $table]]
     set half [expr {[sim::param vdd] / 2}]
     return [measure::crossings [dict get $data time] [dict get $data v(ring_p)] $half rise]
@@ -92,9 +109,9 @@ proc ring::rises {band vctrl n stop} {
 
 # Frequency in Hz of the ring at one band and vctrl. The first run holds three rises down to
 # FLOOR, and a slower ring is run again at twice the length, at most three times.
-proc ring::frequency {band vctrl {n 16} {floor 2.1e9}} {
+proc ring::frequency {band vctrl {n 16} {floor 2.1e9} {variation {}}} {
     for {set try 0} {$try < 4} {incr try} {
-        set frequency [rate [rises $band $vctrl $n [window $floor]]]
+        set frequency [rate [rises $band $vctrl $n $floor $variation]]
         if {$frequency ne ""} { return $frequency }
         set floor [expr {$floor / 2}]
     }
@@ -107,7 +124,7 @@ proc ring::frequency {band vctrl {n 16} {floor 2.1e9}} {
 # ring::frequency, which fails when the ring does not run.
 proc ring::probe {vctrl n band floor} {
     if {$floor == 0} { return [frequency $band $vctrl $n] }
-    set rises [rises $band $vctrl $n [window [expr {0.95 * $floor}]]]
+    set rises [rises $band $vctrl $n [expr {0.95 * $floor}]]
     if {[llength [running $rises]] < 2} { return [frequency $band $vctrl $n] }
     return [rate $rises]
 }

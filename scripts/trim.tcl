@@ -18,14 +18,15 @@ proc setting {name default} {
 set codes [lsort -integer [setting TRIM_CODES {-8 -7 -6 -5 -4}]]
 set parallel [setting TRIM_PARALLEL 3]
 
-# Each run starts near lock to save CPU, 16 compares to settle and 6 judged. The start asks for 0.02
-# of a period (5 ps at N = 16), and the first compare came out 11.7 ps early at tt. A full
+# Each run starts near lock to save CPU, 16 compares to settle and the last 6 read. The start asks for
+# 0.02 of a period (5 ps at N = 16), and the first compare came out 11.7 ps early at tt. A full
 # quarter-period start is the loop bench's job. Every code starts from the same side, but what is
 # left of the settling does not move the zero and the flip alike: cut two compares shorter, the
-# runs at tt put the flip a code lower and the zero half a code lower.
+# runs at tt put the flip a code lower and the zero half a code lower. Each run fails unless what is
+# left of its start is under 0.3 ps over the read compares, as in the loop bench.
 set start_ui 0.02
-set window 6
-set cycles [expr {16 + $window + 1}]
+set read 6
+set compares [expr {16 + $read}]
 
 # Run one loop.tcl with the given settings and return its figures; a failed run stops the sweep
 proc figures_of {text} {
@@ -37,7 +38,7 @@ proc figures_of {text} {
 }
 
 # Band and start vctrl once, so every code starts from the same ring state
-set common [list LOOP_START_UI $start_ui LOOP_WINDOW $window LOOP_CYCLES $cycles LOOP_FIT 0]
+set common [list LOOP_START_UI $start_ui LOOP_READ $read LOOP_COMPARES $compares LOOP_FIT 0]
 set handle [open "|[list env CORNER=$corner LOOP_RUN=trim_ring LOOP_RING_ONLY=1 {*}[lmap {k v} $common {string cat $k = $v}] tclsh $loop] 2>@1"]
 set text [read $handle]
 if {[catch {close $handle} message]} { sim::fail "ring pick failed: $message\n$text" }

@@ -16,6 +16,20 @@ check decay_fast {behav::decay_ratio [decay -2e-12 40e-12 0.4 12]} 0.4 1e-4
 check decay_slow {behav::decay_ratio [decay 1e-12 20e-12 0.95 30]} 0.95 1e-4
 check gain {behav::loop_gain [decay 3e-12 10e-12 0.84 25]} 0.16 1e-4
 check tau {behav::settling_tau [decay 3e-12 10e-12 0.8 20]} [expr {-1.0 / log(0.8)}] 1e-3
+check decay_fit_late {behav::decay_fit [decay 3e-12 -60e-12 0.82 30]} {3e-12 -60e-12 0.82} 1e-6
+check decay_fit_offset_sign {lindex [behav::decay_fit [decay -2e-12 60e-12 0.82 30]] 0} -2e-12 1e-15
+check decay_fit_amplitude_sign {lindex [behav::decay_fit [decay -2e-12 60e-12 0.82 30]] 1} 60e-12 1e-15
+
+# What is left of the settling: |A| r^k at the first compare read, whichever way the start lay
+check left_late {behav::settling_left {1e-12 -60e-12 0.8} 24 29} [expr {60e-12 * 0.8 ** 24}] 1e-18
+check left_early {behav::settling_left {1e-12 60e-12 0.8} 24 29} [expr {60e-12 * 0.8 ** 24}] 1e-18
+check left_twice_as_long {expr {[behav::settling_left {0 60e-12 0.8} 12 20] / [behav::settling_left {0 60e-12 0.8} 24 30]}} [expr {0.8 ** -12}] 1e-6
+check left_from_fit {behav::settling_left [behav::decay_fit [decay 0.5e-12 -62e-12 0.8 36]] 30 35} [expr {62e-12 * 0.8 ** 30}] 1e-16
+check_error left_backwards {behav::settling_left {0 60e-12 0.8} 30 24} "*backwards*"
+check_error left_growing {behav::settling_left {0 60e-12 1.1} 24 30} "*does not decay*"
+check_error left_short_fit {behav::settling_left {60e-12 0.8} 24 30} "*at least 3*"
+check_error left_garbled {behav::settling_left {0 x 0.8} 24 30} "*\"x\"*"
+check_error left_index {behav::settling_left {0 60e-12 0.8} 2.5 30} "*not a compare index*"
 # The whole step run: a start transient, the step's compare, then the response, one ratio for both
 proc step_run {settled start response ratio step count} {
     set errors {}
@@ -126,45 +140,81 @@ check_error flip_garbled {behav::flip {-3e-12 -1e-12 1e-12} {1 x 0}} "*0 or 1*"
 # Tuning table: periods linear in the band and one shape in ln f for every band are met exactly,
 # from bands 0, 16 and 31 at 0.37 V and two bands measured in full
 
+set levels $behav::points
+check table_levels {llength $levels} 5
 proc shape_of {level} { expr {exp(1.2 * ($level - 0.35) - 0.8 * ($level - 0.35) ** 2)} }
 proc frequency_of {band level} { expr {[shape_of $level] / (200e-12 + 5e-12 * $band)} }
 set anchors {}
 foreach band {0 16 31} { dict set anchors $band [frequency_of $band 0.37] }
 set curves {}
-foreach band {9 22} { dict set curves $band [lmap level {0.25 0.35 0.45} { frequency_of $band $level }] }
+foreach band {9 22} { dict set curves $band [lmap level $levels { frequency_of $band $level }] }
 set table [behav::tuning_table $curves $anchors 0.37]
 check table_band_8_low {lindex [dict get $table curves] 8 0} [frequency_of 8 0.25] 1e3
-check table_band_20_high {lindex [dict get $table curves] 20 2} [frequency_of 20 0.45] 1e3
-check table_band_31_middle {lindex [dict get $table curves] 31 1} [frequency_of 31 0.35] 1e3
-check table_band_9_kept {lindex [dict get $table curves] 9} [lmap level {0.25 0.35 0.45} { frequency_of 9 $level }] 1.0
+check table_band_20_high {lindex [dict get $table curves] 20 4} [frequency_of 20 0.45] 1e3
+check table_band_31_middle {lindex [dict get $table curves] 31 2} [frequency_of 31 0.35] 1e3
+check table_band_9_kept {lindex [dict get $table curves] 9} [lmap level $levels { frequency_of 9 $level }] 1.0
 check table_at_level {behav::table_frequency [dict create table $table] 5 0.37} [frequency_of 5 0.37] 1e3
 
 # Two measured shapes, slope 1.2 and 0.6 in ln f: the others follow their mean, 0.9
-dict set curves 22 [lmap level {0.25 0.35 0.45} { expr {[frequency_of 22 0.37] * exp(0.6 * ($level - 0.37))} }]
+dict set curves 22 [lmap level $levels { expr {[frequency_of 22 0.37] * exp(0.6 * ($level - 0.37))} }]
 set mixed [behav::tuning_table $curves $anchors 0.37]
 set mean_high [expr {(log([shape_of 0.45] / [shape_of 0.37]) + 0.6 * 0.08) / 2}]
-check table_mean_shape {lindex [dict get $mixed curves] 3 2} [expr {[frequency_of 3 0.37] * exp($mean_high)}] 1e3
+check table_mean_shape {lindex [dict get $mixed curves] 3 4} [expr {[frequency_of 3 0.37] * exp($mean_high)}] 1e3
 check table_mean_shape_kept {lindex [dict get $mixed curves] 22 0} [expr {[frequency_of 22 0.37] * exp(-0.6 * 0.12)}] 1e3
 
 # No measured curve: every band is flat at its frequency at the level
 set flat [behav::tuning_table {} $anchors 0.37]
-check table_flat {lindex [dict get $flat curves] 12} [lrepeat 3 [frequency_of 12 0.37]] 1e3
+check table_flat {lindex [dict get $flat curves] 12} [lrepeat 5 [frequency_of 12 0.37]] 1e3
 check_error table_missing {behav::tuning_table $curves [dict remove $anchors 16] 0.37} "*band 16 was not measured at 0.37 V*"
-check_error table_short_curve {behav::tuning_table [dict create 9 {4e9 4.1e9}] $anchors 0.37} "*at least 3 frequencies of band 9*"
-check_error table_long_curve {behav::tuning_table [dict create 9 {4e9 4.1e9 4.2e9 4.3e9}] $anchors 0.37} "*band 9 has 4 frequencies*"
+check_error table_short_curve {behav::tuning_table [dict create 9 {4e9 4.1e9 4.2e9}] $anchors 0.37} "*at least 5 frequencies of band 9*"
+check_error table_long_curve {behav::tuning_table [dict create 9 {4e9 4.1e9 4.2e9 4.3e9 4.4e9 4.5e9}] $anchors 0.37} "*band 9 has 6 frequencies*"
 check_error table_garbled {behav::tuning_table $curves [dict replace $anchors 31 x] 0.37} "*\"x\"*"
 
-# Table lookups: the parabola in ln f, its inverse and its slope
+# Curve between and beyond its points: a parabola in ln f is met exactly between them, and ln f
+# runs straight on at the end slope outside
+set parabola [lmap level $levels { frequency_of 0 $level }]
+check curve_between {behav::curve_frequency $levels $parabola 0.3125} [frequency_of 0 0.3125] 1e2
+check curve_between_uneven {behav::curve_frequency {0.25 0.29 0.38 0.45} [lmap level {0.25 0.29 0.38 0.45} { frequency_of 0 $level }] 0.41} [frequency_of 0 0.41] 1e2
+set end_slope [expr {1.2 - 1.6 * 0.10}]
+check curve_beyond_high {behav::curve_frequency $levels $parabola 0.50} [expr {[frequency_of 0 0.45] * exp($end_slope * 0.05)}] 1e2
+check curve_beyond_low {behav::curve_frequency $levels $parabola 0.20} [expr {[frequency_of 0 0.25] * exp(-(1.2 + 1.6 * 0.10) * 0.05)}] 1e2
+# A kink in the measured slopes: the slope is continuous across the middle point
+set kinked {3.80e9 3.99e9 4.19e9 4.30e9 4.41e9}
+set below [expr {log([behav::curve_frequency $levels $kinked 0.35] / [behav::curve_frequency $levels $kinked 0.349999]) / 1e-6}]
+set above [expr {log([behav::curve_frequency $levels $kinked 0.350001] / [behav::curve_frequency $levels $kinked 0.35]) / 1e-6}]
+check curve_slope_continuous {expr {abs($above - $below) < 1e-4 * $below}} 1
+check curve_slope_at_point {set below} [expr {(log(4.19 / 3.99) + log(4.30 / 4.19)) / 0.10}] 1e-4
+check_error curve_falling_points {behav::curve_frequency {0.25 0.35 0.30 0.40 0.45} $kinked 0.33} "*must rise*"
+check_error curve_short {behav::curve_frequency {0.25 0.35} {4e9 4.1e9} 0.3} "*2 points*"
 
-set fit [dict create table [dict create points {0.25 0.35 0.45} curves [lrepeat 32 {3.8e9 4.0e9 4.2e9}]]]
+# Table lookups: the curve, its inverse and its slope
+
+set fit [dict create table [dict create points $levels curves [lrepeat 32 [lmap level $levels { expr {4.0e9 * exp(0.5 * ($level - 0.35))} }]]]]
 check table_point {behav::table_frequency $fit 5 0.35} 4.0e9 1e-3
-check table_inverse {behav::table_vctrl $fit 5 4.1e9} [expr {0.35 + 0.05 * 1.0}] 2e-3
+check table_inverse {behav::table_vctrl $fit 5 [expr {4.0e9 * exp(0.5 * 0.05)}]} 0.40 2e-6
 check table_inverse_round_trip {behav::table_frequency $fit 5 [behav::table_vctrl $fit 5 4.1e9]} 4.1e9 10
-check table_kappa {behav::table_kappa $fit 5 0.35} [expr {log(4.2 / 3.8) / 0.2}] 2e-3
+check table_kappa {behav::table_kappa $fit 5 0.33} 0.5 1e-6
 check_error table_out_of_reach {behav::table_vctrl $fit 5 9e9} "*does not reach*"
-check curve_at_points {behav::curve_at {0.45 4.2e9 0.25 3.8e9 0.35 4.0e9}} {3.8e9 4.0e9 4.2e9} 1.0
+check curve_at_points {behav::curve_at {0.45 4.4e9 0.25 3.8e9 0.35 4.1e9 0.30 3.95e9 0.40 4.25e9}} {3.8e9 3.95e9 4.1e9 4.25e9 4.4e9} 1.0
+check curve_at_three {behav::curve_at [concat {*}[lmap level {0.45 0.25 0.35} { list $level [frequency_of 3 $level] }]]} [lmap level $levels { frequency_of 3 $level }] 1e3
 check_error curve_at_two {behav::curve_at {0.25 3.8e9 0.45 4.2e9}} "*at least 6*"
 check_error curve_at_repeat {behav::curve_at {0.25 3.8e9 0.25 3.9e9 0.45 4.2e9}} "*must differ*"
+
+# Kappa over the fine range: each segment's ln(f2/f1)/dv, and the largest over the smallest of several curves
+
+set even [lmap level $levels { expr {4e9 * exp(1.0 * ($level - 0.25))} }]
+set bent {3.8e9 4.0e9 4.2e9 4.3e9 4.35e9}
+check segments_even {behav::segment_kappas $levels $even} {1.0 1.0 1.0 1.0} 1e-9
+check segments_bent {behav::segment_kappas $levels $bent} [list [expr {log(4.0 / 3.8) / 0.05}] [expr {log(4.2 / 4.0) / 0.05}] \
+    [expr {log(4.3 / 4.2) / 0.05}] [expr {log(4.35 / 4.3) / 0.05}]] 1e-9
+check spread_one_curve {behav::kappa_spread $levels [list $bent]} [expr {log(4.0 / 3.8) / log(4.35 / 4.3)}] 1e-9
+check spread_even_first {behav::kappa_spread $levels [list $even [lmap f $even { expr {$f * 1.3} }]]} 1.0 1e-9
+set steep [lmap level $levels { expr {4e9 * exp(2.0 * ($level - 0.25))} }]
+check spread_either_order {list [behav::kappa_spread $levels [list $even $steep]] [behav::kappa_spread $levels [list $steep $even]]} {2.0 2.0} 1e-9
+check_error spread_falling {behav::kappa_spread $levels [list [lreverse $even]]} "*does not rise*"
+check_error spread_none {behav::kappa_spread $levels {}} "*no curves*"
+check_error spread_short {behav::kappa_spread $levels [list {4e9 4.1e9}]} "*5 points but 2 frequencies*"
+check_error spread_garbled {behav::kappa_spread $levels [list {4e9 x 4.2e9 4.3e9 4.4e9}]} "*\"x\"*"
 
 # Period of a free ring from its output rises
 

@@ -3,10 +3,10 @@
 source [file join [file dirname [info script]] .. scripts behav.tcl]
 sim::folder test_model
 
-# A fit of round numbers: every band runs 3.8, 4.0 and 4.2 GHz at the three vctrl points
+# A fit of round numbers: every band runs 3.8 to 4.2 GHz in steps of 0.1 GHz at the five vctrl points
 set fit [dict merge [behav::constants] [dict create t_mux_fb 18e-12 t_mux_ref 18e-12 t_arbiter 0 t_reset 20e-12 \
     cint 850e-15 i_up 65e-6 i_dn 65e-6 i_bleed_zero 0 i_bleed_source 7.5e-9 i_bleed_sink 7.5e-9 vpreset 0.35 \
-    tau_bias 50e-9 tau_vpreset 10e-9 ibias 8e-6 v_top 0.62 v_bottom 0.08 table [dict create points {0.25 0.35 0.45} curves [lrepeat 32 {3.8e9 4.0e9 4.2e9}]]]]
+    tau_bias 50e-9 tau_vpreset 10e-9 ibias 8e-6 v_top 0.62 v_bottom 0.08 table [dict create points {0.25 0.30 0.35 0.40 0.45} curves [lrepeat 32 {3.8e9 3.9e9 4.0e9 4.1e9 4.2e9}]]]]
 set fit [behav::calibrate $fit]
 
 # Free runs: reset until 1 ns, the first reference rise starts the line at 2 ns, no injection
@@ -41,5 +41,5 @@ check ring_restart_after {expr {[llength $edges] > 20}} 1
 # Deck inputs
 check_error deck_no_band {behav::deck test $fit [dict create n 16 trim 0 vctrl 0.35 rises {} stop 1e-9 table x.txt]} "*band*"
 check_error params_no_table {behav::params_text [dict remove $fit table]} "*table*"
-check_error step_tau_no_trim {behav::step_tau [dict create band 7 n 16 vctrl 0.35 fit $fit]} "*no trim*"
-check_error step_tau_no_start {behav::step_tau [dict create band 7 n 16 trim 0 fit $fit]} "*neither vctrl nor start_error*"
+check_error step_errors_no_trim {behav::step_errors [dict create band 7 n 16 vctrl 0.35 fit $fit]} "*no trim*"
+check_error step_errors_no_start {behav::step_errors [dict create band 7 n 16 trim 0 fit $fit]} "*neither vctrl nor start_error*"

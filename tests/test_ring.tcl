@@ -89,10 +89,15 @@ check_error fastest_odd {ring::fastest {16 4e9 8}} "*pairs*"
 check_error fastest_band {ring::fastest {40 4e9}} "*not a band code*"
 check_error fastest_garbled {ring::fastest {16 4e9 8 fast}} "*band 8 has \"fast\"*"
 
+# Time step: a hundredth of the slowest period allowed for, within 1.5 to 3 ps
+check step_middle {ring::step_for 4.5e9} [expr {0.01 / 4.5e9}] 1e-18
+check step_slow_clamped {ring::step_for 2.1e9} 3e-12 1e-18
+check step_fast_clamped {ring::step_for 9e9} 1.5e-12 1e-18
+
 # Trials and retries, with the simulator replaced by canned rises
 
-proc ring::rises {band vctrl n stop} {
-    lappend ::stops $stop
+proc ring::rises {band vctrl n floor {variation {}}} {
+    lappend ::stops [ring::window $floor]
     return [lindex $::canned [expr {[llength $::stops] - 1}]]
 }
 set ::stops {}
