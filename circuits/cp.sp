@@ -1,5 +1,5 @@
 * Current-steering charge pump with an OTA-held dump node and a signed bleed DAC
-.subckt cp vdd vss up upb dn dnb vctrl ibias t0 t1 t2 t3 t4
+.subckt cp vdd vss up upb dn dnb vctrl ibias src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e
 
 * bias mirror
 Nbias_diode ibias ibias vss vss nmos_lvt l=100n nfin=4 $ 4 fins at 100 nm: unit sink at about 8 uA, long for output resistance
@@ -48,66 +48,12 @@ Ndac_ref_p dac_pref ibias vss vss nmos_lvt l=100n nfin=1 $ quarter of the sink u
 Ndac_ndiode dac_nref dac_nref vss vss nmos_lvt l=100n nfin=96 $ 96 fins: sets the unit near 7.5 nA, under 0.6 ps at ss where the pump is weakest
 Ndac_pdiode dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=96 $ 96 fins: sets the unit near 7.5 nA, under 0.6 ps at ss where the pump is weakest
 
-* trim decode: one switch a group, so no node sits between two off switches
-* t3 and t2 select three 4-unit segments as a thermometer, t1 and t0 stay binary.
-* Negative codes use the sinks with magnitude ~t[3:0] + 1, so -1 is one unit and no code mixes the two polarities.
-Ndec_t4b_p t4b t4 vdd vdd pmos_lvt l=20n nfin=1 $ static levels: single fins throughout the decode
-Ndec_t4b_n t4b t4 vss vss nmos_lvt l=20n nfin=1
-Ndec_src_b_en_p0 src_b_en t3 vdd vdd pmos_lvt l=20n nfin=1
-Ndec_src_b_en_p1 src_b_en t4b vdd vdd pmos_lvt l=20n nfin=1
-Ndec_src_b_en_n0 src_b_en t3 src_b_en_x0 vss nmos_lvt l=20n nfin=1
-Ndec_src_b_en_n1 src_b_en_x0 t4b vss vss nmos_lvt l=20n nfin=1
-Ndec_src_c_en_p0 src_c_en t3 vdd vdd pmos_lvt l=20n nfin=1
-Ndec_src_c_en_p1 src_c_en t2 vdd vdd pmos_lvt l=20n nfin=1
-Ndec_src_c_en_p2 src_c_en t4b vdd vdd pmos_lvt l=20n nfin=1
-Ndec_src_c_en_n0 src_c_en t3 src_c_en_x0 vss nmos_lvt l=20n nfin=1
-Ndec_src_c_en_n1 src_c_en_x0 t2 src_c_en_x1 vss nmos_lvt l=20n nfin=1
-Ndec_src_c_en_n2 src_c_en_x1 t4b vss vss nmos_lvt l=20n nfin=1
-Ndec_src_1_en_p0 src_1_en t1 vdd vdd pmos_lvt l=20n nfin=1
-Ndec_src_1_en_p1 src_1_en t4b vdd vdd pmos_lvt l=20n nfin=1
-Ndec_src_1_en_n0 src_1_en t1 src_1_en_x0 vss nmos_lvt l=20n nfin=1
-Ndec_src_1_en_n1 src_1_en_x0 t4b vss vss nmos_lvt l=20n nfin=1
-Ndec_src_0_en_p0 src_0_en t0 vdd vdd pmos_lvt l=20n nfin=1
-Ndec_src_0_en_p1 src_0_en t4b vdd vdd pmos_lvt l=20n nfin=1
-Ndec_src_0_en_n0 src_0_en t0 src_0_en_x0 vss nmos_lvt l=20n nfin=1
-Ndec_src_0_en_n1 src_0_en_x0 t4b vss vss nmos_lvt l=20n nfin=1
-Ndec_src_a_en_n0 src_a_en t4b src_a_en_x vss nmos_lvt l=20n nfin=1
-Ndec_src_a_en_n1 src_a_en_x t3 vss vss nmos_lvt l=20n nfin=1
-Ndec_src_a_en_n2 src_a_en_x t2 vss vss nmos_lvt l=20n nfin=1
-Ndec_src_a_en_p0 src_a_en t4b vdd vdd pmos_lvt l=20n nfin=1
-Ndec_src_a_en_p1 src_a_en t3 src_a_en_y vdd pmos_lvt l=20n nfin=1
-Ndec_src_a_en_p2 src_a_en_y t2 vdd vdd pmos_lvt l=20n nfin=1
-Ndec_snk_b_en_n0 snk_b_en t3 vss vss nmos_lvt l=20n nfin=1
-Ndec_snk_b_en_n1 snk_b_en t4b vss vss nmos_lvt l=20n nfin=1
-Ndec_snk_b_en_p0 snk_b_en t3 snk_b_en_x0 vdd pmos_lvt l=20n nfin=1
-Ndec_snk_b_en_p1 snk_b_en_x0 t4b vdd vdd pmos_lvt l=20n nfin=1
-Ndec_snk_c_en_n0 snk_c_en t3 vss vss nmos_lvt l=20n nfin=1
-Ndec_snk_c_en_n1 snk_c_en t2 vss vss nmos_lvt l=20n nfin=1
-Ndec_snk_c_en_n2 snk_c_en t4b vss vss nmos_lvt l=20n nfin=1
-Ndec_snk_c_en_p0 snk_c_en t3 snk_c_en_x0 vdd pmos_lvt l=20n nfin=1
-Ndec_snk_c_en_p1 snk_c_en_x0 t2 snk_c_en_x1 vdd pmos_lvt l=20n nfin=1
-Ndec_snk_c_en_p2 snk_c_en_x1 t4b vdd vdd pmos_lvt l=20n nfin=1
-Ndec_snk_1_en_n0 snk_1_en t1 vss vss nmos_lvt l=20n nfin=1
-Ndec_snk_1_en_n1 snk_1_en t4b vss vss nmos_lvt l=20n nfin=1
-Ndec_snk_1_en_p0 snk_1_en t1 snk_1_en_x0 vdd pmos_lvt l=20n nfin=1
-Ndec_snk_1_en_p1 snk_1_en_x0 t4b vdd vdd pmos_lvt l=20n nfin=1
-Ndec_snk_0_en_n0 snk_0_en t0 vss vss nmos_lvt l=20n nfin=1
-Ndec_snk_0_en_n1 snk_0_en t4b vss vss nmos_lvt l=20n nfin=1
-Ndec_snk_0_en_p0 snk_0_en t0 snk_0_en_x0 vdd pmos_lvt l=20n nfin=1
-Ndec_snk_0_en_p1 snk_0_en_x0 t4b vdd vdd pmos_lvt l=20n nfin=1
-Ndec_snk_a_en_p0 snk_a_en_y t4b vdd vdd pmos_lvt l=20n nfin=1
-Ndec_snk_a_en_p1 snk_a_en t3 snk_a_en_y vdd pmos_lvt l=20n nfin=1
-Ndec_snk_a_en_p2 snk_a_en t2 snk_a_en_y vdd pmos_lvt l=20n nfin=1
-Ndec_snk_a_en_n0 snk_a_en t4b vss vss nmos_lvt l=20n nfin=1
-Ndec_snk_a_en_n1 snk_a_en t3 snk_a_en_x vss nmos_lvt l=20n nfin=1
-Ndec_snk_a_en_n2 snk_a_en_x t2 vss vss nmos_lvt l=20n nfin=1
-
-* bleed sources, on for positive codes
-Nbsw_a vctrl src_a_en bsrc_a_y vdd pmos_sram l=20n nfin=1 $ sram flavour: low leakage, the current is only nA
-Nbsw_b vctrl src_b_en bsrc_b_y vdd pmos_sram l=20n nfin=1
-Nbsw_c vctrl src_c_en bsrc_c_y vdd pmos_sram l=20n nfin=1
-Nbsw_1 vctrl src_1_en bsrc_1_y vdd pmos_sram l=20n nfin=1
-Nbsw_0 vctrl src_0_en bsrc_0_y vdd pmos_sram l=20n nfin=1
+* bleed sources, on for positive codes; the logic decodes the trim code into these group enables
+Nbsw_a vctrl src_a_n bsrc_a_y vdd pmos_sram l=20n nfin=1 $ sram flavour: low leakage, the current is only nA
+Nbsw_b vctrl src_b_n bsrc_b_y vdd pmos_sram l=20n nfin=1
+Nbsw_c vctrl src_c_n bsrc_c_y vdd pmos_sram l=20n nfin=1
+Nbsw_1 vctrl src_1_n bsrc_1_y vdd pmos_sram l=20n nfin=1
+Nbsw_0 vctrl src_0_n bsrc_0_y vdd pmos_sram l=20n nfin=1
 * units: three single fins in series each, to average their mismatch
 Nbsrc_a0_1 bsrc_a0_s1 dac_pref vdd vdd pmos_lvt l=100n nfin=1
 Nbsrc_a0_2 bsrc_a0_s2 dac_pref bsrc_a0_s1 vdd pmos_lvt l=100n nfin=1
@@ -156,12 +102,12 @@ Nbsrc_00_2 bsrc_00_s2 dac_pref bsrc_00_s1 vdd pmos_lvt l=100n nfin=1
 Nbsrc_00_3 bsrc_0_y dac_pref bsrc_00_s2 vdd pmos_lvt l=100n nfin=1
 
 * bleed sinks, on for negative codes
-Nbsk_a vctrl snk_a_en bsnk_a_y vss nmos_sram l=20n nfin=1 $ sram flavour: low leakage, the current is only nA
-Nbsk_b vctrl snk_b_en bsnk_b_y vss nmos_sram l=20n nfin=1
-Nbsk_c vctrl snk_c_en bsnk_c_y vss nmos_sram l=20n nfin=1
-Nbsk_1 vctrl snk_1_en bsnk_1_y vss nmos_sram l=20n nfin=1
-Nbsk_0 vctrl snk_0_en bsnk_0_y vss nmos_sram l=20n nfin=1
-Nbsk_e vctrl t4 bsnk_e_y vss nmos_sram l=20n nfin=1 $ the extra unit of every negative code
+Nbsk_a vctrl snk_a bsnk_a_y vss nmos_sram l=20n nfin=1 $ sram flavour: low leakage, the current is only nA
+Nbsk_b vctrl snk_b bsnk_b_y vss nmos_sram l=20n nfin=1
+Nbsk_c vctrl snk_c bsnk_c_y vss nmos_sram l=20n nfin=1
+Nbsk_1 vctrl snk_1 bsnk_1_y vss nmos_sram l=20n nfin=1
+Nbsk_0 vctrl snk_0 bsnk_0_y vss nmos_sram l=20n nfin=1
+Nbsk_e vctrl snk_e bsnk_e_y vss nmos_sram l=20n nfin=1 $ the extra unit of every negative code
 Nbsnk_a0_1 bsnk_a0_s1 dac_nref vss vss nmos_lvt l=100n nfin=1
 Nbsnk_a0_2 bsnk_a0_s2 dac_nref bsnk_a0_s1 vss nmos_lvt l=100n nfin=1
 Nbsnk_a0_3 bsnk_a_y dac_nref bsnk_a0_s2 vss nmos_lvt l=100n nfin=1
@@ -220,31 +166,6 @@ Cw_ota_tail ota_tail vss {cwire*cpass}
 Cw_ota_mir ota_mir vss {cwire*cpass}
 Cw_dac_nref dac_nref vss {cwire*cpass}
 Cw_dac_pref dac_pref vss {cwire*cpass}
-Cw_t4b t4b vss {cwire*cpass}
-Cw_src_b_en src_b_en vss {cwire*cpass}
-Cw_src_b_en_x0 src_b_en_x0 vss {cwire*cpass}
-Cw_src_c_en src_c_en vss {cwire*cpass}
-Cw_src_c_en_x0 src_c_en_x0 vss {cwire*cpass}
-Cw_src_c_en_x1 src_c_en_x1 vss {cwire*cpass}
-Cw_src_1_en src_1_en vss {cwire*cpass}
-Cw_src_1_en_x0 src_1_en_x0 vss {cwire*cpass}
-Cw_src_0_en src_0_en vss {cwire*cpass}
-Cw_src_0_en_x0 src_0_en_x0 vss {cwire*cpass}
-Cw_src_a_en src_a_en vss {cwire*cpass}
-Cw_src_a_en_x src_a_en_x vss {cwire*cpass}
-Cw_src_a_en_y src_a_en_y vss {cwire*cpass}
-Cw_snk_b_en snk_b_en vss {cwire*cpass}
-Cw_snk_b_en_x0 snk_b_en_x0 vss {cwire*cpass}
-Cw_snk_c_en snk_c_en vss {cwire*cpass}
-Cw_snk_c_en_x0 snk_c_en_x0 vss {cwire*cpass}
-Cw_snk_c_en_x1 snk_c_en_x1 vss {cwire*cpass}
-Cw_snk_1_en snk_1_en vss {cwire*cpass}
-Cw_snk_1_en_x0 snk_1_en_x0 vss {cwire*cpass}
-Cw_snk_0_en snk_0_en vss {cwire*cpass}
-Cw_snk_0_en_x0 snk_0_en_x0 vss {cwire*cpass}
-Cw_snk_a_en_y snk_a_en_y vss {cwire*cpass}
-Cw_snk_a_en snk_a_en vss {cwire*cpass}
-Cw_snk_a_en_x snk_a_en_x vss {cwire*cpass}
 Cw_bsrc_a_y bsrc_a_y vss {cwire*cpass}
 Cw_bsrc_b_y bsrc_b_y vss {cwire*cpass}
 Cw_bsrc_c_y bsrc_c_y vss {cwire*cpass}

@@ -1,6 +1,7 @@
 * gumleaf-mdll analog core: leaves connected, wire loads on the core's own nets
 .subckt mdll_core vdd vss ref_in clk_out mon_clk clk_ref early vctrl
-+ b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4
++ b0 b1 b2 b3 b4 n0 n1 n2 n3 n4
++ src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e
 + inj_en preset presetb cp_en enb rstb
 
 * reference and injection
@@ -14,7 +15,7 @@ xsq vdd vss ring_p ring_n fb_p fb_n sq
 
 * phase loop
 xpfd vdd vss ref fb_p gate cp_en up upb dn dnb early pfd
-xcp vdd vss up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp
+xcp vdd vss up upb dn dnb vctrl ibias src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e cp
 xlf vdd vss vctrl vpreset preset presetb lf
 xbias vdd vss enb preset clk_ref ibias vpreset bias
 

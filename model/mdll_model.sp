@@ -8,7 +8,7 @@
 .options maxord=1 xtrtol=1000
 
 .subckt mdll_model vdd vss ref_in clk_out mon_clk clk_ref early vctrl
-+ b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4
++ b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e
 + inj_en preset presetb cp_en enb rstb
 + params: fscale=1 stuck=0 offset=0 resolution=1e-13
 
@@ -164,8 +164,11 @@ Rvpreset_settle bias_target vpreset_state {model_tau_vpreset / 1e-12}
 Cvpreset_settle vpreset_state vss 1p
 
 * pump, bleed DAC and preset into C_int
-Btrim code vss V = u(v(t0) - {vdd/2}) + 2 * u(v(t1) - {vdd/2}) + 4 * u(v(t2) - {vdd/2})
-+ + 8 * u(v(t3) - {vdd/2}) - 16 * u(v(t4) - {vdd/2})
+* bleed units on: source groups of 4, 4, 4, 2 and 1 (enables low), sink groups of 4, 4, 4, 2, 1 and 1
+Btrim code vss V = 4 * (u({vdd/2} - v(src_a_n)) + u({vdd/2} - v(src_b_n)) + u({vdd/2} - v(src_c_n)))
++ + 2 * u({vdd/2} - v(src_1_n)) + u({vdd/2} - v(src_0_n))
++ - 4 * (u(v(snk_a) - {vdd/2}) + u(v(snk_b) - {vdd/2}) + u(v(snk_c) - {vdd/2}))
++ - 2 * u(v(snk_1) - {vdd/2}) - u(v(snk_0) - {vdd/2}) - u(v(snk_e) - {vdd/2})
 * Each pump current fades out over 10 mV at its fitted compliance limit, so vctrl stops near a rail.
 Bpump vss vctrl I = v(bias_state) * ({model_i_up} * v(pump_up) * 0.5 * (1 - tanh((v(vctrl) - {model_v_top}) / 0.01))
 + - {model_i_dn} * v(pump_dn) * 0.5 * (1 + tanh((v(vctrl) - {model_v_bottom}) / 0.01))

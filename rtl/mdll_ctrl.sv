@@ -12,6 +12,8 @@ module mdll_ctrl (
     output logic [4:0]  band,
     output logic [4:0]  n_code,
     output logic [4:0]  trim,
+    output logic [4:0]  bleed_source_n,
+    output logic [5:0]  bleed_sink,
     output logic        inj_en,
     output logic        preset,
     output logic        cp_en,
@@ -100,6 +102,8 @@ module mdll_ctrl (
 
     assign band = band_fixed ? band_set : search_band;
     assign trim = trim_fixed ? trim_set : trim_code;
+
+    mdll_bleed bleed (.trim(trim), .source_n(bleed_source_n), .sink(bleed_sink));
     assign monitor_run = (lock || monitor_free) && !search_active;
 
     mdll_regs registers (

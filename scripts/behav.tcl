@@ -486,7 +486,7 @@ proc behav::deck {title fit settings} {
     set knobs [expr {[dict exists $settings knobs] ? [dict get $settings knobs] : ""}]
     set lines [list "* $title" [sim::header] [params_text $fit] ".include \"[file join $behav::root model mdll_model.sp]\""]
     lappend lines "vdd vdd 0 {vdd}" [reference [dict get $settings rises]]
-    lappend lines [levels b [dict get $settings band]] [levels n [dict get $settings n]] [levels t [expr {[dict get $settings trim] & 31}]]
+    lappend lines [levels b [dict get $settings band]] [levels n [dict get $settings n]] [sim::bleed_sources [dict get $settings trim]]
 
     # Reset until 1 ns, injection from 2.5 ns, pump from 5 ns. The first reference rise at 4 ns
     # is the first injection, and the pump waits for it because the up flop would otherwise hold
@@ -497,7 +497,7 @@ proc behav::deck {title fit settings} {
         lappend lines "vrstb rstb 0 pwl(0 0 1n 0 1.02n {vdd})" "vinj inj_en 0 pwl(0 0 2.5n 0 2.52n {vdd})"
         lappend lines "vpreset preset 0 0" "vpresetb presetb 0 {vdd}" "vcp cp_en 0 pwl(0 0 5n 0 5.02n {vdd})" "venb enb 0 0"
     }
-    lappend lines "xmodel vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 inj_en preset presetb cp_en enb rstb mdll_model $knobs"
+    lappend lines "xmodel vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 $sim::bleed_nets inj_en preset presetb cp_en enb rstb mdll_model $knobs"
     lappend lines "cload clk_out 0 {20f*cpass}"
     lappend lines ".ic v(vctrl)=[dict get $settings vctrl] v(xmodel.bias_state)=1 v(xmodel.vpreset_state)=1"
     set probes [expr {[dict exists $settings probes] ? [dict get $settings probes] : ""}]
@@ -651,18 +651,18 @@ proc behav::settling_time {times values start final} {
 proc behav::pump_currents {level ibias} {
     set lines [list "* pump and bleed currents at vctrl $level" [sim::header] [sim::cells cp]]
     lappend lines ".options rshunt=1e10" "vdd vdd 0 {vdd}" "isource vdd ibias dc $ibias"
-    lappend lines "xcp vdd 0 up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp" "vforce vctrl 0 $level"
-    foreach net {up upb dn dnb t0 t1 t2 t3 t4} { lappend lines "v$net $net 0 0" }
-    lappend lines "cw_ibias ibias 0 {cwire*cpass}" ".control"
+    lappend lines "xcp vdd 0 up upb dn dnb vctrl ibias [join $sim::bleed_nets] cp" "vforce vctrl 0 $level"
+    foreach net {up upb dn dnb} { lappend lines "v$net $net 0 0" }
+    lappend lines [sim::bleed_sources 0] "cw_ibias ibias 0 {cwire*cpass}" ".control"
 
-    # static levels of each step: up dn t0 t1 t2 t3 t4 (+15 is 01111, -16 is 10000)
-    set steps {idle {0 0 0 0 0 0 0} up {1 0 0 0 0 0 0} dn {0 1 0 0 0 0 0} source {0 0 1 1 1 1 0} sink {0 0 0 0 0 0 1}}
+    # static levels of each step: up, dn and the trim code (+15 all sources, -16 all sinks)
+    set steps {idle {0 0 0} up {1 0 0} dn {0 1 0} source {0 0 15} sink {0 0 -16}}
     set vdd [sim::param vdd]
     dict for {name levels} $steps {
-        foreach net {up dn t0 t1 t2 t3 t4} value $levels {
-            lappend lines "alter v$net dc = [expr {$value * $vdd}]"
-        }
-        lappend lines "alter vupb dc = [expr {(1 - [lindex $levels 0]) * $vdd}]" "alter vdnb dc = [expr {(1 - [lindex $levels 1]) * $vdd}]"
+        lassign $levels up dn code
+        lappend lines "alter vup dc = [expr {$up * $vdd}]" "alter vupb dc = [expr {(1 - $up) * $vdd}]"
+        lappend lines "alter vdn dc = [expr {$dn * $vdd}]" "alter vdnb dc = [expr {(1 - $dn) * $vdd}]"
+        foreach net $sim::bleed_nets bit [sim::bleed_bits $code] { lappend lines "alter v$net dc = [expr {$bit * $vdd}]" }
         lappend lines "op" "let current_$name = i(vforce)" "echo current_$name = \$&current_$name"
     }
 
@@ -671,7 +671,7 @@ proc behav::pump_currents {level ibias} {
     for {set step 1} {$level + 0.05 * $step < $vdd - 0.01} {incr step} { dict lappend walks up [format %.3f [expr {$level + 0.05 * $step}]] }
     for {set step 1} {$level - 0.05 * $step > 0.01} {incr step} { dict lappend walks dn [format %.3f [expr {$level - 0.05 * $step}]] }
     foreach {name up dn} {up 1 0 dn 0 1} {
-        foreach net {t0 t1 t2 t3 t4} { lappend lines "alter v$net dc = 0" }
+        foreach net $sim::bleed_nets bit [sim::bleed_bits 0] { lappend lines "alter v$net dc = [expr {$bit * $vdd}]" }
         lappend lines "alter vup dc = [expr {$up * $vdd}]" "alter vupb dc = [expr {(1 - $up) * $vdd}]"
         lappend lines "alter vdn dc = [expr {$dn * $vdd}]" "alter vdnb dc = [expr {(1 - $dn) * $vdd}]"
         set index 0

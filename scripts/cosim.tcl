@@ -97,10 +97,10 @@ proc cosim::run {name deck} {
 # The harness's outputs in its port order, each vector MSB first as d_cosim expects
 proc cosim::logic_outputs {} {
     set nets {}
-    foreach prefix {b n t} {
+    foreach prefix {b n} {
         for {set bit 4} {$bit >= 0} {incr bit -1} { lappend nets $prefix$bit }
     }
-    return [concat $nets {inj_en preset cp_en rstb enb lock freq_err cal_fail done}]
+    return [concat $nets $sim::bleed_nets {inj_en preset cp_en rstb enb lock freq_err cal_fail done}]
 }
 
 # d_cosim instance with its bridges. The model's clk_ref, mon_clk and early are sensed at vdd/2; every
@@ -356,7 +356,7 @@ proc cosim::deck {title vvp settings} {
     set options [expr {[dict exists $settings tran_options] ? [dict get $settings tran_options] : ""}]
     set plusargs [concat [list limit:$cycles] [dict get $settings plusargs]]
     set stop [format %.6e [reference_time [expr {$cycles + 8}] $step_cycle $ratio]]
-    set pins "vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4"
+    set pins "vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 $sim::bleed_nets"
     append pins " inj_en preset presetb cp_en enb rstb"
 
     set deck [list "* $title" [sim::header] {*}[dict get $settings model_lines]]

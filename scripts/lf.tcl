@@ -79,8 +79,8 @@ proc deck {title attached} {
         lappend lines "xbias vdd 0 enb preset clk_ref ibias_open vpreset bias" "venb enb 0 0" "vclk clk_ref 0 0" "rtie vpreset_src 0 1meg"
         lappend lines "Nopen ibias_open ibias_open 0 0 nmos_lvt l=100n nfin=4" "iref vdd ibias {8.1u*cpass*vdd/0.7}" "cw_ibias_open ibias_open 0 {cwire*cpass}"
         lappend lines "vup up 0 0" "vupb upb 0 {vdd}" "vdn dn 0 0" "vdnb dnb 0 {vdd}"
-        foreach bit {0 1 2 3 4} { lappend lines "vt$bit t$bit 0 0" }
-        lappend lines "xcp vdd 0 up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp"
+        lappend lines [sim::bleed_sources 0]
+        lappend lines "xcp vdd 0 up upb dn dnb vctrl ibias [join $sim::bleed_nets] cp"
         lappend lines "xlf vdd 0 vctrl vpreset preset presetb lf"
         lappend lines "cw_ibias ibias 0 {cwire*cpass}" "cw_vpreset vpreset 0 {cwire*cpass}"
     } else {

@@ -61,9 +61,9 @@ proc core_deck {title band trim controls body} {
     # rshunt gives the TSPC nodes a DC path; 1 Gohm moves vctrl by well under 1 nA. KLU took 8% less
     # CPU than the default solver over the first five compares at tt, which agreed within 0.002 ps.
     lappend deck ".options method=trap rshunt=1e9 klu" "vdd vdd 0 {vdd}"
-    lappend deck [levels b $band 5] [levels n $n 5] [levels t [expr {$trim & 31}] 5]
+    lappend deck [levels b $band 5] [levels n $n 5] [sim::bleed_sources $trim]
     lappend deck $controls
-    lappend deck "xcore vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 inj_en preset presetb cp_en enb rstb mdll_core"
+    lappend deck "xcore vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 [join $sim::bleed_nets] inj_en preset presetb cp_en enb rstb mdll_core"
     lappend deck "cload clk_out 0 {20f*cpass}" [logic_load clk_ref] [logic_load mon_clk] [logic_load early]
     lappend deck $body ".end"
     return [join $deck \n]

@@ -158,15 +158,6 @@ set vstart [expr {0.35 * $vdd / 0.7}]
 set settle_cycles 160
 set bias_ic ""
 
-proc levels {value} {
-    global vdd
-    set lines {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "vt$bit t$bit 0 [expr {($value >> $bit) & 1 ? $vdd : 0}]"
-    }
-    return [join $lines \n]
-}
-
 # One deck: ref edges at first + k tref, the fb ring clock at 4 GHz with one rising edge offset from each ref edge
 proc deck {title offset trim stop step} {
     global vdd tref tout edge first vstart
@@ -194,12 +185,12 @@ proc deck {title offset trim stop step} {
     lappend lines "Ngate_p gate gate_in vddg vddg pmos_lvt l=20n nfin=2" "Ngate_n gate gate_in 0 0 nmos_lvt l=20n nfin=2"
 
     # controls: en low for the first 0.4 ns clears the flops, whose operating point can sit between states
-    lappend lines "ven en 0 pwl(0 0 0.4n 0 0.42n {vdd})" "venb enb 0 0" [levels [expr {$trim & 31}]]
+    lappend lines "ven en 0 pwl(0 0 0.4n 0 0.42n {vdd})" "venb enb 0 0" [sim::bleed_sources $trim]
     lappend lines "vpre preset 0 0" "vpreb presetb 0 {vdd}" "vhold vctrl 0 $vstart"
 
     # blocks; vsense carries the pump's output current into the filter
     lappend lines "xpfd vdd 0 ref fb gate en up upb dn dnb early pfd"
-    lappend lines "xcp vdd 0 up upb dn dnb pump_out ibias t0 t1 t2 t3 t4 cp"
+    lappend lines "xcp vdd 0 up upb dn dnb pump_out ibias [join $sim::bleed_nets] cp"
     lappend lines "vsense pump_out vctrl 0"
     lappend lines "xlf vdd 0 vctrl vpreset preset presetb lf"
     lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset bias"

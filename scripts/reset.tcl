@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] sim.tcl]
 
 namespace eval reset {
     variable reset_values {
-        band 00000 n_code 10000 trim 00000 inj_en 0 preset 1 cp_en 0 rstb 0 enb 1
+        band 00000 n_code 10000 trim 00000 bleed_source_n 11111 bleed_sink 000000 inj_en 0 preset 1 cp_en 0 rstb 0 enb 1
         lock 0 freq_err 0 cal_fail 0 reg_rdata 0000000000000000
     }
     variable phases {start reset run again}

@@ -3,6 +3,44 @@
 namespace eval sim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable folder ""
+
+    # Group enables of the pump's bleed DAC, as mdll_ctrl drives them (bleed_source_n MSB first, then
+    # bleed_sink). The source enables are active low.
+    variable bleed_nets {src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e}
+}
+
+# Levels (1 high) of the bleed enables for a signed trim code from -16 to 15, decoded as mdll_ctrl
+# decodes it: sources of 4, 4, 4, 2 and 1 units for a positive code, sinks of the same sizes plus
+# one extra unit, ~code[3:0] + 1 of them, for a negative one
+proc sim::bleed_bits {code} {
+    if {![string is integer -strict $code] || $code < -16 || $code > 15} { error "sim::bleed_bits: \"$code\" is not a trim code" }
+    set t [expr {$code & 31}]
+    lassign [lmap bit {0 1 2 3 4} { expr {($t >> $bit) & 1} }] t0 t1 t2 t3 t4
+    set sources [list [expr {$t3 | $t2}] $t3 [expr {$t3 & $t2}] $t1 $t0]
+    set sinks [list [expr {!($t3 & $t2)}] [expr {!$t3}] [expr {!$t3 && !$t2}] [expr {!$t1}] [expr {!$t0}] 1]
+    set source_n [lmap on $sources { expr {$t4 || !$on} }]
+    set sink [lmap on $sinks { expr {$t4 && $on} }]
+    return [concat $source_n $sink]
+}
+
+# Voltage sources holding the bleed enables of CODE, at SUPPLY (an expression) for a high level
+proc sim::bleed_sources {code {supply vdd}} {
+    variable bleed_nets
+    set lines {}
+    foreach net $bleed_nets bit [bleed_bits $code] {
+        lappend lines "v$net $net 0 [expr {$bit ? "{$supply}" : 0}]"
+    }
+    return [join $lines \n]
+}
+
+# Bleed units a set of enable levels turns on, sources counted positive, as the pump's groups weigh them
+proc sim::bleed_units {bits} {
+    if {[llength $bits] != 11} { error "sim::bleed_units: 11 enables, got [llength $bits]" }
+    foreach bit $bits { if {$bit ni {0 1}} { error "sim::bleed_units: enable \"$bit\" is not 0 or 1" } }
+    set units 0
+    foreach weight {4 4 4 2 1} bit [lrange $bits 0 4] { if {!$bit} { incr units $weight } }
+    foreach weight {4 4 4 2 1 1} bit [lrange $bits 5 10] { if {$bit} { incr units -$weight } }
+    return $units
 }
 
 # Corner name: signoff's, else CORNER from the environment, else tt

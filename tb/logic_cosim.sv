@@ -7,7 +7,8 @@ module logic_cosim (
     input  logic       early,
     output logic [4:0] band,
     output logic [4:0] n_code,
-    output logic [4:0] trim,
+    output logic [4:0] bleed_source_n,
+    output logic [5:0] bleed_sink,
     output logic       inj_en,
     output logic       preset,
     output logic       cp_en,
@@ -19,6 +20,7 @@ module logic_cosim (
     output logic       done
 );
 
+    logic [4:0]  trim;
     logic        rst_n;
     logic        reg_sel;
     logic        reg_we;
@@ -28,7 +30,7 @@ module logic_cosim (
 
     mdll_ctrl control (
         .clk_ref(clk_ref), .rst_n(rst_n), .mon_clk(mon_clk), .early(early),
-        .band(band), .n_code(n_code), .trim(trim),
+        .band(band), .n_code(n_code), .trim(trim), .bleed_source_n(bleed_source_n), .bleed_sink(bleed_sink),
         .inj_en(inj_en), .preset(preset), .cp_en(cp_en), .rstb(rstb), .enb(enb),
         .lock(lock), .freq_err(freq_err), .cal_fail(cal_fail),
         .reg_sel(reg_sel), .reg_we(reg_we), .reg_addr(reg_addr),

@@ -15,6 +15,8 @@ module reset_tb;
     logic [4:0]  band;
     logic [4:0]  n_code;
     logic [4:0]  trim;
+    logic [4:0]  bleed_source_n;
+    logic [5:0]  bleed_sink;
     logic        inj_en;
     logic        preset;
     logic        cp_en;
@@ -36,9 +38,9 @@ module reset_tb;
     integer locks = 0;
 
     task automatic sample;
-        $display("sample cycle=%0d phase=%s band=%b n_code=%b trim=%b inj_en=%b preset=%b cp_en=%b rstb=%b enb=%b lock=%b freq_err=%b cal_fail=%b reg_rdata=%b",
-                 cycle, phase, band, n_code, trim, inj_en, preset, cp_en, rstb, enb, lock, freq_err, cal_fail,
-                 reg_rdata);
+        $display("sample cycle=%0d phase=%s band=%b n_code=%b trim=%b bleed_source_n=%b bleed_sink=%b inj_en=%b preset=%b cp_en=%b rstb=%b enb=%b lock=%b freq_err=%b cal_fail=%b reg_rdata=%b",
+                 cycle, phase, band, n_code, trim, bleed_source_n, bleed_sink, inj_en, preset, cp_en, rstb, enb, lock,
+                 freq_err, cal_fail, reg_rdata);
     endtask
 
     // Stand-in ring: a band sets the free-running frequency, and injection pulls it to N times the reference.

@@ -70,8 +70,8 @@ check reset_wrong {dict get $figures reset_value_errors} 0
 check reset_samples {dict get $figures samples} 5
 check reset_lock {dict get $figures lock_cycles} 1
 set figures [reset::figures [reset::parse [case_text logic_reset_unknown.txt]]]
-check reset_unknown_count {dict get $figures unknown_outputs} 2
-check reset_unknown_bits {join [dict get $figures unknown_bits] ,} {reg_rdata[0],trim[3]}
+check reset_unknown_count {dict get $figures unknown_outputs} 4
+check reset_unknown_bits {join [dict get $figures unknown_bits] ,} {bleed_source_n[3],bleed_source_n[4],reg_rdata[0],trim[3]}
 check reset_wrong_count {dict get $figures reset_value_errors} 1
 check reset_wrong_bits {join [dict get $figures wrong_bits] ,} {preset[0]}
 check_error reset_no_end {reset::parse [case_text logic_reset_no_end.txt]} "*stopped before its end line*"
@@ -138,8 +138,8 @@ check_error monitor_no_cases {monitor::figures [lsearch -all -inline -not -regex
 set good_reset [case_text logic_reset_good.txt]
 check_error reset_no_cycle {reset::parse [string map {"cycle=2 " ""} $good_reset]} "*line 4: no cycle*"
 check_error reset_bad_phase {reset::parse [string map {phase=again phase=later} $good_reset]} "*line 6: no known phase*"
-check_error reset_no_field {reset::parse [string map {"cycle=1 phase=run band=10000 n_code=10000 trim=00000 inj_en=0 preset=1 cp_en=0 "
-    "cycle=1 phase=run band=10000 n_code=10000 trim=00000 inj_en=0 cp_en=0 "} $good_reset]} "*line 3: no preset*"
+check_error reset_no_field {reset::parse [string map {"bleed_sink=000000 inj_en=0 preset=1 cp_en=0 rstb=1 "
+    "bleed_sink=000000 inj_en=0 cp_en=0 rstb=1 "} $good_reset]} "*line 3: no preset*"
 check_error reset_bad_bits {reset::parse [string map {trim=11011 trim=11021} $good_reset]} "*line 4: trim is \"11021\", not 5 bits*"
 check_error reset_bad_end {reset::parse [string map {lock_cycles=1 lock_cycles=one} $good_reset]} "*garbled end line*"
 check_error reset_bad_field {reset::parse [string map {"lock=1 " "lock:1 "} $good_reset]} "*line 4: garbled field \"lock:1\"*"
@@ -159,3 +159,36 @@ check synth_last_statistics {dict get [synth::parse "4. Printing statistics.\n\n
 check synth_flops {dict get [synth::parse [string map {"$_DFF_PN1_" "$_SDFF_PN1_"} $good_synth]] flops} 238
 check synth_sr_latch {dict get [synth::parse [string map {"1460 cells" "1463 cells" "$_XOR_" "$_XOR_\n        3   $_SR_PN_"} $good_synth]] latches} 3
 check synth_dlatchsr {dict get [synth::parse [string map {"1460 cells" "1461 cells" "$_XOR_" "$_XOR_\n        1   $_DLATCHSR_PPP_"} $good_synth]] latches} 1
+
+# Bleed decode: mdll_bleed in Icarus against the benches' own decode, for every trim code
+
+proc bleed_decodes {} {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    file mkdir [file join $root build tests]
+    set binary [file join $root build tests bleed_tb.vvp]
+    exec iverilog -g2012 -o $binary [file join $root tb bleed_tb.sv] [file join $root rtl mdll_bleed.sv]
+    set decodes {}
+    foreach line [split [exec vvp -n $binary] \n] {
+        if {[regexp {^code=(-?\d+) source_n=([01]{5}) sink=([01]{6})$} $line -> code source sink]} {
+            dict set decodes $code [split $source$sink ""]
+        }
+    }
+    return $decodes
+}
+set decodes [bleed_decodes]
+check bleed_codes {dict size $decodes} 32
+set mismatched {}
+set wrong_units {}
+dict for {code bits} $decodes {
+    if {$bits ne [sim::bleed_bits $code]} { lappend mismatched $code }
+    if {[sim::bleed_units $bits] != $code} { lappend wrong_units $code }
+}
+check bleed_rtl_matches_benches {set mismatched} {}
+check bleed_units_follow_code {set wrong_units} {}
+check bleed_minus_one {sim::bleed_bits -1} {1 1 1 1 1 0 0 0 0 0 1}
+check bleed_plus_four {sim::bleed_bits 4} {0 1 1 1 1 0 0 0 0 0 0}
+check bleed_units_swapped {sim::bleed_units {1 1 1 1 1 0 0 0 0 0 1}} -1
+check_error bleed_code_range {sim::bleed_bits 16} "*not a trim code*"
+check_error bleed_code_garbled {sim::bleed_bits x} "*not a trim code*"
+check_error bleed_units_short {sim::bleed_units {1 1 1}} "*11 enables*"
+check_error bleed_units_garbled {sim::bleed_units {1 1 1 1 2 0 0 0 0 0 0}} "*not 0 or 1*"

@@ -85,7 +85,7 @@ check_error search_negative {cosim::search [lreplace [tuning] 3 3 -4e9] 16} "*\"
 
 # Netlist and reference
 
-check logic_outputs {cosim::logic_outputs} {b4 b3 b2 b1 b0 n4 n3 n2 n1 n0 t4 t3 t2 t1 t0 inj_en preset cp_en rstb enb lock freq_err cal_fail done}
+check logic_outputs {cosim::logic_outputs} {b4 b3 b2 b1 b0 n4 n3 n2 n1 n0 src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e inj_en preset cp_en rstb enb lock freq_err cal_fail done}
 check netlist_delays {
     set text [cosim::netlist logic.vvp {limit:10} 0.7]
     list [regexp {d_cosim simulation="\./cosim_shim\.vpi" delay=1e-12} $text] [regexp {rise_delay=1e-12 fall_delay=1e-12} $text] \
@@ -224,7 +224,7 @@ check trim_end_no_cold {logic::trim_end_knobs [lindex $case_list 8] $model $fold
 
 set deck [cosim::deck "test" logic.vvp [dict create model_lines {".include model.sp"} model_call "mdll_model fscale=0.9" \
     control_lines {"pre_osdi a.osdi"} cycles 100 plusargs {events:e.txt} step 2p max_step 2p tran_options uic]]
-check deck_model {regexp {\nxmodel vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 inj_en preset presetb cp_en enb rstb mdll_model fscale=0.9\n} $deck} 1
+check deck_model {regexp {\nxmodel vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e inj_en preset presetb cp_en enb rstb mdll_model fscale=0.9\n} $deck} 1
 check deck_control {regexp {\.control\npre_osdi a.osdi\nsave v\(done\) v\(vctrl\)\nstop when v\(done\) > 0.35\ntran 2p 4.340000e-07 0 2p uic\n} $deck} 1
 check deck_limit {regexp {"\+limit:100" "\+events:e.txt"} $deck} 1
 check deck_end {regexp {echo sim_end_marker\n\.endc\n\.end$} $deck} 1

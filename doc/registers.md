@@ -41,6 +41,12 @@ another N writes CONTROL with the new n_code and start set.
 The trim is a 5-bit two's complement code. -16 (10000) sinks the most bleed current and +15 (01111) sources the
 most. Band 0 is the fastest band, and each band bit adds load and slows the ring.
 
+The pump's bleed DAC takes the trim already decoded. bleed_source_n (active low, groups of 4, 4, 4, 2 and 1
+units, the three fours as a thermometer on trim[3:2]) turns on sources for a positive code, and bleed_sink
+turns on sink groups of the same sizes plus one extra unit for a negative code, so -1 is one unit and no code
+mixes the two. The enables are static while the code holds, and the trim output still carries the code
+itself.
+
 | State | Code | Outputs |
 |---|---|---|
 | IDLE | 0 | enb high, preset high, rstb low |
