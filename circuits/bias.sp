@@ -35,7 +35,7 @@ Ndis_n vn enb vss vss nmos_lvt l=20n nfin=1 $ holds the NMOS gates off
 Ndis_g gate en vdd vdd pmos_lvt l=20n nfin=1
 
 * enabled supply of the dividers
-Nsupply_sw vtop enb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: about 1 mV drop at the dividers' current
+Nsupply_sw vtop enb vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: keeps the dividers' drop off vsc at ss
 
 * reference level, half of vdd
 Rsc_top vtop vsc {300k*rpass}
@@ -66,10 +66,12 @@ Nph1b_dn phase1b phase1 vss vss nmos_lvt l=20n nfin=2
 
 * switched capacitor, I = C_sc * vsc * f_ref, with C_sc of the same kind as C_int
 * At half of vdd neither pass device is strong, so a pair of slvt devices passes the charge.
-Nsc_pass_n sc_top phase1 held vss nmos_slvt l=20n nfin=3 $ 3 fins each: settle C_sc within the phase at ss and add little junction to it at ff
-Nsc_pass_p sc_top phase1b held vdd pmos_slvt l=20n nfin=3
-Nsc_dump sc_top phase2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: empties C_sc fully
-Csc sc_top vss {101f*cpass}
+* The pass pair and the dump device are sized together: their junctions add charge that does not
+* scale with cpass (most at ff), and C_sc left short of held or above ground at ss takes charge away.
+Nsc_pass_n sc_top phase1 held vss nmos_slvt l=20n nfin=10 $ 10 fins each: C_sc ends 0.5% further short of held at ss than at tt, against 0.6% with 6
+Nsc_pass_p sc_top phase1b held vdd pmos_slvt l=20n nfin=10
+Nsc_dump sc_top phase2 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties C_sc to about 0.1 mV at ss
+Csc sc_top vss {93f*cpass} $ 93 fF: about 8.1 uA at tt, so the pump's 8 units give 65 uA
 Cheld held vss {1p*cpass}
 
 * OTA holding the capacitor's node at vsc
@@ -77,22 +79,27 @@ Nota_tail1 ota_tail_x vn vss vss nmos_lvt l=100n nfin=1 $ two single fins in ser
 Nota_tail2 ota_tail vn ota_tail_x vss nmos_lvt l=100n nfin=1
 Nota_in_held ota_mirror held ota_tail vss nmos_slvt l=100n nfin=2 $ slvt: works at an input of half of vdd on the lowest supply
 Nota_in_ref gate vsc ota_tail vss nmos_slvt l=100n nfin=2
-Nota_load_d ota_mirror ota_mirror vdd vdd pmos_lvt l=100n nfin=1
-Nota_load_o gate ota_mirror vdd vdd pmos_lvt l=100n nfin=1
-* The node held has a pole near 3.6 MHz, so the OTA output is made dominant.
-Ccomp gate vdd {2p*cpass}
+Nota_load_d ota_mirror ota_mirror vdd vdd pmos_lvt l=150n nfin=1 $ 150 nm: ota_mirror sits well above gate, and 100 nm left held 6 mV under vsc at ss
+Nota_load_o gate ota_mirror vdd vdd pmos_lvt l=150n nfin=1
+* The node held has a pole near 3.6 MHz, so the OTA output is made dominant, and a resistor in
+* series with its capacitor puts a zero near that pole for the wide copy units.
+Rzero gate gate_c {20k*rpass}
+Ccomp gate_c vdd {2p*cpass}
+Cfilter gate vdd {200f*cpass} $ keeps the OTA's ripple through the zero off the copy
 * While preset is high the reference branch is diode-connected, so gate starts within about 10%
 * of its final level instead of slewing from the rail for over a microsecond.
 Nassist_n gate preset held vss nmos_slvt l=20n nfin=2 $ 2 fins slvt: far stronger than the OTA's 0.3 uA
 Nassist_p gate presetb held vdd pmos_slvt l=20n nfin=2
 
 * reference branch and its copy into the pump
-Nref_1 held gate vdd vdd pmos_lvt l=100n nfin=2 $ three units of the copy below, so the copy matches at equal drain voltage
-Nref_2 held gate vdd vdd pmos_lvt l=100n nfin=2
-Nref_3 held gate vdd vdd pmos_lvt l=100n nfin=2
-Nout_1 ibias gate vdd vdd pmos_lvt l=100n nfin=2 $ one unit
-Nout_2 ibias gate vdd vdd pmos_lvt l=100n nfin=2
-Nout_3 ibias gate vdd vdd pmos_lvt l=100n nfin=2 $ three units: about 8 uA into the pump
+* The pump's diode sits up to 45 mV above held (at ss), so the units are wide and run at low
+* overdrive, where the copy loses less to the lower drain voltage.
+Nref_1 held gate vdd vdd pmos_lvt l=100n nfin=8 $ three units of the copy below
+Nref_2 held gate vdd vdd pmos_lvt l=100n nfin=8
+Nref_3 held gate vdd vdd pmos_lvt l=100n nfin=8
+Nout_1 ibias gate vdd vdd pmos_lvt l=100n nfin=8 $ one unit
+Nout_2 ibias gate vdd vdd pmos_lvt l=100n nfin=8
+Nout_3 ibias gate vdd vdd pmos_lvt l=100n nfin=8 $ three units: about 8 uA into the pump
 
 * preset level, 0.53 of vdd: above it the fine range holds the drift, below it also the search error
 Rpre_top vtop vpreset {188k*rpass}
@@ -131,4 +138,5 @@ Cw_fast_bot fast_bot vss {cwire*cpass}
 Cw_vsc vsc vss {cwire*cpass}
 Cw_held held vss {cwire*cpass}
 Cw_gate gate vss {cwire*cpass}
+Cw_gate_c gate_c vss {cwire*cpass}
 .ends bias

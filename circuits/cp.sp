@@ -1,36 +1,70 @@
 * Current-steering charge pump with an OTA-held dump node and a signed bleed DAC
 .subckt cp vdd vss up upb dn dnb vctrl ibias t0 t1 t2 t3 t4
 
-* bias mirror
-Nbias_diode ibias ibias vss vss nmos_lvt l=100n nfin=4 $ 4 fins at 100 nm: unit sink at about 8 uA, long for output resistance
-Nbias_ref pref ibias vss vss nmos_lvt l=100n nfin=4 $ same unit as the sinks, feeds the source diode
-Nbias_pdiode pref pref vdd vdd pmos_lvt l=100n nfin=8 $ same unit as the sources
+* input diode
+Nbias_diode ibias ibias vss vss nmos_lvt l=100n nfin=4 $ unit of the sinks
+Nbias_ref pref ibias vss vss nmos_lvt l=100n nfin=1 $ quarter unit: 2 uA sets pref for the bleed DAC
+Nbias_pdiode pref pref vdd vdd pmos_lvt l=100n nfin=2 $ 2 fins at 2 uA: the level of 8 fins at 8 uA
+
+* reference source
+* Cascodes leave no headroom under the units at 0.665 V with vctrl up to 0.45 V. Each reference
+* unit runs instead behind an eighth-size replica of its steering switch, whose far end an OTA holds,
+* so the units see their reference's drain voltage at any corner.
+* The source's OTA holds prep halfway between vctrl and ibias: Ncopy then sees a drain voltage of
+* its own diode's plus half the distance to vctrl, and the source reference its units' less half,
+* so the two errors largely cancel. Held at vctrl, the pump's current rose by 6% from vctrl of 0.25
+* to 0.45 V at tt.
+Ncopy prep ibias vss vss nmos_lvt l=100n nfin=4 $ unit of the sinks: the input current into the reference
+Nrep_source prep vss srep vdd pmos_slvt l=20n nfin=2 $ an eighth of the steering switch
+Nref_source srep pgate vdd vdd pmos_lvt l=100n nfin=16 $ unit of the sources
+Nso_tail so_tail ibias vss vss nmos_lvt l=100n nfin=1 $ quarter unit: about 2 uA of tail
+Nso_in_p so_mir prep so_tail vss nmos_slvt l=40n nfin=2 $ slvt: works at vctrl of 0.25 V
+Nso_in_n pgate vctrl so_tail vss nmos_slvt l=40n nfin=1 $ half of the pair on vctrl, half on ibias
+Nso_in_m pgate ibias so_tail vss nmos_slvt l=40n nfin=1
+Nso_load_d so_mir so_mir vdd vdd pmos_lvt l=40n nfin=2
+Nso_load_o pgate so_mir vdd vdd pmos_lvt l=40n nfin=2
+Cso_miller pgate prep {20f*cpass} $ splits the poles of pgate and prep
+Cpgate pgate vdd {200f*cpass}
+
+* reference sink, fed by a copy of the reference source
+Nsource_copy pcopy pgate vdd vdd pmos_lvt l=100n nfin=16 $ unit of the sources
+Nrep_copy pcopy vss smid vdd pmos_slvt l=20n nfin=2 $ an eighth of the steering switch
+Nrep_sink smid vdd nref vss nmos_slvt l=20n nfin=1 $ an eighth of the steering switch
+Nref_sink nref ngate vss vss nmos_lvt l=100n nfin=4 $ unit of the sinks
+Nsa_tail sa_tail ibias vss vss nmos_lvt l=100n nfin=1 $ quarter unit: about 2 uA of tail
+Nsa_in_p sa_mir smid sa_tail vss nmos_slvt l=40n nfin=2 $ slvt: works at vctrl of 0.25 V
+Nsa_in_n ngate vctrl sa_tail vss nmos_slvt l=40n nfin=2
+Nsa_load_d sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=2
+Nsa_load_o ngate sa_mir vdd vdd pmos_lvt l=40n nfin=2
+Csa_miller ngate smid {20f*cpass} $ splits the poles of ngate and smid
+Cngate ngate vss {200f*cpass}
 
 * sink units, 8 x ibias
-Nsink0 sink ibias vss vss nmos_lvt l=100n nfin=4 $ unit of the bias diode
-Nsink1 sink ibias vss vss nmos_lvt l=100n nfin=4
-Nsink2 sink ibias vss vss nmos_lvt l=100n nfin=4
-Nsink3 sink ibias vss vss nmos_lvt l=100n nfin=4
-Nsink4 sink ibias vss vss nmos_lvt l=100n nfin=4
-Nsink5 sink ibias vss vss nmos_lvt l=100n nfin=4
-Nsink6 sink ibias vss vss nmos_lvt l=100n nfin=4
-Nsink7 sink ibias vss vss nmos_lvt l=100n nfin=4
+Nsink0 sink ngate vss vss nmos_lvt l=100n nfin=4 $ 4 fins at 100 nm: about 8 uA, long for output resistance
+Nsink1 sink ngate vss vss nmos_lvt l=100n nfin=4
+Nsink2 sink ngate vss vss nmos_lvt l=100n nfin=4
+Nsink3 sink ngate vss vss nmos_lvt l=100n nfin=4
+Nsink4 sink ngate vss vss nmos_lvt l=100n nfin=4
+Nsink5 sink ngate vss vss nmos_lvt l=100n nfin=4
+Nsink6 sink ngate vss vss nmos_lvt l=100n nfin=4
+Nsink7 sink ngate vss vss nmos_lvt l=100n nfin=4
 
 * source units, 8 x ibias
-Nsource0 source pref vdd vdd pmos_lvt l=100n nfin=8 $ 8 fins: low overdrive leaves headroom at the fast end of vctrl
-Nsource1 source pref vdd vdd pmos_lvt l=100n nfin=8
-Nsource2 source pref vdd vdd pmos_lvt l=100n nfin=8
-Nsource3 source pref vdd vdd pmos_lvt l=100n nfin=8
-Nsource4 source pref vdd vdd pmos_lvt l=100n nfin=8
-Nsource5 source pref vdd vdd pmos_lvt l=100n nfin=8
-Nsource6 source pref vdd vdd pmos_lvt l=100n nfin=8
-Nsource7 source pref vdd vdd pmos_lvt l=100n nfin=8
+Nsource0 source pgate vdd vdd pmos_lvt l=100n nfin=16 $ 16 fins: low overdrive leaves headroom with vctrl at 0.45 V
+Nsource1 source pgate vdd vdd pmos_lvt l=100n nfin=16
+Nsource2 source pgate vdd vdd pmos_lvt l=100n nfin=16
+Nsource3 source pgate vdd vdd pmos_lvt l=100n nfin=16
+Nsource4 source pgate vdd vdd pmos_lvt l=100n nfin=16
+Nsource5 source pgate vdd vdd pmos_lvt l=100n nfin=16
+Nsource6 source pgate vdd vdd pmos_lvt l=100n nfin=16
+Nsource7 source pgate vdd vdd pmos_lvt l=100n nfin=16
 
 * steering switches
-Nsteer_dn vctrl dn sink vss nmos_lvt l=20n nfin=4 $ 4 fins: 65 uA with about 20 mV drop
-Nsteer_dnb dump dnb sink vss nmos_lvt l=20n nfin=4 $ matches the vctrl side
-Nsteer_up vctrl upb source vdd pmos_lvt l=20n nfin=8 $ 8 fins: 65 uA with little drop, the top of the vctrl span is tight
-Nsteer_upb dump up source vdd pmos_lvt l=20n nfin=8 $ matches the vctrl side
+* The gates see only vdd less vctrl (NMOS) or vctrl (PMOS), so the switches are slvt.
+Nsteer_dn vctrl dn sink vss nmos_slvt l=20n nfin=8
+Nsteer_dnb dump dnb sink vss nmos_slvt l=20n nfin=8 $ matches the vctrl side
+Nsteer_up vctrl upb source vdd pmos_slvt l=20n nfin=16
+Nsteer_upb dump up source vdd pmos_slvt l=20n nfin=16 $ matches the vctrl side
 
 * dump follower
 * An NMOS-input pair on slvt keeps the follower working down to vctrl of about 0.25 V.
@@ -40,7 +74,7 @@ Nota_in_n dump dump ota_tail vss nmos_slvt l=40n nfin=4 $ matches the vctrl side
 Nota_load_d ota_mir ota_mir vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: mirror load
 Nota_load_o dump ota_mir vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: mirror load
 * The dump node only has to stay near vctrl through a pulse, so a reservoir helps more than speed.
-Cdump dump vss {40f*cpass}
+Cdump dump vss {120f*cpass}
 
 * bleed DAC bias, 2 uA through 96-fin diodes, so a 3-high stack of single fins carries about 7.5 nA
 Ndac_ref_n dac_nref pref vdd vdd pmos_lvt l=100n nfin=2 $ quarter of the source unit: 2 uA into the NMOS diode
@@ -213,6 +247,17 @@ Nbsnk_e0_3 bsnk_e_y dac_nref bsnk_e0_s2 vss nmos_lvt l=100n nfin=1
 
 * wire loads
 Cw_pref pref vss {cwire*cpass}
+Cw_prep prep vss {cwire*cpass}
+Cw_srep srep vss {cwire*cpass}
+Cw_pgate pgate vss {cwire*cpass}
+Cw_so_tail so_tail vss {cwire*cpass}
+Cw_so_mir so_mir vss {cwire*cpass}
+Cw_pcopy pcopy vss {cwire*cpass}
+Cw_smid smid vss {cwire*cpass}
+Cw_nref nref vss {cwire*cpass}
+Cw_ngate ngate vss {cwire*cpass}
+Cw_sa_tail sa_tail vss {cwire*cpass}
+Cw_sa_mir sa_mir vss {cwire*cpass}
 Cw_sink sink vss {cwire*cpass}
 Cw_source source vss {cwire*cpass}
 Cw_dump dump vss {cwire*cpass}

@@ -31,7 +31,7 @@ proc pump::slew {current capacitance} {
 
 # Starting state of the bias. Its switched-capacitor reference has no operating point of its own:
 # with the clock still, the capacitor draws nothing and the OTA turns the reference branch off.
-# So a deck of the bias alone, loaded by the pump's bias diode and clocked like clk_ref (first
+# So a deck of the bias alone, loaded by the pump's input diode and clocked like clk_ref (first
 # rising edge at first, period 4 ns), starts as the logic does, with preset high for a third of
 # the cycles, and its capacitor voltages at the same clock phase as time zero come back as an .ic
 # line for the bias instance prefix (for example xbias. or xcore.xbias.). sim::folder must have
@@ -44,7 +44,7 @@ proc pump::bias_start {prefix first cycles} {
     lappend lines "vclk_src clk_src 0 pulse(0 {vdd} [expr {$first - $edge / 2}] $edge $edge [expr {$period / 2 - $edge}] $period)"
     set release [expr {round($cycles / 3) * $period}]
     lappend lines "rclk clk_src clk_ref {200*rpass}" "venb enb 0 0" "vpre preset 0 pwl(0 {vdd} $release {vdd} [expr {$release + 20e-12}] 0)"
-    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset bias" "Nload ibias ibias 0 0 nmos_lvt l=100n nfin=4"
+    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset bias" "vload ibias diode 0" "Nload diode diode 0 0 nmos_lvt l=100n nfin=4"
     foreach net {clk_ref ibias vpreset} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
     set nodes {gate held vsc}
     lappend lines ".control" "tran 1p $stop 0 5p"
@@ -52,11 +52,13 @@ proc pump::bias_start {prefix first cycles} {
         lappend lines "meas tran end_$node find v(xbias.$node) at=$stop"
         lappend lines "meas tran early_$node find v(xbias.$node) at=[expr {$stop - 10 * $period}]"
     }
-    # Supply current of the settled bias (with the pump's diode as its load) over the last ten cycles
+    # Supply current of the settled bias and its current into the diode over the last ten cycles
     lappend lines "meas tran supply avg i(vdd) from=[expr {$stop - 10 * $period}] to=$stop"
+    lappend lines "meas tran load avg i(vload) from=[expr {$stop - 10 * $period}] to=$stop"
     lappend lines [sim::end_marker] ".endc" ".end"
     set log [sim::run bias_start [join $lines \n]]
     variable bias_supply [sim::meas $log supply]
+    variable bias_current [sim::meas $log load]
     set ends [lmap node $nodes { sim::meas $log end_$node }]
     set earlies [lmap node $nodes { sim::meas $log early_$node }]
     return [settled_ic $prefix $nodes $ends $earlies $cycles]
@@ -125,6 +127,47 @@ proc pump::cint {log} {
     set cint [sim::meas $log cap]
     if {$cint <= 0} { error "C_int reads $cint F" }
     return $cint
+}
+
+# Reference current over C_sc * vdd/2 * f_ref
+proc pump::reference_ratio {current capacitance vdd fref} {
+    numbers $current $capacitance $vdd $fref
+    if {$capacitance <= 0 || $vdd <= 0 || $fref <= 0} { error "pump: C_sc, vdd and f_ref must be positive" }
+    if {$current <= 0} { error "pump: the reference current is not positive ($current A)" }
+    return [expr {$current / ($capacitance * $vdd / 2.0 * $fref)}]
+}
+
+# Value in F of the capacitor INSTANCE of subcircuit CELL in a netlist TEXT, written as {VALUE*cpass}
+proc pump::capacitance {text cell instance} {
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq [string tolower $cell]}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && $first eq [string tolower $instance]} {
+            set value [lindex $words 3]
+            if {![regexp -nocase {^\{([0-9.]+(?:e[-+]?[0-9]+)?)([fpnu]?)\*cpass\}$} $value -> number unit]} {
+                error "pump: $instance of $cell reads \"$value\", not a value times cpass"
+            }
+            return [expr {$number * [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6} [string tolower $unit]]}]
+        }
+    }
+    error "pump: no $instance in subcircuit $cell"
+}
+
+# Source and sink currents and their ratios to IBIAS from three operating points of the pump: the
+# current into the source holding vctrl when idle, with up and with dn
+proc pump::mirror {idle up dn ibias} {
+    numbers $idle $up $dn $ibias
+    if {$ibias <= 0} { error "pump: the bias current must be positive, got $ibias" }
+    set source [expr {$up - $idle}]
+    set sink [expr {$idle - $dn}]
+    if {$source <= 0} { error "pump: up does not add current into vctrl" }
+    if {$sink <= 0} { error "pump: dn does not draw current from vctrl" }
+    return [list $source $sink [expr {$source / $ibias}] [expr {$sink / $ibias}]]
 }
 
 proc pump::numbers {args} {
@@ -235,6 +278,40 @@ proc charge_run {name offset trim} {
 }
 
 if {[catch {pump::bias_start xbias. $first $settle_cycles} bias_ic]} { sim::fail $bias_ic }
+set ibias [expr {$pump::bias_current}]
+
+# The reference against C_sc * vdd/2 * f_ref, with C_sc read from the bias cell
+set netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne "" ? $::env(SIGNOFF_NETLIST) : [file join $sim::root circuits bias.sp]}]
+set handle [open $netlist]
+set text [read $handle]
+close $handle
+if {[catch {pump::capacitance $text bias csc} csc]} { sim::fail $csc }
+if {[catch {pump::reference_ratio $ibias [expr {$csc * [sim::param cpass]}] $vdd [expr {1.0 / $tref}]} reference_ratio]} { sim::fail $reference_ratio }
+
+set vctrl_levels {0.25 0.35 0.45}
+
+# Pump currents at each level of vctrl by operating point, fed the settled bias current
+set lines [list "* pump currents over vctrl" [sim::header] [sim::cells {cp}] ".options rshunt=1e10" "vdd vdd 0 {vdd}"]
+lappend lines "isource vdd ibias dc $ibias" "xcp vdd 0 up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp" "vforce vctrl 0 $vstart"
+foreach {net level} {up 0 upb {vdd} dn 0 dnb {vdd} t0 0 t1 0 t2 0 t3 0 t4 0} { lappend lines "v$net $net 0 $level" }
+lappend lines "cw_ibias ibias 0 {cwire*cpass}" ".control"
+foreach level $vctrl_levels index {0 1 2} {
+    lappend lines "alter vforce dc = $level"
+    lappend lines "op" "let idle$index = i(vforce)" "echo idle$index = \$&idle$index" "let supply$index = i(vdd)" "echo supply$index = \$&supply$index"
+    lappend lines "alter vup dc = $vdd" "alter vupb dc = 0" "op" "let up$index = i(vforce)" "echo up$index = \$&up$index"
+    lappend lines "alter vup dc = 0" "alter vupb dc = $vdd" "alter vdn dc = $vdd" "alter vdnb dc = 0"
+    lappend lines "op" "let dn$index = i(vforce)" "echo dn$index = \$&dn$index" "alter vdn dc = 0" "alter vdnb dc = $vdd"
+}
+lappend lines [sim::end_marker] ".endc" ".end"
+set log [sim::run pump_levels [join $lines \n]]
+set currents {}
+foreach index {0 1 2} {
+    if {[catch {pump::mirror [sim::meas $log idle$index] [sim::meas $log up$index] [sim::meas $log dn$index] $ibias} found]} { sim::fail $found }
+    lappend currents $found
+}
+
+# The pump's own supply when idle at the middle level, less the bias current it is fed
+set cp_power [expr {(-[sim::meas $log supply1] - $ibias) * $vdd}]
 
 # C_int at the middle of the fine range, by a small-signal run of the filter alone
 set cint_deck [join [list "* C_int" [sim::header] [sim::cells {lf}] ".options rshunt=1e10" "vdd vdd 0 {vdd}" \
@@ -276,4 +353,16 @@ sim::figure reset_ps [format %.1f [expr {$overlap * 1e12}]]
 sim::figure arb_offset_ps [format %.3f [expr {$arbiter * 1e12}]]
 sim::figure trim_lsb_ps [format %.3f [expr {$trim_lsb * 1e12}]]
 sim::figure power_uw [format %.1f [expr {$power * 1e6}]]
+sim::figure ibias_ua [format %.3f [expr {$ibias * 1e6}]]
+sim::figure reference_ratio [format %.4f $reference_ratio]
+foreach level $vctrl_levels found $currents {
+    lassign $found source sink up_ratio dn_ratio
+    set suffix [format %.0fmv [expr {$level * 1000}]]
+    sim::figure up_ua_$suffix [format %.2f [expr {$source * 1e6}]]
+    sim::figure dn_ua_$suffix [format %.2f [expr {$sink * 1e6}]]
+    sim::figure mirror_up_$suffix [format %.4f $up_ratio]
+    sim::figure mirror_dn_$suffix [format %.4f $dn_ratio]
+}
+sim::figure cp_power_uw [format %.1f [expr {$cp_power * 1e6}]]
+sim::figure bias_power_uw [format %.1f [expr {-$pump::bias_supply * $vdd * 1e6}]]
 sim::figure cpu_s [sim::cpu_s]

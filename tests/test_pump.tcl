@@ -22,6 +22,31 @@ check pump_slew_double {pump::slew 130e-6 1.1e-12} 118.1818 1e-3
 check_error pump_slew_negative {pump::slew 65e-6 -1.1e-12} "*must be positive*"
 check_error pump_slew_garbled {pump::slew 65e-6 pF} "*not a number*"
 
+# Reference against C_sc * vdd/2 * f_ref: 93 fF at 0.7 V and 250 MHz is 8.1375 uA
+check pump_reference {pump::reference_ratio 8.1375e-6 93e-15 0.7 250e6} 1.0 1e-9
+check pump_reference_low {pump::reference_ratio 8.0561e-6 93e-15 0.7 250e6} 0.99 1e-5
+check pump_reference_ss {pump::reference_ratio 9.2768e-6 111.6e-15 0.665 250e6} 1.0 1e-4
+check_error pump_reference_negative {pump::reference_ratio -8.1e-6 93e-15 0.7 250e6} "*not positive*"
+check_error pump_reference_no_cap {pump::reference_ratio 8.1e-6 0 0.7 250e6} "*must be positive*"
+check_error pump_reference_garbled {pump::reference_ratio 8.1e-6 fF 0.7 250e6} "*not a number*"
+
+# C_sc from the bias cell's netlist, not from another cell's capacitor of the same name
+set netlist ".subckt lf vdd vss vctrl\nCsc vctrl vss {1.66p*cpass}\n.ends lf\n.SUBCKT bias vdd vss enb\nNsc_dump sc_top phase2 vss vss nmos_lvt l=20n nfin=4\nCsc sc_top vss {93f*cpass} \$ 93 fF\n.ends bias"
+check pump_capacitance [list pump::capacitance $netlist bias csc] 93e-15 1e-20
+check pump_capacitance_other_cell [list pump::capacitance $netlist lf Csc] 1.66e-12 1e-18
+check_error pump_capacitance_missing [list pump::capacitance $netlist bias cheld] "*no cheld in subcircuit bias*"
+check_error pump_capacitance_no_cell [list pump::capacitance $netlist cp csc] "*no csc in subcircuit cp*"
+check_error pump_capacitance_unscaled {pump::capacitance ".subckt bias a b\nCsc sc_top vss 93f\n.ends" bias csc} "*not a value times cpass*"
+
+# Pump currents from the held vctrl source: up adds current, dn draws it, idle is the offset
+check pump_mirror {pump::mirror 1e-9 65.001e-6 -64.999e-6 8.125e-6} {65e-6 65e-6 8.0 8.0} 1e-12
+check pump_mirror_unequal {pump::mirror -2e-9 64.998e-6 -65.002e-6 8.125e-6} {65e-6 65e-6 8.0 8.0} 1e-12
+check pump_mirror_ratio {pump::mirror 0 60e-6 -70e-6 8.125e-6} {60e-6 70e-6 7.384615 8.615385} 1e-6
+check_error pump_mirror_swapped {pump::mirror 0 -65e-6 65e-6 8.125e-6} "*up does not add current*"
+check_error pump_mirror_dn_wrong {pump::mirror 0 65e-6 65e-6 8.125e-6} "*dn does not draw current*"
+check_error pump_mirror_no_bias {pump::mirror 0 65e-6 -65e-6 0} "*must be positive*"
+check_error pump_mirror_garbled {pump::mirror 0 65e-6 {} 8.125e-6} "*not a number*"
+
 # sim::fail exits, which would end the test run
 proc sim::fail {message} { error "bench failed: $message" }
 
