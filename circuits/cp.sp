@@ -77,7 +77,7 @@ Nota_load_o dump ota_mir vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: mirror load
 Cdump dump vss {120f*cpass}
 
 * bleed DAC bias, 2 uA through 96-fin diodes, so a 3-high stack of single fins carries about 7.5 nA
-Ndac_ref_n dac_nref pref vdd vdd pmos_lvt l=100n nfin=2 $ quarter of the source unit: 2 uA into the NMOS diode
+Ndac_ref_n dac_nref pref vdd vdd pmos_lvt l=100n nfin=2 $ the size of the pref diode: 2 uA into the NMOS diode
 Ndac_ref_p dac_pref ibias vss vss nmos_lvt l=100n nfin=1 $ quarter of the sink unit: 2 uA out of the PMOS diode
 Ndac_ndiode dac_nref dac_nref vss vss nmos_lvt l=100n nfin=96 $ 96 fins: sets the unit near 7.5 nA, under 0.6 ps at ss where the pump is weakest
 Ndac_pdiode dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=96 $ 96 fins: sets the unit near 7.5 nA, under 0.6 ps at ss where the pump is weakest

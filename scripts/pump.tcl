@@ -283,8 +283,9 @@ set vctrl_levels {0.25 0.35 0.45}
 
 # Pump currents at each level of vctrl by operating point, fed the settled bias current
 set lines [list "* pump currents over vctrl" [sim::header] [sim::cells {cp}] ".options rshunt=1e10" "vdd vdd 0 {vdd}"]
-lappend lines "isource vdd ibias dc $ibias" "xcp vdd 0 up upb dn dnb vctrl ibias t0 t1 t2 t3 t4 cp" "vforce vctrl 0 $vstart"
-foreach {net level} {up 0 upb {vdd} dn 0 dnb {vdd} t0 0 t1 0 t2 0 t3 0 t4 0} { lappend lines "v$net $net 0 $level" }
+lappend lines "isource vdd ibias dc $ibias" "xcp vdd 0 up upb dn dnb vctrl ibias [join $sim::bleed_nets] cp" "vforce vctrl 0 $vstart"
+foreach {net level} {up 0 upb {vdd} dn 0 dnb {vdd}} { lappend lines "v$net $net 0 $level" }
+lappend lines [sim::bleed_sources 0]
 lappend lines "cw_ibias ibias 0 {cwire*cpass}" ".control"
 foreach level $vctrl_levels index {0 1 2} {
     lappend lines "alter vforce dc = $level"
