@@ -274,3 +274,24 @@ sign-off run on 0e119ee, where the whole CI came to 132.5 CPU-minutes. The margi
 corner is small: two later sign-off runs read up to 1464.9 CPU-s (3f75947) and 1612.0 CPU-s
 (e6cc166, over 25 CPU-minutes at tt and ff), so the bench is not yet safely inside its budget (pending
 ci_budget); the next step is a faster loop at ss, so that fewer cycles settle.
+
+**The pump's mirror lost its ratio at ss.** The diode mirror gave 6.72 times its reference at ss against
+8.06 at ff, with vctrl at 0.35 V (operating point). The reference diode sat at its own gate voltage while
+the output units sat at vctrl less the switch drop, and the sources were in triode at ss. Fix: each
+reference unit runs behind an eighth-size replica of its steering switch, whose far end an OTA holds, so
+the units see their reference's drain voltage. The pump bench then read icp_over_cint 39.28, 36.84 and
+41.79 V/µs at tt, ss and ff (schematic, `make pump`), against 38.54, 30.61 and 42.58 before.
+
+**The switched-capacitor reference ran short at ss.** It gave 0.9575 of C_sc · vdd/2 · f_ref at ss
+against 0.9923 at tt. The bias OTA's systematic offset (100 nm loads) left held 5.8 mV under vsc, and the
+bias's 2-fin copy lost current because the pump's input diode sits about 45 mV above held at ss. Fix:
+150 nm OTA loads, 8-fin copy units behind an OTA zero, and a 10-fin pass pair, after which the pump bench
+read a ratio of 0.9885, 1.0017 and 1.0111 at ss, tt and ff.
+
+**The loop bench ran one compare more than it planned.** Its run length was set to the planned compares
+plus one, and its own count check then failed the run, since the first reference edge has no ring edge to
+meet and is not a compare. Fix: the run holds exactly the planned compares.
+
+**The ring's measurement procs landed in the model's namespace.** The model script sourced the ring
+script from inside one of its own procs, so `namespace eval ring` made behav::ring, and calls to ring::
+found nothing. Fix: the ring script is sourced at the global level.
