@@ -1,7 +1,7 @@
 CORNER ?= tt
 N ?= 16
 
-.PHONY: loop bands presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump
+.PHONY: loop bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump
 
 build/.setup: scripts/setup.sh
 	bash scripts/setup.sh
@@ -13,6 +13,10 @@ loop: build/.setup
 # Every band at both ends of the fine range
 bands: build/.setup
 	CORNER=$(CORNER) tclsh scripts/bands.tcl
+
+# Tuning gain over the fine range at the bands the search keeps for N = 14 to 18
+kappa: build/.setup
+	CORNER=$(CORNER) tclsh scripts/kappa.tcl
 
 # Dividers up to the fastest frequency that the band search or injection reaches
 presc: build/.setup

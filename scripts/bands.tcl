@@ -154,12 +154,13 @@ proc deck {band vctrl stop step {line dline} {fallback 0} {supply vdd} {extra {}
     set lines [list "* ring, band $band, vctrl $vctrl" [sim::header] [sim::cells {dlstage capbank injmux sq}]]
     lappend lines [sim::parents dline]
     if {$line ne "dline"} { lappend lines [hardwired_line] }
-    # At -40 C a few band codes leave the operating point singular in the MOS capacitors' internal
-    # nodes, or stall the step at the sel edge. The shunt helps; a run that still fails is repeated
-    # with KLU, then with KLU and a 1 ps step.
+    # At -40 C about a third of the runs stall their first step (2.1 to 3.5 ps) on a singular
+    # internal node of a MOS capacitor or a long control device. KLU at the same step mostly
+    # stalled as well (ff, band 20, 3.6 ps), while 2 ps ran and read the period 0.08% longer than
+    # 1 ps. A stalled run is repeated at 2 ps at most, then with KLU and 1 ps.
     set options "method=trap rshunt=1e12"
-    if {$fallback >= 1} { append options " klu" }
-    if {$fallback >= 2} { set step 1e-12 }
+    if {$fallback >= 1} { set step [expr {min($step, 2e-12)}] }
+    if {$fallback >= 2} { append options " klu"; set step 1e-12 }
     lappend lines ".options $options" {*}$extra "vsupply vdd 0 {$supply}" "vground vss 0 0" "vctl vctrl 0 $vctrl"
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "vband$bit b$bit 0 [expr {($band >> $bit) & 1 ? {{vdd}} : 0}]"

@@ -13,6 +13,7 @@ namespace eval ring {
     # moved by 0.1%, for two thirds of the CPU.
     variable step_share 0.01
     variable step_range {1.5e-12 3e-12}
+    variable known [dict create]
 }
 
 proc ring::levels {prefix value count supply} {
@@ -96,12 +97,18 @@ proc ring::step_for {floor} {
     return [expr {min($largest, max($smallest, $step_share / $floor))}]
 }
 
-# Rises of v(ring_p) in one run long enough for three rises at FLOOR
+# Rises of v(ring_p) in one run long enough for three rises at FLOOR. At ff (-40 C) a few
+# bands stall the 3 ps step on a singular matrix in a MOS capacitor's internal node (band 27 at
+# vctrl 0.387 V, 1.11 ns into the run), so a stalled run is repeated once at the smallest step.
 proc ring::rises {band vctrl n floor {variation {}}} {
     variable trials
+    variable step_range
     incr trials
     set table ring$trials.txt
-    sim::run ring$trials [deck $band $vctrl $n [window $floor] [step_for $floor] $table $variation]
+    set window [window $floor]
+    if {[sim::run ring$trials [deck $band $vctrl $n $window [step_for $floor] $table $variation] report] eq "stalled"} {
+        sim::run ring${trials}_fine [deck $band $vctrl $n $window [lindex $step_range 0] $table $variation]
+    }
     set data [measure::read_table [file join $sim::folder $table]]
     set half [expr {[sim::param vdd] / 2}]
     return [measure::crossings [dict get $data time] [dict get $data v(ring_p)] $half rise]
@@ -174,7 +181,13 @@ proc ring::search {n vpreset {fref 250e6}} {
     return [walk [list ring::exact $vpreset $n] $n $fref]
 }
 
-proc ring::exact {vctrl n band floor} { return [frequency $band $vctrl $n] }
+# A band already run at the same vctrl is not run again, for any N. Injection is off, so N only
+# sets the counter's static inputs: band 2 at ss read 4.71861 GHz at N = 14 and 18 alike.
+proc ring::exact {vctrl n band floor} {
+    variable known
+    if {![dict exists $known $band $vctrl]} { dict set known $band $vctrl [frequency $band $vctrl $n] }
+    return [dict get $known $band $vctrl]
+}
 
 # Fastest visit of a walk as {band frequency}; visits read as too slow ("") are passed over
 proc ring::fastest {visited} {
@@ -203,4 +216,70 @@ proc ring::vpreset {} {
     set value [sim::meas [sim::run vpreset [join $deck \n]] vpreset_v]
     if {!($value > 0 && $value < [sim::param vdd])} { sim::fail "vpreset of $value V is outside the supply" }
     return $value
+}
+
+# Tuning gain of each segment between rising vctrl LEVELS, ln(f2 / f1) / (v2 - v1) in 1/V, from
+# the ring's FREQUENCIES at those levels
+proc ring::segment_kappas {levels frequencies} {
+    if {[llength $levels] < 2 || [llength $levels] != [llength $frequencies]} {
+        error "ring::segment_kappas: [llength $levels] levels and [llength $frequencies] frequencies"
+    }
+    foreach level $levels {
+        if {![string is double -strict $level] || !(abs($level) < Inf)} { error "ring::segment_kappas: \"$level\" is not a vctrl level" }
+    }
+    foreach frequency $frequencies {
+        if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < Inf)} {
+            error "ring::segment_kappas: \"$frequency\" is not a frequency"
+        }
+    }
+    set kappas {}
+    foreach v1 [lrange $levels 0 end-1] v2 [lrange $levels 1 end] f1 [lrange $frequencies 0 end-1] f2 [lrange $frequencies 1 end] {
+        if {!($v2 > $v1)} { error "ring::segment_kappas: vctrl levels must rise, got $v1 then $v2" }
+        lappend kappas [expr {log($f2 / $f1) / ($v2 - $v1)}]
+    }
+    return $kappas
+}
+
+# Largest segment gain over the smallest, over several bands. KAPPAS maps each band to its
+# segment gains. Returns {spread band segment band segment}, the largest gain's band and
+# segment (from 0) first.
+proc ring::kappa_spread {kappas} {
+    if {[catch {dict size $kappas} size] || $size == 0} { error "ring::kappa_spread: no bands in \"$kappas\"" }
+    set high {}
+    set low {}
+    dict for {band values} $kappas {
+        if {![string is integer -strict $band] || $band < 0 || $band > 31} { error "ring::kappa_spread: \"$band\" is not a band code" }
+        if {![llength $values]} { error "ring::kappa_spread: band $band has no segments" }
+        set segment 0
+        foreach kappa $values {
+            if {![string is double -strict $kappa] || !(abs($kappa) < Inf)} {
+                error "ring::kappa_spread: band $band has \"$kappa\", not a tuning gain"
+            }
+            if {!($kappa > 0)} { error "ring::kappa_spread: band $band does not speed up with vctrl in segment $segment ($kappa)" }
+            if {$high eq "" || $kappa > [lindex $high 0]} { set high [list $kappa $band $segment] }
+            if {$low eq "" || $kappa < [lindex $low 0]} { set low [list $kappa $band $segment] }
+            incr segment
+        }
+    }
+    return [list [expr {[lindex $high 0] / [lindex $low 0]}] {*}[lrange $high 1 2] {*}[lrange $low 1 2]]
+}
+
+# Gain of the segment that holds VCTRL, where the loop starts after the search
+proc ring::kappa_at {levels kappas vctrl} {
+    if {[llength $kappas] != [llength $levels] - 1} {
+        error "ring::kappa_at: [llength $levels] levels and [llength $kappas] segment gains"
+    }
+    set previous -Inf
+    foreach level $levels {
+        if {![string is double -strict $level] || !($level > $previous && $level < Inf)} {
+            error "ring::kappa_at: vctrl levels must be rising numbers, got \"$levels\""
+        }
+        set previous $level
+    }
+    if {![string is double -strict $vctrl] || !($vctrl >= [lindex $levels 0] && $vctrl <= [lindex $levels end])} {
+        error "ring::kappa_at: vctrl \"$vctrl\" lies outside [lindex $levels 0] to [lindex $levels end] V"
+    }
+    foreach v2 [lrange $levels 1 end] kappa $kappas {
+        if {$vctrl <= $v2} { return $kappa }
+    }
 }

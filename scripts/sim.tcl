@@ -108,8 +108,10 @@ proc sim::folder {bench} {
 # Last line of every .control block: the run counts only when the log shows it
 proc sim::end_marker {} { return "echo sim_end_marker" }
 
-# Write NAME.sp, run ngspice on it, and return the log; any error or a missing end marker stops the bench
-proc sim::run {name deck} {
+# Write NAME.sp, run ngspice on it, and return the log; any error or a missing end marker stops the bench.
+# With STALL "report", a run that stops on a too small time step returns "stalled" instead, so
+# the caller can run it again on a finer step.
+proc sim::run {name deck {stall fail}} {
     variable folder
     if {$folder eq ""} { error "sim::folder must be called before sim::run" }
     set handle [open [file join $folder $name.sp] w]
@@ -128,6 +130,7 @@ proc sim::run {name deck} {
         set text [read $handle]
         close $handle
     }
+    if {$stall eq "report" && [regexp {Timestep too small} $text]} { return stalled }
     if {$failed} { fail "ngspice $name exited with an error: [string range $output 0 300]" }
     set patterns {{(?n)^\s*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)} {(?n)^\s*error:} {simulation\(s\) aborted}
         {interrupted due to error} {Timestep too small} {no such command} {Unable to open input file}

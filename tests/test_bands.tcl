@@ -103,3 +103,15 @@ set env(SIGNOFF_NETLIST) $netlist
 check_error bands_hardwired_short {hardwired_line} "*expected 5 band capacitors in capbank, found 1*"
 unset env(SIGNOFF_NETLIST)
 file delete $netlist
+
+# Ring deck: a stalled run is repeated at 2 ps at most, then with KLU at 1 ps
+set first_rise 2
+set periods 3
+proc deck_setting {step fallback} {
+    set text [deck 5 0.3 1e-9 $step dline $fallback]
+    list [lindex [regexp -inline {\.options [^\n]*} $text] 0] [lindex [regexp -inline {\.tran \S+ \S+ 0 (\S+)} $text] 1]
+}
+check bands_deck_first {deck_setting 3.6e-12 0} {{.options method=trap rshunt=1e12} 3.6e-12}
+check bands_deck_stalled {deck_setting 3.6e-12 1} {{.options method=trap rshunt=1e12} 2e-12}
+check bands_deck_stalled_fine {deck_setting 1.5e-12 1} {{.options method=trap rshunt=1e12} 1.5e-12}
+check bands_deck_stalled_again {deck_setting 3.6e-12 2} {{.options method=trap rshunt=1e12 klu} 1e-12}
