@@ -71,7 +71,7 @@ Nph1b_dn phase1b phase1 vss vss nmos_lvt l=20n nfin=2
 Nsc_pass_n sc_top phase1 held vss nmos_slvt l=20n nfin=10 $ 10 fins each: C_sc ends 0.5% further short of held at ss than at tt, against 0.6% with 6
 Nsc_pass_p sc_top phase1b held vdd pmos_slvt l=20n nfin=10
 Nsc_dump sc_top phase2 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties C_sc to about 0.1 mV at ss
-Csc sc_top vss {93f*cpass} $ 93 fF: about 8.1 uA at tt, so the pump's 8 units give 65 uA
+Csc sc_top vss {81f*cpass} $ 81 fF: about 7.1 uA at tt, so the pump gives 57 uA, which holds g under about 0.23 at the fine branch's kappa of 1.4 to 1.6 /V
 Cheld held vss {1p*cpass}
 
 * OTA holding the capacitor's node at vsc

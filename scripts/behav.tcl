@@ -1114,29 +1114,6 @@ proc behav::curve_at {tuning} {
     return [lmap level $behav::points { curve_frequency $levels $frequencies $level }]
 }
 
-# Tuning gain of each segment of a curve, ln(f2 / f1) / (v2 - v1), in 1/V
-proc behav::segment_kappas {points curve} {
-    require_list segment_kappas points $points 2
-    require_list segment_kappas frequencies $curve 2
-    if {[llength $points] != [llength $curve]} { error "behav::segment_kappas: [llength $points] points but [llength $curve] frequencies" }
-    set kappas {}
-    foreach v1 [lrange $points 0 end-1] v2 [lrange $points 1 end] f1 [lrange $curve 0 end-1] f2 [lrange $curve 1 end] {
-        if {$v2 <= $v1} { error "behav::segment_kappas: the vctrl points must rise ($points)" }
-        if {$f1 <= 0 || $f2 <= 0} { error "behav::segment_kappas: frequencies must be positive ($curve)" }
-        lappend kappas [expr {log($f2 / $f1) / ($v2 - $v1)}]
-    }
-    return $kappas
-}
-
-# Largest over smallest segment kappa of several curves at the same points; every kappa must be positive
-proc behav::kappa_spread {points curves} {
-    if {![llength $curves]} { error "behav::kappa_spread: no curves" }
-    set kappas [concat {*}[lmap curve $curves { segment_kappas $points $curve }]]
-    set smallest [tcl::mathfunc::min {*}$kappas]
-    if {$smallest <= 0} { error "behav::kappa_spread: a curve does not rise with vctrl (kappa $smallest /V)" }
-    return [expr {[tcl::mathfunc::max {*}$kappas] / $smallest}]
-}
-
 # Tuning gain (1/f) df/dvctrl of the table at one band and vctrl, by a difference over 2 mV
 proc behav::table_kappa {fit band vctrl} {
     set high [table_frequency $fit $band [expr {$vctrl + 1e-3}]]

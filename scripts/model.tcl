@@ -57,9 +57,13 @@ foreach n $n_values {
     sim::figure band_n$n $kept($n)
 }
 set curves [dict get [dict get $fit table] curves]
-set kept_curves [lmap band [lsort -integer -unique [lmap n $n_values { set kept($n) }]] { lindex $curves $band }]
-if {[catch {behav::kappa_spread $behav::points $kept_curves} spread]} { sim::fail "kappa over the fine range: $spread" }
-sim::figure kappa_spread [format %.4f $spread]
+set kappas [dict create]
+foreach band [lsort -integer -unique [lmap n $n_values { set kept($n) }]] {
+    if {[catch {ring::segment_kappas $behav::points [lindex $curves $band]} segments]} { sim::fail "kappa over the fine range: $segments" }
+    dict set kappas $band $segments
+}
+if {[catch {ring::kappa_spread $kappas} spread]} { sim::fail "kappa over the fine range: $spread" }
+sim::figure kappa_spread [format %.4f [lindex $spread 0]]
 set cpu_fit [sim::cpu_s]
 sim::figure cpu_fit_s $cpu_fit
 

@@ -200,22 +200,6 @@ check curve_at_three {behav::curve_at [concat {*}[lmap level {0.45 0.25 0.35} { 
 check_error curve_at_two {behav::curve_at {0.25 3.8e9 0.45 4.2e9}} "*at least 6*"
 check_error curve_at_repeat {behav::curve_at {0.25 3.8e9 0.25 3.9e9 0.45 4.2e9}} "*must differ*"
 
-# Kappa over the fine range: each segment's ln(f2/f1)/dv, and the largest over the smallest of several curves
-
-set even [lmap level $levels { expr {4e9 * exp(1.0 * ($level - 0.25))} }]
-set bent {3.8e9 4.0e9 4.2e9 4.3e9 4.35e9}
-check segments_even {behav::segment_kappas $levels $even} {1.0 1.0 1.0 1.0} 1e-9
-check segments_bent {behav::segment_kappas $levels $bent} [list [expr {log(4.0 / 3.8) / 0.05}] [expr {log(4.2 / 4.0) / 0.05}] \
-    [expr {log(4.3 / 4.2) / 0.05}] [expr {log(4.35 / 4.3) / 0.05}]] 1e-9
-check spread_one_curve {behav::kappa_spread $levels [list $bent]} [expr {log(4.0 / 3.8) / log(4.35 / 4.3)}] 1e-9
-check spread_even_first {behav::kappa_spread $levels [list $even [lmap f $even { expr {$f * 1.3} }]]} 1.0 1e-9
-set steep [lmap level $levels { expr {4e9 * exp(2.0 * ($level - 0.25))} }]
-check spread_either_order {list [behav::kappa_spread $levels [list $even $steep]] [behav::kappa_spread $levels [list $steep $even]]} {2.0 2.0} 1e-9
-check_error spread_falling {behav::kappa_spread $levels [list [lreverse $even]]} "*does not rise*"
-check_error spread_none {behav::kappa_spread $levels {}} "*no curves*"
-check_error spread_short {behav::kappa_spread $levels [list {4e9 4.1e9}]} "*5 points but 2 frequencies*"
-check_error spread_garbled {behav::kappa_spread $levels [list {4e9 x 4.2e9 4.3e9 4.4e9}]} "*\"x\"*"
-
 # Period of a free ring from its output rises
 
 check period_even {behav::period [lmap i [lsort -integer [lrepeat 1 {*}[lsearch -all [lrepeat 30 x] x]]] { expr {1e-9 + $i * 250e-12} }]} 250e-12 1e-20
