@@ -131,7 +131,9 @@ if {[setting LOOP_RING_ONLY 0]} {
 # logic's start first (the model's fit takes its figures too), and its capacitor nodes at the clock
 # phase of time zero become .ic lines.
 set first 2e-9
-set bias [behav::bias_settling]
+# At ss the bias's current dips by about a quarter when preset falls and comes back with a time
+# constant of about 20 reference cycles, so it runs 200 cycles to hold its nodes within 0.5 mV.
+set bias [behav::bias_settling 200]
 set nodes [dict get $bias nodes]
 if {[catch {pump::settled_ic xcore.xbias. [dict keys $nodes] [lmap pair [dict values $nodes] { lindex $pair 0 }] \
         [lmap pair [dict values $nodes] { lindex $pair 1 }] [dict get $bias cycles]} bias_ic]} { sim::fail $bias_ic }
