@@ -33,6 +33,13 @@ Nout_n_dn2 outmid_n refsel_n vss vss nmos_lvt l=40n nfin=2
 Nout_n_dn3 mux_n refsel_n outalt_n vss nmos_lvt l=40n nfin=2
 Nout_n_dn4 outalt_n fbsel_n vss vss nmos_lvt l=40n nfin=2
 
+* mux_n copy of the select counter's mux input
+* The counter's seven fins on mux_p sit in stacks and load it about like a 3+2 fin inverter. In
+* balance runs at tt mux_n then switched within 0.01 ps of mux_p rising and 0.36 ps falling, where a
+* 4+3 fin inverter was 0.5 ps slow and a whole copy of the counter's gates (16 devices) 0.07 ps off.
+Ndum_cnt_up dum_cnt mux_n vdd vdd pmos_lvt l=20n nfin=3
+Ndum_cnt_dn dum_cnt mux_n vss vss nmos_lvt l=20n nfin=2
+
 * wire loads
 Cw_fbsel_p fbsel_p vss {cwire*cpass}
 Cw_fbmid_p fbmid_p vss {cwire*cpass}
@@ -46,4 +53,5 @@ Cw_refsel_n refsel_n vss {cwire*cpass}
 Cw_rfmid_n rfmid_n vss {cwire*cpass}
 Cw_outmid_n outmid_n vss {cwire*cpass}
 Cw_outalt_n outalt_n vss {cwire*cpass}
+Cw_dum_cnt dum_cnt vss {cwire*cpass}
 .ends injmux

@@ -4,16 +4,40 @@
 * Each side inverts its own ring node, so fb_p has ring_n's polarity.
 * fb_p feeds the mux, the PFD and the select counter's clock, so the slow edge is
 * crossed here once and every gate behind it sees a sharp edge.
-Nsq_p_up fb_p ring_p vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: fb edges of 6 to 9 ps (20-80%) at tt and ss where the ring nodes take 14 to 27 ps
-Nsq_p_dn fb_p ring_p vss vss nmos_lvt l=20n nfin=5 $ equal to the n side, so both ring nodes see the same load
-Nsq_n_up fb_n ring_n vdd vdd pmos_lvt l=20n nfin=4
-Nsq_n_dn fb_n ring_n vss vss nmos_lvt l=20n nfin=5 $ 5 fins: fb_n's fall, the n side's injection edge, comes earlier and sharper (7.8 against 8.7 ps at tt), so both sides inject on the ring's rhythm at tt
+* 4+5 fins: with the aligners the injected edges' p-n skew less the free-running one came to 0.54,
+* 0.30 and 0.12 ps at tt, ss and ff in balance runs, against 1.39, 1.62 and 0.72 ps with 5+5 fins
+Nsq_p_up fb_p ring_p vdd vdd pmos_lvt l=20n nfin=4 $ fb edges of 5.4 to 10.6 ps (20-80%) at tt, ss and ff where the ring nodes take 14 to 27 ps
+Nsq_p_dn fb_p ring_p vss vss nmos_lvt l=20n nfin=5
+Nsq_n_up fb_n ring_n vdd vdd pmos_lvt l=20n nfin=4 $ equal to the p side, so both ring nodes see the same load
+Nsq_n_dn fb_n ring_n vss vss nmos_lvt l=20n nfin=5
+
+* crossing aligners
+* The ring's p rise and n fall cross 1.3 ps apart at tt, 4.0 ps at ss and -0.8 ps at ff, and the
+* squaring gates passed that on to fb. Injection sets the sides by ref and refb, which refbuf aligns,
+* so the n side injected up to 2.9 ps off the p side at ss and ff and the output's zero parted from
+* the PFD's. This pair pulls fb_p and fb_n to one crossing. 2 fins, about half the drivers as in
+* refbuf, and the pair slows the ring by 2.4 to 2.5% at every corner.
+Nalign1_dn fb_p fb_n vss vss nmos_lvt l=20n nfin=2
+Nalign1_up fb_p fb_n vdd vdd pmos_lvt l=20n nfin=2
+Nalign2_dn fb_n fb_p vss vss nmos_lvt l=20n nfin=2
+Nalign2_up fb_n fb_p vdd vdd pmos_lvt l=20n nfin=2
 
 * fb_n copies of the PFD's fb input and the counter's clock input on fb_p
+* Each copy drives the gate load of its fan-out, so its drain swings as fast as the real one and
+* fb_n's edges match fb_p's (6.21 against 6.46 ps rising at tt without them). The fan-out gates have
+* source and drain on their rail, since a bare inverter into a wire load made the time step collapse
+* at ff.
 Ndum_pfd_up dum_pfd fb_n vdd vdd pmos_lvt l=20n nfin=2 $ PFD input inverter
 Ndum_pfd_dn dum_pfd fb_n vss vss nmos_lvt l=20n nfin=2
+Ndum_pfd2_up vdd dum_pfd vdd vdd pmos_lvt l=20n nfin=2 $ its second inverter
+Ndum_pfd2_dn vss dum_pfd vss vss nmos_lvt l=20n nfin=2
 Ndum_cnt_up dum_cnt fb_n vdd vdd pmos_lvt l=20n nfin=2 $ counter clock inverter
 Ndum_cnt_dn dum_cnt fb_n vss vss nmos_lvt l=20n nfin=1
+Ndum_clock_up vdd dum_cnt vdd vdd pmos_lvt l=20n nfin=4 $ the counter clock's ten gate fins
+Ndum_clock_dn vss dum_cnt vss vss nmos_lvt l=20n nfin=6
+* The inj_en latch's clocked PMOS sits between two low nodes while injection is on, so its copy has
+* source and drain on vss.
+Ndum_lat vss fb_n vss vdd pmos_lvt l=20n nfin=1
 
 * wire loads
 Cw_dum_pfd dum_pfd vss {cwire*cpass}

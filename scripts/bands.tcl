@@ -184,7 +184,11 @@ proc deck {band vctrl stop step {line dline} {fallback 0} {supply vdd} {extra {}
     lappend lines "Nload_pre_up load_pre ring_n vdd vdd pmos_lvt l=20n nfin=2" "Nload_pre_dn load_pre ring_n vss vss nmos_lvt l=20n nfin=2"
     lappend lines "Nload_pfd_up load_pfd fb_p vdd vdd pmos_lvt l=20n nfin=2" "Nload_pfd_dn load_pfd fb_p vss vss nmos_lvt l=20n nfin=2"
     lappend lines "Nload_cnt_up load_cnt fb_p vdd vdd pmos_lvt l=20n nfin=2" "Nload_cnt_dn load_cnt fb_p vss vss nmos_lvt l=20n nfin=1"
-    foreach net {sel selb ref refb sel_in selb_in mux_p mux_n ring_p ring_n fb_p fb_n load_out load_pre load_pfd load_cnt} {
+    lappend lines "Nload_lat vss fb_p vss vdd pmos_lvt l=20n nfin=1"
+
+    # the counter's mux input on mux_p, as injmux copies it on mux_n
+    lappend lines "Nload_mux_up load_mux mux_p vdd vdd pmos_lvt l=20n nfin=3" "Nload_mux_dn load_mux mux_p vss vss nmos_lvt l=20n nfin=2"
+    foreach net {sel selb ref refb sel_in selb_in mux_p mux_n ring_p ring_n fb_p fb_n load_out load_pre load_pfd load_cnt load_mux} {
         lappend lines "cw_$net $net vss {cwire*cpass}"
     }
 

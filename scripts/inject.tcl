@@ -153,8 +153,7 @@ proc ring_deck {title n band body controls} {
     }
 
     # the core's ring: line, squaring gates, mux, counter on fb_p, the PFD (disabled) on fb_p and gate,
-    # the output buffer on ring_p and the prescaler on ring_n. A dummy on mux_n carries the fins the
-    # counter puts on mux_p (4 p-type, 3 n-type).
+    # the output buffer on ring_p and the prescaler on ring_n
     lappend lines "xmux vdd 0 fb_p fb_n ref refb sel selb mux_p mux_n injmux"
     lappend lines "xline vdd 0 mux_p mux_n ring_p ring_n vctrl $band_bits dline"
     lappend lines "xsq vdd 0 ring_p ring_n fb_p fb_n sq"
@@ -162,8 +161,7 @@ proc ring_deck {title n band body controls} {
     lappend lines "xpfd vdd 0 ref fb_p gate lo up upb dn dnb early pfd"
     lappend lines "xout vdd 0 ring_p clk_out outbuf" "cload clk_out 0 {20f*cpass}"
     lappend lines "xpre vdd 0 ring_n rstb mon_clk presc"
-    lappend lines "Ndum_mux_up dum_mux mux_n vdd vdd pmos_lvt l=20n nfin=4" "Ndum_mux_dn dum_mux mux_n 0 0 nmos_lvt l=20n nfin=3"
-    foreach net {mux_p mux_n ring_p ring_n fb_p fb_n sel selb gate dum_mux up upb dn dnb early mon_clk} {
+    foreach net {mux_p mux_n ring_p ring_n fb_p fb_n sel selb gate up upb dn dnb early mon_clk} {
         lappend lines "cw_$net $net 0 {cwire*cpass}"
     }
     lappend lines $body ".end"

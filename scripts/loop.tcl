@@ -129,9 +129,11 @@ if {[setting LOOP_RING_ONLY 0]} {
 # The pump's switched-capacitor reference has no operating point with its clock still (ibias goes
 # to zero), so the lock run starts from the bias's settled state. The bias alone runs through the
 # logic's start first (the model's fit takes its figures too), and its capacitor nodes at the clock
-# phase of time zero become .ic lines.
+# phase of time zero become .ic lines. 120 cycles left the held node moving by 1.6 mV at ss and
+# 0.6 mV at ff over the last ten, more than the 0.5 mV the .ic needs, so LOOP_BIAS_CYCLES can
+# lengthen the run (300 at ss and 200 at ff settled it in the trim sweeps).
 set first 2e-9
-set bias [behav::bias_settling]
+set bias [behav::bias_settling [setting LOOP_BIAS_CYCLES 120]]
 set nodes [dict get $bias nodes]
 if {[catch {pump::settled_ic xcore.xbias. [dict keys $nodes] [lmap pair [dict values $nodes] { lindex $pair 0 }] \
         [lmap pair [dict values $nodes] { lindex $pair 1 }] [dict get $bias cycles]} bias_ic]} { sim::fail $bias_ic }
