@@ -35,8 +35,9 @@ Nout_n_dn4 outalt_n fbsel_n vss vss nmos_lvt l=40n nfin=2
 
 * mux_n copy of the select counter's mux input
 * The counter's seven fins on mux_p sit in stacks and load it about like a 3+2 fin inverter. In
-* balance runs at tt mux_n then switched within 0.01 ps of mux_p rising and 0.36 ps falling, where a
-* 4+3 fin inverter was 0.5 ps slow and a whole copy of the counter's gates (16 devices) 0.07 ps off.
+* balance runs mux_n then switched within 0.05 ps of mux_p rising and 0.36 ps falling at tt, ss and
+* ff. At tt a 4+3 fin inverter was 0.5 ps slow and a whole copy of the counter's gates (16 devices)
+* 0.07 ps off.
 Ndum_cnt_up dum_cnt mux_n vdd vdd pmos_lvt l=20n nfin=3
 Ndum_cnt_dn dum_cnt mux_n vss vss nmos_lvt l=20n nfin=2
 

@@ -4,8 +4,8 @@
 * Each side inverts its own ring node, so fb_p has ring_n's polarity.
 * fb_p feeds the mux, the PFD and the select counter's clock, so the slow edge is
 * crossed here once and every gate behind it sees a sharp edge.
-* 4+5 fins: with the aligners the injected edges' p-n skew less the free-running one came to 0.54,
-* 0.30 and 0.12 ps at tt, ss and ff in balance runs, against 1.39, 1.62 and 0.72 ps with 5+5 fins
+* 4+5 fins: with the aligners the injected edges' p-n skew less the free-running one came to 0.17
+* to 0.54 ps at tt, ss and ff in balance runs, against 0.72 to 1.62 ps with 5+5 fins
 Nsq_p_up fb_p ring_p vdd vdd pmos_lvt l=20n nfin=4 $ fb edges of 5.4 to 10.6 ps (20-80%) at tt, ss and ff where the ring nodes take 14 to 27 ps
 Nsq_p_dn fb_p ring_p vss vss nmos_lvt l=20n nfin=5
 Nsq_n_up fb_n ring_n vdd vdd pmos_lvt l=20n nfin=4 $ equal to the p side, so both ring nodes see the same load
