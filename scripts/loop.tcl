@@ -129,12 +129,10 @@ if {[setting LOOP_RING_ONLY 0]} {
 # The pump's switched-capacitor reference has no operating point with its clock still (ibias goes
 # to zero), so the lock run starts from the bias's settled state. The bias alone runs through the
 # logic's start first (the model's fit takes its figures too), and its capacitor nodes at the clock
-# phase of time zero become .ic lines. 120 cycles left the held node moving by 1.6 mV at ss and
-# 0.6 mV at ff over the last ten, more than the 0.5 mV the .ic needs, so LOOP_BIAS_CYCLES can
-# lengthen the run (300 at ss and 200 at ff settled it in the trim sweeps).
+# phase of time zero become .ic lines. At ss the bias's current dips by about a quarter when preset
+# falls and comes back with a time constant of about 20 reference cycles, so the bias runs 200
+# cycles (LOOP_BIAS_CYCLES) to hold its nodes within the 0.5 mV the .ic needs.
 set first 2e-9
-# At ss the bias's current dips by about a quarter when preset falls and comes back with a time
-# constant of about 20 reference cycles, so it runs 200 cycles to hold its nodes within 0.5 mV.
 set bias [behav::bias_settling [setting LOOP_BIAS_CYCLES 200]]
 set nodes [dict get $bias nodes]
 if {[catch {pump::settled_ic xcore.xbias. [dict keys $nodes] [lmap pair [dict values $nodes] { lindex $pair 0 }] \
