@@ -4,23 +4,12 @@
 * Each side inverts its own ring node, so fb_p has ring_n's polarity.
 * fb_p feeds the mux, the PFD and the select counter's clock, so the slow edge is
 * crossed here once and every gate behind it sees a sharp edge.
-* 4+5 fins: with the aligners the injected edges' p-n skew less the free-running one came to 0.17
-* to 0.54 ps at tt, ss and ff in balance runs, against 0.72 to 1.62 ps with 5+5 fins
-Nsq_p_up fb_p ring_p vdd vdd pmos_lvt l=20n nfin=4 $ fb edges of 5.4 to 10.6 ps (20-80%) at tt, ss and ff where the ring nodes take 14 to 27 ps
+* 4+5 fins: the injected edges' p-n skew less the free-running one came to 0.93, 2.75 and -1.65 ps at
+* tt, ss and ff in balance runs, the middle of the choices tried (4+4, 4+5, 4+6)
+Nsq_p_up fb_p ring_p vdd vdd pmos_lvt l=20n nfin=4 $ sharp fb edges from ring nodes that take 14 to 27 ps (20-80%)
 Nsq_p_dn fb_p ring_p vss vss nmos_lvt l=20n nfin=5
 Nsq_n_up fb_n ring_n vdd vdd pmos_lvt l=20n nfin=4 $ equal to the p side, so both ring nodes see the same load
 Nsq_n_dn fb_n ring_n vss vss nmos_lvt l=20n nfin=5
-
-* crossing aligners
-* The ring's p rise and n fall cross 1.3 ps apart at tt, 4.0 ps at ss and -0.8 ps at ff, and the
-* squaring gates passed that on to fb. Injection sets the sides by ref and refb, which refbuf aligns,
-* so the n side injected up to 2.9 ps off the p side at ss and ff and the output's zero parted from
-* the PFD's. This pair pulls fb_p and fb_n to one crossing. 2 fins, about half the drivers as in
-* refbuf, and the pair slows the ring by 2.4 to 2.5% at every corner.
-Nalign1_dn fb_p fb_n vss vss nmos_lvt l=20n nfin=2
-Nalign1_up fb_p fb_n vdd vdd pmos_lvt l=20n nfin=2
-Nalign2_dn fb_n fb_p vss vss nmos_lvt l=20n nfin=2
-Nalign2_up fb_n fb_p vdd vdd pmos_lvt l=20n nfin=2
 
 * fb_n copies of the PFD's fb input and the counter's clock input on fb_p
 * Each copy drives the gate load of its fan-out, so its drain swings as fast as the real one and
