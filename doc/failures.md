@@ -295,3 +295,31 @@ meet and is not a compare. Fix: the run holds exactly the planned compares.
 **The ring's measurement procs landed in the model's namespace.** The model script sourced the ring
 script from inside one of its own procs, so `namespace eval ring` made behav::ring, and calls to ring::
 found nothing. Fix: the ring script is sourced at the global level.
+
+**The fine gain fell at the top of the fine range at ss.** The series switch, gated by the stage's input,
+conducts only once the input has climbed, so near 0.45 V the control device sat in triode and the switch
+set the current. The ring flattened near 5.1 GHz at ss (band 2), and kappa_spread over the kept bands read
+2.91 at ss and 1.68 at tt (`make kappa`). Fix: a 24-fin, 20 nm switch in place of 16 fins at 40 nm, and
+the chained band extras in rvt with three times the fins, which brought the spread to 1.74 at ss, 1.41 at
+tt and 1.39 at ff. Putting the control device above the switch was tried first and made it worse (0.23
+/V at ss, band 2, then a negative gain). The 1.3 aim is not met: at ss the switch still limits the top
+segment (0.88 against 1.54 /V), and at tt and ff the bottom segment is the slvt device near its threshold.
+
+**The ring runs at ff stalled on a 3 ps step.** At ff band 27 at 0.387 V stopped on "Timestep too small"
+1.11 ns into the run. Fix: ring::exact repeats a stalled run once at 1.5 ps.
+
+**The output's zero parted from the detector's at ss and ff even with equal loads.** With the select
+counter's mux and clock loads mirrored on mux_n and fb_n, the p-n skew of the injected edges less that
+of the free-running ones moved only from 2.87 to 2.75 ps at ss and from -1.52 to -1.65 ps at ff, because
+the ring's own p rise and n fall cross 4.0 ps apart at ss and -0.8 ps at ff, and the squaring gates pass
+that on. A 2-fin cross-coupled pair on fb_p and fb_n brought it to 0.17 to 0.54 ps at the three corners,
+but it slowed the ring by 2.4 to 2.5%, and band 0 at ss then ran 4.491 GHz at vpreset against the
+4.5625 GHz that the search needs at N = 18 (4.546 GHz with 1 fin, 4.601 GHz without the pair). The pair
+was taken out, so the corner spread of the zero remains.
+
+**The pump's bias dips when preset falls.** While preset is high the reference branch is a diode, and
+with the 8-fin copy units held sits at 409 mV at ss against a vsc of 331 mV. When preset falls the OTA
+swings gate up, ibias drops from 8.07 to 5.96 uA (ss, before the 81 fF C_sc), and it comes back with a
+time constant of about 20 reference cycles. The loop bench's 120-cycle bias run then left held moving by
+3.2 mV over its last ten cycles at ss. The bias run is now 200 cycles. The dip itself is not mended; it
+falls within the logic's 40 settling cycles before the trim.
