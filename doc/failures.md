@@ -321,5 +321,6 @@ was taken out, so the corner spread of the zero remains.
 with the 8-fin copy units held sits at 409 mV at ss against a vsc of 331 mV. When preset falls the OTA
 swings gate up, ibias drops from 8.07 to 5.96 uA (ss, before the 81 fF C_sc), and it comes back with a
 time constant of about 20 reference cycles. The loop bench's 120-cycle bias run then left held moving by
-3.2 mV over its last ten cycles at ss. The bias run is now 200 cycles. The dip itself is not mended; it
-falls within the logic's 40 settling cycles before the trim.
+3.2 mV over its last ten cycles at ss. The bias run is now 200 cycles. The dip itself is not mended: at
+a 20-cycle time constant about an eighth of it is still left after the logic's 40 settling cycles
+before the trim.
