@@ -18,15 +18,16 @@ proc setting {name default} {
 set codes [lsort -integer [setting TRIM_CODES {-8 -7 -6 -5 -4}]]
 set parallel [setting TRIM_PARALLEL 3]
 
-# Each run starts near lock to save CPU, 16 compares to settle and the last 6 read. The start asks for
-# 0.02 of a period (5 ps at N = 16), and the first compare came out 11.7 ps early at tt. A full
+# Each run starts near lock to save CPU, 20 compares to settle and the last 6 read. The start asks for
+# 0.02 of a period (5 ps at N = 16), and the first compare came out 11.7 ps early at tt and 12.8 ps at
+# ss, where 16 compares left 0.36 ps of it over the read compares (loop gain 0.20). A full
 # quarter-period start is the loop bench's job. Every code starts from the same side, but what is
 # left of the settling does not move the zero and the flip alike: cut two compares shorter, the
 # runs at tt put the flip a code lower and the zero half a code lower. Each run fails unless what is
 # left of its start is under 0.3 ps over the read compares, as in the loop bench.
 set start_ui 0.02
 set read 6
-set compares [expr {16 + $read}]
+set compares [expr {20 + $read}]
 
 # Run one loop.tcl with the given settings and return its figures; a failed run stops the sweep
 proc figures_of {text} {

@@ -131,12 +131,12 @@ the pending list, `signoff/pending`, which also lists every part of the specific
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt N=16` | the whole transistor loop from a preset band and trim and a quarter-period start error |
+| `make loop CORNER=tt N=16` | the whole transistor loop in the band the logic's search keeps, from a preset trim and a quarter-period start error, run until the model's settling leaves under 0.3 ps |
 | `make bands CORNER=ff` | every band at both ends of the fine range |
 | `make kappa CORNER=ss` | the tuning gain in 50 mV steps from 0.25 to 0.45 V at the bands the search keeps for N = 14 to 18, and its spread |
 | `make presc`, `make selcnt` | the dividers up to 5% past the fastest frequency the search or injection reaches at `CORNER` |
 | `make trim CORNER=tt` | the whole loop over several trim codes: output error, PFD error and the arbiter's decision |
-| `make drift CORNER=tt` | the ring's drift gains at the kept band and the fine range left on both sides |
+| `make drift CORNER=tt` | the ring's drift gains at the kept band and the fine range left on both sides (`SIGNOFF_N=14 make drift` for another N) |
 | `make model CORNER=tt` | the behavioural model fitted to the blocks at `CORNER`: bandwidth, peaking and cold start |
 | `make monitor N=14`, `make reset`, `make logic` | the logic benches: frequency monitor and reset in Icarus, and mdll_ctrl in co-simulation around the model |
 | `make check` | unit tests of the measurement code and the circuit rules, and a synthesis check of the logic |
