@@ -30,9 +30,11 @@ set trim [setting LOOP_TRIM -7]
 set start_ui [setting LOOP_START_UI 0.25]
 
 # The lock error is judged over the last 16 compares. spe, spur, power and the arbiter's decisions are
-# read over the last few, where what is left of the start error must be under 0.3 ps.
+# read over the last four, where what is left of the start error must be under 0.3 ps. Read over the
+# last four instead of six settled compares of the same runs at tt, ss and ff, spe moved by at most
+# 0.016 ps and the spur by at most 0.3 dB.
 set window [setting LOOP_WINDOW 16]
-set read [setting LOOP_READ 6]
+set read [setting LOOP_READ 4]
 set settled_limit 0.3e-12
 set fit_settling [setting LOOP_FIT 1]
 
@@ -140,8 +142,9 @@ if {[catch {pump::settled_ic xcore.xbias. [dict keys $nodes] [lmap pair [dict va
 
 # Model of the same start, band, trim and tuning curve, with its other blocks measured at the corner.
 # Its settling sets the lock run's length before any transistor cycle runs: the compares that bring
-# the start error down to the 0.3 ps of a settled read, at 1.15 times the model's time constant to
-# cover the model's error, then the read window.
+# the start error down to the 0.3 ps of a settled read, at 1.1 times the model's time constant to
+# cover the model's error (the transistors settled up to 6% slower than the model at ff), then the
+# read window.
 set model_compares 60
 if {$fit_settling} {
     set settings [dict create band $band n $n trim $trim vctrl $vstart tuning $points compares $model_compares bias $bias]
@@ -151,7 +154,7 @@ if {$fit_settling} {
 set compares [setting LOOP_COMPARES ""]
 if {$compares eq ""} {
     if {!$fit_settling} { sim::fail "a run without the model needs LOOP_COMPARES" }
-    set compares [expr {int(ceil(1.15 * $tau_planned * log($start_ui * $tout / $settled_limit))) + $read}]
+    set compares [expr {int(ceil(1.1 * $tau_planned * log($start_ui * $tout / $settled_limit))) + $read}]
 }
 set compares [expr {max($compares, $window + 1, $read + 1)}]
 
