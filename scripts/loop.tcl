@@ -21,10 +21,10 @@ set tout [expr {$tref / $n}]
 set target [expr {$n * $fref}]
 
 # Trim code preset for the lock run. The trim search belongs to the logic, which is not in this bench.
-# In the trim sweep at tt (make trim) early was high in 20% of the compares at -7 and in all of them at
-# -6. The logic's search clears a bit on an early majority, so it settles at -7. ss and ff use the same
-# code until the bench finds its own.
-set trim [setting LOOP_TRIM -7]
+# The logic's search clears a bit on an early majority, so it settles on the highest code where early
+# is in the minority. In the trim sweeps (make trim) early was high in none of the read compares and
+# then in all of them between -13 and -12 at tt, -12 and -11 at ss and -9 and -8 at ff.
+set trim [setting LOOP_TRIM [dict get {tt -13 ss -12 ff -9} [sim::corner]]]
 
 # Start error in output periods: a quarter period fast at the first compare
 set start_ui [setting LOOP_START_UI 0.25]

@@ -12,10 +12,10 @@ proc setting {name default} {
     return $default
 }
 
-# Codes in unit steps, so the flip is found to one LSB. At tt early flips between -7 and -6 and the
-# output's error crosses zero between -7 and -6 (a sweep over -9 to -4), and both lie a code or more
-# inside these.
-set codes [lsort -integer [setting TRIM_CODES {-8 -7 -6 -5 -4}]]
+# Codes around where early flips and the output's error crosses zero at each corner, in unit steps
+# near the flip. Sweeps of four codes put the flip between -13 and -12 at tt, -12 and -11 at ss and
+# -9 and -8 at ff, and the zero at -13.9, -9.5 and below -12.
+set codes [lsort -integer [setting TRIM_CODES [dict get {tt {-15 -14 -13 -12 -11} ss {-13 -12 -11 -10 -9} ff {-14 -12 -10 -9 -8}} $corner]]]
 set parallel [setting TRIM_PARALLEL 3]
 
 # Each run starts near lock to save CPU, 20 compares to settle and the last 6 read. The start asks for
