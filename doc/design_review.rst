@@ -3,7 +3,8 @@ Design review of the gumleaf-mdll plan
 
 The plan was read by reviewers who had no part in it, each working concrete cases through it by hand.
 Twelve faults came out of the first review (R1 to R12), six cases out of a second reading of the plan
-(S1 to S6), and twelve more out of a review of the first closed loop (R13 to R24). The table keeps each
+(S1 to S6), twelve more out of a review of the first closed loop (R13 to R24), and ten out of a
+review of the calibrating loop (R25 to R34). The table keeps each
 failing case, how bad it is, what the design does about it and the run that shows it. Runs named as
 ``make X`` are make targets; the loop, bands, presc, selcnt, model, monitor, reset and logic benches also
 run in sign-off. Where a part is not built yet, the case stands on the pending list in ``signoff/pending``
@@ -271,3 +272,102 @@ behavioural model, and all others from the schematic.
        (e6cc166, over 25 CPU-minutes at tt and ff; 144.7 CPU-minutes in all), so the bench stands at
        the edge of its budget (pending ci_budget). The attempts that were not kept are in
        doc/failures.md.
+   * - R25
+     - The loop gain at the search's lock point was 0.13 to 0.145 at ss and 0.22 at ff. The pump's
+       mirror gave 6.74 times its reference at ss against 8.03 at ff, and the switched-capacitor
+       reference 0.915 of C_sc · vdd/2 · f_ref at ss against 0.993 at ff.
+     - thin margins on bandwidth and peaking
+     - Each reference unit of the pump runs behind an eighth-size replica of its steering switch, whose
+       far end an OTA holds, so the units see their reference's drain voltage at any corner. The C_sc
+       pass pair (10 fins each) and dump device (4 fins) settle C_sc within its phase at ss. C_sc is
+       81 fF, so I_cp is 57 µA at tt, which keeps g near 0.2 at the fine branch's higher κ (R26).
+     - ``make pump`` on 2550452 (schematic): icp_over_cint 34.31, 32.26 and 36.65 V/µs at tt, ss and ff
+       (ss -6.0%, ff +6.8% of tt, within the ±8% aim), I_cp 56.95, 64.26 and 48.68 µA, reference
+       ratio 1.006, 0.997 and 1.015, mirror ratio 7.87 to 8.18 over vctrl 0.25 to 0.45 V at every
+       corner. Bandwidth and peaking at N = 14 to 18 at three points each: model bench in sign-off (README).
+   * - R26
+     - The fine branch's series switch, not its control device, set the current near the top of the
+       fine range, so κ fell there (kappa_spread 2.91 at ss, 1.68 at tt).
+     - breaks bandwidth where drift leaves vctrl
+     - A 24-fin, 20 nm switch and rvt chained band extras with three times the fins. The 1.3 aim is not
+       met, and the plan's 2-bit pump current select was not built: at the lock point κ now agrees
+       within 1.13 to 1 across corners (1.43 to 1.61 /V), and what is left is the shape of the curve
+       along vctrl (0.88 /V in the top segment at ss against 1.54 /V below it), which a gain set once
+       at start-up cannot follow as vctrl drifts.
+     - ``make kappa`` on a266229 (schematic): kappa_spread 1.41, 1.74 and 1.39 at tt, ss and ff over the
+       kept bands for N = 14 to 18. The model bench prints kappa_spread at every corner in sign-off.
+   * - R27
+     - spe and spur at ss and ff were read at tt's trim code and, at ss, on the settling tail.
+     - spe and spur signed off on a transient
+     - The loop bench fits e_k = c + A·r^k to its injection errors, prints ``settling_left_ps`` over the
+       read compares and fails above 0.3 ps. It presets the code where early flips at its corner in
+       ``make trim`` (how the logic's search settles). The zero still parts from the flip at ss and ff
+       (R31).
+     - ``make trim`` on c03d0b0 (schematic, near lock, 20 compares to settle and 6 read): at tt (codes -15,
+       -13, -12, -11) early flips between -13 and -12 and the output's zero is at -13.93, so spe is
+       +0.444 ps at -13, where the logic settles. At ss (-12 to -9) the flip is between -12 and -11 and
+       the zero at -9.48, spe -1.170 ps at -12. At ff (-12, -9, -8, -7) the flip is between -9 and -8,
+       spe +1.498 ps at -9, and the zero lies below -12 (+0.355 ps there), so that sweep ended without a
+       zero crossing. The 1 ps aim is met at tt only. The loop bench presets -13, -12 and -9 and prints
+       ``settling_left_ps`` in sign-off (README).
+   * - R28
+     - The model did not follow a slow start (``model_error_pct`` 96.8 from -0.25 UI).
+     - breaks the model's use for lock_n
+     - Built in the companion change "Lock declared from the loop itself, a model that follows both
+       start signs, and a guarded N register", not here. The loop bench's band pick already asks for
+       1.01 of the higher of the target and the start frequency.
+     - Not run here (pending in the companion change).
+   * - R29
+     - cp_en and preset change on the rising edge of clk_ref, within a clock-to-q of the compare.
+     - one-period pump pulse at enable
+     - Built in the companion change, not here.
+     - Not run here.
+   * - R30
+     - lock asserts on a timer, so the cold-start figure is the sequencer's fixed length.
+     - cold_start measured by construction
+     - Built in the companion change, not here.
+     - Not run here.
+   * - R31
+     - mux_p and fb_p carried the select counter's mux and clock input loads with no copy on the n side.
+     - spe at ss and ff
+     - mux_n carries a 3+2 fin copy of the counter's mux input, and fb_n copies of the PFD's input
+       inverters, the counter clock's fan-out and the latch's clocked PMOS (11 devices). The squaring
+       gates stay at 4+5 fins. A 2-fin cross-coupled pair on fb_p and fb_n brought the zero's corner
+       spread to 0.17 to 0.54 ps but slowed the ring by 2.5%, and band 0 at ss then missed the N = 18
+       threshold, so it was taken out (doc/failures.md).
+     - Balance runs of the ring with its mux, counter, PFD and reference buffer (not kept): mux_n within
+       0.05 ps (rising) and 0.36 ps (falling) of mux_p at tt, ss and ff. ``make inject`` on c03d0b0: first_half_stretch_ps -2.876 at ss and +0.872 at ff, min_pulse_ps 101.59 and
+       105.46. The zero's spread over the corners is in the R27 row.
+   * - R32
+     - n_code is not range-checked.
+     - bad register input runs a wrong clock
+     - Built in the companion change, not here.
+     - Not run here.
+   * - R33
+     - The loop bench took 1578 to 1640 CPU-s a corner in the sign-off run on ea2bfaa.
+     - breaks the CI budget
+     - The trim DAC's decode moved into the logic (50 devices out of the pump). The lock run's length is
+       set from the model's τ at the corner, 1.1 times the compares that bring the start error under
+       0.3 ps, plus four read compares (read over four instead of six settled compares, spe moved by
+       at most 0.016 ps and the spur by 0.3 dB). The ss loop now settles with τ of 4.8 compares
+       against 10.1.
+     - CPUFILL
+   * - R34
+     - The fine range's drift margins were measured at N = 16 only.
+     - loses lock in operation at the ends of N
+     - The stronger fine switch (R26) widens the fast end at ss.
+     - ``SIGNOFF_N=N make drift`` for N = 14 to 18 on c03d0b0 (schematic). Fine range left on the slow and
+       fast side after the search's worst error and the drift held, in % of frequency:
+
+       ====  ==============  ==============  ==============
+       N     tt slow / fast  ss slow / fast  ff slow / fast
+       ====  ==============  ==============  ==============
+       14    +6.08 / +5.70   +4.92 / +9.94   +7.80 / +1.95
+       15    +6.54 / +5.72   +4.37 / +10.11  +9.32 / +2.63
+       16    +6.46 / +7.61   +4.91 / +9.09   +8.75 / +2.74
+       17    +6.10 / +7.24   +5.71 / +8.40   +8.60 / +2.40
+       18    +6.40 / +7.05   +4.94 / +7.52   +9.44 / +2.56
+       ====  ==============  ==============  ==============
+
+       Every margin is positive and at least 1.95%, above the 1% aim. The drift held is 5.25 to 5.44%
+       at tt, 3.48 to 3.73% at ss and 6.23 to 6.55% at ff.

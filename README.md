@@ -42,9 +42,10 @@ Every figure below comes from one `signoff run signoff/mdll.toml` in `.ci/run` o
 0e119ee, with HOME empty, at tt, ss and ff. Figures of the bands, divider and loop benches come from the
 schematic (no layout exists), those of the model bench from the behavioural model fitted to the schematic
 blocks at each corner, and those of the logic benches from the logic in Icarus or in co-simulation with the
-model. The loop runs at N = 16 with trim -7, which is where early flips in the trim sweep at tt, so the
-logic's search would settle there. ss and ff use the same code until the loop bench finds its own. Rows of
-the specification that are not met or not built yet are in `signoff/pending`.
+model. The loop runs at N = 16 in the band the logic's search keeps at the corner, with the trim code
+the logic's search settles on there (-13, -12 and -9 at tt, ss and ff, the highest code below where
+early flips in the trim sweeps). Rows of the specification that are not met or not built yet are in
+`signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -77,9 +78,11 @@ the specification that are not met or not built yet are in `signoff/pending`.
 The logic bench runs ten cases at a fixed model fitted at tt: cold starts at N = 14, 16 and 18, a band
 just fast enough, no band fast enough, a ring held still until reset, a ring that never starts, a
 reference step of +3% after lock, a tracking trim driven to its end, and register access. Every case
-passes. `make trim CORNER=tt TRIM_CODES="-9 -8 -7 -6 -5 -4"` (schematic, run on this commit's circuits) puts the
-arbiter's flip at -6.5 and the output's zero at -6.89, 0.39 codes apart, within the one-LSB aim. The
-static phase error at the output is -0.053 ps at trim -7, where a search on early settles.
+passes. The trim sweeps (`make trim`, schematic, on c03d0b0, near lock) put early's flip between -13
+and -12 at tt, -12 and -11 at ss and -9 and -8 at ff, and the output's zero at -13.93, -9.48 and below
+-12. At the code where the logic settles, the static phase error at the output is +0.444, -1.170 and
++1.498 ps. The zero lies 1.43, 2.02 and over 3.5 codes from the flip, and the 1 ps aim at the
+logic's code is met at tt only (design review, R27 and R31).
 
 The transistor blocks draw 0.3595 mW at tt while locked. The bias block draws 29.678 uA (20.8 uW) at tt
 over the last ten of 160 reference cycles of the bias alone with the pump's diode as its load

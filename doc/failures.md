@@ -324,3 +324,13 @@ time constant of about 20 reference cycles. The loop bench's 120-cycle bias run 
 3.2 mV over its last ten cycles at ss. The bias run is now 200 cycles. The dip itself is not mended: at
 a 20-cycle time constant about an eighth of it is still left after the logic's 40 settling cycles
 before the trim.
+
+**The trim sweep's runs at ss were not settled.** With the faster pump the first compare of a near-lock
+start came out 12.8 ps early at ss (0.051 UI), and 16 compares left 0.36 ps of it over the read
+compares (loop gain 0.20), so the run failed its own 0.3 ps check. Fix: 20 compares to settle.
+
+**The static phase error at tt went over 3 ps at the old trim preset.** After the pump, fine-branch and
+load changes the loop bench, still preset at tt's old code -7, read spe +3.066 ps at tt, +1.119 ps at ss
+and +2.477 ps at ff (d63e104, early in every read compare at every corner). The flip had moved to
+between -13 and -12 at tt. Fix: the bench presets the code the logic's search settles on at each
+corner, from the trim sweeps (-13, -12 and -9).
