@@ -99,7 +99,7 @@ Nref_2 held gate vdd vdd pmos_lvt l=100n nfin=8
 Nref_3 held gate vdd vdd pmos_lvt l=100n nfin=8
 Nout_1 ibias gate vdd vdd pmos_lvt l=100n nfin=8 $ one unit
 Nout_2 ibias gate vdd vdd pmos_lvt l=100n nfin=8
-Nout_3 ibias gate vdd vdd pmos_lvt l=100n nfin=8 $ three units: about 8 uA into the pump
+Nout_3 ibias gate vdd vdd pmos_lvt l=100n nfin=8 $ three units: about 7 uA into the pump
 
 * preset level, 0.53 of vdd: above it the fine range holds the drift, below it also the search error
 Rpre_top vtop vpreset {188k*rpass}
