@@ -14,6 +14,8 @@ module monitor_tb;
     logic [4:0]  band;
     logic [4:0]  n_code;
     logic [4:0]  trim;
+    logic [4:0]  bleed_source_n;
+    logic [5:0]  bleed_sink;
     logic        inj_en;
     logic        preset;
     logic        cp_en;

@@ -334,3 +334,8 @@ load changes the loop bench, still preset at tt's old code -7, read spe +3.066 p
 and +2.477 ps at ff (d63e104, early in every read compare at every corner). The flip had moved to
 between -13 and -12 at tt. Fix: the bench presets the code the logic's search settles on at each
 corner, from the trim sweeps (-13, -12 and -9).
+
+**The monitor bench failed in sign-off after the decode moved into the logic.** Its testbench connects
+mdll_ctrl by `.*` and had no nets for the new bleed enables, so Icarus refused to elaborate it. The unit
+tests and the other logic benches had been updated, but `make monitor` had not been run. Fix: the
+testbench declares bleed_source_n and bleed_sink.
