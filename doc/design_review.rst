@@ -243,7 +243,7 @@ behavioural model, and all others from the schematic.
      - Halving I_cp would double the weight of every DC current on vctrl, and a tracking trim stepping
        on every sign never rests.
      - breaks the trim LSB and spe
-     - I_cp stays near 65 uA and C_int is 1.66 pF. Tracking steps only when at least 48 of 64 decisions
+     - I_cp stays near 65 uA (57 uA at tt since the R25 change) and C_int is 1.66 pF. Tracking steps only when at least 48 of 64 decisions
        agree (rtl/mdll_trim.sv).
      - Model bench: trim LSB (bleed LSB over I_cp times the reference period) 0.46, 0.55 and 0.43 ps at
        tt, ss and ff. Logic bench case trim_end (S4 row) runs the tracking trim to its end.
@@ -270,8 +270,8 @@ behavioural model, and all others from the schematic.
        1.023, 5.648 and 0.781 ps. The benches and faults came to 132.5 CPU-minutes (within 160). Two
        later sign-off runs read 1424.2 to 1464.9 (3f75947) and 1561.5 to 1612.0 CPU-s a corner
        (e6cc166, over 25 CPU-minutes at tt and ff; 144.7 CPU-minutes in all), so the bench stands at
-       the edge of its budget (pending ci_budget). The attempts that were not kept are in
-       doc/failures.md.
+       the edge of its budget (pending ci_budget then; met since, R33 row). The attempts that were not
+       kept are in doc/failures.md.
    * - R25
      - The loop gain at the search's lock point was 0.13 to 0.145 at ss and 0.22 at ff. The pump's
        mirror gave 6.74 times its reference at ss against 8.03 at ff, and the switched-capacitor
@@ -285,6 +285,9 @@ behavioural model, and all others from the schematic.
        (ss -6.0%, ff +6.8% of tt, within the ±8% aim), I_cp 56.95, 64.26 and 48.68 µA, reference
        ratio 1.006, 0.997 and 1.015, mirror ratio 7.87 to 8.18 over vctrl 0.25 to 0.45 V at every
        corner. Bandwidth and peaking at N = 14 to 18 at three points each: model bench in sign-off (README).
+       ``make loop CORNER=ss N=18`` on d63e104 (schematic, band 0 from the search, trim -7, before the
+       per-corner presets): lock error 3.465 ps (aim 8), τ 4.988 compares on transistors against
+       4.927 on the model (1.2%, aim 20%), loop gain 0.182, settling_left_ps 0.153.
    * - R26
      - The fine branch's series switch, not its control device, set the current near the top of the
        fine range, so κ fell there (kappa_spread 2.91 at ss, 1.68 at tt).
@@ -351,7 +354,10 @@ behavioural model, and all others from the schematic.
        0.3 ps, plus four read compares (read over four instead of six settled compares, spe moved by
        at most 0.016 ps and the spur by 0.3 dB). The ss loop now settles with τ of 4.8 compares
        against 10.1.
-     - CPUFILL
+     - Sign-off run of ``.ci/run`` on a clean clone of 514d30b (empty HOME): the loop bench took 916.8,
+       988.2 and 903.3 CPU-s at tt, ss and ff (at most 18 CPU-minutes a corner), the bands bench 214.6,
+       216.6 and 315.6 (ff repeats the ring runs that stall at -40 °C, README), and the benches and
+       planted faults together 7145.8 CPU-s, 119.1 CPU-minutes (within 140).
    * - R34
      - The fine range's drift margins were measured at N = 16 only.
      - loses lock in operation at the ends of N

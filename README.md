@@ -39,7 +39,7 @@ ref_in -> refbuf --ref/refb--------------------------> injmux --mux_p/n--> dline
 ## Results
 
 Every figure below comes from one `signoff run signoff/mdll.toml` in `.ci/run` on a clean clone of commit
-0e119ee, with HOME empty, at tt, ss and ff. Figures of the bands, divider and loop benches come from the
+514d30b, with HOME empty, at tt, ss and ff. Figures of the bands, divider and loop benches come from the
 schematic (no layout exists), those of the model bench from the behavioural model fitted to the schematic
 blocks at each corner, and those of the logic benches from the logic in Icarus or in co-simulation with the
 model. The loop runs at N = 16 in the band the logic's search keeps at the corner, with the trim code
@@ -49,25 +49,30 @@ early flips in the trim sweeps). Rows of the specification that are not met or n
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest band, slow end (GHz) | at most 3.4 | 2.5539 | 2.1426 | 2.8883 | bands (schematic) |
-| Highest band, fast end (GHz) | at least 4.6 | 6.9703 | 5.2284 | 8.8271 | bands (schematic) |
-| Band overlap (% of a step) | at least 20 | 438.71 | 357.89 | 476.74 | bands (schematic) |
-| Band step with switches over ideal step | reported | 0.8144 | 0.8007 | 0.8376 | bands (schematic) |
-| Prescaler divides right up to (GHz) | at least 4.6 | 5.30 | 4.90 | 5.20 | presc (schematic, top of its sweep) |
-| Fastest frequency the band search visits (GHz) |  | 5.0326 | 4.6345 | 4.8814 | presc (schematic) |
+| Lowest band, slow end (GHz) | at most 3.4 | 2.4860 | 2.0651 | 2.8402 | bands (schematic) |
+| Highest band, fast end (GHz) | at least 4.6 | 6.8513 | 5.1358 | 8.7476 | bands (schematic) |
+| Band overlap (% of a step) | at least 20 | 727.68 | 800.02 | 638.65 | bands (schematic) |
+| Band step with switches over ideal step | reported | 0.8143 | 0.7996 | 0.8367 | bands (schematic) |
+| Prescaler divides right up to (GHz) | at least 4.6 | 5.10 | 4.90 | 5.10 | presc (schematic, top of its sweep) |
+| Fastest frequency the band search visits (GHz) |  | 4.8446 | 4.6013 | 4.8465 | presc (schematic) |
 | Select counter counts right up to (GHz) | at least 4.6 | 4.9 | 4.9 | 4.9 | selcnt (schematic, top of its sweep) |
-| Fastest frequency at which injection starts (GHz) |  | 4.6588 | 4.6345 | 4.6457 | selcnt (schematic) |
-| Start error (UI) | at least 0.225 | 0.2742 | 0.2887 | 0.2674 | loop (schematic) |
-| Largest injection error, last 16 compares (ps) | at most 10 | 1.023 | 5.648 | 0.781 | loop (schematic) |
-| Static phase error at clk_out, signed (ps) | at most 3 in size | 0.000 | 1.082 | 1.710 | loop (schematic, trim -7) |
-| Reference spur (dBc) | at most -35 | -65.80 | -49.94 | -43.41 | loop (schematic) |
-| Power of the transistor blocks (mW) | at most 5 at tt | 0.3595 | 0.2677 | 0.5072 | loop (schematic) |
-| Settling time constant, transistors (compares) |  | 6.190 | 10.098 | 4.730 | loop (schematic) |
-| Settling time constant, model (compares) |  | 5.735 | 10.511 | 4.122 | loop (model from the same start) |
-| Model against transistors (%) | at most 20 | 7.35 | 4.09 | 12.84 | loop (model and schematic) |
-| Bandwidth at N = 14 / 16 / 18 (MHz) | 5 to 15 | 8.388 / 8.813 / 8.371 | 6.231 / 5.913 / 5.533 | 9.812 / 10.119 / 10.154 | model (model fitted to the schematic) |
-| Jitter peaking at N = 14 / 16 / 18 (dB) | at most 1 | 0.665 / 0.695 / 0.661 | 0.534 / 0.494 / 0.462 | 0.767 / 0.784 / 0.789 | model (model fitted to the schematic) |
-| Reset to lock at N = 14 / 16 / 18 (us) | at most 2 | 1.634 / 1.630 / 1.630 | 1.634 / 1.634 / 1.634 | 1.638 / 1.630 / 1.630 | model (model with mdll_ctrl) |
+| Fastest frequency at which injection starts (GHz) |  | 4.6061 | 4.6013 | 4.6184 | selcnt (schematic) |
+| Band and trim code of the lock run |  | 14 / -13 | 4 / -12 | 23 / -9 | loop (band from the search, trim preset) |
+| Start error (UI) | at least 0.225 | 0.2767 | 0.2855 | 0.2822 | loop (schematic) |
+| Largest injection error, last 16 compares (ps) | at most 10 | 2.871 | 2.325 | 4.146 | loop (schematic) |
+| Static phase error at clk_out, signed (ps) | at most 3 in size | 0.495 | -1.152 | 1.629 | loop (schematic) |
+| Start error left over the read compares (ps) | at most 0.3 | 0.1691 | 0.1958 | 0.2467 | loop (schematic) |
+| Reference spur (dBc) | at most -35 | -55.19 | -44.37 | -44.08 | loop (schematic) |
+| Power of the transistor blocks (mW) | at most 5 at tt | 0.3436 | 0.2722 | 0.4905 | loop (schematic) |
+| Compares in the lock run |  | 29 | 32 | 27 | loop (set from the model before the run) |
+| Settling time constant, transistors (compares) |  | 4.155 | 4.744 | 4.062 | loop (schematic) |
+| Settling time constant, model (compares) |  | 4.222 | 4.721 | 3.840 | loop (model from the same start) |
+| Model against transistors (%) | at most 20 | 1.61 | 0.48 | 5.47 | loop (model and schematic) |
+| Bandwidth, N = 14 to 18, lock point and both drift ends (MHz) | 5 to 15 | 8.671 to 10.225 | 7.718 to 8.969 | 9.023 to 10.684 | model (model fitted to the schematic) |
+| Loop gain g at the same 15 points |  | 0.1958 to 0.2266 | 0.1763 to 0.2018 | 0.2029 to 0.2355 | model (model fitted to the schematic) |
+| Jitter peaking at N = 14 / 15 / 16 / 17 / 18 (dB) | at most 1 | 0.704 / 0.724 / 0.775 / 0.760 / 0.817 | 0.676 / 0.704 / 0.672 / 0.689 / 0.655 | 0.777 / 0.773 / 0.810 / 0.801 / 0.824 | model (at the point of largest g) |
+| κ spread over 0.25 to 0.45 V, kept bands |  | 1.4260 | 1.7459 | 1.3587 | model (fit of the schematic ring) |
+| Reset to lock at N = 14 / 16 / 18 (us) | at most 2 | 1.630 / 1.630 / 1.630 | 1.634 / 1.630 / 1.906 | 1.634 / 1.630 / 1.630 | model (model with mdll_ctrl) |
 | Logic bench failed checks | 0 | 0 |  |  | logic (model with mdll_ctrl) |
 | Logic bench cases | at least 6 | 10 |  |  | logic (model with mdll_ctrl) |
 | Monitor reading error (%) | at most 0.5 | 0.219 |  |  | monitor (Icarus) |
@@ -84,38 +89,41 @@ and -12 at tt, -12 and -11 at ss and -9 and -8 at ff, and the output's zero at -
 +1.498 ps. The zero lies 1.43, 2.02 and over 3.5 codes from the flip, and the 1 ps aim at the
 logic's code is met at tt only (design review, R27 and R31).
 
-The transistor blocks draw 0.3595 mW at tt while locked. The bias block draws 29.678 uA (20.8 uW) at tt
-over the last ten of 160 reference cycles of the bias alone with the pump's diode as its load
-(schematic; the loop bench's `bias_supply_ua` in the sign-off run on 0e119ee named above). Of that, the switched-capacitor
-reference takes about 14 uA (10 uW): its reference branch carries C_sc · vdd/2 · f_ref, about 8.8 uA,
-and its OTA, level divider and clock phases the rest. This split comes from the design currents, not
-from a separate measurement. The remainder goes to the beta multiplier for the OTA, the vpreset divider
-and the 8.6 uA copy into the pump.
+The model bench runs N = 14 to 18 and, at each N, reads the bandwidth at the search's lock point and at
+both ends of the drift that the design holds (the vctrl at which the ring runs N · f_ref, less and
+plus the drift held). It measures peaking only at the point of largest g at each N and prints g at every
+point. The 8 to 12 MHz and 0.8 dB aims hold except for the peaking at N = 18 at tt (0.817 dB) and at
+N = 16 to 18 at ff (0.801 to 0.824 dB). The cold start at ss, N = 18 took 1.906 us against 1.630 us
+elsewhere, 69 reference cycles more. Its cause was not looked into, since the timer that ends the start
+is to be replaced by a lock read from the loop (design review, R30).
 
-CPU seconds of each bench in the sign-off run of `.ci/run` on a clean clone of 0e119ee (empty HOME),
-with the benches side by side on an 8-core machine:
+The transistor blocks draw 0.3436 mW at tt while locked. The bias block draws 26.819 uA (18.8 uW) at tt
+over the last ten of 200 reference cycles of the bias alone with the pump's input diode as its load
+(`bias_supply_ua`, 27.560 and 27.903 uA at ss and ff, schematic). Its reference branch and its copy into
+the pump each carry C_sc · vdd/2 · f_ref, about 7.1 uA at tt by design; the model bench read 7.134 uA
+into the pump at tt and a pump current of 57.05 uA up and 57.11 uA down.
+
+CPU seconds of each bench in that sign-off run, with the benches side by side on an 8-core machine:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 1444.7 | 1424.4 | 1453.9 |
-| bands | 210.4 | 210.6 | 451.2 |
-| presc | 31.5 | 38.3 | 24.3 |
-| selcnt | 91.6 | 97.2 | 91.7 |
-| model | 276.5 | 277.5 | 303.1 |
-| monitor | 16.9 |  |  |
+| loop | 916.8 | 988.2 | 903.3 |
+| bands | 214.6 | 216.6 | 315.6 |
+| presc | 28.7 | 48.0 | 21.9 |
+| selcnt | 94.1 | 102.8 | 93.9 |
+| model | 432.1 | 391.1 | 425.0 |
+| monitor | 19.0 |  |  |
 | reset | 0.2 |  |  |
-| logic | 291.1 |  |  |
+| logic | 344.8 |  |  |
 
-The benches add up to 6735.1 CPU-s (112.3 CPU-minutes), and the planted faults, which rerun the model
-bench at three corners (287.8, 285.0 and 315.9 CPU-s) and the logic bench once more (325.8 CPU-s), add
-1214.5 CPU-s (20.2 CPU-minutes): 132.5 CPU-minutes in all, within the 160 budget. The loop bench is the
-largest, 23.7 to 24.2 CPU-minutes a corner against its 25, and its lock run is 40 reference cycles of the
-whole core (848 devices) at a 2 ps step. Run alone on the same machine at tt, the loop bench took 1364.6
-CPU-s (same circuits and figures). Two later sign-off runs of the same circuits read up to 1464.9 and
-1612.0 CPU-s a corner for the loop bench (3f75947 and e6cc166, 131.2 and 144.7 CPU-minutes in all), the
-second over 25 CPU-minutes at tt and ff, so the loop bench stands at the edge of its budget (pending
-ci_budget). The same sign-off run on 0e119ee printed the bias block's supply current as
-`bias_supply_ua`: 29.678, 29.899 and 30.386 uA at tt, ss and ff (schematic).
+The benches add up to 5556.7 CPU-s (92.6 CPU-minutes), and the planted faults, which rerun the model
+bench at three corners (428.6, 391.1 and 430.6 CPU-s at tt, ss and ff) and the logic bench once more
+(338.8 CPU-s), add 1589.1 CPU-s: 119.1 CPU-minutes in all, within the 140 set for this round and the
+160 budget. The loop bench is the largest, 15.1 to 16.5 CPU-minutes a corner against 18. Its lock run
+is set from the model's settling before any transistor cycle runs (27 to 32 compares here, four of them
+read), and the pump no longer holds the trim decode. The bands bench costs more at ff than at tt
+because at -40 °C about a third of its ring runs stall their first step on a singular internal node
+of a MOS capacitor or a long control device and are repeated at 2 ps.
 
 ![vctrl during lock at tt](doc/lock_tt.png)
 

@@ -339,3 +339,8 @@ corner, from the trim sweeps (-13, -12 and -9).
 mdll_ctrl by `.*` and had no nets for the new bleed enables, so Icarus refused to elaborate it. The unit
 tests and the other logic benches had been updated, but `make monitor` had not been run. Fix: the
 testbench declares bleed_source_n and bleed_sink.
+
+The loop bench's CPU budget, after the attempts above: the trim decode moved into the logic, the
+run length set from the model's settling (1.1 times its time constant, four read compares) and the
+faster ss loop from the pump and fine-branch changes brought the bench to 916.8, 988.2 and 903.3 CPU-s at
+tt, ss and ff, and the whole CI to 119.1 CPU-minutes, in the sign-off run on 514d30b.
