@@ -1,10 +1,10 @@
 * Bias: beta multiplier for the OTA, switched-capacitor reference for the pump, and vpreset
-.subckt bias vdd vss enb preset clk_ref ibias vpreset
+.subckt bias vdd vss enb preset clk_ref ibias vpreset presetb
 
 * enable and preset levels
 Nen_p en enb vdd vdd pmos_lvt l=20n nfin=1 $ static level, 1 fin
 Nen_n en enb vss vss nmos_lvt l=20n nfin=1 $ static level, 1 fin
-Npresetb_p presetb preset vdd vdd pmos_lvt l=20n nfin=1 $ static level, 1 fin
+Npresetb_p presetb preset vdd vdd pmos_lvt l=20n nfin=1 $ static level, 1 fin, also for the filter's preset switch
 Npresetb_n presetb preset vss vss nmos_lvt l=20n nfin=1
 
 * beta multiplier, 8:1, about 2.6 uA a branch

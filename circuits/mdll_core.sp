@@ -2,7 +2,7 @@
 .subckt mdll_core vdd vss ref_in clk_out mon_clk clk_ref early vctrl
 + b0 b1 b2 b3 b4 n0 n1 n2 n3 n4
 + src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e
-+ inj_en preset presetb cp_en enb rstb
++ inj_en preset cp_en enb rstb
 
 * reference and injection
 xref vdd vss ref_in ref refb clk_ref refbuf
@@ -17,7 +17,7 @@ xsq vdd vss ring_p ring_n fb_p fb_n sq
 xpfd vdd vss ref fb_p gate cp_en up upb dn dnb early pfd
 xcp vdd vss up upb dn dnb vctrl ibias src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e cp
 xlf vdd vss vctrl vpreset preset presetb lf
-xbias vdd vss enb preset clk_ref ibias vpreset bias
+xbias vdd vss enb preset clk_ref ibias vpreset presetb bias
 
 * outputs: ring_p carries the buffer, ring_n the prescaler, each beside its squaring gate
 xout vdd vss ring_p clk_out outbuf
@@ -41,4 +41,5 @@ cw_dn dn vss {cwire*cpass}
 cw_dnb dnb vss {cwire*cpass}
 cw_ibias ibias vss {cwire*cpass}
 cw_vpreset vpreset vss {cwire*cpass}
+cw_presetb presetb vss {cwire*cpass}
 .ends mdll_core

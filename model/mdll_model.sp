@@ -9,8 +9,8 @@
 
 .subckt mdll_model vdd vss ref_in clk_out mon_clk clk_ref early vctrl
 + b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e
-+ inj_en preset presetb cp_en enb rstb
-+ params: fscale=1 stuck=0 offset=0 resolution=1e-13
++ inj_en preset cp_en enb rstb
++ params: fscale=1 stuck=0 offset=0 resolution=1e-13 pump=1
 
 * Every model_* parameter and the ring_table model come from behav::fit. The elements below are
 * fitted values at the corner, so none of them carries cpass or rpass again.
@@ -170,7 +170,8 @@ Btrim code vss V = 4 * (u({vdd/2} - v(src_a_n)) + u({vdd/2} - v(src_b_n)) + u({v
 + - 4 * (u(v(snk_a) - {vdd/2}) + u(v(snk_b) - {vdd/2}) + u(v(snk_c) - {vdd/2}))
 + - 2 * u(v(snk_1) - {vdd/2}) - u(v(snk_0) - {vdd/2}) - u(v(snk_e) - {vdd/2})
 * Each pump current fades out over 10 mV at its fitted compliance limit, so vctrl stops near a rail.
-Bpump vss vctrl I = v(bias_state) * ({model_i_up} * v(pump_up) * 0.5 * (1 - tanh((v(vctrl) - {model_v_top}) / 0.01))
+* pump scales the pump and the bleed together, as the bias current would.
+Bpump vss vctrl I = {pump} * v(bias_state) * ({model_i_up} * v(pump_up) * 0.5 * (1 - tanh((v(vctrl) - {model_v_top}) / 0.01))
 + - {model_i_dn} * v(pump_dn) * 0.5 * (1 + tanh((v(vctrl) - {model_v_bottom}) / 0.01))
 + + {model_i_bleed_zero} + {model_i_bleed_source} * max(v(code), 0) + {model_i_bleed_sink} * min(v(code), 0))
 Bpreset vss vctrl I = 0.5 * (1 + tanh(20 * (v(preset) / {vdd} - 0.5)))

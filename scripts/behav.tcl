@@ -495,9 +495,9 @@ proc behav::deck {title fit settings} {
         lappend lines [dict get $settings controls]
     } else {
         lappend lines "vrstb rstb 0 pwl(0 0 1n 0 1.02n {vdd})" "vinj inj_en 0 pwl(0 0 2.5n 0 2.52n {vdd})"
-        lappend lines "vpreset preset 0 0" "vpresetb presetb 0 {vdd}" "vcp cp_en 0 pwl(0 0 5n 0 5.02n {vdd})" "venb enb 0 0"
+        lappend lines "vpreset preset 0 0" "vcp cp_en 0 pwl(0 0 5n 0 5.02n {vdd})" "venb enb 0 0"
     }
-    lappend lines "xmodel vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 $sim::bleed_nets inj_en preset presetb cp_en enb rstb mdll_model $knobs"
+    lappend lines "xmodel vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 $sim::bleed_nets inj_en preset cp_en enb rstb mdll_model $knobs"
     lappend lines "cload clk_out 0 {20f*cpass}"
     lappend lines ".ic v(vctrl)=[dict get $settings vctrl] v(xmodel.bias_state)=1 v(xmodel.vpreset_state)=1"
     set probes [expr {[dict exists $settings probes] ? [dict get $settings probes] : ""}]
@@ -541,7 +541,7 @@ proc behav::calibrate {fit} {
     set vctrl [lindex $behav::points 1]
     set frequency [table_frequency $fit $band $vctrl]
     set controls [join {"vrstb rstb 0 pwl(0 0 1n 0 1.02n {vdd})" "vinj inj_en 0 0" "vpreset preset 0 0"
-        "vpresetb presetb 0 {vdd}" "vcp cp_en 0 0" "venb enb 0 {vdd}"} \n]
+        "vcp cp_en 0 0" "venb enb 0 {vdd}"} \n]
     set delays {20e-12 45e-12}
     set periods {}
 
@@ -596,7 +596,7 @@ proc behav::bias_settling {{cycles 120} {preset 50}} {
     lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" [expr {$preset * $period}] [expr {$preset * $period + 20e-12}]]
     lappend lines "vclock clock_source 0 pulse(0 {vdd} [expr {$period / 2 - 10e-12}] 20p 20p [expr {$period / 2 - 20e-12}] $period)"
     lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd_buffer 0 ref_in ref refb clk_ref refbuf"
-    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset bias"
+    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset presetb bias"
 
     # the pump's input: the sink diode of its bias mirror
     lappend lines "vsense ibias diode 0" "Ndiode diode diode 0 0 nmos_lvt l=100n nfin=4"

@@ -104,7 +104,7 @@ proc cosim::logic_outputs {} {
 }
 
 # d_cosim instance with its bridges. The model's clk_ref, mon_clk and early are sensed at vdd/2; every
-# logic output drives its analog net with real edges, and presetb comes from an inverter on preset.
+# logic output drives its analog net with real edges.
 proc cosim::netlist {vvp plusargs vdd} {
     variable sense_delay
     variable logic_delay
@@ -120,9 +120,7 @@ proc cosim::netlist {vvp plusargs vdd} {
     lappend lines "acontrol \[d_clk_ref d_mon_clk d_early\] \[$digital\] cosim_logic"
     lappend lines ".model cosim_logic d_cosim simulation=\"[shim [file dirname $vvp]]\" delay=$logic_delay\
         sim_args=\[[join $arguments]\]"
-    lappend lines "apresetb d_preset d_presetb cosim_inverter"
-    lappend lines ".model cosim_inverter d_inverter rise_delay=$logic_delay fall_delay=$logic_delay"
-    lappend lines "adrive \[$digital d_presetb\] \[$outputs presetb\] cosim_drive"
+    lappend lines "adrive \[$digital\] \[$outputs\] cosim_drive"
     lappend lines ".model cosim_drive dac_bridge out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}]\
         t_rise=$drive_edge t_fall=$drive_edge"
     return [join $lines \n]
@@ -357,7 +355,7 @@ proc cosim::deck {title vvp settings} {
     set plusargs [concat [list limit:$cycles] [dict get $settings plusargs]]
     set stop [format %.6e [reference_time [expr {$cycles + 8}] $step_cycle $ratio]]
     set pins "vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 $sim::bleed_nets"
-    append pins " inj_en preset presetb cp_en enb rstb"
+    append pins " inj_en preset cp_en enb rstb"
 
     set deck [list "* $title" [sim::header] {*}[dict get $settings model_lines]]
     lappend deck ".options method=trap" "vdd vdd 0 {vdd}" [reference $cycles $vdd $step_cycle $ratio]
@@ -384,7 +382,7 @@ proc cosim::lock_delay {events} {
     error "cosim: lock never rose"
 }
 
-# The behavioural model for a deck, from a fit of behav::fit and the model's knobs (fscale, stuck, offset).
+# The behavioural model for a deck, from a fit of behav::fit and the model's knobs (fscale, stuck, offset, pump).
 # Needs behav.tcl sourced.
 proc cosim::model_settings {fit {knobs {}}} {
     set call mdll_model

@@ -71,12 +71,12 @@ proc deck {title attached} {
         lappend lines [sim::cells {lf}]
     }
     lappend lines ".options method=trap rshunt=1e10" "vdd vdd 0 {vdd}" "vforce vctrl 0 dc $vstart ac 1"
-    lappend lines "vpreset_level vpreset_src 0 {0.6*vdd}" "vpre preset 0 0" "vpreb presetb 0 {vdd}"
+    lappend lines "vpreset_level vpreset_src 0 {0.6*vdd}" "vpre preset 0 0"
     if {$attached} {
         # An operating point has no clock, and the bias's switched-capacitor reference gives no
         # current without one, so the pump's bias diode takes its nominal current from the bench
         # (7.1 uA at tt, scaled like the reference by cpass and vdd).
-        lappend lines "xbias vdd 0 enb preset clk_ref ibias_open vpreset bias" "venb enb 0 0" "vclk clk_ref 0 0" "rtie vpreset_src 0 1meg"
+        lappend lines "xbias vdd 0 enb preset clk_ref ibias_open vpreset presetb bias" "venb enb 0 0" "vclk clk_ref 0 0" "rtie vpreset_src 0 1meg"
         lappend lines "Nopen ibias_open ibias_open 0 0 nmos_lvt l=100n nfin=4" "iref vdd ibias {7.1u*cpass*vdd/0.7}" "cw_ibias_open ibias_open 0 {cwire*cpass}"
         lappend lines "vup up 0 0" "vupb upb 0 {vdd}" "vdn dn 0 0" "vdnb dnb 0 {vdd}"
         lappend lines [sim::bleed_sources 0]
@@ -84,7 +84,7 @@ proc deck {title attached} {
         lappend lines "xlf vdd 0 vctrl vpreset preset presetb lf"
         lappend lines "cw_ibias ibias 0 {cwire*cpass}" "cw_vpreset vpreset 0 {cwire*cpass}"
     } else {
-        lappend lines "xlf vdd 0 vctrl vpreset_src preset presetb lf"
+        lappend lines "vpreb presetb 0 {vdd}" "xlf vdd 0 vctrl vpreset_src preset presetb lf"
     }
     lappend lines ".control" "let index = 0" "while index < $points"
     lappend lines "  let level = $vstart + index * $vstep" "  alter vforce dc = level"

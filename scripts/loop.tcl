@@ -65,7 +65,7 @@ proc core_deck {title band trim controls body} {
     lappend deck ".options method=trap rshunt=1e9 klu" "vdd vdd 0 {vdd}"
     lappend deck [levels b $band 5] [levels n $n 5] [sim::bleed_sources $trim]
     lappend deck $controls
-    lappend deck "xcore vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 [join $sim::bleed_nets] inj_en preset presetb cp_en enb rstb mdll_core"
+    lappend deck "xcore vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 [join $sim::bleed_nets] inj_en preset cp_en enb rstb mdll_core"
     lappend deck "cload clk_out 0 {20f*cpass}" [logic_load clk_ref] [logic_load mon_clk] [logic_load early]
     lappend deck $body ".end"
     return [join $deck \n]
@@ -168,7 +168,7 @@ set tstop [expr {$first + $cycles * $tref + 0.5e-9}]
 set controls [join [list \
     "vsrc src 0 pulse(0 {vdd} [expr {$first - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)" \
     "rsrc src ref_in {200*rpass}" \
-    "vinj inj_en 0 {vdd}" "vpre preset 0 0" "vpreb presetb 0 {vdd}" \
+    "vinj inj_en 0 {vdd}" "vpre preset 0 0" \
     "vcpen cp_en 0 pwl(0 0 3n 0 3.02n {vdd})" "venb enb 0 0" "vrst rstb 0 pwl(0 0 1n 0 1.02n {vdd})" \
     ".ic v(vctrl)=$vstart" $bias_ic] \n]
 

@@ -210,7 +210,7 @@ proc ring::vpreset {} {
     set deck [list "* vpreset at the corner" [sim::header] [sim::cells bias]]
     lappend deck ".options rshunt=1e9" "vdd vdd 0 {vdd}" "venb enb 0 0" "vpre preset 0 {vdd}" "vclk clk_ref 0 0"
     # ibias into the pump's input diode
-    lappend deck "xbias vdd 0 enb preset clk_ref ibias vpreset bias"
+    lappend deck "xbias vdd 0 enb preset clk_ref ibias vpreset presetb bias"
     lappend deck "Ndiode ibias ibias 0 0 nmos_lvt l=100n nfin=4" "cw_ibias ibias 0 {cwire*cpass}" "cw_vpreset vpreset 0 {cwire*cpass}"
     lappend deck ".control" "op" "let vpreset_v = v(vpreset)" "print vpreset_v" [sim::end_marker] ".endc" ".end"
     set value [sim::meas [sim::run vpreset [join $deck \n]] vpreset_v]

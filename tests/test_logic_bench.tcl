@@ -224,7 +224,7 @@ check trim_end_no_cold {logic::trim_end_knobs [lindex $case_list 8] $model $fold
 
 set deck [cosim::deck "test" logic.vvp [dict create model_lines {".include model.sp"} model_call "mdll_model fscale=0.9" \
     control_lines {"pre_osdi a.osdi"} cycles 100 plusargs {events:e.txt} step 2p max_step 2p tran_options uic]]
-check deck_model {regexp {\nxmodel vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e inj_en preset presetb cp_en enb rstb mdll_model fscale=0.9\n} $deck} 1
+check deck_model {regexp {\nxmodel vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e inj_en preset cp_en enb rstb mdll_model fscale=0.9\n} $deck} 1
 check deck_control {regexp {\.control\npre_osdi a.osdi\nsave v\(done\) v\(vctrl\)\nstop when v\(done\) > 0.35\ntran 2p 4.340000e-07 0 2p uic\n} $deck} 1
 check deck_limit {regexp {"\+limit:100" "\+events:e.txt"} $deck} 1
 check deck_end {regexp {echo sim_end_marker\n\.endc\n\.end$} $deck} 1

@@ -11,7 +11,7 @@ set fit [behav::calibrate $fit]
 
 # Free runs: reset until 1 ns, the first reference rise starts the line at 2 ns, no injection
 set free [join {"vrstb rstb 0 pwl(0 0 1n 0 1.02n {vdd})" "vinj inj_en 0 0" "vpreset preset 0 0"
-    "vpresetb presetb 0 {vdd}" "vcp cp_en 0 0" "venb enb 0 {vdd}"} \n]
+    "vcp cp_en 0 0" "venb enb 0 {vdd}"} \n]
 set rises {2e-9 6e-9 10e-9 14e-9 18e-9}
 proc free_run {name vctrl knobs {controls ""}} {
     global fit free rises
