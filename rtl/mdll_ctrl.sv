@@ -1,7 +1,8 @@
 // Control logic of the multiplying DLL, clocked by clk_ref.
 // After reset the sequencer enables the bias, resets the core and searches the band with the ring free-running,
-// counting mon_clk through the window counter. It then turns injection on, closes the loop, trims the static phase
-// offset from the arbiter's early decision and asserts lock, after which the monitor counts the same way over
+// counting mon_clk through the window counter. It then turns injection on, closes the loop and trims the static
+// phase offset from the arbiter's early decision. lock asserts once the trim has found the detector's flip between
+// two adjacent codes and a 32-cycle count of the output reads 4N, after which the monitor counts the same way over
 // 256 cycles and a loss of lock restarts the sequence.
 
 module mdll_ctrl (
@@ -48,9 +49,10 @@ module mdll_ctrl (
     logic        search_abort;
     logic        trim_clear;
     logic        trim_start;
+    logic        check_start;
     logic        tracking;
     logic        inject;
-    logic [2:0]  fail_cause;
+    logic [3:0]  fail_cause;
     logic [2:0]  restarts;
 
     // Search, trim, lock and monitor
@@ -61,12 +63,16 @@ module mdll_ctrl (
     logic        search_stopped;
     logic [11:0] search_count;
     logic [4:0]  trim_code;
+    logic        trim_closing;
     logic        trim_finished;
     logic        trim_out_of_range;
     logic        lost;
     logic        monitor_run;
     logic        monitor_flag;
     logic [11:0] monitor_count;
+    logic        check_active;
+    logic        check_valid;
+    logic        check_match;
 
     // Window counter, shared by the search and the monitor
     logic        counter_busy;
@@ -77,6 +83,7 @@ module mdll_ctrl (
     logic [8:0]  search_counter_cycles;
     logic        monitor_counter_start;
     logic        monitor_counter_cancel;
+    logic        check_counter_start;
 
     // early sampling
     logic        early_sample;
@@ -94,17 +101,27 @@ module mdll_ctrl (
         else early_sync <= early_sample;
     end
 
-    // inj_en changes on the falling edge, while ref is low
+    // inj_en, preset and cp_en change on the falling edge, while ref is low, so that none of them meets a compare
+    logic preset_next;
+    logic cp_en_next;
+
     always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) inj_en <= 1'b0;
-        else inj_en <= inject;
+        if (!rst_n) begin
+            inj_en <= 1'b0;
+            preset <= 1'b1;
+            cp_en <= 1'b0;
+        end else begin
+            inj_en <= inject;
+            preset <= preset_next;
+            cp_en <= cp_en_next;
+        end
     end
 
     assign band = band_fixed ? band_set : search_band;
     assign trim = trim_fixed ? trim_set : trim_code;
 
     mdll_bleed bleed (.trim(trim), .source_n(bleed_source_n), .sink(bleed_sink));
-    assign monitor_run = (lock || monitor_free) && !search_active;
+    assign monitor_run = (lock || monitor_free) && !search_active && !check_active;
 
     mdll_regs registers (
         .clk_ref(clk_ref), .rst_n(rst_n),
@@ -121,10 +138,12 @@ module mdll_ctrl (
         .enable(enable), .start(start), .band_fixed(band_fixed), .trim_fixed(trim_fixed),
         .bias_settle(bias_settle), .loop_settle(loop_settle),
         .search_found(search_found), .search_slow(search_slow), .search_stopped(search_stopped),
-        .trim_finished(trim_finished), .trim_out_of_range(trim_out_of_range), .lost(lost),
+        .trim_finished(trim_finished), .trim_out_of_range(trim_out_of_range),
+        .check_valid(check_valid), .check_match(check_match), .lost(lost),
         .state(state), .search_start(search_start), .search_abort(search_abort),
-        .trim_clear(trim_clear), .trim_start(trim_start), .tracking(tracking), .inject(inject),
-        .enb(enb), .preset(preset), .cp_en(cp_en), .rstb(rstb), .lock(lock), .cal_fail(cal_fail),
+        .trim_clear(trim_clear), .trim_start(trim_start), .check_start(check_start), .tracking(tracking),
+        .inject(inject), .enb(enb), .preset(preset_next), .cp_en(cp_en_next), .rstb(rstb), .lock(lock),
+        .cal_fail(cal_fail),
         .fail_cause(fail_cause), .restarts(restarts)
     );
 
@@ -141,7 +160,15 @@ module mdll_ctrl (
     mdll_trim trimmer (
         .clk_ref(clk_ref), .rst_n(rst_n),
         .clear(trim_clear), .start(trim_start), .track(tracking), .early(early_sync),
-        .trim(trim_code), .finished(trim_finished), .out_of_range(trim_out_of_range)
+        .trim(trim_code), .closing(trim_closing), .finished(trim_finished), .out_of_range(trim_out_of_range)
+    );
+
+    mdll_count_check count_check (
+        .clk_ref(clk_ref), .rst_n(rst_n),
+        .start(trim_closing || check_start), .clear(trim_clear), .n_code(n_code),
+        .counter_busy(counter_busy), .counter_done(counter_done), .counter_stopped(counter_stopped),
+        .counter_count(counter_count), .counter_start(check_counter_start),
+        .active(check_active), .valid(check_valid), .match(check_match)
     );
 
     mdll_lock lock_watch (
@@ -160,8 +187,8 @@ module mdll_ctrl (
 
     mdll_window_counter counter (
         .clk_ref(clk_ref), .rst_n(rst_n), .mon_clk(mon_clk),
-        .start(search_counter_start || monitor_counter_start), .cancel(monitor_counter_cancel),
-        .cycles(search_active ? search_counter_cycles : 9'd256),
+        .start(search_counter_start || monitor_counter_start || check_counter_start), .cancel(monitor_counter_cancel),
+        .cycles(search_active ? search_counter_cycles : check_active ? 9'd32 : 9'd256),
         .busy(counter_busy), .done(counter_done), .stopped(counter_stopped), .count(counter_count)
     );
 

@@ -1,8 +1,8 @@
-// Start-up sequencer: bias and core reset, band search, injection, loop settling, trim, then lock and tracking.
-// Every start and restart holds rstb low for 4 reference cycles and vctrl at vpreset while the bias settles. A
-// stopped ring or a loss of lock restarts the sequence, and the fifth failed attempt in a row stops with cal_fail,
-// as does a search with no band fast enough or an offset beyond the start-up trim's range. The outputs are
-// registered from the state, and they freeze where the sequence stopped.
+// Start-up sequencer: bias and core reset, band search, injection, loop settling, trim, a count of the locked
+// output, then lock and tracking. Every start and restart holds rstb low for 4 reference cycles and vctrl at
+// vpreset while the bias settles. A stopped ring, a wrong count or a loss of lock restarts the sequence, and the
+// fifth failed attempt in a row stops with cal_fail, as does a search with no band fast enough or an offset beyond
+// the start-up trim's range. The outputs are registered from the state, and they freeze where the sequence stopped.
 
 module mdll_sequencer (
     input  logic       clk_ref,
@@ -18,12 +18,15 @@ module mdll_sequencer (
     input  logic       search_stopped,
     input  logic       trim_finished,
     input  logic       trim_out_of_range,
+    input  logic       check_valid,
+    input  logic       check_match,
     input  logic       lost,
     output logic [3:0] state,
     output logic       search_start,
     output logic       search_abort,
     output logic       trim_clear,
     output logic       trim_start,
+    output logic       check_start,
     output logic       tracking,
     output logic       inject,
     output logic       enb,
@@ -32,25 +35,24 @@ module mdll_sequencer (
     output logic       rstb,
     output logic       lock,
     output logic       cal_fail,
-    output logic [2:0] fail_cause,
+    output logic [3:0] fail_cause,
     output logic [2:0] restarts
 );
 
     localparam logic [3:0] IDLE = 4'd0, START = 4'd1, SEARCH = 4'd2, INJECT = 4'd3, SETTLE = 4'd4,
-                           TRIM = 4'd5, LOCKING = 4'd6, TRACK = 4'd7, FAIL = 4'd8;
+                           TRIM = 4'd5, CHECK = 4'd6, TRACK = 4'd7, FAIL = 4'd8;
 
     localparam logic [8:0] RESET_CYCLES = 9'd4;
     localparam logic [8:0] INJECT_CYCLES = 9'd2;
-    localparam logic [8:0] LOCK_CYCLES = 9'd16;
     localparam logic [2:0] MAX_RESTARTS = 3'd4;
 
     // fail_cause bits
-    localparam int SLOW = 0, STOPPED = 1, TRIM_RANGE = 2;
+    localparam int SLOW = 0, STOPPED = 1, TRIM_RANGE = 2, COUNT = 3;
 
     logic [3:0] state_next;
     logic [8:0] timer;
     logic [2:0] restarts_next;
-    logic [2:0] fail_next;
+    logic [3:0] fail_next;
     logic [8:0] start_cycles;
     logic       begin_sequence;
 
@@ -97,7 +99,7 @@ module mdll_sequencer (
                     if (timer == INJECT_CYCLES - 9'd1) state_next = SETTLE;
 
                 SETTLE:
-                    if (timer + 9'd1 >= {1'b0, loop_settle}) state_next = trim_fixed ? LOCKING : TRIM;
+                    if (timer + 9'd1 >= {1'b0, loop_settle}) state_next = trim_fixed ? CHECK : TRIM;
 
                 TRIM:
                     if (trim_finished) begin
@@ -105,14 +107,23 @@ module mdll_sequencer (
                             state_next = FAIL;
                             fail_next[TRIM_RANGE] = 1'b1;
                         end else begin
-                            state_next = LOCKING;
+                            state_next = CHECK;
                         end
                     end
 
-                LOCKING:
-                    if (timer == LOCK_CYCLES - 9'd1) begin
-                        state_next = TRACK;
-                        restarts_next = '0;
+                // The count was started during the trim's last bits, or on entry with a fixed trim
+                CHECK:
+                    if (check_valid) begin
+                        if (check_match) begin
+                            state_next = TRACK;
+                            restarts_next = '0;
+                        end else if (restarts == MAX_RESTARTS) begin
+                            state_next = FAIL;
+                            fail_next[COUNT] = 1'b1;
+                        end else begin
+                            state_next = START;
+                            restarts_next = restarts + 3'd1;
+                        end
                     end
 
                 TRACK:
@@ -133,6 +144,7 @@ module mdll_sequencer (
     assign search_abort = state_next != SEARCH;
     assign trim_clear = state_next == START || state_next == IDLE;
     assign trim_start = state_next == TRIM && state != TRIM;
+    assign check_start = state_next == CHECK && state != CHECK && trim_fixed;
     assign tracking = state == TRACK && !trim_fixed;
 
     // State, timer and registered outputs
@@ -158,11 +170,10 @@ module mdll_sequencer (
             lock <= state == TRACK;
             cal_fail <= state == FAIL;
             if (state != FAIL) begin
-                inject <= state == INJECT || state == SETTLE || state == TRIM || state == LOCKING
-                          || state == TRACK;
+                inject <= state == INJECT || state == SETTLE || state == TRIM || state == CHECK || state == TRACK;
                 enb <= state == IDLE;
-                preset <= !(state == SETTLE || state == TRIM || state == LOCKING || state == TRACK);
-                cp_en <= state == SETTLE || state == TRIM || state == LOCKING || state == TRACK;
+                preset <= !(state == SETTLE || state == TRIM || state == CHECK || state == TRACK);
+                cp_en <= state == SETTLE || state == TRIM || state == CHECK || state == TRACK;
                 rstb <= !(state == IDLE || (state == START && timer < RESET_CYCLES));
             end
         end

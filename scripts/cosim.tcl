@@ -338,7 +338,8 @@ proc cosim::search_from {frequencies n margin guard kept bit} {
 # One co-simulation run. settings holds the model's netlist lines (model_lines: parameters and includes),
 # its subcircuit and knobs (model_call), the lines that must open the .control block (control_lines,
 # such as the model's OSDI loads), cycles (the harness's limit), plusargs for the harness, the time step
-# (step, max_step, and tran_options such as uic), and an optional reference step (step_cycle, ratio).
+# (step, max_step, and tran_options such as uic), an optional reference step (step_cycle, ratio), and
+# optional probes (a table file and its vectors, written by wrdata from the reference cycle store_from on).
 # The run stops when the harness raises done, and prints the time it stopped at.
 proc cosim::deck {title vvp settings} {
     variable fref
@@ -353,6 +354,17 @@ proc cosim::deck {title vvp settings} {
     set control_lines [expr {[dict exists $settings control_lines] ? [dict get $settings control_lines] : {}}]
     set options [expr {[dict exists $settings tran_options] ? [dict get $settings tran_options] : ""}]
     set plusargs [concat [list limit:$cycles] [dict get $settings plusargs]]
+    set saved {v(done) v(vctrl)}
+    set probe_lines {}
+    set store 0
+    if {[dict exists $settings probes]} {
+        lassign [dict get $settings probes] table vectors
+        lappend saved {*}$vectors
+        set probe_lines [list "set wr_singlescale" "set wr_vecnames" "wrdata $table [join $vectors]"]
+        if {[dict exists $settings store_from]} {
+            set store [format %.6e [reference_time [dict get $settings store_from] $step_cycle $ratio]]
+        }
+    }
     set stop [format %.6e [reference_time [expr {$cycles + 8}] $step_cycle $ratio]]
     set pins "vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 $sim::bleed_nets"
     append pins " inj_en preset cp_en enb rstb"
@@ -361,9 +373,9 @@ proc cosim::deck {title vvp settings} {
     lappend deck ".options method=trap" "vdd vdd 0 {vdd}" [reference $cycles $vdd $step_cycle $ratio]
     lappend deck "xmodel $pins [dict get $settings model_call]" "cload clk_out 0 {20f*cpass}"
     lappend deck [netlist $vvp $plusargs $vdd]
-    lappend deck ".control" {*}$control_lines "save v(done) v(vctrl)" "stop when v(done) > [expr {$vdd / 2}]"
-    lappend deck [string trim "tran [dict get $settings step] $stop 0 [dict get $settings max_step] $options"]
-    lappend deck "let stop_time = time\[length(time) - 1\]" "print stop_time" [sim::end_marker] ".endc" ".end"
+    lappend deck ".control" {*}$control_lines "save [join $saved]" "stop when v(done) > [expr {$vdd / 2}]"
+    lappend deck [string trim "tran [dict get $settings step] $stop $store [dict get $settings max_step] $options"]
+    lappend deck "let stop_time = time\[length(time) - 1\]" "print stop_time" {*}$probe_lines [sim::end_marker] ".endc" ".end"
     return [join $deck \n]
 }
 
@@ -393,11 +405,66 @@ proc cosim::model_settings {fit {knobs {}}} {
         tran_options uic]
 }
 
-# Cold start: the time in us from the release of the logic's reset to lock, for the fitted model at the
-# corner and N, with mdll_ctrl in co-simulation. The model starts from zero with the bias off, so the
-# bias and vpreset settle inside the measured time. knobs go to the model (for example a coarser
-# resolution). Runs in sim::folder's folder; an error when the run fails or lock does not rise within
-# the cycle limit.
+# Injection errors of a model run as its PFD sees them: for each reference rise at ref_in, the nearest
+# fall of ring_p and the squaring gate's delay, less the reference buffer's, in seconds. A negative
+# error is a ring edge ahead of the reference.
+proc cosim::injection_errors {ref_rises ring_falls fit} {
+    foreach key {t_sq t_refbuf} {
+        if {![dict exists $fit $key]} { error "cosim::injection_errors: the fit has no $key" }
+    }
+    set skew [expr {[dict get $fit t_sq] - [dict get $fit t_refbuf]}]
+    return [lmap error [behav::errors $ref_rises $ring_falls] { expr {$error + $skew} }]
+}
+
+# Lock read against the loop: the first lock rise after the release of rst_n (flag_us), and the first
+# reference rise after it at which lock is still high and the injection error is within limit
+# (lock_us, both in us from the release), with the error there and at the first rise after the flag
+# (error_ps, flag_error_ps). Event times are in ps, edges and errors in s and matched by index. An
+# error when lock never rose, or when no such reference rise follows while lock holds.
+proc cosim::settled_lock {events ref_rises errors {limit 10e-12}} {
+    if {[llength $ref_rises] != [llength $errors]} {
+        error "cosim::settled_lock: [llength $ref_rises] reference rises against [llength $errors] errors"
+    }
+    set release {}
+    foreach event [named $events rst_n] {
+        if {[dict get $event value] eq "1"} { set release [expr {[dict get $event time] * 1e-12}]; break }
+    }
+    if {$release eq ""} { error "cosim: rst_n never released" }
+    set flag {}
+    set fall {}
+    foreach event [named $events lock] {
+        set time [expr {[dict get $event time] * 1e-12}]
+        if {$flag eq ""} {
+            if {[dict get $event value] eq "1" && $time > $release} { set flag $time }
+        } elseif {[dict get $event value] ne "1"} {
+            set fall $time
+            break
+        }
+    }
+    if {$flag eq ""} { error "cosim: lock never rose" }
+    if {![llength $ref_rises] || [lindex $ref_rises 0] > $flag} {
+        error "cosim::settled_lock: the reference edges start after lock rose"
+    }
+    set first {}
+    foreach rise $ref_rises error $errors {
+        if {$rise <= $flag} continue
+        if {$fall ne "" && $rise >= $fall} break
+        if {$first eq ""} { set first $error }
+        if {abs($error) <= $limit} {
+            return [dict create flag_us [expr {($flag - $release) * 1e6}] lock_us [expr {($rise - $release) * 1e6}] \
+                error_ps [expr {$error * 1e12}] flag_error_ps [expr {$first * 1e12}]]
+        }
+    }
+    set worst [expr {$first eq "" ? "none" : [format %.3f [expr {$first * 1e12}]]}]
+    error "cosim: the injection error stays beyond [expr {$limit * 1e12}] ps while lock holds (first error after the flag: $worst ps)"
+}
+
+# Cold start, from the release of the logic's reset, for the fitted model at the corner and N, with
+# mdll_ctrl in co-simulation. The model starts from zero with the bias off, so the bias and vpreset
+# settle inside the measured time. knobs go to the model (for example a coarser resolution). The
+# model's edges are stored from reference cycle 300 on, which is before the earliest lock the
+# sequence allows. Runs in sim::folder's folder and returns the dict of settled_lock; an error when
+# the run fails or lock does not rise within the cycle limit.
 proc cosim::lock_time {fit n {cycles 750} {knobs {}}} {
     variable vvp
     set folder $sim::folder
@@ -408,9 +475,19 @@ proc cosim::lock_time {fit n {cycles 750} {knobs {}}} {
     puts $handle [format "reset 0 w 0 %x" [expr {0x0001 | ($n << 8)}]]
     close $handle
     set settings [model_settings $fit $knobs]
+    set table [file join $folder $name.txt]
+    file delete $table
     dict set settings cycles $cycles
-    dict set settings plusargs [list events:[file join $folder $name.events] script:$script locks:1 hold:4]
+    dict set settings plusargs [list events:[file join $folder $name.events] script:$script locks:1 hold:24]
+    dict set settings probes [list $table {v(ref_in) v(xmodel.ring_p)}]
+    dict set settings store_from 300
     run $name [deck "cold start at N = $n, logic in co-simulation" $vvp $settings]
     set events [events [file join $folder $name.events]]
-    return [lock_delay $events]
+    set waves [measure::read_table $table]
+    set half [expr {[sim::param vdd] / 2}]
+    set time [dict get $waves time]
+    set ref_rises [measure::crossings $time [dict get $waves v(ref_in)] $half rise]
+    set ring_falls [measure::crossings $time [dict get $waves v(xmodel.ring_p)] $half fall]
+    file delete $table
+    return [settled_lock $events $ref_rises [injection_errors $ref_rises $ring_falls $fit]]
 }

@@ -10,14 +10,20 @@ namespace eval logic {
     variable status_address 4
     variable codes_address 5
 
-    # Writable registers from the register map: name, address, bits that read back, reset value
+    # Writable registers from the register map: name, address, bits that read back, reset value, and two
+    # patterns. CONTROL's patterns carry N = 14 and 18 and leave start clear.
     variable registers {
-        {control 0 0x1f1d 0x1001}
-        {timing 1 0xffff 0x2818}
-        {limits 2 0x3fff 0x0d10}
-        {codes_set 3 0x1f1f 0x0000}
+        {control 0 0x1f1d 0x1001 {0x0e15 0x1209}}
+        {timing 1 0xffff 0x2018 {0xa5a5 0x5a5a}}
+        {limits 2 0x3fff 0x0d10 {0xa5a5 0x5a5a}}
+        {codes_set 3 0x1f1f 0x0000 {0xa5a5 0x5a5a}}
     }
     variable enable 0x0001
+    variable start 0x0002
+
+    # CONTROL writes with N outside 14 to 18, start set, that the register block must refuse whole
+    variable refused_n {12 19}
+    variable n_refused_bit 7
 
     # Counts by which the model's ring may miss its tuning table, in the expected bands (guard) and in
     # the choice of the near-slow case (near_slow_guard)
@@ -109,18 +115,25 @@ proc logic::setup {n} {
     return [list [operation reset 0 w 0 [expr {$enable | ($n << 8)}]]]
 }
 
-# Every writable register with two patterns and then its reset value, each read back, after lock.
-# enable stays set so that the sequence keeps running.
+# After lock: writes of N = 12 and 19 with start, each followed by reads of CONTROL and STATUS, and a
+# CONTROL write of its reset value, which is taken and clears n_refused. Then every writable register with
+# two patterns and then its reset value, each read back. enable stays set so that the sequence keeps running.
 proc logic::register_script {} {
     variable registers
     variable enable
+    variable start
     variable status_address
     variable codes_address
+    variable refused_n
     set script [list [operation lock 0 r $status_address] [operation lock 0 r $codes_address]]
+    foreach n $refused_n {
+        lappend script [operation lock 0 w 0 [expr {($n << 8) | $start | $enable}]]
+        lappend script [operation lock 0 r 0] [operation lock 0 r $status_address]
+    }
+    lappend script [operation lock 0 w 0 [lindex $registers 0 3]] [operation lock 0 r $status_address]
     foreach register $registers {
-        lassign $register name address mask reset
-        foreach value [list [expr {0xa5a5 & $mask}] [expr {0x5a5a & $mask}] $reset] {
-            if {$address == 0} { set value [expr {$value | $enable}] }
+        lassign $register name address mask reset patterns
+        foreach value [concat $patterns $reset] {
             lappend script [operation lock 0 w $address $value] [operation lock 0 r $address]
         }
     }
@@ -128,17 +141,22 @@ proc logic::register_script {} {
     return $script
 }
 
-# Expected read-back of every register read in the script, in order: {address value} or {address status}
+# Expected read-back of every register read in the script, in order: {address value}, {address status},
+# {address codes}, or {address refused} and {address taken} for STATUS with n_refused set and clear
 proc logic::register_expectations {} {
     variable registers
-    variable enable
     variable status_address
     variable codes_address
+    variable refused_n
     set expected [list [list $status_address status] [list $codes_address codes]]
+    set control [lindex $registers 0]
+    foreach n $refused_n {
+        lappend expected [list 0 [expr {[lindex $control 3] & [lindex $control 2]}]] [list $status_address refused]
+    }
+    lappend expected [list $status_address taken]
     foreach register $registers {
-        lassign $register name address mask reset
-        foreach value [list [expr {0xa5a5 & $mask}] [expr {0x5a5a & $mask}] $reset] {
-            if {$address == 0} { set value [expr {$value | $enable}] }
+        lassign $register name address mask reset patterns
+        foreach value [concat $patterns $reset] {
             lappend expected [list $address [expr {$value & $mask}]]
         }
     }
@@ -187,12 +205,15 @@ proc logic::common_checks {events n {n_until -1}} {
         && [lindex $enb_falls 0] <= [lindex $rstb_rises 0]}]
     lappend checks {*}[check enb_first $ordered "enb falls at $enb_falls, rstb rises at $rstb_rises"]
 
-    # inj_en moves only while the reference is low
-    set high {}
-    foreach event [cosim::named $events inj_en] {
-        if {[dict get $event cycle] > 0 && [dict get $event clk_ref] ne "0"} { lappend high [dict get $event cycle] }
+    # inj_en, preset and cp_en move only while the reference is low
+    foreach name {inj_en preset cp_en} {
+        set high {}
+        foreach event [cosim::named $events $name] {
+            if {[dict get $event cycle] == 0} continue
+            if {![dict exists $event clk_ref] || [dict get $event clk_ref] ne "0"} { lappend high [dict get $event cycle] }
+        }
+        lappend checks {*}[check ${name}_ref_low [expr {![llength $high]}] "$name changed with clk_ref high at $high"]
     }
-    lappend checks {*}[check inj_en_ref_low [expr {![llength $high]}] "inj_en changed with clk_ref high at $high"]
 
     # preset released only with injection on, and the pump enabled only with preset released
     set early_steps {}
@@ -325,10 +346,40 @@ proc logic::relock_checks {events after {near_end 0}} {
     return $checks
 }
 
+# The slow loop locks at the trim where cold_n16 locked, the detector's flip, and with the model's injection
+# error inside the lock row's 10 ps at the first compare after lock rose. cold_lock is cold_n16's {cycle trim},
+# waves the run's table of v(ref_in) and v(xmodel.ring_p).
+proc logic::slow_checks {events cold_lock waves fit} {
+    set checks {}
+    set locks [cosim::edges $events lock rise]
+    if {![llength $cold_lock]} {
+        lappend checks {*}[check trim_at_flip 0 "cold_n16 gave no lock to compare with"]
+    } elseif {![llength $locks]} {
+        lappend checks {*}[check trim_at_flip 0 "no lock"]
+    } else {
+        set trim [cosim::value_at $events trim [lindex $locks 0]]
+        lappend checks {*}[check trim_at_flip [expr {$trim == [lindex $cold_lock 1]}] \
+            "trim $trim at lock, cold_n16 locked at [lindex $cold_lock 1]"]
+    }
+    set half [expr {[sim::param vdd] / 2}]
+    set time [dict get $waves time]
+    set ref_rises [measure::crossings $time [dict get $waves v(ref_in)] $half rise]
+    set ring_falls [measure::crossings $time [dict get $waves v(xmodel.ring_p)] $half fall]
+    if {[catch {cosim::settled_lock $events $ref_rises [cosim::injection_errors $ref_rises $ring_falls $fit]} settled]} {
+        lappend checks {*}[check settled_at_lock 0 $settled]
+    } else {
+        set error [dict get $settled flag_error_ps]
+        lappend checks {*}[check settled_at_lock [expr {abs($error) <= 10.0}] \
+            [format "injection error %+.3f ps at the first compare after lock rose" $error]]
+    }
+    return $checks
+}
+
 # Every register read back as written, codes against the pins, and lock read both ways. The script's
 # reads are matched in order among the reads after lock, skipping status polls in between.
 proc logic::register_checks {events expectations} {
     variable status_address
+    variable n_refused_bit
     set checks {}
     set lock_cycle [lindex [cosim::edges $events lock rise] 0]
     set reads [lmap event [cosim::named $events read] {
@@ -353,6 +404,10 @@ proc logic::register_checks {events expectations} {
         }
         switch -- $value {
             status {}
+            refused - taken {
+                set bit [expr {($got >> $n_refused_bit) & 1}]
+                if {$bit != ($value eq "refused")} { lappend wrong [format "status read 0x%04x, n_refused %d" $got $bit] }
+            }
             codes {
                 set band [cosim::value_at $events band [dict get $event cycle]]
                 set trim [cosim::value_at $events trim [dict get $event cycle]]
@@ -373,6 +428,34 @@ proc logic::register_checks {events expectations} {
         }
     }
     lappend checks {*}[check status_lock [expr {0 in $seen && 1 in $seen}] "lock read as [lsort -unique $seen]"]
+
+    # A refused N neither changes n_code nor starts a sequence, up to 4 cycles past the next CONTROL write
+    set refused {}
+    set taken {}
+    foreach event [cosim::named $events write] {
+        if {[dict get $event address] != 0} continue
+        set n [expr {([dict get $event value] >> 8) & 31}]
+        if {$n < 14 || $n > 18} {
+            lappend refused [dict get $event cycle]
+        } elseif {[llength $refused] && ![llength $taken]} {
+            lappend taken [dict get $event cycle]
+        }
+    }
+    if {![llength $refused]} {
+        lappend checks {*}[check refused_n 0 "no CONTROL write with N outside 14 to 18 in the run"]
+    } else {
+        set until [expr {[llength $taken] ? [lindex $taken 0] + 4 : [dict get [cosim::finish $events] cycle]}]
+        set moved {}
+        foreach event $events {
+            set cycle [dict get $event cycle]
+            if {[dict get $event name] in {n_code rstb enb lock inj_en preset cp_en}
+                && $cycle > [lindex $refused 0] && $cycle <= $until} {
+                lappend moved "[dict get $event name]@$cycle"
+            }
+        }
+        lappend checks {*}[check refused_n [expr {![llength $moved]}] \
+            "refused writes at [join $refused ,], moved up to cycle $until: [join $moved ,]"]
+    }
     return $checks
 }
 
@@ -422,10 +505,10 @@ proc logic::near_slow_scale {frequencies n} {
 # that many cycles after the step on), script, needs (a case whose result sets this one up) and run (a
 # case whose run this one is judged on, when it has none of its own).
 #
-# Limits. A start locks within 497 cycles (the register map's sequence table), so a start that must
-# lock stops at 600 cycles at the latest, and one with a restart before it at 700. A loss of lock takes
-# 256 compares. The runs stop as soon as their checks are decided, and the limits only bound a run
-# that goes wrong.
+# Limits. A start whose trim walks one code locks within 480 cycles (the register map's sequence
+# table), and each further code takes 32, so a start that must lock stops at 600 cycles at the latest,
+# and one with a restart before it at 700. A loss of lock takes 256 compares. The runs stop as soon as
+# their checks are decided, and the limits only bound a run that goes wrong.
 proc logic::cases {model} {
     variable guard
     set frequencies [dict get $model frequencies]
@@ -439,9 +522,9 @@ proc logic::cases {model} {
     }
 
     # The register case runs on from cold_n16's lock, and cold_n16 is judged up to its first write. The
-    # script's 27 operations take 54 cycles.
+    # script's 35 operations take 70 cycles, and the status polls between them a few more.
     set index [lsearch -index 1 $cases cold_n16]
-    lset cases $index [dict merge [lindex $cases $index] [dict create cycles 700 hold 64 script [register_script]]]
+    lset cases $index [dict merge [lindex $cases $index] [dict create cycles 700 hold 96 script [register_script]]]
 
     lassign [near_slow_scale $frequencies 16] scale band
     lappend cases [dict create name near_slow kind cold n 16 knobs [list fscale $scale] cycles 600 locks 1 hold 4 \
@@ -473,6 +556,14 @@ proc logic::cases {model} {
     lappend cases [dict create name trim_end kind trim_end n 16 knobs {} cycles 1500 locks 2 hold 4 \
         ratio $ratio needs cold_n16 target_trim -14]
 
+    # The loop at half the pump current, so at half the loop gain of tt, and the trim started 8 cycles after
+    # preset falls, while the ring is still early from the search. The approximation then ends low and the
+    # trim has to walk up to the flip, which must be where cold_n16 locked. A lock on a timer after the
+    # approximation would come at a lower code.
+    lappend cases [dict create name slow_loop kind slow n 16 knobs {pump 0.5} cycles 1000 locks 1 hold 24 \
+        bands [dict get [lindex $cases [lsearch -index 1 $cases cold_n16]] bands] needs cold_n16 \
+        script [list [operation reset 0 w 1 0x0818]] probes 1]
+
     lappend cases [dict create name registers kind registers n 16 run cold_n16]
     return $cases
 }
@@ -485,11 +576,11 @@ proc logic::cold_lock {folder} {
     return [list [lindex $locks 0] [cosim::value_at $events trim [lindex $locks 0]]]
 }
 
-# Cycle of the reference step: 32 cycles after cold_n16's lock, or at 529 (the latest lock of the
+# Cycle of the reference step: 32 cycles after cold_n16's lock, or at 512 (the latest lock of the
 # register map's table and the same margin) when cold_n16 did not lock
 proc logic::step_cycle {folder} {
     set lock [cold_lock $folder]
-    return [expr {[llength $lock] ? [lindex $lock 0] + 32 : 529}]
+    return [expr {[llength $lock] ? [lindex $lock 0] + 32 : 512}]
 }
 
 # Detector offset for trim_end from the trim at which cold_n16 locked (0 without a lock), in seconds. A
@@ -529,6 +620,11 @@ proc logic::prepare {case folder vvp model} {
         dict set settings ratio [dict get $case ratio]
         lappend knobs step_cycle $step
         if {[dict exists $case settled]} { dict lappend settings plusargs settled:[expr {$step + [dict get $case settled]}] }
+    }
+    if {[dict exists $case probes]} {
+        file delete [file join $folder $name.txt]
+        dict set settings probes [list [file join $folder $name.txt] {v(ref_in) v(xmodel.ring_p)}]
+        dict set settings store_from 300
     }
     file delete [file join $folder $name.events]
     set handle [open [file join $folder $name.deck] w]
@@ -634,9 +730,20 @@ proc logic::judge {case events} {
         ref_step {
             set checks [concat [common_checks $events $n] [relock_checks $events [dict get $case step_cycle]]]
         }
+        slow {
+            set checks [concat [common_checks $events $n] [cold_checks $events [dict get $case bands]] \
+                [slow_checks $events [dict get $case cold_lock] [dict get $case waves] [dict get $case fit]]]
+        }
         registers {
-            set writes [cosim::named $events write]
-            set until [expr {[llength $writes] > 1 ? [dict get [lindex $writes 1] cycle] : -1}]
+            # n_code holds N up to the first pattern that writes another N
+            set until -1
+            foreach event [cosim::named $events write] {
+                set written [expr {([dict get $event value] >> 8) & 31}]
+                if {[dict get $event address] == 0 && $written >= 14 && $written <= 18 && $written != $n} {
+                    set until [dict get $event cycle]
+                    break
+                }
+            }
             set checks [concat [common_checks $events $n $until] [register_checks $events [register_expectations]]]
         }
         default { error "logic: unknown case kind [dict get $case kind]" }
@@ -688,6 +795,16 @@ proc logic::main {} {
             continue
         }
         if {[dict exists $knobs($run) step_cycle]} { dict set case step_cycle [dict get $knobs($run) step_cycle] }
+        if {[dict get $case kind] eq "slow"} {
+            dict set case cold_lock [cold_lock $folder]
+            dict set case fit [dict get $model fit]
+            if {[catch {measure::read_table [file join $folder $run.txt]} waves]} {
+                lappend broken $name
+                puts "case $name: no waveforms: $waves"
+                continue
+            }
+            dict set case waves $waves
+        }
         if {[catch {cosim::events [file join $folder $run.events]} events]
             || [catch {case_events $case $events} events] || [catch {judge $case $events} checks]} {
             lappend broken $name

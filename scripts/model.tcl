@@ -126,11 +126,14 @@ foreach n $n_values {
 set cpu_loop [sim::cpu_s]
 sim::figure cpu_loop_s [format %.1f [expr {$cpu_loop - $cpu_drift}]]
 
-# cold start from reset to lock, mdll_ctrl in co-simulation
-foreach n {14 16 18} {
-    if {[catch {cosim::lock_time $fit $n $cold_cycles} time]} { sim::fail "cold start at N = $n: $time" }
-    sim::figure lock_time_n${n}_us [format %.3f $time]
-    sim::figure lock_time_us [format %.3f $time]
+# Cold start from reset to lock, mdll_ctrl in co-simulation. lock_time is read where lock is high and the
+# model's injection error is inside the lock row's 10 ps; lock_flag is where lock rose.
+foreach n $n_values {
+    if {[catch {cosim::lock_time $fit $n $cold_cycles} cold]} { sim::fail "cold start at N = $n: $cold" }
+    sim::figure lock_flag_n${n}_us [format %.3f [dict get $cold flag_us]]
+    sim::figure lock_flag_error_n${n}_ps [format %+.3f [dict get $cold flag_error_ps]]
+    sim::figure lock_time_n${n}_us [format %.3f [dict get $cold lock_us]]
+    sim::figure lock_time_us [format %.3f [dict get $cold lock_us]]
 }
 sim::figure cpu_cold_s [format %.1f [expr {[sim::cpu_s] - $cpu_loop}]]
 

@@ -128,19 +128,23 @@ module logic_cosim (
     always @(band) note("band", band);
     always @(n_code) note("n_code", n_code);
     always @(trim) note("trim", $signed(trim));
-    always @(preset) note("preset", preset);
-    always @(cp_en) note("cp_en", cp_en);
     always @(rstb) note("rstb", rstb);
     always @(enb) note("enb", enb);
     always @(lock) note("lock", lock);
     always @(freq_err) note("freq_err", freq_err);
     always @(cal_fail) note("cal_fail", cal_fail);
 
-    // inj_en carries the level of clk_ref it changed under
-    always @(inj_en) begin
-        $fdisplay(log_file, "%0t %0d inj_en %0d clk_ref=%0d", $time, cycle, inj_en, clk_ref);
-        $fflush(log_file);
-    end
+    // inj_en, preset and cp_en carry the level of clk_ref they changed under
+    task automatic note_level(input [8*16-1:0] name, input integer value);
+        begin
+            $fdisplay(log_file, "%0t %0d %0s %0d clk_ref=%0d", $time, cycle, name, value, clk_ref);
+            $fflush(log_file);
+        end
+    endtask
+
+    always @(inj_en) note_level("inj_en", inj_en);
+    always @(preset) note_level("preset", preset);
+    always @(cp_en) note_level("cp_en", cp_en);
 
     // Stop after the wanted number of locks, after cal_fail, once lock has held for hold cycles from
     // settled_from on, or at the cycle limit

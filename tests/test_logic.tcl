@@ -192,3 +192,35 @@ check_error bleed_code_range {sim::bleed_bits 16} "*not a trim code*"
 check_error bleed_code_garbled {sim::bleed_bits x} "*not a trim code*"
 check_error bleed_units_short {sim::bleed_units {1 1 1}} "*11 enables*"
 check_error bleed_units_garbled {sim::bleed_units {1 1 1 1 2 0 0 0 0 0 0}} "*not 0 or 1*"
+
+# Start-up trim: mdll_trim in Icarus against a stand-in detector that reads early at and above its flip code
+
+proc trim_trials {} {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    file mkdir [file join $root build tests]
+    set binary [file join $root build tests trim_tb.vvp]
+    exec iverilog -g2012 -o $binary [file join $root tb trim_tb.sv] [file join $root rtl mdll_trim.sv]
+    set trials {}
+    foreach line [split [exec vvp -n $binary] \n] {
+        if {[regexp {^flip=(-?\d+) early_for=(\d+) trim=(-?\d+) out_of_range=([01]) cycles=(\d+) closing=(-?\d+)$} \
+                $line -> flip early_for trim out_of_range cycles closing]} {
+            dict set trials $flip,$early_for [list $trim $out_of_range $cycles $closing]
+        }
+    }
+    return $trials
+}
+set trials [trim_trials]
+check trim_trial_count {dict size $trials} 37
+set off_flip {}
+foreach flip {-15 -14 -9 -2 -1 0 1 2 7 8 9 14 15} {
+    lassign [dict get $trials $flip,0] trim out_of_range
+    if {$trim != $flip - 1 || $out_of_range} { lappend off_flip "$flip:$trim/$out_of_range" }
+}
+check trim_ends_below_flip {set off_flip} {}
+check trim_one_redundant_decision {lindex [dict get $trials 5,0] 2} 136
+check trim_count_starts_at_last_bit {lindex [dict get $trials 5,0] 3} 80
+check trim_early_at_bottom {lrange [dict get $trials -16,0] 0 1} {-16 1}
+check trim_late_at_top {lrange [dict get $trials 16,0] 0 1} {15 1}
+check trim_walks_up_after_early_start {lrange [dict get $trials 3,40] 0 2} {2 0 400}
+check trim_walks_to_zero_flip {lrange [dict get $trials 0,60] 0 1} {-1 0}
+check trim_early_through_walk {lrange [dict get $trials -12,200] 0 1} {-16 1}

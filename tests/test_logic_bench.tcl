@@ -112,6 +112,12 @@ check reference_impedance {lindex [split [cosim::reference 6 0.7] \n] 1} "rref r
 # Checks of a cold start
 
 check cold_pass {missed [concat [logic::common_checks $cold 16] [logic::cold_checks $cold {14}]]} {}
+check cold_cp_en_high {
+    missed [logic::common_checks [edited cold {^1316019 329 cp_en 1 clk_ref=0$} "1314019 329 cp_en 1 clk_ref=1"] 16]
+} {cp_en_ref_low}
+check cold_preset_no_level {
+    missed [logic::common_checks [edited cold {^1316019 329 preset 0 clk_ref=0$} "1316019 329 preset 0"] 16]
+} {preset_ref_low}
 check cold_wrong_band {missed [logic::cold_checks $cold {13 15}]} {band}
 check cold_wrong_n {missed [logic::common_checks $cold 14]} {n_code}
 check cold_not_locked {
@@ -136,10 +142,10 @@ check cold_unknown_output {
     missed [logic::common_checks [edited cold {^1566025 392 trim -8$} "1566025 392 trim x"] 16]
 } {known_outputs}
 check cold_preset_early {
-    missed [logic::common_checks [edited cold {^1314019 329 preset 0$} "1300019 325 preset 0"] 16]
+    missed [logic::common_checks [edited cold {^1316019 329 preset 0 clk_ref=0$} "1300019 325 preset 0 clk_ref=0"] 16]
 } {loop_order}
 check cold_pump_early {
-    missed [logic::common_checks [edited cold {^1314019 329 cp_en 1$} "1300019 325 cp_en 1"] 16]
+    missed [logic::common_checks [edited cold {^1316019 329 cp_en 1 clk_ref=0$} "1300019 325 cp_en 1 clk_ref=0"] 16]
 } {loop_order}
 check cold_enb_late {
     missed [logic::common_checks [edited cold {^22019 6 enb 0$} "40019 11 enb 0"] 16]
@@ -192,8 +198,26 @@ check registers_codes {
     missed [logic::register_checks [edited registers {^2036019 509 read 5 7950} "2036019 509 read 5 7951"] $expected]
 } {read_back}
 check registers_lock_once {missed [logic::register_checks [edited registers {^32019 8 read 4 4096.*$} ""] $expected]} {status_lock}
-check register_script_length {llength [logic::register_script]} 27
-check register_expectations {lrange [logic::register_expectations] 2 4} {{0 1285} {0 6681} {0 4097}}
+set refusals {{4 status} {5 codes} {0 0x1001} {4 refused} {0 0x1001} {4 refused} {4 taken} {1 0xa5a5}}
+check registers_refused_pass {missed [logic::register_checks $registers $refusals]} {}
+check registers_refused_bit_clear {
+    missed [logic::register_checks [edited registers {^2048019 512 read 4 28801} "2048019 512 read 4 28673"] $refusals]
+} {read_back}
+check registers_refused_bit_kept {
+    missed [logic::register_checks [edited registers {^2068019 517 read 4 28673} "2068019 517 read 4 28801"] $refusals]
+} {read_back}
+check registers_refused_restart {
+    missed [logic::register_checks [edited registers {^2052019 513 write 0 4867$} "2052019 513 write 0 4867\n2058019 514 rstb 0"] $expected]
+} {refused_n}
+check registers_refused_n_taken {
+    missed [logic::register_checks [edited registers {^2040019 510 write 0 3075$} "2040019 510 write 0 3075\n2046019 511 n_code 12"] $expected]
+} {refused_n}
+check registers_refused_none {
+    missed [logic::register_checks [edited registers {^(2040019 510 write 0 )3075((?:\n.*){2}\n2052019 513 write 0 )4867$} {\14097\24097}] $expected]
+} {refused_n}
+check register_script_length {llength [logic::register_script]} 35
+check register_script_refused {lrange [logic::register_script] 2 4} {{lock 0 w 0 c03} {lock 0 r 0 0} {lock 0 r 4 0}}
+check register_expectations {lrange [logic::register_expectations] 2 10} {{0 4097} {4 refused} {0 4097} {4 refused} {4 taken} {0 3605} {0 4617} {0 4097} {1 42405}}
 check setup_n14 {logic::setup 14} {{reset 0 w 0 e01}}
 
 # A search that keeps at 4N - 1 ends on band 13, exactly on target, or on band 14, 2% slow
@@ -208,7 +232,11 @@ check near_slow_scale {logic::near_slow_scale [tuning] 16} {1.0100 13}
 check_error near_slow_none {logic::near_slow_scale [lrepeat 32 3.0e9] 16} "*no frequency scale*"
 set model [dict create frequencies [tuning] lowest [lmap frequency [tuning] { expr {0.7 * $frequency} }] code_time 0.46e-12]
 set case_list [logic::cases $model]
-check cases_names {lmap case $case_list { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step trim_end registers}
+check cases_names {lmap case $case_list { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step trim_end slow_loop registers}
+check cases_slow_loop {
+    set case [lindex $case_list 9]
+    list [dict get $case knobs] [dict get $case needs] [dict get $case bands] [dict get $case script]
+} {{pump 0.5} cold_n16 {12 13} {{reset 0 w 1 818}}}
 check cases_cold_bands {dict get [lindex $case_list 1] bands} {12 13}
 check cases_no_band_scale {dict get [lindex $case_list 4] knobs} {fscale 0.7540}
 check cases_trim_end_step {dict get [lindex $case_list 8] ratio} 0.6300
@@ -254,15 +282,15 @@ check cold_n16_on_registers {
     missed [concat [logic::common_checks [logic::case_events [dict create script {x}] $registers] 16] \
         [logic::cold_checks [logic::case_events [dict create script {x}] $registers] {14}]]
 } {}
-check cases_register_run {dict get [lindex $case_list 9] run} cold_n16
-check cases_cold_n16_script {list [dict get [lindex $case_list 1] hold] [llength [dict get [lindex $case_list 1] script]]} {64 27}
-check cases_runs {lmap case [logic::runs $case_list] { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step trim_end}
+check cases_register_run {dict get [lindex $case_list 10] run} cold_n16
+check cases_cold_n16_script {list [dict get [lindex $case_list 1] hold] [llength [dict get [lindex $case_list 1] script]]} {96 35}
+check cases_runs {lmap case [logic::runs $case_list] { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step trim_end slow_loop}
 check cases_ref_step {list [dict get [lindex $case_list 7] ratio] [dict get [lindex $case_list 7] settled] [dict get [lindex $case_list 7] needs]} {1.03 320 cold_n16}
 
 file copy -force [file join $cases logic_bench_cold.events] [file join $folder cold_n16.events]
 check step_after_cold {logic::step_cycle $folder} 538
 file delete [file join $folder cold_n16.events]
-check step_without_cold {logic::step_cycle $folder} 529
+check step_without_cold {logic::step_cycle $folder} 512
 
 # The co-simulation shim compiles
 check shim_builds {file isfile [cosim::build_shim $folder]} 1
@@ -270,3 +298,81 @@ check shim_builds {file isfile [cosim::build_shim $folder]} 1
 check decide_guard_keep {cosim::decide 4.0625e9 16 32 1 0.25} either
 check decide_guard_drop {cosim::decide 3.98e9 16 32 1 0.25} 0
 check search_guard {cosim::search [tuning] 16 1 0.2} {{12 1} {13 1}}
+
+# Injection errors and the lock read against them
+
+check injection_errors {
+    cosim::injection_errors {1e-9 5e-9} {0.99e-9 1.3e-9 5.002e-9} {t_sq 5e-12 t_refbuf 10e-12}
+} {-1.5e-11 -3e-12} 1e-18
+check injection_errors_late {
+    cosim::injection_errors {1e-9} {1.02e-9 1.3e-9} {t_sq 10e-12 t_refbuf 5e-12}
+} {2.5e-11} 1e-18
+check_error injection_errors_no_delay {cosim::injection_errors {1e-9} {0.99e-9 1.3e-9} {t_sq 5e-12}} "*no t_refbuf*"
+
+set settle_events [cosim::parse_events "0 0 start\n0 0 rst_n 0\n16000 4 rst_n 1\n0 0 lock 0\n2000000 500 lock 1\n" settle]
+set settle_rises {1.998e-6 2.002e-6 2.006e-6 2.010e-6}
+check settled_lock {
+    set found [cosim::settled_lock $settle_events $settle_rises {-1e-12 15e-12 -12e-12 3e-12}]
+    lmap key {flag_us lock_us error_ps flag_error_ps} { format %.4f [dict get $found $key] }
+} {1.9840 1.9940 3.0000 15.0000}
+check settled_lock_at_flag {
+    dict get [cosim::settled_lock $settle_events $settle_rises {40e-12 -9e-12 -12e-12 3e-12}] lock_us
+} 1.986 1e-9
+check settled_lock_limit {
+    dict get [cosim::settled_lock $settle_events $settle_rises {0 -12e-12 5e-12 3e-12} 15e-12] lock_us
+} 1.986 1e-9
+check_error settled_lock_never {cosim::settled_lock $settle_events $settle_rises {0 15e-12 -12e-12 11e-12}} "*stays beyond 10.0 ps*"
+check_error settled_lock_lost {
+    cosim::settled_lock [cosim::parse_events "0 0 start\n16000 4 rst_n 1\n2000000 500 lock 1\n2007000 501 lock 0\n" x] \
+        $settle_rises {0 15e-12 -12e-12 3e-12}
+} "*stays beyond*"
+check_error settled_lock_no_lock {cosim::settled_lock [events_of dead] $settle_rises {0 0 0 0}} "*lock never rose*"
+check_error settled_lock_late_edges {cosim::settled_lock $settle_events {2.002e-6 2.006e-6} {0 0}} "*start after lock rose*"
+check_error settled_lock_lengths {cosim::settled_lock $settle_events $settle_rises {0 0 0}} "*4 reference rises against 3 errors*"
+
+# Checks of the slow loop: trim at cold_n16's lock, and the injection error at the first compare after lock
+
+# Waves with ref_in rising 2 ns before it falls, and ring_p falling 100 ps before it rises, through vdd/2 at the
+# given times, each edge a 1 ps ramp
+proc slow_waves {ref_rises ring_falls} {
+    set changes {}
+    foreach t $ref_rises { lappend changes [list $t ref 0.7] [list [expr {$t + 2e-9}] ref 0] }
+    foreach t $ring_falls { lappend changes [list $t ring 0] [list [expr {$t + 100e-12}] ring 0.7] }
+    set level [dict create ref 0 ring 0.7]
+    set time {0}
+    set ref {0}
+    set ring {0.7}
+    foreach change [lsort -real -index 0 $changes] {
+        lassign $change t which value
+        lappend time [expr {$t - 0.5e-12}] [expr {$t + 0.5e-12}]
+        set old [dict get $level $which]
+        dict set level $which $value
+        if {$which eq "ref"} {
+            lappend ref $old $value
+            lappend ring [dict get $level ring] [dict get $level ring]
+        } else {
+            lappend ring $old $value
+            lappend ref [dict get $level ref] [dict get $level ref]
+        }
+    }
+    return [dict create time $time v(ref_in) $ref v(xmodel.ring_p) $ring]
+}
+set slow_fit {t_sq 5e-12 t_refbuf 10e-12}
+set slow_events [edited cold {^2022019 506 lock 1$} "2022019 506 lock 1"]
+set slow_refs {2.018e-6 2.022e-6 2.026e-6}
+set slow_settled {2.0183e-6 2.0223e-6 2.02601e-6}
+check slow_pass {
+    missed [logic::slow_checks $slow_events {506 -1} [slow_waves $slow_refs $slow_settled] $slow_fit]
+} {}
+check slow_wrong_trim {
+    missed [logic::slow_checks $slow_events {506 0} [slow_waves $slow_refs $slow_settled] $slow_fit]
+} {trim_at_flip}
+check slow_unsettled {
+    missed [logic::slow_checks $slow_events {506 -1} [slow_waves $slow_refs {2.0183e-6 2.0223e-6 2.02602e-6}] $slow_fit]
+} {settled_at_lock}
+check slow_early_unsettled {
+    missed [logic::slow_checks $slow_events {506 -1} [slow_waves $slow_refs {2.0183e-6 2.0223e-6 2.02599e-6}] $slow_fit]
+} {settled_at_lock}
+check slow_no_cold {
+    missed [logic::slow_checks $slow_events {} [slow_waves $slow_refs $slow_settled] $slow_fit]
+} {trim_at_flip}

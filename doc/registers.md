@@ -7,7 +7,9 @@ so reg_rdata holds the addressed register one cycle after the edge where reg_sel
 keeps that value until the next read. Addresses 8 to 15 read as zero.
 
 With the reset values the sequence starts by itself once rst_n is released, at N = 16. Software that wants
-another N writes CONTROL with the new n_code and start set.
+another N writes CONTROL with the new n_code and start set. A CONTROL write whose n_code lies outside 14 to 18
+is refused as a whole, because the select counter would run at an aliased N. No field of CONTROL changes, start
+is not taken, so no sequence begins, and n_refused is set. The next CONTROL write that is taken clears it.
 
 ## Register map
 
@@ -18,19 +20,21 @@ another N writes CONTROL with the new n_code and start set.
 | | | monitor_free | 2 | rw | 0 | run the frequency monitor whatever the state, for test |
 | | | band_fixed | 3 | rw | 0 | skip the band search and use band_set |
 | | | trim_fixed | 4 | rw | 0 | skip the trim and its tracking and use trim_set (lock is still lost after 256 decisions of one sign) |
-| | | n_code | 12:8 | rw | 16 | multiplication factor N, 14 to 18 |
+| | | n_code | 12:8 | rw | 16 | multiplication factor N, 14 to 18; a write outside this range is refused (n_refused) |
 | 0x1 | TIMING | bias_settle | 7:0 | rw | 24 | reference cycles from enb low (and preset high) to the first count, at least 5 |
-| | | loop_settle | 15:8 | rw | 40 | reference cycles for the loop to settle after preset is released |
+| | | loop_settle | 15:8 | rw | 32 | reference cycles for the loop to settle after preset is released |
 | 0x2 | LIMITS | count_floor | 7:0 | rw | 16 | a 32-cycle search count below this (twice this over 64 cycles) means that the ring has stopped |
 | | | freq_limit | 13:8 | rw | 13 | monitor limit in steps of 1/1024 of the expected count (13 is 1.27%) |
 | 0x3 | CODES_SET | band_set | 4:0 | rw | 0 | band used when band_fixed is set |
 | | | trim_set | 12:8 | rw | 0 | signed trim used when trim_fixed is set |
-| 0x4 | STATUS | lock | 0 | r | 0 | the loop is locked and the trim is tracking |
+| 0x4 | STATUS | lock | 0 | r | 0 | the trim found the detector's flip, the output counted 4N, and the trim is tracking |
 | | | freq_err | 1 | r | 0 | the last monitor window was outside the limit |
 | | | cal_fail | 2 | r | 0 | the sequence stopped without lock |
 | | | fail_slow | 3 | r | 0 | no band is fast enough (band 0 read slow) |
 | | | fail_stopped | 4 | r | 0 | the ring stayed stopped through four restarts |
 | | | fail_trim | 5 | r | 0 | the static offset is beyond the trim's range (early at -16 or late at +15) |
+| | | fail_count | 6 | r | 0 | the count of the locked output missed 4N through four restarts |
+| | | n_refused | 7 | r | 0 | the last CONTROL write carried an N outside 14 to 18 and was refused |
 | | | restarts | 10:8 | r | 0 | restarts since the last lock or start |
 | | | state | 15:12 | r | 0 | sequencer state (table below) |
 | 0x5 | CODES | band | 4:0 | r | 0 | band on the band pins |
@@ -55,7 +59,7 @@ itself.
 | INJECT | 3 | inj_en high, preset still high |
 | SETTLE | 4 | preset low, cp_en high |
 | TRIM | 5 | trim by successive approximation |
-| LOCKING | 6 | 16 cycles at the final trim |
+| CHECK | 6 | waiting for the 32-cycle count of the locked output |
 | TRACK | 7 | lock high, trim tracking, monitor running |
 | FAIL | 8 | cal_fail high, other outputs frozen where the sequence stopped |
 
@@ -70,14 +74,27 @@ been counted yet, so a sixth count over 64 cycles checks it, and if it is slow t
 beginning, with rstb low again. The fifth stopped attempt in a row ends in cal_fail.
 
 After the search, inj_en rises on a falling edge of clk_ref, while ref is low. Two cycles later preset is
-released and the charge pump is enabled, and the loop settles for loop_settle cycles at trim 0. The trim is then
-set by successive approximation from the top bit. Each bit is judged by the majority of 8 early decisions, after
-16 settling cycles for every bit but the first, whose code is the one the loop settled at. A majority of early
-decisions clears the bit, because a lower code moves the ring later. The approximation never judges -16 itself,
-so a result of -16 is judged once more there. When the ring is still early at -16, or was late at +15, the offset is
-beyond the trim's range and the sequence stops with cal_fail. Otherwise lock asserts 16 cycles later and the
-trim tracks by one step per 64 compares, only when at least 48 of the 64 agree. While tracking, a code at its
-end holds there and raises no cal_fail.
+released and the charge pump is enabled, again on a falling edge, so that neither change can meet a compare at
+the PFD. The loop then settles for loop_settle cycles at trim 0.
+
+The trim is set by successive approximation from the top bit. Each bit is judged by the majority of 8 early
+decisions, after 16 settling cycles for every bit but the first, whose code is the one the loop settled at. A
+majority of early decisions clears the bit, because a lower code moves the ring later. The approximation is then
+checked by a walk. Its first step judges the neighbour of the last code tried, on the side that decision pointed
+to, after 24 settling cycles, so that what is left of the large early steps has died away. When the two decisions
+disagree, the loop sits at the detector's flip and the trim keeps the lower code of the two. When they agree, the
+walk moves on one code in the same direction, judged after 16 settling cycles, until two decisions in a row
+disagree. For example, with the flip between -3 and -2, the approximation tries 0, -8, -4, -2 and -3, finds
+early at -2 and late at -3, ends on -3, and the walk confirms -3 with one more decision. A noiseless detector
+needs that one step, and each further step costs 24 cycles. When the ring is early at -16 or late at +15, the
+offset is beyond the trim's range and the sequence stops with cal_fail.
+
+While the trim works on its last bit, the window counter counts mon_clk over 32 reference cycles, which gives 4N
+when the ring runs at N times the reference. lock asserts once the trim has found the flip and that count is
+within one of 4N. A count off by more restarts the sequence, and the fifth such count in a row stops it with
+cal_fail and fail_count. With trim_fixed set, the count starts when the loop has settled, and lock waits for it
+alone. Once locked, the trim tracks by one step per 64 compares, only when at least 48 of the 64 agree. While
+tracking, a code at its end holds there and raises no cal_fail.
 
 Lock is lost when the early decision keeps one sign for 256 compares or when a monitor window is flagged. Lock
 then falls and the sequence restarts. The early input passes through two flops, the first on the falling edge
@@ -89,11 +106,11 @@ of clk_ref, half a cycle after the compare.
 | band search, four 32-cycle counts and one of 64 | 217 |
 | confirm of band 0, when every bit was dropped | 69 |
 | injection on | 2 |
-| loop settling | 40 |
-| trim, 8 + 4 × 24 | 105 |
-| second judgement of -16, when the trim ends there | 24 |
-| lock | 16 |
-| total from reset to lock | 404 to 497 (1.62 to 1.99 µs) |
+| loop settling | 32 |
+| trim, 8 + 4 × 24 | 104 |
+| first step of the walk, 24 + 8, with the count running | 32 |
+| each further step of the walk | 24 |
+| total from reset to lock, with one step of the walk | 411 to 480 (1.64 to 1.92 µs) |
 
 Each search count takes its window plus about 5 cycles to start the window and to bring the count back through
 the synchroniser.
