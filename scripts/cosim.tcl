@@ -126,27 +126,29 @@ proc cosim::netlist {vvp plusargs vdd} {
     return [join $lines \n]
 }
 
-# Reference clock at fref through 200 ohm, stepped in frequency by ratio from the given cycle on
+# Reference clock at fref through 200 ohm, stepped in frequency by ratio from the given cycle on. Each edge
+# takes reference_edge and has a corner just past half swing, so the model's bridge on ref_in switches on
+# the time point of the crossing. A pulse source left it to the next time point, which moved the model's
+# reference by up to 0.6 ps from one cycle to the next.
 proc cosim::reference {cycles vdd {step_cycle -1} {ratio 1.0}} {
     variable fref
     variable reference_edge
     set period [expr {1.0 / $fref}]
-    set high [expr {$period / 2 - $reference_edge}]
-    if {$step_cycle < 0} {
-        set source "vref ref_src 0 pulse(0 $vdd [expr {$period / 2}] $reference_edge $reference_edge $high $period)"
-    } else {
-        set points {0 0}
-        set start [expr {$period / 2}]
-        for {set cycle 0} {$cycle < $cycles + 10} {incr cycle} {
-            if {$cycle == $step_cycle} { set period [expr {$period / $ratio}] }
-            set fall [expr {$start + $period / 2}]
-            lappend points [format %.12e $start] 0 [format %.12e [expr {$start + $reference_edge}]] $vdd \
-                [format %.12e $fall] $vdd [format %.12e [expr {$fall + $reference_edge}]] 0
-            set start [expr {$start + $period}]
+    set half [expr {$reference_edge / 2}]
+    set above [format %.6g [expr {$vdd * (0.5 + 1e-5)}]]
+    set below [format %.6g [expr {$vdd * (0.5 - 1e-5)}]]
+    set points {0 0}
+    set start [expr {$period / 2}]
+    for {set cycle 0} {$cycle < $cycles + 10} {incr cycle} {
+        if {$cycle == $step_cycle} { set period [expr {$period / $ratio}] }
+        set fall [expr {$start + $period / 2}]
+        foreach {time level} [list $start 0 [expr {$start + $half}] $above [expr {$start + $reference_edge}] $vdd \
+                $fall $vdd [expr {$fall + $half}] $below [expr {$fall + $reference_edge}] 0] {
+            lappend points [format %.12e $time] $level
         }
-        set source "vref ref_src 0 pwl([join $points])"
+        set start [expr {$start + $period}]
     }
-    return "$source\nrref ref_src ref_in {200*rpass}"
+    return "vref ref_src 0 pwl([join $points])\nrref ref_src ref_in {200*rpass}"
 }
 
 # Time of the given reference rise, the period changing by ratio from step_cycle on

@@ -96,14 +96,17 @@ check netlist_delays {
 proc rises {text} {
     regexp {pwl\(([^)]*)\)} $text -> points
     set result {}
-    foreach {t0 v0 t1 v1 t2 v2 t3 v3} [lrange $points 2 end] { lappend result $t0 }
+    foreach {t0 v0 t1 v1 t2 v2 t3 v3 t4 v4 t5 v5} [lrange $points 2 end] { lappend result $t0 }
     return $result
 }
 set stepped [rises [cosim::reference 6 0.7 3 1.03]]
 check reference_before {expr {[lindex $stepped 2] - [lindex $stepped 1]}} 4e-9 1e-15
 check reference_after {expr {[lindex $stepped 5] - [lindex $stepped 4]}} [expr {4e-9 / 1.03}] 1e-15
 check reference_first_after {expr {[lindex $stepped 4] - [lindex $stepped 3]}} [expr {4e-9 / 1.03}] 1e-15
-check reference_steady {regexp {^vref ref_src 0 pulse\(0 0.7 2e-9 20e-12 20e-12 1.98e-9 4e-9\)} [cosim::reference 6 0.7]} 1
+check reference_steady {
+    regexp {^vref ref_src 0 pwl\(0 0 2.000000000000e-09 0 2.010000000000e-09 0.350007 2.020000000000e-09 0.7 4.000000000000e-09 0.7 4.010000000000e-09 0.349993 4.020000000000e-09 0 6.000000000000e-09 0 } [cosim::reference 6 0.7]
+} 1
+check reference_cycles {llength [rises [cosim::reference 6 0.7]]} 16
 check reference_time_step {cosim::reference_time 5 3 0.5} [expr {2e-9 + 3 * 4e-9 + 2 * 8e-9}] 1e-18
 check reference_time_steady {cosim::reference_time 5} 2.2e-8 1e-18
 check reference_time_edge {lindex $stepped 5} [cosim::reference_time 5 3 1.03] 1e-18
