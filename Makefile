@@ -1,7 +1,7 @@
 CORNER ?= tt
 N ?= 16
 
-.PHONY: loop bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump
+.PHONY: loop bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump enable
 
 build/.setup: scripts/setup.sh
 	bash scripts/setup.sh
@@ -55,6 +55,8 @@ lf: build/.setup
 	CORNER=$(CORNER) tclsh scripts/lf.tcl
 pump: build/.setup
 	CORNER=$(CORNER) tclsh scripts/pump.tcl
+enable: build/.setup
+	CORNER=$(CORNER) N=$(N) tclsh scripts/enable.tcl
 review:
 	for corner in tt ss ff; do for run in inject powerup skew lf pump; do $(MAKE) --no-print-directory $$run CORNER=$$corner || exit 1; done; done
 

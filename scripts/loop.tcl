@@ -4,141 +4,57 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] ring.tcl]
 source [file join [file dirname [info script]] pump.tcl]
 source [file join [file dirname [info script]] behav.tcl]
+source [file join [file dirname [info script]] core.tcl]
 
-set leaves {refbuf injmux sq dlstage capbank selcnt pfd cp lf bias outbuf presc}
-
-# A sweep gives each of its runs a folder of its own
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
-    return $default
-}
-set folder [sim::folder [setting LOOP_RUN loop]]
+set folder [sim::folder [core::setting LOOP_RUN loop]]
 set vdd [sim::param vdd]
-set n [setting SIGNOFF_N [setting N 16]]
+set n [core::setting SIGNOFF_N [core::setting N 16]]
 set fref 250e6
 set tref [expr {1.0 / $fref}]
 set tout [expr {$tref / $n}]
 set target [expr {$n * $fref}]
 
-# Trim code preset for the lock run. The trim search belongs to the logic, which is not in this bench.
-# The logic's search clears a bit on an early majority, so it settles on the highest code where early
-# is in the minority. In the trim sweeps (make trim) early was high in none of the read compares and
-# then in all of them between -13 and -12 at tt, -12 and -11 at ss and -9 and -8 at ff.
-set trim [setting LOOP_TRIM [dict get {tt -13 ss -12 ff -9} [sim::corner]]]
+set trim [core::setting LOOP_TRIM [core::trim_preset]]
 
 # Start error in output periods: a quarter period fast at the first compare
-set start_ui [setting LOOP_START_UI 0.25]
+set start_ui [core::setting LOOP_START_UI 0.25]
 
 # The lock error is judged over the last 16 compares. spe, spur, power and the arbiter's decisions are
 # read over the last four, where what is left of the start error must be under 0.3 ps. Read over the
 # last four instead of six settled compares of the same runs at tt, ss and ff, spe moved by at most
 # 0.016 ps and the spur by at most 0.3 dB.
-set window [setting LOOP_WINDOW 16]
-set read [setting LOOP_READ 4]
+set window [core::setting LOOP_WINDOW 16]
+set read [core::setting LOOP_READ 4]
 set settled_limit 0.3e-12
-set fit_settling [setting LOOP_FIT 1]
-
-# Fine range of the delay line's vctrl, slow end to fast end
-set vslow [lindex $behav::points 0]
-set vfast [lindex $behav::points end]
-
-# Static register levels
-proc levels {prefix value count} {
-    global vdd
-    set lines {}
-    for {set bit 0} {$bit < $count} {incr bit} {
-        lappend lines "v$prefix$bit $prefix$bit 0 [expr {($value >> $bit) & 1 ? $vdd : 0}]"
-    }
-    return [join $lines \n]
-}
-
-# Logic inputs on clk_ref, mon_clk and early: an INVx1-sized gate each
-proc logic_load {net} {
-    return "Nlp_$net l_$net $net vdd vdd pmos_rvt l=20n nfin=3\nNln_$net l_$net $net 0 0 nmos_rvt l=20n nfin=3\ncl_$net l_$net 0 {cwire*cpass}"
-}
-
-proc core_deck {title band trim controls body} {
-    global leaves n
-    set deck [list "* $title" [sim::header] [sim::cells $leaves] [sim::parents {dline mdll_core}]]
-    # rshunt gives the TSPC nodes a DC path; 1 Gohm moves vctrl by well under 1 nA. KLU took 8% less
-    # CPU than the default solver over the first five compares at tt, which agreed within 0.002 ps.
-    lappend deck ".options method=trap rshunt=1e9 klu" "vdd vdd 0 {vdd}"
-    lappend deck [levels b $band 5] [levels n $n 5] [sim::bleed_sources $trim]
-    lappend deck $controls
-    lappend deck "xcore vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 [join $sim::bleed_nets] inj_en preset cp_en enb rstb mdll_core"
-    lappend deck "cload clk_out 0 {20f*cpass}" [logic_load clk_ref] [logic_load mon_clk] [logic_load early]
-    lappend deck $body ".end"
-    return [join $deck \n]
-}
+set fit_settling [core::setting LOOP_FIT 1]
 
 # Band: the logic's search at vpreset, keeping a bit while the band counts at least 4N + 1. Its fast
 # end must reach 1.01 of the target and of the start frequency, whichever is higher, so the loop
 # can start from either sign.
 set fstart [expr {$target / (1.0 - $start_ui / $n)}]
-set band [setting LOOP_BAND ""]
-if {$band eq ""} {
-    set vpreset [ring::vpreset]
-    if {[catch {ring::walk [list ring::probe $vpreset $n] $n $fref} walked]} { sim::fail "band search: $walked" }
-    lassign $walked band visited
-}
-set fast_end [ring::frequency $band $vfast $n]
-set needed [expr {1.01 * max($target, $fstart)}]
-if {$fast_end < $needed} {
-    sim::fail [format "band %d reaches %.4f GHz at vctrl %s, under the %.4f GHz the start needs" $band \
-        [expr {$fast_end / 1e9}] $vfast [expr {$needed / 1e9}]]
-}
+set band [core::setting LOOP_BAND ""]
+if {$band eq ""} { set band [core::search_band $n $fref] }
+set fast_end [core::fast_end $band $n [expr {1.01 * max($target, $fstart)}]]
 
-# vctrl where a tuning curve, given as v f pairs in rising v, meets the goal
-proc crossing {points goal} {
-    foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
-        if {$v1 eq ""} break
-        if {($goal - $f0) * ($goal - $f1) <= 0 && $f1 != $f0} {
-            return [expr {$v0 + ($goal - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
-        }
-    }
-    return ""
-}
-
-# Tuning curve of the chosen band at the model's points and the vctrl that starts the ring at
-# fstart. The curve bends between its points, so one more ring run at the first guess refines it.
-set points {}
-foreach v $behav::points {
-    lappend points $v [expr {$v == $vfast ? $fast_end : [ring::frequency $band $v $n [expr {0.75 * $fast_end}]]}]
-}
+# Tuning curve of the chosen band and the vctrl that starts the ring at fstart
+set points [core::tuning $band $n $fast_end]
 set flow [lindex $points 1]
 set fhigh [lindex $points end]
 if {$target < $flow} { sim::fail "band $band cannot slow down to the target: $points" }
-set vstart [setting LOOP_VSTART ""]
-if {$vstart eq ""} {
-    set vstart [crossing $points $fstart]
-    if {$vstart eq ""} {
-        sim::fail "band $band does not reach [format %.3f [expr {$fstart / 1e9}]] GHz inside vctrl $vslow to $vfast: $points"
-    }
-    set pairs {}
-    foreach {v f} [concat $points $vstart [ring::frequency $band $vstart $n [expr {0.75 * $fast_end}]]] { lappend pairs [list $v $f] }
-    set vstart [crossing [concat {*}[lsort -real -index 0 $pairs]] $fstart]
-    if {$vstart eq ""} { sim::fail "the refined tuning curve of band $band misses the start frequency" }
-}
+set vstart [core::setting LOOP_VSTART ""]
+if {$vstart eq ""} { set vstart [core::start_vctrl $band $n $points $fast_end $fstart] }
 
 # A sweep picks the band and start once and hands them to every run
-if {[setting LOOP_RING_ONLY 0]} {
+if {[core::setting LOOP_RING_ONLY 0]} {
     sim::figure band $band
     sim::figure vctrl_start [format %.5f $vstart]
     sim::figure cpu_s [sim::cpu_s]
     exit 0
 }
 
-# The pump's switched-capacitor reference has no operating point with its clock still (ibias goes
-# to zero), so the lock run starts from the bias's settled state. The bias alone runs through the
-# logic's start first (the model's fit takes its figures too), and its capacitor nodes at the clock
-# phase of time zero become .ic lines. At ss the bias's current dips by about a quarter when preset
-# falls and comes back with a time constant of about 20 reference cycles, so the bias runs 200
-# cycles (LOOP_BIAS_CYCLES) to hold its nodes within the 0.5 mV the .ic needs.
+# Settled bias for the lock run's .ic
 set first 2e-9
-set bias [behav::bias_settling [setting LOOP_BIAS_CYCLES 200]]
-set nodes [dict get $bias nodes]
-if {[catch {pump::settled_ic xcore.xbias. [dict keys $nodes] [lmap pair [dict values $nodes] { lindex $pair 0 }] \
-        [lmap pair [dict values $nodes] { lindex $pair 1 }] [dict get $bias cycles]} bias_ic]} { sim::fail $bias_ic }
+lassign [core::bias_start [core::setting LOOP_BIAS_CYCLES 200]] bias bias_ic
 
 # Model of the same start, band, trim and tuning curve, with its other blocks measured at the corner.
 # Its settling sets the lock run's length before any transistor cycle runs: the compares that bring
@@ -151,7 +67,7 @@ if {$fit_settling} {
     if {[catch {behav::step_errors $settings} model_errors]} { sim::fail "model settling: $model_errors" }
     if {[catch {behav::settling_tau $model_errors} tau_planned]} { sim::fail "model settling: $tau_planned" }
 }
-set compares [setting LOOP_COMPARES ""]
+set compares [core::setting LOOP_COMPARES ""]
 if {$compares eq ""} {
     if {!$fit_settling} { sim::fail "a run without the model needs LOOP_COMPARES" }
     set compares [expr {int(ceil(1.1 * $tau_planned * log($start_ui * $tout / $settled_limit))) + $read}]
@@ -177,7 +93,7 @@ set sources [lmap unit {1 2 3} { string cat "@n.xcore.xbias.nout_$unit\[ids\]" }
 set vectors [concat v(xcore.ref) v(xcore.fb_p) v(xcore.mux_p) v(clk_out) v(early) i(vdd) v(vctrl) $sources]
 set body [join [list ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p $tstop 0 2p" \
     "wrdata lock.txt [join $vectors]" [sim::end_marker] ".endc"] \n]
-sim::run lock [core_deck "lock run, N $n, band $band, trim $trim" $band $trim $controls $body]
+sim::run lock [core::deck "lock run, N $n, band $band, trim $trim" $n $band $trim $controls $body]
 
 # Edges at vdd/2; the ring's edge is taken where the PFD and the mux see it, on fb_p
 set table [measure::read_table [file join $folder lock.txt]]
