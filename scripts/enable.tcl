@@ -90,10 +90,12 @@ set trim [core::trim_preset]
 
 # Reference edges are counted from 0 at the first injection. Edge 1 is the first compare, which
 # passes with the pump held off, and cp_en is released at edge 2, so the ring has been injected
-# twice before it. Each run is four reference cycles long, to 2 ns after edge 3.
+# twice before it. Each run is five reference cycles long, to 2 ns after edge 4. With cp_en 10 ps
+# ahead of edge 2 at tt, up held for 3.65 ns and the next compare's up rose at edge 3 and was still
+# high at the end of a four-cycle run, so the fifth cycle lets it fall.
 set first 2e-9
 set release_edge 2
-set cycles 4
+set cycles 5
 set offsets [core::setting ENABLE_OFFSETS {lead20 -20e-12 edge 0 lag20 20e-12}]
 if {[llength $offsets] % 2} { sim::fail "ENABLE_OFFSETS takes label and offset pairs, got \"$offsets\"" }
 foreach {label offset} $offsets {
