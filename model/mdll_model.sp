@@ -46,16 +46,12 @@ aclkbuf d_ref_in d_clk_ref model_clkbuf
 asq d_ring d_fb model_sq
 asq_n d_ring d_ring_n model_inverter
 
-* injection mux; the fitted delay of each path sits in its first NAND
+* injection mux; the fitted delay of each path sits in its first NAND. sel and selb come from the
+* select latch, which holds both high across each change, so the mux never sees both paths off.
 .model model_mux_fb d_nand(rise_delay={model_t_mux_fb} fall_delay={model_t_mux_fb})
 .model model_mux_ref d_nand(rise_delay={model_t_mux_ref} fall_delay={model_t_mux_ref})
-* The reference path lets go of sel 2 ps after the fb path takes over, so a release never
-* leaves both NANDs high for the difference of the two fitted delays.
-.model model_sel_late d_buffer(rise_delay=1e-12 fall_delay=2e-12)
-aselb d_sel d_selb model_inverter
-asel_late d_sel d_sel_late model_sel_late
 amux_fb [d_fb d_selb] d_fb_select model_mux_fb
-amux_ref [d_ref d_sel_late] d_ref_select model_mux_ref
+amux_ref [d_ref d_sel] d_ref_select model_mux_ref
 amux [d_fb_select d_ref_select] d_mux model_nand
 
 * ring start: stuck = 1 holds the line still until the second rise of rstb, stuck = 2 for ever
@@ -95,9 +91,13 @@ vdelay_out td_out vss {model_t_outbuf * 1e9}
 Nout vdd vss ring_p clk_out td_out stage_output
 Cout clk_out vss 10p
 
-* select counter: counts the ring's falling edges, and restarts from one at each injection
+* select counter: counts the ring's falling fb edges from one. Like selcnt's clear, the load
+* holds while sel waits for the injected edge (sel high, mux low) or injection is off.
 ainvert_fb d_fb d_count_clock model_inverter
-aload [d_injected d_reset] d_count_load model_or
+ainvert_mux d_mux d_mux_low model_inverter
+ainvert_inj d_inj_en d_inj_off model_inverter
+awaiting [d_sel d_mux_low] d_waiting model_and
+aload [d_waiting d_inj_off d_reset] d_count_load model_or
 acount0 d_one d_count_clock d_count_load NULL d_c0 NULL model_toggle
 acount1 d_c0 d_count_clock NULL d_count_load d_c1 NULL model_toggle
 acarry2 [d_c0 d_c1] d_carry2 model_and
@@ -113,23 +113,29 @@ aequal3 [d_c3 d_n3] d_equal3 model_xnor
 aequal4 [d_c4 d_n4] d_equal4 model_xnor
 aat_n [d_equal0 d_equal1 d_equal2 d_equal3 d_equal4] d_at_n model_and
 
-* sel: the first falling edge after inj_en rises, then every Nth; held high in reset
+* gate: the first falling edge after inj_en rises, then every Nth, for one count edge
 anot_first_clear [d_inj_en d_rstb] d_first_keep model_nand
-afirst d_one d_injected NULL d_first_keep d_first d_not_first model_flop
+ainject d_sel d_mux NULL d_reset d_inject NULL model_flop
+afirst d_one d_inject NULL d_first_keep d_first d_not_first model_flop
 awant [d_at_n d_not_first] d_want model_or
-aselect_next [d_want d_inj_en] d_select_next model_and
-asel_clear [d_injected d_rstb] d_sel_clear model_and
-asel d_select_next d_count_clock d_reset d_sel_clear d_sel NULL model_flop_set
+aselect_next [d_want d_inj_en d_gate_b] d_select_next model_and
+agate d_select_next d_count_clock NULL d_reset d_gate d_gate_b model_flop
 
-* the injected edge releases sel after model_t_release. A flop on the mux's rising edge marks
-* it, because the mux output trails fb by its own delay and a gate would see sel meet a stale high.
-.model model_release d_buffer(rise_delay={model_t_release} fall_delay=1e-12)
-ainject d_sel d_mux NULL d_injected d_inject NULL model_flop
-arelease d_inject d_injected model_release
+* Select latch as in selcnt: set from the count edge until fb rises at the would-be edge, and
+* released by a high mux once set has fallen. A fast ring's would-be edge comes first, so sel
+* falls model_t_release after the injected edge; a slow ring's comes after the injected edge and
+* holds sel until then, so the mux switches between two high inputs and makes no runt.
+.model model_selb d_nand(rise_delay={model_t_release} fall_delay=1e-12)
+aset [d_gate d_count_clock] d_set model_and
+asetb d_set d_setb model_inverter
+areset_low [d_mux d_inj_off] d_reset_low model_or
+aresetb [d_reset_low d_rstb] d_resetb model_nand
+asel [d_setb d_selb d_rstb] d_sel model_nand
+aselb [d_resetb d_sel] d_selb model_selb
 
 * gated PFD with a delayed reset, held in reset while cp_en is low
 .model model_pfd_reset d_and(rise_delay={model_t_reset} fall_delay=1e-12)
-afb_gated [d_fb d_sel] d_fb_gated model_and
+afb_gated [d_fb d_gate] d_fb_gated model_and
 aup d_one d_ref NULL d_pfd_reset d_up NULL model_flop
 adn d_one d_fb_gated NULL d_pfd_reset d_dn NULL model_flop
 aboth [d_up d_dn] d_both model_pfd_reset

@@ -16,6 +16,13 @@ namespace eval behav {
     # points a curve of model/ring_tune.va holds
     variable tune_points 5
 
+    # Beyond the end points ln f leaves at the end slope d and bends flat as d (1 - exp(-k dv)) / k,
+    # as the ring does. A straight line ran the model's ring up to 5.7 GHz in a band whose
+    # transistors reach 4.83 GHz at vdd. k of each side comes from ring runs of band 18 at tt at
+    # 0, 0.15, 0.2, 0.5, 0.55, 0.6 and 0.7 V, which the bent curve meets within 0.6%.
+    variable bend_low 20
+    variable bend_high 7.5
+
     variable runs 0
 }
 
@@ -360,7 +367,7 @@ proc behav::params_text {fit} {
     if {[llength $levels] != $behav::tune_points} {
         error "behav::params_text: the table has [llength $levels] points, ring_tune takes $behav::tune_points"
     }
-    set model ".model ring_table ring_tune"
+    set model ".model ring_table ring_tune bend_low=$behav::bend_low bend_high=$behav::bend_high"
     for {set index 0} {$index < [llength $levels]} {incr index} { append model " v_$index=[lindex $levels $index]" }
     lappend lines $model
     set band 0
@@ -391,18 +398,22 @@ proc behav::table_frequency {fit band vctrl} {
 
 # Frequency of one curve (frequencies at the rising vctrl POINTS) at vctrl. ln f is a cubic Hermite
 # curve through the points, with each inner slope from its two neighbours and each end slope from
-# the end three, so a parabola in ln f comes out exactly. Beyond the ends ln f runs straight on at
-# the end slope. model/ring_tune.va computes the same.
+# the end three, so a parabola in ln f comes out exactly. Beyond the ends ln f leaves at the end
+# slope and bends flat (behav::bend_low and bend_high). model/ring_tune.va computes the same.
 proc behav::curve_frequency {points curve vctrl} {
     set count [llength $points]
     if {$count < 3 || [llength $curve] != $count} { error "behav::curve_frequency: $count points and [llength $curve] frequencies" }
     set ys [lmap value $curve { expr {log($value)} }]
     set slopes [hermite_slopes $points $ys]
+    variable bend_low
+    variable bend_high
     if {$vctrl <= [lindex $points 0]} {
-        return [expr {exp([lindex $ys 0] + [lindex $slopes 0] * ($vctrl - [lindex $points 0]))}]
+        set distance [expr {[lindex $points 0] - $vctrl}]
+        return [expr {exp([lindex $ys 0] - [lindex $slopes 0] * (1 - exp(-$bend_low * $distance)) / $bend_low)}]
     }
     if {$vctrl >= [lindex $points end]} {
-        return [expr {exp([lindex $ys end] + [lindex $slopes end] * ($vctrl - [lindex $points end]))}]
+        set distance [expr {$vctrl - [lindex $points end]}]
+        return [expr {exp([lindex $ys end] + [lindex $slopes end] * (1 - exp(-$bend_high * $distance)) / $bend_high)}]
     }
     set index 0
     while {$vctrl > [lindex $points $index+1]} { incr index }
@@ -568,7 +579,7 @@ proc behav::calibrate {fit} {
 # Timing constants the fit does not measure. They add to the ring's period, which the calibration
 # folds into t_fixed, or shift every edge alike, so none moves the loop gain.
 proc behav::constants {} {
-    return [dict create t_refbuf 10e-12 t_clkref 15e-12 t_sq 5e-12 t_outbuf 20e-12 t_release 40e-12 r_preset 20e3]
+    return [dict create t_refbuf 10e-12 t_clkref 15e-12 t_sq 5e-12 t_outbuf 20e-12 t_release 40e-12]
 }
 
 proc behav::next_run {} { return [incr behav::runs] }
@@ -644,6 +655,65 @@ proc behav::settling_time {times values start final} {
         if {abs($value - $final) <= $limit} { return [expr {max($time - $start, 1e-9)}] }
     }
     error "behav::settling_time: the values never come within 1/e of their first deviation"
+}
+
+# Preset resistance from a settling of vctrl toward vpreset: TIMES and VALUES from START on, FINAL
+# the level it settles to, CINT the capacitance it charges. ln |v - FINAL| is fitted by least squares
+# over the samples where the deviation lies between 0.8 and 0.2 of the one at START, which leaves out
+# the switch's turn-on and the flat tail. Returns the time constant over CINT.
+proc behav::preset_resistance {times values start final cint} {
+    require_list preset_resistance times $times 2
+    require_list preset_resistance values $values 2
+    require_list preset_resistance "final and cint" [list $final $cint] 2
+    if {[llength $times] != [llength $values]} {
+        error "behav::preset_resistance: [llength $times] times but [llength $values] values"
+    }
+    if {$cint <= 0} { error "behav::preset_resistance: capacitance $cint is not positive" }
+    set index [lsearch -bisect -real $times $start]
+    if {$index < 0} { error "behav::preset_resistance: the samples begin after $start s" }
+    set first [expr {abs([lindex $values $index] - $final)}]
+    if {$first <= 0} { error "behav::preset_resistance: vctrl starts at its final level" }
+    set count 0
+    set st 0.0; set sy 0.0; set stt 0.0; set sty 0.0
+    foreach time [lrange $times $index end] value [lrange $values $index end] {
+        set deviation [expr {abs($value - $final)}]
+        if {$deviation > 0.8 * $first} continue
+        if {$deviation < 0.2 * $first} break
+        set y [expr {log($deviation)}]
+        set st [expr {$st + $time}]
+        set sy [expr {$sy + $y}]
+        set stt [expr {$stt + $time * $time}]
+        set sty [expr {$sty + $time * $y}]
+        incr count
+    }
+    if {$count < 5} { error "behav::preset_resistance: $count samples between 0.8 and 0.2 of the first deviation" }
+    set slope [expr {($count * $sty - $st * $sy) / ($count * $stt - $st * $st)}]
+    if {!($slope < 0)} { error "behav::preset_resistance: vctrl does not settle toward $final" }
+    return [expr {-1.0 / ($slope * $cint)}]
+}
+
+# Preset resistance of the filter at VPRESET: the filter alone with preset raised at 1 ns, vctrl
+# starting 100 mV below vpreset in one copy and 100 mV above in another. C_int is CINT, as the fit
+# measured it. Returns the mean of the two resistances.
+proc behav::preset_settling {vpreset cint} {
+    set lines [list "* preset settling of the filter" [sim::header] [sim::cells lf]]
+    lappend lines ".options method=trap rshunt=1e10" "vdd vdd 0 {vdd}" "vlevel vpreset 0 $vpreset"
+    lappend lines "vpreset preset 0 pwl(0 0 1n 0 1.02n {vdd})" "vpresetb presetb 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)"
+    lappend lines "xlow vdd 0 low vpreset preset presetb lf" "xhigh vdd 0 high vpreset preset presetb lf"
+    lappend lines "cw_low low 0 {cwire*cpass}" "cw_high high 0 {cwire*cpass}"
+    lappend lines ".ic v(low)=[expr {$vpreset - 0.1}] v(high)=[expr {$vpreset + 0.1}]"
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 20p 200n 0 20p uic"
+    lappend lines "wrdata preset_settling.txt v(low) v(high)" [sim::end_marker] ".endc" ".end"
+    sim::run preset[next_run] [join $lines \n]
+    set table [measure::read_table [file join $sim::folder preset_settling.txt]]
+    set resistances {}
+    foreach name {v(low) v(high)} {
+        if {[catch {preset_resistance [dict get $table time] [dict get $table $name] 1.02e-9 $vpreset $cint} resistance]} {
+            sim::fail "preset from $name: $resistance"
+        }
+        lappend resistances $resistance
+    }
+    return [expr {([lindex $resistances 0] + [lindex $resistances 1]) / 2.0}]
 }
 
 # Currents of the pump and its bleed DAC into vctrl held at LEVEL, with IBIAS into its bias input,
@@ -905,8 +975,8 @@ proc behav::tuning_table {curves anchors level} {
 # Middle of the fine range, the level of the block measurements
 proc behav::middle {} { return [lindex $behav::points [expr {[llength $behav::points] / 2}]] }
 
-# Every block but the ring: bias settling, pump, bleed, C_int, mux and detector, in the middle of
-# the fine range. BIAS, a result of behav::bias_settling, stands in for its own run when given.
+# Every block but the ring: bias settling, pump, bleed, C_int, preset, mux and detector, in the
+# middle of the fine range. BIAS, a result of behav::bias_settling, stands in for its own run when given.
 # Returns a fit without its table.
 proc behav::fit_blocks {{bias ""}} {
     set middle [middle]
@@ -918,6 +988,7 @@ proc behav::fit_blocks {{bias ""}} {
     dict set fit ibias [dict get $bias ibias]
     set fit [dict merge $fit [pump_currents $middle [dict get $bias ibias]] [mux_delays] [detector]]
     dict set fit cint [integrating_capacitance $middle]
+    dict set fit r_preset [format %.6g [preset_settling [dict get $fit vpreset] [dict get $fit cint]]]
     return $fit
 }
 

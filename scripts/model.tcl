@@ -43,6 +43,7 @@ sim::figure bleed_zero_na [format %+.3f [expr {[dict get $fit i_bleed_zero] * 1e
 sim::figure bleed_source_lsb_na [format %.3f [expr {[dict get $fit i_bleed_source] * 1e9}]]
 sim::figure bleed_sink_lsb_na [format %.3f [expr {[dict get $fit i_bleed_sink] * 1e9}]]
 sim::figure cint_ff [format %.1f [expr {[dict get $fit cint] * 1e15}]]
+sim::figure r_preset_kohm [format %.3f [expr {[dict get $fit r_preset] / 1e3}]]
 sim::figure mux_fb_ps [format %.3f [expr {[dict get $fit t_mux_fb] * 1e12}]]
 sim::figure mux_ref_ps [format %.3f [expr {[dict get $fit t_mux_ref] * 1e12}]]
 sim::figure arbiter_offset_ps [format %+.3f [expr {[dict get $fit t_arbiter] * 1e12}]]

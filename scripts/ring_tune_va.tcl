@@ -6,8 +6,8 @@ namespace eval ring_tune {
 }
 
 # Text of the module for the rising vctrl POINTS (their defaults; the fit sets every parameter). The
-# curve is behav::curve_frequency's: a cubic Hermite curve in ln f with three-point slopes, straight
-# beyond the end points.
+# curve is behav::curve_frequency's: a cubic Hermite curve in ln f with three-point slopes, bending
+# flat beyond the end points.
 proc ring_tune::text {points} {
     variable bands
     set count [llength $points]
@@ -26,6 +26,9 @@ proc ring_tune::text {points} {
     for {set index 0} {$index < $count} {incr index} {
         lappend lines [format "    parameter real v_%d = %s;" $index [lindex $points $index]]
     }
+    lappend lines "" "    // bend of ln f beyond the ends, per volt"
+    lappend lines [format "    parameter real bend_low = %s from (0:inf);" $behav::bend_low]
+    lappend lines [format "    parameter real bend_high = %s from (0:inf);" $behav::bend_high]
     lappend lines "" "    // ring frequency in Hz at each point, band by band"
     for {set band 0} {$band < $bands} {incr band} {
         for {set index 0} {$index < $count} {incr index} {
@@ -67,9 +70,9 @@ proc ring_tune::text {points} {
     set before [expr {$last - 2}]
     lappend lines "        d$last = s$end + (s$end - s$before) * h$end / (h$end + h$before);" ""
 
-    lappend lines "        // cubic Hermite in ln f between the points, straight beyond the ends" "        level = V(vctrl, vss);"
-    lappend lines "        if (level <= v0)" "            y = y0 + d0 * (level - v0);"
-    lappend lines "        else if (level >= v$last)" "            y = y$last + d$last * (level - v$last);" "        else begin"
+    lappend lines "        // cubic Hermite in ln f between the points; beyond the ends the end slope fades out" "        level = V(vctrl, vss);"
+    lappend lines "        if (level <= v0)" "            y = y0 - d0 * (1 - exp(-bend_low * (v0 - level))) / bend_low;"
+    lappend lines "        else if (level >= v$last)" "            y = y$last + d$last * (1 - exp(-bend_high * (level - v$last))) / bend_high;" "        else begin"
     lappend lines "            segment = 0;"
     for {set index 1} {$index < $last} {incr index} { lappend lines "            if (level > v$index) segment = $index;" }
     lappend lines "            case (segment)"

@@ -171,13 +171,17 @@ check_error table_long_curve {behav::tuning_table [dict create 9 {4e9 4.1e9 4.2e
 check_error table_garbled {behav::tuning_table $curves [dict replace $anchors 31 x] 0.37} "*\"x\"*"
 
 # Curve between and beyond its points: a parabola in ln f is met exactly between them, and ln f
-# runs straight on at the end slope outside
+# leaves at the end slope outside and bends flat, 7.5 per volt above and 20 below
 set parabola [lmap level $levels { frequency_of 0 $level }]
 check curve_between {behav::curve_frequency $levels $parabola 0.3125} [frequency_of 0 0.3125] 1e2
 check curve_between_uneven {behav::curve_frequency {0.25 0.29 0.38 0.45} [lmap level {0.25 0.29 0.38 0.45} { frequency_of 0 $level }] 0.41} [frequency_of 0 0.41] 1e2
 set end_slope [expr {1.2 - 1.6 * 0.10}]
-check curve_beyond_high {behav::curve_frequency $levels $parabola 0.50} [expr {[frequency_of 0 0.45] * exp($end_slope * 0.05)}] 1e2
-check curve_beyond_low {behav::curve_frequency $levels $parabola 0.20} [expr {[frequency_of 0 0.25] * exp(-(1.2 + 1.6 * 0.10) * 0.05)}] 1e2
+check curve_beyond_high {behav::curve_frequency $levels $parabola 0.50} [expr {[frequency_of 0 0.45] * exp($end_slope * (1 - exp(-0.375)) / 7.5)}] 1e2
+check curve_beyond_low {behav::curve_frequency $levels $parabola 0.20} [expr {[frequency_of 0 0.25] * exp(-(1.2 + 1.6 * 0.10) * (1 - exp(-1.0)) / 20)}] 1e2
+check curve_top {expr {log([behav::curve_frequency $levels $parabola 5.0] / [frequency_of 0 0.45])}} [expr {$end_slope / 7.5}] 1e-9
+check curve_bottom {expr {log([behav::curve_frequency $levels $parabola -5.0] / [frequency_of 0 0.25])}} [expr {-(1.2 + 1.6 * 0.10) / 20}] 1e-9
+set leaving [expr {log([behav::curve_frequency $levels $parabola 0.450001] / [frequency_of 0 0.45]) / 1e-6}]
+check curve_slope_leaving {set leaving} $end_slope 1e-4
 # A kink in the measured slopes: the slope is continuous across the middle point
 set kinked {3.80e9 3.99e9 4.19e9 4.30e9 4.41e9}
 set below [expr {log([behav::curve_frequency $levels $kinked 0.35] / [behav::curve_frequency $levels $kinked 0.349999]) / 1e-6}]
@@ -230,3 +234,28 @@ check settling_falling {behav::settling_time $times $falling 2e-9 0.3} 50e-9 1.0
 check settling_floor {behav::settling_time $times $rising 2e-9 0.0} 1e-9 1e-15
 check_error settling_never {behav::settling_time $times $rising 2e-9 1.0} "*never come within*"
 check_error settling_late {behav::settling_time [lrange $times 10 end] [lrange $rising 10 end] 2e-9 8e-6} "*begin after*"
+
+# Preset resistance from a settling toward vpreset: a switch of 20 kohm on 1.66 pF, from both sides,
+# with a flat second before the switch closes that the fit must leave out
+
+proc preset_trace {start final resistance cint} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set time [expr {$i * 50e-12}]
+        lappend times $time
+        set lag [expr {$time < 1e-9 ? 0.0 : 1.0 - exp(-($time - 1e-9) / ($resistance * $cint))}]
+        lappend values [expr {$start + ($final - $start) * $lag}]
+    }
+    return [list $times $values]
+}
+lassign [preset_trace 0.27 0.37 20e3 1.66e-12] times below
+check preset_below {behav::preset_resistance $times $below 1e-9 0.37 1.66e-12} 20e3 20
+lassign [preset_trace 0.47 0.37 8e3 1.66e-12] times above
+check preset_above {behav::preset_resistance $times $above 1e-9 0.37 1.66e-12} 8e3 8
+check preset_half_cap {behav::preset_resistance $times $above 1e-9 0.37 0.83e-12} 16e3 16
+check_error preset_away {behav::preset_resistance $times [lmap value $below { expr {0.54 - $value} }] 1e-9 0.37 1.66e-12} "*samples between*"
+check_error preset_still {behav::preset_resistance $times [lrepeat [llength $times] 0.3] 1e-9 0.37 1.66e-12} "*samples between*"
+check_error preset_garbled {behav::preset_resistance $times [lreplace $above 5 5 nan] 1e-9 0.37 1.66e-12} "*not a finite number*"
+check_error preset_short {behav::preset_resistance [lrange $times 0 9] $above 1e-9 0.37 1.66e-12} "*times but*"
+check_error preset_no_cap {behav::preset_resistance $times $above 1e-9 0.37 0} "*not positive*"

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. scripts behav.tcl]
 sim::folder test_model
 
 # A fit of round numbers: every band runs 3.8 to 4.2 GHz in steps of 0.1 GHz at the five vctrl points
-set fit [dict merge [behav::constants] [dict create t_mux_fb 18e-12 t_mux_ref 18e-12 t_arbiter 0 t_reset 20e-12 \
+set fit [dict merge [behav::constants] [dict create t_mux_fb 18e-12 t_mux_ref 18e-12 t_arbiter 0 t_reset 20e-12 r_preset 7e3 \
     cint 850e-15 i_up 65e-6 i_dn 65e-6 i_bleed_zero 0 i_bleed_source 7.5e-9 i_bleed_sink 7.5e-9 vpreset 0.35 \
     tau_bias 50e-9 tau_vpreset 10e-9 ibias 8e-6 v_top 0.62 v_bottom 0.08 table [dict create points {0.25 0.30 0.35 0.40 0.45} curves [lrepeat 32 {3.8e9 3.9e9 4.0e9 4.1e9 4.2e9}]]]]
 set fit [behav::calibrate $fit]
@@ -43,3 +43,16 @@ check_error deck_no_band {behav::deck test $fit [dict create n 16 trim 0 vctrl 0
 check_error params_no_table {behav::params_text [dict remove $fit table]} "*table*"
 check_error step_errors_no_trim {behav::step_errors [dict create band 7 n 16 vctrl 0.35 fit $fit]} "*no trim*"
 check_error step_errors_no_start {behav::step_errors [dict create band 7 n 16 trim 0 fit $fit]} "*neither vctrl nor start_error*"
+
+# Both start signs from a quarter period at N = 16: the ring slow or fast settles from its own side
+# at one rate, near the first-order loop's 5.9 compares (kappa 0.51 /V at 3.9 GHz, 65 uA on 850 fF).
+# sel lets go 20 ps after the injected edge here, before a slow ring's would-be edge, which must
+# still hold it.
+set quick [dict replace $fit t_release 20e-12]
+set slow [behav::step_errors [dict create band 7 n 16 trim 0 start_error 60e-12 fit $quick compares 30]]
+set fast [behav::step_errors [dict create band 7 n 16 trim 0 start_error -60e-12 fit $quick compares 30]]
+check start_slow_late {expr {[lindex $slow 0] > 40e-12}} 1
+check start_fast_early {expr {[lindex $fast 0] < -40e-12}} 1
+check start_slow_tau {behav::settling_tau $slow} 5.9 0.9
+check start_fast_tau {behav::settling_tau $fast} 5.9 0.9
+check start_same_tau {expr {[behav::settling_tau $slow] / [behav::settling_tau $fast]}} 1.0 0.1
