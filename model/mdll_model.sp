@@ -31,7 +31,6 @@ asense_ring [ring_p] [d_ring] model_sense
 .model model_nand d_nand(rise_delay=1e-12 fall_delay=1e-12)
 .model model_xnor d_xnor(rise_delay=1e-12 fall_delay=1e-12)
 .model model_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
-.model model_flop_set d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=1 rise_delay=1e-12 fall_delay=1e-12)
 .model model_toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 ainvert_rstb d_rstb d_reset model_inverter
 
