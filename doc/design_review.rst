@@ -314,22 +314,54 @@ behavioural model, and all others from the schematic.
        zero crossing. The 1 ps aim is met at tt only. The loop bench presets -13, -12 and -9 and prints
        ``settling_left_ps`` in sign-off (README).
    * - R28
-     - The model did not follow a slow start (``model_error_pct`` 96.8 from -0.25 UI).
+     - The model did not follow a slow start (``model_error_pct`` 96.8 from -0.25 UI). It released sel a
+       fixed 40 ps after the injected edge, before a slow ring's would-be edge, so its sel-gated PFD
+       missed the compare and its mux made a runt. Its tuning table ran on straight past 0.45 V.
      - breaks the model's use for lock_n
-     - Built in the companion change "Lock declared from the loop itself, a model that follows both
-       start signs, and a guarded N register", not here. The loop bench's band pick already asks for
-       1.01 of the higher of the target and the start frequency.
-     - Not run here (pending in the companion change).
+     - The model's select latch follows selcnt: sel is set from the count edge and released by a high
+       mux once the would-be edge has come, and the PFD is gated by the one-edge gate as in the core.
+       The tuning curves bend flat beyond their points (fitted to ring runs of band 18 at tt from 0 to
+       0.7 V, within 0.6%). The preset resistance is fitted from the filter's own settling (7.106 kΩ at
+       tt, against the fixed 20 kΩ before). The band pick asks for 1.01 of the higher of the target and
+       the start frequency, and the bench sizes its run from the start error's magnitude.
+     - ``make loop CORNER=tt N=15 LOOP_START_UI=-0.25 LOOP_COMPARES=44`` on 28af364 (old model):
+       τ 4.331 compares on transistors, 0.217 on the model, 94.99%. With the new model (b9f51cf,
+       schematic and model, N = 16, band 14, trim -13): ``make loop CORNER=tt LOOP_START_UI=-0.25
+       LOOP_COMPARES=32`` gives τ 4.226 against 4.712, ``model_error_pct`` 11.49 (limit 20), lock error
+       0.650 ps, spe +0.341 ps; ``make loop CORNER=tt`` from +0.25 UI gives 4.155 against 4.218, 1.52%.
+       Starts of about 0.3 UI slow or more leave the injected edge only a narrow low pulse on mux_p,
+       which the line swallows on transistors (45 ps died, 55.7 ps passed, band 18) as in the model.
    * - R29
-     - cp_en and preset change on the rising edge of clk_ref, within a clock-to-q of the compare.
+     - cp_en and preset changed on the rising edge of clk_ref, within a clock-to-q of the compare.
      - one-period pump pulse at enable
-     - Built in the companion change, not here.
-     - Not run here.
+     - cp_en and preset now change on the falling edge of clk_ref, as inj_en does, half a period from
+       any compare. The logic bench checks in every case that inj_en, preset and cp_en change only
+       with clk_ref low.
+     - ``make enable CORNER=tt`` (whole core on transistors, schematic, N = 16, band 14, trim -13,
+       started at the lock point with the ring 5.08 ps early, 5 reference cycles a run, 590.7 CPU-s):
+       cp_en released 19.91 ps before the compare's reference edge at the PFD gives up 21.37 ps, dn
+       29.11 ps and a vctrl step of +0.007 mV; released at the edge (+0.05 ps) or 20.07 ps after it,
+       both flops miss and that compare is skipped (up 0, dn 0, -0.025 mV). ``ENABLE_OFFSETS="lead12
+       -12e-12 lead10 -10e-12 lead8 -8e-12" make enable CORNER=tt`` shows the hazard: at -11.93 ps the
+       compare is normal (21.69 / 24.57 ps, +0.175 mV), but at -9.95 and -7.91 ps up holds 3650 ps with
+       dn 0, vctrl steps +124.8 mV, and the next compare holds up 3188 ps for +117.9 mV more. Offsets
+       between -8 and 0 ps and the other corners were not run.
    * - R30
-     - lock asserts on a timer, so the cold-start figure is the sequencer's fixed length.
+     - lock asserted on a timer, so the cold-start figure was the sequencer's fixed length.
      - cold_start measured by construction
-     - Built in the companion change, not here.
-     - Not run here.
+     - The trim's successive approximation ends in a walk. Its first step repeats the last decision
+       from the other side after 24 settling cycles, and further steps of 16 follow until two decisions
+       in a row at adjacent codes disagree. lock asserts only once that flip is seen and a 32-cycle
+       count of the output, run during the trim's last bit, reads 4N within one. The model bench reads
+       the cold start where lock is high and the model's injection error is inside the lock row's
+       10 ps, at N = 14 to 18.
+     - Model bench in sign-off (README): ``lock_time_n14_us`` to ``lock_time_n18_us`` and the error at
+       the flag. Logic bench case slow_loop (pump and bleed at half, so half tt's loop gain, and the
+       trim started 8 cycles after preset falls): the approximation ended at -1, the walk judged 0 and
+       1 and locked at 0, where cold_n16 locked, with the injection error inside 10 ps; a lock 16 cycles
+       after the approximation, as before, would have come at -1 and fails the case's trim_at_flip
+       check. ``tclsh tests/run.tcl`` runs the trim alone in Icarus against a stand-in detector at every
+       flip code.
    * - R31
      - mux_p and fb_p carried the select counter's mux and clock input loads with no copy on the n side.
      - spe at ss and ff
@@ -342,10 +374,13 @@ behavioural model, and all others from the schematic.
        0.05 ps (rising) and 0.36 ps (falling) of mux_p at tt, ss and ff. ``make inject`` on c03d0b0: first_half_stretch_ps -2.876 at ss and +0.872 at ff, min_pulse_ps 101.59 and
        105.46. The zero's spread over the corners is in the R27 row.
    * - R32
-     - n_code is not range-checked.
+     - n_code was not range-checked.
      - bad register input runs a wrong clock
-     - Built in the companion change, not here.
-     - Not run here.
+     - A CONTROL write with N outside 14 to 18 is refused whole: no field changes, start is not taken,
+       and STATUS bit 7 (n_refused) is set until the next CONTROL write that is taken.
+     - Logic bench case registers: after lock it writes N = 12 and 19 with start set, reads CONTROL
+       back as before, reads n_refused set, and sees no change of n_code, rstb, enb, lock, inj_en,
+       preset or cp_en up to four cycles after the next write, which clears n_refused.
    * - R33
      - The loop bench took 1578 to 1640 CPU-s a corner in the sign-off run on ea2bfaa.
      - breaks the CI budget

@@ -35,8 +35,8 @@ namespace eval logic {
     # the bench takes no corner; paste a fresh set when the model or its blocks change.
     variable fit {
         cint 1.66012e-12 i_bleed_sink 6.39928e-09 i_bleed_source 6.3122e-09 i_bleed_zero -4.86544e-10
-        i_dn 5.71055e-05 i_up 5.70543e-05 ibias 7.13428e-06 r_preset 20000 t_arbiter 0 t_clkref 1.5e-11
-        t_fixed 0.0561208 t_gain 8.00029 t_mux_fb 1.90606e-11 t_mux_ref 1.90427e-11 t_outbuf 2e-11
+        i_dn 5.71055e-05 i_up 5.70543e-05 ibias 7.13428e-06 r_preset 7105.66 t_arbiter 0 t_clkref 1.5e-11
+        t_fixed 0.0561215 t_gain 8.00028 t_mux_fb 1.90606e-11 t_mux_ref 1.90427e-11 t_outbuf 2e-11
         t_refbuf 1e-11 t_release 4e-11 t_reset 2.4713e-11 t_sq 5e-12 tau_bias 7.67075e-08
         tau_vpreset 1.07125e-08 v_bottom 0 v_top 0.7 vpreset 0.370046
         table {

@@ -70,7 +70,7 @@ if {$fit_settling} {
 set compares [core::setting LOOP_COMPARES ""]
 if {$compares eq ""} {
     if {!$fit_settling} { sim::fail "a run without the model needs LOOP_COMPARES" }
-    set compares [expr {int(ceil(1.1 * $tau_planned * log($start_ui * $tout / $settled_limit))) + $read}]
+    set compares [expr {int(ceil(1.1 * $tau_planned * log(abs($start_ui) * $tout / $settled_limit))) + $read}]
 }
 set compares [expr {max($compares, $window + 1, $read + 1)}]
 

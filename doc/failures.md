@@ -344,3 +344,32 @@ The loop bench's CPU budget, after the attempts above: the trim decode moved int
 run length set from the model's settling (1.1 times its time constant, four read compares) and the
 faster ss loop from the pump and fine-branch changes brought the bench to 916.8, 988.2 and 903.3 CPU-s at
 tt, ss and ff, and the whole CI to 119.1 CPU-minutes, in the sign-off run on 514d30b.
+
+## Lock from the loop
+
+**The model did not follow a slow start.** At tt, N = 15, from -0.25 UI (band 18, trim -13) the
+transistors settled with τ 4.33 compares while the model's fit gave 0.22, so `model_error_pct` read
+94.99 (run on 28af364). The model released sel a fixed 40 ps after the injected edge, where the select
+counter's latch holds sel until the ring's own would-be edge. A slow ring's would-be edge came about
+73 ps after the injected one, so the model's PFD, gated by sel, never saw it and up held all cycle, and
+the mux switched to a low fb and made a runt, after which the count went wrong. Its tuning table also
+ran on straight past its last point (5.64 GHz at 0.7 V in band 18, where the ring gives 4.83 GHz).
+Fix: the model's select latch follows selcnt (set from the count edge, released by a high mux once the
+would-be edge has come), its PFD is gated by the one-edge gate as in the core, the tuning curves bend flat
+beyond their points, and the preset resistance is fitted from the filter's own settling. `make loop
+CORNER=tt LOOP_START_UI=-0.25 LOOP_COMPARES=32` then read 11.49% (N = 16). The bench had to be given
+its compare count, because it took the logarithm of the signed start error. It takes its size now.
+
+**A pump enabled at the compare's reference edge held up for a whole period.** In `make enable` at tt
+(N = 16, ring 5 ps early) cp_en released 8 to 10 ps before the reference edge at the PFD let up fire
+while dn's flop was still held in reset. up held 3.65 ns, vctrl rose 125 mV, and the next compare added
+118 mV more, past the fine range's top. At the edge itself, 20 ps after it and 12 to 20 ps before it the
+compare was either skipped or normal. Fix: cp_en and preset now change on the falling edge of clk_ref,
+half a period from any compare.
+
+**The co-simulation's reference moved by up to 0.6 ps from cycle to cycle.** Its pulse source had no
+time point at the crossing, so the model's bridge on ref_in switched on the next time point. The
+model's error then alternated by about 1 ps near lock, the trim's decisions near the flip came out at
+random, and at N = 18 the walk took six codes, so lock rose at 2.146 us. Fix: the reference is a pwl
+with a corner just past half swing on every edge, as the model benches' own reference has. N = 18 then
+locked after one step of the walk at 1.666 us.
