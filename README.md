@@ -153,6 +153,7 @@ the pending list, `signoff/pending`, which also lists every part of the specific
 | `make check` | unit tests of the measurement code and the circuit rules, and a synthesis check of the logic |
 | `make test` | the unit tests, then `signoff run signoff/mdll.toml` whole (what CI runs) |
 | `make inject`, `powerup`, `skew`, `lf`, `pump` | the runs for the design review findings, at `CORNER`; `make review` runs them at tt, ss and ff |
+| `make enable CORNER=tt` | the whole transistor core with cp_en released at a compare's reference edge and 20 ps either side (`ENABLE_OFFSETS` for others): up and dn widths and the vctrl step |
 
 `make loop` and `make check` install what they need on a fresh machine (`scripts/setup.sh`), and
 `.ci/run` does the same before `make test`.
@@ -165,7 +166,7 @@ the pending list, `signoff/pending`, which also lists every part of the specific
 | scripts/ | Tcl benches, the simulation helpers (sim.tcl), the measurement code (measure.tcl), the model's fit (behav.tcl) and the co-simulation (cosim.tcl) |
 | model/ | the behavioural model: Verilog-A delay stage and tuning table for OpenVAF, and mdll_model.sp with XSPICE logic |
 | rtl/ | mdll_ctrl in SystemVerilog, one module a file |
-| tb/ | Icarus testbenches of the monitor and reset, the co-simulation wrapper and our d_cosim bridge for Icarus |
+| tb/ | Icarus testbenches of the monitor, reset, trim and bleed decode, the co-simulation wrapper and our d_cosim bridge for Icarus |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests (tests/run.tcl), their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the design review table and the failure notes |
