@@ -329,6 +329,10 @@ behavioural model, and all others from the schematic.
        schematic and model, N = 16, band 14, trim -13): ``make loop CORNER=tt LOOP_START_UI=-0.25
        LOOP_COMPARES=32`` gives τ 4.226 against 4.712, ``model_error_pct`` 11.49 (limit 20), lock error
        0.650 ps, spe +0.341 ps; ``make loop CORNER=tt`` from +0.25 UI gives 4.155 against 4.218, 1.52%.
+       On 18e230f, where the bench sizes its run from the start error's magnitude, ``make loop
+       CORNER=tt LOOP_START_UI=-0.25`` chose 32 compares itself and gave the same: start error 0.2263
+       UI, τ 4.226 against 4.712, ``model_error_pct`` 11.49, lock error 0.650 ps, spe +0.341 ps
+       (schematic and model, 1335.0 CPU-s).
        Starts of about 0.3 UI slow or more leave the injected edge only a narrow low pulse on mux_p,
        which the line swallows on transistors (45 ps died, 55.7 ps passed, band 18) as in the model.
    * - R29
@@ -356,7 +360,8 @@ behavioural model, and all others from the schematic.
        the cold start where lock is high and the model's injection error is inside the lock row's
        10 ps, at N = 14 to 18.
      - Model bench in sign-off (README): ``lock_time_n14_us`` to ``lock_time_n18_us`` and the error at
-       the flag. Logic bench case slow_loop (pump and bleed at half, so half tt's loop gain, and the
+       the flag; in the sign-off run on 18e230f, 1.670 to 1.774 us at tt, 1.674 to 1.950 us at ss and
+       1.670 to 1.678 us at ff, each one reference edge after lock rose (model with mdll_ctrl). Logic bench case slow_loop (pump and bleed at half, so half tt's loop gain, and the
        trim started 8 cycles after preset falls): the approximation ended at -1, the walk judged 0 and
        1 and locked at 0, where cold_n16 locked, with the injection error inside 10 ps; a lock 16 cycles
        after the approximation, as before, would have come at -1 and fails the case's trim_at_flip

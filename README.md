@@ -20,8 +20,9 @@ The pump current comes from a switched-capacitor reference clocked by the refere
 f_ref), and the integrating capacitor is an ideal capacitor of the same kind, so the loop gain
 I_cp/C_int does not move with the passives. The logic, mdll_ctrl, enables the bias, searches the band
 at vpreset (0.53 of vdd, inside the fine range), closes the loop, trims the static phase offset by
-successive approximation and then tracks it, watches lock and counts the output frequency. Its
-registers are in doc/registers.md.
+successive approximation and a walk to the detector's flip, then tracks it, and counts the output
+frequency. It raises lock only on measured conditions: the trim has found the flip across adjacent codes
+and a 32-cycle count of the output reads 4N within one. Its registers are in doc/registers.md.
 
 ```
 ref_in -> refbuf --ref/refb--------------------------> injmux --mux_p/n--> dline --ring_p/n--> sq --fb_p/n--+--> outbuf --> clk_out (20 fF)
@@ -39,7 +40,7 @@ ref_in -> refbuf --ref/refb--------------------------> injmux --mux_p/n--> dline
 ## Results
 
 Every figure below comes from one `signoff run signoff/mdll.toml` in `.ci/run` on a clean clone of commit
-514d30b, with HOME empty, at tt, ss and ff. Figures of the bands, divider and loop benches come from the
+18e230f, with HOME empty, at tt, ss and ff. Figures of the bands, divider and loop benches come from the
 schematic (no layout exists), those of the model bench from the behavioural model fitted to the schematic
 blocks at each corner, and those of the logic benches from the logic in Icarus or in co-simulation with the
 model. The loop runs at N = 16 in the band the logic's search keeps at the corner, with the trim code
@@ -59,43 +60,57 @@ early flips in the trim sweeps). Rows of the specification that are not met or n
 | Fastest frequency at which injection starts (GHz) |  | 4.6061 | 4.6013 | 4.6184 | selcnt (schematic) |
 | Band and trim code of the lock run |  | 14 / -13 | 4 / -12 | 23 / -9 | loop (band from the search, trim preset) |
 | Start error (UI) | at least 0.225 | 0.2767 | 0.2855 | 0.2822 | loop (schematic) |
-| Largest injection error, last 16 compares (ps) | at most 10 | 2.871 | 2.325 | 4.146 | loop (schematic) |
-| Static phase error at clk_out, signed (ps) | at most 3 in size | 0.495 | -1.152 | 1.629 | loop (schematic) |
-| Start error left over the read compares (ps) | at most 0.3 | 0.1691 | 0.1958 | 0.2467 | loop (schematic) |
-| Reference spur (dBc) | at most -35 | -55.19 | -44.37 | -44.08 | loop (schematic) |
+| Largest injection error, last 16 compares (ps) | at most 10 | 2.858 | 2.325 | 4.148 | loop (schematic) |
+| Static phase error at clk_out, signed (ps) | at most 3 in size | +0.485 | -1.152 | +1.629 | loop (schematic) |
+| Start error left over the read compares (ps) | at most 0.3 | 0.1691 | 0.1958 | 0.2468 | loop (schematic) |
+| Reference spur (dBc) | at most -35 | -55.34 | -44.37 | -44.08 | loop (schematic) |
 | Power of the transistor blocks (mW) | at most 5 at tt | 0.3436 | 0.2722 | 0.4905 | loop (schematic) |
 | Compares in the lock run |  | 29 | 32 | 27 | loop (set from the model before the run) |
-| Settling time constant, transistors (compares) |  | 4.155 | 4.744 | 4.062 | loop (schematic) |
-| Settling time constant, model (compares) |  | 4.222 | 4.721 | 3.840 | loop (model from the same start) |
-| Model against transistors (%) | at most 20 | 1.61 | 0.48 | 5.47 | loop (model and schematic) |
-| Bandwidth, N = 14 to 18, lock point and both drift ends (MHz) | 5 to 15 | 8.671 to 10.225 | 7.718 to 8.969 | 9.023 to 10.684 | model (model fitted to the schematic) |
-| Loop gain g at the same 15 points |  | 0.1958 to 0.2266 | 0.1763 to 0.2018 | 0.2029 to 0.2355 | model (model fitted to the schematic) |
-| Jitter peaking at N = 14 / 15 / 16 / 17 / 18 (dB) | at most 1 | 0.704 / 0.724 / 0.775 / 0.760 / 0.817 | 0.676 / 0.704 / 0.672 / 0.689 / 0.655 | 0.777 / 0.773 / 0.810 / 0.801 / 0.824 | model (at the point of largest g) |
+| Settling time constant, transistors (compares) |  | 4.155 | 4.744 | 4.063 | loop (schematic) |
+| Settling time constant, model (compares) |  | 4.218 | 4.705 | 3.833 | loop (model from the same start) |
+| Model against transistors (%) | at most 20 | 1.52 | 0.83 | 5.66 | loop (model and schematic) |
+| Bandwidth, N = 14 to 18, lock point and both drift ends (MHz) | 5 to 15 | 8.582 to 10.002 | 7.616 to 8.878 | 8.958 to 10.580 | model (model fitted to the schematic) |
+| Loop gain g at the same 15 points |  | 0.1940 to 0.2223 | 0.1742 to 0.2000 | 0.2016 to 0.2335 | model (model fitted to the schematic) |
+| Jitter peaking at N = 14 / 15 / 16 / 17 / 18 (dB) | at most 1 | 0.710 / 0.726 / 0.787 / 0.777 / 0.772 | 0.679 / 0.708 / 0.685 / 0.705 / 0.670 | 0.765 / 0.807 / 0.801 / 0.790 / 0.817 | model (at the point of largest g) |
 | κ spread over 0.25 to 0.45 V, kept bands |  | 1.4260 | 1.7459 | 1.3587 | model (fit of the schematic ring) |
-| Reset to lock at N = 14 / 16 / 18 (us) | at most 2 | 1.630 / 1.630 / 1.630 | 1.634 / 1.630 / 1.906 | 1.634 / 1.630 / 1.630 | model (model with mdll_ctrl) |
+| Reset to lock at N = 14 / 15 / 16 / 17 / 18 (us) | at most 2 | 1.774 / 1.674 / 1.670 / 1.670 / 1.766 | 1.678 / 1.674 / 1.674 / 1.674 / 1.950 | 1.674 / 1.678 / 1.670 / 1.670 / 1.670 | model (model with mdll_ctrl) |
+| Injection error where lock rises, N = 14 to 18 (ps) |  | -1.232 to -0.910 | -0.899 to -0.888 | -0.935 to -0.913 | model (model with mdll_ctrl) |
 | Logic bench failed checks | 0 | 0 |  |  | logic (model with mdll_ctrl) |
-| Logic bench cases | at least 6 | 10 |  |  | logic (model with mdll_ctrl) |
+| Logic bench cases | at least 6 | 11 |  |  | logic (model with mdll_ctrl) |
 | Monitor reading error (%) | at most 0.5 | 0.219 |  |  | monitor (Icarus) |
 | Monitor cycles to flag a 2% error | at most 512 | 439 |  |  | monitor (Icarus) |
 | Monitor false flags | 0 | 0 |  |  | monitor (Icarus) |
 | Unknown outputs after reset | 0 | 0 |  |  | reset (Icarus) |
 
-The logic bench runs ten cases at a fixed model fitted at tt: cold starts at N = 14, 16 and 18, a band
-just fast enough, no band fast enough, a ring held still until reset, a ring that never starts, a
-reference step of +3% after lock, a tracking trim driven to its end, and register access. Every case
-passes. The trim sweeps (`make trim`, schematic, on c03d0b0, near lock) put early's flip between -13
-and -12 at tt, -12 and -11 at ss and -9 and -8 at ff, and the output's zero at -13.93, -9.48 and below
--12. At the code where the logic settles, the static phase error at the output is +0.444, -1.170 and
-+1.498 ps. The zero lies 1.43, 2.02 and over 3.5 codes from the flip, and the 1 ps aim at the
-logic's code is met at tt only (design review, R27 and R31).
+The cold start runs from the release of the logic's reset, with the model's bias off, to lock. Its
+figure is the first reference edge at which lock is high and the model's injection error is inside the
+lock row's 10 ps, which in every run was the edge after lock rose (4 ns later). lock rises only when the
+trim's walk has found the detector's flip across adjacent codes and a 32-cycle count of the output reads
+4N within one, so the figure is the loop's own, not a sequence length. In 12 of the 15 runs lock rose
+35 reference cycles after the successive approximation's last code. At tt N = 14 and 18 the walk stepped
+from 0 to +1 and back to 0 first, 24 cycles more (1.774 and 1.766 us); at ss N = 18 the search ended in
+band 0, whose confirming count adds 69 cycles before the trim starts (1.950 us, 50 ns inside the limit).
+
+The logic bench runs eleven cases at a fixed model fitted at tt: cold starts at N = 14, 16 and 18, a
+band just fast enough, no band fast enough, a ring held still until reset, a ring that never starts, a
+reference step of +3% after lock, a tracking trim driven to its end, a slow loop (the model's pump at
+half of tt's, and the trim started 8 cycles after preset), and register access, which also writes N =
+12 and 19 with start set and checks that each write is refused whole, sets n_refused and starts nothing.
+Every case checks that inj_en, preset and cp_en change only while clk_ref is low. Every case passes. In
+the slow loop the successive approximation ended one code below the flip and the walk went on to the
+code where cold_n16 locked, so a lock raised on a timer would have failed it. The trim sweeps (`make
+trim`, schematic, on c03d0b0, near lock) put early's flip between -13 and -12 at tt, -12 and -11 at ss
+and -9 and -8 at ff, and the output's zero at -13.93, -9.48 and below -12. At the code where the logic
+settles, the static phase error at the output is +0.444, -1.170 and +1.498 ps in those sweeps. The zero
+lies 1.43, 2.02 and over 3.5 codes from the flip, and the 1 ps aim at the logic's code is met at tt only
+(design review, R27 and R31).
 
 The model bench runs N = 14 to 18 and, at each N, reads the bandwidth at the search's lock point and at
 both ends of the drift that the design holds (the vctrl at which the ring runs N · f_ref, less and
 plus the drift held). It measures peaking only at the point of largest g at each N and prints g at every
-point. The 8 to 12 MHz and 0.8 dB aims hold except for the peaking at N = 18 at tt (0.817 dB) and at
-N = 16 to 18 at ff (0.801 to 0.824 dB). The cold start at ss, N = 18 took 1.906 us against 1.630 us
-elsewhere, 69 reference cycles more. Its cause was not looked into, since the timer that ends the start
-is to be replaced by a lock read from the loop (design review, R30).
+point. The plan's aims of 6 to 12 MHz and at most 0.8 dB of peaking hold except for the peaking at ff
+at N = 15, 16 and 18 (0.807, 0.801 and 0.817 dB); its aim of g within 0.14 to 0.20 is missed at tt
+(up to 0.2223) and ff (up to 0.2335). All are inside the specification's 5 to 15 MHz and 1 dB.
 
 The transistor blocks draw 0.3436 mW at tt while locked. The bias block draws 26.819 uA (18.8 uW) at tt
 over the last ten of 200 reference cycles of the bias alone with the pump's input diode as its load
@@ -107,23 +122,27 @@ CPU seconds of each bench in that sign-off run, with the benches side by side on
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 916.8 | 988.2 | 903.3 |
-| bands | 214.6 | 216.6 | 315.6 |
-| presc | 28.7 | 48.0 | 21.9 |
-| selcnt | 94.1 | 102.8 | 93.9 |
-| model | 432.1 | 391.1 | 425.0 |
-| monitor | 19.0 |  |  |
-| reset | 0.2 |  |  |
-| logic | 344.8 |  |  |
+| loop | 1009.3 | 1088.8 | 982.4 |
+| bands | 228.3 | 227.7 | 343.6 |
+| presc | 33.6 | 51.3 | 23.0 |
+| selcnt | 100.5 | 113.6 | 101.8 |
+| model | 570.7 | 515.4 | 559.6 |
+| monitor | 21.4 |  |  |
+| reset | 0.3 |  |  |
+| logic | 441.2 |  |  |
 
-The benches add up to 5556.7 CPU-s (92.6 CPU-minutes), and the planted faults, which rerun the model
-bench at three corners (428.6, 391.1 and 430.6 CPU-s at tt, ss and ff) and the logic bench once more
-(338.8 CPU-s), add 1589.1 CPU-s: 119.1 CPU-minutes in all, within the 140 set for this round and the
-160 budget. The loop bench is the largest, 15.1 to 16.5 CPU-minutes a corner against 18. Its lock run
-is set from the model's settling before any transistor cycle runs (27 to 32 compares here, four of them
-read), and the pump no longer holds the trim decode. The bands bench costs more at ff than at tt
-because at -40 °C about a third of its ring runs stall their first step on a singular internal node
-of a MOS capacitor or a long control device and are repeated at 2 ps.
+The benches add up to 6412.5 CPU-s (106.9 CPU-minutes), and the planted faults, which rerun the model
+bench at three corners (530.8, 484.2 and 528.1 CPU-s at tt, ss and ff) and the logic bench once more
+(409.5 CPU-s), add 1952.6 CPU-s: 139.4 CPU-minutes in all, within the 145 set for this round and the
+160 budget. The loop bench is the largest, 16.4 to 18.1 CPU-minutes a corner against 25; the logic
+bench took 7.4 CPU-minutes against its 8. The model bench took 9.51 and 9.33 CPU-minutes at tt and ff,
+over the 9 a corner set for it (8.59 at ss): its five cold starts, one for each N, take about 171 CPU-s
+a corner, and the cuts tried so far changed its figures or failed to run (doc/failures.md, "Model bench
+over its CPU share"). The bands bench costs more at ff than at tt because at -40 °C about a third of
+its ring runs stall their first step on a singular internal node of a MOS capacitor or a long control
+device and are repeated at 2 ps. An earlier sign-off run of the same commit, with a loop bench run
+beside it, read every figure above alike but 8 to 31% more CPU seconds for each ngspice bench, so these
+shares move with the machine's load.
 
 ![vctrl during lock at tt](doc/lock_tt.png)
 

@@ -373,3 +373,19 @@ model's error then alternated by about 1 ps near lock, the trim's decisions near
 random, and at N = 18 the walk took six codes, so lock rose at 2.146 us. Fix: the reference is a pwl
 with a corner just past half swing on every edge, as the model benches' own reference has. N = 18 then
 locked after one step of the walk at 1.666 us.
+
+**Model bench over its CPU share.** With the cold start read at every N from 14 to 18 the model bench
+took 570.7, 515.4 and 559.6 CPU-s at tt, ss and ff in the sign-off run on 18e230f, over the 540 set for
+it at tt and ff. Cause: each cold start simulates about 1.9 us of the model at its 5 ps step, at about
+16 CPU-s a simulated microsecond, so the five take about 171 CPU-s a corner, 68 more than the three
+before. Tried, each run once at tt, and not taken:
+- The fit's bias run (about 70 CPU-s alone) with a largest step of 7.5, 10, 20 or 50 ps in place of
+  5 ps: ngspice stopped at 2 to 4 ns with "Timestep too small" on ref_in every time.
+- The cold start with the model's step at 10 ps (logic bench's fixed fit, N = 14 and 18): 36.4 and
+  50.0 CPU-s against 29.7 and 39.8 at 5 ps, and lock 100 ns earlier (1.674 against 1.774 us, 1.670
+  against 1.766 us), so both dearer and a different figure.
+- A ring run of the fit (band 21, 0.25 V) with its largest step at 4.5 or 6 ps in place of 3 ps: 3.06
+  against 4.43 CPU-s at 6 ps, but periods 0.2% and 0.45% longer, which the tuning table would carry.
+- A repeating pwl (r=) for the cold start's reference: the same lock events, 4% less CPU in one pair
+  of runs side by side, too little to close the gap.
+Not fixed; it stays open in the pending list's known gaps.
