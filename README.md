@@ -86,10 +86,11 @@ The cold start runs from the release of the logic's reset, with the model's bias
 figure is the first reference edge at which lock is high and the model's injection error is inside the
 lock row's 10 ps, which in every run was the edge after lock rose (4 ns later). lock rises only when the
 trim's walk has found the detector's flip across adjacent codes and a 32-cycle count of the output reads
-4N within one, so the figure is the loop's own, not a sequence length. In 12 of the 15 runs lock rose
+4N within one, so the figure is the loop's own, not a sequence length. In 13 of the 15 runs lock rose
 35 reference cycles after the successive approximation's last code. At tt N = 14 and 18 the walk stepped
 from 0 to +1 and back to 0 first, 24 cycles more (1.774 and 1.766 us); at ss N = 18 the search ended in
-band 0, whose confirming count adds 69 cycles before the trim starts (1.950 us, 50 ns inside the limit).
+band 0, whose confirming count adds 69 cycles before the trim starts (1.950 us, 50 ns inside the
+limit).
 
 The logic bench runs eleven cases at a fixed model fitted at tt: cold starts at N = 14, 16 and 18, a
 band just fast enough, no band fast enough, a ring held still until reset, a ring that never starts, a
