@@ -361,8 +361,9 @@ behavioural model, and all others from the schematic.
        10 ps, at N = 14 to 18.
      - Model bench in sign-off (README): ``lock_time_n14_us`` to ``lock_time_n18_us`` and the error at
        the flag; in the sign-off run on 18e230f, 1.670 to 1.774 us at tt, 1.674 to 1.950 us at ss and
-       1.670 to 1.678 us at ff, each one reference edge after lock rose (model with mdll_ctrl). Logic bench case slow_loop (pump and bleed at half, so half tt's loop gain, and the
-       trim started 8 cycles after preset falls): the approximation ended at -1, the walk judged 0 and
+       1.670 to 1.678 us at ff, each one reference edge after lock rose (model with mdll_ctrl). Logic
+       bench case slow_loop (pump and bleed at half, so half tt's loop gain, and the trim started 8
+       cycles after preset falls): the approximation ended at -1, the walk judged 0 and
        1 and locked at 0, where cold_n16 locked, with the injection error inside 10 ps; a lock 16 cycles
        after the approximation, as before, would have come at -1 and fails the case's trim_at_flip
        check. ``tclsh tests/run.tcl`` runs the trim alone in Icarus against a stand-in detector at every

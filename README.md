@@ -138,7 +138,7 @@ bench at three corners (530.8, 484.2 and 528.1 CPU-s at tt, ss and ff) and the l
 160 budget. The loop bench is the largest, 16.4 to 18.1 CPU-minutes a corner against 25; the logic
 bench took 7.4 CPU-minutes against its 8. The model bench took 9.51 and 9.33 CPU-minutes at tt and ff,
 over the 9 a corner set for it (8.59 at ss): its five cold starts, one for each N, take about 171 CPU-s
-a corner, and the cuts tried so far changed its figures or failed to run (doc/failures.md, "Model bench
+a corner, and the cuts tried so far changed its figures or failed to run (failure notes, "Model bench
 over its CPU share"). The bands bench costs more at ff than at tt because at -40 °C about a third of
 its ring runs stall their first step on a singular internal node of a MOS capacitor or a long control
 device and are repeated at 2 ps. An earlier sign-off run of the same commit, with a loop bench run

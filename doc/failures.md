@@ -388,4 +388,5 @@ before. Tried, each run once at tt, and not taken:
   against 4.43 CPU-s at 6 ps, but periods 0.2% and 0.45% longer, which the tuning table would carry.
 - A repeating pwl (r=) for the cold start's reference: the same lock events, 4% less CPU in one pair
   of runs side by side, too little to close the gap.
+
 Not fixed; it stays open in the pending list's known gaps.
