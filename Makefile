@@ -1,7 +1,7 @@
 CORNER ?= tt
 N ?= 16
 
-.PHONY: loop bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump enable
+.PHONY: loop lock_n bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump enable
 
 build/.setup: scripts/setup.sh
 	bash scripts/setup.sh
@@ -9,6 +9,11 @@ build/.setup: scripts/setup.sh
 # Whole transistor loop from a preset band and a quarter-period start error
 loop: build/.setup
 	CORNER=$(CORNER) N=$(N) tclsh scripts/loop.tcl
+
+# Lock at one N (14 or 18): the model fitted at CORNER settling from a quarter period either way, and
+# ten reference cycles of the whole transistor core started near lock
+lock_n: build/.setup
+	CORNER=$(CORNER) N=$(N) tclsh scripts/lock_n.tcl
 
 # Every band at both ends of the fine range
 bands: build/.setup

@@ -1136,16 +1136,8 @@ proc behav::step_errors {settings} {
     if {[dict exists $settings fit]} {
         set fit [dict get $settings fit]
     } else {
-        set fit [fit_blocks [expr {[dict exists $settings bias] ? [dict get $settings bias] : ""}]]
-        set curve {}
-        if {[dict exists $settings tuning]} {
-            set curve [curve_at [dict get $settings tuning]]
-        } else {
-            if {![namespace exists ::ring]} { uplevel #0 [list source [file join $behav::root scripts ring.tcl]] }
-            set curve [lmap level $points { ring::frequency $band $level $n }]
-        }
-        dict set fit table [dict create points $points curves [lrepeat 32 $curve]]
-        set fit [calibrate $fit]
+        set fit [band_fit $band $n [expr {[dict exists $settings tuning] ? [dict get $settings tuning] : ""}] \
+            [expr {[dict exists $settings bias] ? [dict get $settings bias] : ""}]]
     }
     if {[dict exists $settings tuning] && [dict exists $settings fit]} {
         set table [dict get $fit table]
@@ -1168,6 +1160,23 @@ proc behav::step_errors {settings} {
     set errors [errors [lrange [dict get $found ref] 1 end] [dict get $found ring]]
     if {[llength $errors] != $compares} { error "behav::step_errors: [llength $errors] compares where $compares were due" }
     return $errors
+}
+
+# Fit of a loop bench's model: the blocks measured at the corner (BIAS, a result of
+# behav::bias_settling, stands in for the bias's run when given) and one tuning curve for every band,
+# TUNING as {vctrl frequency} pairs when given (no ring run is repeated), else the ring of BAND at N run
+# at each of the table's points; then the model ring's calibration
+proc behav::band_fit {band n {tuning ""} {bias ""}} {
+    variable points
+    set fit [fit_blocks $bias]
+    if {$tuning ne ""} {
+        set curve [curve_at $tuning]
+    } else {
+        if {![namespace exists ::ring]} { uplevel #0 [list source [file join $behav::root scripts ring.tcl]] }
+        set curve [lmap level $points { ring::frequency $band $level $n }]
+    }
+    dict set fit table [dict create points $points curves [lrepeat 32 $curve]]
+    return [calibrate $fit]
 }
 
 # Frequencies at the table's points from {vctrl frequency} pairs, at least three, through the same

@@ -3,6 +3,9 @@
 
 namespace eval core {
     variable leaves {refbuf injmux sq dlstage capbank selcnt pfd cp lf bias outbuf presc}
+
+    # Lock runs: reset until 1 ns, first injection at 2 ns, pump enabled at 3 ns, first compare at 6 ns
+    variable first 2e-9
 }
 
 # A sweep gives each of its runs a folder of its own
@@ -114,4 +117,112 @@ proc core::bias_start {cycles} {
     if {[catch {pump::settled_ic xcore.xbias. [dict keys $nodes] [lmap pair [dict values $nodes] { lindex $pair 0 }] \
             [lmap pair [dict values $nodes] { lindex $pair 1 }] [dict get $bias cycles]} bias_ic]} { sim::fail $bias_ic }
     return [list $bias $bias_ic]
+}
+
+# Band, tuning curve and start of a lock run at N, START_UI output periods fast at the first compare
+# (negative: slow). The band is the logic's search at vpreset, or BAND when given. Its fast end must
+# reach 1.01 of the target and of the start frequency, whichever is higher, and of the frequency of
+# each start in REACH_UI as well (starts that other runs of the bench take from the same curve). The
+# start vctrl comes from the band's tuning curve, or is VSTART when given.
+# Returns a dict: band, target, fstart, fast_end, points (the curve as v f pairs), flow and fhigh
+# (the curve's ends) and vstart.
+proc core::lock_start {n fref start_ui {reach_ui {}} {band ""} {vstart ""}} {
+    set target [expr {$n * $fref}]
+    set fstart [expr {$target / (1.0 - $start_ui / $n)}]
+    set needed [expr {max($target, $fstart)}]
+    foreach ui $reach_ui { set needed [expr {max($needed, $target / (1.0 - $ui / $n))}] }
+    if {$band eq ""} { set band [search_band $n $fref] }
+    set fast_end [fast_end $band $n [expr {1.01 * $needed}]]
+
+    # Tuning curve of the chosen band and the vctrl that starts the ring at fstart
+    set points [tuning $band $n $fast_end]
+    set flow [lindex $points 1]
+    set fhigh [lindex $points end]
+    if {$target < $flow} { sim::fail "band $band cannot slow down to the target: $points" }
+    if {$vstart eq ""} { set vstart [start_vctrl $band $n $points $fast_end $fstart] }
+    return [dict create band $band target $target fstart $fstart fast_end $fast_end points $points flow $flow fhigh $fhigh vstart $vstart]
+}
+
+# Stop time of a lock run of CYCLES reference cycles of TREF from the first injection, with 0.5 ns
+# more for the injected edge of the last reference edge
+proc core::lock_stop {cycles tref} {
+    variable first
+    return [expr {$first + $cycles * $tref + 0.5e-9}]
+}
+
+# Sources of a lock run: the reference from the first injection, injection on, preset low, the pump
+# enabled at 3 ns and reset released at 1 ns, vctrl at VSTART and the bias at its settled state
+# (BIAS_IC, from core::bias_start)
+proc core::lock_controls {tref vstart bias_ic} {
+    variable first
+    return [join [list \
+        "vsrc src 0 pulse(0 {vdd} [expr {$first - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)" \
+        "rsrc src ref_in {200*rpass}" \
+        "vinj inj_en 0 {vdd}" "vpre preset 0 0" \
+        "vcpen cp_en 0 pwl(0 0 3n 0 3.02n {vdd})" "venb enb 0 0" "vrst rstb 0 pwl(0 0 1n 0 1.02n {vdd})" \
+        ".ic v(vctrl)=$vstart" $bias_ic] \n]
+}
+
+# Lock run of the whole core at a 2 ps trap step over CYCLES reference cycles, writing VECTORS to
+# NAME.txt. Returns the waveform table; a table that cannot be read, or lacks a vector, fails the bench.
+proc core::lock_run {name title n band trim tref vstart bias_ic cycles vectors} {
+    set tstop [lock_stop $cycles $tref]
+    set body [join [list ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p $tstop 0 2p" \
+        "wrdata $name.txt [join $vectors]" [sim::end_marker] ".endc"] \n]
+    sim::run $name [deck $title $n $band $trim [lock_controls $tref $vstart $bias_ic] $body]
+    if {[catch {measure::read_table [file join $sim::folder $name.txt]} table]} { sim::fail "$name: $table" }
+    foreach vector $vectors {
+        if {![dict exists $table $vector]} { sim::fail "$name: no column $vector in $name.txt" }
+    }
+    return $table
+}
+
+# Edges of a lock run at vdd/2: reference rises at the PFD (ref), the ring's rises where the PFD and
+# the mux see them (fb), the mux's rises (mux), and clk_out's rises (out) and falls (out_falls)
+proc core::lock_edges {table} {
+    set time [dict get $table time]
+    set half [expr {[sim::param vdd] / 2}]
+    set edges {}
+    foreach {key vector direction} {ref v(xcore.ref) rise fb v(xcore.fb_p) rise mux v(xcore.mux_p) rise
+            out v(clk_out) rise out_falls v(clk_out) fall} {
+        if {![dict exists $table $vector]} { sim::fail "lock run: no column $vector" }
+        if {[catch {measure::crossings $time [dict get $table $vector] $half $direction} found]} { sim::fail "lock run, $vector: $found" }
+        dict set edges $key $found
+    }
+    return $edges
+}
+
+# Injection errors of a lock run of COMPARES compares, one a compare. Compares start at the second
+# reference edge; the first one has no ring edge to meet. An error is the ring's edge minus ref, so a
+# negative one is a ring running early.
+proc core::lock_errors {edges compares} {
+    set ref_rises [dict get $edges ref]
+    if {[llength $ref_rises] < $compares + 1} { sim::fail "only [llength $ref_rises] reference edges in the lock run" }
+    if {[catch {measure::injection_errors [dict get $edges fb] [lrange $ref_rises 1 end]} errors]} { sim::fail "lock run: $errors" }
+    if {[llength $errors] != $compares} { sim::fail "[llength $errors] compares in the lock run, $compares were due" }
+    return $errors
+}
+
+# Injected edges at clk_out: the first output rise after the first mux rise after each of the
+# reference edges EDGES
+proc core::injected_after {edges ref_edges} {
+    set mux_rises [dict get $edges mux]
+    set out_rises [dict get $edges out]
+    set injected {}
+    foreach edge $ref_edges {
+        set tmux [lindex $mux_rises [lsearch -bisect -real $mux_rises $edge]+1]
+        if {$tmux eq ""} { sim::fail "no injected edge after the reference edge at $edge" }
+        set tout_edge [lindex $out_rises [lsearch -bisect -real $out_rises $tmux]+1]
+        if {$tout_edge eq ""} { sim::fail "no injected edge after the reference edge at $edge" }
+        lappend injected $tout_edge
+    }
+    return $injected
+}
+
+# Largest |output cycles - N| over the reference cycles between the reference edges REF_EDGES
+proc core::count_error {edges ref_edges n} {
+    set injected [injected_after $edges $ref_edges]
+    if {[catch {measure::periods_per_cycle [dict get $edges out] $injected} counts]} { sim::fail "output count: $counts" }
+    if {[catch {measure::count_error $counts $n} count_error]} { sim::fail "output count: $count_error" }
+    return $count_error
 }

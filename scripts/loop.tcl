@@ -30,19 +30,10 @@ set fit_settling [core::setting LOOP_FIT 1]
 
 # Band: the logic's search at vpreset, keeping a bit while the band counts at least 4N + 1. Its fast
 # end must reach 1.01 of the target and of the start frequency, whichever is higher, so the loop
-# can start from either sign.
-set fstart [expr {$target / (1.0 - $start_ui / $n)}]
-set band [core::setting LOOP_BAND ""]
-if {$band eq ""} { set band [core::search_band $n $fref] }
-set fast_end [core::fast_end $band $n [expr {1.01 * max($target, $fstart)}]]
-
-# Tuning curve of the chosen band and the vctrl that starts the ring at fstart
-set points [core::tuning $band $n $fast_end]
-set flow [lindex $points 1]
-set fhigh [lindex $points end]
-if {$target < $flow} { sim::fail "band $band cannot slow down to the target: $points" }
-set vstart [core::setting LOOP_VSTART ""]
-if {$vstart eq ""} { set vstart [core::start_vctrl $band $n $points $fast_end $fstart] }
+# can start from either sign. Then the band's tuning curve and the vctrl that starts the ring at the
+# start frequency.
+set start [core::lock_start $n $fref $start_ui {} [core::setting LOOP_BAND ""] [core::setting LOOP_VSTART ""]]
+foreach key {band fast_end points flow fhigh vstart} { set $key [dict get $start $key] }
 
 # A sweep picks the band and start once and hands them to every run
 if {[core::setting LOOP_RING_ONLY 0]} {
@@ -53,7 +44,6 @@ if {[core::setting LOOP_RING_ONLY 0]} {
 }
 
 # Settled bias for the lock run's .ic
-set first 2e-9
 lassign [core::bias_start [core::setting LOOP_BIAS_CYCLES 200]] bias bias_ic
 
 # Model of the same start, band, trim and tuning curve, with its other blocks measured at the corner.
@@ -74,42 +64,27 @@ if {$compares eq ""} {
 }
 set compares [expr {max($compares, $window + 1, $read + 1)}]
 
-# Lock run at a 2 ps step. Over the first five compares at tt a 1 ps step made the ring's errors 1.5 to
-# 2.8 ps larger and cost 28% more CPU, and a 3 ps step made them 2.8 to 4.7 ps smaller (start_error_ui
-# 0.02 lower), so the step stays.
-# Reset until 1 ns, first injection at 2 ns, pump enabled at 3 ns, first compare at 6 ns
+# Lock run at a 2 ps step (core::lock_run), from reset to the last compare. Over the first five
+# compares at tt a 1 ps step made the ring's errors 1.5 to 2.8 ps larger and cost 28% more CPU, and a
+# 3 ps step made them 2.8 to 4.7 ps smaller (start_error_ui 0.02 lower), so the step stays.
 set cycles $compares
-set tstop [expr {$first + $cycles * $tref + 0.5e-9}]
-
-set controls [join [list \
-    "vsrc src 0 pulse(0 {vdd} [expr {$first - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)" \
-    "rsrc src ref_in {200*rpass}" \
-    "vinj inj_en 0 {vdd}" "vpre preset 0 0" \
-    "vcpen cp_en 0 pwl(0 0 3n 0 3.02n {vdd})" "venb enb 0 0" "vrst rstb 0 pwl(0 0 1n 0 1.02n {vdd})" \
-    ".ic v(vctrl)=$vstart" $bias_ic] \n]
+set tstop [core::lock_stop $cycles $tref]
 
 # Pump bias current: the three output units of the bias, as drain currents
 set sources [lmap unit {1 2 3} { string cat "@n.xcore.xbias.nout_$unit\[ids\]" }]
 set vectors [concat v(xcore.ref) v(xcore.fb_p) v(xcore.mux_p) v(clk_out) v(early) i(vdd) v(vctrl) $sources]
-set body [join [list ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p $tstop 0 2p" \
-    "wrdata lock.txt [join $vectors]" [sim::end_marker] ".endc"] \n]
-sim::run lock [core::deck "lock run, N $n, band $band, trim $trim" $n $band $trim $controls $body]
+set table [core::lock_run lock "lock run, N $n, band $band, trim $trim" $n $band $trim $tref $vstart $bias_ic $cycles $vectors]
 
 # Edges at vdd/2; the ring's edge is taken where the PFD and the mux see it, on fb_p
-set table [measure::read_table [file join $folder lock.txt]]
 set time [dict get $table time]
 set half [expr {$vdd / 2}]
-set ref_rises [measure::crossings $time [dict get $table v(xcore.ref)] $half rise]
-set fb_rises [measure::crossings $time [dict get $table v(xcore.fb_p)] $half rise]
-set mux_rises [measure::crossings $time [dict get $table v(xcore.mux_p)] $half rise]
-set out_rises [measure::crossings $time [dict get $table v(clk_out)] $half rise]
-set out_falls [measure::crossings $time [dict get $table v(clk_out)] $half fall]
-if {[llength $ref_rises] < $compares + 1} { sim::fail "only [llength $ref_rises] reference edges in the lock run" }
+set edges [core::lock_edges $table]
+set ref_rises [dict get $edges ref]
+set out_rises [dict get $edges out]
+set out_falls [dict get $edges out_falls]
 
-# Compares start at the second reference edge; the first one has no ring edge to meet.
-# An error is the ring's edge minus ref, so a negative one is a ring running early.
-set errors [measure::injection_errors $fb_rises [lrange $ref_rises 1 end]]
-if {[llength $errors] != $compares} { sim::fail "[llength $errors] compares in the lock run, $compares were due" }
+# Injection errors, one a compare from the second reference edge on, ring early negative
+set errors [core::lock_errors $edges $compares]
 set start_error [expr {abs([lindex $errors 0]) / $tout}]
 set lock_error [measure::worst_abs [lrange $errors end-[expr {$window - 1}] end]]
 set pfd_error [measure::mean [lrange $errors end-[expr {$read - 1}] end]]
@@ -137,25 +112,12 @@ set samples [lmap edge $read_edges { expr {$edge + $tref / 2 < [lindex $time end
 if {[llength $samples] < $read - 1} { sim::fail "only [llength $samples] early decisions after the read compares" }
 set early_share [measure::high_share $time [dict get $table v(early)] $samples $half]
 
-# Injected edges at clk_out: the first output rise after each injected mux edge
-proc injected_after {edges} {
-    global mux_rises out_rises
-    set injected {}
-    foreach edge $edges {
-        set tmux [lindex $mux_rises [lsearch -bisect -real $mux_rises $edge]+1]
-        set tout_edge [lindex $out_rises [lsearch -bisect -real $out_rises $tmux]+1]
-        if {$tmux eq "" || $tout_edge eq ""} { sim::fail "no injected edge after the reference edge at $edge" }
-        lappend injected $tout_edge
-    }
-    return $injected
-}
-set counts [measure::periods_per_cycle $out_rises [injected_after [lrange $ref_rises end-$window end]]]
-set count_error 0
-foreach count $counts { set count_error [expr {max($count_error, abs($count - $n))}] }
+# Output cycles in each reference cycle of the lock window, counted at clk_out between injected edges
+set count_error [core::count_error $edges [lrange $ref_rises end-$window end] $n]
 
 # Static phase error over the read cycles: the injected period minus the mean of the others in its
 # cycle, so a positive one is an injected edge that comes late against the ring's own rhythm
-set spe_signed [measure::spe_signed $out_rises [injected_after [lrange $ref_rises end-$read end]]]
+set spe_signed [measure::spe_signed $out_rises [core::injected_after $edges [lrange $ref_rises end-$read end]]]
 
 # Spur and power over the read reference cycles, from reference edge to reference edge
 set t0 [lindex $ref_rises end-$read]

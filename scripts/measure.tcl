@@ -248,6 +248,24 @@ proc measure::periods_per_cycle {out_rises inject_times} {
     return $counts
 }
 
+# Largest |count - N| over the output periods COUNTS counted in each reference cycle
+proc measure::count_error {counts n} {
+    if {![string is integer -strict $n] || $n < 1} {
+        error "measure::count_error: n must be a positive integer, got \"$n\""
+    }
+    if {[llength $counts] == 0} {
+        error "measure::count_error: no counts"
+    }
+    set worst 0
+    foreach count $counts {
+        if {![string is integer -strict $count] || $count < 0} {
+            error "measure::count_error: count \"$count\" is not a whole number of periods"
+        }
+        set worst [expr {max($worst, abs($count - $n))}]
+    }
+    return $worst
+}
+
 # Signed: positive when the injected period is longer than the mean of the others in its cycle
 proc measure::spe_signed {out_rises inject_times} {
     set indices [injected_indices spe $out_rises $inject_times]
@@ -289,6 +307,24 @@ proc measure::mean {values} {
         set sum [expr {$sum + $value}]
     }
     return [expr {$sum / [llength $values]}]
+}
+
+# Share in percent of the first compare's error that a run of compares removed:
+#   100 * (1 - e_last / e_first)
+# over ERRORS, e_first the first one and e_last the last one, both signed. It is 100 when the error ends
+# at zero, between 0 and 100 when it shrinks toward zero on the same side, over 100 when it ends past
+# zero on the other side (over 200 when it ends there larger than it began), and negative when it grows
+# on the same side: a correction in the wrong direction.
+proc measure::correction_pct {errors} {
+    if {[llength $errors] < 2} {
+        error "measure::correction_pct: needs at least 2 errors, got [llength $errors]"
+    }
+    require_numbers correction_pct errors $errors
+    set first [lindex $errors 0]
+    if {$first == 0} {
+        error "measure::correction_pct: the first error is zero, so no share of it can be removed"
+    }
+    return [expr {100.0 * (1.0 - [lindex $errors end] / double($first))}]
 }
 
 # Time constant in compares of errors that decay as c + a exp(-k / tau), where c is the mean of the

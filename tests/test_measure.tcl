@@ -131,6 +131,40 @@ check spe_count_list {measure::periods_per_cycle $skipped $injected} {16 15 16}
 check_error spe_count_changes {measure::spe $skipped $injected} "*changed from 16 to 15*"
 check_error spe_garbled {measure::spe [lreplace $rises 3 3 abc] $injected} "*abc*"
 
+# Count error: the largest |count - N| over the cycles, whichever side and wherever it lies
+
+check count_exact {measure::count_error {14 14 14 14} 14} 0
+check count_from_wave {measure::count_error [measure::periods_per_cycle $skipped $injected] 16} 1
+check count_short_first {measure::count_error {16 15 17 18} 16} 2
+check count_short_last {measure::count_error {18 17 15 16} 16} 2
+check count_low_first {measure::count_error {13 17 18} 18} 5
+check count_low_last {measure::count_error {18 17 13} 18} 5
+check count_one {measure::count_error {19} 18} 1
+check_error count_none {measure::count_error {} 14} "*no counts*"
+check_error count_garbled {measure::count_error {14 abc 14} 14} "*\"abc\" is not a whole number*"
+check_error count_fraction {measure::count_error {14 13.5} 14} "*\"13.5\" is not a whole number*"
+check_error count_negative {measure::count_error {14 -2} 14} "*\"-2\" is not a whole number*"
+check_error count_bad_n {measure::count_error {14 14} 0} "*positive integer*"
+check_error count_missing_n {measure::count_error {14 14} {}} "*positive integer*"
+
+# Correction: 100 (1 - e_last / e_first), signed
+
+check correction_fast_shrinks {measure::correction_pct {-20e-12 -12e-12 -8e-12 -5e-12}} 75.0 1e-9
+check correction_slow_shrinks {measure::correction_pct {16e-12 9e-12 4e-12}} 75.0 1e-9
+check correction_to_zero {measure::correction_pct {-20e-12 -3e-12 0.0}} 100.0 1e-9
+check correction_past_zero {measure::correction_pct {-20e-12 -2e-12 5e-12}} 125.0 1e-9
+check correction_only_ends {measure::correction_pct {10e-12 50e-12 -40e-12 4e-12}} 60.0 1e-9
+check correction_none {measure::correction_pct {10e-12 7e-12 10e-12}} 0.0 1e-9
+check correction_grows_late {measure::correction_pct {10e-12 12e-12 15e-12}} -50.0 1e-9
+check correction_grows_early {measure::correction_pct {-10e-12 -12e-12 -15e-12}} -50.0 1e-9
+check correction_past_zero_larger {measure::correction_pct {-10e-12 -5e-12 15e-12}} 250.0 1e-9
+check_error correction_first_zero {measure::correction_pct {0.0 -3e-12 -1e-12}} "*first error is zero*"
+check_error correction_one {measure::correction_pct {-20e-12}} "*at least 2 errors, got 1*"
+check_error correction_empty {measure::correction_pct {}} "*at least 2 errors, got 0*"
+check_error correction_garbled {measure::correction_pct {-20e-12 abc -5e-12}} "*\"abc\"*"
+check_error correction_nan {measure::correction_pct {-20e-12 -5e-12 nan}} "*\"nan\"*"
+check_error correction_missing_last {measure::correction_pct {-20e-12 {}}} "*not a finite number*"
+
 # Settling
 
 check mean_signed {measure::mean {-3e-12 1e-12 5e-12 -7e-12}} -1e-12 1e-24

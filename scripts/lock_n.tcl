@@ -1,0 +1,183 @@
+# Lock bench at one N (signoff runs it at N = 14 and 18): the model fitted at the corner settling from a
+# quarter-period start of each sign, and ten reference cycles of the whole transistor core started near
+# lock, in the band the logic's search keeps
+source [file join [file dirname [info script]] sim.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] ring.tcl]
+source [file join [file dirname [info script]] pump.tcl]
+source [file join [file dirname [info script]] behav.tcl]
+source [file join [file dirname [info script]] core.tcl]
+
+namespace eval lock_n {
+    # Start errors in output periods, positive for a ring running fast (its edge early at the first
+    # compare, an injection error of minus the start). The model settles from a quarter period of each
+    # sign. The transistors start about a twentieth of a period off, fast at N = 14 and slow at N = 18,
+    # so that both signs run on transistors at every corner; any other N starts fast up to 16, slow above.
+    variable model_starts {fast 0.25 slow -0.25}
+    variable core_start 0.05
+
+    # Reference cycles of the bias's settling run (core::bias_start), of which preset holds the first
+    # 50. At ss the bias's current dips when preset falls and comes back with a time constant of about
+    # 20 cycles, so the bias needs the loop bench's 200 cycles there: its nodes still moved 0.09 mV over
+    # the last ten of 200 and would move about 0.35 mV over the last ten of 170, against the 0.5 mV the
+    # .ic allows. A shorter preset settles slower (0.11, 0.19 mV and 1.7% of ibias over the last ten of
+    # 200 with 40, 30 and 10 cycles of it). At tt and ff ibias is back within 0.2% by cycle 100; after
+    # 140 cycles it was 0.004% (tt) and 0.0006% (ff) off its value after 200, and the nodes within 11 uV
+    # and 1 uV. On transistors that moved no figure of N = 14 and 18 at tt and of N = 14 at ff by more
+    # than 0.001 ps or 0.01%; the model's lock error moved by 0.003 to 0.10 ps, inside the scatter of
+    # about 0.2 ps of its settled compares, where the same run shifts on any change of its inputs.
+    variable bias_cycles {tt 140 ss 200 ff 140}
+}
+
+# Transistor run's start at N, in output periods, ring fast positive
+proc lock_n::core_start {n} {
+    variable core_start
+    if {![string is integer -strict $n] || $n < 2} { error "lock_n::core_start: N must be an integer of at least 2, got \"$n\"" }
+    return [expr {$n <= 16 ? $core_start : -$core_start}]
+}
+
+# Compares a settling run needs, from the decay c + A r^k fitted to it (FIT as {c A r}): the first
+# compare k at which |A| r^k, what is left of the start, is at most LIMIT, then WINDOW compares read
+# from k on. That is ceil(tau ln(|A| / LIMIT)) + WINDOW with the model's time constant tau = -1 / ln r,
+# and WINDOW alone for a start already under LIMIT.
+proc lock_n::settle_compares {fit limit window} {
+    behav::require_list settle_compares fit $fit 3
+    if {[llength $fit] != 3} { error "lock_n::settle_compares: the fit must be {c A r}, got \"$fit\"" }
+    lassign $fit offset amplitude ratio
+    if {!($ratio > 0 && $ratio < 1)} { error "lock_n::settle_compares: ratio $ratio does not decay" }
+    if {!([string is double -strict $limit] && $limit > 0)} { error "lock_n::settle_compares: limit \"$limit\" is not positive" }
+    if {![string is integer -strict $window] || $window < 1} { error "lock_n::settle_compares: window \"$window\" is not a compare count" }
+    if {abs($amplitude) <= $limit} { return $window }
+    set tau [expr {-1.0 / log($ratio)}]
+    return [expr {int(ceil($tau * log(abs($amplitude) / $limit))) + $window}]
+}
+
+# The bench runs only when this script is run, not when a test sources it
+if {![info exists ::argv0] || [file normalize [info script]] ne [file normalize $::argv0]} return
+
+set n [core::setting SIGNOFF_N [core::setting N 14]]
+if {![string is integer -strict $n] || $n < 14 || $n > 18} { sim::fail "N = \"$n\" is outside the 14 to 18 the design divides by" }
+set folder [sim::folder [core::setting LOCK_N_RUN lock_n]/n$n]
+set fref 250e6
+set tref [expr {1.0 / $fref}]
+set tout [expr {$tref / $n}]
+set trim [core::trim_preset]
+
+# The lock error is read over the last 16 compares of each settling run, after the start has come down
+# to 0.3 ps, the settled read of the loop bench. A settling run is first run for MODEL_COMPARES and
+# run again, longer, when its own decay asks for more.
+set window 16
+set settled_limit 0.3e-12
+set model_compares [core::setting LOCK_N_MODEL_COMPARES 48]
+
+# The model runs with the transistors' trim preset, as the loop bench's model does
+set model_trim [core::setting LOCK_N_MODEL_TRIM $trim]
+
+# Ten reference cycles of the transistor core from the first injection: ten compares
+set cycles [core::setting LOCK_N_CYCLES 10]
+set start_ui [core::setting LOCK_N_START_UI [lock_n::core_start $n]]
+
+# Band from the logic's search, its tuning curve and the vctrl that starts the ring START_UI off. The
+# band's fast end must reach the quarter-period fast start of the model's runs too, so that both runs
+# start inside the measured curve.
+set start [core::lock_start $n $fref $start_ui [dict values $lock_n::model_starts]]
+foreach key {band points flow fhigh vstart} { set $key [dict get $start $key] }
+set cpu_ring [sim::cpu_s]
+
+# Settled bias for the transistor run's .ic, and for the model's fit
+set bias_cycles 200
+if {[dict exists $lock_n::bias_cycles [sim::corner]]} { set bias_cycles [dict get $lock_n::bias_cycles [sim::corner]] }
+set bias_cycles [core::setting LOCK_N_BIAS_CYCLES $bias_cycles]
+lassign [core::bias_start $bias_cycles] bias bias_ic
+set cpu_bias [sim::cpu_s]
+
+# Model fitted at the corner: the blocks, the band's own tuning curve from the transistor ring, and
+# the model ring's calibration, as the loop bench's model
+if {[catch {behav::band_fit $band $n $points $bias} fit]} { sim::fail "model fit: $fit" }
+set cpu_fit [sim::cpu_s]
+
+# Settling runs, the ring early by a quarter period (fast) and late by one (slow) at the first compare.
+# The decay c + A r^k fitted to a run sizes it (lock_n::settle_compares); a run found too short is run
+# again at the size it asked for and fitted again, at most twice. The run is then read over its first
+# COMPARES compares, and the fit that sized it leaves at most 0.3 ps of the start over their last 16.
+set model [dict create]
+foreach {sign ui} $lock_n::model_starts {
+    set settings [dict create band $band n $n trim $model_trim fit $fit start_error [expr {-$ui * $tout}] compares $model_compares]
+    for {set round 0} {1} {incr round} {
+        if {[catch {behav::step_errors $settings} errors]} { sim::fail "model settling, $sign start: $errors" }
+        if {[catch {behav::decay_fit $errors} decay]} { sim::fail "model settling, $sign start: $decay" }
+        if {[catch {lock_n::settle_compares $decay $settled_limit $window} compares]} { sim::fail "model settling, $sign start: $compares" }
+        if {$compares <= [llength $errors]} break
+        if {$round == 2} { sim::fail "model settling, $sign start: still asks for $compares compares after a run of [llength $errors]" }
+        dict set settings compares $compares
+    }
+    set errors [lrange $errors 0 [expr {$compares - 1}]]
+    set left [behav::settling_left $decay [expr {$compares - $window}] [expr {$compares - 1}]]
+    if {$left > $settled_limit} {
+        sim::fail [format "model settling, %s start: %.3f ps of the start left over the read compares" $sign [expr {$left * 1e12}]]
+    }
+    dict set model $sign [dict create errors $errors compares $compares run [dict get $settings compares] \
+        tau [expr {-1.0 / log([lindex $decay 2])}] settled [lindex $decay 0] \
+        lock_error [measure::worst_abs [lrange $errors end-[expr {$window - 1}] end]] left $left]
+}
+set lock_error [tcl::mathfunc::max {*}[lmap sign [dict keys $model] { dict get $model $sign lock_error }]]
+set tau_model [tcl::mathfunc::max {*}[lmap sign [dict keys $model] { dict get $model $sign tau }]]
+set cpu_model [sim::cpu_s]
+
+# Ten reference cycles of the whole transistor core (core::lock_run, 2 ps trap step), from the bias's
+# settled state and START_UI off
+set vectors {v(xcore.ref) v(xcore.fb_p) v(xcore.mux_p) v(clk_out)}
+set table [core::lock_run lock "near-lock run, N $n, band $band, trim $trim, start $start_ui UI" $n $band $trim $tref $vstart $bias_ic $cycles $vectors]
+set edges [core::lock_edges $table]
+set errors [core::lock_errors $edges $cycles]
+
+# Output cycles in each of the ten reference cycles, counted at clk_out between the injected edges that
+# follow the reference edges, from the first injection to the last compare
+set count_error [core::count_error $edges [lrange [dict get $edges ref] 0 $cycles] $n]
+
+# Share of the start removed over the run: 100 * (1 - e_last / e_first), e_first the injection error
+# (fb_p rise minus ref rise) at the first compare and e_last the one at the last (the tenth), signed.
+# It is positive when the error shrinks toward zero and negative when it grows (measure::correction_pct).
+if {[catch {measure::correction_pct $errors} correction]} { sim::fail "correction: $correction" }
+
+# The start as the first compare saw it, in output periods, ring fast positive like START_UI. The
+# core's ring met its first compare 5.7 to 8.5 ps earlier than the ring runs' frequency at vstart
+# predicts (tt, ss and ff, N = 14 and 18), as in the loop bench (0.2767 UI for its 0.25 at tt), which
+# grows a fast start and shrinks a slow one: -0.05 UI read -0.0119 at ss, N = 18. A start seen on the
+# other side would leave one sign unseen on transistors.
+set start_error [expr {-[lindex $errors 0] / $tout}]
+if {!($start_error * $start_ui > 0)} {
+    sim::fail [format "the first compare sees the start at %+.4f UI, not on the side of the %+.4f UI set" $start_error $start_ui]
+}
+set cpu_core [sim::cpu_s]
+
+sim::figure band $band
+sim::figure trim $trim
+sim::figure model_trim $model_trim
+sim::figure fband_low_ghz [format %.4f [expr {$flow / 1e9}]]
+sim::figure fband_high_ghz [format %.4f [expr {$fhigh / 1e9}]]
+foreach sign [dict keys $model] {
+    sim::figure compares_$sign [dict get $model $sign compares]
+    sim::figure tau_${sign}_cycles [format %.3f [dict get $model $sign tau]]
+    sim::figure start_${sign}_ui [format %+.4f [expr {-[lindex [dict get $model $sign errors] 0] / $tout}]]
+    sim::figure left_${sign}_ps [format %.4f [expr {[dict get $model $sign left] * 1e12}]]
+    sim::figure settled_${sign}_ps [format %+.3f [expr {[dict get $model $sign settled] * 1e12}]]
+    sim::figure lock_error_${sign}_ps [format %.3f [expr {[dict get $model $sign lock_error] * 1e12}]]
+}
+sim::figure tau_model_cycles [format %.3f $tau_model]
+sim::figure lock_error_ps [format %.3f [expr {$lock_error * 1e12}]]
+sim::figure vctrl_start [format %.4f $vstart]
+sim::figure cycles $cycles
+sim::figure start_ui [format %+.4f $start_ui]
+sim::figure start_error_ui [format %+.4f $start_error]
+sim::figure first_error_ps [format %+.3f [expr {[lindex $errors 0] * 1e12}]]
+sim::figure last_error_ps [format %+.3f [expr {[lindex $errors end] * 1e12}]]
+sim::figure correction_pct [format %.2f $correction]
+sim::figure count_error $count_error
+sim::figure bias_cycles $bias_cycles
+sim::figure cpu_ring_s [format %.1f $cpu_ring]
+sim::figure cpu_bias_s [format %.1f [expr {$cpu_bias - $cpu_ring}]]
+sim::figure cpu_fit_s [format %.1f [expr {$cpu_fit - $cpu_bias}]]
+sim::figure cpu_model_s [format %.1f [expr {$cpu_model - $cpu_bias}]]
+sim::figure cpu_core_s [format %.1f [expr {$cpu_core - $cpu_model}]]
+sim::figure cpu_s [sim::cpu_s]

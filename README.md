@@ -163,6 +163,7 @@ the pending list, `signoff/pending`, which also lists every part of the specific
 | Command | What it does |
 |---|---|
 | `make loop CORNER=tt N=16` | the whole transistor loop in the band the logic's search keeps, from a preset trim and a quarter-period start error, run until the model's settling leaves under 0.3 ps |
+| `make lock_n CORNER=tt N=14` | the lock at N = 14 or 18: the model fitted at `CORNER` settling from a quarter period fast and slow, and ten reference cycles of the whole transistor core from 0.05 UI off (fast at N = 14, slow at N = 18) |
 | `make bands CORNER=ff` | every band at both ends of the fine range |
 | `make kappa CORNER=ss` | the tuning gain in 50 mV steps from 0.25 to 0.45 V at the bands the search keeps for N = 14 to 18, and its spread |
 | `make presc`, `make selcnt` | the dividers up to 5% past the fastest frequency the search or injection reaches at `CORNER` |
