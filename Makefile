@@ -1,7 +1,8 @@
 CORNER ?= tt
 N ?= 16
+DROOP_MV ?= -15 -25
 
-.PHONY: loop lock_n bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump enable
+.PHONY: loop lock_n droop bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump enable
 
 build/.setup: scripts/setup.sh
 	bash scripts/setup.sh
@@ -14,6 +15,10 @@ loop: build/.setup
 # ten reference cycles of the whole transistor core started near lock
 lock_n: build/.setup
 	CORNER=$(CORNER) N=$(N) tclsh scripts/lock_n.tcl
+
+# Whole transistor loop near lock, then a supply step of DROOP_MV (one run for each) and its recovery
+droop: build/.setup
+	status=0; for step in $(DROOP_MV); do CORNER=$(CORNER) N=$(N) DROOP_MV=$$step tclsh scripts/droop.tcl || status=1; done; exit $$status
 
 # Every band at both ends of the fine range
 bands: build/.setup

@@ -35,12 +35,13 @@ proc core::logic_load {net} {
     return "Nlp_$net l_$net $net vdd vdd pmos_rvt l=20n nfin=3\nNln_$net l_$net $net 0 0 nmos_rvt l=20n nfin=3\ncl_$net l_$net 0 {cwire*cpass}"
 }
 
-proc core::deck {title n band trim controls body} {
+# SUPPLY is the value of the vdd source, a PWL for a run that steps it
+proc core::deck {title n band trim controls body {supply "{vdd}"}} {
     variable leaves
     set deck [list "* $title" [sim::header] [sim::cells $leaves] [sim::parents {dline mdll_core}]]
     # rshunt gives the TSPC nodes a DC path; 1 Gohm moves vctrl by well under 1 nA. KLU took 8% less
     # CPU than the default solver over the first five compares at tt, which agreed within 0.002 ps.
-    lappend deck ".options method=trap rshunt=1e9 klu" "vdd vdd 0 {vdd}"
+    lappend deck ".options method=trap rshunt=1e9 klu" "vdd vdd 0 $supply"
     lappend deck [levels b $band 5] [levels n $n 5] [sim::bleed_sources $trim]
     lappend deck $controls
     lappend deck "xcore vdd 0 ref_in clk_out mon_clk clk_ref early vctrl b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 [join $sim::bleed_nets] inj_en preset cp_en enb rstb mdll_core"
@@ -143,6 +144,17 @@ proc core::lock_start {n fref start_ui {reach_ui {}} {band ""} {vstart ""}} {
     return [dict create band $band target $target fstart $fstart fast_end $fast_end points $points flow $flow fhigh $fhigh vstart $vstart]
 }
 
+# Compares that bring a start error START down to LIMIT at 1.1 times the model's time constant TAU,
+# none for a start already within it. The margin covers the model's error: the transistors settled up
+# to 6% slower than the model at ff.
+proc core::settle_compares {tau start limit} {
+    foreach value [list $tau $start $limit] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} { error "core::settle_compares: \"$value\" is not a positive number" }
+    }
+    if {$start <= $limit} { return 0 }
+    return [expr {int(ceil(1.1 * $tau * log($start / $limit)))}]
+}
+
 # Stop time of a lock run of CYCLES reference cycles of TREF from the first injection, with 0.5 ns
 # more for the injected edge of the last reference edge
 proc core::lock_stop {cycles tref} {
@@ -164,12 +176,13 @@ proc core::lock_controls {tref vstart bias_ic} {
 }
 
 # Lock run of the whole core at a 2 ps trap step over CYCLES reference cycles, writing VECTORS to
-# NAME.txt. Returns the waveform table; a table that cannot be read, or lacks a vector, fails the bench.
-proc core::lock_run {name title n band trim tref vstart bias_ic cycles vectors} {
+# NAME.txt, with vdd at SUPPLY (core::deck). Returns the waveform table; a table that cannot be read,
+# or lacks a vector, fails the bench.
+proc core::lock_run {name title n band trim tref vstart bias_ic cycles vectors {supply "{vdd}"}} {
     set tstop [lock_stop $cycles $tref]
     set body [join [list ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p $tstop 0 2p" \
         "wrdata $name.txt [join $vectors]" [sim::end_marker] ".endc"] \n]
-    sim::run $name [deck $title $n $band $trim [lock_controls $tref $vstart $bias_ic] $body]
+    sim::run $name [deck $title $n $band $trim [lock_controls $tref $vstart $bias_ic] $body $supply]
     if {[catch {measure::read_table [file join $sim::folder $name.txt]} table]} { sim::fail "$name: $table" }
     foreach vector $vectors {
         if {![dict exists $table $vector]} { sim::fail "$name: no column $vector in $name.txt" }

@@ -48,9 +48,7 @@ lassign [core::bias_start [core::setting LOOP_BIAS_CYCLES 200]] bias bias_ic
 
 # Model of the same start, band, trim and tuning curve, with its other blocks measured at the corner.
 # Its settling sets the lock run's length before any transistor cycle runs: the compares that bring
-# the start error down to the 0.3 ps of a settled read, at 1.1 times the model's time constant to
-# cover the model's error (the transistors settled up to 6% slower than the model at ff), then the
-# read window.
+# the start error down to the 0.3 ps of a settled read (core::settle_compares), then the read window.
 set model_compares 60
 if {$fit_settling} {
     set settings [dict create band $band n $n trim $trim vctrl $vstart tuning $points compares $model_compares bias $bias]
@@ -60,7 +58,7 @@ if {$fit_settling} {
 set compares [core::setting LOOP_COMPARES ""]
 if {$compares eq ""} {
     if {!$fit_settling} { sim::fail "a run without the model needs LOOP_COMPARES" }
-    set compares [expr {int(ceil(1.1 * $tau_planned * log(abs($start_ui) * $tout / $settled_limit))) + $read}]
+    set compares [expr {[core::settle_compares $tau_planned [expr {abs($start_ui) * $tout}] $settled_limit] + $read}]
 }
 set compares [expr {max($compares, $window + 1, $read + 1)}]
 

@@ -636,3 +636,89 @@ proc measure::zero_from_flip {flip spacing zero} {
     set distance [expr {$zero - $flip}]
     return [list $distance [expr {abs($distance) <= 1.0 + ($spacing - 1) / 2.0}]]
 }
+
+# Recovery after a disturbance
+
+# The value of largest magnitude, with its sign; the earlier of two equal magnitudes
+proc measure::worst_signed {values} {
+    if {[llength $values] == 0} {
+        error "measure::worst_signed: empty list"
+    }
+    require_numbers worst_signed values $values
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Compares until the error is within LIMIT for good: the index of the first of the errors that stay
+# within it to the end, so 0 when none leaves it. Empty when fewer than HOLD errors at the end are
+# within it, since the run cannot show that the error stays.
+proc measure::recovery {errors limit hold} {
+    if {[llength $errors] == 0} {
+        error "measure::recovery: no errors"
+    }
+    require_numbers recovery errors $errors
+    require_numbers recovery limit [list $limit]
+    if {$limit <= 0} {
+        error "measure::recovery: limit must be positive, got $limit"
+    }
+    if {![string is integer -strict $hold] || $hold < 1} {
+        error "measure::recovery: hold must be a positive integer, got \"$hold\""
+    }
+    set index [llength $errors]
+    while {$index > 0 && abs([lindex $errors $index-1]) <= $limit} {
+        incr index -1
+    }
+    if {[llength $errors] - $index < $hold} {
+        return ""
+    }
+    return $index
+}
+
+# Rises in each window from one start up to the next. Unlike periods_per_cycle, the windows need not
+# open on an edge, so a cycle that loses or gains edges still counts.
+proc measure::cycle_counts {rises starts} {
+    require_increasing cycle_counts rises $rises
+    require_numbers cycle_counts "window starts" $starts
+    if {[llength $starts] < 2} {
+        error "measure::cycle_counts: needs at least 2 window starts, got [llength $starts]"
+    }
+    foreach previous [lrange $starts 0 end-1] start [lrange $starts 1 end] {
+        if {$start <= $previous} {
+            error "measure::cycle_counts: window starts are not strictly rising at $start"
+        }
+    }
+    set counts {}
+    set index 0
+    set total [llength $rises]
+    while {$index < $total && [lindex $rises $index] < [lindex $starts 0]} {
+        incr index
+    }
+    foreach end [lrange $starts 1 end] {
+        set count 0
+        while {$index < $total && [lindex $rises $index] < $end} {
+            incr count
+            incr index
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
+# Cycles whose count is not N, each count checked by count_error
+proc measure::lost_cycles {counts n} {
+    if {[llength $counts] == 0} {
+        error "measure::lost_cycles: no counts"
+    }
+    set lost 0
+    foreach count $counts {
+        if {[count_error [list $count] $n]} {
+            incr lost
+        }
+    }
+    return $lost
+}

@@ -195,7 +195,9 @@ foreach step $steps {
 }
 
 set fmax [presc::fmax $results]
-if {$fmax == 0} { sim::fail "the prescaler does not divide by 8 at [lindex $frequencies 0] GHz" }
+# A prescaler that fails even at the lowest point is the circuit's failure, not the bench's, so it
+# prints an fmax of 0 and its row fails
+if {$fmax == 0} { puts stderr "presc: the prescaler does not divide by 8 at [lindex $frequencies 0] GHz" }
 puts stderr "presc sweep in GHz: $frequencies"
 sim::figure vpreset_v [format %.4f $vpreset]
 sim::figure fast_band $fast_band
