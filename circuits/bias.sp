@@ -1,5 +1,5 @@
 * Bias: beta multiplier for the OTA, switched-capacitor reference for the pump, and vpreset
-.subckt bias vdd vss enb preset clk_ref ibias vpreset presetb
+.subckt bias vdd vss enb preset clk_ref ibias vpreset presetb iramp
 
 * enable and preset levels
 Nen_p en enb vdd vdd pmos_lvt l=20n nfin=1 $ static level, 1 fin
@@ -100,6 +100,14 @@ Nref_3 held gate vdd vdd pmos_lvt l=100n nfin=8
 Nout_1 ibias gate vdd vdd pmos_lvt l=100n nfin=8 $ one unit
 Nout_2 ibias gate vdd vdd pmos_lvt l=100n nfin=8
 Nout_3 ibias gate vdd vdd pmos_lvt l=100n nfin=8 $ three units: about 7 uA into the pump
+Nramp_1 iramp gate vdd vdd pmos_lvt l=100n nfin=8 $ eight units: about 19 uA for the reference buffer's ramp
+Nramp_2 iramp gate vdd vdd pmos_lvt l=100n nfin=8
+Nramp_3 iramp gate vdd vdd pmos_lvt l=100n nfin=8
+Nramp_4 iramp gate vdd vdd pmos_lvt l=100n nfin=8
+Nramp_5 iramp gate vdd vdd pmos_lvt l=100n nfin=8
+Nramp_6 iramp gate vdd vdd pmos_lvt l=100n nfin=8
+Nramp_7 iramp gate vdd vdd pmos_lvt l=100n nfin=8
+Nramp_8 iramp gate vdd vdd pmos_lvt l=100n nfin=8
 
 * preset level, 0.53 of vdd: above it the fine range holds the drift, below it also the search error
 Rpre_top vtop vpreset {188k*rpass}

@@ -1,5 +1,5 @@
 * Select counter: TSPC ripple counter, retiming flop and select latch
-.subckt selcnt vdd vss clk mux inj_en n0 n1 n2 n3 n4 rstb sel selb gate
+.subckt selcnt vdd vss clk mux inj_en n0 n1 n2 n3 n4 rstb sel selb gate pre
 
 * Clock on ring_n (fb_p), so the local clock rises on the ring's falling edge.
 * n3 and n2 are implied by n4 for N = 14 to 18 and are not used.
@@ -138,6 +138,21 @@ Nret_n7 ret_h ret_y vss vss nmos_lvt l=20n nfin=1
 Ngate_up gate held vdd vdd pmos_lvt l=20n nfin=2
 Ngate_dn gate held vss vss nmos_lvt l=20n nfin=2
 
+* Early select. pre (from refbuf) is high over the last half output period before the reference
+* edge. A ring on time or early has already fallen at the mux by then and sel is set, so force
+* changes nothing. A late ring is still in its last high phase: force sets sel, lifts resetb so that
+* selb falls at once, and the mux takes ref's low level. The ring's last high phase is cut short
+* and the injected edge finds a whole low phase before it. Without this, a ring more than about a
+* fifth of a period late put its falling edge too close to ref's rising one, the line swallowed the
+* pulse and the clock stalled for a reference cycle. force also holds the counter cleared, so the
+* late ring's last count edge cannot race the clear.
+Nforce_p1 forceb pre vdd vdd pmos_lvt l=20n nfin=1 $ NAND of pre and enable
+Nforce_p2 forceb enable vdd vdd pmos_lvt l=20n nfin=1
+Nforce_n1 forceb pre force_s vss nmos_lvt l=20n nfin=2
+Nforce_n2 force_s enable vss vss nmos_lvt l=20n nfin=2
+Nforce_up force forceb vdd vdd pmos_lvt l=20n nfin=2
+Nforce_dn force forceb vss vss nmos_lvt l=20n nfin=2
+
 * Release: resetb falls one gate after mux rises, then selb rises (about
 * 20 ps at tt) and sel falls (about 40 ps at tt, 55 ps at ss). The loop starts
 * with the ring fast, so the would-be edge is early and is blocked by sel. A
@@ -146,7 +161,9 @@ Ngate_dn gate held vss vss nmos_lvt l=20n nfin=2
 * before fb_p falls again, which comes about 75 ps after mux rises at ss with
 * a ring 8% fast at the top of the range.
 * 2 fins: resetb drives the selb gate pair
-Nrst_n1 resetb rstb rst_s vss nmos_lvt l=20n nfin=2
+Nrst_n1 rst_f rstb rst_s vss nmos_lvt l=20n nfin=2
+Nrst_n0 resetb forceb rst_f vss nmos_lvt l=20n nfin=2
+Nrst_force resetb forceb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: lifts resetb against a high mux
 Nrst_n2 rst_s mux vss vss nmos_lvt l=20n nfin=2
 Nrst_n3 rst_s enable_b vss vss nmos_lvt l=20n nfin=1
 Nrst_p1 resetb rstb vdd vdd pmos_lvt l=20n nfin=1
@@ -163,7 +180,9 @@ Nset_p1 set_t held vdd vdd pmos_lvt l=20n nfin=1
 Nset_p2 set ret_x set_t vdd pmos_lvt l=20n nfin=1
 Nset_n1 set held vss vss nmos_lvt l=20n nfin=1
 Nset_n2 set ret_x vss vss nmos_lvt l=20n nfin=1
-Nsetb_up setb set vdd vdd pmos_lvt l=20n nfin=1
+Nsetb_up setb set setb_t vdd pmos_lvt l=20n nfin=2 $ NOR of set and force
+Nsetb_up2 setb_t force vdd vdd pmos_lvt l=20n nfin=2
+Nsetb_force setb force vss vss nmos_lvt l=20n nfin=2
 * 2 fins: setb falling starts sel, which must beat the would-be edge
 Nsetb_dn setb set vss vss nmos_lvt l=20n nfin=2
 * 3 fins: sel drives 16 fins of mux gates at l=40n, and its fall through the
@@ -180,11 +199,13 @@ Nselb_p2 selb sel vdd vdd pmos_lvt l=20n nfin=3
 Nselb_n1 selb sel selb_s vss nmos_lvt l=20n nfin=3
 Nselb_n2 selb_s resetb vss vss nmos_lvt l=20n nfin=3
 
-* Counter clear: sel high and mux low, or injection off. It lets go on the
-* injected mux edge itself, long before the first count edge.
+* Counter clear: sel high and mux low, force, or injection off. It lets go on
+* the injected mux edge itself, long before the first count edge.
 Nclr_n1 clear selb clr_s vss nmos_lvt l=20n nfin=1
 Nclr_n2 clear mux clr_s vss nmos_lvt l=20n nfin=1
-Nclr_n3 clr_s enable vss vss nmos_lvt l=20n nfin=1
+Nclr_n3 clr_s forceb clr_v vss nmos_lvt l=20n nfin=2
+Nclr_n4 clr_v enable vss vss nmos_lvt l=20n nfin=2
+Nclr_force clear forceb vdd vdd pmos_lvt l=20n nfin=1
 Nclr_p1 clr_t selb vdd vdd pmos_lvt l=20n nfin=2
 Nclr_p2 clear mux clr_t vdd pmos_lvt l=20n nfin=2
 Nclr_p3 clear enable vdd vdd pmos_lvt l=20n nfin=1
@@ -254,4 +275,10 @@ Cw_sel_s2 sel_s2 vss {cwire*cpass}
 Cw_selb_s selb_s vss {cwire*cpass}
 Cw_clr_s clr_s vss {cwire*cpass}
 Cw_clr_t clr_t vss {cwire*cpass}
+Cw_clr_v clr_v vss {cwire*cpass}
+Cw_force force vss {cwire*cpass}
+Cw_forceb forceb vss {cwire*cpass}
+Cw_force_s force_s vss {cwire*cpass}
+Cw_rst_f rst_f vss {cwire*cpass}
+Cw_setb_t setb_t vss {cwire*cpass}
 .ends selcnt

@@ -604,14 +604,20 @@ proc behav::bias_settling {{cycles 120} {preset 50}} {
     set lines [list "* bias settling from enable" [sim::header] [sim::cells {bias refbuf}]]
     lappend lines ".options method=gear rshunt=1e9" "vdd vdd 0 {vdd}" "vdd_buffer vdd_buffer 0 {vdd}"
     lappend lines "venb enb 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)"
-    lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" [expr {$preset * $period}] [expr {$preset * $period + 20e-12}]]
+    # preset falls a quarter period after a rising edge of the clock: on the falling edge, with the
+    # bias's clock phases switching in the same picoseconds, gear at 5 ps stopped on a time step at ff
+    set release [expr {($preset + 0.25) * $period}]
+    lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" $release [expr {$release + 20e-12}]]
     lappend lines "vclock clock_source 0 pulse(0 {vdd} [expr {$period / 2 - 10e-12}] 20p 20p [expr {$period / 2 - 20e-12}] $period)"
-    lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd_buffer 0 ref_in ref refb clk_ref refbuf"
-    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset presetb bias"
+    # The buffer only makes clk_ref here, on a path that does not pass the ramp. The ramp's current goes
+    # into a diode instead of the ramp: the ramp's charge sharing at each edge stopped gear at 5 ps on a
+    # time step at tt and ff, and trap at 2 ps took 2.5 times the CPU.
+    lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd_buffer 0 ref_in ref refb clk_ref 0 0 0 vdd_buffer pre refbuf"
+    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset presetb iramp bias" "Nramp_load iramp iramp 0 0 nmos_lvt l=20n nfin=4"
 
     # the pump's input: the sink diode of its bias mirror
     lappend lines "vsense ibias diode 0" "Ndiode diode diode 0 0 nmos_lvt l=100n nfin=4"
-    foreach net {ref_in clk_ref ibias vpreset ref refb} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
+    foreach net {ref_in clk_ref ibias vpreset ref refb iramp pre} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
     set last [expr {$stop - $period}]
     set earlier [expr {$stop - 10 * $period}]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 5p [format %.6e $stop] 0 5p"

@@ -59,7 +59,7 @@ set held_degrees 40
 
 # vpreset from the bias cell with preset high
 set deck [join [list "* vpreset" [sim::header] [sim::cells {bias}] ".options rshunt=1e10" "vdd vdd 0 {vdd}" \
-    "venb enb 0 0" "vpre preset 0 {vdd}" "vclk clk_ref 0 0" "xbias vdd 0 enb preset clk_ref ibias vpreset presetb bias" \
+    "venb enb 0 0" "vpre preset 0 {vdd}" "vclk clk_ref 0 0" "xbias vdd 0 enb preset clk_ref ibias vpreset presetb iramp bias" "Nramp_load iramp iramp 0 0 nmos_lvt l=20n nfin=4" \
     "Nload ibias ibias 0 0 nmos_lvt l=100n nfin=4" "cw_ibias ibias 0 {cwire*cpass}" "cw_vpreset vpreset 0 {cwire*cpass}" \
     ".control" "op" "let level = v(vpreset)" "print level" [sim::end_marker] ".endc" ".end"] \n]
 set vpreset [sim::meas [sim::run vpreset $deck] level]

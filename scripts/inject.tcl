@@ -157,7 +157,7 @@ proc ring_deck {title n band body controls} {
     lappend lines "xmux vdd 0 fb_p fb_n ref refb sel selb mux_p mux_n injmux"
     lappend lines "xline vdd 0 mux_p mux_n ring_p ring_n vctrl $band_bits dline"
     lappend lines "xsq vdd 0 ring_p ring_n fb_p fb_n sq"
-    lappend lines "xcnt vdd 0 fb_p mux_p inj_en $bits rstb sel selb gate selcnt"
+    lappend lines "xcnt vdd 0 fb_p mux_p inj_en $bits rstb sel selb gate lo selcnt"
     lappend lines "xpfd vdd 0 ref fb_p gate lo up upb dn dnb early pfd"
     lappend lines "xout vdd 0 ring_p clk_out outbuf" "cload clk_out 0 {20f*cpass}"
     lappend lines "xpre vdd 0 ring_n rstb mon_clk presc"

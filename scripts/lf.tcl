@@ -76,7 +76,7 @@ proc deck {title attached} {
         # An operating point has no clock, and the bias's switched-capacitor reference gives no
         # current without one, so the pump's bias diode takes its nominal current from the bench
         # (7.1 uA at tt, scaled like the reference by cpass and vdd).
-        lappend lines "xbias vdd 0 enb preset clk_ref ibias_open vpreset presetb bias" "venb enb 0 0" "vclk clk_ref 0 0" "rtie vpreset_src 0 1meg"
+        lappend lines "xbias vdd 0 enb preset clk_ref ibias_open vpreset presetb iramp bias" "Nramp_load iramp iramp 0 0 nmos_lvt l=20n nfin=4" "venb enb 0 0" "vclk clk_ref 0 0" "rtie vpreset_src 0 1meg"
         lappend lines "Nopen ibias_open ibias_open 0 0 nmos_lvt l=100n nfin=4" "iref vdd ibias {7.1u*cpass*vdd/0.7}" "cw_ibias_open ibias_open 0 {cwire*cpass}"
         lappend lines "vup up 0 0" "vupb upb 0 {vdd}" "vdn dn 0 0" "vdnb dnb 0 {vdd}"
         lappend lines [sim::bleed_sources 0]

@@ -43,7 +43,7 @@ proc ring::deck {band vctrl n stop step table {variation {}}} {
     lappend deck [levels b $band 5 $supply] [levels n $n 5 $supply] "vref ref 0 0" "vrefb refb 0 {$supply}" "vlow low 0 0"
     lappend deck "vrst rstb 0 pwl(0 0 100p 0 120p {$supply})" "vforce vctrl 0 $vctrl"
     lappend deck "xmux vdd 0 fb_p fb_n ref refb sel selb mux_p mux_n injmux"
-    lappend deck "xcnt vdd 0 fb_p mux_p low n0 n1 n2 n3 n4 rstb sel selb gate selcnt"
+    lappend deck "xcnt vdd 0 fb_p mux_p low n0 n1 n2 n3 n4 rstb sel selb gate low selcnt"
     lappend deck "xline vdd 0 mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 dline"
     lappend deck "xsq vdd 0 ring_p ring_n fb_p fb_n sq"
     lappend deck "xpfd vdd 0 ref fb_p gate low up upb dn dnb early pfd"
@@ -210,7 +210,7 @@ proc ring::vpreset {} {
     set deck [list "* vpreset at the corner" [sim::header] [sim::cells bias]]
     lappend deck ".options rshunt=1e9" "vdd vdd 0 {vdd}" "venb enb 0 0" "vpre preset 0 {vdd}" "vclk clk_ref 0 0"
     # ibias into the pump's input diode
-    lappend deck "xbias vdd 0 enb preset clk_ref ibias vpreset presetb bias"
+    lappend deck "xbias vdd 0 enb preset clk_ref ibias vpreset presetb iramp bias" "Nramp_load iramp iramp 0 0 nmos_lvt l=20n nfin=4"
     lappend deck "Ndiode ibias ibias 0 0 nmos_lvt l=100n nfin=4" "cw_ibias ibias 0 {cwire*cpass}" "cw_vpreset vpreset 0 {cwire*cpass}"
     lappend deck ".control" "op" "let vpreset_v = v(vpreset)" "print vpreset_v" [sim::end_marker] ".endc" ".end"
     set value [sim::meas [sim::run vpreset [join $deck \n]] vpreset_v]

@@ -83,7 +83,7 @@ proc selcnt::deck {ghz n periods} {
     lappend lines "vinj inj_en 0 pwl(0 0 $inject 0 [expr {$inject + 20e-12}] {vdd})"
 
     set bits [lmap bit {0 1 2 3 4} { expr {($n >> $bit) & 1 ? "hi" : "lo"} }]
-    lappend lines "xcnt vcnt 0 fb_p mux_p inj_en $bits rstb sel selb gate selcnt"
+    lappend lines "xcnt vcnt 0 fb_p mux_p inj_en $bits rstb sel selb gate lo selcnt"
     lappend lines "xmux vdd 0 fb_p fb_n fb_p fb_n sel selb mux_p mux_n injmux"
 
     # delay line input, PFD fb and gate inputs as next stages

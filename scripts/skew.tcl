@@ -76,7 +76,10 @@ set lines [list "* refbuf skew" [sim::header] [sim::cells $cells]]
 lappend lines ".options method=trap" "vdd vdd 0 {vdd}" "vload vload 0 {vdd}"
 lappend lines "vsrc src 0 pulse(0 {vdd} 100p $edge $edge [expr {$period / 2 - $edge}] $period)"
 lappend lines "rsrc src ref_in {200*rpass}" "cw_ref_in ref_in 0 {cwire*cpass}"
-lappend lines "xref vdd 0 ref_in ref refb clk_ref refbuf"
+# The ramp's current as the bias's four ramp units give it, four thirds of C_sc * vdd/2 * f_ref since
+# three such units carry the switched capacitor's charge, and the N bits of N = 16
+lappend lines "iramp vdd iramp {81f*cpass*vdd/2*250e6*4/3}" "xref vdd 0 ref_in ref refb clk_ref iramp 0 0 vdd pre refbuf"
+lappend lines "cw_iramp iramp 0 {cwire*cpass}" "cw_pre pre 0 {cwire*cpass}"
 lappend lines "cw_ref ref 0 {cwire*cpass}" "cw_refb refb 0 {cwire*cpass}" "cw_clk_ref clk_ref 0 {cwire*cpass}"
 
 # Injection mux in its injecting state, each output loaded by a delay stage input
