@@ -1,5 +1,6 @@
 # Ring over all 32 bands at both ends of the fine range, with its real loads
 source [file join [file dirname [info script]] sim.tcl]
+source [file join [file dirname [info script]] ring.tcl]
 
 namespace eval bands {}
 
@@ -22,6 +23,15 @@ proc bands::overlap {slow fast} {
         if {$share < $overlap} { set overlap $share }
     }
     return $overlap
+}
+
+# Margin of a band's FREQUENCY in Hz over the logic's keep threshold for N (a count of 4N + 1 in 32
+# reference cycles at FREF), in percent
+proc bands::keep_margin {frequency n fref} {
+    if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < Inf)} {
+        error "bands::keep_margin: \"$frequency\" is not a frequency"
+    }
+    return [expr {100.0 * ($frequency / [ring::threshold $n $fref] - 1.0)}]
 }
 
 # Tuning gain of each band, ln(f_fast / f_slow) / (vfast - vslow), in 1/V
@@ -343,6 +353,10 @@ foreach band [list 0 $top] guess {200e-12 500e-12} step {1.5e-12 4e-12} {
     }
 }
 dict set jobs hard_off [list 0 $vslow [stop_for 200e-12] 1.5e-12 line_off]
+
+# Band 0 at vpreset, where the search judges it: N = 18 needs it fastest
+set vpreset [ring::vpreset]
+dict set jobs keep_0 [list 0 $vpreset [stop_for 200e-12] 1.5e-12 dline]
 dict set jobs hard_on [list $top $vslow [stop_for 500e-12] 4e-12 line_on]
 set period [run_all $jobs]
 
@@ -392,4 +406,7 @@ sim::figure kappa_min [format %.4f [tcl::mathfunc::min {*}$kappas]]
 sim::figure kappa_max [format %.4f [tcl::mathfunc::max {*}$kappas]]
 sim::figure spare_pct [format %+.2f [lindex $spare 0]]
 sim::figure spare_band [lindex $spare 1]
+if {[catch {bands::keep_margin [expr {1.0 / [dict get $period keep_0]}] 18 250e6} keep]} { sim::fail $keep }
+sim::figure vpreset_v [format %.4f $vpreset]
+sim::figure keep_margin_n18_pct [format %+.2f $keep]
 sim::figure cpu_s [sim::cpu_s]

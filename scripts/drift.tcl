@@ -35,9 +35,30 @@ proc drift::margins {f_slow f_preset f_fast f_next counts drift} {
     return [list [expr {$below - 100.0 * (1.2 * $step + $counts) - $drift}] [expr {$above - $drift}]]
 }
 
+# The same room when the search keeps the slowest band, which has no slower neighbour: below vpreset
+# the loop pulls the ring from f_preset down to the target, plus 20% of the step from the band above
+# (F_FASTER), and the drift. Returns {slow_margin fast_margin}.
+proc drift::slowest_margins {f_slow f_preset f_fast f_target f_faster drift} {
+    foreach value [list $f_slow $f_preset $f_fast $f_target $f_faster] {
+        if {![string is double -strict $value] || $value != $value || $value <= 0} { error "drift: \"$value\" is not a frequency" }
+    }
+    if {!($f_slow < $f_preset && $f_preset < $f_fast)} { error "drift: vpreset does not lie inside the fine range" }
+    if {$f_target > $f_preset} { error "drift: the slowest band is slower than the target at vpreset" }
+    if {$f_faster <= $f_preset} { error "drift: the band above is not faster than the slowest band" }
+    set below [expr {100.0 * ($f_preset / $f_slow - 1)}]
+    set above [expr {100.0 * ($f_fast / $f_preset - 1)}]
+    set pull [expr {100.0 * ($f_preset / $f_target - 1)}]
+    set step [expr {100.0 * ($f_faster / $f_preset - 1)}]
+    return [list [expr {$below - $pull - 0.2 * $step - $drift}] [expr {$above - $drift}]]
+}
+
 if {![info exists ::argv0] || [file tail $::argv0] ne [file tail [info script]]} return
 
-set folder [sim::folder drift]
+# One folder for each N, so that runs at several N can go side by side
+set n 16
+if {[info exists env(SIGNOFF_N)] && $env(SIGNOFF_N) ne ""} { set n $env(SIGNOFF_N) }
+set folder [sim::folder drift_n$n]
+
 set vdd [sim::param vdd]
 set temp [sim::param temp]
 set periods 3
@@ -45,8 +66,6 @@ set first_rise 2
 set retries 3
 set parallel 1
 if {[info exists env(DRIFT_PARALLEL)] && [string is integer -strict $env(DRIFT_PARALLEL)]} { set parallel $env(DRIFT_PARALLEL) }
-set n 16
-if {[info exists env(SIGNOFF_N)] && $env(SIGNOFF_N) ne ""} { set n $env(SIGNOFF_N) }
 set fref 250e6
 set vslow 0.25
 set vfast 0.45
@@ -82,9 +101,8 @@ for {set bit 4} {$bit >= 0} {incr bit -1} {
     dict set visited $trial [expr {1.0 / [period_of $trial $vpreset]}]
     if {[dict get $visited $trial] >= $threshold} { set band $trial }
 }
-if {$band == 31} { sim::fail "the slowest band is still fast enough at N = $n" }
 if {![dict exists $visited $band]} { dict set visited $band [expr {1.0 / [period_of $band $vpreset]}] }
-set next [expr {$band + 1}]
+set next [expr {$band == 31 ? 30 : $band + 1}]
 if {![dict exists $visited $next]} { dict set visited $next [expr {1.0 / [period_of $next $vpreset]}] }
 set f_preset [dict get $visited $band]
 if {$f_preset < $threshold} { sim::fail "no band reaches [format %.3f [expr {$threshold * 1e-9}]] GHz at vpreset" }
@@ -109,14 +127,18 @@ if {[catch {
     set per_degree [drift::gain $f(cold) $f_preset $f(hot) $delta_degrees]
     set held [drift::total $per_mv $per_degree $held_supply_mv $held_degrees]
     set counts [expr {2.0 / (4 * $n)}]
-    lassign [drift::margins $f(slow) $f_preset $f(fast) [dict get $visited $next] $counts $held] slow_margin fast_margin
+    if {$band == 31} {
+        lassign [drift::slowest_margins $f(slow) $f_preset $f(fast) [expr {$n * $fref}] [dict get $visited $next] $held] slow_margin fast_margin
+    } else {
+        lassign [drift::margins $f(slow) $f_preset $f(fast) [dict get $visited $next] $counts $held] slow_margin fast_margin
+    }
 } message]} { sim::fail $message }
 
 sim::figure band $band
 sim::figure vpreset_v [format %.4f $vpreset]
 sim::figure f_preset_ghz [format %.4f [expr {$f_preset * 1e-9}]]
 sim::figure fine_pct [format %.2f [expr {100.0 * ($f(fast) / $f(slow) - 1)}]]
-sim::figure step_pct [format %.2f [expr {100.0 * ($f_preset / [dict get $visited $next] - 1)}]]
+sim::figure step_pct [format %.2f [expr {100.0 * abs($f_preset / [dict get $visited $next] - 1)}]]
 sim::figure drift_per_mv_pct [format %+.4f $per_mv]
 sim::figure drift_per_degree_pct [format %+.4f $per_degree]
 sim::figure drift_held_pct [format %.2f $held]

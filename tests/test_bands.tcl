@@ -115,3 +115,13 @@ check bands_deck_first {deck_setting 3.6e-12 0} {{.options method=trap rshunt=1e
 check bands_deck_stalled {deck_setting 3.6e-12 1} {{.options method=trap rshunt=1e12} 2e-12}
 check bands_deck_stalled_fine {deck_setting 1.5e-12 1} {{.options method=trap rshunt=1e12} 1.5e-12}
 check bands_deck_stalled_again {deck_setting 3.6e-12 2} {{.options method=trap rshunt=1e12 klu} 1e-12}
+
+# Keep margin at N = 18: the threshold is 18 * 250 MHz * 73 / 72 = 4.5625 GHz, so 5.01875 GHz is
+# 10% over it and 4.5625 GHz exactly on it; a slower band reads negative
+check bands_keep_margin {bands::keep_margin 5.01875e9 18 250e6} 10.0 1e-9
+check bands_keep_margin_edge {bands::keep_margin 4.5625e9 18 250e6} 0.0 1e-9
+check bands_keep_margin_slow {bands::keep_margin 4.10625e9 18 250e6} -10.0 1e-9
+check bands_keep_margin_n14 {bands::keep_margin 3.5625e9 14 250e6} 0.0 1e-9
+check_error bands_keep_margin_garbled {bands::keep_margin nan 18 250e6} "*not a frequency*"
+check_error bands_keep_margin_zero {bands::keep_margin 0 18 250e6} "*not a frequency*"
+check_error bands_keep_margin_n {bands::keep_margin 5e9 x 250e6} "*positive integer*"

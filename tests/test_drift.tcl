@@ -19,3 +19,12 @@ check drift_margins_fast_short {drift::margins 4.0e9 4.4e9 4.444e9 4.271845e9 0.
 check_error drift_margins_outside {drift::margins 4.0e9 4.7e9 4.6e9 4.2e9 0.0 2.5} "*does not lie inside*"
 check_error drift_margins_next_faster {drift::margins 4.0e9 4.4e9 4.6e9 4.5e9 0.0 2.5} "*not slower*"
 check_error drift_margins_garbled {drift::margins 4.0e9 abc 4.6e9 4.2e9 0.0 2.5} "*not a frequency*"
+
+# Slowest band kept: 20% below vpreset, 11.11% above, a pull of 3.6 / 3.5 (2.857%), a fifth of the
+# 2.778% step from the band above and 5% of drift
+check drift_slowest {drift::slowest_margins 3.0e9 3.6e9 4.0e9 3.5e9 3.7e9 5.0} {11.587 6.111} 1e-3
+check drift_slowest_pull {drift::slowest_margins 3.0e9 3.6e9 4.0e9 3.0e9 3.7e9 5.0} {-5.556 6.111} 1e-3
+check_error drift_slowest_target_above {drift::slowest_margins 3.0e9 3.6e9 4.0e9 3.7e9 3.8e9 5.0} "*slower than the target*"
+check_error drift_slowest_faster {drift::slowest_margins 3.0e9 3.6e9 4.0e9 3.5e9 3.5e9 5.0} "*not faster*"
+check_error drift_slowest_outside {drift::slowest_margins 3.0e9 4.1e9 4.0e9 3.5e9 4.2e9 5.0} "*does not lie inside*"
+check_error drift_slowest_garbled {drift::slowest_margins 3.0e9 3.6e9 x 3.5e9 3.7e9 5.0} "*not a frequency*"
