@@ -73,7 +73,8 @@ set cells {refbuf}
 foreach name {injmux pfd} { if {[have_cell $name]} { lappend cells $name } }
 
 set lines [list "* refbuf skew" [sim::header] [sim::cells $cells]]
-lappend lines ".options method=trap" "vdd vdd 0 {vdd}" "vload vload 0 {vdd}"
+# rshunt: an unused ramp plate of the buffer floats at DC behind its open switch
+lappend lines ".options method=trap rshunt=1e10" "vdd vdd 0 {vdd}" "vload vload 0 {vdd}"
 lappend lines "vsrc src 0 pulse(0 {vdd} 100p $edge $edge [expr {$period / 2 - $edge}] $period)"
 lappend lines "rsrc src ref_in {200*rpass}" "cw_ref_in ref_in 0 {cwire*cpass}"
 # The ramp's current as the bias's four ramp units give it, four thirds of C_sc * vdd/2 * f_ref since
