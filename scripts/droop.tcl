@@ -10,9 +10,9 @@ set step_mv [core::setting DROOP_MV ""]
 if {![string is double -strict $step_mv] || $step_mv == 0 || !(abs($step_mv) < 100)} {
     sim::fail "DROOP_MV must be a supply step in mV, under 100 mV either way, got \"$step_mv\""
 }
-set folder [sim::folder [format "droop_%s%g" [expr {$step_mv < 0 ? "m" : "p"}] [expr {abs($step_mv)}]]]
-set vdd [sim::param vdd]
 set n [core::setting N 16]
+set folder [sim::folder [format "droop_n%d_%s%g" $n [expr {$step_mv < 0 ? "m" : "p"}] [expr {abs($step_mv)}]]]
+set vdd [sim::param vdd]
 set fref 250e6
 set tref [expr {1.0 / $fref}]
 set tout [expr {$tref / $n}]

@@ -390,3 +390,44 @@ before. Tried, each run once at tt, and not taken:
   of runs side by side, too little to close the gap.
 
 Not fixed; it stays open in the pending list's known gaps.
+
+## Top of the range and a late ring
+
+**Band 0 at ss barely cleared N = 18.** Band 0 at vpreset ran 4.601 GHz at ss against the search's keep
+threshold of 4.5625 GHz (0.85%), and 4.269 GHz with every wire load doubled, so N = 18 would find no
+band. The mux's four gates sit in the ring's path, and at 40 nm they took about a seventh of the period.
+In ring runs at ss (band 0 at vpreset, one change at a time) the mux at 20 nm gave 5.254 GHz, the fine
+switch at 12 fins 5.330, the main inverters at 20 nm 5.759, 8 fins 4.932 and the keepers at 20 nm
+4.711. The mux at 20 nm was taken, because it leaves the stage, its tuning gain and its flicker noise
+alone. The bands bench now reads +15.44% at ss, and +7.37% with the wire loads doubled.
+
+**A late ring lost its injected edge.** The ring's last falling edge reached the mux half a period
+before its would-be edge, so a ring 0.2 to 0.3 UI late put that edge within a few tens of picoseconds
+of ref's rising edge. The line swallowed the short low pulse, and the clock stalled for a reference
+cycle. No select timed from the ring can fix this, since its timing moves with the lateness. The fix
+ends the late ring's last high phase at the mux before ref rises: the select counter takes a window,
+pre, from the reference buffer, and delaying ref's rising edge makes room for it. Steps that failed
+on the way, each in ring runs with injection and a held vctrl, N = 18:
+- pre from an ideal source. A lead of 80 ps before ref_in passed up to 0.50 UI at ss, but leads of 30
+  to 60 ps failed at ff at 0.41 UI and 100 to 120 ps failed there too. Both the cut high phase and the
+  low phase before the injected edge must be about three stage delays long, which left a window of
+  about ±5% for the lead at N = 18, 0.4 UI. A chain of inverters, whose delay moves by about 1.8 times
+  from ss to ff, cannot stay in it.
+- force set the select latch alone. The counter's clear then began only 10 ps before the late ring's
+  last count edge, and count1 was left floating at 0.32 V, so the next cycle selected six periods
+  early. force now holds the clear as well.
+- A window that also waited on a tap of the line (stage 2 or 3). The tap's loads slowed the ring by
+  about 1%, and from stage 2's crossing to the mux's fall took 50 ps at ss through the heavily loaded
+  select lines, so the cut came too late at 0.34 UI.
+- A ramp steered to a dump and a PMOS switch. With the bias's units held at the dump's level the PMOS
+  switch hardly conducted at the start of the ramp, and the lead came out twice as long. The ramp now
+  takes its current through a pass gate.
+The ramp is charged by eight units of the bias's reference copy into an ideal capacitor, which track as
+C_sc's charge does, and its capacitance is switched by the N bits as 18/N, since the window scales with
+the period: 3.5 fF suited N = 18 and 4.5 fF N = 14 at ss, tt and ff.
+
+**The bias run of the model's fit stopped on a time step.** With the new buffer, the fit's bias run (gear,
+5 ps) stopped with "Timestep too small" at tt and ff, first at the ramp's edges and then at preset's
+release, which fell in the same picoseconds as a falling edge of ref_in and the bias's clock phases.
+The run now feeds the ramp's current into a diode, since the buffer only makes clk_ref there, and
+releases preset a quarter period after a rising edge. Trap at 2 ps also ran, at 2.5 times the CPU.
