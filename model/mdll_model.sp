@@ -29,18 +29,73 @@ asense_ring [ring_p] [d_ring] model_sense
 .model model_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model model_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model model_nand d_nand(rise_delay=1e-12 fall_delay=1e-12)
+.model model_nor d_nor(rise_delay=1e-12 fall_delay=1e-12)
 .model model_xnor d_xnor(rise_delay=1e-12 fall_delay=1e-12)
 .model model_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 .model model_toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 ainvert_rstb d_rstb d_reset model_inverter
 
 * reference buffer
-.model model_refbuf d_buffer(rise_delay={model_t_refbuf} fall_delay={model_t_refbuf})
-.model model_clkbuf d_buffer(rise_delay={model_t_clkref} fall_delay={model_t_clkref})
-arefbuf d_ref_in d_ref model_refbuf
+* ref's rising edge waits on refbuf's ramp, whose capacitor n4, n1 and n0 switch. Each of their eight
+* settings (behav::ramp_code) has a path of its own with its fitted delays, and only the path of the
+* setting in use sees ref_in. pre rises after ref_in and falls when the ramp crosses, just before ref
+* rises. Every fitted delay runs from the crossing of ref_in, so each buffer leaves out the 1 ps gates
+* and bridges on its path.
+
+* setting in use
+aramp0 [d_ref_in ~d_n4 ~d_n1 ~d_n0] d_in0 model_and
+aramp1 [d_ref_in ~d_n4 ~d_n1 d_n0] d_in1 model_and
+aramp2 [d_ref_in ~d_n4 d_n1 ~d_n0] d_in2 model_and
+aramp3 [d_ref_in ~d_n4 d_n1 d_n0] d_in3 model_and
+aramp4 [d_ref_in d_n4 ~d_n1 ~d_n0] d_in4 model_and
+aramp5 [d_ref_in d_n4 ~d_n1 d_n0] d_in5 model_and
+aramp6 [d_ref_in d_n4 d_n1 ~d_n0] d_in6 model_and
+aramp7 [d_ref_in d_n4 d_n1 d_n0] d_in7 model_and
+
+* ref and the end of pre at each setting
+.model model_ref0 d_buffer(rise_delay={model_t_ref_rise_0 - 3e-12} fall_delay={model_t_ref_fall_0 - 3e-12})
+.model model_late0 d_buffer(rise_delay={model_t_pre_end_0 - 4e-12} fall_delay={model_t_ref_fall_0 - 4e-12})
+.model model_ref1 d_buffer(rise_delay={model_t_ref_rise_1 - 3e-12} fall_delay={model_t_ref_fall_1 - 3e-12})
+.model model_late1 d_buffer(rise_delay={model_t_pre_end_1 - 4e-12} fall_delay={model_t_ref_fall_1 - 4e-12})
+.model model_ref2 d_buffer(rise_delay={model_t_ref_rise_2 - 3e-12} fall_delay={model_t_ref_fall_2 - 3e-12})
+.model model_late2 d_buffer(rise_delay={model_t_pre_end_2 - 4e-12} fall_delay={model_t_ref_fall_2 - 4e-12})
+.model model_ref3 d_buffer(rise_delay={model_t_ref_rise_3 - 3e-12} fall_delay={model_t_ref_fall_3 - 3e-12})
+.model model_late3 d_buffer(rise_delay={model_t_pre_end_3 - 4e-12} fall_delay={model_t_ref_fall_3 - 4e-12})
+.model model_ref4 d_buffer(rise_delay={model_t_ref_rise_4 - 3e-12} fall_delay={model_t_ref_fall_4 - 3e-12})
+.model model_late4 d_buffer(rise_delay={model_t_pre_end_4 - 4e-12} fall_delay={model_t_ref_fall_4 - 4e-12})
+.model model_ref5 d_buffer(rise_delay={model_t_ref_rise_5 - 3e-12} fall_delay={model_t_ref_fall_5 - 3e-12})
+.model model_late5 d_buffer(rise_delay={model_t_pre_end_5 - 4e-12} fall_delay={model_t_ref_fall_5 - 4e-12})
+.model model_ref6 d_buffer(rise_delay={model_t_ref_rise_6 - 3e-12} fall_delay={model_t_ref_fall_6 - 3e-12})
+.model model_late6 d_buffer(rise_delay={model_t_pre_end_6 - 4e-12} fall_delay={model_t_ref_fall_6 - 4e-12})
+.model model_ref7 d_buffer(rise_delay={model_t_ref_rise_7 - 3e-12} fall_delay={model_t_ref_fall_7 - 3e-12})
+.model model_late7 d_buffer(rise_delay={model_t_pre_end_7 - 4e-12} fall_delay={model_t_ref_fall_7 - 4e-12})
+aref0 d_in0 d_ref0 model_ref0
+alate0 d_in0 d_late0 model_late0
+aref1 d_in1 d_ref1 model_ref1
+alate1 d_in1 d_late1 model_late1
+aref2 d_in2 d_ref2 model_ref2
+alate2 d_in2 d_late2 model_late2
+aref3 d_in3 d_ref3 model_ref3
+alate3 d_in3 d_late3 model_late3
+aref4 d_in4 d_ref4 model_ref4
+alate4 d_in4 d_late4 model_late4
+aref5 d_in5 d_ref5 model_ref5
+alate5 d_in5 d_late5 model_late5
+aref6 d_in6 d_ref6 model_ref6
+alate6 d_in6 d_late6 model_late6
+aref7 d_in7 d_ref7 model_ref7
+alate7 d_in7 d_late7 model_late7
+
+* outputs, and clk_ref, which does not wait on the ramp
+.model model_pre_start d_buffer(rise_delay={model_t_pre_start - 2e-12} fall_delay=1e-12)
+.model model_clkbuf d_buffer(rise_delay={model_t_clk_rise - 2e-12} fall_delay={model_t_clk_fall - 2e-12})
+aref [d_ref0 d_ref1 d_ref2 d_ref3 d_ref4 d_ref5 d_ref6 d_ref7] d_ref model_or
+alate [d_late0 d_late1 d_late2 d_late3 d_late4 d_late5 d_late6 d_late7] d_ramp_below model_nor
+apre_start d_ref_in d_pre_start model_pre_start
+apre [d_pre_start d_ramp_below] d_pre model_and
 aclkbuf d_ref_in d_clk_ref model_clkbuf
 
-* squaring gate: fb is ring_p inverted
+* squaring gate: fb is ring_p inverted, 1 ps (the bridge) and t_sq after ring_p crosses
 .model model_sq d_inverter(rise_delay={model_t_sq} fall_delay={model_t_sq})
 asq d_ring d_fb model_sq
 asq_n d_ring d_ring_n model_inverter
@@ -91,12 +146,13 @@ Nout vdd vss ring_p clk_out td_out stage_output
 Cout clk_out vss 10p
 
 * select counter: counts the ring's falling fb edges from one. Like selcnt's clear, the load
-* holds while sel waits for the injected edge (sel high, mux low) or injection is off.
+* holds while sel waits for the injected edge (sel high, mux low), while force is high or while
+* injection is off.
 ainvert_fb d_fb d_count_clock model_inverter
 ainvert_mux d_mux d_mux_low model_inverter
 ainvert_inj d_inj_en d_inj_off model_inverter
 awaiting [d_sel d_mux_low] d_waiting model_and
-aload [d_waiting d_inj_off d_reset] d_count_load model_or
+aload [d_waiting d_inj_off d_reset d_force] d_count_load model_or
 acount0 d_one d_count_clock d_count_load NULL d_c0 NULL model_toggle
 acount1 d_c0 d_count_clock NULL d_count_load d_c1 NULL model_toggle
 acarry2 [d_c0 d_c1] d_carry2 model_and
@@ -116,9 +172,18 @@ aat_n [d_equal0 d_equal1 d_equal2 d_equal3 d_equal4] d_at_n model_and
 anot_first_clear [d_inj_en d_rstb] d_first_keep model_nand
 ainject d_sel d_mux NULL d_reset d_inject NULL model_flop
 afirst d_one d_inject NULL d_first_keep d_first d_not_first model_flop
-awant [d_at_n d_not_first] d_want model_or
+* A loaded counter counts as the Nth edge, as selcnt's cleared counter decodes true, so a late
+* ring's last count edge under force still raises gate.
+awant [d_at_n d_not_first d_count_load] d_want model_or
 aselect_next [d_want d_inj_en d_gate_b] d_select_next model_and
 agate d_select_next d_count_clock NULL d_reset d_gate d_gate_b model_flop
+
+* Early select as in selcnt: pre while injection is on sets sel and lifts resetb, so selb falls at
+* once and a late ring's last high phase at the mux is cut short before the injected edge. A ring on
+* time or early has sel set already. force's rise carries the counter's gates, so mux falls t_cut after
+* ref_in, 1 ps later as the ring's own fall through the fb path is in the model.
+.model model_force d_and(rise_delay={model_t_cut - model_t_pre_start - model_t_mux_fb - 3e-12} fall_delay=1e-12)
+aforce [d_pre d_inj_en] d_force model_force
 
 * Select latch as in selcnt: set from the count edge until fb rises at the would-be edge, and
 * released by a high mux once set has fallen. A fast ring's would-be edge comes first, so sel
@@ -126,9 +191,9 @@ agate d_select_next d_count_clock NULL d_reset d_gate d_gate_b model_flop
 * holds sel until then, so the mux switches between two high inputs and makes no runt.
 .model model_selb d_nand(rise_delay={model_t_release} fall_delay=1e-12)
 aset [d_gate d_count_clock] d_set model_and
-asetb d_set d_setb model_inverter
+asetb [d_set d_force] d_setb model_nor
 areset_low [d_mux d_inj_off] d_reset_low model_or
-aresetb [d_reset_low d_rstb] d_resetb model_nand
+aresetb [d_reset_low d_rstb ~d_force] d_resetb model_nand
 asel [d_setb d_selb d_rstb] d_sel model_nand
 aselb [d_resetb d_sel] d_selb model_selb
 

@@ -315,12 +315,31 @@ proc behav::refine {frequencies magnitudes grid limit {count 4}} {
     error "behav::refine: no new tone between $low and $high Hz"
 }
 
-# Injection errors: for each reference rise, the nearest fall of ring_p (the ring's own would-be
-# edge) minus the reference rise
-proc behav::errors {ref_rises ring_falls} {
+# Injection errors: for each reference rise, the nearest fb rise minus the reference rise, fb rising
+# FB_DELAY after each fall of ring_p (the ring's own would-be edge)
+proc behav::errors {ref_rises ring_falls {fb_delay 0}} {
     require_list errors "reference rises" $ref_rises 1
     require_list errors "ring falls" $ring_falls 2
-    return [lmap ref $ref_rises { expr {[measure::nearest $ring_falls $ref] - $ref} }]
+    require_list errors "fb delay" [list $fb_delay] 1
+    set fb_rises [lmap fall $ring_falls { expr {$fall + $fb_delay} }]
+    return [lmap ref $ref_rises { expr {[measure::nearest $fb_rises $ref] - $ref} }]
+}
+
+# Rises of the model's ref at N from the rises of ref_in, the fitted delay of the ramp's setting later
+proc behav::model_ref {fit n ref_in_rises} {
+    set key t_ref_rise_[ramp_code $n]
+    if {![dict exists $fit $key]} { error "behav::model_ref: the fit has no $key" }
+    set delay [dict get $fit $key]
+    require_list model_ref "$key and rises" [concat $delay $ref_in_rises] 1
+    return [lmap rise $ref_in_rises { expr {$rise + $delay} }]
+}
+
+# Injection errors of a model run at N as its PFD sees them, from ref_in's rises and ring_p's falls:
+# ref rise to fb rise, a negative error being a ring edge ahead of ref. fb rises 1 ps (the model's
+# sense bridge) and t_sq after ring_p falls.
+proc behav::injection_errors {fit n ref_in_rises ring_falls} {
+    if {![dict exists $fit t_sq]} { error "behav::injection_errors: the fit has no t_sq" }
+    return [errors [model_ref $fit $n $ref_in_rises] $ring_falls [expr {[dict get $fit t_sq] + 1e-12}]]
 }
 
 # Model files
@@ -579,7 +598,7 @@ proc behav::calibrate {fit} {
 # Timing constants the fit does not measure. They add to the ring's period, which the calibration
 # folds into t_fixed, or shift every edge alike, so none moves the loop gain.
 proc behav::constants {} {
-    return [dict create t_refbuf 10e-12 t_clkref 15e-12 t_sq 5e-12 t_outbuf 20e-12 t_release 40e-12]
+    return [dict create t_sq 5e-12 t_outbuf 20e-12 t_release 40e-12]
 }
 
 proc behav::next_run {} { return [incr behav::runs] }
@@ -842,6 +861,163 @@ proc behav::mux_delays {} {
     return $result
 }
 
+# Setting of the reference buffer's ramp capacitor at N: 4 n4 + 2 n1 + n0, the bits that switch it
+proc behav::ramp_code {n} {
+    if {![string is integer -strict $n] || $n < 0 || $n > 31} { error "behav::ramp_code: \"$n\" is not an N of five bits" }
+    return [expr {(($n >> 4) & 1) * 4 + (($n >> 1) & 1) * 2 + ($n & 1)}]
+}
+
+# Delays of one reference buffer from one rise (IN_RISE) and one fall (IN_FALL) of ref_in. EDGES maps
+# ref_rise, ref_fall, pre_rise, pre_fall, clk_rise and clk_fall to the output's crossings, exactly one
+# each. ref and clk_ref must rise inside ref_in's high phase and fall after it, and pre must rise and
+# fall inside it, before ref rises. Returns t_ref_rise, t_ref_fall, t_clk_rise and t_clk_fall, each
+# from the ref_in edge of the same direction, and t_pre_start and t_pre_end, both from ref_in's rise.
+proc behav::refbuf_timing {in_rise in_fall edges} {
+    require_list refbuf_timing "ref_in edges" [list $in_rise $in_fall] 2
+    if {$in_fall <= $in_rise} { error "behav::refbuf_timing: ref_in falls at $in_fall s, not after its rise at $in_rise s" }
+    foreach key {ref_rise ref_fall pre_rise pre_fall clk_rise clk_fall} {
+        if {![dict exists $edges $key]} { error "behav::refbuf_timing: no $key edges" }
+        set found [dict get $edges $key]
+        if {[llength $found] != 1} { error "behav::refbuf_timing: [llength $found] $key edges where one was due" }
+        require_list refbuf_timing $key $found 1
+        set $key [lindex $found 0]
+    }
+    foreach {key low high} [list ref_rise $in_rise $in_fall clk_rise $in_rise $in_fall pre_rise $in_rise $ref_rise \
+            pre_fall $pre_rise $ref_rise ref_fall $in_fall Inf clk_fall $in_fall Inf] {
+        if {!([set $key] > $low && [set $key] < $high)} {
+            error "behav::refbuf_timing: $key at [set $key] s lies outside $low to $high s"
+        }
+    }
+    return [dict create t_ref_rise [expr {$ref_rise - $in_rise}] t_ref_fall [expr {$ref_fall - $in_fall}] \
+        t_clk_rise [expr {$clk_rise - $in_rise}] t_clk_fall [expr {$clk_fall - $in_fall}] \
+        t_pre_start [expr {$pre_rise - $in_rise}] t_pre_end [expr {$pre_fall - $in_rise}]]
+}
+
+# Lines of one reference buffer for the block runs, its nets named with SUFFIX: ref_in in, the ramp
+# setting CODE on n4, n1 and n0, and eight units like the bias's ramp copy on iramp with their gates on
+# the node gate. LOADS lists nets (ref, refb, pre) with the fins of a stand-in gate input on each, up and
+# down. clk_ref carries the bias's clock inputs and a logic input.
+proc behav::refbuf_instance {suffix code loads} {
+    set bits [lmap bit {0 1 2} { expr {($code >> $bit) & 1 ? "vdd" : "0"} }]
+    set lines [list "xref$suffix vdd 0 ref_in ref$suffix refb$suffix clk$suffix iramp$suffix [join $bits] pre$suffix refbuf"]
+    for {set unit 1} {$unit <= 8} {incr unit} { lappend lines "Nramp${suffix}_$unit iramp$suffix gate vdd vdd pmos_lvt l=100n nfin=8" }
+    foreach {net up down} [concat $loads {clk 3 2}] {
+        lappend lines "Nload_up_$net$suffix load_$net$suffix $net$suffix vdd vdd pmos_lvt l=20n nfin=$up" \
+            "Nload_dn_$net$suffix load_$net$suffix $net$suffix 0 0 nmos_lvt l=20n nfin=$down" \
+            "cw_load_$net$suffix load_$net$suffix 0 {cwire*cpass}"
+    }
+    foreach net {ref refb pre clk iramp} { lappend lines "cw_$net$suffix $net$suffix 0 {cwire*cpass}" }
+    lappend lines "Nlogic_up$suffix logic$suffix clk$suffix vdd vdd pmos_rvt l=20n nfin=3" \
+        "Nlogic_dn$suffix logic$suffix clk$suffix 0 0 nmos_rvt l=20n nfin=3" "cw_logic$suffix logic$suffix 0 {cwire*cpass}"
+    return $lines
+}
+
+# Reference buffer delays at each of the eight settings of its ramp capacitor (behav::ramp_code), one
+# buffer a setting, from one rise and one fall of ref_in through 200 ohm with 20 ps edges. Each ramp
+# is charged by eight units like the bias's ramp copy, their gates held at GATE, the level at which
+# the bias settles (behav::bias_settling), so the ramp sees the core's current and the drain
+# capacitance that the units add at turn-on. Each output carries gate inputs like its loads in the
+# core: the mux and the PFD on ref, the mux on refb, the counter's force gate on pre, and the bias's
+# clock inputs and a logic input on clk_ref. The run starts from ref_in low, where the ramp sits reset
+# as it does after every low phase (a second period read the same delays within 0.01 ps at tt). At a
+# 2 ps step the delays came within 0.25 ps of a 1 ps run's at tt for 60% of the CPU. Returns the delays of behav::refbuf_timing with the suffix _CODE
+# for ref's and pre's, which move with the ramp, and the means over the eight for t_pre_start and clk_ref's.
+proc behav::refbuf_delays {gate} {
+    require_list refbuf_delays "gate level" [list $gate] 1
+    set lines [list "* reference buffer delays" [sim::header] [sim::cells refbuf]]
+    lappend lines ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" "vgate gate 0 $gate"
+    lappend lines "vsource source 0 pulse(0 {vdd} 0.2n 20p 20p 1.98n 4n)" "rsource source ref_in {200*rpass}" "cw_ref_in ref_in 0 {cwire*cpass}"
+    set vectors {v(ref_in)}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend lines {*}[refbuf_instance $code $code {ref 6 6 refb 4 4 pre 1 2}]
+        lappend vectors v(ref$code) v(pre$code) v(clk$code)
+    }
+    lappend lines ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p 2.4n 0 2p"
+    lappend lines "wrdata refbuf_delays.txt [join $vectors]" [sim::end_marker] ".endc" ".end"
+    sim::run refbuf[next_run] [join $lines \n]
+    set table [measure::read_table [file join $sim::folder refbuf_delays.txt]]
+    set time [dict get $table time]
+    set half [expr {[sim::param vdd] / 2}]
+    set in_rise [measure::crossings $time [dict get $table v(ref_in)] $half rise]
+    set in_fall [measure::crossings $time [dict get $table v(ref_in)] $half fall]
+    if {[llength $in_rise] != 1 || [llength $in_fall] != 1} { sim::fail "reference buffer delays: ref_in crosses $in_rise and $in_fall" }
+    set result {}
+    set shared {}
+    for {set code 0} {$code < 8} {incr code} {
+        set edges {}
+        foreach {net key} {ref ref pre pre clk clk} {
+            foreach direction {rise fall} {
+                dict set edges ${key}_$direction [measure::crossings $time [dict get $table v($net$code)] $half $direction]
+            }
+        }
+        if {[catch {refbuf_timing [lindex $in_rise 0] [lindex $in_fall 0] $edges} timing]} {
+            sim::fail "reference buffer delays, ramp code $code: $timing"
+        }
+        foreach key {t_ref_rise t_ref_fall t_pre_end} { dict set result ${key}_$code [format %.6e [dict get $timing $key]] }
+        foreach key {t_pre_start t_clk_rise t_clk_fall} { dict lappend shared $key [dict get $timing $key] }
+    }
+    dict for {key values} $shared { dict set result $key [format %.6e [expr {[tcl::mathop::+ {*}$values] / 8.0}]] }
+    return $result
+}
+
+# Time from ref_in's rise at IN_RISE to the fall of mux_p by which force ends a late ring's last high
+# phase. mux_p must be high and sel low at IN_RISE (their last crossings before it a rise and a fall),
+# and sel must rise after IN_RISE and before that fall of mux_p, the first after IN_RISE.
+proc behav::force_cut {in_rise mux_rises mux_falls sel_rises sel_falls} {
+    require_list force_cut "ref_in rise" [list $in_rise] 1
+    foreach {label values} [list "mux rises" $mux_rises "mux falls" $mux_falls "sel rises" $sel_rises "sel falls" $sel_falls] {
+        require_list force_cut $label $values 1
+    }
+    set last_rise [tcl::mathfunc::max -Inf {*}[lmap time $mux_rises { expr {$time < $in_rise ? $time : [continue]} }]]
+    set last_fall [tcl::mathfunc::max -Inf {*}[lmap time $mux_falls { expr {$time < $in_rise ? $time : [continue]} }]]
+    if {!($last_rise > $last_fall)} { error "behav::force_cut: mux_p is not high when ref_in rises at $in_rise s" }
+    set last_rise [tcl::mathfunc::max -Inf {*}[lmap time $sel_rises { expr {$time < $in_rise ? $time : [continue]} }]]
+    set last_fall [tcl::mathfunc::max -Inf {*}[lmap time $sel_falls { expr {$time < $in_rise ? $time : [continue]} }]]
+    if {!($last_fall > $last_rise)} { error "behav::force_cut: sel is not low when ref_in rises at $in_rise s" }
+    set cut [lindex [lsort -real [lmap time $mux_falls { expr {$time > $in_rise ? $time : [continue]} }]] 0]
+    if {$cut eq ""} { error "behav::force_cut: mux_p never falls after ref_in rises at $in_rise s" }
+    set set [lmap time $sel_rises { expr {$time > $in_rise && $time < $cut ? $time : [continue]} }]
+    if {![llength $set]} { error "behav::force_cut: mux_p falls at $cut s without sel rising first" }
+    return [expr {$cut - $in_rise}]
+}
+
+# Cut of a late ring's last high phase: ref_in to the fall of mux_p through force, with the reference
+# buffer at N = 16's setting (its ramp as in behav::refbuf_delays, gates at GATE) driving the select
+# counter's pre and the mux, and the mux loading the line at band 16 and vctrl 0.35 V. The counter is
+# first released with injection off and the ring's fb_p high, then inj_en is latched while fb_p is low,
+# and fb_p rises again, so that mux_p is high with sel low when ref_in rises at 0.8 ns. A 2 ps step
+# moved the cut by 0.24, 0.14 and 0.40 ps from a 1 ps run's at tt, ss and ff. Returns t_cut.
+proc behav::force_delay {gate} {
+    require_list force_delay "gate level" [list $gate] 1
+    set lines [list "* force of the select counter" [sim::header] [sim::cells {refbuf selcnt injmux dlstage capbank}] [sim::parents dline]]
+    lappend lines ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" "vgate gate 0 $gate" [levels b 16] [levels n 16] "vforce vctrl 0 0.35"
+    foreach {net points} {
+        rstb "0 0 0.1n 0 0.11n {vdd}" inj_en "0 0 0.2n 0 0.21n {vdd}"
+        fb_p "0 {vdd} 0.3n {vdd} 0.31n 0 0.5n 0 0.51n {vdd}" fb_n "0 0 0.3n 0 0.31n {vdd} 0.5n {vdd} 0.51n 0"
+        ref_in "0 0 0.8n 0 0.82n {vdd}"} {
+        lappend lines "v${net}_source ${net}_source 0 pwl($points)" "r$net ${net}_source $net {200*rpass}"
+    }
+    lappend lines {*}[refbuf_instance "" [ramp_code 16] {ref 2 2}]
+    lappend lines "xcnt vdd 0 fb_p mux_p inj_en n0 n1 n2 n3 n4 rstb sel selb gate pre selcnt"
+    lappend lines "xmux vdd 0 fb_p fb_n ref refb sel selb mux_p mux_n injmux"
+    lappend lines "xline vdd 0 mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 dline"
+    foreach net {ref_in mux_p mux_n ring_p ring_n sel selb gate} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
+    lappend lines ".save v(ref_in) v(mux_p) v(sel)" ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p 1.05n 0 2p"
+    lappend lines "wrdata force_delay.txt v(ref_in) v(mux_p) v(sel)" [sim::end_marker] ".endc" ".end"
+    sim::run force[next_run] [join $lines \n]
+    set table [measure::read_table [file join $sim::folder force_delay.txt]]
+    set time [dict get $table time]
+    set half [expr {[sim::param vdd] / 2}]
+    set in_rise [measure::crossings $time [dict get $table v(ref_in)] $half rise]
+    if {[llength $in_rise] != 1} { sim::fail "force of the select counter: ref_in rises at $in_rise" }
+    set crossings {}
+    foreach net {mux_p sel} {
+        foreach direction {rise fall} { lappend crossings [measure::crossings $time [dict get $table v($net)] $half $direction] }
+    }
+    if {[catch {force_cut [lindex $in_rise 0] {*}$crossings} cut]} { sim::fail "force of the select counter: $cut" }
+    return [dict create t_cut [format %.6e $cut]]
+}
+
 # Arbiter offset and reset time of the PFD. One run makes a compare every nanosecond with the fb
 # edge OFFSETS away from the ref edge (fb first is negative). early is read before each next
 # compare, and the offset is where it flips, interpolated between the two compares around it.
@@ -981,9 +1157,9 @@ proc behav::tuning_table {curves anchors level} {
 # Middle of the fine range, the level of the block measurements
 proc behav::middle {} { return [lindex $behav::points [expr {[llength $behav::points] / 2}]] }
 
-# Every block but the ring: bias settling, pump, bleed, C_int, preset, mux and detector, in the
-# middle of the fine range. BIAS, a result of behav::bias_settling, stands in for its own run when given.
-# Returns a fit without its table.
+# Every block but the ring: bias settling, reference buffer, force, pump, bleed, C_int, preset, mux
+# and detector, in the middle of the fine range. BIAS, a result of behav::bias_settling, stands in for its
+# own run when given. Returns a fit without its table.
 proc behav::fit_blocks {{bias ""}} {
     set middle [middle]
     set fit [constants]
@@ -992,9 +1168,15 @@ proc behav::fit_blocks {{bias ""}} {
     dict set fit tau_bias [dict get $bias tau_bias]
     dict set fit tau_vpreset [dict get $bias tau_vpreset]
     dict set fit ibias [dict get $bias ibias]
+    set gate [lindex [dict get $bias nodes gate] 0]
+    set fit [dict merge $fit [refbuf_delays $gate] [force_delay $gate]]
     set fit [dict merge $fit [pump_currents $middle [dict get $bias ibias]] [mux_delays] [detector]]
     dict set fit cint [integrating_capacitance $middle]
     dict set fit r_preset [format %.6g [preset_settling [dict get $fit vpreset] [dict get $fit cint]]]
+
+    # The model's force gate takes what the cut leaves after pre and the mux, less its other 3 ps
+    set force [expr {[dict get $fit t_cut] - [dict get $fit t_pre_start] - [dict get $fit t_mux_fb] - 3e-12}]
+    if {$force < 1e-12} { sim::fail [format "the cut of a late ring leaves %.3f ps for the model's force gate" [expr {$force * 1e12}]] }
     return $fit
 }
 
@@ -1087,7 +1269,7 @@ proc behav::step_gain {name fit band n {size 80e-12} {before 10} {after 24} {kno
     set table [run $name "model loop, phase step of $size s, N $n, band $band" $fit \
         [dict create band $band n $n trim 0 vctrl $vctrl rises $rises stop [expr {[lindex $rises end] + 1e-9}] knobs $knobs]]
     set found [edges $table]
-    set errors [errors [lrange [dict get $found ref] 1 end] [dict get $found ring]]
+    set errors [injection_errors $fit $n [lrange [dict get $found ref] 1 end] [dict get $found ring]]
     if {[llength $errors] != $count - 1} { sim::fail "$name: [llength $errors] compares where [expr {$count - 1}] were due" }
     set ratio [step_ratio $errors $before]
     return [dict create g [expr {1.0 - $ratio}] tau [expr {-1.0 / log($ratio)}] errors [lrange $errors $before end]]
@@ -1095,7 +1277,8 @@ proc behav::step_gain {name fit band n {size 80e-12} {before 10} {after 24} {kno
 
 # Reference-to-output transfer at TONES (Hz, on a grid of 1/WINDOW), all run at once with
 # AMPLITUDE each. The loop settles for SETTLE before the window opens; both edge lists are taken
-# over the same window, from the first reference rise in it.
+# over the same window, from the first rise of the model's ref in it. clk_out rises about half an
+# output period after ref, so no output edge comes near the window's ends.
 proc behav::transfer_run {name fit band n tones window {amplitude 4e-12} {settle 100e-9} {knobs ""} {vctrl ""}} {
     variable fref
     set cycles [expr {round($window * $fref)}]
@@ -1106,13 +1289,12 @@ proc behav::transfer_run {name fit band n tones window {amplitude 4e-12} {settle
     set table [run $name "model loop, [llength $tones] tones of $amplitude s, N $n, band $band" $fit \
         [dict create band $band n $n trim 0 vctrl $vctrl rises $rises stop [expr {[lindex $rises end] + 1e-9}] knobs $knobs]]
     set found [edges $table]
-    set ref [dict get $found ref]
+    set ref [model_ref $fit $n [dict get $found ref]]
     set start [lindex $ref $first]
     set stop [lindex $ref [expr {$first + $cycles}]]
     if {$start eq "" || $stop eq ""} { sim::fail "$name: the run holds [llength $ref] reference rises, [expr {$first + $cycles + 1}] were due" }
-    set half_period [expr {0.5 / ($n * $fref)}]
     set window_ref [lrange $ref $first [expr {$first + $cycles - 1}]]
-    set window_out [lmap edge [dict get $found out] { expr {$edge >= $start - $half_period && $edge < $stop - $half_period ? $edge : [continue]} }]
+    set window_out [lmap edge [dict get $found out] { expr {$edge >= $start && $edge < $stop ? $edge : [continue]} }]
     if {[llength $window_out] != $n * $cycles} {
         sim::fail "$name: [llength $window_out] output rises in a window of $cycles reference cycles at N $n"
     }
@@ -1163,7 +1345,7 @@ proc behav::step_errors {settings} {
     set table [run step_errors[next_run] "model loop from the loop bench's start, N $n, band $band" $fit \
         [dict create band $band n $n trim [dict get $settings trim] vctrl $vctrl rises $rises stop [expr {[lindex $rises end] + 1e-9}]]]
     set found [edges $table]
-    set errors [errors [lrange [dict get $found ref] 1 end] [dict get $found ring]]
+    set errors [injection_errors $fit $n [lrange [dict get $found ref] 1 end] [dict get $found ring]]
     if {[llength $errors] != $compares} { error "behav::step_errors: [llength $errors] compares where $compares were due" }
     return $errors
 }

@@ -407,17 +407,6 @@ proc cosim::model_settings {fit {knobs {}}} {
         tran_options uic]
 }
 
-# Injection errors of a model run as its PFD sees them: for each reference rise at ref_in, the nearest
-# fall of ring_p and the squaring gate's delay, less the reference buffer's, in seconds. A negative
-# error is a ring edge ahead of the reference.
-proc cosim::injection_errors {ref_rises ring_falls fit} {
-    foreach key {t_sq t_refbuf} {
-        if {![dict exists $fit $key]} { error "cosim::injection_errors: the fit has no $key" }
-    }
-    set skew [expr {[dict get $fit t_sq] - [dict get $fit t_refbuf]}]
-    return [lmap error [behav::errors $ref_rises $ring_falls] { expr {$error + $skew} }]
-}
-
 # Lock read against the loop: the first lock rise after the release of rst_n (flag_us), and the first
 # reference rise after it at which lock is still high and the injection error is within limit
 # (lock_us, both in us from the release), with the error there and at the first rise after the flag
@@ -488,8 +477,9 @@ proc cosim::lock_time {fit n {cycles 750} {knobs {}}} {
     set waves [measure::read_table $table]
     set half [expr {[sim::param vdd] / 2}]
     set time [dict get $waves time]
-    set ref_rises [measure::crossings $time [dict get $waves v(ref_in)] $half rise]
+    set ref_in_rises [measure::crossings $time [dict get $waves v(ref_in)] $half rise]
     set ring_falls [measure::crossings $time [dict get $waves v(xmodel.ring_p)] $half fall]
     file delete $table
-    return [settled_lock $events $ref_rises [injection_errors $ref_rises $ring_falls $fit]]
+    set errors [behav::injection_errors $fit $n $ref_in_rises $ring_falls]
+    return [settled_lock $events [behav::model_ref $fit $n $ref_in_rises] $errors]
 }

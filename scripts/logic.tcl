@@ -349,7 +349,7 @@ proc logic::relock_checks {events after {near_end 0}} {
 # The slow loop locks at the trim where cold_n16 locked, the detector's flip, and with the model's injection
 # error inside the lock row's 10 ps at the first compare after lock rose. cold_lock is cold_n16's {cycle trim},
 # waves the run's table of v(ref_in) and v(xmodel.ring_p).
-proc logic::slow_checks {events cold_lock waves fit} {
+proc logic::slow_checks {events cold_lock waves fit n} {
     set checks {}
     set locks [cosim::edges $events lock rise]
     if {![llength $cold_lock]} {
@@ -363,9 +363,10 @@ proc logic::slow_checks {events cold_lock waves fit} {
     }
     set half [expr {[sim::param vdd] / 2}]
     set time [dict get $waves time]
-    set ref_rises [measure::crossings $time [dict get $waves v(ref_in)] $half rise]
+    set ref_in_rises [measure::crossings $time [dict get $waves v(ref_in)] $half rise]
     set ring_falls [measure::crossings $time [dict get $waves v(xmodel.ring_p)] $half fall]
-    if {[catch {cosim::settled_lock $events $ref_rises [cosim::injection_errors $ref_rises $ring_falls $fit]} settled]} {
+    if {[catch {cosim::settled_lock $events [behav::model_ref $fit $n $ref_in_rises] \
+            [behav::injection_errors $fit $n $ref_in_rises $ring_falls]} settled]} {
         lappend checks {*}[check settled_at_lock 0 $settled]
     } else {
         set error [dict get $settled flag_error_ps]
@@ -732,7 +733,7 @@ proc logic::judge {case events} {
         }
         slow {
             set checks [concat [common_checks $events $n] [cold_checks $events [dict get $case bands]] \
-                [slow_checks $events [dict get $case cold_lock] [dict get $case waves] [dict get $case fit]]]
+                [slow_checks $events [dict get $case cold_lock] [dict get $case waves] [dict get $case fit] [dict get $case n]]]
         }
         registers {
             # n_code holds N up to the first pattern that writes another N

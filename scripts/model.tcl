@@ -44,6 +44,16 @@ sim::figure bleed_source_lsb_na [format %.3f [expr {[dict get $fit i_bleed_sourc
 sim::figure bleed_sink_lsb_na [format %.3f [expr {[dict get $fit i_bleed_sink] * 1e9}]]
 sim::figure cint_ff [format %.1f [expr {[dict get $fit cint] * 1e15}]]
 sim::figure r_preset_kohm [format %.3f [expr {[dict get $fit r_preset] / 1e3}]]
+foreach n $n_values {
+    set code [behav::ramp_code $n]
+    sim::figure ref_rise_n${n}_ps [format %.3f [expr {[dict get $fit t_ref_rise_$code] * 1e12}]]
+    sim::figure ref_fall_n${n}_ps [format %.3f [expr {[dict get $fit t_ref_fall_$code] * 1e12}]]
+    sim::figure pre_end_n${n}_ps [format %.3f [expr {[dict get $fit t_pre_end_$code] * 1e12}]]
+}
+sim::figure pre_start_ps [format %.3f [expr {[dict get $fit t_pre_start] * 1e12}]]
+sim::figure clk_ref_rise_ps [format %.3f [expr {[dict get $fit t_clk_rise] * 1e12}]]
+sim::figure clk_ref_fall_ps [format %.3f [expr {[dict get $fit t_clk_fall] * 1e12}]]
+sim::figure force_cut_ps [format %.3f [expr {[dict get $fit t_cut] * 1e12}]]
 sim::figure mux_fb_ps [format %.3f [expr {[dict get $fit t_mux_fb] * 1e12}]]
 sim::figure mux_ref_ps [format %.3f [expr {[dict get $fit t_mux_ref] * 1e12}]]
 sim::figure arbiter_offset_ps [format %+.3f [expr {[dict get $fit t_arbiter] * 1e12}]]

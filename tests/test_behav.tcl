@@ -126,6 +126,54 @@ check_error refine_garbled {behav::refine {1e6 5e6 10e6} {1.0 oops 1.0} 1e6 125e
 check errors_early_late {behav::errors {4e-9 8e-9} {3.74e-9 3.99e-9 4.24e-9 7.76e-9 8.012e-9 8.26e-9}} {-10e-12 12e-12} 1e-21
 check errors_late_early {behav::errors {4e-9 8e-9} {3.76e-9 4.012e-9 4.26e-9 7.74e-9 7.99e-9 8.24e-9}} {12e-12 -10e-12} 1e-21
 check_error errors_no_ring {behav::errors {4e-9} {3.99e-9}} "*at least 2 ring falls*"
+check errors_fb_delay {behav::errors {4e-9 8e-9} {3.74e-9 3.995e-9 4.24e-9 7.76e-9 7.993e-9 8.26e-9} 5e-12} {0 -2e-12} 1e-21
+
+# Errors of the model as its PFD sees them: ref t_ref_rise of the N's ramp setting after ref_in, fb 1 ps
+# and t_sq after ring_p falls. N = 16 is setting 4 and N = 14 setting 2.
+set ramp_fit {t_sq 4e-12 t_ref_rise_4 110e-12 t_ref_rise_2 120e-12}
+check ramp_codes {lmap n {14 15 16 17 18 12 19} { behav::ramp_code $n }} {2 3 4 5 6 0 7}
+check_error ramp_code_wide {behav::ramp_code 32} "*not an N of five bits*"
+check_error ramp_code_garbled {behav::ramp_code 1x} "*not an N of five bits*"
+check model_ref {behav::model_ref $ramp_fit 16 {1e-9 5e-9}} {1.11e-9 5.11e-9} 1e-21
+check pfd_early_late {behav::injection_errors $ramp_fit 16 {1e-9 5e-9} {0.99e-9 1.1e-9 1.35e-9 4.85e-9 5.112e-9 5.35e-9}} {-5e-12 7e-12} 1e-21
+check pfd_late_early {behav::injection_errors $ramp_fit 16 {1e-9 5e-9} {0.85e-9 1.112e-9 1.35e-9 4.99e-9 5.1e-9 5.35e-9}} {7e-12 -5e-12} 1e-21
+check pfd_other_n {behav::injection_errors $ramp_fit 14 {1e-9 5e-9} {0.99e-9 1.1e-9 1.35e-9 4.85e-9 5.112e-9 5.35e-9}} {-15e-12 -3e-12} 1e-21
+check_error pfd_no_setting {behav::injection_errors $ramp_fit 18 {1e-9} {0.99e-9 1.1e-9}} "*no t_ref_rise_6*"
+check_error pfd_no_sq {behav::injection_errors {t_ref_rise_4 110e-12} 16 {1e-9} {0.99e-9 1.1e-9}} "*no t_sq*"
+check_error pfd_garbled {behav::injection_errors $ramp_fit 16 {1e-9 x} {0.99e-9 1.1e-9}} "*\"x\"*"
+
+# Reference buffer delays from one rise and one fall of ref_in
+set buffer_edges {ref_rise 1.115e-9 ref_fall 3.153e-9 pre_rise 1.013e-9 pre_fall 1.102e-9 clk_rise 1.017e-9 clk_fall 3.118e-9}
+check refbuf_timing {
+    set timing [behav::refbuf_timing 1e-9 3.1e-9 $buffer_edges]
+    lmap key {t_ref_rise t_ref_fall t_pre_start t_pre_end t_clk_rise t_clk_fall} { dict get $timing $key }
+} {115e-12 53e-12 13e-12 102e-12 17e-12 18e-12} 1e-21
+check_error refbuf_ref_early {behav::refbuf_timing 1e-9 3.1e-9 [dict replace $buffer_edges ref_rise 0.99e-9]} "*ref_rise*outside*"
+check_error refbuf_ref_swapped {
+    behav::refbuf_timing 1e-9 3.1e-9 [dict replace $buffer_edges ref_rise 3.153e-9 ref_fall 1.115e-9]
+} "*ref_rise*outside*"
+check_error refbuf_clk_swapped {
+    behav::refbuf_timing 1e-9 3.1e-9 [dict replace $buffer_edges clk_rise 3.118e-9 clk_fall 1.017e-9]
+} "*clk_rise*outside*"
+check_error refbuf_pre_after_ref {behav::refbuf_timing 1e-9 3.1e-9 [dict replace $buffer_edges pre_fall 1.12e-9]} "*pre_fall*outside*"
+check_error refbuf_pre_swapped {
+    behav::refbuf_timing 1e-9 3.1e-9 [dict replace $buffer_edges pre_rise 1.102e-9 pre_fall 1.013e-9]
+} "*pre_fall*outside*"
+check_error refbuf_input_swapped {behav::refbuf_timing 3.1e-9 1e-9 $buffer_edges} "*not after its rise*"
+check_error refbuf_two_edges {behav::refbuf_timing 1e-9 3.1e-9 [dict replace $buffer_edges ref_rise {1.115e-9 1.2e-9}]} "*2 ref_rise edges*"
+check_error refbuf_no_edge {behav::refbuf_timing 1e-9 3.1e-9 [dict replace $buffer_edges pre_rise {}]} "*0 pre_rise edges*"
+check_error refbuf_missing {behav::refbuf_timing 1e-9 3.1e-9 [dict remove $buffer_edges clk_fall]} "*no clk_fall*"
+check_error refbuf_garbled {behav::refbuf_timing 1e-9 3.1e-9 [dict replace $buffer_edges ref_fall 3.1x]} "*\"3.1x\"*"
+
+# Cut of a late ring's high phase by force: mux_p high and sel low when ref_in rises at 1.5 ns
+set cut_edges {{1.0e-9 1.6e-9} {0.6e-9 1.57e-9} {0.1e-9 1.53e-9} {0.3e-9}}
+check force_cut {behav::force_cut 1.5e-9 {*}$cut_edges} 70e-12 1e-21
+check force_cut_first_fall {behav::force_cut 1.5e-9 {1.0e-9 1.6e-9} {0.6e-9 1.57e-9 1.59e-9} {0.1e-9 1.53e-9} {0.3e-9}} 70e-12 1e-21
+check_error force_cut_mux_low {behav::force_cut 1.5e-9 {1.0e-9 1.6e-9} {0.6e-9 1.2e-9 1.57e-9} {0.1e-9 1.53e-9} {0.3e-9}} "*mux_p is not high*"
+check_error force_cut_sel_high {behav::force_cut 1.5e-9 {1.0e-9 1.6e-9} {0.6e-9 1.57e-9} {0.1e-9 0.5e-9 1.53e-9} {0.3e-9}} "*sel is not low*"
+check_error force_cut_no_fall {behav::force_cut 1.5e-9 {1.0e-9 1.6e-9} {0.6e-9} {0.1e-9 1.53e-9} {0.3e-9}} "*never falls*"
+check_error force_cut_no_set {behav::force_cut 1.5e-9 {1.0e-9 1.6e-9} {0.6e-9 1.57e-9} {0.1e-9 1.58e-9} {0.3e-9}} "*without sel rising*"
+check_error force_cut_garbled {behav::force_cut 1.5e-9 {1.0e-9 1.6e-9} {0.6e-9 1.57e-9} {0.1e-9 1.53e-9} {0.3e9x}} "*\"0.3e9x\"*"
 
 # Arbiter flip
 

@@ -302,15 +302,7 @@ check decide_guard_keep {cosim::decide 4.0625e9 16 32 1 0.25} either
 check decide_guard_drop {cosim::decide 3.98e9 16 32 1 0.25} 0
 check search_guard {cosim::search [tuning] 16 1 0.2} {{12 1} {13 1}}
 
-# Injection errors and the lock read against them
-
-check injection_errors {
-    cosim::injection_errors {1e-9 5e-9} {0.99e-9 1.3e-9 5.002e-9} {t_sq 5e-12 t_refbuf 10e-12}
-} {-1.5e-11 -3e-12} 1e-18
-check injection_errors_late {
-    cosim::injection_errors {1e-9} {1.02e-9 1.3e-9} {t_sq 10e-12 t_refbuf 5e-12}
-} {2.5e-11} 1e-18
-check_error injection_errors_no_delay {cosim::injection_errors {1e-9} {0.99e-9 1.3e-9} {t_sq 5e-12}} "*no t_refbuf*"
+# Lock read against the model's injection errors
 
 set settle_events [cosim::parse_events "0 0 start\n0 0 rst_n 0\n16000 4 rst_n 1\n0 0 lock 0\n2000000 500 lock 1\n" settle]
 set settle_rises {1.998e-6 2.002e-6 2.006e-6 2.010e-6}
@@ -360,22 +352,27 @@ proc slow_waves {ref_rises ring_falls} {
     }
     return [dict create time $time v(ref_in) $ref v(xmodel.ring_p) $ring]
 }
-set slow_fit {t_sq 5e-12 t_refbuf 10e-12}
+# ref rises 115 ps after ref_in at N = 16 (ramp setting 4), so the first compare after lock rose at 2.022019 us
+# is at 2.022115 us; 100 ps at N = 14 (setting 2) reads the same ring 15 ps later
+set slow_fit {t_sq 4e-12 t_ref_rise_4 115e-12 t_ref_rise_2 100e-12}
 set slow_events [edited cold {^2022019 506 lock 1$} "2022019 506 lock 1"]
 set slow_refs {2.018e-6 2.022e-6 2.026e-6}
-set slow_settled {2.0183e-6 2.0223e-6 2.02601e-6}
+set slow_settled {2.0183e-6 2.022115e-6 2.0263e-6}
 check slow_pass {
-    missed [logic::slow_checks $slow_events {506 -1} [slow_waves $slow_refs $slow_settled] $slow_fit]
+    missed [logic::slow_checks $slow_events {506 -1} [slow_waves $slow_refs $slow_settled] $slow_fit 16]
 } {}
 check slow_wrong_trim {
-    missed [logic::slow_checks $slow_events {506 0} [slow_waves $slow_refs $slow_settled] $slow_fit]
+    missed [logic::slow_checks $slow_events {506 0} [slow_waves $slow_refs $slow_settled] $slow_fit 16]
 } {trim_at_flip}
 check slow_unsettled {
-    missed [logic::slow_checks $slow_events {506 -1} [slow_waves $slow_refs {2.0183e-6 2.0223e-6 2.02602e-6}] $slow_fit]
+    missed [logic::slow_checks $slow_events {506 -1} [slow_waves $slow_refs {2.0183e-6 2.022125e-6 2.0263e-6}] $slow_fit 16]
 } {settled_at_lock}
 check slow_early_unsettled {
-    missed [logic::slow_checks $slow_events {506 -1} [slow_waves $slow_refs {2.0183e-6 2.0223e-6 2.02599e-6}] $slow_fit]
+    missed [logic::slow_checks $slow_events {506 -1} [slow_waves $slow_refs {2.0183e-6 2.022095e-6 2.0263e-6}] $slow_fit 16]
+} {settled_at_lock}
+check slow_other_n {
+    missed [logic::slow_checks $slow_events {506 -1} [slow_waves $slow_refs $slow_settled] $slow_fit 14]
 } {settled_at_lock}
 check slow_no_cold {
-    missed [logic::slow_checks $slow_events {} [slow_waves $slow_refs $slow_settled] $slow_fit]
+    missed [logic::slow_checks $slow_events {} [slow_waves $slow_refs $slow_settled] $slow_fit 16]
 } {trim_at_flip}
