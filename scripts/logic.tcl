@@ -34,46 +34,53 @@ namespace eval logic {
     # `tclsh scripts/logic.tcl --fit` prints them. The logic is judged against this one fixed model, so
     # the bench takes no corner; paste a fresh set when the model or its blocks change.
     variable fit {
-        cint 1.66012e-12 i_bleed_sink 6.39928e-09 i_bleed_source 6.3122e-09 i_bleed_zero -4.86544e-10
-        i_dn 5.71055e-05 i_up 5.70543e-05 ibias 7.13428e-06 r_preset 7105.66 t_arbiter 0 t_clkref 1.5e-11
-        t_fixed 0.0561215 t_gain 8.00028 t_mux_fb 1.90606e-11 t_mux_ref 1.90427e-11 t_outbuf 2e-11
-        t_refbuf 1e-11 t_release 4e-11 t_reset 2.4713e-11 t_sq 5e-12 tau_bias 7.67075e-08
-        tau_vpreset 1.07125e-08 v_bottom 0 v_top 0.7 vpreset 0.370046
+        cint 1.66012e-12 i_bleed_sink 6.39922e-09 i_bleed_source 6.31504e-09 i_bleed_zero -4.86466e-10
+        i_dn 5.71046e-05 i_up 5.70533e-05 ibias 7.13416e-06 r_preset 7105.7 t_arbiter 0 t_clk_fall 1.83566e-11
+        t_clk_rise 1.76666e-11 t_cut 7.04307e-11 t_fixed 0.0426819 t_gain 8.0003 t_mux_fb 1.23412e-11
+        t_mux_ref 1.23347e-11 t_outbuf 2e-11 t_pre_end_0 1.17474e-10 t_pre_end_1 1.14337e-10
+        t_pre_end_2 1.10768e-10 t_pre_end_3 1.07599e-10 t_pre_end_4 1.01961e-10 t_pre_end_5 9.88035e-11
+        t_pre_end_6 9.52059e-11 t_pre_end_7 9.20239e-11 t_pre_start 1.29777e-11 t_ref_fall_0 5.52726e-11
+        t_ref_fall_1 5.48177e-11 t_ref_fall_2 5.43307e-11 t_ref_fall_3 5.38415e-11 t_ref_fall_4 5.31498e-11
+        t_ref_fall_5 5.27017e-11 t_ref_fall_6 5.2221e-11 t_ref_fall_7 5.17226e-11 t_ref_rise_0 1.30157e-10
+        t_ref_rise_1 1.27003e-10 t_ref_rise_2 1.23414e-10 t_ref_rise_3 1.20287e-10 t_ref_rise_4 1.14645e-10
+        t_ref_rise_5 1.11447e-10 t_ref_rise_6 1.0786e-10 t_ref_rise_7 1.04703e-10 t_release 4e-11
+        t_reset 2.4713e-11 t_sq 5e-12 tau_bias 7.67425e-08 tau_vpreset 1.07075e-08 v_bottom 0 v_top 0.7
+        vpreset 0.370045
         table {
             points {0.25 0.30 0.35 0.40 0.45}
             curves {
-                {5.26088e+09 5.58598e+09 6.01168e+09 6.48459e+09 6.92941e+09}
-                {5.09108e+09 5.40569e+09 5.81764e+09 6.2753e+09 6.70576e+09}
-                {4.93108e+09 5.23579e+09 5.6348e+09 6.07807e+09 6.495e+09}
-                {4.78005e+09 5.07543e+09 5.46222e+09 5.89191e+09 6.29607e+09}
-                {4.63727e+09 4.92383e+09 5.29906e+09 5.71592e+09 6.10801e+09}
-                {4.50208e+09 4.78029e+09 5.14458e+09 5.54929e+09 5.92995e+09}
-                {4.37391e+09 4.64419e+09 4.99812e+09 5.3913e+09 5.76112e+09}
-                {4.25221e+09 4.51498e+09 4.85906e+09 5.2413e+09 5.60084e+09}
-                {4.13653e+09 4.39215e+09 4.72687e+09 5.09871e+09 5.44846e+09}
-                {4.02643e+09 4.27524e+09 4.60105e+09 4.963e+09 5.30344e+09}
-                {3.91716e+09 4.15163e+09 4.47128e+09 4.83926e+09 5.18611e+09}
-                {3.82143e+09 4.05758e+09 4.3668e+09 4.71032e+09 5.03343e+09}
-                {3.71292e+09 3.92954e+09 4.22727e+09 4.57413e+09 4.90653e+09}
-                {3.63451e+09 3.8591e+09 4.1532e+09 4.47991e+09 4.78722e+09}
-                {3.5471e+09 3.76629e+09 4.05332e+09 4.37217e+09 4.67209e+09}
-                {3.44939e+09 3.6565e+09 3.94049e+09 4.27236e+09 4.59447e+09}
-                {3.38316e+09 3.59222e+09 3.86597e+09 4.1701e+09 4.45615e+09}
-                {3.3038e+09 3.51905e+09 3.78809e+09 4.07296e+09 4.3337e+09}
-                {3.23228e+09 3.43202e+09 3.69357e+09 3.98413e+09 4.25742e+09}
-                {3.16127e+09 3.35662e+09 3.61242e+09 3.8966e+09 4.16389e+09}
-                {3.08697e+09 3.2829e+09 3.52872e+09 3.78969e+09 4.03091e+09}
-                {3.02254e+09 3.21575e+09 3.45851e+09 3.71555e+09 3.95422e+09}
-                {2.96402e+09 3.14718e+09 3.38702e+09 3.65347e+09 3.90408e+09}
-                {2.90306e+09 3.08245e+09 3.31736e+09 3.57832e+09 3.82378e+09}
-                {2.84428e+09 3.02004e+09 3.25019e+09 3.50587e+09 3.74636e+09}
-                {2.78757e+09 2.95983e+09 3.18539e+09 3.43597e+09 3.67167e+09}
-                {2.73282e+09 2.9017e+09 3.12283e+09 3.36849e+09 3.59956e+09}
-                {2.67994e+09 2.84555e+09 3.0624e+09 3.30331e+09 3.52991e+09}
-                {2.62884e+09 2.79129e+09 3.004e+09 3.24032e+09 3.46259e+09}
-                {2.57942e+09 2.73881e+09 2.94753e+09 3.1794e+09 3.3975e+09}
-                {2.53161e+09 2.68805e+09 2.8929e+09 3.12047e+09 3.33452e+09}
-                {2.48532e+09 2.6389e+09 2.84001e+09 3.06342e+09 3.27356e+09}
+                {5.87417e+09 6.27286e+09 6.78437e+09 7.34577e+09 7.87275e+09}
+                {5.66386e+09 6.04828e+09 6.54147e+09 7.08278e+09 7.5909e+09}
+                {5.46702e+09 5.83807e+09 6.31413e+09 6.83662e+09 7.32708e+09}
+                {5.28239e+09 5.64092e+09 6.1009e+09 6.60574e+09 7.07964e+09}
+                {5.10889e+09 5.45564e+09 5.90051e+09 6.38877e+09 6.8471e+09}
+                {4.94554e+09 5.2812e+09 5.71184e+09 6.18449e+09 6.62817e+09}
+                {4.79148e+09 5.11668e+09 5.53392e+09 5.99184e+09 6.4217e+09}
+                {4.64595e+09 4.96128e+09 5.36584e+09 5.80986e+09 6.22666e+09}
+                {4.50827e+09 4.81426e+09 5.20683e+09 5.63769e+09 6.04214e+09}
+                {4.37783e+09 4.67496e+09 5.05617e+09 5.47456e+09 5.86731e+09}
+                {4.25407e+09 4.5428e+09 4.91323e+09 5.3198e+09 5.70144e+09}
+                {4.13649e+09 4.41724e+09 4.77744e+09 5.17277e+09 5.54386e+09}
+                {4.02466e+09 4.29782e+09 4.64828e+09 5.03292e+09 5.39398e+09}
+                {3.90308e+09 4.15131e+09 4.49485e+09 4.89947e+09 5.29287e+09}
+                {3.81663e+09 4.07567e+09 4.40801e+09 4.77277e+09 5.11517e+09}
+                {3.71973e+09 3.97219e+09 4.29609e+09 4.65159e+09 4.9853e+09}
+                {3.62654e+09 3.8772e+09 4.19235e+09 4.53144e+09 4.84411e+09}
+                {3.53862e+09 3.77879e+09 4.08692e+09 4.42511e+09 4.74257e+09}
+                {3.45592e+09 3.69976e+09 4.00333e+09 4.33293e+09 4.63699e+09}
+                {3.37268e+09 3.60159e+09 3.89528e+09 4.21761e+09 4.52018e+09}
+                {3.29483e+09 3.51846e+09 3.80536e+09 4.12025e+09 4.41584e+09}
+                {3.21997e+09 3.43926e+09 3.71603e+09 4.01435e+09 4.29198e+09}
+                {3.14836e+09 3.36204e+09 3.6362e+09 3.93709e+09 4.21954e+09}
+                {3.07939e+09 3.28839e+09 3.55654e+09 3.85084e+09 4.1271e+09}
+                {3.01698e+09 3.22213e+09 3.48361e+09 3.76322e+09 4.02708e+09}
+                {2.94919e+09 3.14936e+09 3.40617e+09 3.68803e+09 3.95261e+09}
+                {2.88769e+09 3.08368e+09 3.33513e+09 3.61111e+09 3.87018e+09}
+                {2.82841e+09 3.02038e+09 3.26667e+09 3.53698e+09 3.79073e+09}
+                {2.77123e+09 2.95932e+09 3.20064e+09 3.46549e+09 3.7141e+09}
+                {2.71606e+09 2.9004e+09 3.13691e+09 3.39649e+09 3.64015e+09}
+                {2.66279e+09 2.84351e+09 3.07538e+09 3.32987e+09 3.56875e+09}
+                {2.61132e+09 2.78855e+09 3.01594e+09 3.2655e+09 3.49977e+09}
             }
         }
     }
@@ -349,7 +356,7 @@ proc logic::relock_checks {events after {near_end 0}} {
 # The slow loop locks at the trim where cold_n16 locked, the detector's flip, and with the model's injection
 # error inside the lock row's 10 ps at the first compare after lock rose. cold_lock is cold_n16's {cycle trim},
 # waves the run's table of v(ref_in) and v(xmodel.ring_p).
-proc logic::slow_checks {events cold_lock waves fit} {
+proc logic::slow_checks {events cold_lock waves fit n} {
     set checks {}
     set locks [cosim::edges $events lock rise]
     if {![llength $cold_lock]} {
@@ -363,9 +370,10 @@ proc logic::slow_checks {events cold_lock waves fit} {
     }
     set half [expr {[sim::param vdd] / 2}]
     set time [dict get $waves time]
-    set ref_rises [measure::crossings $time [dict get $waves v(ref_in)] $half rise]
+    set ref_in_rises [measure::crossings $time [dict get $waves v(ref_in)] $half rise]
     set ring_falls [measure::crossings $time [dict get $waves v(xmodel.ring_p)] $half fall]
-    if {[catch {cosim::settled_lock $events $ref_rises [cosim::injection_errors $ref_rises $ring_falls $fit]} settled]} {
+    if {[catch {cosim::settled_lock $events [behav::model_ref $fit $n $ref_in_rises] \
+            [behav::injection_errors $fit $n $ref_in_rises $ring_falls]} settled]} {
         lappend checks {*}[check settled_at_lock 0 $settled]
     } else {
         set error [dict get $settled flag_error_ps]
@@ -732,7 +740,7 @@ proc logic::judge {case events} {
         }
         slow {
             set checks [concat [common_checks $events $n] [cold_checks $events [dict get $case bands]] \
-                [slow_checks $events [dict get $case cold_lock] [dict get $case waves] [dict get $case fit]]]
+                [slow_checks $events [dict get $case cold_lock] [dict get $case waves] [dict get $case fit] [dict get $case n]]]
         }
         registers {
             # n_code holds N up to the first pattern that writes another N
