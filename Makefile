@@ -54,9 +54,11 @@ reset: build/.setup
 logic: build/.setup
 	tclsh scripts/logic.tcl
 
-# Runs for the design review findings, each at CORNER
+# Handover of a late ring's edge to ref at N = 14 and 18 (or at N when given), and the early ring's figures
 inject: build/.setup
-	CORNER=$(CORNER) tclsh scripts/inject.tcl
+	CORNER=$(CORNER) $(if $(filter command line,$(origin N)),INJECT_N=$(N)) tclsh scripts/inject.tcl
+
+# Runs for the design review findings, each at CORNER
 powerup: build/.setup
 	CORNER=$(CORNER) tclsh scripts/powerup.tcl
 skew: build/.setup

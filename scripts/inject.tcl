@@ -1,39 +1,25 @@
-# Injection into the ring: the core's ring with its mux, squaring gates and counter, with a 250 MHz reference
+# Injection at the mux: the latest ring start that still hands its edge to ref, and the first half-period after an early ring's injection
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] ring.tcl]
+source [file join [file dirname [info script]] pump.tcl]
+source [file join [file dirname [info script]] behav.tcl]
+source [file join [file dirname [info script]] core.tcl]
 
-namespace eval inject {}
+namespace eval inject {
+    # A pulse on mux_p narrower than this share of an output period is a runt. A quarter period (55.6 ps
+    # at N = 18) lies above the 45 ps low pulse that the line swallowed in the design review (R28).
+    variable runt_share 0.25
 
-# Ring frequency from the span of four periods
-proc inject::frequency {span} {
-    if {![string is double -strict $span] || !($span > 0 && $span < Inf)} {
-        error "inject: the span of four ring periods reads \"$span\""
-    }
-    return [expr {4.0 / $span}]
-}
+    # An injected edge more than this off the usual delay after ref did not come from ref alone
+    variable delay_tolerance 3e-12
 
-# Slowest band still 1% fast at the fast end of vctrl, so the ring waits at the mux. MEASURE N BAND
-# gives the ring frequency. Band 0 is never a trial, so it is measured when no bit is kept, and a
-# ring too slow even there is an error rather than band 0.
-proc inject::pick_band {measure n fref} {
-    set target [expr {1.01 * $n * $fref}]
-    set band 0
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$band | (1 << $bit)}]
-        if {[ring_rate $measure $n $trial] >= $target} { set band $trial }
-    }
-    if {$band == 0 && [ring_rate $measure $n 0] < $target} {
-        error [format "inject: band 0 does not reach %.4f GHz at N = %d" [expr {$target * 1e-9}] $n]
-    }
-    return $band
-}
+    # The ring's periods after a handover, but for the first, stay within this share of their median
+    variable period_tolerance 0.1
 
-proc inject::ring_rate {measure n band} {
-    set frequency [{*}$measure $n $band]
-    if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < Inf)} {
-        error "inject: band $band gave \"$frequency\", not a frequency"
-    }
-    return $frequency
+    # Periods skipped after an injected edge before the ring's own period is read: the first one
+    # holds the injection's stretch and the second one the vctrl step
+    variable settle_periods 2
 }
 
 proc inject::median {values} {
@@ -43,75 +29,169 @@ proc inject::median {values} {
     return [lindex $sorted [expr {[llength $sorted] / 2}]]
 }
 
-# Signed value of the largest magnitude, the first of equal ones
-proc inject::worst {values} {
-    if {[llength $values] == 0} { error "inject: worst of an empty list" }
-    measure::require_numbers worst values $values
-    set worst [lindex $values 0]
-    foreach value $values {
-        if {abs($value) > abs($worst)} { set worst $value }
+# Injected edges: for each reference rise, the first mux_p rise within half an output period UI
+# after it, or "" where none comes
+proc inject::injected {ref_rises mux_rises ui} {
+    measure::require_increasing injected "reference rises" $ref_rises
+    measure::require_increasing injected "mux rises" $mux_rises
+    set edges {}
+    foreach edge $ref_rises {
+        set rise [lindex $mux_rises [lsearch -bisect -real $mux_rises $edge]+1]
+        if {$rise eq "" || $rise - $edge > $ui / 2} { set rise "" }
+        lappend edges $rise
     }
-    return $worst
+    return $edges
 }
 
-# One injection run from its table (time, v(ref), v(mux_p)): the injected edges, N ring cycles
-# between them, the first high half-period after each injection against the median of the rest,
-# and the narrowest pulse on mux_p from 200 ps after the release of reset. Returns a dictionary
-# of free (the median), firsts, stretches (each first less free) and min_pulse, in seconds.
-proc inject::measure {table vdd n enable release injections} {
-    foreach name {time v(ref) v(mux_p)} {
-        if {![dict exists $table $name]} { error "the table has no column $name" }
+# Lateness in output periods UI of the ring at the reference edge NEXT, from its rises from the
+# injected edge FROM up to NEXT: where its Nth period after FROM ends, less the edge ref gives there
+# (NEXT plus DELAY). The rises are counted on from the one after settle_periods at the ring's own
+# period (the median of the periods from there on), so a rise lost at the end of the cycle does
+# not move it.
+proc inject::lateness {mux_rises from next n delay ui} {
+    variable settle_periods
+    measure::require_increasing lateness "mux rises" $mux_rises
+    measure::require_numbers lateness "edge times" [list $from $next $delay $ui]
+    set rises [lmap rise $mux_rises { if {$rise < $from || $rise >= $next} continue; set rise }]
+    if {[llength $rises] < $settle_periods + 3} {
+        error "inject: [llength $rises] ring rises between [format %.1f [expr {$from * 1e12}]] ps and the next reference edge"
     }
-    set time [dict get $table time]
-    set half [expr {$vdd / 2}]
-    set ref_rises [measure::crossings $time [dict get $table v(ref)] $half rise]
-    set mux_rises [measure::crossings $time [dict get $table v(mux_p)] $half rise]
-    set mux_falls [measure::crossings $time [dict get $table v(mux_p)] $half fall]
+    set periods [lmap earlier [lrange $rises $settle_periods end-1] later [lrange $rises $settle_periods+1 end] { expr {$later - $earlier} }]
+    set would_be [expr {[lindex $rises $settle_periods] + ($n - $settle_periods) * [median $periods]}]
+    return [expr {($would_be - $next - $delay) / $ui}]
+}
 
-    # injected edges: the first mux_p rise after each reference edge once injection is on
-    set injected {}
-    foreach edge $ref_rises {
-        if {$edge < $enable} continue
-        set index [lsearch -bisect -real $mux_rises $edge]
-        set rise [lindex $mux_rises [expr {$index + 1}]]
-        if {$rise ne "" && $rise - $edge < 100e-12} { lappend injected $rise }
+# Handover at the reference edge INDEX. The reference cycle before it must hold exactly N ring
+# cycles (COUNTS has one for each window between reference rises), its injected edge must come the
+# usual delay after ref, neither the low pulse on mux_p before it nor the high pulse it starts may be
+# a runt, and the ring must run on: N - 1 or N rises up to the next reference edge, and its periods
+# after the first one, up to the (N - 1)th rise, each within period_tolerance of their median. The
+# cycle's last rise belongs to the next handover, whose start can take it. Returns a dictionary of
+# faults (a list, empty when the edge was handed over cleanly) and the injected edge's delay, the
+# low pulse before it and its high pulse ("" where they are missing).
+proc inject::handover {ref_rises mux_rises mux_falls counts injected index n usual ui} {
+    variable runt_share
+    variable delay_tolerance
+    variable period_tolerance
+    measure::require_increasing handover "mux falls" $mux_falls
+    if {$index < 1 || $index + 1 >= [llength $ref_rises] || [llength $counts] != [llength $ref_rises] - 1} {
+        error "inject: no whole reference cycle on each side of edge $index"
     }
-    if {[llength $injected] < $injections} {
-        error "only [llength $injected] injected edges, $injections wanted"
+    set found [dict create faults {} delay "" low "" high ""]
+    set count [lindex $counts $index-1]
+    if {$count != $n} { dict lappend found faults "$count ring cycles in the reference cycle before" }
+    set edge [lindex $injected $index]
+    if {$edge eq ""} { return [dict lappend found faults "no mux_p rise after ref"] }
+    set delay [expr {$edge - [lindex $ref_rises $index]}]
+    dict set found delay $delay
+    if {abs($delay - $usual) > $delay_tolerance} {
+        dict lappend found faults [format "injected edge %.2f ps after ref, %.2f ps usual" [expr {$delay * 1e12}] [expr {$usual * 1e12}]]
     }
 
-    # high half-periods of mux_p; the first one after each injection against the rest
-    set firsts {}
+    # runts on either side of the injected edge
+    set runt [expr {$runt_share * $ui}]
+    set before [lsearch -bisect -real $mux_falls $edge]
+    set fall [lindex $mux_falls $before]
+    set next [lindex $mux_falls $before+1]
+    if {$fall eq "" || $next eq ""} { return [dict lappend found faults "no mux_p fall on each side of the injected edge"] }
+    dict set found low [expr {$edge - $fall}]
+    dict set found high [expr {$next - $edge}]
+    foreach {name key} {"low pulse before" low "injected high pulse" high} {
+        if {[dict get $found $key] < $runt} { dict lappend found faults [format "%s %.2f ps" $name [expr {[dict get $found $key] * 1e12}]] }
+    }
+
+    # the ring running on up to its last rise
+    set end [lindex $ref_rises $index+1]
+    set rises [lmap rise $mux_rises { if {$rise < $edge || $rise >= $end} continue; set rise }]
+    if {[llength $rises] < $n - 1 || [llength $rises] > $n} {
+        return [dict lappend found faults "[llength $rises] ring cycles from the injected edge to the next reference edge"]
+    }
+    set periods [lmap earlier [lrange $rises 1 $n-3] later [lrange $rises 2 $n-2] { expr {$later - $earlier} }]
+    set middle [median $periods]
+    foreach period $periods {
+        if {abs($period - $middle) > $period_tolerance * $middle} {
+            dict lappend found faults [format "a ring period of %.2f ps after it, %.2f ps usual" [expr {$period * 1e12}] [expr {$middle * 1e12}]]
+        }
+    }
+    return $found
+}
+
+# Largest start whose handover and that of every smaller start passed, from STARTS and PASSED
+# (1 or 0) in any order; an error when the smallest start failed
+proc inject::latest_start {starts passed} {
+    if {[llength $starts] == 0 || [llength $starts] != [llength $passed]} {
+        error "inject: [llength $starts] starts and [llength $passed] verdicts"
+    }
+    measure::require_numbers latest_start starts $starts
+    set pairs {}
+    foreach start $starts verdict $passed {
+        if {$verdict ni {0 1}} { error "inject: verdict \"$verdict\" is not 0 or 1" }
+        lappend pairs [list $start $verdict]
+    }
+    set latest ""
+    foreach pair [lsort -real -index 0 $pairs] {
+        lassign $pair start verdict
+        if {!$verdict} break
+        set latest $start
+    }
+    if {$latest eq ""} { error "inject: the earliest start, [lindex [lsort -real $starts] 0] UI, failed" }
+    return $latest
+}
+
+# First high half-periods after the injected edges FIRSTS against the median of the others (free),
+# and the narrowest pulse on mux_p, all from FROM up to UNTIL. Returns a dictionary of free, firsts,
+# stretches (each first less free) and min_pulse, in seconds.
+proc inject::early {mux_rises mux_falls firsts from until n} {
+    measure::require_increasing early "mux rises" $mux_rises
+    measure::require_increasing early "mux falls" $mux_falls
+    measure::require_numbers early "injected edges" $firsts
+    if {[llength $firsts] == 0} { error "inject: no injected edge for the early figures" }
+    set highs {}
     set others {}
-    set start [lindex $injected 0]
     foreach rise $mux_rises {
-        if {$rise < $start} continue
-        set index [lsearch -bisect -real $mux_falls $rise]
-        set fall [lindex $mux_falls [expr {$index + 1}]]
-        if {$fall eq ""} break
-        if {$rise in $injected} { lappend firsts [expr {$fall - $rise}] } else { lappend others [expr {$fall - $rise}] }
+        if {$rise < $from} continue
+        set fall [lindex $mux_falls [lsearch -bisect -real $mux_falls $rise]+1]
+        if {$fall eq "" || $fall > $until} break
+        if {$rise in $firsts} { lappend highs [expr {$fall - $rise}] } else { lappend others [expr {$fall - $rise}] }
     }
-    if {[llength $firsts] == 0} { error "no whole high half-period after an injected edge" }
-    if {[llength $others] < 2 * $n} { error "only [llength $others] free-running half-periods" }
+    if {[llength $highs] != [llength $firsts]} { error "inject: [llength $highs] whole high half-periods after [llength $firsts] injected edges" }
+    if {[llength $others] < $n - 2} { error "inject: only [llength $others] free-running half-periods" }
     set free [median $others]
 
-    # count of ring cycles per reference cycle
-    foreach t0 [lrange $injected 0 end-1] t1 [lrange $injected 1 end] {
-        set cycles 0
-        foreach rise $mux_rises { if {$rise >= $t0 && $rise < $t1} { incr cycles } }
-        if {$cycles != $n} { error "$cycles ring cycles between injections at [format %.1f [expr {$t0 * 1e12}]] ps" }
-    }
-
-    # narrowest pulse on mux_p from the release of reset on
-    set edges [lsort -real [concat $mux_rises $mux_falls]]
-    set edges [lmap edge $edges { if {$edge < $release + 200e-12} continue; set edge }]
-    if {[llength $edges] < 2} { error "no whole pulse on mux_p after reset" }
+    set edges [lmap edge [lsort -real [concat $mux_rises $mux_falls]] { if {$edge < $from || $edge > $until} continue; set edge }]
+    if {[llength $edges] < 2} { error "inject: no whole pulse on mux_p" }
     set min_pulse Inf
     foreach t0 [lrange $edges 0 end-1] t1 [lrange $edges 1 end] {
         set min_pulse [expr {min($min_pulse, $t1 - $t0)}]
     }
-    set stretches [lmap first $firsts { expr {$first - $free} }]
-    return [dict create free $free firsts $firsts stretches $stretches min_pulse $min_pulse]
+    return [dict create free $free firsts $highs stretches [lmap high $highs { expr {$high - $free} }] min_pulse $min_pulse]
+}
+
+# Handovers of a sweep run from its edges: ref rises, mux_p rises and falls. The first reference
+# edge injects into a ring held since reset, and the cycle after it runs early. The mean delay of
+# these two injected edges after ref is the usual delay, and they give the early figures (inject::early from FROM up to UNTIL, before vctrl
+# first steps). Every later reference edge is a handover, judged in run order up to the first that
+# fails. Returns a dictionary of usual, early, starts (the measured lateness before each handover
+# judged), handovers (inject::handover's dictionary for each) and latest (inject::latest_start).
+proc inject::sweep {ref_rises mux_rises mux_falls n ui from until} {
+    set injected [injected $ref_rises $mux_rises $ui]
+    set counts [measure::cycle_counts $mux_rises $ref_rises]
+    lassign $injected edge0 edge1
+    if {$edge0 eq "" || $edge1 eq ""} { error "inject: no injected edge after an early ring" }
+    set usual [measure::mean [list [expr {$edge0 - [lindex $ref_rises 0]}] [expr {$edge1 - [lindex $ref_rises 1]}]]]
+    set early [early $mux_rises $mux_falls [list $edge0 $edge1] $from $until $n]
+
+    set starts {}
+    set handovers {}
+    for {set index 1} {$index < [llength $counts]} {incr index} {
+        set previous [lindex $injected $index-1]
+        if {$previous eq ""} { error "inject: no injected edge after reference edge [expr {$index - 1}]" }
+        lappend starts [lateness $mux_rises $previous [lindex $ref_rises $index] $n $usual $ui]
+        lappend handovers [handover $ref_rises $mux_rises $mux_falls $counts $injected $index $n $usual $ui]
+        if {[llength [dict get [lindex $handovers end] faults]]} break
+    }
+    set passed [lmap found $handovers { expr {[llength [dict get $found faults]] == 0} }]
+    return [dict create usual $usual early $early starts $starts handovers $handovers latest [latest_start $starts $passed]]
 }
 
 # The bench runs only when this script is run, not when a test sources it
@@ -119,96 +199,138 @@ if {![info exists ::argv0] || [file normalize [info script]] ne [file normalize 
 
 set folder [sim::folder inject]
 set vdd [sim::param vdd]
-set counts {14 18}
 set fref 250e6
 set tref [expr {1.0 / $fref}]
-set vfast [expr {0.65 * $vdd / 0.7}]
+set counts [core::setting INJECT_N {14 18}]
+foreach n $counts {
+    if {![string is integer -strict $n] || $n < 14 || $n > 18} { sim::fail "N = \"$n\" is outside the 14 to 18 the design divides by" }
+}
+set step [core::setting INJECT_STEP 2e-12]
 
-# Run length by count: reference cycles after the first injection
-set injections 4
+# Starts in output periods, positive for a late ring: one early cycle, then the sweep
+set early_start -0.2
+set sweep [core::setting INJECT_SWEEP {0.1 0.2 0.3 0.35 0.4 0.45 0.5}]
 
-# Reference edges: rstb lets go at 1 ns, ref rises at 1.2 ns and every 4 ns after,
-# inj_en rises in the low half before the second reference edge
-set first_ref 1.2e-9
-set release 1e-9
-set enable [expr {$first_ref + 0.75 * $tref}]
+# Reset lets go at 0.5 ns and ref_in rises at 1 ns and every 4 ns after
+set release 0.5e-9
+set first 1e-9
 
-proc ring_deck {title n band body controls} {
-    global vdd vfast
-    set lines [list "* $title" [sim::header] [sim::cells {injmux sq dlstage capbank selcnt pfd outbuf presc}] [sim::parents dline]]
-    # rshunt: the counter's dynamic nodes float at DC, and at ff -40 C the operating point fails without it
-    lappend lines ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" "vhi hi 0 {vdd}" "vlo lo 0 0" "vctrl vctrl 0 $vfast"
-    set bits [lmap bit {0 1 2 3 4} { expr {($n >> $bit) & 1 ? "hi" : "lo"} }]
-    set band_bits [lmap bit {0 1 2 3 4} { expr {($band >> $bit) & 1 ? "hi" : "lo"} }]
-    lappend lines $controls
-
-    # reference drivers: matched inverter pairs from complementary sources
-    foreach side {p n} net {ref refb} {
-        lappend lines "rsrc_$side src_$side in_$side {200*rpass}"
-        lappend lines "Nref1_${side}_up mid_$side in_$side vdd vdd pmos_lvt l=20n nfin=2"
-        lappend lines "Nref1_${side}_dn mid_$side in_$side 0 0 nmos_lvt l=20n nfin=2"
-        lappend lines "Nref2_${side}_up $net mid_$side vdd vdd pmos_lvt l=20n nfin=6"
-        lappend lines "Nref2_${side}_dn $net mid_$side 0 0 nmos_lvt l=20n nfin=6"
-        lappend lines "cw_in_$side in_$side 0 {cwire*cpass}" "cw_mid_$side mid_$side 0 {cwire*cpass}" "cw_$net $net 0 {cwire*cpass}"
+# Tuning curve of BAND from ring runs 50 mV apart, from vpreset, where the search measured FREQUENCY,
+# until it spans the frequencies GOALS. Returns v f pairs in rising v.
+proc curve {band n vpreset frequency goals} {
+    set slowest [tcl::mathfunc::min {*}$goals]
+    set fastest [tcl::mathfunc::max {*}$goals]
+    set points [list $vpreset $frequency]
+    for {set runs 0} {[lindex $points 1] > $slowest} {incr runs} {
+        if {$runs == 4} { sim::fail "band $band is still above [format %.4f [expr {$slowest * 1e-9}]] GHz at vctrl [lindex $points 0] V: $points" }
+        set v [format %.4f [expr {[lindex $points 0] - 0.05}]]
+        set points [linsert $points 0 $v [ring::frequency $band $v $n [expr {0.9 * $slowest}]]]
     }
+    for {set runs 0} {[lindex $points end] < $fastest} {incr runs} {
+        if {$runs == 4} { sim::fail "band $band is still below [format %.4f [expr {$fastest * 1e-9}]] GHz at vctrl [lindex $points end-1] V: $points" }
+        set v [format %.4f [expr {[lindex $points end-1] + 0.05}]]
+        lappend points $v [ring::frequency $band $v $n [expr {0.9 * $slowest}]]
+    }
+    return $points
+}
 
-    # the core's ring: line, squaring gates, mux, counter on fb_p, the PFD (disabled) on fb_p and gate,
-    # the output buffer on ring_p and the prescaler on ring_n
+proc deck {title n band controls body} {
+    set lines [list "* $title" [sim::header] [sim::cells {refbuf injmux sq dlstage capbank selcnt pfd outbuf presc}] [sim::parents dline]]
+    # rshunt: the counter's dynamic nodes float at DC, and at ff -40 C the operating point fails without it
+    lappend lines ".options method=trap rshunt=1e9 klu" "vdd vdd 0 {vdd}" "vlo lo 0 0"
+    lappend lines [core::levels b $band 5] [core::levels n $n 5] $controls
+
+    # The ramp current as the bias gives it: eight units, eight thirds of C_sc * vdd/2 * f_ref, since
+    # three such units carry the switched capacitor's charge
+    lappend lines "iramp vdd iramp {81f*cpass*vdd/2*250e6*8/3}"
+
+    # the core's blocks, the PFD disabled (cp_en low) and no pump
+    lappend lines "xref vdd 0 ref_in ref refb clk_ref iramp n0 n1 n4 pre refbuf"
     lappend lines "xmux vdd 0 fb_p fb_n ref refb sel selb mux_p mux_n injmux"
-    lappend lines "xline vdd 0 mux_p mux_n ring_p ring_n vctrl $band_bits dline"
+    lappend lines "xcnt vdd 0 fb_p mux_p inj_en n0 n1 n2 n3 n4 rstb sel selb gate pre selcnt"
+    lappend lines "xline vdd 0 mux_p mux_n ring_p ring_n vctrl b0 b1 b2 b3 b4 dline"
     lappend lines "xsq vdd 0 ring_p ring_n fb_p fb_n sq"
-    lappend lines "xcnt vdd 0 fb_p mux_p inj_en $bits rstb sel selb gate lo selcnt"
     lappend lines "xpfd vdd 0 ref fb_p gate lo up upb dn dnb early pfd"
     lappend lines "xout vdd 0 ring_p clk_out outbuf" "cload clk_out 0 {20f*cpass}"
     lappend lines "xpre vdd 0 ring_n rstb mon_clk presc"
-    foreach net {mux_p mux_n ring_p ring_n fb_p fb_n sel selb gate up upb dn dnb early mon_clk} {
+    lappend lines [core::logic_load clk_ref] [core::logic_load mon_clk] [core::logic_load early]
+    foreach net {ref refb mux_p mux_n ring_p ring_n fb_p fb_n sel selb gate up upb dn dnb iramp pre} {
         lappend lines "cw_$net $net 0 {cwire*cpass}"
     }
     lappend lines $body ".end"
     return [join $lines \n]
 }
 
-# Free-running ring: reset holds the sides apart for 100 ps, then injection is off
-set trials 0
-proc ring_frequency {n band} {
-    global vdd trials
-    incr trials
-    set controls [join [list "vsrc_p src_p 0 0" "vsrc_n src_n 0 {vdd}" "vinj inj_en 0 0" \
-        "vrst rstb 0 pwl(0 0 100p 0 120p {vdd})"] \n]
-    set half [expr {$vdd / 2}]
-    set body [join [list ".control" "tran 1p 3.5n 0 1p" \
-        "meas tran span trig v(ring_p) val=$half rise=3 targ v(ring_p) val=$half rise=7" \
-        [sim::end_marker] ".endc"] \n]
-    set log [sim::run ring$trials [ring_deck "free ring, band $band" $n $band $body $controls]]
-    return [inject::frequency [sim::meas $log span]]
-}
-
+set vpreset [ring::vpreset]
+set late_starts {}
 set stretches {}
 set min_pulse Inf
 foreach n $counts {
-    if {[catch {inject::pick_band ::ring_frequency $n $fref} band]} { sim::fail $band }
-    set stop [expr {$first_ref + ($injections + 1.3) * $tref}]
-    set high [expr {$tref / 2 - 18e-12}]
-    set controls [join [list \
-        "vsrc_p src_p 0 pulse(0 {vdd} $first_ref 18p 18p $high $tref)" \
-        "vsrc_n src_n 0 pulse({vdd} 0 $first_ref 18p 18p $high $tref)" \
-        "vinj inj_en 0 pwl(0 0 $enable 0 [expr {$enable + 20e-12}] {vdd})" \
-        "vrst rstb 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})"] \n]
-    set body [join [list ".save v(ref) v(mux_p) v(sel) v(selb)" ".control" "set wr_singlescale" "set wr_vecnames" \
-        "tran 1p $stop 0 1p" "wrdata inject$n.txt v(ref) v(mux_p) v(sel) v(selb)" [sim::end_marker] ".endc"] \n]
-    sim::run inject$n [ring_deck "injection, N $n, band $band" $n $band $body $controls]
+    set ui [expr {$tref / $n}]
+    set target [expr {$n * $fref}]
+    set starts [concat $early_start $sweep]
+    set goals [lmap start $starts { expr {$target / (1.0 + $start / $n)} }]
 
-    set table [measure::read_table [file join $folder inject$n.txt]]
-    if {[catch {inject::measure $table $vdd $n $enable $release $injections} found]} { sim::fail "N $n: $found" }
-    set free [dict get $found free]
-    set firsts [dict get $found firsts]
-    lappend stretches {*}[dict get $found stretches]
-    set min_pulse [expr {min($min_pulse, [dict get $found min_pulse])}]
-    puts stderr "inject N $n: band $band, free half-period [format %.2f [expr {$free * 1e12}]] ps,\
-        first half-periods [lmap value $firsts {format %.2f [expr {$value * 1e12}]}] ps"
+    # Band from the logic's search at vpreset, its tuning curve over the starts, and the vctrl of each
+    if {[catch {ring::walk [list ring::probe $vpreset $n] $n $fref} walked]} { sim::fail "band search: $walked" }
+    lassign $walked band visited
+    set points [curve $band $n $vpreset [dict get $visited $band] $goals]
+    set levels {}
+    foreach goal $goals {
+        set level [core::crossing $points $goal]
+        if {$level eq ""} { sim::fail "band $band does not reach [format %.4f [expr {$goal * 1e-9}]] GHz at N = $n: $points" }
+        lappend levels $level
+    }
+
+    # vctrl steps 1.5 output periods after each ref_in edge, once the injected high half-period is
+    # over. The last level holds over one more cycle, which counts the last handover's ring cycles.
+    set pwl [list 0 [lindex $levels 0]]
+    set cycle 0
+    foreach level [lrange $levels 1 end] {
+        incr cycle
+        set t [expr {$first + $cycle * $tref + 1.5 * $ui}]
+        lappend pwl [format %.6g $t] [lindex $pwl end] [format %.6g [expr {$t + 10e-12}]] $level
+    }
+    set cycles [expr {[llength $levels] + 1}]
+    set stop [expr {$first + $cycles * $tref + 2 * $ui}]
+
+    set controls [join [list \
+        "vsrc src 0 pulse(0 {vdd} [expr {$first - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)" \
+        "rsrc src ref_in {200*rpass}" "cw_ref_in ref_in 0 {cwire*cpass}" \
+        "vinj inj_en 0 {vdd}" "vrst rstb 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})" \
+        "vctrl vctrl 0 pwl([join $pwl])"] \n]
+    set body [join [list ".save v(ref) v(mux_p)" ".control" "set wr_singlescale" "set wr_vecnames" \
+        "tran $step $stop 0 $step" "wrdata inject$n.txt v(ref) v(mux_p)" [sim::end_marker] ".endc"] \n]
+    sim::run inject$n [deck "injection sweep, N $n, band $band" $n $band $controls $body]
+
+    if {[catch {measure::read_table [file join $folder inject$n.txt]} table]} { sim::fail "N $n: $table" }
+    set time [dict get $table time]
+    set half [expr {$vdd / 2}]
+    set ref_rises [measure::crossings $time [dict get $table v(ref)] $half rise]
+    set mux_rises [measure::crossings $time [dict get $table v(mux_p)] $half rise]
+    set mux_falls [measure::crossings $time [dict get $table v(mux_p)] $half fall]
+    if {[llength $ref_rises] != $cycles + 1} { sim::fail "N $n: [llength $ref_rises] reference edges, [expr {$cycles + 1}] due" }
+    if {[catch {inject::sweep $ref_rises $mux_rises $mux_falls $n $ui [expr {$release + 200e-12}] \
+            [expr {$first + $tref + 1.5 * $ui}]} found]} { sim::fail "N $n: $found" }
+    foreach start [lrange $starts 0 [llength [dict get $found starts]]-1] late [dict get $found starts] handover [dict get $found handovers] {
+        set faults [dict get $handover faults]
+        set widths [lmap key {delay low high} { set value [dict get $handover $key]; expr {$value eq "" ? "-" : [format %.2f [expr {$value * 1e12}]]} }]
+        puts stderr [format "inject N %d: start %+.2f UI set, %+.4f UI measured, delay %s, low %s, high %s ps: %s" $n $start $late {*}$widths \
+            [expr {[llength $faults] ? [join $faults {, }] : "handed over"}]]
+    }
+    set latest [dict get $found latest]
+    set early [dict get $found early]
+    lappend stretches {*}[dict get $early stretches]
+    set min_pulse [expr {min($min_pulse, [dict get $early min_pulse])}]
+    lappend late_starts $latest
+    puts stderr "inject N $n: tuning curve $points, vctrl [lmap level $levels { format %.4f $level }]"
+    puts stderr [format "inject N %d: band %d, usual delay %.2f ps, free half-period %.2f ps, first half-periods %s ps, cpu %s s" \
+        $n $band [expr {[dict get $found usual] * 1e12}] [expr {[dict get $early free] * 1e12}] \
+        [lmap value [dict get $early firsts] {format %.2f [expr {$value * 1e12}]}] [sim::cpu_s]]
 }
 
-set worst_stretch [inject::worst $stretches]
+foreach latest $late_starts { sim::figure late_start_max_ui [format %.4f $latest] }
+set worst_stretch [measure::worst_signed $stretches]
 sim::figure first_half_error_ps [format %.3f [expr {abs($worst_stretch) * 1e12}]]
 sim::figure first_half_stretch_ps [format %.3f [expr {$worst_stretch * 1e12}]]
 sim::figure min_pulse_ps [format %.2f [expr {$min_pulse * 1e12}]]

@@ -173,7 +173,8 @@ the pending list, `signoff/pending`, which also lists every part of the specific
 | `make monitor N=14`, `make reset`, `make logic` | the logic benches: frequency monitor and reset in Icarus, and mdll_ctrl in co-simulation around the model |
 | `make check` | unit tests of the measurement code and the circuit rules, and a synthesis check of the logic |
 | `make test` | the unit tests, then `signoff run signoff/mdll.toml` whole (what CI runs) |
-| `make inject`, `powerup`, `skew`, `lf`, `pump` | the runs for the design review findings, at `CORNER`; `make review` runs them at tt, ss and ff |
+| `make inject CORNER=ss` | a ring made slower in steps, with the loop open, in the band the search keeps at N = 14 and 18 (`N=17` for one other N): the latest start after ref whose edge is still handed over to ref, and the first half-period after an early ring's injection |
+| `make powerup`, `skew`, `lf`, `pump` | the runs for the design review findings, at `CORNER`; `make review` runs them and `make inject` at tt, ss and ff |
 | `make droop CORNER=ss N=16` | the whole transistor loop from 0.02 of a period, settled as the model of the same start plans, then vdd stepped by -15 and by -25 mV in 0.5 ns (`DROOP_MV` for others, one run each) and run for 20 compares (`DROOP_COMPARES`): the largest error after the step, the compares until it stays within 10 ps, and the reference cycles without N output periods |
 | `make enable CORNER=tt` | the whole transistor core with cp_en released at a compare's reference edge and 20 ps either side (`ENABLE_OFFSETS` for others): up and dn widths and the vctrl step |
 
