@@ -314,7 +314,10 @@ foreach n $counts {
             [expr {$first + $tref + 1.5 * $ui}]} found]} { sim::fail "N $n: $found" }
     foreach start [lrange $starts 0 [llength [dict get $found starts]]-1] late [dict get $found starts] handover [dict get $found handovers] {
         set faults [dict get $handover faults]
-        set widths [lmap key {delay low high} { set value [dict get $handover $key]; expr {$value eq "" ? "-" : [format %.2f [expr {$value * 1e12}]]} }]
+        set widths [lmap key {delay low high} {
+            set value [dict get $handover $key]
+            if {$value eq ""} { string cat - } else { format %.2f [expr {$value * 1e12}] }
+        }]
         puts stderr [format "inject N %d: start %+.2f UI set, %+.4f UI measured, delay %s, low %s, high %s ps: %s" $n $start $late {*}$widths \
             [expr {[llength $faults] ? [join $faults {, }] : "handed over"}]]
     }
