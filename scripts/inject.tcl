@@ -168,18 +168,23 @@ proc inject::early {mux_rises mux_falls firsts from until n} {
 }
 
 # Handovers of a sweep run from its edges: ref rises, mux_p rises and falls. The first reference
-# edge injects into a ring held since reset, and the cycle after it runs early. The mean delay of
-# these two injected edges after ref is the usual delay, and they give the early figures (inject::early from FROM up to UNTIL, before vctrl
-# first steps). Every later reference edge is a handover, judged in run order up to the first that
-# fails. Returns a dictionary of usual, early, starts (the measured lateness before each handover
-# judged), handovers (inject::handover's dictionary for each) and latest (inject::latest_start).
-proc inject::sweep {ref_rises mux_rises mux_falls n ui from until} {
+# edge takes the ring at whatever phase it has run to since reset, and the cycle after it runs
+# early. The edge that the second reference edge injects sets the usual delay after ref and gives
+# the early figures (inject::early from the end of the first injected high pulse up to UNTIL,
+# before vctrl first steps). Every later reference edge is a handover, judged in run order up to
+# the first that fails. Returns a dictionary of usual, early, starts (the measured lateness before
+# each handover judged), handovers (inject::handover's dictionary for each) and latest
+# (inject::latest_start).
+proc inject::sweep {ref_rises mux_rises mux_falls n ui until} {
     set injected [injected $ref_rises $mux_rises $ui]
     set counts [measure::cycle_counts $mux_rises $ref_rises]
     lassign $injected edge0 edge1
-    if {$edge0 eq "" || $edge1 eq ""} { error "inject: no injected edge after an early ring" }
-    set usual [measure::mean [list [expr {$edge0 - [lindex $ref_rises 0]}] [expr {$edge1 - [lindex $ref_rises 1]}]]]
-    set early [early $mux_rises $mux_falls [list $edge0 $edge1] $from $until $n]
+    if {$edge0 eq "" || $edge1 eq ""} { error "inject: no injected edge at the first two reference edges" }
+    measure::require_increasing sweep "mux falls" $mux_falls
+    set from [lindex $mux_falls [lsearch -bisect -real $mux_falls $edge0]+1]
+    if {$from eq ""} { error "inject: the first injected high pulse does not end" }
+    set usual [expr {$edge1 - [lindex $ref_rises 1]}]
+    set early [early $mux_rises $mux_falls [list $edge1] $from $until $n]
 
     set starts {}
     set handovers {}
@@ -211,7 +216,8 @@ set step [core::setting INJECT_STEP 2e-12]
 set early_start -0.2
 set sweep [core::setting INJECT_SWEEP {0.1 0.2 0.3 0.35 0.4 0.45 0.5}]
 
-# Reset lets go at 0.5 ns and ref_in rises at 1 ns and every 4 ns after
+# Reset lets go at 0.5 ns, and ref_in rises at 1 ns and every 4 ns after. The ring runs free until
+# the counter's early select hands it to ref at the first reference edge.
 set release 0.5e-9
 set first 1e-9
 
@@ -241,8 +247,11 @@ proc deck {title n band controls body} {
     lappend lines [core::levels b $band 5] [core::levels n $n 5] $controls
 
     # The ramp current as the bias gives it: eight units, eight thirds of C_sc * vdd/2 * f_ref, since
-    # three such units carry the switched capacitor's charge
-    lappend lines "iramp vdd iramp {81f*cpass*vdd/2*250e6*8/3}"
+    # three such units carry the switched capacitor's charge. It comes from an ideal source that
+    # stops within about 50 mV of vdd, as the bias's PMOS output does, because a bare current source
+    # drove iramp far above vdd while ref_in was low and the operating point at ss failed.
+    lappend lines ".param ramp_current = {81f*cpass*vdd/2*250e6*8/3}" \
+        "Biramp vdd iramp I = ramp_current * tanh((v(vdd) - v(iramp)) / 0.05)"
 
     # the core's blocks, the PFD disabled (cp_en low) and no pump
     lappend lines "xref vdd 0 ref_in ref refb clk_ref iramp n0 n1 n4 pre refbuf"
@@ -310,8 +319,9 @@ foreach n $counts {
     set mux_rises [measure::crossings $time [dict get $table v(mux_p)] $half rise]
     set mux_falls [measure::crossings $time [dict get $table v(mux_p)] $half fall]
     if {[llength $ref_rises] != $cycles + 1} { sim::fail "N $n: [llength $ref_rises] reference edges, [expr {$cycles + 1}] due" }
-    if {[catch {inject::sweep $ref_rises $mux_rises $mux_falls $n $ui [expr {$release + 200e-12}] \
-            [expr {$first + $tref + 1.5 * $ui}]} found]} { sim::fail "N $n: $found" }
+    if {[catch {inject::sweep $ref_rises $mux_rises $mux_falls $n $ui [expr {$first + $tref + 1.5 * $ui}]} found]} {
+        sim::fail "N $n: $found"
+    }
     foreach start [lrange $starts 0 [llength [dict get $found starts]]-1] late [dict get $found starts] handover [dict get $found handovers] {
         set faults [dict get $handover faults]
         set widths [lmap key {delay low high} {
@@ -327,7 +337,7 @@ foreach n $counts {
     set min_pulse [expr {min($min_pulse, [dict get $early min_pulse])}]
     lappend late_starts $latest
     puts stderr "inject N $n: tuning curve $points, vctrl [lmap level $levels { format %.4f $level }]"
-    puts stderr [format "inject N %d: band %d, usual delay %.2f ps, free half-period %.2f ps, first half-periods %s ps, cpu %s s" \
+    puts stderr [format "inject N %d: band %d, usual delay %.2f ps, free half-period %.2f ps, first half-period %s ps, cpu %s s" \
         $n $band [expr {[dict get $found usual] * 1e12}] [expr {[dict get $early free] * 1e12}] \
         [lmap value [dict get $early firsts] {format %.2f [expr {$value * 1e12}]}] [sim::cpu_s]]
 }

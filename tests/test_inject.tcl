@@ -56,11 +56,11 @@ proc run_edges {n starts {changes {}}} {
     return [list $ref $rises $falls]
 }
 
-# Sweep at N = 14 read from FROM = 1.2 ns to 1.5 output periods after the second reference edge
+# Sweep at N with the early figures read up to 1.5 output periods after the second reference edge
 proc sweep {n starts {changes {}}} {
     lassign [run_edges $n $starts $changes] ref rises falls
     set ui [expr {4e-9 / $n}]
-    return [inject::sweep $ref $rises $falls $n $ui 1.2e-9 [expr {5.5e-9 + 1.5 * $ui}]]
+    return [inject::sweep $ref $rises $falls $n $ui [expr {5.5e-9 + 1.5 * $ui}]]
 }
 
 set ui14 [expr {4e-9 / 14}]
@@ -124,18 +124,23 @@ check inject_sweep_low {lmap found [dict get $clean handovers] { dict get $found
         [expr {12e-12 + 0.3 * $ui14}] [expr {12e-12 + 0.3 * $ui14}]] 1e-18
 check inject_sweep_latest {dict get $clean latest} 0.45 1e-9
 check inject_sweep_usual {dict get $clean usual} 12e-12 1e-18
+check inject_usual_not_first {dict get [sweep 14 {-0.2 0.1 0.3 0.45 0.5} {0 {delay 20e-12}}] usual} 12e-12 1e-18
+set found [sweep 14 {-0.2 0.1 0.3 0.45 0.5} {1 {delay 16e-12}}]
+check inject_usual_second {dict get $found usual} 16e-12 1e-18
+check inject_usual_second_fault {dict get [lindex [dict get $found handovers] end] faults} {{injected edge 12.00 ps after ref, 16.00 ps usual}}
+check inject_usual_second_latest {dict get $found latest} [expr {-0.2 - 4e-12 / $ui14}] 1e-9
 check inject_sweep_18 {dict get [sweep 18 {-0.2 0.2 0.4 0.5}] latest} 0.4 1e-9
 
-# Early figures: free half-period of the early cycle, the injected high pulses (the first one
-# stretched by 3 ps, the second one shortened by 2 ps) and the narrowest pulse
+# Early figures: free half-period of the early cycle, the high pulse injected after it (2 ps short)
+# and the narrowest pulse. The first injection takes the ring at any phase, so its own high pulse
+# (3 ps long) is no part of them.
 set early [dict get [sweep 14 {-0.2 0.1 0.3 0.45} {0 {high 3e-12} 1 {high -2e-12}}] early]
 check inject_early_free {dict get $early free} [expr {$period0 / 2}] 1e-18
-check inject_early_stretches {dict get $early stretches} {3e-12 -2e-12} 1e-18
+check inject_early_stretches {dict get $early stretches} {-2e-12} 1e-18
 check inject_early_min_pulse {dict get $early min_pulse} [expr {$period0 / 2 - 2e-12}] 1e-18
 set early [dict get [sweep 14 {-0.2 0.1 0.3 0.45} {0 {high -4e-12} 1 {high 1e-12}}] early]
-check inject_early_stretches_reversed {dict get $early stretches} {-4e-12 1e-12} 1e-18
-check inject_early_worst {measure::worst_signed [dict get $early stretches]} -4e-12 1e-18
-check inject_early_min_pulse_short {dict get $early min_pulse} [expr {$period0 / 2 - 4e-12}] 1e-18
+check inject_early_stretch_long {dict get $early stretches} {1e-12} 1e-18
+check inject_early_min_pulse_first {dict get $early min_pulse} [expr {$period0 / 2}] 1e-18
 check_error inject_early_none {
     lassign [run_edges 14 {-0.2 0.1}] ref rises falls
     inject::early $rises $falls {} 1.2e-9 5.9e-9 14
@@ -144,6 +149,10 @@ check_error inject_early_short {
     lassign [run_edges 14 {-0.2 0.1}] ref rises falls
     inject::early $rises $falls [lrange $rises 0 0] 1.2e-9 2.5e-9 14
 } "*only 2 free-running half-periods*"
+check_error inject_early_open {
+    lassign [run_edges 14 {-0.2 0.1}] ref rises falls
+    inject::early $rises $falls [lrange $rises 14 14] 1.2e-9 5.55e-9 14
+} "*0 whole high half-periods after 1 injected edges*"
 
 # Failed handovers, each at the third handover (0.3 UI late), so the figure is the start before it
 
@@ -174,22 +183,22 @@ check inject_tail_lost {lmap found [dict get [sweep 14 {-0.2 0.1 0.3 0.45 0.5} {
 # Missing or garbled input
 check_error inject_sweep_no_early {
     lassign [run_edges 14 {-0.2 0.1 0.3}] ref rises falls
-    inject::sweep $ref [lrange $rises 1 end] [lrange $falls 1 end] 14 $ui14 1.2e-9 5.9e-9
-} "*no injected edge after an early ring*"
+    inject::sweep $ref [lrange $rises 1 end] [lrange $falls 1 end] 14 $ui14 5.9e-9
+} "*no injected edge at the first two reference edges*"
 check_error inject_sweep_garbled {
     lassign [run_edges 14 {-0.2 0.1 0.3}] ref rises falls
-    inject::sweep $ref [lreplace $rises 5 5 x] $falls 14 $ui14 1.2e-9 5.9e-9
+    inject::sweep $ref [lreplace $rises 5 5 x] $falls 14 $ui14 5.9e-9
 } "*not a finite number*"
 check_error inject_sweep_swapped {
     lassign [run_edges 14 {-0.2 0.1 0.3}] ref rises falls
-    inject::sweep $ref $falls $rises 14 $ui14 1.2e-9 5.9e-9
-} "*no injected edge after an early ring*"
+    inject::sweep $ref $falls $rises 14 $ui14 5.9e-9
+} "*no injected edge at the first two reference edges*"
 check_error inject_sweep_no_falls {
     lassign [run_edges 14 {-0.2 0.1 0.3}] ref rises falls
-    inject::sweep $ref $rises {} 14 $ui14 1.2e-9 5.9e-9
-} "*0 whole high half-periods*"
+    inject::sweep $ref $rises {} 14 $ui14 5.9e-9
+} "*first injected high pulse does not end*"
 check_error inject_sweep_no_ref {
     lassign [run_edges 14 {-0.2 0.1 0.3}] ref rises falls
-    inject::sweep {} $rises $falls 14 $ui14 1.2e-9 5.9e-9
+    inject::sweep {} $rises $falls 14 $ui14 5.9e-9
 } "*needs at least 2 window starts*"
 check_error inject_earliest_failed {sweep 14 {-0.2 0.1 0.3} {1 {high -90e-12}}} "*earliest start, -0.2* UI, failed*"
