@@ -30,6 +30,12 @@ namespace eval logic {
     variable guard 0.2
     variable near_slow_guard 0.25
 
+    # Cases whose missed checks are listed here with the reason, printed and counted in listed_misses
+    # rather than in failures. Each also stands on the pending list.
+    variable listed_misses {
+        ref_step "the loop follows the 3% reference step: the late ring it leaves is handed over to ref, so lock is not lost, and the case expects a loss"
+    }
+
     # Model parameters from behav::fit at tt on the schematic blocks as frozen for this round, as
     # `tclsh scripts/logic.tcl --fit` prints them. The logic is judged against this one fixed model, so
     # the bench takes no corner; paste a fresh set when the model or its blocks change.
@@ -469,21 +475,23 @@ proc logic::register_checks {events expectations} {
 
 # Model
 
-# The fitted model, its ring's frequency in every band at vpreset and at the pump's lower limit
-# (lowest), and the time one trim code moves the loop's static phase (bleed per code over the pump
+# The fitted model, its ring's frequency in every band at vpreset, at the pump's lower limit
+# (lowest) and at its upper limit (highest), and the time one trim code moves the loop's static phase (bleed per code over the pump
 # current, times the reference period)
 proc logic::model {} {
     variable fit
     set vpreset [dict get $fit vpreset]
     set frequencies {}
     set lowest {}
+    set highest {}
     for {set band 0} {$band < 32} {incr band} {
         lappend frequencies [behav::table_frequency $fit $band $vpreset]
         lappend lowest [behav::table_frequency $fit $band [dict get $fit v_bottom]]
+        lappend highest [behav::table_frequency $fit $band [dict get $fit v_top]]
     }
     set bleed [expr {([dict get $fit i_bleed_source] + [dict get $fit i_bleed_sink]) / 2}]
     set code_time [expr {$bleed / [dict get $fit i_up] / $cosim::fref}]
-    return [dict create fit $fit frequencies $frequencies lowest $lowest code_time $code_time]
+    return [dict create fit $fit frequencies $frequencies lowest $lowest highest $highest code_time $code_time]
 }
 
 # A frequency scale near 1 at which the search at N must keep one band for certain, while a search that
@@ -554,11 +562,18 @@ proc logic::cases {model} {
     lappend cases [dict create name ref_step kind ref_step n 16 knobs {} cycles 1400 locks 2 hold 4 \
         ratio 1.03 settled 320 needs cold_n16]
 
+    # The reference steps up to 5% over the fastest that the kept bands reach at the pump's upper
+    # limit, so the ring stays slow whatever vctrl does: lock must be lost, and found again after a
+    # restart in a faster band.
+    set bands16 [lmap outcome [cosim::search $frequencies 16 1 $guard] { lindex $outcome 0 }]
+    set top [tcl::mathfunc::max {*}[lmap band $bands16 { lindex [dict get $model highest] $band }]]
+    lappend cases [dict create name ref_jump kind ref_step n 16 knobs {} cycles 1400 locks 2 hold 4 \
+        ratio [format %.4f [expr {1.05 * $top / (16 * $cosim::fref)}]] settled 320 needs cold_n16]
+
     # A detector offset puts the start-up trim near -14 (set once cold_n16 shows where the trim rests
     # without it). The reference then steps down to 10% under the slowest that the kept band reaches
     # at the pump's lower limit, so the ring stays fast, the tracking trim runs to its end and the
     # loss-of-lock count runs out: 2 codes of 64 compares and then 256, before a new start.
-    set bands16 [lmap outcome [cosim::search $frequencies 16 1 $guard] { lindex $outcome 0 }]
     set reach [tcl::mathfunc::min {*}[lmap band $bands16 { lindex [dict get $model lowest] $band }]]
     set ratio [format %.4f [expr {0.9 * $reach / (16 * $cosim::fref)}]]
     lappend cases [dict create name trim_end kind trim_end n 16 knobs {} cycles 1500 locks 2 hold 4 \
@@ -792,7 +807,9 @@ proc logic::main {} {
     }
     run_all $cases $folder $vvp $model
 
+    variable listed_misses
     set failures 0
+    set listed 0
     set broken {}
     foreach case $cases {
         set name [dict get $case name]
@@ -820,11 +837,18 @@ proc logic::main {} {
             continue
         }
         set missed [lmap check $checks { if {[lindex $check 1]} continue; set check }]
-        incr failures [llength $missed]
+        set verdict FAIL
+        if {[dict exists $listed_misses $name]} {
+            incr listed [llength $missed]
+            set verdict "FAIL (a listed miss: [dict get $listed_misses $name])"
+            if {![llength $missed]} { puts "case $name is listed as a miss but passed: take it off the list" }
+        } else {
+            incr failures [llength $missed]
+        }
         set cpu [expr {[regexp -line {^cpu_s = (\S+)} $outputs($run) -> seconds] ? "$seconds cpu_s" : "cpu_s unknown"}]
         set settings [join [concat [list "run $run, $cpu"] [expr {[llength $knobs($run)] ? [list $knobs($run)] : {}}]] ", "]
         if {[llength $missed]} {
-            puts "case $name ($settings): FAIL, [llength $missed] of [llength $checks] checks missed, [summary $events]"
+            puts "case $name ($settings): $verdict, [llength $missed] of [llength $checks] checks missed, [summary $events]"
             foreach check $missed { puts "    [lindex $check 0]: [lindex $check 2]" }
         } else {
             puts "case $name ($settings): pass, [llength $checks] checks, [summary $events]"
@@ -832,6 +856,7 @@ proc logic::main {} {
         unset checks
     }
     sim::figure failures $failures
+    sim::figure listed_misses $listed
     sim::figure cases [expr {[llength $cases] - [llength $broken]}]
     sim::figure cpu_s [sim::cpu_s]
     if {[llength $broken]} { sim::fail "cases that did not run: $broken" }

@@ -233,23 +233,25 @@ check decide_margin {cosim::decide 3.97e9 16 32 -1} 1
 
 check near_slow_scale {logic::near_slow_scale [tuning] 16} {1.0100 13}
 check_error near_slow_none {logic::near_slow_scale [lrepeat 32 3.0e9] 16} "*no frequency scale*"
-set model [dict create frequencies [tuning] lowest [lmap frequency [tuning] { expr {0.7 * $frequency} }] code_time 0.46e-12]
+set model [dict create frequencies [tuning] lowest [lmap frequency [tuning] { expr {0.7 * $frequency} }] \
+    highest [lmap frequency [tuning] { expr {1.2 * $frequency} }] code_time 0.46e-12]
 set case_list [logic::cases $model]
-check cases_names {lmap case $case_list { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step trim_end slow_loop registers}
+check cases_names {lmap case $case_list { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step ref_jump trim_end slow_loop registers}
 check cases_slow_loop {
-    set case [lindex $case_list 9]
+    set case [lindex $case_list 10]
     list [dict get $case knobs] [dict get $case needs] [dict get $case bands] [dict get $case script]
 } {{pump 0.5} cold_n16 {12 13} {{reset 0 w 1 818}}}
 check cases_cold_bands {dict get [lindex $case_list 1] bands} {12 13}
 check cases_no_band_scale {dict get [lindex $case_list 4] knobs} {fscale 0.7540}
-check cases_trim_end_step {dict get [lindex $case_list 8] ratio} 0.6300
+check cases_trim_end_step {dict get [lindex $case_list 9] ratio} 0.6300
+check cases_ref_jump_step {dict get [lindex $case_list 8] ratio} 1.2852
 
 set folder [file join [file dirname [file normalize [info script]]] .. build test_logic_bench]
 file mkdir $folder
 file copy -force [file join $cases logic_bench_cold.events] [file join $folder cold_n16.events]
-check trim_end_offset {logic::trim_end_knobs [lindex $case_list 8] $model $folder} {offset 5.9800e-12}
+check trim_end_offset {logic::trim_end_knobs [lindex $case_list 9] $model $folder} {offset 5.9800e-12}
 file delete [file join $folder cold_n16.events]
-check trim_end_no_cold {logic::trim_end_knobs [lindex $case_list 8] $model $folder} {offset 6.4400e-12}
+check trim_end_no_cold {logic::trim_end_knobs [lindex $case_list 9] $model $folder} {offset 6.4400e-12}
 
 # Deck of a run
 
@@ -285,9 +287,9 @@ check cold_n16_on_registers {
     missed [concat [logic::common_checks [logic::case_events [dict create script {x}] $registers] 16] \
         [logic::cold_checks [logic::case_events [dict create script {x}] $registers] {14}]]
 } {}
-check cases_register_run {dict get [lindex $case_list 10] run} cold_n16
+check cases_register_run {dict get [lindex $case_list 11] run} cold_n16
 check cases_cold_n16_script {list [dict get [lindex $case_list 1] hold] [llength [dict get [lindex $case_list 1] script]]} {96 35}
-check cases_runs {lmap case [logic::runs $case_list] { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step trim_end slow_loop}
+check cases_runs {lmap case [logic::runs $case_list] { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step ref_jump trim_end slow_loop}
 check cases_ref_step {list [dict get [lindex $case_list 7] ratio] [dict get [lindex $case_list 7] settled] [dict get [lindex $case_list 7] needs]} {1.03 320 cold_n16}
 
 file copy -force [file join $cases logic_bench_cold.events] [file join $folder cold_n16.events]
