@@ -210,9 +210,22 @@ Nclr_p1 clr_t selb vdd vdd pmos_lvt l=20n nfin=2
 Nclr_p2 clear mux clr_t vdd pmos_lvt l=20n nfin=2
 Nclr_p3 clear enable vdd vdd pmos_lvt l=20n nfin=1
 
+* While clear is high, bits 1 to 4 hold their second stage high, so no output
+* drives itself up against its clear device. A late ring's last high phase
+* cut by force leaves the clock low and count0 high, and then count1 (2 fins
+* up against 1 fin of clear) sat at 0.41 V at ss with vdd 25 mV low, and the
+* next cycle selected six periods early.
+Nclrb_up clearb clear vdd vdd pmos_lvt l=20n nfin=1
+Nclrb_dn clearb clear vss vss nmos_lvt l=20n nfin=1
+Nbit1_py bit1_y clearb vdd vdd pmos_lvt l=20n nfin=1
+Nbit2_py bit2_y clearb vdd vdd pmos_lvt l=20n nfin=1
+Nbit3_py bit3_y clearb vdd vdd pmos_lvt l=20n nfin=1
+Nbit4_py bit4_y clearb vdd vdd pmos_lvt l=20n nfin=1
+
 * wire loads
 Cw_clock clock vss {cwire*cpass}
 Cw_clear clear vss {cwire*cpass}
+Cw_clearb clearb vss {cwire*cpass}
 Cw_count0 count0 vss {cwire*cpass}
 Cw_count1 count1 vss {cwire*cpass}
 Cw_count2 count2 vss {cwire*cpass}
