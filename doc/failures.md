@@ -431,3 +431,27 @@ the period: 3.5 fF suited N = 18 and 4.5 fF N = 14 at ss, tt and ff.
 release, which fell in the same picoseconds as a falling edge of ref_in and the bias's clock phases.
 The run now feeds the ramp's current into a diode, since the buffer only makes clk_ref there, and
 releases preset a quarter period after a rising edge. Trap at 2 ps also ran, at 2.5 times the CPU.
+
+**A supply step of -25 mV lost edges at ss, N = 18.** `make droop CORNER=ss N=18` (schematic, on
+0cff077 with the droop folder per N) recovered from -15 mV, but after -25 mV the ring came 52 and 47
+ps late, and then a reference cycle held 12 output periods and the next 17. A rerun with the counter's
+nodes saved showed why: the step slows the ring by about 2.2%, so it reaches the mux about 90 ps (0.4
+UI) late, and force cuts its last high phase while fb_p is high. The counter's clock then stays low and
+count0 high, so bit 1's output stage kept driving count1 up with 2 fins against the 1 fin of its clear,
+and count1 sat at 0.41 V until clear let go. The next cycle selected six periods early. The fix holds
+the second stage of bits 1 to 4 high while clear is high (an inverter of clear and one PMOS a bit, six
+devices), so no count output fights its clear. Rerun with DROOP_COMPARES=6, every reference cycle held
+18 periods. The error that the detector sees stayed at +51 to +52 ps for six compares while the ring
+came back by about 10 ps a cycle: with force cutting a ring more than about 60 ps late, the detector
+sees the cut's edge, so its late side saturates near a quarter period, and recovery from a larger
+error is slew-limited.
+
+**The inject bench over its CPU share.** The bench took 432.2, 438.6 and 450.7 CPU-s at tt, ss and ff
+(on 7a5f903, three corners side by side with five other runs), against 180 a corner. Each N costs
+about 24 CPU-s of ring runs for the band and the tuning curve and about 200 CPU-s for its nine
+reference cycles at a 2 ps step. Tried on the N = 18 deck at ss, run by hand: a 4 ps step took 97.9
+CPU-s and a 6 ps step 72.6, against 177.2 at 2 ps, but the ring ran about 1% slower, so each step's
+lateness came out up to 0.08 UI larger, and the last step wrapped past half a period; the handover's
+delay and pulses moved by under 0.5 ps. A sweep of four late starts instead of seven would save about
+a fifth. Neither was taken: the bench stays at 2 ps and seven starts, and the gap stands in the
+pending list.
