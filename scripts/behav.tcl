@@ -919,8 +919,9 @@ proc behav::refbuf_instance {suffix code loads} {
 # capacitance that the units add at turn-on. Each output carries gate inputs like its loads in the
 # core: the mux and the PFD on ref, the mux on refb, the counter's force gate on pre, and the bias's
 # clock inputs and a logic input on clk_ref. The run starts from ref_in low, where the ramp sits reset
-# as it does after every low phase (a second period read the same delays within 0.01 ps at tt). At a
-# 2 ps step the delays came within 0.25 ps of a 1 ps run's at tt for 60% of the CPU. Returns the delays of behav::refbuf_timing with the suffix _CODE
+# as it does after every low phase (a second period read the same delays within 0.01 ps at tt). It
+# runs at a 1 ps step: at 2 ps (delays within 0.25 ps of the 1 ps run's at tt, 60% of the CPU) the run
+# at ff stopped with "Timestep too small" 120 ps after ref_in's rise. Returns the delays of behav::refbuf_timing with the suffix _CODE
 # for ref's and pre's, which move with the ramp, and the means over the eight for t_pre_start and clk_ref's.
 proc behav::refbuf_delays {gate} {
     require_list refbuf_delays "gate level" [list $gate] 1
@@ -932,7 +933,7 @@ proc behav::refbuf_delays {gate} {
         lappend lines {*}[refbuf_instance $code $code {ref 6 6 refb 4 4 pre 1 2}]
         lappend vectors v(ref$code) v(pre$code) v(clk$code)
     }
-    lappend lines ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p 2.4n 0 2p"
+    lappend lines ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 1p 2.4n 0 1p"
     lappend lines "wrdata refbuf_delays.txt [join $vectors]" [sim::end_marker] ".endc" ".end"
     sim::run refbuf[next_run] [join $lines \n]
     set table [measure::read_table [file join $sim::folder refbuf_delays.txt]]
