@@ -4,7 +4,8 @@ Design review of the gumleaf-mdll plan
 The plan was read by reviewers who had no part in it, each working concrete cases through it by hand.
 Twelve faults came out of the first review (R1 to R12), six cases out of a second reading of the plan
 (S1 to S6), twelve more out of a review of the first closed loop (R13 to R24), and ten out of a
-review of the calibrating loop (R25 to R34). The table keeps each
+review of the calibrating loop (R25 to R34), and six more out of a review before the corners (R35 to
+R40; R35 to R37, on the trim under mismatch, are not taken up yet and stand in the pending list). The table keeps each
 failing case, how bad it is, what the design does about it and the run that shows it. Runs named as
 ``make X`` are make targets; the loop, bands, presc, selcnt, model, monitor, reset and logic benches also
 run in sign-off. Where a part is not built yet, the case stands on the pending list in ``signoff/pending``
@@ -418,3 +419,57 @@ behavioural model, and all others from the schematic.
 
        Every margin is positive and at least 1.95%, above the 1% aim. The drift held is 5.25 to 5.44%
        at tt, 3.48 to 3.73% at ss and 6.23 to 6.55% at ff.
+   * - R38
+     - The top of the range at ss had no room: band 0 at vpreset ran 4.601 GHz against N = 18's keep
+       threshold of 4.5625 GHz (0.85%), and with every wire load doubled the search would keep no band
+       at N = 18.
+     - no lock at N = 18 at ss with the layout's wire loads
+     - The mux's four gates, which sit in the ring's path, went from 40 to 20 nm (failure notes, "Top
+       of the range and a late ring", for the changes tried). The bands bench prints
+       ``keep_margin_n18_pct``, band 0 at vpreset over N = 18's keep threshold less one, held at 10%
+       by the project row keep_margin at every corner.
+     - Bands bench in sign-off (README, schematic): ``keep_margin_n18_pct`` +53.49, +15.44 and
+       +97.79% at tt, ss and ff, on 1fb5a30. With every wire load doubled, ``signoff sim signoff/mdll.toml bands
+       --corner ss --at cwire=0.3e-15`` on 9528c48 (schematic) read +7.37% (band 0 at vpreset against
+       4.5625 GHz), the highest band's fast end 5.5147 GHz and the lowest band's slow end 2.1294 GHz.
+       The drift margins at N = 14 to 18 (``SIGNOFF_N=N make drift`` at tt, ss and ff, on the ring of
+       9528c48, schematic) are at least +6.27% on the slow side and +3.18% on the fast side (ff, N =
+       14); the presc and selcnt benches in sign-off count right up to the new fastest frequencies
+       (README). `make wireload`, which runs the band search at N = 14 and 18 with the loads doubled,
+       is not built yet (pending list).
+   * - R39
+     - CI took 26 minutes on 8 cores (118.6 CPU-minutes), and the benches still to come would take it
+       past the specification's 30-minute aim.
+     - CI time
+     - The budget is 250 CPU-minutes and 60 minutes on 8 cores, no bench over 25 CPU-minutes a corner.
+     - ``.ci/run`` on a clean clone of 1fb5a30 with HOME empty (README, Results): 55.6 minutes on 8
+       cores, two droop runs beside it for its last 13 minutes; the benches' ``cpu_s`` add up to 214.7
+       CPU-minutes, and with the planted faults' reruns to 262.8. The 30-minute aim is missed, and so
+       are the shares of the loop, lock_n, inject and model benches (pending list). No bench took over
+       25 CPU-minutes a corner (the loop bench at ss, 21.4, is the largest).
+   * - R40
+     - A late ring lost its injected edge and never relocked: ``make loop CORNER=ss N=17
+       LOOP_START_UI=-0.25`` fell into a stalled mode, and a supply step of -15 mV after lock did the
+       same.
+     - loss of lock and a stalling clock on a 15 mV droop
+     - The reference buffer delays ref's rising edge on a ramp charged from the bias (scaled as 18/N)
+       and gives the select counter a window, pre, before it. In that window force sets sel, so the
+       mux takes ref's low level and a late ring's last high phase is cut before ref rises; force
+       also holds the counter's clear, and bits 1 to 4 hold their second stage high while clear is
+       high (failure notes). The model follows: ref's rise and fall, pre's window and the cut are
+       fitted per corner, and its error is read from ref to fb as the transistors' is.
+     - Inject bench in sign-off (open loop, a ring made slower cycle by cycle, N = 14 and 18):
+       ``late_start_max_ui`` 0.4237 and 0.4043 (N = 14 and 18) at tt, 0.4278 and 0.4815 at ss and
+       0.3978 and 0.4351 at ff on 1fb5a30, held at 0.3 by the project row late_start. ``INJECT_SWEEP="0.1 0.2 0.3 0.4 0.42 0.44 0.46" make inject CORNER=ff
+       N=14`` on 55ed33d (schematic) handed over every start up to 0.4442 UI. ``make loop CORNER=ss
+       N=17 LOOP_START_UI=-0.25`` on 7a5f903 (schematic and model, band 6, trim -12): start error
+       0.2056 UI slow, locks with 17 periods in every cycle, τ 4.143 against the model's 4.431,
+       ``model_error_pct`` 6.94 (limit 20), static phase error -0.711 ps, 1074.3 CPU-s. ``make droop
+       CORNER=ss`` (schematic, 20 compares after the step, no reference cycle without N periods in
+       any run): N = 18, band 4, trim -12, on 55ed33d: -15 mV worst +50.617 ps, back within 10 ps for
+       four compares after 8; -25 mV worst +52.343 ps, after 12. N = 16, band 8, trim -12, on 1fb5a30: -15 mV
+       worst +46.549 ps, back after 8; -25 mV worst +61.526 ps (the detector's error held near +61 ps
+       for three compares), after 11.
+       Beyond about 60 ps the detector sees the cut's edge, so its late side saturates near +52 ps at
+       N = 18 and the recovery from a larger step is slew-limited (failure notes).
+

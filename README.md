@@ -40,43 +40,59 @@ ref_in -> refbuf --ref/refb--------------------------> injmux --mux_p/n--> dline
 ## Results
 
 Every figure below comes from one `signoff run signoff/mdll.toml` in `.ci/run` on a clean clone of commit
-18e230f, with HOME empty, at tt, ss and ff. Figures of the bands, divider and loop benches come from the
-schematic (no layout exists), those of the model bench from the behavioural model fitted to the schematic
-blocks at each corner, and those of the logic benches from the logic in Icarus or in co-simulation with the
-model. The loop runs at N = 16 in the band the logic's search keeps at the corner, with the trim code
-the logic's search settles on there (-13, -12 and -9 at tt, ss and ff, the highest code below where
-early flips in the trim sweeps). Rows of the specification that are not met or not built yet are in
-`signoff/pending`.
+1fb5a30, with HOME empty and nothing else running until two `make droop` runs were started beside its
+planted faults' last 13 minutes, at tt, ss and ff. Figures of the bands, divider,
+inject, loop and lock_n benches come from the schematic (no layout exists), those of the model bench and
+of lock_n's settling runs from the behavioural model fitted to the schematic blocks at each corner, and
+those of the logic benches from the logic in Icarus or in co-simulation with the model. The loop runs at
+N = 16 in the band the logic's search keeps at the corner, with the trim code the logic settles on
+there (-13, -12 and -9 at tt, ss and ff, the highest code below where early flips in the trim sweeps
+below). lock_n runs at N = 14 and 18: its model settles from a quarter period of each sign, and its ten
+transistor cycles start fast at N = 14 and slow at N = 18. The inject bench runs the core with the loop
+open. Rows of the specification that are not met or not built yet are in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest band, slow end (GHz) | at most 3.4 | 2.4860 | 2.0651 | 2.8402 | bands (schematic) |
-| Highest band, fast end (GHz) | at least 4.6 | 6.8513 | 5.1358 | 8.7476 | bands (schematic) |
-| Band overlap (% of a step) | at least 20 | 727.68 | 800.02 | 638.65 | bands (schematic) |
-| Band step with switches over ideal step | reported | 0.8143 | 0.7996 | 0.8367 | bands (schematic) |
-| Prescaler divides right up to (GHz) | at least 4.6 | 5.10 | 4.90 | 5.10 | presc (schematic, top of its sweep) |
-| Fastest frequency the band search visits (GHz) |  | 4.8446 | 4.6013 | 4.8465 | presc (schematic) |
+| Lowest band, slow end (GHz) | at most 3.4 | 2.6197 | 2.2015 | 2.9681 | bands (schematic) |
+| Highest band, fast end (GHz) | at least 4.6 | 7.8354 | 5.9480 | 9.9044 | bands (schematic) |
+| Band overlap (% of a step) | at least 20 | 746.00 | 819.85 | 661.64 | bands (schematic) |
+| Band step with switches over ideal step | reported | 0.8064 | 0.7905 | 0.8311 | bands (schematic) |
+| Band 0 at vpreset over N = 18's keep threshold, less one (%) | at least 10 (project row) | +53.49 | +15.44 | +97.79 | bands (schematic) |
+| Prescaler divides right up to (GHz) | at least 4.6 | 5.70 | 4.90 | 5.50 | presc (schematic, top of its sweep) |
+| Fastest frequency the band search visits (GHz) |  | 5.3456 | 4.6401 | 5.2152 | presc (schematic) |
 | Select counter counts right up to (GHz) | at least 4.6 | 4.9 | 4.9 | 4.9 | selcnt (schematic, top of its sweep) |
-| Fastest frequency at which injection starts (GHz) |  | 4.6061 | 4.6013 | 4.6184 | selcnt (schematic) |
-| Band and trim code of the lock run |  | 14 / -13 | 4 / -12 | 23 / -9 | loop (band from the search, trim preset) |
-| Start error (UI) | at least 0.225 | 0.2767 | 0.2855 | 0.2822 | loop (schematic) |
-| Largest injection error, last 16 compares (ps) | at most 10 | 2.858 | 2.325 | 4.148 | loop (schematic) |
-| Static phase error at clk_out, signed (ps) | at most 3 in size | +0.485 | -1.152 | +1.629 | loop (schematic) |
-| Start error left over the read compares (ps) | at most 0.3 | 0.1691 | 0.1958 | 0.2468 | loop (schematic) |
-| Reference spur (dBc) | at most -35 | -55.34 | -44.37 | -44.08 | loop (schematic) |
-| Power of the transistor blocks (mW) | at most 5 at tt | 0.3436 | 0.2722 | 0.4905 | loop (schematic) |
-| Compares in the lock run |  | 29 | 32 | 27 | loop (set from the model before the run) |
-| Settling time constant, transistors (compares) |  | 4.155 | 4.744 | 4.063 | loop (schematic) |
-| Settling time constant, model (compares) |  | 4.218 | 4.705 | 3.833 | loop (model from the same start) |
-| Model against transistors (%) | at most 20 | 1.52 | 0.83 | 5.66 | loop (model and schematic) |
-| Bandwidth, N = 14 to 18, lock point and both drift ends (MHz) | 5 to 15 | 8.582 to 10.002 | 7.616 to 8.878 | 8.958 to 10.580 | model (model fitted to the schematic) |
-| Loop gain g at the same 15 points |  | 0.1940 to 0.2223 | 0.1742 to 0.2000 | 0.2016 to 0.2335 | model (model fitted to the schematic) |
-| Jitter peaking at N = 14 / 15 / 16 / 17 / 18 (dB) | at most 1 | 0.710 / 0.726 / 0.787 / 0.777 / 0.772 | 0.679 / 0.708 / 0.685 / 0.705 / 0.670 | 0.765 / 0.807 / 0.801 / 0.790 / 0.817 | model (at the point of largest g) |
-| κ spread over 0.25 to 0.45 V, kept bands |  | 1.4260 | 1.7459 | 1.3587 | model (fit of the schematic ring) |
-| Reset to lock at N = 14 / 15 / 16 / 17 / 18 (us) | at most 2 | 1.774 / 1.674 / 1.670 / 1.670 / 1.766 | 1.678 / 1.674 / 1.674 / 1.674 / 1.950 | 1.674 / 1.678 / 1.670 / 1.670 / 1.670 | model (model with mdll_ctrl) |
-| Injection error where lock rises, N = 14 to 18 (ps) |  | -1.232 to -0.910 | -0.899 to -0.888 | -0.935 to -0.913 | model (model with mdll_ctrl) |
+| Fastest frequency at which injection starts (GHz) |  | 4.6418 | 4.6401 | 4.6609 | selcnt (schematic) |
+| Select counter devices |  | 138 | 138 | 138 | selcnt (netlist) |
+| Latest late start handed over to ref, N = 14 / 18 (UI) | at least 0.3 (project row) | 0.4237 / 0.4043 | 0.4278 / 0.4815 | 0.3978 / 0.4351 | inject (schematic, loop open) |
+| First half-period after an early ring's injection, less a free one (ps) |  | +1.393 | -0.834 | +2.930 | inject (schematic) |
+| Narrowest pulse on mux_p, early ring (ps) |  | 107.05 | 104.55 | 109.42 | inject (schematic) |
+| Band and trim code of the lock run |  | 18 / -13 | 8 / -12 | 25 / -9 | loop (band from the search, trim from the sweeps) |
+| Start error (UI) | at least 0.225 | 0.2808 | 0.2851 | 0.2854 | loop (schematic) |
+| Largest injection error, last 16 compares (ps) | at most 10 | 3.550 | 2.654 | 4.679 | loop (schematic) |
+| Static phase error at clk_out, signed (ps) | at most 3 in size | +0.649 | -0.580 | +1.996 | loop (schematic) |
+| Start error left over the read compares (ps) | at most 0.3 | 0.2098 | 0.1840 | 0.2183 | loop (schematic) |
+| Reference spur (dBc) | at most -35 | -52.53 | -50.58 | -42.11 | loop (schematic) |
+| Power of the transistor blocks (mW) | at most 5 at tt | 0.3623 | 0.2850 | 0.5058 | loop (schematic) |
+| Compares in the lock run |  | 28 | 30 | 26 | loop (set from the model before the run) |
+| Settling time constant, transistors (compares) |  | 4.126 | 4.360 | 3.795 | loop (schematic) |
+| Settling time constant, model (compares) |  | 4.082 | 4.278 | 3.650 | loop (model from the same start) |
+| Model against transistors (%) | at most 20 | 1.06 | 1.88 | 3.82 | loop (model and schematic) |
+| lock_n: band at N = 14 / 18 |  | 24 / 13 | 14 / 4 | 31 / 20 | lock_n (band from the search) |
+| lock_n: model settled from a quarter period, worst of both signs (ps) | at most 10 | 5.133 / 5.109 | 4.730 / 4.699 | 3.239 / 3.210 | lock_n (model fitted at the corner) |
+| lock_n: transistor start error, signed (UI) | about 0.05 | +0.0742 / -0.0231 | +0.0780 / -0.0165 | +0.0785 / -0.0136 | lock_n (schematic, fast at N = 14, slow at N = 18) |
+| lock_n: first of ten errors, signed (ps) |  | -21.206 / +5.139 | -22.293 / +3.668 | -22.418 / +3.024 | lock_n (schematic) |
+| lock_n: last of ten errors (ps) |  | -2.278 / +0.153 | -2.367 / +0.069 | -2.013 / +0.132 | lock_n (schematic) |
+| lock_n: correction over ten cycles (%) | at least 10 | 89.26 / 97.03 | 89.38 / 98.12 | 91.02 / 95.62 | lock_n (schematic) |
+| lock_n: cycles without N output periods | 0 | 0 / 0 | 0 / 0 | 0 / 0 | lock_n (schematic) |
+| Bandwidth, N = 14 to 18, lock point and both drift ends (MHz) | 5 to 15 | 9.369 to 11.131 | 8.983 to 9.739 | 9.529 to 11.278 | model (model fitted to the schematic) |
+| Loop gain g at the same 15 points |  | 0.210 to 0.244 | 0.202 to 0.217 | 0.213 to 0.247 | model (model fitted to the schematic) |
+| Jitter peaking at N = 14 / 15 / 16 / 17 / 18 (dB) | at most 1 | 0.770 / 0.779 / 0.778 / 0.781 / 0.854 | 0.753 / 0.757 / 0.739 / 0.773 / 0.770 | 0.839 / 0.837 / 0.874 / 0.863 / 0.845 | model (at the point of largest g) |
+| κ spread over 0.25 to 0.45 V, kept bands |  | 1.3980 | 1.4262 | 1.3888 | model (fit of the schematic ring) |
+| Reset to lock at N = 14 / 15 / 16 / 17 / 18 (us) | at most 2 | 1.766 / 1.666 / 1.666 / 1.666 / 1.666 | 1.666 / 1.666 / 1.666 / 1.666 / 1.666 | 1.666 / 1.666 / 1.666 / 1.666 / 1.666 | model (model with mdll_ctrl) |
+| Injection error where lock rises, N = 14 to 18 (ps) |  | -1.249 to -0.923 | -0.935 to -0.919 | -0.923 to -0.916 | model (model with mdll_ctrl) |
 | Logic bench failed checks | 0 | 0 |  |  | logic (model with mdll_ctrl) |
-| Logic bench cases | at least 6 | 11 |  |  | logic (model with mdll_ctrl) |
+| Logic bench listed misses |  | 1 |  |  | logic (model with mdll_ctrl) |
+| Logic bench cases | at least 6 | 12 |  |  | logic (model with mdll_ctrl) |
 | Monitor reading error (%) | at most 0.5 | 0.219 |  |  | monitor (Icarus) |
 | Monitor cycles to flag a 2% error | at most 512 | 439 |  |  | monitor (Icarus) |
 | Monitor false flags | 0 | 0 |  |  | monitor (Icarus) |
@@ -84,66 +100,101 @@ early flips in the trim sweeps). Rows of the specification that are not met or n
 
 The cold start runs from the release of the logic's reset, with the model's bias off, to lock. Its
 figure is the first reference edge at which lock is high and the model's injection error is inside the
-lock row's 10 ps, which in every run was the edge after lock rose (4 ns later). lock rises only when the
+lock row's 10 ps. In every run this was the reference edge at which lock rose (lock_flag and lock_time
+read alike, the model's error there -1.249 to -0.916 ps). lock rises only when the
 trim's walk has found the detector's flip across adjacent codes and a 32-cycle count of the output reads
-4N within one, so the figure is the loop's own, not a sequence length. In 13 of the 15 runs lock rose
-35 reference cycles after the successive approximation's last code. At tt N = 14 and 18 the walk stepped
-from 0 to +1 and back to 0 first, 24 cycles more (1.774 and 1.766 us); at ss N = 18 the search ended in
-band 0, whose confirming count adds 69 cycles before the trim starts (1.950 us, 50 ns inside the
-limit).
+4N within one, so the figure is the loop's own, not a sequence length. In 14 of the 15 runs lock rose
+35 reference cycles after the successive approximation's last code (1.666 us). At tt N = 14 the walk
+stepped from 0 to +1 and back to 0 first, 24 cycles more (1.766 us). At ss N = 18 the search now keeps
+band 4, where it ended in band 0 before the top of the range was raised (1.950 us then).
 
-The logic bench runs eleven cases at a fixed model fitted at tt: cold starts at N = 14, 16 and 18, a
-band just fast enough, no band fast enough, a ring held still until reset, a ring that never starts, a
-reference step of +3% after lock, a tracking trim driven to its end, a slow loop (the model's pump at
-half of tt's, and the trim started 8 cycles after preset), and register access, which also writes N =
-12 and 19 with start set and checks that each write is refused whole, sets n_refused and starts nothing.
-Every case checks that inj_en, preset and cp_en change only while clk_ref is low. Every case passes. In
-the slow loop the successive approximation ended one code below the flip and the walk went on to the
-code where cold_n16 locked, so a lock raised on a timer would have failed it. The trim sweeps (`make
-trim`, schematic, on c03d0b0, near lock) put early's flip between -13 and -12 at tt, -12 and -11 at ss
-and -9 and -8 at ff, and the output's zero at -13.93, -9.48 and below -12. At the code where the logic
-settles, the static phase error at the output is +0.444, -1.170 and +1.498 ps in those sweeps. The zero
-lies 1.43, 2.02 and over 3.5 codes from the flip, and the 1 ps aim at the logic's code is met at tt only
-(design review, R27 and R31).
+The logic bench runs twelve cases at a fixed model fitted at tt (refreshed from `behav::fit` at tt on
+7a5f903's blocks, with the reference buffer's fitted delays and the cut of a late ring): cold starts at
+N = 14, 16 and 18, a band just fast enough, no band fast enough, a ring held still until reset, a ring
+that never starts, a reference step of +3% after lock, a reference step past what the kept bands reach
+(ref_jump), a tracking trim driven to its end, a slow loop (the model's pump at half of tt's, and the
+trim started 8 cycles after preset), and register access, which also writes N = 12 and 19 with start
+set and checks that each write is refused whole, sets n_refused and starts nothing. Every case checks
+that inj_en, preset and cp_en change only while clk_ref is low. The +3% step case, ref_step, expects lock
+to be lost, but the model now hands over the late ring that the step leaves, and the loop follows the
+step with lock held. Its one missed check is a listed miss: it is printed and counted in
+`listed_misses`, not in `failures`, and it stands in the pending list. ref_jump steps the reference to
+5% over the fastest that the kept bands reach at the pump's upper limit, and there lock is lost, the
+sequence restarts and locks again in a faster band. Every other case passes. In the slow loop the
+successive approximation ended one code below the flip and the walk went on to the code where cold_n16
+locked, so a lock raised on a timer would have failed it.
+
+The trim sweeps (`make trim` with `TRIM_CODES` of four codes a corner, schematic, on 55ed33d's
+circuits, near lock, N = 16) put early's flip between -13 and -12 at tt, -12 and -11 at ss and -9 and
+-8 at ff, as before the ring's changes, so the trim codes of the loop and lock_n benches stand. At
+those codes the static phase error at the output is +0.595, -0.615 and +1.951 ps in the sweeps. The
+output's zero lies at -14.19 at tt, 1.69 codes from the flip; at ss (-14 to -11) and ff (-11 to -8) it
+does not cross zero within the codes run, and the sweep stops there with an error (design review, R27
+and R31). Each code's run took 902 to 949 CPU-s, with other runs beside them.
 
 The model bench runs N = 14 to 18 and, at each N, reads the bandwidth at the search's lock point and at
 both ends of the drift that the design holds (the vctrl at which the ring runs N · f_ref, less and
 plus the drift held). It measures peaking only at the point of largest g at each N and prints g at every
-point. The plan's aims of 6 to 12 MHz and at most 0.8 dB of peaking hold except for the peaking at ff
-at N = 15, 16 and 18 (0.807, 0.801 and 0.817 dB); its aim of g within 0.14 to 0.20 is missed at tt
-(up to 0.2223) and ff (up to 0.2335). All are inside the specification's 5 to 15 MHz and 1 dB.
+point. All are inside the specification's 5 to 15 MHz and 1 dB. The plan's aims are missed more widely
+than before the ring's changes: bandwidth stays within 6 to 12 MHz, but peaking exceeds 0.8 dB at tt
+for N = 18 (0.854 dB) and at ff for every N (0.837 to 0.874 dB), and g exceeds 0.20 at every corner
+(up to 0.244 at tt, 0.217 at ss and 0.247 at ff, against 0.2223, 0.2000 and 0.2335 before). Why g rose
+was not looked into here, and the pump current was not changed. This stands in the pending list.
 
-The transistor blocks draw 0.3436 mW at tt while locked. The bias block draws 26.819 uA (18.8 uW) at tt
-over the last ten of 200 reference cycles of the bias alone with the pump's input diode as its load
-(`bias_supply_ua`, 27.560 and 27.903 uA at ss and ff, schematic). Its reference branch and its copy into
-the pump each carry C_sc · vdd/2 · f_ref, about 7.1 uA at tt by design; the model bench read 7.134 uA
-into the pump at tt and a pump current of 57.05 uA up and 57.11 uA down.
+The transistor blocks draw 0.3623 mW at tt while locked (loop bench, schematic). The bias block draws
+45.904 uA at tt over the last ten of 200 reference cycles of the bias alone with the pump's input diode
+as its load (`bias_supply_ua`, 49.147 and 44.096 uA at ss and ff, schematic), against 26.819 uA before
+the ramp's eight units were added. That run feeds the ramp's current into a diode throughout; in the
+core the ramp draws it only while the pass gate is on. Its reference branch and its copy into the pump
+each carry C_sc · vdd/2 · f_ref, about 7.1 uA at tt by design; the model bench read 7.134 uA into the
+pump at tt and a pump current of 57.053 uA up and 57.105 uA down.
 
-CPU seconds of each bench in that sign-off run, with the benches side by side on an 8-core machine:
+The late ring's handover (inject bench, loop open, schematic) passes at every start the sweep tries up
+to 0.4237 and 0.4043 UI at tt (N = 14 and 18), 0.4278 and 0.4815 at ss and 0.3978 and 0.4351 at ff.
+A finer sweep at ff, N = 14 (`INJECT_SWEEP="0.1 0.2 0.3 0.4 0.42 0.44 0.46" make inject CORNER=ff
+N=14`, on 55ed33d, schematic) passed every start up to 0.4442 UI. The next start fails with a stretched
+ring period or a ring stopped after the handover: 0.4553 at tt, N = 18, and 0.4880 at ff, N = 18, both
+of which passed before the select counter's clear was made firm (failure notes). The measured lateness
+of each start comes from the ring's own periods and moves by up to 0.05 UI from the set one. `make loop
+CORNER=ss N=17 LOOP_START_UI=-0.25` on 7a5f903 (schematic and model, band 6, trim -12) locks from a
+start 0.2056 UI slow with 17 periods in every cycle: τ 4.143 compares against the model's 4.431,
+`model_error_pct` 6.94, static phase error -0.711 ps, 1074.3 CPU-s. The supply steps after lock (`make
+droop CORNER=ss`, schematic, 20 compares after the step) are in the design review's R40 row.
+
+CPU seconds of each bench in that sign-off run (lock_n at N = 14 + 18), with the benches side by side on
+the 8-core machine:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 1009.3 | 1088.8 | 982.4 |
-| bands | 228.3 | 227.7 | 343.6 |
-| presc | 33.6 | 51.3 | 23.0 |
-| selcnt | 100.5 | 113.6 | 101.8 |
-| model | 570.7 | 515.4 | 559.6 |
-| monitor | 21.4 |  |  |
-| reset | 0.3 |  |  |
-| logic | 441.2 |  |  |
+| loop | 1241.8 | 1283.5 | 1196.5 |
+| lock_n | 584.3 + 586.0 | 653.4 + 631.2 | 620.4 + 626.2 |
+| model | 725.4 | 608.9 | 689.6 |
+| bands | 228.9 | 255.2 | 378.2 |
+| inject | 479.4 | 508.3 | 510.4 |
+| selcnt | 119.0 | 121.6 | 109.7 |
+| presc | 35.5 | 41.6 | 28.7 |
+| logic | 596.8 |  |  |
+| monitor | 20.6 |  |  |
+| reset | 0.4 |  |  |
 
-The benches add up to 6412.5 CPU-s (106.9 CPU-minutes), and the planted faults, which rerun the model
-bench at three corners (530.8, 484.2 and 528.1 CPU-s at tt, ss and ff) and the logic bench once more
-(409.5 CPU-s), add 1952.6 CPU-s: 139.4 CPU-minutes in all, within the 145 set for this round and the
-160 budget. The loop bench is the largest, 16.4 to 18.1 CPU-minutes a corner against 25; the logic
-bench took 7.4 CPU-minutes against its 8. The model bench took 9.51 and 9.33 CPU-minutes at tt and ff,
-over the 9 a corner set for it (8.59 at ss): its five cold starts, one for each N, take about 171 CPU-s
-a corner, and the cuts tried so far changed its figures or failed to run (failure notes, "Model bench
-over its CPU share"). The bands bench costs more at ff than at tt because at -40 °C about a third of
-its ring runs stall their first step on a singular internal node of a MOS capacitor or a long control
-device and are repeated at 2 ps. An earlier sign-off run of the same commit, with a loop bench run
-beside it, read every figure above alike but 8 to 31% more CPU seconds for each ngspice bench, so these
-shares move with the machine's load.
+The benches add up to 12881.5 CPU-s, 214.7 CPU-minutes, within the 250 set as the sum of the benches'
+`cpu_s`. The planted faults rerun the model bench at three corners (cp_mirror: 764.3, 652.8 and 788.0
+CPU-s at tt, ss and ff), the logic bench once more (band_search, 566.0) and the presc bench at three
+corners (presc_reset, 37.8, 49.1 and 28.0), the model reruns with two `make droop` runs started beside
+them in their last minutes: 2886.0 CPU-s more, 262.8 CPU-minutes in all, which is
+over 250. The whole `.ci/run` took 55.6 minutes on the 8-core machine (the two droop runs beside the last 13
+minutes), within the 60 set for it but
+over the specification's 30-minute aim, which CI no longer meets. No bench takes more than 25
+CPU-minutes a corner; the largest is the loop bench at ss, 21.4. Several shares set for this round are
+exceeded, and each stands in the pending list: the loop bench took 19.9 to 21.4 CPU-minutes a corner
+against 18, lock_n 19.5 to 21.4 a corner for both N against 15, the inject bench 8.0 to 8.5 against 3,
+and the model bench 10.1 to 12.1 against 9. The loop bench's share grew from 16.4 to 18.1 CPU-minutes
+on 18e230f with the reference buffer's ramp, the select counter's force and the bias's ramp units, and
+with the machine loaded fully: a sign-off run of 9dc363f, stopped by a failed fit at ff,
+read 1124.5 and 1196.9 CPU-s for the loop bench at tt and ss with two corners' loop and model benches
+missing beside it. The bands bench costs more at ff than at tt because at -40 °C about a third of its
+ring runs stall their first step on a singular internal node of a MOS capacitor or a long control
+device and are repeated at 2 ps.
 
 ![vctrl during lock at tt](doc/lock_tt.png)
 

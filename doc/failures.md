@@ -411,7 +411,7 @@ on the way, each in ring runs with injection and a held vctrl, N = 18:
 - pre from an ideal source. A lead of 80 ps before ref_in passed up to 0.50 UI at ss, but leads of 30
   to 60 ps failed at ff at 0.41 UI and 100 to 120 ps failed there too. Both the cut high phase and the
   low phase before the injected edge must be about three stage delays long, which left a window of
-  about ±5% for the lead at N = 18, 0.4 UI. A chain of inverters, whose delay moves by about 1.8 times
+  about ±5% for pre's head start at N = 18, 0.4 UI. A chain of inverters, whose delay moves by about 1.8 times
   from ss to ff, cannot stay in it.
 - force set the select latch alone. The counter's clear then began only 10 ps before the late ring's
   last count edge, and count1 was left floating at 0.32 V, so the next cycle selected six periods
@@ -420,7 +420,7 @@ on the way, each in ring runs with injection and a held vctrl, N = 18:
   about 1%, and from stage 2's crossing to the mux's fall took 50 ps at ss through the heavily loaded
   select lines, so the cut came too late at 0.34 UI.
 - A ramp steered to a dump and a PMOS switch. With the bias's units held at the dump's level the PMOS
-  switch hardly conducted at the start of the ramp, and the lead came out twice as long. The ramp now
+  switch hardly conducted at the start of the ramp, and pre's head start came out twice as long. The ramp now
   takes its current through a pass gate.
 The ramp is charged by eight units of the bias's reference copy into an ideal capacitor, which track as
 C_sc's charge does, and its capacitance is switched by the N bits as 18/N, since the window scales with
@@ -444,7 +444,11 @@ devices), so no count output fights its clear. Rerun with DROOP_COMPARES=6, ever
 18 periods. The error that the detector sees stayed at +51 to +52 ps for six compares while the ring
 came back by about 10 ps a cycle: with force cutting a ring more than about 60 ps late, the detector
 sees the cut's edge, so its late side saturates near a quarter period, and recovery from a larger
-error is slew-limited.
+error is slew-limited. With 20 compares after the step (on 55ed33d) the loop was back within 10 ps
+for four compares after 12 at -25 mV and after 8 at -15 mV. The fix cost the inject bench some of its
+late range at N = 18: tt passed up to 0.4043 UI and failed at 0.4553 with one ring period stretched
+to 274.75 ps, and ff passed up to 0.4351 and failed at 0.4880 with the ring stopped after the
+handover, where both had passed before the fix (0.4553 and 0.4880 on 7a5f903). Not looked into further.
 
 **The inject bench over its CPU share.** The bench took 432.2, 438.6 and 450.7 CPU-s at tt, ss and ff
 (on 7a5f903, three corners side by side with five other runs), against 180 a corner. Each N costs
