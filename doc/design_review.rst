@@ -464,7 +464,10 @@ behavioural model, and all others from the schematic.
        N=14`` on 55ed33d (schematic) handed over every start up to 0.4442 UI. ``make loop CORNER=ss
        N=17 LOOP_START_UI=-0.25`` on 7a5f903 (schematic and model, band 6, trim -12): start error
        0.2056 UI slow, locks with 17 periods in every cycle, τ 4.143 against the model's 4.431,
-       ``model_error_pct`` 6.94 (limit 20), static phase error -0.711 ps, 1074.3 CPU-s. ``make droop
+       ``model_error_pct`` 6.94 (limit 20), static phase error -0.711 ps, 1074.3 CPU-s. At ss, N =
+       18 on 1fb5a30, ``make loop`` from 0.2867 UI fast and with ``LOOP_START_UI=-0.25`` (read as
+       0.2035 UI slow) both lock with N periods in every cycle, ``model_error_pct`` 1.04 and 6.04
+       (README). ``make droop
        CORNER=ss`` (schematic, 20 compares after the step, no reference cycle without N periods in
        any run): N = 18, band 4, trim -12, on 55ed33d: -15 mV worst +50.617 ps, back within 10 ps for
        four compares after 8; -25 mV worst +52.343 ps, after 12. N = 16, band 8, trim -12, on 1fb5a30: -15 mV

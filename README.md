@@ -158,7 +158,14 @@ of which passed before the select counter's clear was made firm (failure notes).
 of each start comes from the ring's own periods and moves by up to 0.05 UI from the set one. `make loop
 CORNER=ss N=17 LOOP_START_UI=-0.25` on 7a5f903 (schematic and model, band 6, trim -12) locks from a
 start 0.2056 UI slow with 17 periods in every cycle: τ 4.143 compares against the model's 4.431,
-`model_error_pct` 6.94, static phase error -0.711 ps, 1074.3 CPU-s. The supply steps after lock (`make
+`model_error_pct` 6.94, static phase error -0.711 ps, 1074.3 CPU-s. At ss, N = 18, the corner and
+N nearest the top of the range, both signs were run on 1fb5a30 (schematic and model, band 4, trim
+-12, two runs side by side with others): `make loop CORNER=ss N=18` from a start 0.2867 UI fast locks
+with τ 4.291 against 4.247, `model_error_pct` 1.04, lock error 2.827 ps, static phase error -0.772 ps
+(1527.7 CPU-s); `make loop CORNER=ss N=18 LOOP_START_UI=-0.25` reads its start as 0.2035 UI slow,
+since the detector sees the cut's edge for a ring that late, and locks with 18 periods in every cycle,
+τ 4.159 against 4.410, `model_error_pct` 6.04, lock error 0.947 ps, static phase error -0.871 ps
+(1588.1 CPU-s). The supply steps after lock (`make
 droop CORNER=ss`, schematic, 20 compares after the step) are in the design review's R40 row.
 
 CPU seconds of each bench in that sign-off run (lock_n at N = 14 + 18), with the benches side by side on
