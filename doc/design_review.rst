@@ -446,7 +446,10 @@ behavioural model, and all others from the schematic.
        cores, two droop runs beside it for its last 13 minutes; the benches' ``cpu_s`` add up to 214.7
        CPU-minutes, and with the planted faults' reruns to 262.8. The 30-minute aim is missed, and so
        are the shares of the loop, lock_n, inject and model benches (pending list). No bench took over
-       25 CPU-minutes a corner (the loop bench at ss, 21.4, is the largest).
+       25 CPU-minutes a corner (the loop bench at ss, 21.4, is the largest). A second run on b5e440c
+       (the same code), with nothing else running, read the same figures but took 61.6 minutes and
+       266.3 CPU-minutes for the benches (311.9 with the faults), the loop bench 27.7 at ss: over the
+       budget. Not met with room on this machine; it stays in the pending list.
    * - R40
      - A late ring lost its injected edge and never relocked: ``make loop CORNER=ss N=17
        LOOP_START_UI=-0.25`` fell into a stalled mode, and a supply step of -15 mV after lock did the

@@ -199,7 +199,14 @@ and the model bench 10.1 to 12.1 against 9. The loop bench's share grew from 16.
 on 18e230f with the reference buffer's ramp, the select counter's force and the bias's ramp units, and
 with the machine loaded fully: a sign-off run of 9dc363f, stopped by a failed fit at ff,
 read 1124.5 and 1196.9 CPU-s for the loop bench at tt and ss with two corners' loop and model benches
-missing beside it. The bands bench costs more at ff than at tt because at -40 °C about a third of its
+missing beside it. A second `.ci/run` on a clean clone of b5e440c (the same code, with these docs), with HOME empty
+and nothing else running, read every figure above alike but ran slower throughout its spec phase:
+the benches added up to 15980.6 CPU-s, 266.3 CPU-minutes, over the 250 set for them; the planted
+faults 2730.7 more (311.9 in all); and it took 61.6 minutes, over the 60 set for it. Its loop bench
+took 1573.9, 1664.2 and 1502.1 CPU-s at tt, ss and ff, so at ss it was over the 25 CPU-minutes a corner
+that no bench may pass (27.7). Nothing in the project differs between the two runs but the docs; the
+machine ran the same decks about a quarter slower. So on this machine the CI's budgets are not met
+with room, and in that run they were missed; this stands in the pending list. The bands bench costs more at ff than at tt because at -40 °C about a third of its
 ring runs stall their first step on a singular internal node of a MOS capacitor or a long control
 device and are repeated at 2 ps.
 
