@@ -921,8 +921,9 @@ proc behav::refbuf_instance {suffix code loads} {
 # clock inputs and a logic input on clk_ref. The run starts from ref_in low, where the ramp sits reset
 # as it does after every low phase (a second period read the same delays within 0.01 ps at tt). It
 # runs at a 1 ps step: at 2 ps (delays within 0.25 ps of the 1 ps run's at tt, 60% of the CPU) the run
-# at ff stopped with "Timestep too small" 120 ps after ref_in's rise. Returns the delays of behav::refbuf_timing with the suffix _CODE
-# for ref's and pre's, which move with the ramp, and the means over the eight for t_pre_start and clk_ref's.
+# at ff stopped with "Timestep too small" 120 ps after ref_in's rise. Returns the delays of
+# behav::refbuf_timing with the suffix _CODE for ref's and pre's, which move with the ramp, and the
+# means over the eight for t_pre_start and clk_ref's.
 proc behav::refbuf_delays {gate} {
     require_list refbuf_delays "gate level" [list $gate] 1
     set lines [list "* reference buffer delays" [sim::header] [sim::cells refbuf]]

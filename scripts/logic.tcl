@@ -476,8 +476,8 @@ proc logic::register_checks {events expectations} {
 # Model
 
 # The fitted model, its ring's frequency in every band at vpreset, at the pump's lower limit
-# (lowest) and at its upper limit (highest), and the time one trim code moves the loop's static phase (bleed per code over the pump
-# current, times the reference period)
+# (lowest) and at its upper limit (highest), and the time one trim code moves the loop's static
+# phase (bleed per code over the pump current, times the reference period)
 proc logic::model {} {
     variable fit
     set vpreset [dict get $fit vpreset]
@@ -785,6 +785,15 @@ proc logic::summary {events} {
     return [join $words ", "]
 }
 
+# Where a case's MISSED checks count: {failures listed verdict}, in listed (with the reason in the
+# verdict) when LISTED, a dict of case names and reasons, holds NAME, and in failures otherwise
+proc logic::tally {listed name missed} {
+    if {![string is integer -strict $missed] || $missed < 0} { error "logic::tally: \"$missed\" is not a count of checks" }
+    if {[catch {dict size $listed}]} { error "logic::tally: the listed misses are not a dictionary" }
+    if {[dict exists $listed $name]} { return [list 0 $missed "FAIL (a listed miss: [dict get $listed $name])"] }
+    return [list $missed 0 FAIL]
+}
+
 proc logic::main {} {
     variable outputs
     variable statuses
@@ -837,14 +846,10 @@ proc logic::main {} {
             continue
         }
         set missed [lmap check $checks { if {[lindex $check 1]} continue; set check }]
-        set verdict FAIL
-        if {[dict exists $listed_misses $name]} {
-            incr listed [llength $missed]
-            set verdict "FAIL (a listed miss: [dict get $listed_misses $name])"
-            if {![llength $missed]} { puts "case $name is listed as a miss but passed: take it off the list" }
-        } else {
-            incr failures [llength $missed]
-        }
+        lassign [tally $listed_misses $name [llength $missed]] counted listed_here verdict
+        incr failures $counted
+        incr listed $listed_here
+        if {[dict exists $listed_misses $name] && ![llength $missed]} { puts "case $name is listed as a miss but passed: take it off the list" }
         set cpu [expr {[regexp -line {^cpu_s = (\S+)} $outputs($run) -> seconds] ? "$seconds cpu_s" : "cpu_s unknown"}]
         set settings [join [concat [list "run $run, $cpu"] [expr {[llength $knobs($run)] ? [list $knobs($run)] : {}}]] ", "]
         if {[llength $missed]} {

@@ -290,6 +290,14 @@ check cold_n16_on_registers {
 check cases_register_run {dict get [lindex $case_list 11] run} cold_n16
 check cases_cold_n16_script {list [dict get [lindex $case_list 1] hold] [llength [dict get [lindex $case_list 1] script]]} {96 35}
 check cases_runs {lmap case [logic::runs $case_list] { dict get $case name }} {cold_n14 cold_n16 cold_n18 near_slow no_band held_ring dead_ring ref_step ref_jump trim_end slow_loop}
+set listed {ref_step "follows the step"}
+check tally_listed {logic::tally $listed ref_step 1} {0 1 {FAIL (a listed miss: follows the step)}}
+check tally_unlisted {logic::tally $listed ref_jump 2} {2 0 FAIL}
+check tally_listed_passed {logic::tally $listed ref_step 0} {0 0 {FAIL (a listed miss: follows the step)}}
+check tally_none_listed {logic::tally {} ref_step 3} {3 0 FAIL}
+check_error tally_garbled_count {logic::tally $listed ref_step two} "*not a count*"
+check_error tally_negative {logic::tally $listed ref_step -1} "*not a count*"
+check_error tally_garbled_list {logic::tally {ref_step} ref_step 1} "*not a dictionary*"
 check cases_ref_step {list [dict get [lindex $case_list 7] ratio] [dict get [lindex $case_list 7] settled] [dict get [lindex $case_list 7] needs]} {1.03 320 cold_n16}
 
 file copy -force [file join $cases logic_bench_cold.events] [file join $folder cold_n16.events]
