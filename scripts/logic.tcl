@@ -6,7 +6,7 @@ source [file join $logic_here cosim.tcl]
 
 namespace eval logic {
     variable script [file normalize [info script]]
-    variable parallel 2
+    variable parallel 4
     variable status_address 4
     variable codes_address 5
 
