@@ -603,53 +603,105 @@ proc behav::constants {} {
 
 proc behav::next_run {} { return [incr behav::runs] }
 
-# Bias settling from enable: the bias, clocked by the reference buffer's clk_ref, with the pump's
-# input diode on ibias, for CYCLES reference cycles from the operating point with enb high; enb falls
-# at 2 ns, and preset is high for the first PRESET cycles, as in the start-up. Returns ibias (the
-# mean over the last cycle), vpreset at the end, tau_bias and tau_vpreset, the times for ibias and
-# vpreset to reach 1 - 1/e of their end values, supply, the bias's own supply current over the last
+# Bias settling from enable: the bias, clocked like clk_ref, with the pump's input diode on ibias,
+# for CYCLES reference cycles from the operating point with enb high; enb falls at 2 ns, and preset
+# is high for the first PRESET cycles, as in the start-up. Returns ibias (the mean over the last
+# cycle), vpreset at the end, tau_bias and tau_vpreset, the times for ibias and vpreset to reach
+# 1 - 1/e of their end values (at least 1 ns), supply, the bias's own supply current over the last
 # ten cycles, and nodes, the levels of the bias's capacitor nodes at the end and ten cycles before.
 # The reference first rises 10 ps before half a period, as in the loop bench, so those end levels
 # are the bias's state at time zero of a run clocked that way. ibias must move by under 1% over the
-# last ten cycles. Gear at 5 ps: trap stopped on a time step at the clock edges, and gear with a
-# larger step stopped on the first edge of ref_in.
-# ibias after 120 cycles was 0.2% under its value after 250 at ss, the slowest corner to settle,
-# and within 0.1% of it at tt and ff.
+# last ten cycles.
+# ibias after 120 cycles was 0.86% under its value after 200 at ss, the slowest corner to settle,
+# and within 0.05% of it at tt and ff.
 proc behav::bias_settling {{cycles 120} {preset 50}} {
     variable fref
     set period [expr {1.0 / $fref}]
     set stop [expr {$cycles * $period}]
     set nodes {gate held vsc}
-    set lines [list "* bias settling from enable" [sim::header] [sim::cells {bias refbuf}]]
-    lappend lines ".options method=gear rshunt=1e9" "vdd vdd 0 {vdd}" "vdd_buffer vdd_buffer 0 {vdd}"
-    lappend lines "venb enb 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)"
+    set source [expr {$period / 2 - 10e-12}]
+
+    # clk_ref's edges, from the reference buffer with the bias on clk_ref. Its clock chain does not
+    # pass the ramp and its edges repeat from the first cycle, so one period at 1 ps gives them.
+    set lines [list "* clk_ref edges" [sim::header] [sim::cells {bias refbuf}] ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}"]
+    lappend lines "vclock clock_source 0 pulse(0 {vdd} 0.2n 20p 20p [expr {$period / 2 - 20e-12}] $period)"
+    lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd 0 ref_in ref refb clk_ref 0 0 0 vdd pre refbuf"
+    lappend lines "xbias vdd 0 vdd vdd clk_ref ibias vpreset presetb iramp bias" "Nramp_load iramp iramp 0 0 nmos_lvt l=20n nfin=4"
+    lappend lines "vsense ibias diode 0" "Ndiode diode diode 0 0 nmos_lvt l=100n nfin=4"
+    foreach net {ref_in clk_ref ibias vpreset ref refb iramp pre} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 1p [expr {0.6 * $period}] 0 1p"
+    lappend lines "wrdata clock_edges.txt v(clk_ref)" [sim::end_marker] ".endc" ".end"
+    sim::run clock[next_run] [join $lines \n]
+    set table [measure::read_table [file join $sim::folder clock_edges.txt]]
+    if {[catch {clock_ramps [dict get $table time] [dict get $table v(clk_ref)] [sim::param vdd] 0.2e-9 [expr {0.2e-9 + $period / 2}]} ramps]} {
+        sim::fail "bias: clk_ref edges: $ramps"
+    }
+
+    # clk_ref as a PWL of those ramps
+    set release [expr {($preset + 0.25) * $period}]
+    set vertices {0 0}
+    set busy [list 2e-9 1e-9 $release 80e-12]
+    for {set k 0} {$k <= $cycles} {incr k} {
+        foreach {edge from to} {rise 0 vdd fall vdd 0} {
+            set begin [expr {$source + $k * $period + ($edge eq "fall" ? $period / 2 : 0) + [dict get $ramps ${edge}_delay]}]
+            set end [expr {$begin + [dict get $ramps $edge]}]
+            lappend vertices [format %.6e $begin] "{$from}" [format %.6e $end] "{$to}"
+            lappend busy $end 80e-12
+        }
+    }
+    set clock "vclock clk_ref 0 pwl("
+    foreach {time level} $vertices { append clock "\n+ $time $level" }
+    append clock ")"
+
+    # The run's step reaches 50 ps, but a zero source with a vertex every 4 ps, each a breakpoint,
+    # holds it short for 1 ns after enable, where the beta multiplier starts, and for 80 ps after each
+    # clock edge and preset's fall, where the bias's clock phases and switches move. Without those
+    # vertices, trap and gear at 10 ps stopped on a time step at the phases' edges at tt or ff, and
+    # trap at up to 200 ps in the start-up. With them, gear at up to 200 ps put the ripple peaks of
+    # ibias during preset 1.7% high at ff, which moved tau_bias by a whole cycle.
+    set times {}
+    foreach {start span} $busy {
+        for {set step 1} {$step * 4e-12 <= $span + 1e-15} {incr step} { lappend times [format %.6e [expr {$start + $step * 4e-12}]] }
+    }
+    set breaks "vbreak break 0 pwl(0 0"
+    foreach time [lsort -real -unique $times] { append breaks "\n+ $time 0" }
+    append breaks ")"
+
+    set lines [list "vdd vdd 0 {vdd}" "venb enb 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)"]
     # preset falls a quarter period after a rising edge of the clock: on the falling edge, with the
     # bias's clock phases switching in the same picoseconds, gear at 5 ps stopped on a time step at ff
-    set release [expr {($preset + 0.25) * $period}]
-    lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" $release [expr {$release + 20e-12}]]
-    lappend lines "vclock clock_source 0 pulse(0 {vdd} [expr {$period / 2 - 10e-12}] 20p 20p [expr {$period / 2 - 20e-12}] $period)"
-    # The buffer only makes clk_ref here, on a path that does not pass the ramp. The ramp's current goes
-    # into a diode instead of the ramp: the ramp's charge sharing at each edge stopped gear at 5 ps on a
-    # time step at tt and ff, and trap at 2 ps took 2.5 times the CPU.
-    lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd_buffer 0 ref_in ref refb clk_ref 0 0 0 vdd_buffer pre refbuf"
+    lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" $release [expr {$release + 20e-12}]] $clock $breaks "rbreak break 0 1k"
     lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset presetb iramp bias" "Nramp_load iramp iramp 0 0 nmos_lvt l=20n nfin=4"
 
     # the pump's input: the sink diode of its bias mirror
     lappend lines "vsense ibias diode 0" "Ndiode diode diode 0 0 nmos_lvt l=100n nfin=4"
-    foreach net {ref_in clk_ref ibias vpreset ref refb iramp pre} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
+    foreach net {clk_ref ibias vpreset iramp} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
     set last [expr {$stop - $period}]
     set earlier [expr {$stop - 10 * $period}]
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 5p [format %.6e $stop] 0 5p"
-    lappend lines [format "meas tran ibias_end avg i(vsense) from=%.6e to=%.6e" $last $stop]
-    lappend lines [format "meas tran ibias_before avg i(vsense) from=%.6e to=%.6e" [expr {$earlier - $period}] $earlier]
-    lappend lines [format "meas tran vpreset_end avg v(vpreset) from=%.6e to=%.6e" $last $stop]
-    lappend lines [format "meas tran supply avg i(vdd) from=%.6e to=%.6e" $earlier $stop]
+    set measures [list [format "meas tran ibias_end avg i(vsense) from=%.6e to=%.6e" $last $stop]]
+    lappend measures [format "meas tran ibias_before avg i(vsense) from=%.6e to=%.6e" [expr {$earlier - $period}] $earlier]
+    lappend measures [format "meas tran vpreset_end avg v(vpreset) from=%.6e to=%.6e" $last $stop]
+    lappend measures [format "meas tran supply avg i(vdd) from=%.6e to=%.6e" $earlier $stop]
     foreach node $nodes {
-        lappend lines [format "meas tran end_%s find v(xbias.%s) at=%.6e" $node $node $stop]
-        lappend lines [format "meas tran early_%s find v(xbias.%s) at=%.6e" $node $node $earlier]
+        lappend measures [format "meas tran end_%s find v(xbias.%s) at=%.6e" $node $node $stop]
+        lappend measures [format "meas tran early_%s find v(xbias.%s) at=%.6e" $node $node $earlier]
     }
-    lappend lines "wrdata bias_settling.txt i(vsense) v(vpreset)" [sim::end_marker] ".endc" ".end"
-    set log [sim::run bias[next_run] [join $lines \n]]
+
+    # Settling times interpolated between steps
+    foreach {name vector final} {bias i(vsense) ibias_end vpreset v(vpreset) vpreset_end} {
+        lappend measures "meas tran ${name}_enable find $vector at=2e-9"
+        lappend measures "let ${name}_level = $final + (${name}_enable - $final) * exp(-1)"
+        lappend measures "meas tran ${name}_reach when $vector=\$&${name}_level cross=1 from=2e-9"
+    }
+
+    # A run that stalls is repeated on the 5 ps gear step that every corner ran before
+    set run bias[next_run]
+    foreach {name method step stall} [list $run gear 50p report ${run}_gear gear 5p fail] {
+        set deck [list "* bias settling from enable" [sim::header] [sim::cells {bias}] ".options method=$method rshunt=1e9" {*}$lines]
+        lappend deck ".control" [format "tran %s %.6e 0 %s" $step $stop $step] {*}$measures [sim::end_marker] ".endc" ".end"
+        set log [sim::run $name [join $deck \n] $stall]
+        if {$log ne "stalled"} break
+    }
     set end [sim::meas $log ibias_end]
     set before [sim::meas $log ibias_before]
     if {$end <= 0} { sim::fail "bias: ibias reads $end A at the end" }
@@ -657,14 +709,40 @@ proc behav::bias_settling {{cycles 120} {preset 50}} {
         sim::fail [format "bias: ibias still moves from %.3f to %.3f uA over the last ten reference cycles of %d" \
             [expr {$before * 1e6}] [expr {$end * 1e6}] $cycles]
     }
-    set table [measure::read_table [file join $sim::folder bias_settling.txt]]
-    set time [dict get $table time]
-    set vpreset [sim::meas $log vpreset_end]
     set levels {}
     foreach node $nodes { dict set levels $node [list [sim::meas $log end_$node] [sim::meas $log early_$node]] }
-    return [dict create ibias $end vpreset $vpreset tau_bias [settling_time $time [dict get $table i(vsense)] 2e-9 $end] \
-        tau_vpreset [settling_time $time [dict get $table v(vpreset)] 2e-9 $vpreset] supply [sim::meas $log supply] \
-        nodes $levels cycles $cycles]
+    return [dict create ibias $end vpreset [sim::meas $log vpreset_end] \
+        tau_bias [expr {max([sim::meas $log bias_reach] - 2e-9, 1e-9)}] \
+        tau_vpreset [expr {max([sim::meas $log vpreset_reach] - 2e-9, 1e-9)}] \
+        supply [sim::meas $log supply] nodes $levels cycles $cycles]
+}
+
+# Linear ramps of a clock with the crossings of one rise and one fall: each ramp runs through the
+# edge's 50% point over 1.25 times its 10% to 90% time. The rise must lie between IN_RISE and IN_FALL
+# and the fall after IN_FALL, one crossing of each level. Returns rise_delay and fall_delay, the
+# ramps' starts after IN_RISE and IN_FALL, and rise and fall, their lengths (s).
+proc behav::clock_ramps {times values vdd in_rise in_fall} {
+    require_list clock_ramps "supply and source edges" [list $vdd $in_rise $in_fall] 3
+    if {$in_fall <= $in_rise} { error "behav::clock_ramps: the source falls at $in_fall s, not after its rise at $in_rise s" }
+    set result {}
+    foreach edge {rise fall} low [list $in_rise $in_fall] high [list $in_fall Inf] {
+        set found {}
+        foreach fraction {0.1 0.5 0.9} {
+            set inside {}
+            foreach time [measure::crossings $times $values [expr {$fraction * $vdd}] $edge] {
+                if {$time > $low && $time < $high} { lappend inside $time }
+            }
+            if {[llength $inside] != 1} {
+                error "behav::clock_ramps: [llength $inside] ${edge}s through [expr {100 * $fraction}]% where one was due"
+            }
+            lappend found [lindex $inside 0]
+        }
+        lassign $found ten half ninety
+        set length [expr {1.25 * abs($ninety - $ten)}]
+        dict set result ${edge}_delay [expr {$half - $length / 2 - $low}]
+        dict set result $edge $length
+    }
+    return $result
 }
 
 # Time from START until VALUES first come within 1/e of their deviation at START from FINAL, at

@@ -110,7 +110,8 @@ proc core::start_vctrl {band n points fast_end goal} {
 # logic's start first (the model's fit takes its figures too), and its capacitor nodes at the clock
 # phase of time zero become .ic lines. At ss the bias's current dips by about a quarter when preset
 # falls and comes back with a time constant of about 20 reference cycles, so the bias runs 200
-# cycles (LOOP_BIAS_CYCLES) to hold its nodes within the 0.5 mV the .ic needs.
+# cycles there to hold its nodes within the 0.5 mV the .ic needs, and 140 at tt and ff (the loop
+# bench's LOOP_BIAS_CYCLES, lock_n::bias_cycles).
 # Returns the bias's settling dictionary and the .ic line.
 proc core::bias_start {cycles} {
     set bias [behav::bias_settling $cycles]

@@ -43,8 +43,8 @@ if {[core::setting LOOP_RING_ONLY 0]} {
     exit 0
 }
 
-# Settled bias for the lock run's .ic
-lassign [core::bias_start [core::setting LOOP_BIAS_CYCLES 200]] bias bias_ic
+# Settled bias for the lock run's .ic: 200 reference cycles at ss, 140 at tt and ff, as in lock_n
+lassign [core::bias_start [core::setting LOOP_BIAS_CYCLES [expr {[sim::corner] eq "ss" ? 200 : 140}]]] bias bias_ic
 
 # Model of the same start, band, trim and tuning curve, with its other blocks measured at the corner.
 # Its settling sets the lock run's length before any transistor cycle runs: the compares that bring
