@@ -20,6 +20,17 @@ namespace eval inject {
     # Periods skipped after an injected edge before the ring's own period is read: the first one
     # holds the injection's stretch and the second one the vctrl step
     variable settle_periods 2
+
+    # Step of the repeat of a sweep run that stalled
+    variable fallback_step 2e-12
+}
+
+# Time steps to try for a sweep run, in order: STEP, then fallback_step where STEP is larger
+proc inject::steps {step} {
+    variable fallback_step
+    if {![string is double -strict $step] || !($step > 0 && $step < Inf)} { error "inject: step \"$step\" is not a positive time" }
+    if {$step > $fallback_step} { return [list $step $fallback_step] }
+    return [list $step]
 }
 
 proc inject::median {values} {
@@ -210,11 +221,18 @@ set counts [core::setting INJECT_N {14 18}]
 foreach n $counts {
     if {![string is integer -strict $n] || $n < 14 || $n > 18} { sim::fail "N = \"$n\" is outside the 14 to 18 the design divides by" }
 }
-set step [core::setting INJECT_STEP 2e-12]
 
-# Starts in output periods, positive for a late ring: one early cycle, then the sweep
+# A 3 ps step took 0.71 of the transient CPU of 2 ps (tt, on 4762ec9, seven late starts). The ring
+# ran 0.15 to 0.18% slower, so every start read 0.015 to 0.019 UI later at N = 14 and 0.031 to
+# 0.036 UI later at N = 18, under the sweep's 0.05 UI at its top, and each start passed or failed
+# as at 2 ps. The first half-period's stretch moved by -0.09 and -0.15 ps, the narrowest pulse by
+# +0.20 ps and the injected edge's delay by +0.20 and +0.25 ps. At ff it stalls (see below).
+set step [core::setting INJECT_STEP 3e-12]
+
+# Starts in output periods, positive for a late ring: one early cycle, then the sweep. The sweep
+# steps by 0.1 UI up to 0.4 and by 0.05 UI to 0.45, and it looks for no failure above that.
 set early_start -0.2
-set sweep [core::setting INJECT_SWEEP {0.1 0.2 0.3 0.35 0.4 0.45 0.5}]
+set sweep [core::setting INJECT_SWEEP {0.1 0.2 0.3 0.4 0.45}]
 
 # Reset lets go at 0.5 ns, and ref_in rises at 1 ns and every 4 ns after. The ring runs free until
 # the counter's early select hands it to ref at the first reference edge.
@@ -300,19 +318,33 @@ foreach n $counts {
         set t [expr {$first + $cycle * $tref + 1.5 * $ui}]
         lappend pwl [format %.6g $t] [lindex $pwl end] [format %.6g [expr {$t + 10e-12}]] $level
     }
+
+    # The run ends one output period after the last ref_in edge. ref rose 115 to 155 ps after ref_in
+    # at tt, ss and ff in the sign-off run on b5e440c.
     set cycles [expr {[llength $levels] + 1}]
-    set stop [expr {$first + $cycles * $tref + 2 * $ui}]
+    set stop [expr {$first + $cycles * $tref + $ui}]
 
     set controls [join [list \
         "vsrc src 0 pulse(0 {vdd} [expr {$first - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)" \
         "rsrc src ref_in {200*rpass}" "cw_ref_in ref_in 0 {cwire*cpass}" \
         "vinj inj_en 0 {vdd}" "vrst rstb 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})" \
         "vctrl vctrl 0 pwl([join $pwl])"] \n]
-    set body [join [list ".save v(ref) v(mux_p)" ".control" "set wr_singlescale" "set wr_vecnames" \
-        "tran $step $stop 0 $step" "wrdata inject$n.txt v(ref) v(mux_p)" [sim::end_marker] ".endc"] \n]
-    sim::run inject$n [deck "injection sweep, N $n, band $band" $n $band $controls $body]
 
-    if {[catch {measure::read_table [file join $folder inject$n.txt]} table]} { sim::fail "N $n: $table" }
+    # At ff (-40 C) the run at 3 ps stalled at the first ref_in edge at N = 14 and 18 (on 4762ec9), so
+    # a stalled run is repeated at 2 ps. Driving ref_in without its 200 ohm only moved the stall, to
+    # 20 ns at N = 14, which wasted more.
+    if {[catch {inject::steps $step} tries]} { sim::fail $tries }
+    set before [sim::cpu_s]
+    foreach used $tries {
+        set name [expr {$used == [lindex $tries 0] ? "inject$n" : "inject${n}_fine"}]
+        set body [join [list ".save v(ref) v(mux_p)" ".control" "set wr_singlescale" "set wr_vecnames" \
+            "tran $used $stop 0 $used" "wrdata $name.txt v(ref) v(mux_p)" [sim::end_marker] ".endc"] \n]
+        set stall [expr {$used == [lindex $tries end] ? "fail" : "report"}]
+        if {[sim::run $name [deck "injection sweep, N $n, band $band" $n $band $controls $body] $stall] ne "stalled"} break
+    }
+    set transient [expr {[sim::cpu_s] - $before}]
+
+    if {[catch {measure::read_table [file join $folder $name.txt]} table]} { sim::fail "N $n: $table" }
     set time [dict get $table time]
     set half [expr {$vdd / 2}]
     set ref_rises [measure::crossings $time [dict get $table v(ref)] $half rise]
@@ -337,9 +369,9 @@ foreach n $counts {
     set min_pulse [expr {min($min_pulse, [dict get $early min_pulse])}]
     lappend late_starts $latest
     puts stderr "inject N $n: tuning curve $points, vctrl [lmap level $levels { format %.4f $level }]"
-    puts stderr [format "inject N %d: band %d, usual delay %.2f ps, free half-period %.2f ps, first half-period %s ps, cpu %s s" \
+    puts stderr [format "inject N %d: band %d, usual delay %.2f ps, free half-period %.2f ps, first half-period %s ps, transient %.1f s at %g ps, cpu %s s" \
         $n $band [expr {[dict get $found usual] * 1e12}] [expr {[dict get $early free] * 1e12}] \
-        [lmap value [dict get $early firsts] {format %.2f [expr {$value * 1e12}]}] [sim::cpu_s]]
+        [lmap value [dict get $early firsts] {format %.2f [expr {$value * 1e12}]}] $transient [expr {$used * 1e12}] [sim::cpu_s]]
 }
 
 foreach latest $late_starts { sim::figure late_start_max_ui [format %.4f $latest] }

@@ -73,6 +73,14 @@ check inject_median_even {inject::median {4e-12 1e-12 3e-12 2e-12}} 3e-12 1e-24
 check_error inject_median_empty {inject::median {}} "*empty list*"
 check_error inject_median_garbled {inject::median {1e-12 x}} "*not a finite number*"
 
+# Steps of a sweep run: a stalled run above 2 ps is repeated at 2 ps
+
+check inject_steps_coarse {inject::steps 3e-12} {3e-12 2e-12} 1e-18
+check inject_steps_fallback {inject::steps 2e-12} {2e-12} 1e-18
+check inject_steps_fine {inject::steps 1e-12} {1e-12} 1e-18
+check_error inject_steps_garbled {inject::steps 3ps} "*step \"3ps\" is not a positive time*"
+check_error inject_steps_zero {inject::steps 0} "*not a positive time*"
+
 # Injected edges: the first mux rise within half an output period after each reference rise
 
 check inject_injected {inject::injected {1e-9 2e-9 3e-9} {0.5e-9 1.012e-9 1.3e-9 2.2e-9 3.01e-9} 285e-12} {1.012e-9 {} 3.01e-9}
@@ -130,6 +138,15 @@ check inject_usual_second {dict get $found usual} 16e-12 1e-18
 check inject_usual_second_fault {dict get [lindex [dict get $found handovers] end] faults} {{injected edge 12.00 ps after ref, 16.00 ps usual}}
 check inject_usual_second_latest {dict get $found latest} [expr {-0.2 - 4e-12 / $ui14}] 1e-9
 check inject_sweep_18 {dict get [sweep 18 {-0.2 0.2 0.4 0.5}] latest} 0.4 1e-9
+
+# A run that ends after the last reference edge but before its injected edge judges the same
+set cut [apply {{ui} {
+    lassign [run_edges 14 {-0.2 0.1 0.3 0.45 0.5}] ref rises falls
+    inject::sweep $ref [lrange $rises 0 end-1] [lrange $falls 0 end-1] 14 $ui [expr {5.5e-9 + 1.5 * $ui}]
+}} $ui14]
+check inject_cut_end_starts {dict get $cut starts} {-0.2 0.1 0.3 0.45} 1e-9
+check inject_cut_end_faults {lmap found [dict get $cut handovers] { dict get $found faults }} {{} {} {} {}}
+check inject_cut_end_latest {dict get $cut latest} 0.45 1e-9
 
 # Early figures: free half-period of the early cycle, the high pulse injected after it (2 ps short)
 # and the narrowest pulse. The first injection takes the ring at any phase, so its own high pulse
