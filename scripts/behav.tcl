@@ -24,6 +24,10 @@ namespace eval behav {
     variable bend_high 7.5
 
     variable runs 0
+
+    # Library preloaded into every model run, or "" for none. The model bench sets the co-simulation
+    # shim (cosim::shim), whose serial OpenMP cut a model run's CPU by a quarter with the same waveforms.
+    variable preload ""
 }
 
 # Measurement code
@@ -541,8 +545,23 @@ proc behav::deck {title fit settings} {
 # Runs a model deck and returns its waveform table
 proc behav::run {name title fit settings} {
     dict set settings table $name.txt
-    sim::run $name [deck $title $fit $settings]
+    simulate $name [deck $title $fit $settings]
     return [measure::read_table [file join $sim::folder $name.txt]]
+}
+
+# sim::run of a model deck, with behav::preload preloaded into ngspice when set
+proc behav::simulate {name deck} {
+    variable preload
+    if {$preload eq ""} { return [sim::run $name $deck] }
+    if {![file isfile $preload]} { error "behav::simulate: no library $preload to preload" }
+    set saved [expr {[info exists ::env(LD_PRELOAD)] ? $::env(LD_PRELOAD) : ""}]
+    set ::env(LD_PRELOAD) $preload
+    try {
+        set log [sim::run $name $deck]
+    } finally {
+        if {$saved eq ""} { unset ::env(LD_PRELOAD) } else { set ::env(LD_PRELOAD) $saved }
+    }
+    return $log
 }
 
 # Edges of a model run at half the supply: reference rises, ring_p falls and clk_out rises

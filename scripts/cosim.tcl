@@ -104,7 +104,9 @@ proc cosim::logic_outputs {} {
 }
 
 # d_cosim instance with its bridges. The model's clk_ref, mon_clk and early are sensed at vdd/2; every
-# logic output drives its analog net with real edges.
+# logic output drives its analog net with real edges. Each net has a bridge of its own: one bridge
+# of all 30 outputs took a fifth of a cold start's CPU in ngspice, and 30 bridges gave the same
+# waveforms.
 proc cosim::netlist {vvp plusargs vdd} {
     variable sense_delay
     variable logic_delay
@@ -114,13 +116,13 @@ proc cosim::netlist {vvp plusargs vdd} {
     set outputs [logic_outputs]
     set digital [lmap net $outputs { set net "d_$net" }]
     set lines [list "* logic in co-simulation"]
-    lappend lines "asense \[clk_ref mon_clk early\] \[d_clk_ref d_mon_clk d_early\] cosim_sense"
+    foreach net {clk_ref mon_clk early} { lappend lines "asense_$net \[$net\] \[d_$net\] cosim_sense" }
     lappend lines ".model cosim_sense adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}]\
         rise_delay=$sense_delay fall_delay=$sense_delay"
     lappend lines "acontrol \[d_clk_ref d_mon_clk d_early\] \[$digital\] cosim_logic"
     lappend lines ".model cosim_logic d_cosim simulation=\"[shim [file dirname $vvp]]\" delay=$logic_delay\
         sim_args=\[[join $arguments]\]"
-    lappend lines "adrive \[$digital\] \[$outputs\] cosim_drive"
+    foreach net $outputs { lappend lines "adrive_$net \[d_$net\] \[$net\] cosim_drive" }
     lappend lines ".model cosim_drive dac_bridge out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}]\
         t_rise=$drive_edge t_fall=$drive_edge"
     return [join $lines \n]
@@ -129,7 +131,9 @@ proc cosim::netlist {vvp plusargs vdd} {
 # Reference clock at fref through 200 ohm, stepped in frequency by ratio from the given cycle on. Each edge
 # takes reference_edge and has a corner just past half swing, so the model's bridge on ref_in switches on
 # the time point of the crossing. A pulse source left it to the next time point, which moved the model's
-# reference by up to 0.6 ps from one cycle to the next.
+# reference by up to 0.6 ps from one cycle to the next. Without a step, one period repeats (r=), because
+# ngspice searches a PWL source's points from the first at every evaluation: a cold start's 3800 points
+# took 6% of its CPU, and the repeat moved the model's edges by under 0.01 ps.
 proc cosim::reference {cycles vdd {step_cycle -1} {ratio 1.0}} {
     variable fref
     variable reference_edge
@@ -139,7 +143,8 @@ proc cosim::reference {cycles vdd {step_cycle -1} {ratio 1.0}} {
     set below [format %.6g [expr {$vdd * (0.5 - 1e-5)}]]
     set points {0 0}
     set start [expr {$period / 2}]
-    for {set cycle 0} {$cycle < $cycles + 10} {incr cycle} {
+    set last [expr {$step_cycle < 0 ? 1 : $cycles + 10}]
+    for {set cycle 0} {$cycle < $last} {incr cycle} {
         if {$cycle == $step_cycle} { set period [expr {$period / $ratio}] }
         set fall [expr {$start + $period / 2}]
         foreach {time level} [list $start 0 [expr {$start + $half}] $above [expr {$start + $reference_edge}] $vdd \
@@ -148,6 +153,7 @@ proc cosim::reference {cycles vdd {step_cycle -1} {ratio 1.0}} {
         }
         set start [expr {$start + $period}]
     }
+    if {$step_cycle < 0} { lappend points [format %.12e $start] 0 r=[lindex $points 2] }
     return "vref ref_src 0 pwl([join $points])\nrref ref_src ref_in {200*rpass}"
 }
 
@@ -454,8 +460,10 @@ proc cosim::settled_lock {events ref_rises errors {limit 10e-12}} {
 # mdll_ctrl in co-simulation. The model starts from zero with the bias off, so the bias and vpreset
 # settle inside the measured time. knobs go to the model (for example a coarser resolution). The
 # model's edges are stored from reference cycle 300 on, which is before the earliest lock the
-# sequence allows. Runs in sim::folder's folder and returns the dict of settled_lock; an error when
-# the run fails or lock does not rise within the cycle limit.
+# sequence allows, and the run stops 8 cycles after lock rises. lock rises only after the trim's walk
+# has found the detector's flip, so the error is read at the first reference rise after it, and a
+# lock that does not settle within those 8 cycles fails. Runs in sim::folder's folder and returns the
+# dict of settled_lock; an error when the run fails or lock does not rise within the cycle limit.
 proc cosim::lock_time {fit n {cycles 750} {knobs {}}} {
     variable vvp
     set folder $sim::folder
@@ -469,7 +477,7 @@ proc cosim::lock_time {fit n {cycles 750} {knobs {}}} {
     set table [file join $folder $name.txt]
     file delete $table
     dict set settings cycles $cycles
-    dict set settings plusargs [list events:[file join $folder $name.events] script:$script locks:1 hold:24]
+    dict set settings plusargs [list events:[file join $folder $name.events] script:$script locks:1 hold:8]
     dict set settings probes [list $table {v(ref_in) v(xmodel.ring_p)}]
     dict set settings store_from 300
     run $name [deck "cold start at N = $n, logic in co-simulation" $vvp $settings]

@@ -28,6 +28,10 @@ set delta_degrees 10
 # limit keeps such a run short.
 set cold_cycles 625
 
+# The logic and the co-simulation shim come first, since every model run preloads the shim
+if {[catch {cosim::compile $folder} cosim::vvp]} { sim::fail "co-simulation build: $cosim::vvp" }
+set behav::preload [cosim::shim $folder]
+
 # fit and its parameters
 set fit [behav::fit $n_values]
 behav::write_params $fit [file join $folder model_params.sp]

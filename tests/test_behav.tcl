@@ -218,6 +218,11 @@ check_error table_short_curve {behav::tuning_table [dict create 9 {4e9 4.1e9 4.2
 check_error table_long_curve {behav::tuning_table [dict create 9 {4e9 4.1e9 4.2e9 4.3e9 4.4e9 4.5e9}] $anchors 0.37} "*band 9 has 6 frequencies*"
 check_error table_garbled {behav::tuning_table $curves [dict replace $anchors 31 x] 0.37} "*\"x\"*"
 
+# A preload that is not there fails before ngspice runs
+set behav::preload [file join [file dirname [info script]] cases no_such_shim.vpi]
+check_error preload_missing {behav::simulate preload {* deck}} "*no library*no_such_shim.vpi*"
+set behav::preload ""
+
 # Curve between and beyond its points: a parabola in ln f is met exactly between them, and ln f
 # leaves at the end slope outside and bends flat, 7.5 per volt above and 20 below
 set parabola [lmap level $levels { frequency_of 0 $level }]

@@ -91,6 +91,11 @@ check netlist_delays {
     list [regexp {d_cosim simulation="\./cosim_shim\.vpi" delay=1e-12} $text] [regexp {rise_delay=1e-12 fall_delay=1e-12} $text] \
         [regexp {t_rise=10e-12 t_fall=10e-12} $text] [regexp {sim_args=\["logic.vvp" "\+limit:10"\]} $text]
 } {1 1 1 1}
+check netlist_bridges {
+    set text [cosim::netlist logic.vvp {limit:10} 0.7]
+    list [regexp -all -line {^adrive_\w+ \[d_\w+\] \[\w+\] cosim_drive$} $text] \
+        [regexp -all -line {^asense_\w+ \[\w+\] \[d_\w+\] cosim_sense$} $text] [regexp -line {^adrive_done \[d_done\] \[done\] } $text]
+} {30 3 1}
 
 # Rising edges of the stepped reference: 4 ns periods, then 4 ns / 1.03 from the step
 proc rises {text} {
@@ -106,7 +111,10 @@ check reference_first_after {expr {[lindex $stepped 4] - [lindex $stepped 3]}} [
 check reference_steady {
     regexp {^vref ref_src 0 pwl\(0 0 2.000000000000e-09 0 2.010000000000e-09 0.350007 2.020000000000e-09 0.7 4.000000000000e-09 0.7 4.010000000000e-09 0.349993 4.020000000000e-09 0 6.000000000000e-09 0 } [cosim::reference 6 0.7]
 } 1
-check reference_cycles {llength [rises [cosim::reference 6 0.7]]} 16
+check reference_cycles {llength [rises [cosim::reference 6 0.7 3 1.03]]} 16
+check reference_repeat {
+    regexp {^vref ref_src 0 pwl\(0 0 2.000000000000e-09 0 (\S+ \S+ ){5}6.000000000000e-09 0 r=2.000000000000e-09\)\n} [cosim::reference 600 0.7]
+} 1
 check reference_time_step {cosim::reference_time 5 3 0.5} [expr {2e-9 + 3 * 4e-9 + 2 * 8e-9}] 1e-18
 check reference_time_steady {cosim::reference_time 5} 2.2e-8 1e-18
 check reference_time_edge {lindex $stepped 5} [cosim::reference_time 5 3 1.03] 1e-18
