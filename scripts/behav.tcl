@@ -858,9 +858,9 @@ proc behav::mux_delays {} {
     set lines [list "* injection mux delays" [sim::header] [sim::cells {injmux dlstage capbank}] [sim::parents dline]]
     lappend lines ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" [levels b 16] "vforce vctrl 0 0.35"
     foreach {net points} {
-        fb_p "0 0 1n 0 1.01n {vdd}" fb_n "0 {vdd} 1n {vdd} 1.01n 0"
-        ref "0 0 2n 0 2.01n {vdd}" refb "0 {vdd} 2n {vdd} 2.01n 0"
-        sel "0 0 1.5n 0 1.52n {vdd}" selb "0 {vdd} 1.5n {vdd} 1.52n 0"} {
+        fb_p "0 0 0.5n 0 0.51n {vdd}" fb_n "0 {vdd} 0.5n {vdd} 0.51n 0"
+        ref "0 0 1n 0 1.01n {vdd}" refb "0 {vdd} 1n {vdd} 1.01n 0"
+        sel "0 0 0.75n 0 0.77n {vdd}" selb "0 {vdd} 0.75n {vdd} 0.77n 0"} {
         lappend lines "v${net}_source ${net}_source 0 pwl($points)" "r$net ${net}_source $net {200*rpass}"
     }
     lappend lines "xmux vdd 0 fb_p fb_n ref refb sel selb mux_p mux_n injmux"
@@ -868,9 +868,9 @@ proc behav::mux_delays {} {
     foreach net {mux_p mux_n ring_p ring_n} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
     set half "{vdd/2}"
     set half [expr {[sim::param vdd] / 2}]
-    lappend lines ".control" "tran 1p 2.4n 0 1p uic" \
-        "meas tran delay_fb trig v(fb_p) val=$half rise=1 targ v(mux_p) val=$half rise=1 td=0.9n" \
-        "meas tran delay_ref trig v(ref) val=$half rise=1 targ v(mux_p) val=$half rise=1 td=1.9n" \
+    lappend lines ".control" "tran 1p 1.2n 0 1p uic" \
+        "meas tran delay_fb trig v(fb_p) val=$half rise=1 targ v(mux_p) val=$half rise=1 td=0.4n" \
+        "meas tran delay_ref trig v(ref) val=$half rise=1 targ v(mux_p) val=$half rise=1 td=0.9n" \
         [sim::end_marker] ".endc" ".end"
     set log [sim::run mux[next_run] [join $lines \n]]
     set result [dict create t_mux_fb [sim::meas $log delay_fb] t_mux_ref [sim::meas $log delay_ref]]
@@ -940,20 +940,22 @@ proc behav::refbuf_instance {suffix code loads} {
 # clock inputs and a logic input on clk_ref. The run starts from ref_in low, where the ramp sits reset
 # as it does after every low phase (a second period read the same delays within 0.01 ps at tt). It
 # runs at a 1 ps step: at 2 ps (delays within 0.25 ps of the 1 ps run's at tt, 60% of the CPU) the run
-# at ff stopped with "Timestep too small" 120 ps after ref_in's rise. Returns the delays of
+# at ff stopped with "Timestep too small" 120 ps after ref_in's rise. ref_in stays high for 0.8 ns, not
+# the reference's 2 ns, to halve the transient: every output has switched 150 ps after the rise, and the
+# delays read the same within 0.0001 ps at tt, ss and ff as with the whole half period. Returns the delays of
 # behav::refbuf_timing with the suffix _CODE for ref's and pre's, which move with the ramp, and the
 # means over the eight for t_pre_start and clk_ref's.
 proc behav::refbuf_delays {gate} {
     require_list refbuf_delays "gate level" [list $gate] 1
     set lines [list "* reference buffer delays" [sim::header] [sim::cells refbuf]]
     lappend lines ".options method=trap rshunt=1e9" "vdd vdd 0 {vdd}" "vgate gate 0 $gate"
-    lappend lines "vsource source 0 pulse(0 {vdd} 0.2n 20p 20p 1.98n 4n)" "rsource source ref_in {200*rpass}" "cw_ref_in ref_in 0 {cwire*cpass}"
+    lappend lines "vsource source 0 pulse(0 {vdd} 0.2n 20p 20p 0.78n 4n)" "rsource source ref_in {200*rpass}" "cw_ref_in ref_in 0 {cwire*cpass}"
     set vectors {v(ref_in)}
     for {set code 0} {$code < 8} {incr code} {
         lappend lines {*}[refbuf_instance $code $code {ref 6 6 refb 4 4 pre 1 2}]
         lappend vectors v(ref$code) v(pre$code) v(clk$code)
     }
-    lappend lines ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 1p 2.4n 0 1p"
+    lappend lines ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 1p 1.2n 0 1p"
     lappend lines "wrdata refbuf_delays.txt [join $vectors]" [sim::end_marker] ".endc" ".end"
     sim::run refbuf[next_run] [join $lines \n]
     set table [measure::read_table [file join $sim::folder refbuf_delays.txt]]
