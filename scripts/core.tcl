@@ -90,19 +90,63 @@ proc core::tuning {band n fast_end} {
 }
 
 # vctrl that runs BAND at GOAL. The curve bends between its points, so one more ring run at the
-# first guess refines it.
-proc core::start_vctrl {band n points fast_end goal} {
+# first guess refines it. With STEP that run is made at the lock run's own trap step instead, and
+# the start comes from the curve scaled to it (core::scaled_crossing). It returns "stalled" when the
+# ring run stops on a too small time step.
+proc core::start_vctrl {band n points fast_end goal {step ""}} {
     set vslow [lindex $behav::points 0]
     set vfast [lindex $behav::points end]
     set vstart [crossing $points $goal]
     if {$vstart eq ""} {
         sim::fail "band $band does not reach [format %.3f [expr {$goal / 1e9}]] GHz inside vctrl $vslow to $vfast: $points"
     }
+    if {$step ne ""} {
+        set measured [ring_at_step $band $vstart $n [expr {0.75 * $fast_end}] $step]
+        if {$measured eq "stalled"} { return stalled }
+        if {[catch {scaled_crossing $points $goal $measured} vstart]} { sim::fail "band $band: $vstart" }
+        if {$vstart eq ""} { sim::fail "the tuning curve of band $band scaled to the ring at a [step_text $step] step misses the start frequency" }
+        return $vstart
+    }
     set pairs {}
     foreach {v f} [concat $points $vstart [ring::frequency $band $vstart $n [expr {0.75 * $fast_end}]]] { lappend pairs [list $v $f] }
     set vstart [crossing [concat {*}[lsort -real -index 0 $pairs]] $goal]
     if {$vstart eq ""} { sim::fail "the refined tuning curve of band $band misses the start frequency" }
     return $vstart
+}
+
+# The ring's period grows with the trap step: from 2 to 4 ps the core's ring ran 0.29% slower at
+# 3.5 GHz and 0.45% slower at 4.5 GHz (tt), and the ring run 0.14% and 0.39% slower from the 3 and
+# 2.52 ps steps of its curve. So the ring is run once more at the first guess, where POINTS meets
+# GOAL, at the lock run's step, and reads MEASURED. The curve scaled by MEASURED / GOAL meets GOAL
+# where POINTS meets GOAL * GOAL / MEASURED.
+proc core::scaled_crossing {points goal measured} {
+    foreach value [list $goal $measured] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} { error "core::scaled_crossing: \"$value\" is not a frequency" }
+    }
+    return [crossing $points [expr {$goal * $goal / $measured}]]
+}
+
+# Trap step as a SPICE value in ps (2e-12 is 2p)
+proc core::step_text {step} {
+    if {![string is double -strict $step] || !($step >= 0.1e-12 && $step <= 100e-12)} { error "core::step_text: \"$step\" is not a time step" }
+    return [format %gp [expr {round($step * 1e15) / 1e3}]]
+}
+
+# Frequency of the ring (ring::deck) at BAND and VCTRL run at a fixed trap STEP, or "stalled" for a
+# run that stops on a too small time step. As in ring::frequency, a run too short for three rises at
+# FLOOR is run again at twice the length, at most three times.
+proc core::ring_at_step {band vctrl n floor step} {
+    set half [expr {[sim::param vdd] / 2}]
+    for {set try 0} {$try < 4} {incr try} {
+        set name ring[incr ring::trials]
+        set deck [ring::deck $band $vctrl $n [ring::window $floor] $step $name.txt]
+        if {[sim::run $name $deck report] eq "stalled"} { return stalled }
+        if {[catch {measure::read_table [file join $sim::folder $name.txt]} data]} { sim::fail "$name: $data" }
+        set frequency [ring::rate [measure::crossings [dict get $data time] [dict get $data v(ring_p)] $half rise]]
+        if {$frequency ne ""} { return $frequency }
+        set floor [expr {$floor / 2}]
+    }
+    sim::fail "ring at band $band, vctrl $vctrl, [step_text $step] step: fewer than three rises in a run long enough for [format %.3f [expr {$floor * 2e-9}]] GHz"
 }
 
 # The pump's switched-capacitor reference has no operating point with its clock still (ibias goes
@@ -124,10 +168,11 @@ proc core::bias_start {cycles} {
 # (negative: slow). The band is the logic's search at vpreset, or BAND when given. Its fast end must
 # reach 1.01 of the target and of the start frequency, whichever is higher, and of the frequency of
 # each start in REACH_UI as well (starts that other runs of the bench take from the same curve). The
-# start vctrl comes from the band's tuning curve, or is VSTART when given.
+# start vctrl comes from the band's tuning curve, or is VSTART when given. With STEP the ring run that
+# refines it is made at that trap step (core::start_vctrl), and vstart is "stalled" when it stops.
 # Returns a dict: band, target, fstart, fast_end, points (the curve as v f pairs), flow and fhigh
 # (the curve's ends) and vstart.
-proc core::lock_start {n fref start_ui {reach_ui {}} {band ""} {vstart ""}} {
+proc core::lock_start {n fref start_ui {reach_ui {}} {band ""} {vstart ""} {step ""}} {
     set target [expr {$n * $fref}]
     set fstart [expr {$target / (1.0 - $start_ui / $n)}]
     set needed [expr {max($target, $fstart)}]
@@ -140,7 +185,7 @@ proc core::lock_start {n fref start_ui {reach_ui {}} {band ""} {vstart ""}} {
     set flow [lindex $points 1]
     set fhigh [lindex $points end]
     if {$target < $flow} { sim::fail "band $band cannot slow down to the target: $points" }
-    if {$vstart eq ""} { set vstart [start_vctrl $band $n $points $fast_end $fstart] }
+    if {$vstart eq ""} { set vstart [start_vctrl $band $n $points $fast_end $fstart $step] }
     return [dict create band $band target $target fstart $fstart fast_end $fast_end points $points flow $flow fhigh $fhigh vstart $vstart]
 }
 
@@ -175,14 +220,20 @@ proc core::lock_controls {tref vstart bias_ic} {
         ".ic v(vctrl)=$vstart" $bias_ic] \n]
 }
 
-# Lock run of the whole core at a 2 ps trap step over CYCLES reference cycles, writing VECTORS to
-# NAME.txt, with vdd at SUPPLY (core::deck). Returns the waveform table; a table that cannot be read,
-# or lacks a vector, fails the bench.
-proc core::lock_run {name title n band trim tref vstart bias_ic cycles vectors {supply "{vdd}"}} {
-    set tstop [lock_stop $cycles $tref]
-    set body [join [list ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran 2p $tstop 0 2p" \
+# Analysis of a lock run up to TSTOP at a trap step of STEP, writing VECTORS to NAME.txt
+proc core::lock_body {name vectors tstop step} {
+    set largest [step_text $step]
+    return [join [list ".save [join $vectors]" ".control" "set wr_singlescale" "set wr_vecnames" "tran $largest $tstop 0 $largest" \
         "wrdata $name.txt [join $vectors]" [sim::end_marker] ".endc"] \n]
-    sim::run $name [deck $title $n $band $trim [lock_controls $tref $vstart $bias_ic] $body $supply]
+}
+
+# Lock run of the whole core at a trap step of STEP over CYCLES reference cycles, writing VECTORS to
+# NAME.txt, with vdd at SUPPLY (core::deck). Returns the waveform table; a table that cannot be read,
+# or lacks a vector, fails the bench. With STALL "report", a run that stops on a too small time step
+# returns "stalled" instead.
+proc core::lock_run {name title n band trim tref vstart bias_ic cycles vectors {supply "{vdd}"} {step 2e-12} {stall fail}} {
+    set body [lock_body $name $vectors [lock_stop $cycles $tref] $step]
+    if {[sim::run $name [deck $title $n $band $trim [lock_controls $tref $vstart $bias_ic] $body $supply] $stall] eq "stalled"} { return stalled }
     if {[catch {measure::read_table [file join $sim::folder $name.txt]} table]} { sim::fail "$name: $table" }
     foreach vector $vectors {
         if {![dict exists $table $vector]} { sim::fail "$name: no column $vector in $name.txt" }

@@ -9,12 +9,25 @@ source [file join [file dirname [info script]] behav.tcl]
 source [file join [file dirname [info script]] core.tcl]
 
 namespace eval lock_n {
+    # Trap steps of the transistor run, tried in turn. At ff (-40 C) the core stops on a too small time
+    # step at 3 and 4 ps where ref and refb switch, 2.0 to 2.6 ns into the run, and runs through at
+    # 2.5 ps. At tt, N = 18, 4 ps stopped the same way 2.49 ns in from vctrl 0.3506 V, and 3 ps ran
+    # through. The last step is the loop bench's 2 ps.
+    variable core_steps {tt {4e-12 3e-12 2e-12} ss {4e-12 3e-12 2e-12} ff {2.5e-12 2e-12}}
+    variable fallback_step 2e-12
+
     # Start errors in output periods, positive for a ring running fast (its edge early at the first
     # compare, an injection error of minus the start). The model settles from a quarter period of each
     # sign. The transistors start about a twentieth of a period off, fast at N = 14 and slow at N = 18,
     # so that both signs run on transistors at every corner; any other N starts fast up to 16, slow above.
     variable model_starts {fast 0.25 slow -0.25}
     variable core_start 0.05
+
+    # The core's ring meets its first compare earlier than the ring run at vstart predicts, even with
+    # both at the same step: by 0.55 and 4.70 ps at tt (N = 14 and 18), 4.45 and 6.02 at ss and 1.59
+    # and 3.00 at ff. The start is asked of the curve with their mean of 3.4 ps folded in, so a slow
+    # start at N = 18 is not shrunk to under half of what is set.
+    variable early_arrival 3.4e-12
 
     # Reference cycles of the bias's settling run (core::bias_start), of which preset holds the first
     # 50. At ss the bias's current dips when preset falls and comes back with a time constant of about
@@ -27,6 +40,24 @@ namespace eval lock_n {
     # than 0.001 ps or 0.01%; the model's lock error moved by 0.003 to 0.10 ps, inside the scatter of
     # about 0.2 ps of its settled compares, where the same run shifts on any change of its inputs.
     variable bias_cycles {tt 140 ss 200 ff 140}
+}
+
+# Trap steps to try for the transistor run at CORNER, in turn
+proc lock_n::core_steps {corner} {
+    variable core_steps
+    variable fallback_step
+    if {![dict exists $core_steps $corner]} { return [list $fallback_step] }
+    return [dict get $core_steps $corner]
+}
+
+# Start asked of the tuning curve for a first compare START_UI off, at an output period of TOUT
+proc lock_n::curve_start {start_ui tout} {
+    variable early_arrival
+    foreach value [list $start_ui $tout] {
+        if {![string is double -strict $value] || !(abs($value) < Inf)} { error "lock_n::curve_start: \"$value\" is not a number" }
+    }
+    if {!($tout > 0)} { error "lock_n::curve_start: the output period $tout is not positive" }
+    return [expr {$start_ui - $early_arrival / $tout}]
 }
 
 # Transistor run's start at N, in output periods, ring fast positive
@@ -79,9 +110,12 @@ set start_ui [core::setting LOCK_N_START_UI [lock_n::core_start $n]]
 
 # Band from the logic's search, its tuning curve and the vctrl that starts the ring START_UI off. The
 # band's fast end must reach the quarter-period fast start of the model's runs too, so that both runs
-# start inside the measured curve.
-set start [core::lock_start $n $fref $start_ui [dict values $lock_n::model_starts]]
-foreach key {band points flow fhigh vstart} { set $key [dict get $start $key] }
+# start inside the measured curve. The ring run that sets vctrl is made at the transistor run's step,
+# so that the start carries the same stretch of the ring's period as the run (core::scaled_crossing).
+set steps [core::setting LOCK_N_STEP [lock_n::core_steps [sim::corner]]]
+set curve_ui [lock_n::curve_start $start_ui $tout]
+set start [core::lock_start $n $fref $curve_ui [dict values $lock_n::model_starts] {} {} [lindex $steps 0]]
+foreach key {band points flow fhigh vstart fast_end fstart} { set $key [dict get $start $key] }
 set cpu_ring [sim::cpu_s]
 
 # Settled bias for the transistor run's .ic, and for the model's fit
@@ -124,10 +158,21 @@ set lock_error [tcl::mathfunc::max {*}[lmap sign [dict keys $model] { dict get $
 set tau_model [tcl::mathfunc::max {*}[lmap sign [dict keys $model] { dict get $model $sign tau }]]
 set cpu_model [sim::cpu_s]
 
-# Ten reference cycles of the whole transistor core (core::lock_run, 2 ps trap step), from the bias's
-# settled state and START_UI off
+# Ten reference cycles of the whole transistor core (core::lock_run), from the bias's settled state
+# and START_UI off. A step at which the ring run or the core stalls passes to the next, with the start
+# set again at that step.
 set vectors {v(xcore.ref) v(xcore.fb_p) v(xcore.mux_p) v(clk_out)}
-set table [core::lock_run lock "near-lock run, N $n, band $band, trim $trim, start $start_ui UI" $n $band $trim $tref $vstart $bias_ic $cycles $vectors]
+set table stalled
+foreach step $steps {
+    if {$step != [lindex $steps 0]} { set vstart [core::start_vctrl $band $n $points $fast_end $fstart $step] }
+    if {$vstart eq "stalled"} continue
+    set name [expr {$step == [lindex $steps 0] ? "lock" : "lock_[core::step_text $step]"}]
+    set table [core::lock_run $name "near-lock run, N $n, band $band, trim $trim, start $start_ui UI" $n $band $trim $tref $vstart \
+        $bias_ic $cycles $vectors "{vdd}" $step report]
+    if {$table ne "stalled"} break
+}
+if {$table eq "stalled"} { sim::fail "the transistor run stopped on a too small time step at [join [lmap step $steps { core::step_text $step }] {, }]" }
+set core_step $step
 set edges [core::lock_edges $table]
 set errors [core::lock_errors $edges $cycles]
 
@@ -140,11 +185,8 @@ set count_error [core::count_error $edges [lrange [dict get $edges ref] 0 $cycle
 # It is positive when the error shrinks toward zero and negative when it grows (measure::correction_pct).
 if {[catch {measure::correction_pct $errors} correction]} { sim::fail "correction: $correction" }
 
-# The start as the first compare saw it, in output periods, ring fast positive like START_UI. The
-# core's ring met its first compare 5.7 to 8.5 ps earlier than the ring runs' frequency at vstart
-# predicts (tt, ss and ff, N = 14 and 18), as in the loop bench (0.2767 UI for its 0.25 at tt), which
-# grows a fast start and shrinks a slow one: -0.05 UI read -0.0119 at ss, N = 18. A start seen on the
-# other side would leave one sign unseen on transistors.
+# The start as the first compare saw it, in output periods, ring fast positive like START_UI. A start
+# seen on the other side would leave one sign unseen on transistors.
 set start_error [expr {-[lindex $errors 0] / $tout}]
 if {!($start_error * $start_ui > 0)} {
     sim::fail [format "the first compare sees the start at %+.4f UI, not on the side of the %+.4f UI set" $start_error $start_ui]
@@ -167,8 +209,10 @@ foreach sign [dict keys $model] {
 sim::figure tau_model_cycles [format %.3f $tau_model]
 sim::figure lock_error_ps [format %.3f [expr {$lock_error * 1e12}]]
 sim::figure vctrl_start [format %.4f $vstart]
+sim::figure core_step_ps [format %.1f [expr {$core_step * 1e12}]]
 sim::figure cycles $cycles
 sim::figure start_ui [format %+.4f $start_ui]
+sim::figure curve_start_ui [format %+.4f $curve_ui]
 sim::figure start_error_ui [format %+.4f $start_error]
 sim::figure first_error_ps [format %+.3f [expr {[lindex $errors 0] * 1e12}]]
 sim::figure last_error_ps [format %+.3f [expr {[lindex $errors end] * 1e12}]]

@@ -71,3 +71,44 @@ check lock_correction {measure::correction_pct [core::lock_errors $edges 5]} [ex
 check_error lock_errors_short {core::lock_errors $edges 6} "*exit 1 called*"
 check_error lock_injected_missing {core::injected_after $edges [list [expr {[lindex [dict get $edges ref] end] + 1e-9}]]} "*exit 1 called*"
 check_error lock_count_missing {core::count_error [dict set edges out [lrange [dict get $edges out] 0 end-1]] [dict get $edges ref] 14} "*exit 1 called*"
+
+# Trap steps of the transistor run, ending at the loop bench's 2 ps
+
+check steps_tt {lock_n::core_steps tt} {4e-12 3e-12 2e-12} 1e-18
+check steps_ff {lock_n::core_steps ff} {2.5e-12 2e-12} 1e-18
+check steps_unknown {lock_n::core_steps nokit} {2e-12} 1e-18
+check step_text_loop {core::step_text 2e-12} 2p
+check step_text_long {core::step_text 4e-12} 4p
+check step_text_fraction {core::step_text 2.5e-12} 2.5p
+check_error step_text_zero {core::step_text 0} "*not a time step*"
+check_error step_text_garbled {core::step_text 4ps} "*not a time step*"
+
+# The loop bench's lock run keeps its 2 ps step
+
+check lock_run_default_step {info default core::lock_run step step; set step} 2e-12 1e-18
+check lock_body_loop {lindex [split [core::lock_body lock {v(a) v(b)} 4.25e-8 2e-12] \n] 4} "tran 2p 4.25e-8 0 2p"
+check lock_body_long {lindex [split [core::lock_body lock {v(a) v(b)} 4.25e-8 4e-12] \n] 4} "tran 4p 4.25e-8 0 4p"
+
+# Start on a tuning curve scaled to the ring at the run's step: a straight curve of 5 GHz/V, met
+# at 0.35 V for 3.5 GHz. A ring 0.4% slow there asks the curve for 3.5 / 0.996 GHz, 2.81 mV higher;
+# one 0.4% fast for 2.79 mV lower.
+
+set curve {0.25 3.0e9 0.35 3.5e9 0.45 4.0e9}
+check scaled_slow {core::scaled_crossing $curve 3.5e9 [expr {3.5e9 * 0.996}]} [expr {0.35 + (3.5e9 / 0.996 - 3.5e9) / 5e9}] 1e-9
+check scaled_slow_value {core::scaled_crossing $curve 3.5e9 [expr {3.5e9 * 0.996}]} 0.352811 1e-6
+check scaled_fast {core::scaled_crossing $curve 3.5e9 [expr {3.5e9 * 1.004}]} 0.347211 1e-6
+check scaled_same {core::scaled_crossing $curve 3.5e9 3.5e9} 0.35 1e-12
+check scaled_outside {core::scaled_crossing $curve 3.99e9 3.9e9} {}
+check_error scaled_missing {core::scaled_crossing $curve 3.5e9 {}} "*not a frequency*"
+check_error scaled_garbled {core::scaled_crossing $curve 3.5e9 abc} "*\"abc\"*"
+check_error scaled_zero {core::scaled_crossing $curve 3.5e9 0} "*not a frequency*"
+check_error scaled_goal {core::scaled_crossing $curve -3.5e9 3.5e9} "*not a frequency*"
+
+# Start asked of the curve: 3.4 ps of early arrival folded in, 0.0119 UI at N = 14 and 0.0153 at 18
+
+check curve_start_fast {lock_n::curve_start 0.05 [expr {4e-9 / 14}]} [expr {0.05 - 3.4e-12 * 14 / 4e-9}] 1e-12
+check curve_start_fast_value {lock_n::curve_start 0.05 [expr {4e-9 / 14}]} 0.0381 1e-12
+check curve_start_slow_value {lock_n::curve_start -0.05 [expr {4e-9 / 18}]} -0.0653 1e-12
+check_error curve_start_garbled {lock_n::curve_start abc 2e-10} "*\"abc\"*"
+check_error curve_start_missing {lock_n::curve_start 0.05 {}} "*not a number*"
+check_error curve_start_period {lock_n::curve_start 0.05 0} "*not positive*"
