@@ -442,14 +442,14 @@ behavioural model, and all others from the schematic.
        past the specification's 30-minute aim.
      - CI time
      - The budget is 250 CPU-minutes and 60 minutes on 8 cores, no bench over 25 CPU-minutes a corner.
-     - ``.ci/run`` on a clean clone of 1fb5a30 with HOME empty (README, Results): 55.6 minutes on 8
-       cores, two droop runs beside it for its last 13 minutes; the benches' ``cpu_s`` add up to 214.7
-       CPU-minutes, and with the planted faults' reruns to 262.8. The 30-minute aim is missed, and so
-       are the shares of the loop, lock_n, inject and model benches (pending list). No bench took over
-       25 CPU-minutes a corner (the loop bench at ss, 21.4, is the largest). A second run on b5e440c
-       (the same code), with nothing else running, read the same figures but took 61.6 minutes and
-       266.3 CPU-minutes for the benches (311.9 with the faults), the loop bench 27.7 at ss: over the
-       budget. Not met with room on this machine; it stays in the pending list.
+     - ``.ci/run`` on a clean clone of 04c9c80 with HOME empty and nothing else running (README,
+       Results): 40.9 minutes on 8 cores; the benches' ``cpu_s`` add up to 157.1 CPU-minutes, and with
+       the planted faults' reruns to 192.1. The largest bench is the loop bench at ss, 18.4
+       CPU-minutes. The cuts: a bias settling run without the reference buffer and at longer steps,
+       lock_n's transistor cycles at 4 ps (2.5 at ff), cheaper model runs and cold starts, five late
+       starts at 3 ps in the inject bench, four logic cases at once. The 30-minute aim is missed, and
+       so are the shares of the inject bench (all corners) and of the loop bench at ss, by 21.6 CPU-s
+       (pending list). Runs on 1fb5a30 and b5e440c before the cuts took 55.6 and 61.6 minutes.
    * - R40
      - A late ring lost its injected edge and never relocked: ``make loop CORNER=ss N=17
        LOOP_START_UI=-0.25`` fell into a stalled mode, and a supply step of -15 mV after lock did the

@@ -40,15 +40,16 @@ ref_in -> refbuf --ref/refb--------------------------> injmux --mux_p/n--> dline
 ## Results
 
 Every figure below comes from one `signoff run signoff/mdll.toml` in `.ci/run` on a clean clone of commit
-1fb5a30, with HOME empty and nothing else running until two `make droop` runs were started beside its
-planted faults' last 13 minutes, at tt, ss and ff. Figures of the bands, divider,
+04c9c80, with HOME empty and nothing else running, at tt, ss and ff. Figures of the bands, divider,
 inject, loop and lock_n benches come from the schematic (no layout exists), those of the model bench and
 of lock_n's settling runs from the behavioural model fitted to the schematic blocks at each corner, and
 those of the logic benches from the logic in Icarus or in co-simulation with the model. The loop runs at
 N = 16 in the band the logic's search keeps at the corner, with the trim code the logic settles on
 there (-13, -12 and -9 at tt, ss and ff, the highest code below where early flips in the trim sweeps
 below). lock_n runs at N = 14 and 18: its model settles from a quarter period of each sign, and its ten
-transistor cycles start fast at N = 14 and slow at N = 18. The inject bench runs the core with the loop
+transistor cycles start fast at N = 14 and slow at N = 18, at a 4 ps trap step at tt and ss and 2.5 ps at ff
+(a larger step stops on a time step there), with the start asked of a ring run at the same step and 3.4 ps of
+early arrival folded in, the mean that the core's first compare showed over that ring run at tt, ss and ff. The inject bench runs the core with the loop
 open. Rows of the specification that are not met or not built yet are in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Run |
@@ -63,33 +64,33 @@ open. Rows of the specification that are not met or not built yet are in `signof
 | Select counter counts right up to (GHz) | at least 4.6 | 4.9 | 4.9 | 4.9 | selcnt (schematic, top of its sweep) |
 | Fastest frequency at which injection starts (GHz) |  | 4.6418 | 4.6401 | 4.6609 | selcnt (schematic) |
 | Select counter devices |  | 138 | 138 | 138 | selcnt (netlist) |
-| Latest late start handed over to ref, N = 14 / 18 (UI) | at least 0.3 (project row) | 0.4237 / 0.4043 | 0.4278 / 0.4815 | 0.3978 / 0.4351 | inject (schematic, loop open) |
-| First half-period after an early ring's injection, less a free one (ps) |  | +1.393 | -0.834 | +2.930 | inject (schematic) |
-| Narrowest pulse on mux_p, early ring (ps) |  | 107.05 | 104.55 | 109.42 | inject (schematic) |
+| Latest late start handed over to ref, N = 14 / 18 (UI) | at least 0.3 (project row) | 0.4409 / 0.4334 | 0.4433 / 0.4629 | 0.4442 / 0.4245 | inject (schematic, loop open) |
+| First half-period after an early ring's injection, less a free one (ps) |  | +1.301 | -0.861 | +2.930 | inject (schematic) |
+| Narrowest pulse on mux_p, early ring (ps) |  | 107.24 | 104.71 | 109.39 | inject (schematic) |
 | Band and trim code of the lock run |  | 18 / -13 | 8 / -12 | 25 / -9 | loop (band from the search, trim from the sweeps) |
 | Start error (UI) | at least 0.225 | 0.2808 | 0.2851 | 0.2854 | loop (schematic) |
 | Largest injection error, last 16 compares (ps) | at most 10 | 3.550 | 2.654 | 4.679 | loop (schematic) |
-| Static phase error at clk_out, signed (ps) | at most 3 in size | +0.649 | -0.580 | +1.996 | loop (schematic) |
-| Start error left over the read compares (ps) | at most 0.3 | 0.2098 | 0.1840 | 0.2183 | loop (schematic) |
-| Reference spur (dBc) | at most -35 | -52.53 | -50.58 | -42.11 | loop (schematic) |
+| Static phase error at clk_out, signed (ps) | at most 3 in size | +0.649 | -0.580 | +1.995 | loop (schematic) |
+| Start error left over the read compares (ps) | at most 0.3 | 0.2098 | 0.1839 | 0.2183 | loop (schematic) |
+| Reference spur (dBc) | at most -35 | -52.53 | -50.58 | -42.12 | loop (schematic) |
 | Power of the transistor blocks (mW) | at most 5 at tt | 0.3623 | 0.2850 | 0.5058 | loop (schematic) |
 | Compares in the lock run |  | 28 | 30 | 26 | loop (set from the model before the run) |
 | Settling time constant, transistors (compares) |  | 4.126 | 4.360 | 3.795 | loop (schematic) |
-| Settling time constant, model (compares) |  | 4.082 | 4.278 | 3.650 | loop (model from the same start) |
-| Model against transistors (%) | at most 20 | 1.06 | 1.88 | 3.82 | loop (model and schematic) |
+| Settling time constant, model (compares) |  | 4.082 | 4.281 | 3.652 | loop (model from the same start) |
+| Model against transistors (%) | at most 20 | 1.06 | 1.82 | 3.78 | loop (model and schematic) |
 | lock_n: band at N = 14 / 18 |  | 24 / 13 | 14 / 4 | 31 / 20 | lock_n (band from the search) |
-| lock_n: model settled from a quarter period, worst of both signs (ps) | at most 10 | 5.133 / 5.109 | 4.730 / 4.699 | 3.239 / 3.210 | lock_n (model fitted at the corner) |
-| lock_n: transistor start error, signed (UI) | about 0.05 | +0.0742 / -0.0231 | +0.0780 / -0.0165 | +0.0785 / -0.0136 | lock_n (schematic, fast at N = 14, slow at N = 18) |
-| lock_n: first of ten errors, signed (ps) |  | -21.206 / +5.139 | -22.293 / +3.668 | -22.418 / +3.024 | lock_n (schematic) |
-| lock_n: last of ten errors (ps) |  | -2.278 / +0.153 | -2.367 / +0.069 | -2.013 / +0.132 | lock_n (schematic) |
-| lock_n: correction over ten cycles (%) | at least 10 | 89.26 / 97.03 | 89.38 / 98.12 | 91.02 / 95.62 | lock_n (schematic) |
+| lock_n: model settled from a quarter period, worst of both signs (ps) | at most 10 | 5.038 / 5.108 | 4.692 / 4.699 | 3.239 / 3.210 | lock_n (model fitted at the corner) |
+| lock_n: transistor start error, signed (UI) | about 0.05 | +0.0417 / -0.0429 | +0.0559 / -0.0429 | +0.0442 / -0.0479 | lock_n (schematic, fast at N = 14, slow at N = 18) |
+| lock_n: first of ten errors, signed (ps) |  | -11.923 / +9.533 | -15.977 / +9.542 | -12.630 / +10.639 | lock_n (schematic) |
+| lock_n: last of ten errors (ps) |  | -1.220 / +0.426 | -1.784 / +0.586 | -0.959 / +0.428 | lock_n (schematic) |
+| lock_n: correction over ten cycles (%) | at least 10 | 89.76 / 95.53 | 88.83 / 93.85 | 92.41 / 95.98 | lock_n (schematic) |
 | lock_n: cycles without N output periods | 0 | 0 / 0 | 0 / 0 | 0 / 0 | lock_n (schematic) |
-| Bandwidth, N = 14 to 18, lock point and both drift ends (MHz) | 5 to 15 | 9.369 to 11.131 | 8.983 to 9.739 | 9.529 to 11.278 | model (model fitted to the schematic) |
+| Bandwidth, N = 14 to 18, lock point and both drift ends (MHz) | 5 to 15 | 9.370 to 11.128 | 8.960 to 9.746 | 9.521 to 11.293 | model (model fitted to the schematic) |
 | Loop gain g at the same 15 points |  | 0.210 to 0.244 | 0.202 to 0.217 | 0.213 to 0.247 | model (model fitted to the schematic) |
-| Jitter peaking at N = 14 / 15 / 16 / 17 / 18 (dB) | at most 1 | 0.770 / 0.779 / 0.778 / 0.781 / 0.854 | 0.753 / 0.757 / 0.739 / 0.773 / 0.770 | 0.839 / 0.837 / 0.874 / 0.863 / 0.845 | model (at the point of largest g) |
+| Jitter peaking at N = 14 / 15 / 16 / 17 / 18 (dB) | at most 1 | 0.777 / 0.774 / 0.781 / 0.788 / 0.852 | 0.751 / 0.750 / 0.737 / 0.769 / 0.769 | 0.831 / 0.829 / 0.876 / 0.865 / 0.835 | model (at the point of largest g) |
 | κ spread over 0.25 to 0.45 V, kept bands |  | 1.3980 | 1.4262 | 1.3888 | model (fit of the schematic ring) |
-| Reset to lock at N = 14 / 15 / 16 / 17 / 18 (us) | at most 2 | 1.766 / 1.666 / 1.666 / 1.666 / 1.666 | 1.666 / 1.666 / 1.666 / 1.666 / 1.666 | 1.666 / 1.666 / 1.666 / 1.666 / 1.666 | model (model with mdll_ctrl) |
-| Injection error where lock rises, N = 14 to 18 (ps) |  | -1.249 to -0.923 | -0.935 to -0.919 | -0.923 to -0.916 | model (model with mdll_ctrl) |
+| Reset to lock at N = 14 / 15 / 16 / 17 / 18 (us) | at most 2 | 1.670 / 1.666 / 1.666 / 1.666 / 1.666 | 1.666 / 1.666 / 1.666 / 1.666 / 1.666 | 1.666 / 1.666 / 1.666 / 1.666 / 1.666 | model (model with mdll_ctrl) |
+| Injection error where lock rises, N = 14 to 18 (ps) |  | -0.929 to -0.923 | -0.956 to -0.919 | -0.923 to -0.916 | model (model with mdll_ctrl) |
 | Logic bench failed checks | 0 | 0 |  |  | logic (model with mdll_ctrl) |
 | Logic bench listed misses |  | 1 |  |  | logic (model with mdll_ctrl) |
 | Logic bench cases | at least 6 | 12 |  |  | logic (model with mdll_ctrl) |
@@ -101,11 +102,11 @@ open. Rows of the specification that are not met or not built yet are in `signof
 The cold start runs from the release of the logic's reset, with the model's bias off, to lock. Its
 figure is the first reference edge at which lock is high and the model's injection error is inside the
 lock row's 10 ps. In every run this was the reference edge at which lock rose (lock_flag and lock_time
-read alike, the model's error there -1.249 to -0.916 ps). lock rises only when the
+read alike, the model's error there -0.956 to -0.916 ps). lock rises only when the
 trim's walk has found the detector's flip across adjacent codes and a 32-cycle count of the output reads
 4N within one, so the figure is the loop's own, not a sequence length. In 14 of the 15 runs lock rose
-35 reference cycles after the successive approximation's last code (1.666 us). At tt N = 14 the walk
-stepped from 0 to +1 and back to 0 first, 24 cycles more (1.766 us). At ss N = 18 the search now keeps
+35 reference cycles after the successive approximation's last code (1.666 us), and at tt N = 14 one
+cycle later (1.670 us). At ss N = 18 the search now keeps
 band 4, where it ended in band 0 before the top of the range was raised (1.950 us then).
 
 The logic bench runs twelve cases at a fixed model fitted at tt (refreshed from `behav::fit` at tt on
@@ -137,24 +138,28 @@ both ends of the drift that the design holds (the vctrl at which the ring runs N
 plus the drift held). It measures peaking only at the point of largest g at each N and prints g at every
 point. All are inside the specification's 5 to 15 MHz and 1 dB. The plan's aims are missed more widely
 than before the ring's changes: bandwidth stays within 6 to 12 MHz, but peaking exceeds 0.8 dB at tt
-for N = 18 (0.854 dB) and at ff for every N (0.837 to 0.874 dB), and g exceeds 0.20 at every corner
+for N = 18 (0.852 dB) and at ff for every N (0.829 to 0.876 dB), and g exceeds 0.20 at every corner
 (up to 0.244 at tt, 0.217 at ss and 0.247 at ff, against 0.2223, 0.2000 and 0.2335 before). Why g rose
 was not looked into here, and the pump current was not changed. This stands in the pending list.
 
 The transistor blocks draw 0.3623 mW at tt while locked (loop bench, schematic). The bias block draws
-45.904 uA at tt over the last ten of 200 reference cycles of the bias alone with the pump's input diode
-as its load (`bias_supply_ua`, 49.147 and 44.096 uA at ss and ff, schematic), against 26.819 uA before
+45.886 uA at tt over the last ten of 140 reference cycles of the bias alone with the pump's input diode
+as its load (`bias_supply_ua`, 49.136 uA at ss after 200 cycles and 44.054 uA at ff after 140, schematic,
+the bias clocked by a PWL of the reference buffer's clk_ref edges), against 26.819 uA before
 the ramp's eight units were added. That run feeds the ramp's current into a diode throughout; in the
 core the ramp draws it only while the pass gate is on. Its reference branch and its copy into the pump
 each carry C_sc · vdd/2 · f_ref, about 7.1 uA at tt by design; the model bench read 7.134 uA into the
 pump at tt and a pump current of 57.053 uA up and 57.105 uA down.
 
 The late ring's handover (inject bench, loop open, schematic) passes at every start the sweep tries up
-to 0.4237 and 0.4043 UI at tt (N = 14 and 18), 0.4278 and 0.4815 at ss and 0.3978 and 0.4351 at ff.
+to 0.4409 and 0.4334 UI at tt (N = 14 and 18), 0.4433 and 0.4629 at ss and 0.4442 and 0.4245 at ff. The
+sweep sets starts of 0.1, 0.2, 0.3, 0.4 and 0.45 UI, at a 3 ps step at tt and ss and 2 ps at ff, where 3 ps
+stops on a time step at the first reference edge. At tt, on 4762ec9, 3 ps read every start 0.015 to 0.036
+UI later than 2 ps, with the same verdict at every start.
 A finer sweep at ff, N = 14 (`INJECT_SWEEP="0.1 0.2 0.3 0.4 0.42 0.44 0.46" make inject CORNER=ff
-N=14`, on 55ed33d, schematic) passed every start up to 0.4442 UI. The next start fails with a stretched
-ring period or a ring stopped after the handover: 0.4553 at tt, N = 18, and 0.4880 at ff, N = 18, both
-of which passed before the select counter's clear was made firm (failure notes). The measured lateness
+N=14`, on 55ed33d, schematic) passed every start up to 0.4442 UI. Only at tt, N = 18 does a start of the sweep fail
+(0.45 set, read 0.4842, a stretched ring period); in the run on 1fb5a30, before the sweep's change, 0.4880
+failed at ff, N = 18, and both had passed before the select counter's clear was made firm (failure notes). The measured lateness
 of each start comes from the ring's own periods and moves by up to 0.05 UI from the set one. `make loop
 CORNER=ss N=17 LOOP_START_UI=-0.25` on 7a5f903 (schematic and model, band 6, trim -12) locks from a
 start 0.2056 UI slow with 17 periods in every cycle: τ 4.143 compares against the model's 4.431,
@@ -173,40 +178,37 @@ the 8-core machine:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 1241.8 | 1283.5 | 1196.5 |
-| lock_n | 584.3 + 586.0 | 653.4 + 631.2 | 620.4 + 626.2 |
-| model | 725.4 | 608.9 | 689.6 |
-| bands | 228.9 | 255.2 | 378.2 |
-| inject | 479.4 | 508.3 | 510.4 |
-| selcnt | 119.0 | 121.6 | 109.7 |
-| presc | 35.5 | 41.6 | 28.7 |
-| logic | 596.8 |  |  |
-| monitor | 20.6 |  |  |
-| reset | 0.4 |  |  |
+| loop | 1017.9 | 1101.6 | 1007.8 |
+| lock_n | 317.1 + 327.6 | 326.9 + 334.2 | 433.7 + 418.7 |
+| model | 510.1 | 424.1 | 500.5 |
+| bands | 221.7 | 232.3 | 352.0 |
+| inject | 294.8 | 278.5 | 405.9 |
+| selcnt | 110.0 | 110.6 | 103.6 |
+| presc | 33.5 | 40.3 | 29.3 |
+| logic | 473.2 |  |  |
+| monitor | 17.4 |  |  |
+| reset | 0.2 |  |  |
 
-The benches add up to 12881.5 CPU-s, 214.7 CPU-minutes, within the 250 set as the sum of the benches'
-`cpu_s`. The planted faults rerun the model bench at three corners (cp_mirror: 764.3, 652.8 and 788.0
-CPU-s at tt, ss and ff), the logic bench once more (band_search, 566.0) and the presc bench at three
-corners (presc_reset, 37.8, 49.1 and 28.0), the model reruns with two `make droop` runs started beside
-them in their last minutes: 2886.0 CPU-s more, 262.8 CPU-minutes in all, which is
-over 250. The whole `.ci/run` took 55.6 minutes on the 8-core machine (the two droop runs beside the last 13
-minutes), within the 60 set for it but
-over the specification's 30-minute aim, which CI no longer meets. No bench takes more than 25
-CPU-minutes a corner; the largest is the loop bench at ss, 21.4. Several shares set for this round are
-exceeded, and each stands in the pending list: the loop bench took 19.9 to 21.4 CPU-minutes a corner
-against 18, lock_n 19.5 to 21.4 a corner for both N against 15, the inject bench 8.0 to 8.5 against 3,
-and the model bench 10.1 to 12.1 against 9. The loop bench's share grew from 16.4 to 18.1 CPU-minutes
-on 18e230f with the reference buffer's ramp, the select counter's force and the bias's ramp units, and
-with the machine loaded fully: a sign-off run of 9dc363f, stopped by a failed fit at ff,
-read 1124.5 and 1196.9 CPU-s for the loop bench at tt and ss with two corners' loop and model benches
-missing beside it. A second `.ci/run` on a clean clone of b5e440c (the same code, with these docs), with HOME empty
-and nothing else running, read every figure above alike but ran slower throughout its spec phase:
-the benches added up to 15980.6 CPU-s, 266.3 CPU-minutes, over the 250 set for them; the planted
-faults 2730.7 more (311.9 in all); and it took 61.6 minutes, over the 60 set for it. Its loop bench
-took 1573.9, 1664.2 and 1502.1 CPU-s at tt, ss and ff, so at ss it was over the 25 CPU-minutes a corner
-that no bench may pass (27.7). Nothing in the project differs between the two runs but the docs; the
-machine ran the same decks about a quarter slower. So on this machine the CI's budgets are not met
-with room, and in that run they were missed; this stands in the pending list. The bands bench costs more at ff than at tt because at -40 °C about a third of its
+The benches add up to 9423.5 CPU-s, 157.1 CPU-minutes, within the 250 set as the sum of the benches'
+`cpu_s`. The planted faults rerun the model bench at three corners (cp_mirror: 526.7, 453.1 and 556.1
+CPU-s at tt, ss and ff), the logic bench once more (band_search, 478.8) and the presc bench at three
+corners (presc_reset, 30.1, 34.8 and 24.4): 2104.0 CPU-s more, 192.1 CPU-minutes in all. The whole
+`.ci/run` took 40.9 minutes on the 8-core machine (23.7 for the spec rows, 16.9 for the faults), within
+the 60 set for it but over the specification's 30-minute aim. The largest bench is the loop bench at
+ss, 18.4 CPU-minutes, under the 25 a corner. lock_n (10.7 to 14.2 CPU-minutes a corner for both N) and
+the model bench (7.1 to 8.5) are within their shares of 15 and 9. Two shares are still missed and
+stand in the pending list: the loop bench at ss by 21.6 CPU-s over its 18 CPU-minutes, and the inject
+bench at 4.6 to 6.8 CPU-minutes a corner against 3.
+
+What cut the CPU from the run on 1fb5a30 (262.8 CPU-minutes with the faults, 55.6 minutes): the bias's
+settling run, which every transistor lock run and every model fit starts from, clocks the bias with a
+PWL of the reference buffer's clk_ref edges (measured in a one-period run) instead of the buffer itself
+and takes gear steps up to 50 ps with short steps forced around each clock edge, 3.6 to 3.8 times less
+CPU for the same state (nodes within 14 uV, ibias within 0.003%); the loop bench settles the bias over
+140 cycles at tt and ff, as lock_n does; lock_n's ten transistor cycles run at 4 ps (2.5 at ff); the
+model bench's behavioural runs use a serial OpenMP preload and one bridge a logic net, its cold starts
+stop 8 cycles after lock, and two block runs of the fit are shorter; the inject sweep runs five late
+starts instead of seven at 3 ps; and the logic bench runs four cases at once. The bands bench costs more at ff than at tt because at -40 °C about a third of its
 ring runs stall their first step on a singular internal node of a MOS capacitor or a long control
 device and are repeated at 2 ps.
 

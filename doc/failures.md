@@ -459,3 +459,17 @@ lateness came out up to 0.08 UI larger, and the last step wrapped past half a pe
 delay and pulses moved by under 0.5 ps. A sweep of four late starts instead of seven would save about
 a fifth. Neither was taken: the bench stays at 2 ps and seven starts, and the gap stands in the
 pending list.
+
+Later, the sweep went to five late starts (0.1, 0.2, 0.3, 0.4 and 0.45 UI) at a 3 ps step, which
+read every start 0.015 to 0.036 UI later than 2 ps at tt with the same verdicts (on 4762ec9). At ff
+(-40 °C) 3 ps stops on a time step at the first reference edge, with trouble at ref_in, at both N,
+so ff repeats the run at 2 ps. The sign-off run on 04c9c80 read 294.8, 278.5 and 405.9 CPU-s, still
+over the share.
+
+**lock_n's transistor cycles at a larger step.** At 4 ps the core's ring runs about 0.29% slower than
+at 2 ps, so a start set from a 2 ps ring run landed far off (first error -21.206 to -9.776 ps at tt,
+N = 14). The start's refining ring run is now made at the core's step. The first compare still came
+0.55 to 6.02 ps early against that run (tt, ss and ff, N = 14 and 18), and their mean of 3.4 ps is
+folded into the start. At ff the core stops on a time step at 3 and 4 ps (trap and gear, and with
+every tolerance option tried) where ref and refb switch, so ff runs at 2.5 ps. A step that stalls
+falls back to a finer one.
