@@ -49,7 +49,8 @@ there (-13, -12 and -9 at tt, ss and ff, the highest code below where early flip
 below). lock_n runs at N = 14 and 18: its model settles from a quarter period of each sign, and its ten
 transistor cycles start fast at N = 14 and slow at N = 18, at a 4 ps trap step at tt and ss and 2.5 ps at ff
 (a larger step stops on a time step there), with the start asked of a ring run at the same step and 3.4 ps of
-early arrival folded in, the mean that the core's first compare showed over that ring run at tt, ss and ff. The inject bench runs the core with the loop
+early arrival folded in, the mean by which the core's first compare came early against that ring run in lock_n runs at tt, ss and
+ff on cbf77de (schematic). The inject bench runs the core with the loop
 open. Rows of the specification that are not met or not built yet are in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Run |
