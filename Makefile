@@ -2,6 +2,9 @@ CORNER ?= tt
 N ?= 16
 DROOP_MV ?= -15 -25
 
+# SEED=name on any target runs its decks with that mismatch seed (scripts/mismatch.tcl)
+export SEED
+
 .PHONY: loop lock_n droop bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump enable
 
 build/.setup: scripts/setup.sh

@@ -252,9 +252,7 @@ proc run_all {jobs} {
             if {$fallback eq ""} { set fallback 0 }
             if {$supply eq ""} { set supply vdd }
             set path [file join $folder $name.sp]
-            set handle [open $path w]
-            puts $handle [deck $band $vctrl $stop $step $line $fallback $supply $extra]
-            close $handle
+            sim::write_deck $path [deck $band $vctrl $stop $step $line $fallback $supply $extra]
             file delete [file join $folder $name.log]
             set channel [open "|ngspice -b -o [file join $folder $name.log] $path < /dev/null 2>@1" r]
             fconfigure $channel -blocking 0

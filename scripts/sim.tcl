@@ -1,4 +1,5 @@
 # Deck assembly and ngspice runs for the benches, under signoff or standalone
+source [file join [file dirname [info script]] mismatch.tcl]
 
 namespace eval sim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -131,6 +132,8 @@ proc sim::folder {bench} {
         set folder $::env(SIGNOFF_DIR)
     } else {
         set folder [file join $root build run $bench [corner]]
+        if {[catch {mismatch::seed} seed]} { fail $seed }
+        if {$seed ne ""} { append folder -$seed }
     }
     file mkdir $folder
     if {![info exists ::env(SPICE_USERINIT_DIR)] || $::env(SPICE_USERINIT_DIR) eq ""} {
@@ -146,15 +149,22 @@ proc sim::folder {bench} {
 # Last line of every .control block: the run counts only when the log shows it
 proc sim::end_marker {} { return "echo sim_end_marker" }
 
+# Write a deck to PATH, with the device offsets of the seed in SEED when one is set
+proc sim::write_deck {path deck} {
+    if {[catch {mismatch::seed} seed]} { fail $seed }
+    if {$seed ne "" && [catch {mismatch::apply $deck $seed} deck]} { fail "seed $seed: $deck" }
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+}
+
 # Write NAME.sp, run ngspice on it, and return the log; any error or a missing end marker stops the bench.
 # With STALL "report", a run that stops on a too small time step returns "stalled" instead, so
 # the caller can run it again on a finer step.
 proc sim::run {name deck {stall fail}} {
     variable folder
     if {$folder eq ""} { error "sim::folder must be called before sim::run" }
-    set handle [open [file join $folder $name.sp] w]
-    puts $handle $deck
-    close $handle
+    write_deck [file join $folder $name.sp] $deck
     set log [file join $folder $name.log]
     file delete $log
     # ngspice runs in the folder, so wrdata files land beside the deck
