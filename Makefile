@@ -5,7 +5,7 @@ DROOP_MV ?= -15 -25
 # SEED=name on any target runs its decks with that mismatch seed (scripts/mismatch.tcl)
 export SEED
 
-.PHONY: loop lock_n droop bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump enable
+.PHONY: loop lock_n droop bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump enable mirrors_mm
 
 build/.setup: scripts/setup.sh
 	bash scripts/setup.sh
@@ -72,6 +72,10 @@ pump: build/.setup
 	CORNER=$(CORNER) tclsh scripts/pump.tcl
 enable: build/.setup
 	CORNER=$(CORNER) N=$(N) tclsh scripts/enable.tcl
+
+# The bias's copies, the pump's units and the trim's scale at tt on every mismatch seed
+mirrors_mm: build/.setup
+	CORNER=tt tclsh scripts/mirrors_mm.tcl
 review:
 	for corner in tt ss ff; do for run in inject powerup skew lf pump; do $(MAKE) --no-print-directory $$run CORNER=$$corner || exit 1; done; done
 

@@ -625,9 +625,11 @@ proc behav::next_run {} { return [incr behav::runs] }
 # Bias settling from enable: the bias, clocked like clk_ref, with the pump's input diode on ibias,
 # for CYCLES reference cycles from the operating point with enb high; enb falls at 2 ns, and preset
 # is high for the first PRESET cycles, as in the start-up. Returns ibias (the mean over the last
-# cycle), vpreset at the end, tau_bias and tau_vpreset, the times for ibias and vpreset to reach
-# 1 - 1/e of their end values (at least 1 ns), supply, the bias's own supply current over the last
-# ten cycles, and nodes, the levels of the bias's capacitor nodes at the end and ten cycles before.
+# cycle) and ibias_before (the cycle ten cycles earlier), iramp and iramp_before, the ramp's current
+# into a diode over the same cycles, held and vsc, their means over the last cycle, vpreset at the
+# end, tau_bias and tau_vpreset, the times for ibias and vpreset to reach 1 - 1/e of their end values
+# (at least 1 ns), supply, the bias's own supply current over the last ten cycles, and nodes, the
+# levels of the bias's capacitor nodes at the end and ten cycles before.
 # The reference first rises 10 ps before half a period, as in the loop bench, so those end levels
 # are the bias's state at time zero of a run clocked that way. ibias must move by under 1% over the
 # last ten cycles.
@@ -690,7 +692,8 @@ proc behav::bias_settling {{cycles 120} {preset 50}} {
     # preset falls a quarter period after a rising edge of the clock: on the falling edge, with the
     # bias's clock phases switching in the same picoseconds, gear at 5 ps stopped on a time step at ff
     lappend lines [format "vpreset preset 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" $release [expr {$release + 20e-12}]] $clock $breaks "rbreak break 0 1k"
-    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset presetb iramp bias" "Nramp_load iramp iramp 0 0 nmos_lvt l=20n nfin=4"
+    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset presetb iramp bias"
+    lappend lines "vramp_sense iramp ramp_load 0" "Nramp_load ramp_load ramp_load 0 0 nmos_lvt l=20n nfin=4"
 
     # the pump's input: the sink diode of its bias mirror
     lappend lines "vsense ibias diode 0" "Ndiode diode diode 0 0 nmos_lvt l=100n nfin=4"
@@ -701,6 +704,9 @@ proc behav::bias_settling {{cycles 120} {preset 50}} {
     lappend measures [format "meas tran ibias_before avg i(vsense) from=%.6e to=%.6e" [expr {$earlier - $period}] $earlier]
     lappend measures [format "meas tran vpreset_end avg v(vpreset) from=%.6e to=%.6e" $last $stop]
     lappend measures [format "meas tran supply avg i(vdd) from=%.6e to=%.6e" $earlier $stop]
+    lappend measures [format "meas tran iramp_end avg i(vramp_sense) from=%.6e to=%.6e" $last $stop]
+    lappend measures [format "meas tran iramp_before avg i(vramp_sense) from=%.6e to=%.6e" [expr {$earlier - $period}] $earlier]
+    foreach node {held vsc} { lappend measures [format "meas tran %s_mean avg v(xbias.%s) from=%.6e to=%.6e" $node $node $last $stop] }
     foreach node $nodes {
         lappend measures [format "meas tran end_%s find v(xbias.%s) at=%.6e" $node $node $stop]
         lappend measures [format "meas tran early_%s find v(xbias.%s) at=%.6e" $node $node $earlier]
@@ -730,7 +736,9 @@ proc behav::bias_settling {{cycles 120} {preset 50}} {
     }
     set levels {}
     foreach node $nodes { dict set levels $node [list [sim::meas $log end_$node] [sim::meas $log early_$node]] }
-    return [dict create ibias $end vpreset [sim::meas $log vpreset_end] \
+    return [dict create ibias $end ibias_before $before vpreset [sim::meas $log vpreset_end] \
+        iramp [sim::meas $log iramp_end] iramp_before [sim::meas $log iramp_before] \
+        held [sim::meas $log held_mean] vsc [sim::meas $log vsc_mean] \
         tau_bias [expr {max([sim::meas $log bias_reach] - 2e-9, 1e-9)}] \
         tau_vpreset [expr {max([sim::meas $log vpreset_reach] - 2e-9, 1e-9)}] \
         supply [sim::meas $log supply] nodes $levels cycles $cycles]
