@@ -648,7 +648,7 @@ proc behav::bias_settling {{cycles 120} {preset 50}} {
     lappend lines "vclock clock_source 0 pulse(0 {vdd} 0.2n 20p 20p [expr {$period / 2 - 20e-12}] $period)"
     lappend lines "rclock clock_source ref_in {200*rpass}" "xref vdd 0 ref_in ref refb clk_ref 0 0 0 vdd pre refbuf"
     lappend lines "xbias vdd 0 vdd vdd clk_ref ibias vpreset presetb iramp bias" "Nramp_load iramp iramp 0 0 nmos_lvt l=20n nfin=4"
-    lappend lines "vsense ibias diode 0" "Ndiode diode diode 0 0 nmos_lvt l=100n nfin=4"
+    lappend lines "vsense ibias diode 0" {*}[sim::pump_input diode]
     foreach net {ref_in clk_ref ibias vpreset ref refb iramp pre} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 1p [expr {0.6 * $period}] 0 1p"
     lappend lines "wrdata clock_edges.txt v(clk_ref)" [sim::end_marker] ".endc" ".end"
@@ -696,7 +696,7 @@ proc behav::bias_settling {{cycles 120} {preset 50}} {
     lappend lines "vramp_sense iramp ramp_load 0" "Nramp_load ramp_load ramp_load 0 0 nmos_lvt l=20n nfin=4"
 
     # the pump's input: the sink diode of its bias mirror
-    lappend lines "vsense ibias diode 0" "Ndiode diode diode 0 0 nmos_lvt l=100n nfin=4"
+    lappend lines "vsense ibias diode 0" {*}[sim::pump_input diode]
     foreach net {clk_ref ibias vpreset iramp} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
     set last [expr {$stop - $period}]
     set earlier [expr {$stop - 10 * $period}]

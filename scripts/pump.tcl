@@ -44,7 +44,7 @@ proc pump::bias_start {prefix first cycles} {
     lappend lines "vclk_src clk_src 0 pulse(0 {vdd} [expr {$first - $edge / 2}] $edge $edge [expr {$period / 2 - $edge}] $period)"
     set release [expr {round($cycles / 3) * $period}]
     lappend lines "rclk clk_src clk_ref {200*rpass}" "venb enb 0 0" "vpre preset 0 pwl(0 {vdd} $release {vdd} [expr {$release + 20e-12}] 0)"
-    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset presetb iramp bias" "vload ibias diode 0" "Nload diode diode 0 0 nmos_lvt l=100n nfin=4" "Nramp_load iramp iramp 0 0 nmos_lvt l=20n nfin=4"
+    lappend lines "xbias vdd 0 enb preset clk_ref ibias vpreset presetb iramp bias" "vload ibias diode 0" {*}[sim::pump_input diode] "Nramp_load iramp iramp 0 0 nmos_lvt l=20n nfin=4"
     foreach net {clk_ref ibias vpreset} { lappend lines "cw_$net $net 0 {cwire*cpass}" }
     set nodes {gate held vsc}
     lappend lines ".control" "tran 1p $stop 0 5p"

@@ -146,6 +146,11 @@ proc sim::folder {bench} {
     return $folder
 }
 
+# The pump's input diode on NET, as the pump has it, for benches that load the bias without the pump
+proc sim::pump_input {net} {
+    return [lmap unit {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} { string cat "Npump_input_$unit $net $net 0 0 nmos_slvt l=1400n nfin=1" }]
+}
+
 # Last line of every .control block: the run counts only when the log shows it
 proc sim::end_marker {} { return "echo sim_end_marker" }
 

@@ -244,6 +244,8 @@ the pending list, `signoff/pending`, which also lists every part of the specific
 | `make inject CORNER=ss` | a ring made slower in steps, with the loop open, in the band the search keeps at N = 14 and 18 (`N=17` for one other N): the latest start after ref whose edge is still handed over to ref, and the first half-period after an early ring's injection |
 | `make powerup`, `skew`, `lf`, `pump` | the runs for the design review findings, at `CORNER`; `make review` runs them and `make inject` at tt, ss and ff |
 | `make droop CORNER=ss N=16` | the whole transistor loop from 0.02 of a period, settled as the model of the same start plans, then vdd stepped by -15 and by -25 mV in 0.5 ns (`DROOP_MV` for others, one run each) and run for 20 compares (`DROOP_COMPARES`): the largest error after the step, the compares until it stays within 10 ps, and the reference cycles without N output periods |
+| `make mirrors_mm` | the bias's currents into the pump and the ramp with their settling, the OTA's offset, the pump's up and dn at 0.25, 0.35 and 0.45 V and the trim's full scale and mean step, at tt without mismatch and on each of the five mismatch seeds, and their spread |
+| `SEED=amber` on any target | runs the bench with the threshold offsets of one of the five mismatch seeds (amber, birch, cedar, delta, ember) |
 | `make enable CORNER=tt` | the whole transistor core with cp_en released at a compare's reference edge and 20 ps either side (`ENABLE_OFFSETS` for others): up and dn widths and the vctrl step |
 
 `make loop` and `make check` install what they need on a fresh machine (`scripts/setup.sh`), and
