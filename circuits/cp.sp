@@ -2,62 +2,260 @@
 .subckt cp vdd vss up upb dn dnb vctrl ibias src_a_n src_b_n src_c_n src_1_n src_0_n snk_a snk_b snk_c snk_1 snk_0 snk_e
 
 * input diode
-Nbias_diode ibias ibias vss vss nmos_lvt l=100n nfin=4 $ unit of the sinks
-Nbias_ref pref ibias vss vss nmos_lvt l=100n nfin=1 $ quarter unit: 2 uA sets pref for the bleed DAC
-Nbias_pdiode pref pref vdd vdd pmos_lvt l=100n nfin=2 $ 2 fins at 2 uA: the level of 8 fins at 8 uA
+* Every copy that sets a loop quantity has repeated instances on both sides, because each instance
+* takes its own threshold offset whatever its size.
+Nbias_diode_1 ibias ibias vss vss nmos_slvt l=1400n nfin=1 $ slvt at 1.4 um: gm/Id near 10 at tt, and ibias stays near 0.40 V at ss
+Nbias_diode_2 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_3 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_4 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_5 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_6 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_7 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_8 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_9 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_10 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_11 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_12 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_13 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_14 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_15 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+Nbias_diode_16 ibias ibias vss vss nmos_slvt l=1400n nfin=1
+
+* pref, for the bleed DAC and the tails
+Nbias_ref_1 pref ibias vss vss nmos_slvt l=1050n nfin=1 $ shorter than the diode: 4.7 uA into pref
+Nbias_ref_2 pref ibias vss vss nmos_slvt l=1050n nfin=1
+Nbias_ref_3 pref ibias vss vss nmos_slvt l=1050n nfin=1
+Nbias_ref_4 pref ibias vss vss nmos_slvt l=1050n nfin=1
+Nbias_ref_5 pref ibias vss vss nmos_slvt l=1050n nfin=1
+Nbias_ref_6 pref ibias vss vss nmos_slvt l=1050n nfin=1
+Nbias_ref_7 pref ibias vss vss nmos_slvt l=1050n nfin=1
+Nbias_ref_8 pref ibias vss vss nmos_slvt l=1050n nfin=1
+Nbias_pdiode_1 pref pref vdd vdd pmos_slvt l=300n nfin=1
+Nbias_pdiode_2 pref pref vdd vdd pmos_slvt l=300n nfin=1
+Nbias_pdiode_3 pref pref vdd vdd pmos_slvt l=300n nfin=1
+Nbias_pdiode_4 pref pref vdd vdd pmos_slvt l=300n nfin=1
+Nbias_pdiode_5 pref pref vdd vdd pmos_slvt l=300n nfin=1
+Nbias_pdiode_6 pref pref vdd vdd pmos_slvt l=300n nfin=1
+Nbias_pdiode_7 pref pref vdd vdd pmos_slvt l=300n nfin=1
+Nbias_pdiode_8 pref pref vdd vdd pmos_slvt l=300n nfin=1
+
+* tail bias
+* The tails run in weak inversion from a diode of their own, because at vctrl of 0.25 V the dump
+* follower's tail has about 50 mV across it.
+Ntail_copy tbias pref vdd vdd pmos_slvt l=300n nfin=3 $ three pref units: 1.8 uA
+Ntail_diode tbias tbias vss vss nmos_lvt l=100n nfin=1
 
 * reference source
 * Cascodes leave no headroom under the units at 0.665 V with vctrl up to 0.45 V. Each reference
 * unit runs instead behind an eighth-size replica of its steering switch, whose far end an OTA holds,
 * so the units see their reference's drain voltage at any corner.
-* The source's OTA holds prep halfway between vctrl and ibias: Ncopy then sees a drain voltage of
-* its own diode's plus half the distance to vctrl, and the source reference its units' less half,
-* so the two errors largely cancel. Held at vctrl, the pump's current rose by 6% from vctrl of 0.25
-* to 0.45 V at tt.
-Ncopy prep ibias vss vss nmos_lvt l=100n nfin=4 $ unit of the sinks: the input current into the reference
+* The OTA's output cannot fall much under its tail, which sits a slvt gate drop under vctrl, so a
+* follower shifts it down onto pgate, which then reaches the level the sources need at ss with vctrl
+* at 0.45 V.
+* The OTA holds prep near vctrl, with a fifth of its pair on ibias. The reference source then sees
+* nearly its units' drain voltage, while Ncopy's drain stays clear of its own saturation edge at
+* vctrl of 0.25 V.
+Ncopy_1 prep ibias vss vss nmos_slvt l=2800n nfin=1 $ twice as long as the diode and twice as many: 7.1 uA into the reference
+Ncopy_2 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_3 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_4 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_5 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_6 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_7 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_8 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_9 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_10 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_11 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_12 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_13 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_14 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_15 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_16 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_17 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_18 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_19 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_20 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_21 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_22 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_23 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_24 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_25 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_26 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_27 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_28 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_29 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_30 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_31 prep ibias vss vss nmos_slvt l=2800n nfin=1
+Ncopy_32 prep ibias vss vss nmos_slvt l=2800n nfin=1
 Nrep_source prep vss srep vdd pmos_slvt l=20n nfin=2 $ an eighth of the steering switch
-Nref_source srep pgate vdd vdd pmos_lvt l=100n nfin=16 $ unit of the sources
-Nso_tail so_tail ibias vss vss nmos_lvt l=100n nfin=1 $ quarter unit: about 2 uA of tail
-Nso_in_p so_mir prep so_tail vss nmos_slvt l=40n nfin=2 $ slvt: works at vctrl of 0.25 V
-Nso_in_n pgate vctrl so_tail vss nmos_slvt l=40n nfin=1 $ half of the pair on vctrl, half on ibias
-Nso_in_m pgate ibias so_tail vss nmos_slvt l=40n nfin=1
-Nso_load_d so_mir so_mir vdd vdd pmos_lvt l=40n nfin=2
-Nso_load_o pgate so_mir vdd vdd pmos_lvt l=40n nfin=2
-Cso_miller pgate prep {20f*cpass} $ splits the poles of pgate and prep
-Cpgate pgate vdd {200f*cpass}
+Nref_source_1 srep pgate vdd vdd pmos_slvt l=1000n nfin=1 $ gm/Id near 10 at tt: the sources stay near saturation at ss with vctrl at 0.45 V
+Nref_source_2 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_3 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_4 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_5 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_6 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_7 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_8 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_9 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_10 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_11 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_12 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_13 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_14 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_15 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_16 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_17 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_18 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_19 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_20 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_21 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_22 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_23 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nref_source_24 srep pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nso_tail so_tail tbias vss vss nmos_lvt l=100n nfin=1 $ about 2 uA of tail
+* The pair and loads are repeated instances to hold the OTA's offset down.
+Nso_in_p_1 so_mir prep so_tail vss nmos_slvt l=40n nfin=1 $ slvt: works at vctrl of 0.25 V
+Nso_in_p_2 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_p_3 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_p_4 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_p_5 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_n_1 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1 $ four fifths of the pair on vctrl
+Nso_in_n_2 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_n_3 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_n_4 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_m so_out ibias so_tail vss nmos_slvt l=40n nfin=1
+Nso_load_d_1 so_mir so_mir vdd vdd pmos_lvt l=40n nfin=1
+Nso_load_d_2 so_mir so_mir vdd vdd pmos_lvt l=40n nfin=1
+Nso_load_d_3 so_mir so_mir vdd vdd pmos_lvt l=40n nfin=1
+Nso_load_o_1 so_out so_mir vdd vdd pmos_lvt l=40n nfin=1
+Nso_load_o_2 so_out so_mir vdd vdd pmos_lvt l=40n nfin=1
+Nso_load_o_3 so_out so_mir vdd vdd pmos_lvt l=40n nfin=1
+Nso_follow vdd so_out pgate vss nmos_slvt l=40n nfin=4 $ 0.15 to 0.2 V down
+Nso_follow_tail pgate tbias vss vss nmos_lvt l=100n nfin=1
+Cso_miller so_out prep {20f*cpass} $ splits the poles of so_out and prep
+Cso_out so_out vdd {200f*cpass}
 
 * reference sink, fed by a copy of the reference source
-Nsource_copy pcopy pgate vdd vdd pmos_lvt l=100n nfin=16 $ unit of the sources
+Nsource_copy_1 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1 $ as the reference source
+Nsource_copy_2 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_3 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_4 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_5 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_6 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_7 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_8 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_9 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_10 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_11 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_12 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_13 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_14 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_15 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_16 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_17 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_18 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_19 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_20 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_21 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_22 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_23 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
+Nsource_copy_24 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1
 Nrep_copy pcopy vss smid vdd pmos_slvt l=20n nfin=2 $ an eighth of the steering switch
 Nrep_sink smid vdd nref vss nmos_slvt l=20n nfin=1 $ an eighth of the steering switch
-Nref_sink nref ngate vss vss nmos_lvt l=100n nfin=4 $ unit of the sinks
-Nsa_tail sa_tail ibias vss vss nmos_lvt l=100n nfin=1 $ quarter unit: about 2 uA of tail
-Nsa_in_p sa_mir smid sa_tail vss nmos_slvt l=40n nfin=2 $ slvt: works at vctrl of 0.25 V
-Nsa_in_n ngate vctrl sa_tail vss nmos_slvt l=40n nfin=2
-Nsa_load_d sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=2
-Nsa_load_o ngate sa_mir vdd vdd pmos_lvt l=40n nfin=2
+Nref_sink_1 nref ngate vss vss nmos_slvt l=3000n nfin=1 $ gm/Id near 9 at tt: the sinks stay near saturation at ss with vctrl at 0.25 V
+Nref_sink_2 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_3 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_4 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_5 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_6 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_7 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_8 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_9 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_10 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_11 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_12 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_13 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_14 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_15 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_16 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_17 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_18 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_19 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_20 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_21 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_22 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_23 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nref_sink_24 nref ngate vss vss nmos_slvt l=3000n nfin=1
+Nsa_tail sa_tail tbias vss vss nmos_lvt l=100n nfin=1 $ about 2 uA of tail
+* The pair and loads are repeated instances to hold the OTA's offset down.
+Nsa_in_p_1 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1 $ slvt: works at vctrl of 0.25 V
+Nsa_in_p_2 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_p_3 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_p_4 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_1 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_2 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_3 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_4 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_load_d_1 sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=1
+Nsa_load_d_2 sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=1
+Nsa_load_d_3 sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=1
+Nsa_load_o_1 ngate sa_mir vdd vdd pmos_lvt l=40n nfin=1
+Nsa_load_o_2 ngate sa_mir vdd vdd pmos_lvt l=40n nfin=1
+Nsa_load_o_3 ngate sa_mir vdd vdd pmos_lvt l=40n nfin=1
 Csa_miller ngate smid {20f*cpass} $ splits the poles of ngate and smid
 Cngate ngate vss {200f*cpass}
 
 * sink units, 8 x ibias
-Nsink0 sink ngate vss vss nmos_lvt l=100n nfin=4 $ 4 fins at 100 nm: about 8 uA, long for output resistance
-Nsink1 sink ngate vss vss nmos_lvt l=100n nfin=4
-Nsink2 sink ngate vss vss nmos_lvt l=100n nfin=4
-Nsink3 sink ngate vss vss nmos_lvt l=100n nfin=4
-Nsink4 sink ngate vss vss nmos_lvt l=100n nfin=4
-Nsink5 sink ngate vss vss nmos_lvt l=100n nfin=4
-Nsink6 sink ngate vss vss nmos_lvt l=100n nfin=4
-Nsink7 sink ngate vss vss nmos_lvt l=100n nfin=4
+Nsink_1 sink ngate vss vss nmos_slvt l=3000n nfin=8 $ eight reference fins
+Nsink_2 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_3 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_4 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_5 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_6 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_7 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_8 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_9 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_10 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_11 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_12 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_13 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_14 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_15 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_16 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_17 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_18 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_19 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_20 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_21 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_22 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_23 sink ngate vss vss nmos_slvt l=3000n nfin=8
+Nsink_24 sink ngate vss vss nmos_slvt l=3000n nfin=8
 
 * source units, 8 x ibias
-Nsource0 source pgate vdd vdd pmos_lvt l=100n nfin=16 $ 16 fins: low overdrive leaves headroom with vctrl at 0.45 V
-Nsource1 source pgate vdd vdd pmos_lvt l=100n nfin=16
-Nsource2 source pgate vdd vdd pmos_lvt l=100n nfin=16
-Nsource3 source pgate vdd vdd pmos_lvt l=100n nfin=16
-Nsource4 source pgate vdd vdd pmos_lvt l=100n nfin=16
-Nsource5 source pgate vdd vdd pmos_lvt l=100n nfin=16
-Nsource6 source pgate vdd vdd pmos_lvt l=100n nfin=16
-Nsource7 source pgate vdd vdd pmos_lvt l=100n nfin=16
+Nsource_1 source pgate vdd vdd pmos_slvt l=1000n nfin=8 $ eight reference fins
+Nsource_2 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_3 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_4 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_5 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_6 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_7 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_8 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_9 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_10 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_11 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_12 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_13 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_14 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_15 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_16 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_17 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_18 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_19 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_20 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_21 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_22 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_23 source pgate vdd vdd pmos_slvt l=1000n nfin=8
+Nsource_24 source pgate vdd vdd pmos_slvt l=1000n nfin=8
 
 * steering switches
 * The gates see only vdd less vctrl (NMOS) or vctrl (PMOS), so the switches are slvt.
@@ -68,7 +266,7 @@ Nsteer_upb dump up source vdd pmos_slvt l=20n nfin=16 $ matches the vctrl side
 
 * dump follower
 * An NMOS-input pair on slvt keeps the follower working down to vctrl of about 0.25 V.
-Nota_tail ota_tail ibias vss vss nmos_lvt l=100n nfin=4 $ one unit: about 8 uA of tail
+Nota_tail ota_tail tbias vss vss nmos_lvt l=100n nfin=4 $ four tail units: about 7 uA
 Nota_in_p ota_mir vctrl ota_tail vss nmos_slvt l=40n nfin=4 $ 4 fins: gm for a fast follower
 Nota_in_n dump dump ota_tail vss nmos_slvt l=40n nfin=4 $ matches the vctrl side
 Nota_load_d ota_mir ota_mir vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: mirror load
@@ -76,11 +274,89 @@ Nota_load_o dump ota_mir vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: mirror load
 * The dump node only has to stay near vctrl through a pulse, so a reservoir helps more than speed.
 Cdump dump vss {120f*cpass}
 
-* bleed DAC bias, 2 uA through 96-fin diodes, so a 3-high stack of single fins carries about 7.5 nA
-Ndac_ref_n dac_nref pref vdd vdd pmos_lvt l=100n nfin=2 $ the size of the pref diode: 2 uA into the NMOS diode
-Ndac_ref_p dac_pref ibias vss vss nmos_lvt l=100n nfin=1 $ quarter of the sink unit: 2 uA out of the PMOS diode
-Ndac_ndiode dac_nref dac_nref vss vss nmos_lvt l=100n nfin=96 $ 96 fins: sets the unit near 7.5 nA, under 0.6 ps at ss where the pump is weakest
-Ndac_pdiode dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=96 $ 96 fins: sets the unit near 7.5 nA, under 0.6 ps at ss where the pump is weakest
+* bleed DAC bias, 4.7 uA through 256-fin diodes, so a 3-high stack of single fins carries about 7.5 nA
+Ndac_ref_n_1 dac_nref pref vdd vdd pmos_slvt l=300n nfin=1 $ pref units: 4.7 uA into the NMOS diode
+Ndac_ref_n_2 dac_nref pref vdd vdd pmos_slvt l=300n nfin=1
+Ndac_ref_n_3 dac_nref pref vdd vdd pmos_slvt l=300n nfin=1
+Ndac_ref_n_4 dac_nref pref vdd vdd pmos_slvt l=300n nfin=1
+Ndac_ref_n_5 dac_nref pref vdd vdd pmos_slvt l=300n nfin=1
+Ndac_ref_n_6 dac_nref pref vdd vdd pmos_slvt l=300n nfin=1
+Ndac_ref_n_7 dac_nref pref vdd vdd pmos_slvt l=300n nfin=1
+Ndac_ref_n_8 dac_nref pref vdd vdd pmos_slvt l=300n nfin=1
+Ndac_ref_p_1 dac_pref ibias vss vss nmos_slvt l=1050n nfin=1 $ as Nbias_ref: 4.7 uA out of the PMOS diode
+Ndac_ref_p_2 dac_pref ibias vss vss nmos_slvt l=1050n nfin=1
+Ndac_ref_p_3 dac_pref ibias vss vss nmos_slvt l=1050n nfin=1
+Ndac_ref_p_4 dac_pref ibias vss vss nmos_slvt l=1050n nfin=1
+Ndac_ref_p_5 dac_pref ibias vss vss nmos_slvt l=1050n nfin=1
+Ndac_ref_p_6 dac_pref ibias vss vss nmos_slvt l=1050n nfin=1
+Ndac_ref_p_7 dac_pref ibias vss vss nmos_slvt l=1050n nfin=1
+Ndac_ref_p_8 dac_pref ibias vss vss nmos_slvt l=1050n nfin=1
+* The units sit in weak inversion, where their current moves by about 3% for each mV on their
+* diode, so each diode is thirty-two instances.
+Ndac_ndiode_1 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8 $ 8 fins: the unit near 7.5 nA, under 0.6 ps at ss where the pump is weakest
+Ndac_ndiode_2 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_3 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_4 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_5 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_6 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_7 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_8 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_9 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_10 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_11 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_12 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_13 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_14 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_15 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_16 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_17 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_18 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_19 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_20 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_21 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_22 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_23 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_24 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_25 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_26 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_27 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_28 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_29 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_30 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_31 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_ndiode_32 dac_nref dac_nref vss vss nmos_lvt l=100n nfin=8
+Ndac_pdiode_1 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8 $ 8 fins: the unit near 7.5 nA, under 0.6 ps at ss where the pump is weakest
+Ndac_pdiode_2 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_3 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_4 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_5 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_6 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_7 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_8 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_9 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_10 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_11 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_12 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_13 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_14 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_15 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_16 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_17 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_18 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_19 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_20 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_21 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_22 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_23 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_24 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_25 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_26 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_27 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_28 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_29 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_30 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_31 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
+Ndac_pdiode_32 dac_pref dac_pref vdd vdd pmos_lvt l=100n nfin=8
 
 * bleed sources, on for positive codes; the logic decodes the trim code into these group enables
 Nbsw_a vctrl src_a_n bsrc_a_y vdd pmos_sram l=20n nfin=1 $ sram flavour: low leakage, the current is only nA
@@ -193,9 +469,11 @@ Nbsnk_e0_3 bsnk_e_y dac_nref bsnk_e0_s2 vss nmos_lvt l=100n nfin=1
 
 * wire loads
 Cw_pref pref vss {cwire*cpass}
+Cw_tbias tbias vss {cwire*cpass}
 Cw_prep prep vss {cwire*cpass}
 Cw_srep srep vss {cwire*cpass}
 Cw_pgate pgate vss {cwire*cpass}
+Cw_so_out so_out vss {cwire*cpass}
 Cw_so_tail so_tail vss {cwire*cpass}
 Cw_so_mir so_mir vss {cwire*cpass}
 Cw_pcopy pcopy vss {cwire*cpass}
