@@ -75,39 +75,125 @@ Csc sc_top vss {81f*cpass} $ 81 fF: about 7.1 uA at tt, so the pump gives 57 uA,
 Cheld held vss {1p*cpass}
 
 * OTA holding the capacitor's node at vsc
-Nota_tail1 ota_tail_x vn vss vss nmos_lvt l=100n nfin=1 $ two single fins in series: about 0.6 uA of tail
-Nota_tail2 ota_tail vn ota_tail_x vss nmos_lvt l=100n nfin=1
-Nota_in_held ota_mirror held ota_tail vss nmos_slvt l=100n nfin=2 $ slvt: works at an input of half of vdd on the lowest supply
-Nota_in_ref gate vsc ota_tail vss nmos_slvt l=100n nfin=2
-Nota_load_d ota_mirror ota_mirror vdd vdd pmos_lvt l=150n nfin=1 $ 150 nm: ota_mirror sits well above gate, and 100 nm left held 6 mV under vsc at ss
-Nota_load_o gate ota_mirror vdd vdd pmos_lvt l=150n nfin=1
+Nota_tail ota_tail vn vss vss nmos_lvt l=200n nfin=4 $ about 2.8 uA: the degenerated copies have little gm, so the OTA makes up the loop gain
+Nota_in_held_1 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1 $ 12 units a side: about 6 mV of offset sigma, 1.8% of the current
+Nota_in_held_2 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_held_3 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_held_4 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_held_5 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_held_6 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_held_7 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_held_8 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_held_9 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_held_10 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_held_11 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_held_12 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_1 gate vsc ota_tail vss nmos_slvt l=400n nfin=1 $ 400 nm: enough gain to hold held within 3 mV of vsc at ss
+Nota_in_ref_2 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_3 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_4 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_5 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_6 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_7 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_8 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_9 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_10 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_11 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_in_ref_12 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
+Nota_load_d_1 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1 $ six long units a side: low gm, so they add about 1% of current sigma
+Nota_load_d_2 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+Nota_load_d_3 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+Nota_load_d_4 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+Nota_load_d_5 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+Nota_load_d_6 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+Nota_load_o_1 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1 $ 1.4 um: ota_mirror sits within 60 mV of gate at every corner
+Nota_load_o_2 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+Nota_load_o_3 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+Nota_load_o_4 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+Nota_load_o_5 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+Nota_load_o_6 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+
 * The node held has a pole near 3.6 MHz, so the OTA output is made dominant, and a resistor in
-* series with its capacitor puts a zero near that pole for the wide copy units.
-Rzero gate gate_c {20k*rpass}
-Ccomp gate_c vdd {2p*cpass}
-Cfilter gate vdd {200f*cpass} $ keeps the OTA's ripple through the zero off the copy
-* While preset is high the reference branch is diode-connected, so gate starts within about 10%
+* series with its capacitor puts a zero near that pole.
+Rzero gate gate_c {35k*rpass}
+Ccomp gate_c vdd {0.8p*cpass} $ small: the start settles in about 80 ns, where 2 pF took 130 ns
+Cfilter gate vdd {150f*cpass} $ keeps the OTA's ripple through the zero off the copy
+* While preset is high the reference branch is diode-connected, so gate starts within about 15%
 * of its final level instead of slewing from the rail for over a microsecond.
-Nassist_n gate preset held vss nmos_slvt l=20n nfin=2 $ 2 fins slvt: far stronger than the OTA's 0.3 uA
+Nassist_n gate preset held vss nmos_slvt l=20n nfin=2 $ 2 fins slvt: far stronger than the OTA's 2.8 uA
 Nassist_p gate presetb held vdd pmos_slvt l=20n nfin=2
 
-* reference branch and its copy into the pump
-* The pump's diode sits up to 45 mV above held (at ss), so the units are wide and run at low
-* overdrive, where the copy loses less to the lower drain voltage.
-Nref_1 held gate vdd vdd pmos_lvt l=100n nfin=8 $ three units of the copy below
-Nref_2 held gate vdd vdd pmos_lvt l=100n nfin=8
-Nref_3 held gate vdd vdd pmos_lvt l=100n nfin=8
-Nout_1 ibias gate vdd vdd pmos_lvt l=100n nfin=8 $ one unit
-Nout_2 ibias gate vdd vdd pmos_lvt l=100n nfin=8
-Nout_3 ibias gate vdd vdd pmos_lvt l=100n nfin=8 $ three units: about 7 uA into the pump
-Nramp_1 iramp gate vdd vdd pmos_lvt l=100n nfin=8 $ eight units: about 19 uA for the reference buffer's ramp
-Nramp_2 iramp gate vdd vdd pmos_lvt l=100n nfin=8
-Nramp_3 iramp gate vdd vdd pmos_lvt l=100n nfin=8
-Nramp_4 iramp gate vdd vdd pmos_lvt l=100n nfin=8
-Nramp_5 iramp gate vdd vdd pmos_lvt l=100n nfin=8
-Nramp_6 iramp gate vdd vdd pmos_lvt l=100n nfin=8
-Nramp_7 iramp gate vdd vdd pmos_lvt l=100n nfin=8
-Nramp_8 iramp gate vdd vdd pmos_lvt l=100n nfin=8
+* reference branch and its copies
+* Every unit draws its own threshold offset whatever its size, so the ratios average over many
+* units. A source resistor on each group cuts the effect of each offset by about three for less
+* headroom than overdrive would take, which matters at ss, where the pump leaves the copy 0.25 V.
+Rref_src vdd ref_src {16k*rpass}
+Rout_src vdd out_src {16k*rpass} $ same drop as the reference, about 0.11 V at tt
+Rramp_src vdd ramp_src {6k*rpass} $ 3/8 of the reference's for 8/3 of its current
+Nref_1 held gate ref_src vdd pmos_slvt l=100n nfin=1 $ 0.3 uA each, weak inversion: the copy still works in the 0.1 V the resistor leaves it at ss
+Nref_2 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_3 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_4 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_5 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_6 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_7 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_8 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_9 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_10 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_11 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_12 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_13 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_14 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_15 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_16 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_17 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_18 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_19 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_20 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_21 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_22 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_23 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nref_24 held gate ref_src vdd pmos_slvt l=100n nfin=1
+Nout_1 ibias gate out_src vdd pmos_slvt l=100n nfin=1 $ 24 units a side: about 9% of current per unit offset sigma, 2.7% for the ratio
+Nout_2 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_3 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_4 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_5 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_6 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_7 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_8 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_9 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_10 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_11 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_12 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_13 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_14 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_15 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_16 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_17 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_18 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_19 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_20 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_21 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_22 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_23 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nout_24 ibias gate out_src vdd pmos_slvt l=100n nfin=1
+Nramp_1 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4 $ 16 units of 4 fins: 8/3 of the reference, about 19 uA for the reference buffer's ramp
+Nramp_2 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_3 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_4 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_5 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_6 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_7 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_8 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_9 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_10 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_11 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_12 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_13 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_14 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_15 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
+Nramp_16 iramp gate ramp_src vdd pmos_slvt l=100n nfin=4
 
 * preset level, 0.53 of vdd: above it the fine range holds the drift, below it also the search error
 Rpre_top vtop vpreset {188k*rpass}
@@ -138,7 +224,6 @@ Cw_phase1 phase1 vss {cwire*cpass}
 Cw_phase2 phase2 vss {cwire*cpass}
 Cw_phase1b phase1b vss {cwire*cpass}
 Cw_sc_top sc_top vss {cwire*cpass}
-Cw_ota_tail_x ota_tail_x vss {cwire*cpass}
 Cw_ota_tail ota_tail vss {cwire*cpass}
 Cw_ota_mirror ota_mirror vss {cwire*cpass}
 Cw_fast_top fast_top vss {cwire*cpass}
@@ -147,4 +232,7 @@ Cw_vsc vsc vss {cwire*cpass}
 Cw_held held vss {cwire*cpass}
 Cw_gate gate vss {cwire*cpass}
 Cw_gate_c gate_c vss {cwire*cpass}
+Cw_ref_src ref_src vss {cwire*cpass}
+Cw_out_src out_src vss {cwire*cpass}
+Cw_ramp_src ramp_src vss {cwire*cpass}
 .ends bias
