@@ -88,7 +88,7 @@ Nota_in_held_9 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
 Nota_in_held_10 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
 Nota_in_held_11 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
 Nota_in_held_12 ota_mirror held ota_tail vss nmos_slvt l=400n nfin=1
-Nota_in_ref_1 gate vsc ota_tail vss nmos_slvt l=400n nfin=1 $ 400 nm: enough gain to hold held within 3 mV of vsc at ss
+Nota_in_ref_1 gate vsc ota_tail vss nmos_slvt l=400n nfin=1 $ 400 nm: enough gain to hold held within 1 mV of vsc at every corner
 Nota_in_ref_2 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
 Nota_in_ref_3 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
 Nota_in_ref_4 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
@@ -100,23 +100,23 @@ Nota_in_ref_9 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
 Nota_in_ref_10 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
 Nota_in_ref_11 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
 Nota_in_ref_12 gate vsc ota_tail vss nmos_slvt l=400n nfin=1
-Nota_load_d_1 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1 $ six long units a side: low gm, so they add about 1% of current sigma
-Nota_load_d_2 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
-Nota_load_d_3 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
-Nota_load_d_4 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
-Nota_load_d_5 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
-Nota_load_d_6 ota_mirror ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
-Nota_load_o_1 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1 $ 1.4 um: ota_mirror sits within 60 mV of gate at every corner
-Nota_load_o_2 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
-Nota_load_o_3 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
-Nota_load_o_4 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
-Nota_load_o_5 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
-Nota_load_o_6 gate ota_mirror vdd vdd pmos_slvt l=1400n nfin=1
+Nota_load_d_1 ota_mirror ota_mirror vdd vdd pmos_slvt l=700n nfin=1 $ six long units a side: low gm, so they add about 1.2% of current sigma
+Nota_load_d_2 ota_mirror ota_mirror vdd vdd pmos_slvt l=700n nfin=1
+Nota_load_d_3 ota_mirror ota_mirror vdd vdd pmos_slvt l=700n nfin=1
+Nota_load_d_4 ota_mirror ota_mirror vdd vdd pmos_slvt l=700n nfin=1
+Nota_load_d_5 ota_mirror ota_mirror vdd vdd pmos_slvt l=700n nfin=1
+Nota_load_d_6 ota_mirror ota_mirror vdd vdd pmos_slvt l=700n nfin=1
+Nota_load_o_1 gate ota_mirror vdd vdd pmos_slvt l=700n nfin=1 $ 700 nm: ota_mirror sits within 20 mV of gate at every corner
+Nota_load_o_2 gate ota_mirror vdd vdd pmos_slvt l=700n nfin=1
+Nota_load_o_3 gate ota_mirror vdd vdd pmos_slvt l=700n nfin=1
+Nota_load_o_4 gate ota_mirror vdd vdd pmos_slvt l=700n nfin=1
+Nota_load_o_5 gate ota_mirror vdd vdd pmos_slvt l=700n nfin=1
+Nota_load_o_6 gate ota_mirror vdd vdd pmos_slvt l=700n nfin=1
 
 * The node held has a pole near 3.6 MHz, so the OTA output is made dominant, and a resistor in
 * series with its capacitor puts a zero near that pole.
 Rzero gate gate_c {35k*rpass}
-Ccomp gate_c vdd {0.8p*cpass} $ small: the start settles in about 80 ns, where 2 pF took 130 ns
+Ccomp gate_c vdd {0.8p*cpass} $ small, so the diode-connected start settles in about 70 ns
 Cfilter gate vdd {150f*cpass} $ keeps the OTA's ripple through the zero off the copy
 * While preset is high the reference branch is diode-connected, so gate starts within about 15%
 * of its final level instead of slewing from the rail for over a microsecond.
@@ -127,10 +127,10 @@ Nassist_p gate presetb held vdd pmos_slvt l=20n nfin=2
 * Every unit draws its own threshold offset whatever its size, so the ratios average over many
 * units. A source resistor on each group cuts the effect of each offset by about three for less
 * headroom than overdrive would take, which matters at ss, where the pump leaves the copy 0.25 V.
-Rref_src vdd ref_src {16k*rpass}
-Rout_src vdd out_src {16k*rpass} $ same drop as the reference, about 0.11 V at tt
-Rramp_src vdd ramp_src {6k*rpass} $ 3/8 of the reference's for 8/3 of its current
-Nref_1 held gate ref_src vdd pmos_slvt l=100n nfin=1 $ 0.3 uA each, weak inversion: the copy still works in the 0.1 V the resistor leaves it at ss
+Rref_src vdd ref_src {12k*rpass}
+Rout_src vdd out_src {12k*rpass} $ same drop as the reference, about 85 mV at tt
+Rramp_src vdd ramp_src {4.5k*rpass} $ 3/8 of the reference's for 8/3 of its current
+Nref_1 held gate ref_src vdd pmos_slvt l=100n nfin=1 $ 0.3 uA each, weak inversion: the pump's copy keeps 0.14 V, about 4 kT/q, at ss
 Nref_2 held gate ref_src vdd pmos_slvt l=100n nfin=1
 Nref_3 held gate ref_src vdd pmos_slvt l=100n nfin=1
 Nref_4 held gate ref_src vdd pmos_slvt l=100n nfin=1
@@ -154,7 +154,7 @@ Nref_21 held gate ref_src vdd pmos_slvt l=100n nfin=1
 Nref_22 held gate ref_src vdd pmos_slvt l=100n nfin=1
 Nref_23 held gate ref_src vdd pmos_slvt l=100n nfin=1
 Nref_24 held gate ref_src vdd pmos_slvt l=100n nfin=1
-Nout_1 ibias gate out_src vdd pmos_slvt l=100n nfin=1 $ 24 units a side: about 9% of current per unit offset sigma, 2.7% for the ratio
+Nout_1 ibias gate out_src vdd pmos_slvt l=100n nfin=1 $ 24 units a side: about 11% of current per unit offset sigma, 3.3% for the ratio
 Nout_2 ibias gate out_src vdd pmos_slvt l=100n nfin=1
 Nout_3 ibias gate out_src vdd pmos_slvt l=100n nfin=1
 Nout_4 ibias gate out_src vdd pmos_slvt l=100n nfin=1
