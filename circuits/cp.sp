@@ -45,6 +45,12 @@ Nbias_pdiode_8 pref pref vdd vdd pmos_slvt l=300n nfin=1
 Ntail_copy tbias pref vdd vdd pmos_slvt l=300n nfin=3 $ three pref units: 1.8 uA
 Ntail_diode tbias tbias vss vss nmos_lvt l=100n nfin=1
 
+* The two OTAs below read vctrl through a low-pass: every compare's pulses and the filter's ripple
+* step vctrl, and the OTAs only have to follow its mean. Their inputs are gates, so the resistor
+* carries no current.
+Rvctrl_f vctrl vctrl_f {200k*rpass} $ with 200 fF, about 40 ns at tt
+Cvctrl_f vctrl_f vss {200f*cpass}
+
 * reference source
 * Cascodes leave no headroom under the units at 0.665 V with vctrl up to 0.45 V. Each reference
 * unit runs instead behind an eighth-size replica of its steering switch, whose far end an OTA holds,
@@ -119,10 +125,10 @@ Nso_in_p_2 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
 Nso_in_p_3 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
 Nso_in_p_4 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
 Nso_in_p_5 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
-Nso_in_n_1 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1 $ four fifths of the pair on vctrl
-Nso_in_n_2 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1
-Nso_in_n_3 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1
-Nso_in_n_4 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_n_1 so_out vctrl_f so_tail vss nmos_slvt l=40n nfin=1 $ four fifths of the pair on vctrl
+Nso_in_n_2 so_out vctrl_f so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_n_3 so_out vctrl_f so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_n_4 so_out vctrl_f so_tail vss nmos_slvt l=40n nfin=1
 Nso_in_m so_out ibias so_tail vss nmos_slvt l=40n nfin=1
 Nso_load_d_1 so_mir so_mir vdd vdd pmos_lvt l=40n nfin=1
 Nso_load_d_2 so_mir so_mir vdd vdd pmos_lvt l=40n nfin=1
@@ -132,8 +138,10 @@ Nso_load_o_2 so_out so_mir vdd vdd pmos_lvt l=40n nfin=1
 Nso_load_o_3 so_out so_mir vdd vdd pmos_lvt l=40n nfin=1
 Nso_follow vdd so_out pgate vss nmos_slvt l=40n nfin=4 $ 0.15 to 0.2 V down
 Nso_follow_tail pgate tbias vss vss nmos_lvt l=100n nfin=1
-Cso_miller so_out prep {20f*cpass} $ splits the poles of so_out and prep
-Cso_out so_out vdd {200f*cpass}
+* so_out is the loop's dominant pole. pgate, under about 200 source fins of 1 um, and prep lie
+* well above it; with 200 fF here and a Miller capacitor from so_out to prep, the loop rang without
+* end after a 10 mV step of vctrl (failure notes).
+Cso_out so_out vdd {5p*cpass} $ 5 pF: settles a 4% step of ibias in about 40 ns at tt without ringing
 
 * reference sink, fed by a copy of the reference source
 Nsource_copy_1 pcopy pgate vdd vdd pmos_slvt l=1000n nfin=1 $ as the reference source
@@ -192,10 +200,10 @@ Nsa_in_p_1 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1 $ slvt: works at vctrl
 Nsa_in_p_2 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1
 Nsa_in_p_3 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1
 Nsa_in_p_4 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1
-Nsa_in_n_1 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
-Nsa_in_n_2 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
-Nsa_in_n_3 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
-Nsa_in_n_4 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_1 ngate vctrl_f sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_2 ngate vctrl_f sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_3 ngate vctrl_f sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_4 ngate vctrl_f sa_tail vss nmos_slvt l=40n nfin=1
 Nsa_load_d_1 sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=1
 Nsa_load_d_2 sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=1
 Nsa_load_d_3 sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=1
@@ -471,6 +479,7 @@ Nbsnk_e0_3 bsnk_e_y dac_nref bsnk_e0_s2 vss nmos_lvt l=100n nfin=1
 Cw_pref pref vss {cwire*cpass}
 Cw_tbias tbias vss {cwire*cpass}
 Cw_prep prep vss {cwire*cpass}
+Cw_vctrl_f vctrl_f vss {cwire*cpass}
 Cw_srep srep vss {cwire*cpass}
 Cw_pgate pgate vss {cwire*cpass}
 Cw_so_out so_out vss {cwire*cpass}

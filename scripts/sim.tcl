@@ -154,10 +154,67 @@ proc sim::pump_input {net} {
 # Last line of every .control block: the run counts only when the log shows it
 proc sim::end_marker {} { return "echo sim_end_marker" }
 
-# Write a deck to PATH, with the device offsets of the seed in SEED when one is set
+# DECK with the transistors that share all four nets, model and parameters within one subcircuit (or
+# at the top) merged into the first of them, its nfin the sum of theirs. Without threshold offsets
+# such repeated units are one device electrically, and the simulator then evaluates the model once
+# for each group. Included netlists are read in. A transistor line with fewer than six fields or a
+# parameter that is not KEY=VALUE is an error.
+proc sim::merge_parallel {deck} {
+    set control ""
+    set start [string first "\n.control" [string tolower $deck]]
+    if {$start >= 0} {
+        set control [string range $deck $start end]
+        set deck [string range $deck 0 [expr {$start - 1}]]
+    }
+    set lines {}
+    set scope top
+    set groups [dict create]
+    foreach line [mismatch::expand $deck] {
+        set text [string trimright [lindex [split $line \$] 0]]
+        set words [regexp -all -inline {\S+} $text]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} { set scope [string tolower [lindex $words 1]] }
+        if {$first eq ".ends"} { set scope top }
+        if {[string index $first 0] ne "n" || ![regexp -nocase {^[np]mos_} [lindex $words 5]]} {
+            lappend lines $line
+            continue
+        }
+        if {[llength $words] < 7} { error "sim::merge_parallel: transistor line \"$text\" has too few fields" }
+        set fins ""
+        set params {}
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([A-Za-z]\w*)=(\S+)$} $word -> key value]} { error "sim::merge_parallel: \"$word\" in \"$text\" is not KEY=VALUE" }
+            if {[string tolower $key] eq "nfin"} {
+                if {![string is integer -strict $value] || $value < 1} { error "sim::merge_parallel: nfin \"$value\" in \"$text\"" }
+                set fins $value
+            } else {
+                lappend params [string tolower $word]
+            }
+        }
+        if {$fins eq ""} { set fins 1 }
+        set key [list $scope {*}[string tolower [lrange $words 1 5]] {*}[lsort $params]]
+        if {[dict exists $groups $key]} {
+            lassign [dict get $groups $key] index sum head
+            dict set groups $key [list $index [expr {$sum + $fins}] $head]
+            continue
+        }
+        dict set groups $key [list [llength $lines] $fins [list [lindex $words 0] {*}[lrange $words 1 5] {*}[lrange $words 6 end]]]
+        lappend lines ""
+    }
+    dict for {key group} $groups {
+        lassign $group index sum head
+        set words [lsearch -all -inline -not -regexp $head {(?i)^nfin=}]
+        lset lines $index "[join $words] nfin=$sum"
+    }
+    return [join $lines \n]$control
+}
+
+# Write a deck to PATH, with the device offsets of the seed in SEED when one is set, else with
+# repeated units merged (sim::merge_parallel)
 proc sim::write_deck {path deck} {
     if {[catch {mismatch::seed} seed]} { fail $seed }
     if {$seed ne "" && [catch {mismatch::apply $deck $seed} deck]} { fail "seed $seed: $deck" }
+    if {$seed eq "" && [catch {merge_parallel $deck} deck]} { fail $deck }
     set handle [open $path w]
     puts $handle $deck
     close $handle
