@@ -157,8 +157,9 @@ proc sim::end_marker {} { return "echo sim_end_marker" }
 # DECK with the transistors that share all four nets, model and parameters within one subcircuit (or
 # at the top) merged into the first of them, its nfin the sum of theirs. Without threshold offsets
 # such repeated units are one device electrically, and the simulator then evaluates the model once
-# for each group. Included netlists are read in. A transistor line with fewer than six fields or a
-# parameter that is not KEY=VALUE is an error.
+# for each group. Units whose nfin is a subcircuit's parameter stay apart. Included netlists are
+# read in. A transistor line with fewer than seven fields, a parameter that is not KEY=VALUE or an
+# nfin under one is an error.
 proc sim::merge_parallel {deck} {
     set control ""
     set start [string first "\n.control" [string tolower $deck]]
@@ -185,13 +186,18 @@ proc sim::merge_parallel {deck} {
         foreach word [lrange $words 6 end] {
             if {![regexp {^([A-Za-z]\w*)=(\S+)$} $word -> key value]} { error "sim::merge_parallel: \"$word\" in \"$text\" is not KEY=VALUE" }
             if {[string tolower $key] eq "nfin"} {
-                if {![string is integer -strict $value] || $value < 1} { error "sim::merge_parallel: nfin \"$value\" in \"$text\"" }
+                if {[string is integer -strict $value] && $value < 1} { error "sim::merge_parallel: nfin \"$value\" in \"$text\"" }
                 set fins $value
             } else {
                 lappend params [string tolower $word]
             }
         }
         if {$fins eq ""} { set fins 1 }
+        # A unit sized by a subcircuit's parameter stays as it is
+        if {![string is integer -strict $fins]} {
+            lappend lines $line
+            continue
+        }
         set key [list $scope {*}[string tolower [lrange $words 1 5]] {*}[lsort $params]]
         if {[dict exists $groups $key]} {
             lassign [dict get $groups $key] index sum head

@@ -19,6 +19,11 @@ check merge_top {regexp -inline {nfin=\d+} [lsearch -inline -regexp $lines {^Nto
 check merge_top_once {llength [lsearch -all -regexp $lines {^Ntop_2 }]} 0
 check merge_control {string range $merged [string first .control $merged] end} ".control\nop\n.endc\n.end"
 
+# Units sized by a parameter stay apart
+set sized [split [sim::merge_parallel "* t\n.subckt p a b nf=2\nNp_1 a b 0 0 nmos_lvt l=20n nfin={nf}\nNp_2 a b 0 0 nmos_lvt l=20n nfin={nf}\n.ends p\n.end"] \n]
+check merge_sized {llength [lsearch -all -regexp $sized {^Np_}]} 2
+check merge_sized_kept {lsearch -inline -regexp $sized {^Np_2 }} "Np_2 a b 0 0 nmos_lvt l=20n nfin={nf}"
+
 # Garbled transistor lines and a missing include fail
 check_error merge_garbled {sim::merge_parallel "* t\nNbad a b 0 0 nmos_lvt l=20n nfin\n.end"} "*not KEY=VALUE*"
 check_error merge_short {sim::merge_parallel "* t\n.subckt c a\nNbad a b 0 0 nmos_lvt\n.ends c\n.end"} "*too few fields*"
