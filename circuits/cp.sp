@@ -270,7 +270,16 @@ Nsource_24 source pgate vdd vdd pmos_slvt l=1000n nfin=8
 Nsteer_dn vctrl dn sink vss nmos_slvt l=20n nfin=8
 Nsteer_dnb dump dnb sink vss nmos_slvt l=20n nfin=8 $ matches the vctrl side
 Nsteer_up vctrl upb source vdd pmos_slvt l=20n nfin=16
-Nsteer_upb dump up source vdd pmos_slvt l=20n nfin=16 $ matches the vctrl side
+Nsteer_upb dump up_l source vdd pmos_slvt l=20n nfin=16 $ matches the vctrl side
+* Each pair's vctrl switch moves before its dump switch on both edges, so the up and dn pulses
+* gain and lose the same at their starts and ends. upb is up through one inverter, and dn's dump
+* switch takes dnb, so the up side's dump switch takes upb through one more: on up's vctrl switch
+* and dump switch straight from upb and up, both switches were off at the start of every up pulse
+* and both on at its end, the other way round from the dn side, and the units, which now hold
+* their current through those gaps, gave about 10.7 ps of up at tt (failure notes).
+Ndrv_up_p up_l upb vdd vdd pmos_lvt l=20n nfin=2 $ as the detector's upb inverter
+Ndrv_up_n up_l upb vss vss nmos_lvt l=20n nfin=2 $ as the detector's upb inverter
+Ndum_up vdd up vdd vdd pmos_slvt l=20n nfin=16 $ keeps the gate load that up drove, so the detector's edges stay as they were
 
 * dump follower
 * An NMOS-input pair on slvt keeps the follower working down to vctrl of about 0.25 V.
@@ -494,6 +503,7 @@ Cw_sa_mir sa_mir vss {cwire*cpass}
 Cw_sink sink vss {cwire*cpass}
 Cw_source source vss {cwire*cpass}
 Cw_dump dump vss {cwire*cpass}
+Cw_up_l up_l vss {cwire*cpass}
 Cw_ota_tail ota_tail vss {cwire*cpass}
 Cw_ota_mir ota_mir vss {cwire*cpass}
 Cw_dac_nref dac_nref vss {cwire*cpass}

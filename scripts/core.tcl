@@ -16,9 +16,10 @@ proc core::setting {name default} {
 
 # Trim code preset for a lock run. The trim search belongs to the logic, which is not in these benches.
 # The logic's search clears a bit on an early majority, so it settles on the highest code where early
-# is in the minority. In the trim sweeps (make trim) early was high in none of the read compares and
-# then in all of them between -13 and -12 at tt, -12 and -11 at ss and -9 and -8 at ff.
-proc core::trim_preset {} { return [dict get {tt -13 ss -12 ff -9} [sim::corner]] }
+# is in the minority. In the trim sweeps (make trim) early was high in at most one of the six read
+# compares at 5 and in all of them at 6 at tt, in none at -1 and all at 0 at ss, and in none at 5 and
+# four at 6 at ff.
+proc core::trim_preset {} { return [dict get {tt 5 ss -1 ff 5} [sim::corner]] }
 
 # Static register levels
 proc core::levels {prefix value count} {

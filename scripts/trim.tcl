@@ -13,9 +13,10 @@ proc setting {name default} {
 }
 
 # Codes around where early flips and the output's error crosses zero at each corner, in unit steps
-# near the flip. Sweeps of four codes put the flip between -13 and -12 at tt, -12 and -11 at ss and
-# -9 and -8 at ff, and the zero at -13.9, -9.5 and below -12.
-set codes [lsort -integer [setting TRIM_CODES [dict get {tt {-15 -14 -13 -12 -11} ss {-13 -12 -11 -10 -9} ff {-14 -12 -10 -9 -8}} $corner]]]
+# near the flip. Sweeps of three codes and then two put the flip between 5 and 6 at tt, -1 and 0 at
+# ss and 5 and 6 at ff, and the output's zero near 2.0 at tt and 0.8 at ss; at ff the output's error
+# rose from +1.082 to +2.145 ps over codes 0 to 6 without crossing zero.
+set codes [lsort -integer [setting TRIM_CODES [dict get {tt {1 2 4 5 6} ss {-2 -1 0 1 2} ff {-6 -3 0 5 6}} $corner]]]
 set parallel [setting TRIM_PARALLEL 3]
 
 # Each run starts near lock to save CPU, 20 compares to settle and the last 6 read. The start asks for
