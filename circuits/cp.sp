@@ -45,11 +45,9 @@ Nbias_pdiode_8 pref pref vdd vdd pmos_slvt l=300n nfin=1
 Ntail_copy tbias pref vdd vdd pmos_slvt l=300n nfin=3 $ three pref units: 1.8 uA
 Ntail_diode tbias tbias vss vss nmos_lvt l=100n nfin=1
 
-* The two OTAs below read vctrl through a low-pass: every compare's pulses and the filter's ripple
-* step vctrl, and the OTAs only have to follow its mean. Their inputs are gates, so the resistor
-* carries no current.
-Rvctrl_f vctrl vctrl_f {200k*rpass} $ with 200 fF, about 40 ns at tt
-Cvctrl_f vctrl_f vss {200f*cpass}
+* The two OTAs below read vctrl itself. A 40 ns low-pass in front of them put its 200 fF beside
+* C_int through the resistor, an eighth more capacitance for slow moves than for a step,
+* and the loop settled about a tenth slower than the model with a slow tail (failure notes).
 
 * reference source
 * Cascodes leave no headroom under the units at 0.665 V with vctrl up to 0.45 V. Each reference
@@ -125,10 +123,10 @@ Nso_in_p_2 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
 Nso_in_p_3 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
 Nso_in_p_4 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
 Nso_in_p_5 so_mir prep so_tail vss nmos_slvt l=40n nfin=1
-Nso_in_n_1 so_out vctrl_f so_tail vss nmos_slvt l=40n nfin=1 $ four fifths of the pair on vctrl
-Nso_in_n_2 so_out vctrl_f so_tail vss nmos_slvt l=40n nfin=1
-Nso_in_n_3 so_out vctrl_f so_tail vss nmos_slvt l=40n nfin=1
-Nso_in_n_4 so_out vctrl_f so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_n_1 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1 $ four fifths of the pair on vctrl
+Nso_in_n_2 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_n_3 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1
+Nso_in_n_4 so_out vctrl so_tail vss nmos_slvt l=40n nfin=1
 Nso_in_m so_out ibias so_tail vss nmos_slvt l=40n nfin=1
 Nso_load_d_1 so_mir so_mir vdd vdd pmos_lvt l=40n nfin=1
 Nso_load_d_2 so_mir so_mir vdd vdd pmos_lvt l=40n nfin=1
@@ -200,10 +198,10 @@ Nsa_in_p_1 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1 $ slvt: works at vctrl
 Nsa_in_p_2 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1
 Nsa_in_p_3 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1
 Nsa_in_p_4 sa_mir smid sa_tail vss nmos_slvt l=40n nfin=1
-Nsa_in_n_1 ngate vctrl_f sa_tail vss nmos_slvt l=40n nfin=1
-Nsa_in_n_2 ngate vctrl_f sa_tail vss nmos_slvt l=40n nfin=1
-Nsa_in_n_3 ngate vctrl_f sa_tail vss nmos_slvt l=40n nfin=1
-Nsa_in_n_4 ngate vctrl_f sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_1 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_2 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_3 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
+Nsa_in_n_4 ngate vctrl sa_tail vss nmos_slvt l=40n nfin=1
 Nsa_load_d_1 sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=1
 Nsa_load_d_2 sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=1
 Nsa_load_d_3 sa_mir sa_mir vdd vdd pmos_lvt l=40n nfin=1
@@ -488,7 +486,6 @@ Nbsnk_e0_3 bsnk_e_y dac_nref bsnk_e0_s2 vss nmos_lvt l=100n nfin=1
 Cw_pref pref vss {cwire*cpass}
 Cw_tbias tbias vss {cwire*cpass}
 Cw_prep prep vss {cwire*cpass}
-Cw_vctrl_f vctrl_f vss {cwire*cpass}
 Cw_srep srep vss {cwire*cpass}
 Cw_pgate pgate vss {cwire*cpass}
 Cw_so_out so_out vss {cwire*cpass}
