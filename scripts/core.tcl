@@ -191,15 +191,16 @@ proc core::lock_start {n fref start_ui {reach_ui {}} {band ""} {vstart ""} {step
     return [dict create band $band target $target fstart $fstart fast_end $fast_end points $points flow $flow fhigh $fhigh vstart $vstart]
 }
 
-# Compares that bring a start error START down to LIMIT at 1.1 times the model's time constant TAU,
+# Compares that bring a start error START down to LIMIT at 1.2 times the model's time constant TAU,
 # none for a start already within it. The margin covers the model's error: the transistors settled up
-# to 6% slower than the model at ff.
+# to 6% slower than the model at ff before the pump's mirrors were repeated, and up to 9.8% slower
+# after (ss and ff), which left 0.3005 and 0.314 ps of the start over the read at 1.1 times.
 proc core::settle_compares {tau start limit} {
     foreach value [list $tau $start $limit] {
         if {![string is double -strict $value] || !($value > 0 && $value < Inf)} { error "core::settle_compares: \"$value\" is not a positive number" }
     }
     if {$start <= $limit} { return 0 }
-    return [expr {int(ceil(1.1 * $tau * log($start / $limit)))}]
+    return [expr {int(ceil(1.2 * $tau * log($start / $limit)))}]
 }
 
 # Stop time of a lock run of CYCLES reference cycles of TREF from the first injection, with 0.5 ns

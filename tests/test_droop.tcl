@@ -60,9 +60,9 @@ check_error lost_n {measure::lost_cycles {16 16} 0} "*n must be*"
 
 # Compares that bring a start error down to the settled limit, at 1.1 times the time constant
 
-check settle_loop_start {core::settle_compares 4.7 62.5e-12 0.3e-12} 28
-check settle_small_start {core::settle_compares 4.7 12.8e-12 0.3e-12} 20
-check settle_slower {core::settle_compares 9.4 62.5e-12 0.3e-12} 56
+check settle_loop_start {core::settle_compares 4.7 62.5e-12 0.3e-12} 31
+check settle_small_start {core::settle_compares 4.7 12.8e-12 0.3e-12} 22
+check settle_slower {core::settle_compares 9.4 62.5e-12 0.3e-12} 61
 check settle_under_limit {core::settle_compares 4.7 0.2e-12 0.3e-12} 0
 check settle_on_limit {core::settle_compares 4.7 0.3e-12 0.3e-12} 0
 check_error settle_tau {core::settle_compares 0 12e-12 0.3e-12} "*not a positive number*"
