@@ -5,7 +5,9 @@ The plan was read by reviewers who had no part in it, each working concrete case
 Twelve faults came out of the first review (R1 to R12), six cases out of a second reading of the plan
 (S1 to S6), twelve more out of a review of the first closed loop (R13 to R24), and ten out of a
 review of the calibrating loop (R25 to R34), and six more out of a review before the corners (R35 to
-R40; R35 to R37, on the trim under mismatch, are not taken up yet and stand in the pending list). The table keeps each
+R40; R35 to R37, on the trim under mismatch, are not taken up yet and stand in the pending list). A review of
+the late ring's window found R41 to R46; R45 and R46, on the mirrors under mismatch, are in the table, and
+R41 to R44, on the handover over the whole reference cycle and the window's timing, are not taken up yet. The table keeps each
 failing case, how bad it is, what the design does about it and the run that shows it. Runs named as
 ``make X`` are make targets; the loop, bands, presc, selcnt, model, monitor, reset and logic benches also
 run in sign-off. Where a part is not built yet, the case stands on the pending list in ``signoff/pending``
@@ -392,8 +394,8 @@ behavioural model, and all others from the schematic.
      - The loop bench took 1578 to 1640 CPU-s a corner in the sign-off run on ea2bfaa.
      - breaks the CI budget
      - The trim DAC's decode moved into the logic (50 devices out of the pump). The lock run's length is
-       set from the model's τ at the corner, 1.1 times the compares that bring the start error under
-       0.3 ps, plus four read compares (read over four instead of six settled compares, spe moved by
+       set from the model's τ at the corner, 1.1 times (1.2 since the pump's repeated mirrors, failure
+       notes) the compares that bring the start error under 0.3 ps, plus four read compares (read over four instead of six settled compares, spe moved by
        at most 0.016 ps and the spur by 0.3 dB). The ss loop now settles with τ of 4.8 compares
        against 10.1.
      - Sign-off run of ``.ci/run`` on a clean clone of 514d30b (empty HOME): the loop bench took 916.8,

@@ -45,7 +45,7 @@ inject, loop and lock_n benches come from the schematic (no layout exists), thos
 of lock_n's settling runs from the behavioural model fitted to the schematic blocks at each corner, and
 those of the logic benches from the logic in Icarus or in co-simulation with the model. The loop runs at
 N = 16 in the band the logic's search keeps at the corner, with the trim code the logic settles on
-there (-13, -12 and -9 at tt, ss and ff, the highest code below where early flips in the trim sweeps
+there (5, -1 and 5 at tt, ss and ff, the highest code below where early flips in the trim sweeps
 below). lock_n runs at N = 14 and 18: its model settles from a quarter period of each sign, and its ten
 transistor cycles start fast at N = 14 and slow at N = 18, at a 4 ps trap step at tt and ss and 2.5 ps at ff
 (a larger step stops on a time step there), with the start asked of a ring run at the same step and 3.4 ps of
@@ -126,13 +126,19 @@ sequence restarts and locks again in a faster band. Every other case passes. In 
 successive approximation ended one code below the flip and the walk went on to the code where cold_n16
 locked, so a lock raised on a timer would have failed it.
 
-The trim sweeps (`make trim` with `TRIM_CODES` of four codes a corner, schematic, on 55ed33d's
-circuits, near lock, N = 16) put early's flip between -13 and -12 at tt, -12 and -11 at ss and -9 and
--8 at ff, as before the ring's changes, so the trim codes of the loop and lock_n benches stand. At
-those codes the static phase error at the output is +0.595, -0.615 and +1.951 ps in the sweeps. The
-output's zero lies at -14.19 at tt, 1.69 codes from the flip; at ss (-14 to -11) and ff (-11 to -8) it
-does not cross zero within the codes run, and the sweep stops there with an error (design review, R27
-and R31). Each code's run took 902 to 949 CPU-s, with other runs beside them.
+The trim sweeps (`make trim` with `TRIM_CODES`, schematic, on the circuits of acbcfde, near lock, N =
+16; three codes a corner, then two beside the flip) put early's flip between 5 and 6 at tt, -1 and 0
+at ss and 5 and 6 at ff, so the loop and lock_n benches preset 5, -1 and 5. The pump's steering fix
+of that commit (failure notes) moved the flip from -13, -12 and -9, near the trim's low end, to
+within six codes of its middle. At the preset codes the static phase error at the output is +0.704,
+-0.662 and +2.005 ps in the sweeps. The output's zero lies at code 2.01 at tt, 3.49 codes from the
+flip, so the sweep's own check of one LSB fails there; at ss it lies at 0.82, 1.32 codes from the flip;
+at ff the output's error rose from +1.082 to +2.145 ps over codes 0 to 6 without crossing zero, and
+that sweep stops with an error (design review, R27 and R31). Each code's run took 756.6 to 907.6
+CPU-s, with other runs beside them. The sweeps ran before the low-pass in front of the pump's OTAs
+was taken out (5669943). After it, `TRIM_CODES="5 6" make trim CORNER=tt` on a5b66a1 read early in
+none of the read compares at 5 and in all of them at 6 (static phase error +0.531 and +0.817 ps), and
+the loop runs at ss and ff read early in none of theirs at -1 and 5.
 
 The model bench runs N = 14 to 18 and, at each N, reads the bandwidth at the search's lock point and at
 both ends of the drift that the design holds (the vctrl at which the ring runs N · f_ref, less and

@@ -473,3 +473,148 @@ N = 14). The start's refining ring run is now made at the core's step. The first
 folded into the start. At ff the core stops on a time step at 3 and 4 ps (trap and gear, and with
 every tolerance option tried) where ref and refb switch, so ff runs at 2.5 ps. A step that stalls
 falls back to a finer one.
+
+## Mirrors under mismatch
+
+Figures here are from the schematic at tt on the five mismatch seeds of the mirror bench (amber,
+birch, cedar, delta, ember; σ = 15 mV of threshold per transistor instance, every instance its own
+draw). Runs of the pump alone take ibias from an ideal 7.13 µA source; `make mirrors_mm` runs the
+bias block into the pump.
+
+**Every copy hung on single devices.** The mirror bench's first run, on the design before this
+section (5b996c8), spread the pump's current from 9.24 to 90.4 µA against 57.06 nominal (−83.82%),
+ibias by +54.86%, the ramp's current by +36.07% and the trim's step by +318%; up and down parted by
+up to −44.99%, and the switched-capacitor OTA's offset reached −32.01 mV. Every copy into the pump,
+the ramp and the bleed DAC took one or three reference devices at low overdrive, so one draw moved
+each loop quantity by tens of percent. `make loop CORNER=tt N=16 SEED=amber` on that design still
+locked, with a static phase error of −22.048 ps, in 1857.7 CPU-s. Fix: the attempts below.
+
+**Pump, attempt 1: repeated units in weak inversion.** Twelve and 24 slvt units on the two sides of
+each copy, at a gm/Id of 14 to 16: the pump's current spread −12.8%, up and down −17.5 to +28.8%,
+the trim's step −19.6 to +9%. In weak inversion every unit's offset moves its current by
+gm/Id · σ, about 22%, so even 24 units a side leave about 6% per ratio. Not taken.
+
+**Pump, attempt 2: more overdrive.** Sources at 650 nm and sinks at 2 µm, 16 and 32 units, near a
+gm/Id of 10: −10.2% of pump current, up/down −20.1% on ember, trim step −30.5%. Sources in strong
+inversion (gm/Id 7.5 at 1.2 µm) lost current at ss: at vctrl 0.45 V they gave 49.9 µA, 13% short,
+because the source OTA cannot pull pgate under about 0.28 V. Fix: a follower under the source OTA,
+which shifts its output down onto pgate, and the sources kept near gm/Id 10.
+
+**Pump, attempt 3: 24 units a side, longer devices.** Sources at 1 µm and sinks at 3 µm, 24 units on
+both sides of each copy, the follower: pump current 53.39 to 59.72 µA (−6.7%), up and down within
+±4.5% on four seeds but −14.3% on ember, trim step −31.7% on amber. On ember the 24 reference-sink
+units draw a mean of +8.4 mV, about 2.7 σ of a 24-unit mean, which alone takes −7.2%; the sources add
+−3%, the source OTA's offset −3.1% and the sinks −2.8%. On amber the bleed DAC's diode group gave
+−39% of full scale.
+
+**Pump, attempt 4: source degeneration.** 60 mV across a resistor under each group of sources
+brought ember to −11.2%, but at ss without mismatch up and down parted by −12.5% at 0.25 V and the
+current fell 13% at 0.45 V, for want of headroom. Not taken.
+
+**Pump as built.** Attempt 3 with 32 units in each bleed DAC diode: pump current −6.7%, trim step
+−24.4% on amber (0.3337 ps) and −16.8% on delta. Without mismatch at ss, up/down read 59.22/58.77 µA
+at 0.25 V, 57.85/57.66 at 0.35 and 55.85/55.81 at 0.45; ff stays at 57.2 µA. Up and down still part
+by −14% on ember (pending list). They are two mirror ratios and two OTA offsets read through the
+units' output conductance (about 0.2% a millivolt), and at the gm/Id of 9 to 10 that the headroom
+allows each instance moves its current by 13 to 15%; 5% on five seeds would take about 200 units
+a side, which the core's simulation time cannot carry (the 24-unit pump already took the three-cycle
+lock deck from 72.9 to 91.0 CPU-s). Matching the up and down units against each other while the
+pump idles, or swapping them from cycle to cycle, would remove the ratio itself; neither is built.
+
+**Bias: the copies degenerated, not overdriven.** The bias's pump copy has to leave the pump's
+input diode its level at ss, about 0.25 V under vdd, so its units cannot take the overdrive of
+strong inversion. They run instead in weak inversion, 24 units of one fin on each side of the
+reference and pump copies and 16 of four fins for the ramp, each group above a source resistor
+that drops about 85 mV at tt. The resistor adds to the units' 1/gm, so a unit's offset moves its
+current about three times less than without it, as a larger overdrive would. The seeds draw
+threshold offsets only: the resistors' own mismatch is not simulated. The first sizing, with larger
+resistors, left the pump's copy too little headroom at ss; the resistors were cut to keep about
+4 kT/q (0.14 V) there, and the OTA's loads shortened to 700 nm so ota_mirror sits near gate. The OTA
+holding the switched capacitor has 12 input units a side at 400 nm and six load units a side. On
+the five seeds `make mirrors_mm` (de6c9bf) reads ibias +7.70% and the ramp's current +5.91% of
+nominal, every bias moves by under 0.01% over its last reference cycles, the slowest settles with
+τ = 104.8 ns, and the OTA's offset reaches +15.07 mV (amber), which the switched capacitor's
+current follows through held.
+
+**The 24-unit pump rang inside the loop.** `make loop` on de6c9bf (schematic, N = 16, five to seven
+runs side by side) missed rows at every corner: at tt the injection errors swung between -11.04 and
++4.90 ps with a period of about seven compares and never settled (largest of the last 16 compares
+11.035 ps against 10, 0.314 ps of start error left against 0.3); at ff 13.271 ps, 0.745 ps left and
+the model off by 23.66%; at ss the errors settled but at -8.78 ps at the detector, static phase
+error +7.658 ps and spur -30.06 dBc. `make loop CORNER=tt N=16 SEED=amber` swung the same way
+(14.223 ps). The DC benches could not see it. The pump alone at tt with up and dn both on, ibias
+ideal and vctrl stepped by 10 mV, rang by ±13 µA with a period of about 26 ns and no decay; with
+pgate held by a source the sink side decayed, so the source side's loop was at fault. When the
+follower went in under the source OTA, the Miller capacitor had moved from pgate to so_out, across
+the OTA, which does not invert; and so_out's 200 fF stood against pgate's pole, about 200 source fins
+of 1 µm behind a follower of 1.8 µA. Tried on the same step (schematic, tt unless named): the
+capacitor back on pgate, still ringing ±0.6 to 0.8 µA after 120 ns; no Miller capacitor and 1 pF on
+so_out, ±0.25 µA decaying slowly, the sink side ringing at 22 ns; four times the OTAs' and the
+follower's tails, ringing again (±1.2 to 3.4 µA) and the ss offsets moved by 0.4 to 0.6 µA; 3 pF.
+Fix: no Miller capacitor on the source side, 5 pF on so_out, and both OTAs reading vctrl through a
+40 ns low-pass, since only vctrl's mean matters to them. A 4% step of ibias then settles in about
+40 ns without ringing at tt and ff; at ss with vctrl at 0.25 V the sink side creeps back over about
+100 ns with up to 1.4 µA (2.4%) left in between.
+
+**The pump's steering gaps, once the units held their current.** After the fix above, `make loop`
+on 290efa5 (schematic, N = 16) locked at every corner with N periods in every cycle, but missed rows
+that it had met before: at tt (trim −13) a static phase error of +5.026 ps against 3, spur −33.80 dBc
+and lock error 8.212 ps; at ss (trim −12) −10.17 ps at the detector, +9.051 ps, −28.53 dBc and
+13.962 ps; at ff (trim −9) 0.331 ps of the start left against 0.3. Trim sweeps on the same commit at
+two codes each (−16 and −3 at tt, −16 and 0 at ss), extrapolated, put the detector's zero near
+code −22.6 at tt and −31 at ss, past the trim's end at −16. The pump
+bench's zero-offset deck (the detector driving the pump into vctrl held at 0.35 V, trim 0, ibias
+from an ideal source) read 611.8 aC of up charge a cycle at tt, 10.73 ps of pump current, against
+360.2 aC (6.32 ps) with the pump of 41bc755 in its place, and 988.4 aC at ss. Cause: up's dump switch
+took up and its vctrl switch upb, one inverter later, so at the start of each up pulse both switches
+were off and at its end both were on; the dn side, whose vctrl switch takes dn, had it the other
+way round. What the units push into their drain node through a gap goes to vctrl at the start of
+an up pulse and to the dump node at the end of a dn pulse, so both gaps add up charge. The old
+100 nm units fell out of saturation within the gap (the source node rose from 0.40 to 0.62 V and
+the sink node fell to 0.05 V) and cut their own current, which hid the fault; the 1 µm and 3 µm
+units keep their current through it and their nodes move by about 0.1 V. Fix: up's dump switch
+takes upb through one more inverter, so on both sides the vctrl switch moves first on both edges,
+and a dummy gate keeps the load that up drove. The same deck then read −59.4 aC (−1.04 ps) at tt
+and 0.35 V, −86.7 and −35.1 aC at 0.25 and 0.45 V, −73.6, +109.8 and +270.0 aC at ss and −136.8,
+−53.6 and +53.4 aC at ff. The other order, dn's vctrl switch on dnb through one more inverter, read
+−16.5 aC at tt and 0.35 V but +248.1 and −169.2 aC at 0.25 and 0.45 V and +431.0 aC at ss and 0.25
+V, so it was not taken. `make pump CORNER=tt` with the fix: −82.7 aC at zero offset and trim 0 with
+the bias block feeding the pump, trim step 0.459 ps, arbiter offset −0.078 ps, 433.2 CPU-s.
+
+**The OTAs' low-pass slowed the loop.** With the steering fixed (acbcfde, trims 5, -1 and 5),
+`make loop N=16` (schematic) met the static phase error and spur rows at every corner, but its
+injection errors settled more slowly than the model planned and kept a slow tail: τ 4.429, 4.741 and
+4.236 compares at tt, ss and ff against the model's 4.105, 4.323 and 3.688, and at ff 0.394 ps of
+the start was left over the read compares, against 0.3, so the bench failed there (the last seven
+errors at ff fell by about 0.17 ps a compare, from -1.733 to -0.634 ps). `make loop CORNER=tt N=16
+SEED=amber` failed the same way (0.333 ps left). The pump's effective current was not the cause:
+the zero-offset deck with ref leading by 20, 50 and 100 ps read 51.5, 48.1 and 46.9 µA at ff against
+49.4, 48.2 and 47.9 µA for the pump of 41bc755. Cause: the low-pass in front of the two OTAs (200 kΩ
+and 200 fF) hung its capacitor on vctrl through the resistor, so for moves slower than 40 ns C_int
+was about an eighth larger than for a compare's step; the loop's gain fell by as much, and the
+doublet left a tail of about ten reference cycles. Fix: the OTAs read vctrl itself. The pump alone
+(ibias ideal, up and dn both on, vctrl stepped by 10 mV) then settled within about 60 ns at ff
+(-0.469 µA 5 ns after the step, under 0.04 µA from 60 ns on) and faster at ss (+0.491 µA 20 ns after the step and +0.002
+60 ns after it, against +1.247 and +0.680 with the low-pass). Twice the OTAs' tails was tried on the same step and
+rang at ff, with the low-pass (±0.05 µA after 250 ns) and without it (±0.8 µA, still ±0.08 µA 280 ns after the step),
+so it was not taken.
+
+**The transistors still settled slower than the lock run was planned for.** Without the low-pass
+(5669943), `make loop N=16` met every row at tt (τ 4.275 against the model's 4.105, 0.2086 ps left),
+but at ss and ff the transistors settled with τ 4.746 and 4.039 against 4.323 and 3.688, and the lock
+run, planned at 1.1 times the model's τ, left 0.3005 and 0.314 ps of the start over the read compares
+against 0.3. The pump's current over a pulse is a little under its operating point's (`make pump
+CORNER=ff`: 46.93 µA from a lead and a lag of 200 ps against 48.28 up and 48.31 down at 0.35 V; at tt
+54.85 against 56.98 and 56.99), and vctrl moved by 31.9 to 35.1 µV a picosecond of error at ff in
+the lock run against 36.6 from the operating point and C_int; the rest of the difference was not
+found. The model's pump stays fitted from operating points. Fix: the lock run is planned at 1.2
+times the model's τ (two more compares at ss and ff). On a5b66a1 ss and ff then left 0.1976 and
+0.1898 ps, with `model_error_pct` 9.04 and 8.58 against the row's 20.
+
+**The loop bench over 25 CPU-minutes.** The 24-unit pump and bias took the loop bench from 1017.9
+to 1101.6 CPU-s a corner (sign-off run on 04c9c80) to 1571.3 to 1760.8 (de6c9bf, five to seven runs
+side by side). In a deck without a seed, repeated units with the same nets and sizes are now
+merged into one device of their fins' sum before the run (the seeded decks keep every instance).
+On the pump's operating-point deck at tt this took 12.7 s to 5.1 s and moved the pump's currents by
+at most 0.02% (up 56.9996 against 56.9889 µA, dn 57.0047 against 57.0048), which BSIM-CMG's fin
+scaling leaves.
