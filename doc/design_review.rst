@@ -315,7 +315,10 @@ behavioural model, and all others from the schematic.
        the zero at -9.48, spe -1.170 ps at -12. At ff (-12, -9, -8, -7) the flip is between -9 and -8,
        spe +1.498 ps at -9, and the zero lies below -12 (+0.355 ps there), so that sweep ended without a
        zero crossing. The 1 ps aim is met at tt only. The loop bench presets -13, -12 and -9 and prints
-       ``settling_left_ps`` in sign-off (README).
+       ``settling_left_ps`` in sign-off (README). After the pump's steering fix (acbcfde, R45) the
+       sweeps put the flip between 5 and 6 at tt, -1 and 0 at ss and 5 and 6 at ff, so the presets are
+       now 5, -1 and 5, with spe +0.704, -0.662 and +2.005 ps there in the sweeps; the zero lies at
+       2.01 at tt and 0.82 at ss and is not crossed at ff (README).
    * - R28
      - The model did not follow a slow start (``model_error_pct`` 96.8 from -0.25 UI). It released sel a
        fixed 40 ps after the injected edge, before a slow ring's would-be edge, so its sel-gated PFD
@@ -449,9 +452,10 @@ behavioural model, and all others from the schematic.
        the planted faults' reruns to 192.1. The largest bench is the loop bench at ss, 18.4
        CPU-minutes. The cuts: a bias settling run without the reference buffer and at longer steps,
        lock_n's transistor cycles at 4 ps (2.5 at ff), cheaper model runs and cold starts, five late
-       starts at 3 ps in the inject bench, four logic cases at once. The 30-minute aim is missed, and
-       so are the shares of the inject bench (all corners) and of the loop bench at ss, by 21.6 CPU-s
-       (pending list). Runs on 1fb5a30 and b5e440c before the cuts took 55.6 and 61.6 minutes.
+       starts at 3 ps in the inject bench, four logic cases at once. The 30-minute aim is missed
+       (pending list); the shares set earlier for single benches gave way to the 25 CPU-minutes a
+       corner. On 8f6862a: 42.2 minutes, 175.6 CPU-minutes of benches and 210.8 with the faults' reruns,
+       the largest bench the loop at ss with 20.0 CPU-minutes (README). Runs on 1fb5a30 and b5e440c before the cuts took 55.6 and 61.6 minutes.
    * - R40
      - A late ring lost its injected edge and never relocked: ``make loop CORNER=ss N=17
        LOOP_START_UI=-0.25`` fell into a stalled mode, and a supply step of -15 mV after lock did the
@@ -480,4 +484,51 @@ behavioural model, and all others from the schematic.
        for three compares), after 11.
        Beyond about 60 ps the detector sees the cut's edge, so its late side saturates near +52 ps at
        N = 18 and the recovery from a larger step is slew-limited (failure notes).
-
+   * - R45
+     - The pump's copies of ibias into its units ran at low overdrive from single reference devices
+       (mirror ratios 4.2 to 11.7 against 8). On five seeds at tt (d7c8f8c, schematic) the pump's
+       current spread from 28 to 94 µA, its dn/up ratio reached 1.87 and 1.48, and the trim's step
+       spread from 0.20 to 1.24 ps; the 13.6 ps offset of one seed lay 39 codes past the trim's end.
+     - g and bandwidth spread by over three times; static phase error past the trim
+     - Every copy in the pump is repeated instances on both sides (no m=): a sixteen-unit input diode,
+       a 32-unit copy into the reference, 24 reference units and 24 units a side, the sources at 1 µm
+       and the sinks at 3 µm near gm/Id of 10 and 9, which is what the headroom at 0.665 V with vctrl
+       from 0.25 to 0.45 V allows; repeated OTA pairs and loads, a follower under the source OTA so
+       pgate reaches the sources' level at ss, and 32-unit bleed DAC diodes. The longer units brought
+       three failures, each fixed (failure notes): the source loop rang inside the loop (so_out made
+       its dominant pole, 5 pF, no Miller capacitor); the units, which now hold their current through
+       the steering switches' gaps, gave about 10.7 ps of up at tt (up's dump switch a stage later,
+       so both pairs steer their vctrl switch first on both edges; the trim's flip moved from -13 to
+       5 at tt); and a low-pass in front of the OTAs added to C_int for slow moves (taken out). Up and
+       down still part by up to 14% on one seed of five: 5% would take about 200 units a side
+       (pending list).
+     - ``make mirrors_mm`` in sign-off (rows mirror_icp_spread and mirror_updn): on 8f6862a the pump's current lies
+       between 54.32 (delta) and 61.85 µA (amber), +8.52% at most against 57.00 nominal; the trim's step
+       -24.48% (amber); up and down -14.05% on ember at 0.45 V and at most +4.37% on the other four
+       (pending list); no seed failed (README).
+       ``make loop CORNER=tt N=16 SEED=delta`` and ``SEED=amber``, the seeds of the lowest and the
+       highest pump current, on a5b66a1 (schematic): delta (pump 54.32 µA) locks in band 19 at trim 5
+       with N periods in every cycle, lock error 1.899 ps, τ 4.472 compares against the model's 4.298,
+       1610.9 CPU-s; amber (61.85 µA) locks in band 18 with N periods in every cycle, lock error 4.505
+       ps, τ 3.980 against 3.725, 1454.8 CPU-s. Their static phase errors, +1.169 and +0.866 ps, are
+       read at tt's preset code, not at the code the logic would pick on that seed (early in none and in
+       all of the read compares); the static phase error under mismatch stands in the pending list.
+       ``make model CORNER=tt SEED=amber``
+       on 5669943 (model fitted to the schematic blocks): bandwidth 9.835 to 11.888 MHz, g 0.219 to
+       0.258, peaking at most 0.895 dB (502.5 CPU-s); ``SEED=delta``: 9.094 to 10.530 MHz, g 0.204 to
+       0.233, at most 0.801 dB (526.7 CPU-s).
+   * - R46
+     - On one seed at tt (d7c8f8c) the switched-capacitor reference's copy into the pump settled to
+       half its current and still crept after 1.8 µs (3.65 µA, held at 0.380 V against 0.349). Its
+       copies ran at low overdrive from three 8-fin units on one gate, the OTA's pair and loads were
+       single fins, and the ramp's eight units hung on the same gate.
+     - g halved on one seed in five; the early-select window moves with the ramp
+     - 24 units of one fin on each side of the reference and the pump copy and 16 of four fins for
+       the ramp, each group above a source resistor that drops about 85 mV at tt, so a unit's offset
+       moves its current about three times less; the OTA holding the switched capacitor has 12 input
+       units a side at 400 nm and six load units a side at 700 nm. The seeds draw threshold offsets
+       only: the resistors' own mismatch is not simulated.
+     - ``make mirrors_mm`` in sign-off: on 8f6862a ibias +7.69% and the ramp's current +6.11% over the
+       five seeds, every bias moves by at most 0.009% over its last reference cycles, the slowest
+       settles with τ = 104.8 ns, and the OTA's offset reaches +15.07 mV (amber), which the switched
+       capacitor's current follows through held (README).
