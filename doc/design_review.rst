@@ -502,7 +502,7 @@ behavioural model, and all others from the schematic.
        5 at tt); and a low-pass in front of the OTAs added to C_int for slow moves (taken out). Up and
        down still part by up to 14% on one seed of five: 5% would take about 200 units a side
        (pending list).
-     - ``make mirrors_mm`` in sign-off (rows mirror_icp_spread and mirror_updn): on 8f6862a the pump's current lies
+     - ``make mirrors_mm`` in sign-off (rows mirror_icp_spread and mirror_updn), schematic, on 8f6862a: the pump's current lies
        between 54.32 (delta) and 61.85 µA (amber), +8.52% at most against 57.00 nominal; the trim's step
        -24.48% (amber); up and down -14.05% on ember at 0.45 V and at most +4.37% on the other four
        (pending list); no seed failed (README).
@@ -528,7 +528,7 @@ behavioural model, and all others from the schematic.
        moves its current about three times less; the OTA holding the switched capacitor has 12 input
        units a side at 400 nm and six load units a side at 700 nm. The seeds draw threshold offsets
        only: the resistors' own mismatch is not simulated.
-     - ``make mirrors_mm`` in sign-off: on 8f6862a ibias +7.69% and the ramp's current +6.11% over the
+     - ``make mirrors_mm`` in sign-off, schematic, on 8f6862a: ibias +7.69% and the ramp's current +6.11% over the
        five seeds, every bias moves by at most 0.009% over its last reference cycles, the slowest
        settles with τ = 104.8 ns, and the OTA's offset reaches +15.07 mV (amber), which the switched
        capacitor's current follows through held (README).

@@ -16,9 +16,9 @@ proc core::setting {name default} {
 
 # Trim code preset for a lock run. The trim search belongs to the logic, which is not in these benches.
 # The logic's search clears a bit on an early majority, so it settles on the highest code where early
-# is in the minority. In the trim sweeps (make trim) early was high in at most one of the six read
-# compares at 5 and in all of them at 6 at tt, in none at -1 and all at 0 at ss, and in none at 5 and
-# four at 6 at ff.
+# is in the minority. In the trim sweeps (make trim) early's share of the read compares was 0.2 at 5
+# and 1 at 6 at tt (0 and 1 in a later sweep on a5b66a1), 0 at -1 and 1 at 0 at ss, and 0 at 5 and
+# 0.8 at 6 at ff.
 proc core::trim_preset {} { return [dict get {tt 5 ss -1 ff 5} [sim::corner]] }
 
 # Static register levels

@@ -58,7 +58,7 @@ check_error lost_garbled {measure::lost_cycles {16 1x6} 16} "*1x6*"
 check_error lost_fraction {measure::lost_cycles {16 15.5} 16} "*15.5*"
 check_error lost_n {measure::lost_cycles {16 16} 0} "*n must be*"
 
-# Compares that bring a start error down to the settled limit, at 1.1 times the time constant
+# Compares that bring a start error down to the settled limit, at 1.2 times the time constant
 
 check settle_loop_start {core::settle_compares 4.7 62.5e-12 0.3e-12} 31
 check settle_small_start {core::settle_compares 4.7 12.8e-12 0.3e-12} 22
