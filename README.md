@@ -205,7 +205,12 @@ with τ 4.291 against 4.247, `model_error_pct` 1.04, lock error 2.827 ps, static
 since the detector sees the cut's edge for a ring that late, and locks with 18 periods in every cycle,
 τ 4.159 against 4.410, `model_error_pct` 6.04, lock error 0.947 ps, static phase error -0.871 ps
 (1588.1 CPU-s). The supply steps after lock (`make
-droop CORNER=ss`, schematic, 20 compares after the step) are in the design review's R40 row.
+droop CORNER=ss`, schematic, 20 compares after the step) are in the design review's R40 row. On 2937e1c, with the repeated pump, both signs were run again at ss, N = 18 (schematic and model, band 4,
+trim -1, beside a sign-off run): `make loop CORNER=ss N=18` from 0.2916 UI fast locks with N periods in
+every cycle, lock error 2.808 ps, static phase error -1.136 ps, spur -44.72 dBc, 0.1973 ps left,
+`model_error_pct` 8.93 (1522.7 CPU-s); `LOOP_START_UI=-0.25` (read 0.2114 UI slow) locks with N periods
+in every cycle, lock error 0.739 ps, static phase error -1.317 ps, spur -43.57 dBc, 0.0175 ps left, but
+`model_error_pct` 23.46, over the row's 20 (1626.6 CPU-s; pending list, failure notes).
 
 CPU seconds of each bench in that sign-off run (lock_n at N = 14 + 18), with the benches side by side on
 the 8-core machine:

@@ -611,6 +611,16 @@ found. The model's pump stays fitted from operating points. Fix: the lock run is
 times the model's τ (two more compares at ss and ff). On a5b66a1 ss and ff then left 0.1976 and
 0.1898 ps, with `model_error_pct` 9.04 and 8.58 against the row's 20.
 
+**The model settles slower than the transistors from a slow start at ss, N = 18.** On 2937e1c,
+`make loop CORNER=ss N=18` (start read 0.2916 UI fast) and `LOOP_START_UI=-0.25 make loop CORNER=ss
+N=18` (read 0.2114 UI slow), schematic and model, band 4, trim -1, both lock with N periods in every
+cycle: lock error 2.808 and 0.739 ps, static phase error -1.136 and -1.317 ps, spur -44.72 and -43.57
+dBc, 0.1973 and 0.0175 ps of the start left. From the slow start the transistors' first errors fell
+from +46.974 to +40.543 and then +28.182 ps (a ratio of 0.70 on the second compare, about 0.78 after),
+so their fitted τ is 3.658 compares against the model's 4.516: `model_error_pct` 23.46, over the row's
+20; from the fast start 8.93. The same slow start read 6.04% on 1fb5a30, before the pump's mirrors. The
+cause is not found yet, and the run stands in the pending list.
+
 **The loop bench over 25 CPU-minutes.** The 24-unit pump and bias took the loop bench from 1017.9
 to 1101.6 CPU-s a corner (sign-off run on 04c9c80) to 1571.3 to 1760.8 (de6c9bf, five to seven runs
 side by side). In a deck without a seed, repeated units with the same nets and sizes are now
