@@ -5,7 +5,7 @@ DROOP_MV ?= -15 -25
 # SEED=name on any target runs its decks with that mismatch seed (scripts/mismatch.tcl)
 export SEED
 
-.PHONY: loop lock_n droop bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump enable mirrors_mm
+.PHONY: loop lock_n droop bands kappa presc selcnt trim drift model monitor reset logic check test review inject powerup skew lf pump enable mirrors_mm start
 
 build/.setup: scripts/setup.sh
 	bash scripts/setup.sh
@@ -13,6 +13,11 @@ build/.setup: scripts/setup.sh
 # Whole transistor loop from a preset band and a quarter-period start error
 loop: build/.setup
 	CORNER=$(CORNER) N=$(N) tclsh scripts/loop.tcl
+
+# Lock at N in the logic's own start order: the ring free at vpreset in the searched band, injection,
+# then preset released with the pump, at trim 0
+start: build/.setup
+	CORNER=$(CORNER) N=$(N) tclsh scripts/start.tcl
 
 # Lock at one N (14 or 18): the model fitted at CORNER settling from a quarter period either way, and
 # ten reference cycles of the whole transistor core started near lock

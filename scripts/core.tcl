@@ -158,8 +158,9 @@ proc core::ring_at_step {band vctrl n floor step} {
 # cycles there to hold its nodes within the 0.5 mV the .ic needs, and 140 at tt and ff (the loop
 # bench's LOOP_BIAS_CYCLES, lock_n::bias_cycles).
 # Returns the bias's settling dictionary and the .ic line.
-proc core::bias_start {cycles} {
-    set bias [behav::bias_settling $cycles]
+# With PRESET, preset is held high over the first PRESET cycles (all of them when PRESET is CYCLES).
+proc core::bias_start {cycles {preset 50}} {
+    set bias [behav::bias_settling $cycles $preset]
     set nodes [dict get $bias nodes]
     if {[catch {pump::settled_ic xcore.xbias. [dict keys $nodes] [lmap pair [dict values $nodes] { lindex $pair 0 }] \
             [lmap pair [dict values $nodes] { lindex $pair 1 }] [dict get $bias cycles]} bias_ic]} { sim::fail $bias_ic }
@@ -235,8 +236,13 @@ proc core::lock_body {name vectors tstop step} {
 # or lacks a vector, fails the bench. With STALL "report", a run that stops on a too small time step
 # returns "stalled" instead.
 proc core::lock_run {name title n band trim tref vstart bias_ic cycles vectors {supply "{vdd}"} {step 2e-12} {stall fail}} {
-    set body [lock_body $name $vectors [lock_stop $cycles $tref] $step]
-    if {[sim::run $name [deck $title $n $band $trim [lock_controls $tref $vstart $bias_ic] $body $supply] $stall] eq "stalled"} { return stalled }
+    return [run $name $title $n $band $trim [lock_controls $tref $vstart $bias_ic] [lock_stop $cycles $tref] $vectors $supply $step $stall]
+}
+
+# Run of the whole core with the sources CONTROLS up to TSTOP, otherwise as core::lock_run
+proc core::run {name title n band trim controls tstop vectors {supply "{vdd}"} {step 2e-12} {stall fail}} {
+    set body [lock_body $name $vectors $tstop $step]
+    if {[sim::run $name [deck $title $n $band $trim $controls $body $supply] $stall] eq "stalled"} { return stalled }
     if {[catch {measure::read_table [file join $sim::folder $name.txt]} table]} { sim::fail "$name: $table" }
     foreach vector $vectors {
         if {![dict exists $table $vector]} { sim::fail "$name: no column $vector in $name.txt" }
@@ -292,4 +298,31 @@ proc core::count_error {edges ref_edges n} {
     if {[catch {measure::periods_per_cycle [dict get $edges out] $injected} counts]} { sim::fail "output count: $counts" }
     if {[catch {measure::count_error $counts $n} count_error]} { sim::fail "output count: $count_error" }
     return $count_error
+}
+
+# Drain currents of the bias's 24 output units into the pump, as vectors of a core run. Without a seed
+# the deck has them merged into nout_1 (sim::merge_parallel).
+proc core::bias_units {} {
+    if {[catch {mismatch::seed} seed]} { sim::fail $seed }
+    set units [expr {$seed eq "" ? 1 : 24}]
+    set sources {}
+    for {set unit 1} {$unit <= $units} {incr unit} { lappend sources "@n.xcore.xbias.nout_$unit\[ids\]" }
+    return $sources
+}
+
+# Current of the bias into the pump over TABLE's time, the sum of the SOURCES' drain currents
+# (core::bias_units), which flow out of the PMOS units and read negative
+proc core::bias_current {table sources} {
+    if {![llength $sources]} { error "core::bias_current: no output units" }
+    set total {}
+    foreach name $sources {
+        if {![dict exists $table $name]} { error "core::bias_current: no column $name" }
+        set column [dict get $table $name]
+        if {![llength $total]} {
+            set total [lmap value $column { expr {-$value} }]
+        } else {
+            set total [lmap sum $total value $column { expr {$sum - $value} }]
+        }
+    }
+    return $total
 }

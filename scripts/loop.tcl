@@ -68,12 +68,8 @@ set compares [expr {max($compares, $window + 1, $read + 1)}]
 set cycles $compares
 set tstop [core::lock_stop $cycles $tref]
 
-# Pump bias current: the 24 output units of the bias, as drain currents. Without a seed the deck has
-# them merged into nout_1 (sim::merge_parallel).
-if {[catch {mismatch::seed} seed]} { sim::fail $seed }
-set units [expr {$seed eq "" ? 1 : 24}]
-set sources {}
-for {set unit 1} {$unit <= $units} {incr unit} { lappend sources "@n.xcore.xbias.nout_$unit\[ids\]" }
+# Pump bias current: the 24 output units of the bias, as drain currents
+set sources [core::bias_units]
 set vectors [concat v(xcore.ref) v(xcore.fb_p) v(xcore.mux_p) v(clk_out) v(early) i(vdd) v(vctrl) $sources]
 set table [core::lock_run lock "lock run, N $n, band $band, trim $trim" $n $band $trim $tref $vstart $bias_ic $cycles $vectors]
 
@@ -97,15 +93,7 @@ set settling_left [behav::settling_left $settling [expr {$compares - $read}] [ex
 
 # Pump bias over the first reference cycle and over the last one. The loop gain follows it, so the
 # two must agree within 1% for the run to show the settled loop from its first compare.
-set bias_current {}
-foreach name $sources {
-    set column [dict get $table $name]
-    if {![llength $bias_current]} {
-        set bias_current [lmap value $column { expr {-$value} }]
-    } else {
-        set bias_current [lmap sum $bias_current value $column { expr {$sum - $value} }]
-    }
-}
+if {[catch {core::bias_current $table $sources} bias_current]} { sim::fail "lock run: $bias_current" }
 set first_cycle [lrange $ref_rises 0 1]
 set last_cycle [lrange $ref_rises end-1 end]
 if {[catch {measure::relative_change $time $bias_current $first_cycle $last_cycle} ibias_change]} { sim::fail $ibias_change }

@@ -197,6 +197,27 @@ proc measure::injection_errors {fb_rises ref_rises} {
     return $errors
 }
 
+# Delay from each edge of FROM to the first edge of TO at or after it
+proc measure::delays_after {from to} {
+    if {[llength $from] == 0} {
+        error "measure::delays_after: no edges to start from"
+    }
+    require_increasing delays_after "start edges" $from
+    require_increasing delays_after "end edges" $to
+    set delays {}
+    foreach edge $from {
+        set index [lsearch -bisect -real $to $edge]
+        if {$index < 0 || [lindex $to $index] < $edge} {
+            incr index
+        }
+        if {$index >= [llength $to]} {
+            error "measure::delays_after: no end edge after $edge s"
+        }
+        lappend delays [expr {[lindex $to $index] - $edge}]
+    }
+    return $delays
+}
+
 proc measure::worst_abs {values} {
     if {[llength $values] == 0} {
         error "measure::worst_abs: empty list"

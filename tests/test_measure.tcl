@@ -71,6 +71,19 @@ check injection_early_late {measure::injection_errors [ring_edges -7e-12 5e-12] 
 check injection_worst_late_early {measure::worst_abs [measure::injection_errors [ring_edges 5e-12 -7e-12] $ref_rises]} 7e-12 1e-21
 check injection_worst_early_late {measure::worst_abs [measure::injection_errors [ring_edges -7e-12 5e-12] $ref_rises]} 7e-12 1e-21
 check injection_none {measure::injection_errors {} $ref_rises} {}
+
+# Delay to the next edge: ref_in rises every 4 ns, ref 80 ps after them, then 300 ps after the third
+set in_rises {2e-9 6e-9 10e-9 14e-9}
+set ref_edges {2.08e-9 6.08e-9 10.3e-9 14.08e-9}
+check delays_known {measure::delays_after $in_rises $ref_edges} {80e-12 80e-12 300e-12 80e-12} 1e-21
+check delays_worst_shift {measure::worst_signed [lmap delay [measure::delays_after $in_rises $ref_edges] { expr {$delay - 80e-12} }]} 220e-12 1e-21
+check delays_half_rate {measure::delays_after {2e-9 6e-9} {2.16e-9 6.16e-9}} {160e-12 160e-12} 1e-21
+check delays_same_time {measure::delays_after {1e-9} {1e-9 2e-9}} {0} 1e-21
+check delays_not_before {measure::delays_after {2e-9} {1.9e-9 2.05e-9}} {50e-12} 1e-21
+check_error delays_no_end {measure::delays_after $in_rises {2.08e-9 6.08e-9 10.3e-9}} "*no end edge after*"
+check_error delays_empty {measure::delays_after {} $ref_edges} "*no edges to start from*"
+check_error delays_garbled {measure::delays_after {2e-9 x} $ref_edges} "*not a finite number*"
+check_error delays_backwards {measure::delays_after $in_rises {2.08e-9 1e-9}} "*go backwards*"
 check_error injection_none_worst {measure::worst_abs [measure::injection_errors {} $ref_rises]} "*empty list*"
 
 # Worst magnitude
