@@ -1,5 +1,10 @@
 # Lock bench in the logic's own start order: the ring free at vpreset in the searched band, injection, then preset's release with the pump
-source [file join [file dirname [info script]] lock_n.tcl]
+source [file join [file dirname [info script]] sim.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] ring.tcl]
+source [file join [file dirname [info script]] pump.tcl]
+source [file join [file dirname [info script]] behav.tcl]
+source [file join [file dirname [info script]] core.tcl]
 
 namespace eval start {
     # Reference cycles from enb's fall to inj_en's rise in a cold start that keeps a band bit: 24 of
@@ -14,11 +19,22 @@ namespace eval start {
     # Reference cycles of the inject state, from inj_en's rise to preset's fall and cp_en's rise
     variable inject_cycles 2
 
-    # Compares from cp_en's rise to the trim's start: loop_settle's reset value
+    # Compares from cp_en's rise to the trim's start, loop_settle's reset value. The lock error is read
+    # over the last 16. Read over compares 13 to 28 instead, it was 10.02 ps at ss, N = 18.
     variable compares 32
-
-    # The lock error is read over the last 16 compares
     variable window 16
+
+    # Trap steps of the core's run, tried in turn. At ff the run stopped on a too small time step at
+    # ref_in in three of six runs at 2.5 ps, 69.7 to 121.5 ns in, and then ran again at 2 ps from the
+    # start, so ff runs at 2 ps alone. At tt and ss 4 ps ran through at N = 14 and 18.
+    variable steps {tt {4e-12 3e-12 2e-12} ss {4e-12 3e-12 2e-12} ff {2e-12}}
+}
+
+# Trap steps to try for the core's run at CORNER, in turn
+proc start::steps {corner} {
+    variable steps
+    if {![dict exists $steps $corner]} { return [list 2e-12] }
+    return [dict get $steps $corner]
 }
 
 # Times of the run for a reference period TREF: inj_en's rise on the falling edge of the first
@@ -89,13 +105,14 @@ set band [core::search_band $n $fref]
 lassign [core::bias_start $start::bias_cycles $start::bias_cycles] bias bias_ic
 set vpreset [dict get $bias vpreset]
 
-# The whole core at the steps of lock_n's transistor run, the next one after a stall
+# The whole core, at the next step after a stall
 set sources [core::bias_units]
 set vectors [concat v(ref_in) v(xcore.ref) v(xcore.fb_p) v(xcore.mux_p) v(clk_out) v(early) v(vctrl) $sources]
 set controls [start::controls $tref $times $vpreset $bias_ic]
 set table stalled
-foreach step [lock_n::core_steps [sim::corner]] {
-    set name [expr {$step == [lindex [lock_n::core_steps [sim::corner]] 0] ? "start" : "start_[core::step_text $step]"}]
+set steps [core::setting START_STEP [start::steps [sim::corner]]]
+foreach step $steps {
+    set name [expr {$step == [lindex $steps 0] ? "start" : "start_[core::step_text $step]"}]
     set table [core::run $name "start in the logic's order, N $n, band $band, trim $trim" $n $band $trim $controls \
         [dict get $times stop] $vectors "{vdd}" $step report]
     if {$table ne "stalled"} break

@@ -15,6 +15,13 @@ check times_first_compare_after_release {
 check_error times_garbled {start::times abc 32} "*not a reference period*"
 check_error times_compares {start::times 4e-9 0} "*not a compare count*"
 
+# Steps: ff at 2 ps alone, any other corner from 4 ps down
+
+check steps_ff {start::steps ff} {2e-12} 1e-18
+check steps_tt {start::steps tt} {4e-12 3e-12 2e-12} 1e-18
+check steps_unknown {start::steps unknown} {2e-12} 1e-18
+check compares_window {expr {$start::compares > $start::window}} 1
+
 # Free ring: periods of 250 ps against 4 ns / 14, so 14 periods end 1.75 output periods early
 
 set tout [expr {4e-9 / 14}]
