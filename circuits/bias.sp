@@ -116,12 +116,10 @@ Nota_load_o_6 gate ota_mirror vdd vdd pmos_slvt l=700n nfin=1
 * The node held has a pole near 3.6 MHz, so the OTA output is made dominant, and a resistor in
 * series with its capacitor puts a zero near that pole.
 Rzero gate gate_c {35k*rpass}
-Ccomp gate_c vdd {0.8p*cpass} $ small, so the diode-connected start settles in about 70 ns
+Ccomp gate_c vdd {0.8p*cpass} $ small, so the tail slews gate from the rail in about 100 ns
 Cfilter gate vdd {150f*cpass} $ keeps the OTA's ripple through the zero off the copy
-* While preset is high the reference branch is diode-connected, so gate starts within about 15%
-* of its final level instead of slewing from the rail for over a microsecond.
-Nassist_n gate preset held vss nmos_slvt l=20n nfin=2 $ 2 fins slvt: far stronger than the OTA's 2.8 uA
-Nassist_p gate presetb held vdd pmos_slvt l=20n nfin=2
+* The OTA holds gate from enable on, so preset's release moves no copy. The bias is settled within
+* about 90 reference cycles of enable at ss, well inside the band search.
 
 * reference branch and its copies
 * Every unit draws its own threshold offset whatever its size, so the ratios average over many

@@ -633,8 +633,8 @@ proc behav::next_run {} { return [incr behav::runs] }
 # The reference first rises 10 ps before half a period, as in the loop bench, so those end levels
 # are the bias's state at time zero of a run clocked that way. ibias must move by under 1% over the
 # last ten cycles.
-# ibias after 120 cycles was 0.86% under its value after 200 at ss, the slowest corner to settle,
-# and within 0.05% of it at tt and ff.
+# ibias after 120 cycles was within 0.003% of its value after 200 at ss, the slowest corner to settle,
+# and within 0.001% of it at tt and ff.
 proc behav::bias_settling {{cycles 120} {preset 50}} {
     variable fref
     set period [expr {1.0 / $fref}]

@@ -153,12 +153,10 @@ proc core::ring_at_step {band vctrl n floor step} {
 # The pump's switched-capacitor reference has no operating point with its clock still (ibias goes
 # to zero), so a core run starts from the bias's settled state. The bias alone runs through the
 # logic's start first (the model's fit takes its figures too), and its capacitor nodes at the clock
-# phase of time zero become .ic lines. At ss the bias's current dips by about a quarter when preset
-# falls and comes back with a time constant of about 20 reference cycles, so the bias runs 200
-# cycles there to hold its nodes within the 0.5 mV the .ic needs, and 140 at tt and ff (the loop
-# bench's LOOP_BIAS_CYCLES, lock_n::bias_cycles).
-# Returns the bias's settling dictionary and the .ic line.
-# With PRESET, preset is held high over the first PRESET cycles (all of them when PRESET is CYCLES).
+# phase of time zero become .ic lines, which need its nodes within 0.5 mV over its last ten cycles.
+# The loop bench and lock_n run it for 200 cycles at ss and 140 at tt and ff (LOOP_BIAS_CYCLES,
+# lock_n::bias_cycles). preset is high over the first PRESET cycles, all of them when PRESET is
+# CYCLES. Returns the bias's settling dictionary and the .ic line.
 proc core::bias_start {cycles {preset 50}} {
     set bias [behav::bias_settling $cycles $preset]
     set nodes [dict get $bias nodes]

@@ -30,15 +30,10 @@ namespace eval lock_n {
     variable early_arrival 3.4e-12
 
     # Reference cycles of the bias's settling run (core::bias_start), of which preset holds the first
-    # 50. At ss the bias's current dips when preset falls and comes back with a time constant of about
-    # 20 cycles, so the bias needs 200 cycles there, as in the loop bench: its nodes still moved 0.09 mV
-    # over the last ten of 200 and would move about 0.35 mV over the last ten of 170, against the 0.5 mV
-    # the .ic allows. A shorter preset settles slower (0.11, 0.19 mV and 1.7% of ibias over the last ten
-    # of 200 with 40, 30 and 10 cycles of it). At tt and ff ibias is back within 0.2% by cycle 100; after
-    # 140 cycles it was 0.009% (tt) and 0.0006% (ff) off its value after 200, and the nodes within 11 uV
-    # and 1 uV. On transistors that moved no figure of N = 14 and 18 at tt and of N = 14 at ff by more
-    # than 0.001 ps or 0.01%; the model's lock error moved by 0.003 to 0.10 ps, inside the scatter of
-    # about 0.2 ps of its settled compares, where the same run shifts on any change of its inputs.
+    # 50. The OTA holds the bias from enable, so preset's release moves nothing there. After 120 cycles
+    # ibias was within 0.003% and the nodes within 5 uV of their values after 200 at ss, the slowest
+    # corner, and within 0.001% and 1 uV at tt and ff (behav::bias_settling, run once at 120 and 200
+    # cycles when the bias's preset assist was taken out).
     variable bias_cycles {tt 140 ss 200 ff 140}
 }
 

@@ -323,7 +323,7 @@ swings gate up, ibias drops from 8.07 to 5.96 uA (ss, before the 81 fF C_sc), an
 time constant of about 20 reference cycles. The loop bench's 120-cycle bias run then left held moving by
 3.2 mV over its last ten cycles at ss. The bias run is now 200 cycles. The dip itself is not mended: at
 a 20-cycle time constant about an eighth of it is still left after the logic's 40 settling cycles
-before the trim.
+before the trim. The diode start was later taken out (Start in the logic's order).
 
 **The trim sweep's runs at ss were not settled.** With the faster pump the first compare of a near-lock
 start came out 12.8 ps early at ss (0.051 UI), and 16 compares left 0.36 ps of it over the read
@@ -628,3 +628,29 @@ merged into one device of their fins' sum before the run (the seeded decks keep 
 On the pump's operating-point deck at tt this took 12.7 s to 5.1 s and moved the pump's currents by
 at most 0.02% (up 56.9996 against 56.9889 µA, dn 57.0047 against 57.0048), which BSIM-CMG's fin
 scaling leaves.
+
+## Start in the logic's order
+
+**Preset's release stepped the bias and moved ref's edge.** While preset was high, two slvt switches
+tied the reference branch's gate to held, a diode start that had replaced the OTA's slew from the rail
+when its tail was 0.3 uA. With the 24-unit copies the diode put held at about 458 mV at ff against a vsc
+of 367 mV, and the pump's bias ran at 4.895 uA against 6.004 uA once the OTA held it. When preset fell,
+the OTA took gate over and first swung it up: the pump's bias dipped by 66% over the next two reference
+cycles and took about ten to recover. The ramp's current, a copy on the same gate, went with it, and the
+ramp sets ref's wait, so ref's edge came up to 181 ps later just as the loop closed. The benches never
+saw it, because every lock run started with preset low and the bias in its released state. `make start
+CORNER=ff` runs the core in the logic's order (bias after 241 cycles with preset high, the ring free at
+vpreset in the searched band, inj_en, preset and cp_en two cycles later, trim 0). On a106f71 (schematic)
+at N = 14, band 31, the ring left 0.4394 UI fast by the search was 207.7 ps (0.73 UI) early at the
+second compare and still 18.5 ps early at the twelfth, and the lock error over the last 16 of 32
+compares was 7.927 ps. At N = 16, band 25 (a 2 ps step after the 2.5 ps run stopped on a time step), it
+was 211.1 ps early at the second compare and 24.9 ps at the eleventh, with a lock error of 9.822 ps.
+Both passed the lock limit by little, and how far the ring is thrown depends on where its phase falls at
+injection; runs at other phases were not made here. Fix: the switches are taken out, and the OTA holds
+gate from enable on. Its 2.8 uA tail slews gate from the rail in about 100 ns. In a one-off run of the
+bias with the reference buffer from enable (2 ps trap, not kept as a bench) the pump's bias overshot by
+up to about 100% at ff and was within 0.05% of its final value after about 60 reference cycles at ff, 75
+at tt and 80 at ss, well inside the 241 of the search, and it did not move when preset fell. On the same
+start (`make start CORNER=ff`, schematic, circuit of this fix) ref's edge moved by at most +0.869 and
++0.681 ps and the pump's bias by -1.021% at N = 14 and 16, and the lock errors were 1.914 and 1.949 ps.
+The pump's bias still moves by about 1% once the pump runs (-0.766% at the last compares).

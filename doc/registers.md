@@ -21,7 +21,7 @@ is not taken, so no sequence begins, and n_refused is set. The next CONTROL writ
 | | | band_fixed | 3 | rw | 0 | skip the band search and use band_set |
 | | | trim_fixed | 4 | rw | 0 | skip the trim and its tracking and use trim_set (lock is still lost after 256 decisions of one sign) |
 | | | n_code | 12:8 | rw | 16 | multiplication factor N, 14 to 18; a write outside this range is refused (n_refused) |
-| 0x1 | TIMING | bias_settle | 7:0 | rw | 24 | reference cycles from enb low (and preset high) to the first count, at least 5 |
+| 0x1 | TIMING | bias_settle | 7:0 | rw | 24 | reference cycles from enb low (and preset high) to the first count, at least 5; with band_fixed, at least 100 (below) |
 | | | loop_settle | 15:8 | rw | 32 | reference cycles for the loop to settle after preset is released |
 | 0x2 | LIMITS | count_floor | 7:0 | rw | 16 | a 32-cycle search count below this (twice this over 64 cycles) means that the ring has stopped |
 | | | freq_limit | 13:8 | rw | 13 | monitor limit in steps of 1/1024 of the expected count (13 is 1.27%) |
@@ -72,6 +72,12 @@ count over 32 cycles is at least 4N + 1, or over 64 cycles at least 8N + 1 for t
 needs no further check, because that very code passed its own count. When every bit was dropped, band 0 has not
 been counted yet, so a sixth count over 64 cycles checks it, and if it is slow the sequence stops with cal_fail. A count under count_floor means the ring has stopped, and the sequence restarts from the
 beginning, with rstb low again. The fifth stopped attempt in a row ends in cal_fail.
+
+The bias settles from enb's fall within about 90 reference cycles at ss, well inside the band search (failure
+notes, Start in the logic's order). With
+band_fixed set the search is skipped and the loop closes bias_settle + 2 cycles after enb falls, so
+bias_settle must then be raised to at least 100, or the pump's current and ref's wait still move while the
+loop settles.
 
 After the search, inj_en rises on a falling edge of clk_ref, while ref is low. Two cycles later preset is
 released and the charge pump is enabled, again on a falling edge, so that neither change can meet a compare at
