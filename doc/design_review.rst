@@ -7,7 +7,8 @@ Twelve faults came out of the first review (R1 to R12), six cases out of a secon
 review of the calibrating loop (R25 to R34), and six more out of a review before the corners (R35 to
 R40; R35 to R37, on the trim under mismatch, are not taken up yet and stand in the pending list). A review of
 the late ring's window found R41 to R46; R45 and R46, on the mirrors under mismatch, are in the table, and
-R41 to R44, on the handover over the whole reference cycle and the window's timing, are not taken up yet. The table keeps each
+R41 to R44, on the handover over the whole reference cycle and the window's timing, are not taken up yet. R47, on
+the release of preset in the logic's own start order, was found on the transistor core after that. The table keeps each
 failing case, how bad it is, what the design does about it and the run that shows it. Runs named as
 ``make X`` are make targets; the loop, bands, presc, selcnt, model, monitor, reset and logic benches also
 run in sign-off. Where a part is not built yet, the case stands on the pending list in ``signoff/pending``
@@ -532,3 +533,19 @@ behavioural model, and all others from the schematic.
        five seeds, every bias moves by at most 0.009% over its last reference cycles, the slowest
        settles with τ = 104.8 ns, and the OTA's offset reaches +15.07 mV (amber), which the switched
        capacitor's current follows through held (README).
+   * - R47
+     - While preset was high, two switches tied the bias's reference branch as a diode, and held sat at
+       about 458 mV at ff against a vsc of 367 mV. When preset fell with cp_en, the OTA took gate over,
+       the pump's bias and the ramp's current dipped by 66%, and ref's edge, which waits on the ramp,
+       came up to 181 ps later over the first compares. The search leaves the ring 0.35 to 0.63 UI fast
+       at ff, so the ring was 0.73 UI early at the second compare. Every lock bench started with preset
+       low and the bias released, so none saw it.
+     - can break lock at ff; at best spends the loop's settling before the trim
+     - The switches are taken out and the OTA holds gate from enable on. Its 2.8 µA tail slews gate
+       from the rail in about 100 ns, and the bias settles within about 80 reference cycles of enable,
+       inside the band search (failure notes, Start in the logic's order).
+     - ``make start`` in sign-off at ff, N = 14 and 16 (rows start_lock, start_count and
+       start_ref_shift): the core in the logic's own order, the bias after 241 cycles with preset high,
+       the ring free at vpreset in the searched band, inj_en, then preset and cp_en two cycles later at
+       trim 0, and 32 compares. On a106f71 (schematic, before the fix) ref's edge moved by +181.104 and
+       +162.154 ps and the lock errors were 7.927 and 9.822 ps.
