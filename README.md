@@ -185,6 +185,45 @@ core the ramp draws it only while the pass gate is on. Its reference branch and 
 each carry C_sc · vdd/2 · f_ref, about 7.1 uA at tt by design; the model bench read 7.105 uA into the
 pump at tt and a pump current of 56.988 uA up and 57.003 uA down.
 
+The bias has no start assist. Its OTA holds the reference branch from enable, and the bias settles
+within about 80 reference cycles of enb's fall at ss, inside the band search, so nothing in it moves
+when preset falls (failure notes, Start in the logic's order). Until e02a4e2 two switches held the
+reference branch as a diode while preset was high, and the release then dipped the pump's bias by 66%
+and moved ref's edge by up to +181 ps at ff (design review, R47).
+
+The start bench (`make start`, in sign-off at ff, N = 14 and 16) runs the whole core in the order that
+mdll_ctrl starts it. The bias first runs alone for the 241 reference cycles from enb's fall to inj_en's
+rise in a cold start, with preset high throughout, and its state starts the core's run. The core runs
+from reset with the ring free at vpreset in the band the logic's search keeps. inj_en rises 100 ps after
+the first falling edge of ref_in, preset falls and cp_en rises two reference cycles later, and the run
+ends with the 32 compares of loop_settle, at trim 0, the code that the logic holds while the loop
+settles. The rows are the lock error over the last 16 compares, the output count in every reference
+cycle from the first injection, and the largest move of ref's delay after ref_in over the compares
+against the delay before the release (within 5 ps either way). The ring starts as far ahead as the
+search leaves it, which the bench reads from the free ring's periods. Runs outside sign-off on the
+circuits of e02a4e2 (schematic, a 4 ps trap step at tt and ss and 2.5 ps at ff, repeated at 2 ps where
+2.5 ps stopped on a time step, each beside up to seven other runs) locked at every N tried, with N
+periods in every cycle:
+
+| Corner, N | Band | Free ring ahead (UI) | First error (ps) | Lock error (ps) | Move of ref's edge (ps) | Pump bias moved (%) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| tt, 14 | 24 | +0.3176 | -92.262 | 1.578 | +0.973 | -0.434 | 1332.6 |
+| tt, 18 | 13 | +0.4960 | -110.431 | 1.207 | +0.589 | -0.429 | 1323.2 |
+| ss, 14 | 14 | +0.2888 | -85.074 | 3.687 | +0.144 | -0.159 | 1278.6 |
+| ss, 18 | 4 | +0.4908 | -111.646 | 4.841 | +0.251 | -0.153 | 1284.8 |
+| ff, 14 | 31 | +0.4394 | -124.315 | 1.914 | +0.869 | -1.021 | 1811.6 |
+| ff, 15 (2 ps) | 28 | +0.3530 | -93.348 | 1.329 | +0.922 | -1.022 | 3150.7 |
+| ff, 16 | 25 | +0.5584 | -139.373 | 1.949 | +0.681 | -1.021 | 1793.7 |
+| ff, 17 (2 ps) | 23 | +0.3939 | -92.803 | 0.953 | +0.814 | -1.022 | 3248.8 |
+| ff, 18 | 20 | +0.6285 | -140.631 | 1.790 | +0.711 | -1.021 | 1941.5 |
+
+The lock error at ss comes from the loop's slower settling there: at N = 18 the error was still 10.02 ps
+at compare 13 and 0.69 ps at the last. At trim 0 the arbiter read early in every one of the last 16
+compares at ss, where the trim's flip lies at -1. The pump's bias moves by up to 1% once the pump runs.
+On a106f71, before the fix, the same bench at ff read ref's edge moved by +181.104 and +162.154 ps at N =
+14 and 16, the pump's bias dipped by 66%, and the lock errors were 7.927 and 9.822 ps (the second at
+2 ps after a stall at 2.5 ps, 3758.2 CPU-s).
+
 The late ring's handover (inject bench, loop open, schematic) passes at every start the sweep tries up
 to 0.4409 and 0.4334 UI at tt (N = 14 and 18), 0.4433 and 0.4629 at ss and 0.4442 and 0.4245 at ff. The
 sweep sets starts of 0.1, 0.2, 0.3, 0.4 and 0.45 UI, at a 3 ps step at tt and ss and 2 ps at ff, where 3 ps
@@ -286,6 +325,7 @@ the pending list, `signoff/pending`, which also lists every part of the specific
 | `make droop CORNER=ss N=16` | the whole transistor loop from 0.02 of a period, settled as the model of the same start plans, then vdd stepped by -15 and by -25 mV in 0.5 ns (`DROOP_MV` for others, one run each) and run for 20 compares (`DROOP_COMPARES`): the largest error after the step, the compares until it stays within 10 ps, and the reference cycles without N output periods |
 | `make mirrors_mm` | the bias's currents into the pump and the ramp with their settling, the OTA's offset, the pump's up and dn at 0.25, 0.35 and 0.45 V and the trim's full scale and mean step, at tt without mismatch and on each of the five mismatch seeds, and their spread |
 | `SEED=amber` on any target | runs the bench with the threshold offsets of one of the five mismatch seeds (amber, birch, cedar, delta, ember) |
+| `make start CORNER=ff N=14` | the whole transistor core in the logic's own start order, from the bias after the cold start's 241 cycles with preset high and the ring free at vpreset in the searched band, through injection and preset's release, for the 32 compares of the loop's settling at trim 0 (`START_COMPARES`, `START_STEP` for others) |
 | `make enable CORNER=tt` | the whole transistor core with cp_en released at a compare's reference edge and 20 ps either side (`ENABLE_OFFSETS` for others): up and dn widths and the vctrl step |
 
 `make loop` and `make check` install what they need on a fresh machine (`scripts/setup.sh`), and

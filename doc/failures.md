@@ -651,6 +651,12 @@ gate from enable on. Its 2.8 uA tail slews gate from the rail in about 100 ns. I
 bias with the reference buffer from enable (2 ps trap, not kept as a bench) the pump's bias overshot by
 up to about 100% at ff and was within 0.05% of its final value after about 60 reference cycles at ff, 75
 at tt and 80 at ss, well inside the 241 of the search, and it did not move when preset fell. On the same
-start (`make start CORNER=ff`, schematic, circuit of this fix) ref's edge moved by at most +0.869 and
-+0.681 ps and the pump's bias by -1.021% at N = 14 and 16, and the lock errors were 1.914 and 1.949 ps.
-The pump's bias still moves by about 1% once the pump runs (-0.766% at the last compares).
+start (`make start CORNER=ff` on the circuits of e02a4e2, schematic, 2.5 ps step) ref's edge moved by at
+most +0.869 and +0.681 ps and the pump's bias by -1.021% at N = 14 and 16, and the lock errors were
+1.914 and 1.949 ps. The pump's bias still moves by about 1% once the pump runs (-0.766% at the last
+compares).
+
+**The start bench's runs at ff stopped on a time step at 2.5 ps.** Three of six runs at ff (N = 15 and
+17 on e02a4e2's circuits, N = 16 on a106f71) stopped with "Timestep too small" at ref_in, 69.7 to 121.5
+ns into the run, and were repeated at 2 ps from the start, which took 3150.7 to 3758.2 CPU-s a run. Fix:
+the bench runs at 2 ps alone at ff. Why ref_in stalls at ff was not looked into.
