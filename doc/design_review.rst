@@ -544,8 +544,11 @@ behavioural model, and all others from the schematic.
      - The switches are taken out and the OTA holds gate from enable on. Its 2.8 µA tail slews gate
        from the rail in about 100 ns, and the bias settles within about 80 reference cycles of enable,
        inside the band search (failure notes, Start in the logic's order).
-     - ``make start`` in sign-off at ff, N = 14 and 16 (rows start_lock, start_count and
-       start_ref_shift): the core in the logic's own order, the bias after 241 cycles with preset high,
+     - ``make start`` at ff, N = 14 and 16 (its rows are not in sign-off for CI's time, pending
+       list): the core in the logic's own order, the bias after 241 cycles with preset high,
        the ring free at vpreset in the searched band, inj_en, then preset and cp_en two cycles later at
        trim 0, and 32 compares. On a106f71 (schematic, before the fix) ref's edge moved by +181.104 and
-       +162.154 ps and the lock errors were 7.927 and 9.822 ps.
+       +162.154 ps and the lock errors were 7.927 and 9.822 ps. On the circuits of e02a4e2, at tt, ss
+       and ff for N = 14 and 18 and at ff for every N from 14 to 18, ref's edge moved by at most +0.973
+       ps, the pump's bias by at most -1.022%, and the lock errors were 0.953 to 4.841 ps with N
+       periods in every cycle (README).

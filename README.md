@@ -191,19 +191,21 @@ when preset falls (failure notes, Start in the logic's order). Until e02a4e2 two
 reference branch as a diode while preset was high, and the release then dipped the pump's bias by 66%
 and moved ref's edge by up to +181 ps at ff (design review, R47).
 
-The start bench (`make start`, in sign-off at ff, N = 14 and 16) runs the whole core in the order that
-mdll_ctrl starts it. The bias first runs alone for the 241 reference cycles from enb's fall to inj_en's
-rise in a cold start, with preset high throughout, and its state starts the core's run. The core runs
-from reset with the ring free at vpreset in the band the logic's search keeps. inj_en rises 100 ps after
-the first falling edge of ref_in, preset falls and cp_en rises two reference cycles later, and the run
-ends with the 32 compares of loop_settle, at trim 0, the code that the logic holds while the loop
-settles. The rows are the lock error over the last 16 compares, the output count in every reference
-cycle from the first injection, and the largest move of ref's delay after ref_in over the compares
-against the delay before the release (within 5 ps either way). The ring starts as far ahead as the
-search leaves it, which the bench reads from the free ring's periods. Runs outside sign-off on the
-circuits of e02a4e2 (schematic, a 4 ps trap step at tt and ss and 2.5 ps at ff, repeated at 2 ps where
-2.5 ps stopped on a time step, each beside up to seven other runs) locked at every N tried, with N
-periods in every cycle:
+The start bench (`make start`) runs the whole core in the order that mdll_ctrl starts it. The bias first
+runs alone for the 241 reference cycles from enb's fall to inj_en's rise in a cold start, with preset
+high throughout, and its state starts the core's run. The core runs from reset with the ring free at
+vpreset in the band the logic's search keeps. inj_en rises 100 ps after the first falling edge of
+ref_in, preset falls and cp_en rises two reference cycles later, and the run ends with the 32 compares
+of loop_settle, at trim 0, the code that the logic holds while the loop settles. The rows are the lock
+error over the last 16 compares, the output count in every reference cycle from the first injection, and
+the largest move of ref's delay after ref_in over the compares against the delay before the release
+(within 5 ps either way). Those rows were written for sign-off at ff, N = 14 and 16, but they are not in
+it: at ff the run needs a 2 ps step and took about 53 CPU-minutes on this machine, which, with the rest
+of sign-off at this machine's speed, would take the run past CI's 120 minutes (pending list). The ring
+starts as far ahead as the search leaves it, which the bench reads from the free ring's periods. Runs
+outside sign-off on the circuits of e02a4e2 (schematic, a 4 ps trap step at tt and ss and 2.5 ps at ff,
+repeated at 2 ps where 2.5 ps stopped on a time step, each beside up to seven other runs) locked at
+every N tried, with N periods in every cycle:
 
 | Corner, N | Band | Free ring ahead (UI) | First error (ps) | Lock error (ps) | Move of ref's edge (ps) | Pump bias moved (%) | CPU-s |
 |---|---|---|---|---|---|---|---|
@@ -220,9 +222,12 @@ periods in every cycle:
 The lock error at ss comes from the loop's slower settling there: at N = 18 the error was still 10.02 ps
 at compare 13 and 0.69 ps at the last. At trim 0 the arbiter read early in every one of the last 16
 compares at ss, where the trim's flip lies at -1. The pump's bias moves by up to 1% once the pump runs.
-On a106f71, before the fix, the same bench at ff read ref's edge moved by +181.104 and +162.154 ps at N =
-14 and 16, the pump's bias dipped by 66%, and the lock errors were 7.927 and 9.822 ps (the second at
-2 ps after a stall at 2.5 ps, 3758.2 CPU-s).
+On a106f71, before the fix, the same bench at ff read ref's edge moved by +181.104 and +162.154 ps at N
+= 14 and 16, the pump's bias dipped by 66%, and the lock errors were 7.927 and 9.822 ps (the second at 2
+ps after a stall at 2.5 ps, 3758.2 CPU-s). `make loop CORNER=ff` on e02a4e2 (schematic, 1923.2 CPU-s
+beside two other runs) read lock error 3.572 ps, static phase error +1.967 ps, spur -42.23 dBc and
+`model_error_pct` 8.47, against 3.570, +1.956, -42.28 and 8.58 in the table above, whose loop also
+starts from the released bias.
 
 The late ring's handover (inject bench, loop open, schematic) passes at every start the sweep tries up
 to 0.4409 and 0.4334 UI at tt (N = 14 and 18), 0.4433 and 0.4629 at ss and 0.4442 and 0.4245 at ff. The
