@@ -74,10 +74,9 @@ been counted yet, so a sixth count over 64 cycles checks it, and if it is slow t
 beginning, with rstb low again. The fifth stopped attempt in a row ends in cal_fail.
 
 The bias settles from enb's fall within about 90 reference cycles at ss, well inside the band search (failure
-notes, Start in the logic's order). With
-band_fixed set the search is skipped and the loop closes bias_settle + 2 cycles after enb falls, so
-bias_settle must then be raised to at least 100, or the pump's current and ref's wait still move while the
-loop settles.
+notes, Start in the logic's order). With band_fixed set the search is skipped and the loop closes bias_settle +
+2 cycles after enb falls, so bias_settle must then be raised to at least 100, or the pump's current and ref's
+wait still move while the loop settles.
 
 After the search, inj_en rises on a falling edge of clk_ref, while ref is low. Two cycles later preset is
 released and the charge pump is enabled, again on a falling edge, so that neither change can meet a compare at
